@@ -1,0 +1,2 @@
+.subckt bias BIAS_EN IBCP IBLDO IBDTC VDD VSS
+.ends bias

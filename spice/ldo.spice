@@ -1,0 +1,2 @@
+.subckt ldo VCTRL VREG IBLDO LDO_EN VDD VSS
+.ends ldo

@@ -1,0 +1,2 @@
+.subckt outbuf IN VREG OUT VDD VSS
+.ends outbuf
