@@ -1,0 +1,232 @@
+ring through the regulator: band cover, lock point gain and supply ripple
+
+.include spice/bias.spice
+.include spice/loopfilter.spice
+.include spice/ldo.spice
+.include spice/ring.spice
+.include spice/outbuf.spice
+.include spice/divider.spice
+
+* supply, ripple switched on for the last run
+vsupply vsup 0 {vdd}
+vripple vdd vsup dc 0 sin(0 0 10meg)
+
+* bias and calibration voltages
+xbias vdd ibcp ibldo ibdtc vdd 0 bias
+xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter
+cw_vcalm vcalm 0 20f
+cw_ibldo ibldo 0 25f
+
+* control voltage
+* The source sits behind 1 Mohm, so the filter capacitors hold VCTRL as the pump would and the
+* operating point still starts every run at the set value.
+vset vset 0 dc 0.9
+rset vset vctrl 1meg
+cw_vctrl vctrl 0 25f
+
+* regulator, ring and loads
+xldo vctrl vreg ibldo vdd vdd 0 ldo
+cw_vreg vreg 0 40f
+vring vreg vring 0
+xring vring b0 b1 b2 b3 osc 0 ring
+cw_osc osc 0 10f
+xbuf osc vreg clk_out vdd 0 outbuf
+cw_clk clk_out 0 30f
+cload clk_out 0 200f
+vresetb resetb 0 0
+xdiv clk_out 0 0 0 0 vdd fb resetb vdd 0 divider
+cw_fb fb 0 12f
+
+* band code from logic on the rippled supply, a select at vdd clears its bit
+* The selects are pulses, so one run steps the code from 0 to 15, bit k toggling every 2^k segments.
+vsel0 sel0 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel1 sel1 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel2 sel2 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel3 sel3 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+xbn0 b0 sel0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp0 b0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn1 b1 sel1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp1 b1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn2 b2 sel2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp2 b2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbn3 b3 sel3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbp3 b3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* kick, so every run oscillates from its first nanosecond
+.ic v(osc)=0
+.options method=trap
+
+.control
+op
+set results = $curplot
+let supply = v(vsup)
+let vcall = v(xlf.vcall)
+let vcalm = v(vcalm)
+let vcalh = v(xlf.vcalh)
+echo "vcall_v = $&vcall"
+echo "vcalm_v = $&vcalm"
+echo "vcalh_v = $&vcalh"
+save v(osc) v(clk_out) i(vring)
+
+* band sweeps at VCAL low, mid and high
+* Each run settles for 30 ns at code 0, then holds every code for one segment and reads
+* two periods from 1 ns after the code changes. A segment holds three periods of the slowest
+* band at its voltage, and the step gives the fastest band about 50 steps a period.
+let settle = 30e-9
+let flow = vector(16) * 0
+let fmid = vector(16) * 0
+let fhigh = vector(16) * 0
+let sweep = 0
+while sweep < 3
+  if sweep eq 0
+    let volts = vcall
+    let segment = 12e-9
+    let tstep = 20e-12
+  end
+  if sweep eq 1
+    let volts = vcalm
+    let segment = 7.5e-9
+    let tstep = 12.5e-12
+  end
+  if sweep eq 2
+    let volts = vcalh
+    let segment = 6e-9
+    let tstep = 10e-12
+  end
+  alter vset dc = $&volts
+  let half = volts / 2
+  set level = "$&half"
+  let delay = settle + segment
+  let width = segment - 50e-12
+  let period = 2 * segment
+  alter @vsel0[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+  let delay = settle + 2 * segment
+  let width = 2 * segment - 50e-12
+  let period = 4 * segment
+  alter @vsel1[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+  let delay = settle + 4 * segment
+  let width = 4 * segment - 50e-12
+  let period = 8 * segment
+  alter @vsel2[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+  let delay = settle + 8 * segment
+  let width = 8 * segment - 50e-12
+  let period = 16 * segment
+  alter @vsel3[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+  let tstop = settle + 16 * segment
+  tran $&tstep $&tstop 0 $&tstep
+
+  set run = $curplot
+  let measured = vector(16) * 0
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let start = {$results}.settle + $code * {$results}.segment + 1e-9
+    meas tran first when v(osc)=$level rise=1 td=$&start
+    meas tran last when v(osc)=$level rise=3 td=$&start
+    let measured[$code] = 2 / (last - first)
+  end
+  setplot $results
+  if sweep eq 0
+    let flow = {$run}.measured
+  end
+  if sweep eq 1
+    let fmid = {$run}.measured
+  end
+  if sweep eq 2
+    let fhigh = {$run}.measured
+  end
+  destroy $run
+  let sweep = sweep + 1
+end
+
+* band search at VCAL mid, a bit kept while the band still reaches 800 MHz (32 counts of 32)
+let target = 800e6
+let choice = 0
+foreach bit 8 4 2 1
+  let trial = choice + $bit
+  if fmid[trial] ge target
+    let choice = trial
+  end
+end
+echo "lock_band = $&choice"
+
+* chosen band held
+let bit = choice - 2 * floor(choice / 2)
+let select = supply * (1 - bit)
+alter @vsel0[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+let bit = floor(choice / 2) - 2 * floor(choice / 4)
+let select = supply * (1 - bit)
+alter @vsel1[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+let bit = floor(choice / 4) - 2 * floor(choice / 8)
+let select = supply * (1 - bit)
+alter @vsel2[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+let bit = floor(choice / 8)
+let select = supply * (1 - bit)
+alter @vsel3[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+
+* lock point, log-linear between the calibration points of the chosen band
+let low = flow[choice]
+let middle = fmid[choice]
+let high = fhigh[choice]
+if middle ge target
+  let slope = ln(middle / low) / (vcalm - vcall)
+else
+  let slope = ln(high / middle) / (vcalh - vcalm)
+end
+let guess = vcalm + ln(target / middle) / slope
+
+* gain from two runs 10 mV either side
+let below = guess - 0.01
+alter vset dc = $&below
+let half = below / 2
+set level = "$&half"
+tran 25p 30n 0 25p
+meas tran first when v(osc)=$level rise=6
+meas tran last when v(osc)=$level rise=12
+let frequency = 6 / (last - first)
+set run = $curplot
+setplot $results
+let fbelow = {$run}.frequency
+destroy $run
+
+let above = guess + 0.01
+alter vset dc = $&above
+let half = above / 2
+set level = "$&half"
+tran 25p 30n 0 25p
+meas tran first when v(osc)=$level rise=6
+meas tran last when v(osc)=$level rise=12
+let frequency = 6 / (last - first)
+set run = $curplot
+setplot $results
+let fabove = {$run}.frequency
+destroy $run
+
+let kvco = (fabove - fbelow) / (above - below) / target
+let lock = guess + ln(target / sqrt(fabove * fbelow)) / (ln(fabove / fbelow) / (above - below))
+echo "kvco_per_v = $&kvco"
+echo "lock_vctrl_v = $&lock"
+
+* band table for the post script
+setplot new
+let band = vector(16)
+let f_low = {$results}.flow
+let f_mid = {$results}.fmid
+let f_high = {$results}.fhigh
+setscale band
+set wr_singlescale
+set wr_vecnames
+set numdgt = 7
+wrdata ring_bands.txt f_low f_mid f_high
+setplot $results
+
+* supply ripple at the lock point, 20 mV at 10 MHz, 200 steps of the 800 MHz period
+* The divider runs, and four whole ripple periods follow 30 ns of start-up.
+alter vset dc = $&lock
+alter vresetb dc = $&supply
+alter @vripple[sin] = [ 0 0.02 10meg ]
+tran 6.25p 430n 0 6.25p
+meas tran ring_current avg i(vring) from=30n to=430n
+let ring_power = 1e3 * {$results}.supply * ring_current
+echo "ring_power_mw = $&ring_power"
+wrdata ring_ripple.txt v(clk_out) v(osc)
+.endc
+.end

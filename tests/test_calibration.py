@@ -1,0 +1,118 @@
+import math
+
+import pytest
+
+from regstrobe import calibration
+
+
+def bands(top, step=0.93):
+    """Frequency at VCAL mid of each band code, falling with the code."""
+    return [top * step**code for code in range(16)]
+
+
+def counter(frequencies, n=16):
+    seen = []
+
+    def count(code):
+        seen.append(code)
+        return calibration.fb_count(frequencies[code], n, calibration.SEARCH_CYCLES)
+
+    return count, seen
+
+
+def test_fb_count_known():
+    assert calibration.fb_count(800e6, 16, 32) == 32
+    assert calibration.fb_count(799e6, 16, 32) == 31
+    assert calibration.fb_count(1.3 * 800e6, 16, 32) == 41
+
+
+@pytest.mark.parametrize("frequency, n, cycles", [(0, 16, 32), (800e6, 0, 32), (800e6, 16, -1)])
+def test_fb_count_refuses(frequency, n, cycles):
+    with pytest.raises(ValueError):
+        calibration.fb_count(frequency, n, cycles)
+
+
+def test_search_picks_slowest_band_still_fast_enough():
+    frequencies = bands(1.2e9)
+    count, seen = counter(frequencies)
+    code, final = calibration.band_search(count)
+    assert frequencies[code] >= 800e6 > frequencies[code + 1]
+    assert code == 5
+    assert final == calibration.fb_count(frequencies[5], 16, 32)
+    assert len(seen) == 5
+
+
+def test_search_counts_the_all_zero_code():
+    count, seen = counter(bands(700e6))
+    code, final = calibration.band_search(count)
+    assert code == 0
+    assert seen[-1] == 0
+    assert final < calibration.SEARCH_CYCLES
+
+
+def test_search_end_band():
+    count, _ = counter(bands(5e9))
+    code, final = calibration.band_search(count)
+    assert code == 15
+    assert final >= calibration.SEARCH_CYCLES
+
+
+def test_predicted_lock_on_a_line():
+    # counts rise by 60 per unit of VCAL mid, 64 reached at 1.0
+    counts = [64 - 0.16 * 60, 64, 64 + 0.16 * 60]
+    ratio, slope = calibration.predicted_lock(counts)
+    assert ratio == pytest.approx(1.0)
+    assert slope == pytest.approx(60)
+
+
+def test_predicted_lock_off_centre_and_curved():
+    curve = lambda x: 30 + 25 * x + 10 * x * x
+    counts = [curve(x) for x in calibration.VCAL_RATIOS]
+    ratio, slope = calibration.predicted_lock(counts)
+    assert curve(ratio) == pytest.approx(64)
+    assert slope == pytest.approx(25 + 20 * ratio)
+    assert ratio < 1.0
+
+
+@pytest.mark.parametrize("counts", [[70, 80, 90], [40, 50, 60], [90, 64, 40], [50, 50, 80]])
+def test_predicted_lock_refuses(counts):
+    with pytest.raises(ValueError):
+        calibration.predicted_lock(counts)
+
+
+def test_trim_meets_bandwidth():
+    slope = 85.0
+    trim, range_bit = calibration.trim_code(slope)
+    units = calibration.pump_units(trim, range_bit)
+    # fc = units g R fref slope / (2 pi window)
+    bandwidth = units * calibration.UNIT_CONDUCTANCE * calibration.FILTER_R * calibration.F_REF * slope / (
+        2 * math.pi * calibration.TRIM_CYCLES)
+    assert range_bit == 0
+    assert bandwidth == pytest.approx(calibration.BANDWIDTH, rel=0.04)
+
+
+def test_trim_higher_gain_less_current():
+    low_gain, _ = calibration.trim_code(60.0)
+    high_gain, _ = calibration.trim_code(120.0)
+    assert high_gain < low_gain
+
+
+def test_trim_range_bit_for_high_gain():
+    trim, range_bit = calibration.trim_code(300.0)
+    assert range_bit == 1
+    assert calibration.pump_units(trim, range_bit) < calibration.BASE_UNITS
+
+
+def test_trim_saturates_for_low_gain():
+    assert calibration.trim_code(10.0) == (calibration.TRIM_MAX, 0)
+
+
+def test_trim_refuses_falling_gain():
+    with pytest.raises(ValueError):
+        calibration.trim_code(-5.0)
+
+
+def test_pump_units_law():
+    assert calibration.pump_units(13, 0) == 21
+    assert calibration.pump_units(13, 1) == 10.5
+    assert calibration.pump_units(31, 0) == 39

@@ -1,0 +1,273 @@
+import numpy as np
+import pytest
+
+from regstrobe import measure
+
+
+def sine(frequency=5e6, stop=1e-6, points=10001, phase=0.3):
+    t = np.linspace(0.0, stop, points)
+    return t, np.sin(2 * np.pi * frequency * t + phase)
+
+
+# crossings
+
+def test_crossings_rise_and_fall():
+    t, v = sine(phase=0.3)
+    rise = measure.crossings(t, v, 0.0)
+    fall = measure.crossings(t, v, 0.0, edge="fall")
+    k = np.arange(5)
+    assert np.allclose(rise, (k + 1 - 0.3 / (2 * np.pi)) / 5e6, atol=1e-13)
+    assert np.allclose(fall, (k + 0.5 - 0.3 / (2 * np.pi)) / 5e6, atol=1e-13)
+
+
+def test_crossings_off_center_level():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert np.allclose(measure.crossings(t, v, 0.25), [0.25])
+    assert np.allclose(measure.crossings(t, v, 0.25, edge="fall"), [2.75])
+
+
+@pytest.mark.parametrize(
+    "t, v",
+    [
+        ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+        ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+        ([0.0], [0.0]),
+    ],
+    ids=["nan", "time-back", "lengths", "one-sample"],
+)
+def test_crossings_garbled(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_crossings_bad_edge():
+    with pytest.raises(ValueError):
+        measure.crossings([0.0, 1.0], [0.0, 1.0], 0.5, edge="up")
+
+
+# frequency
+
+def test_frequency_of_sine():
+    t, v = sine(frequency=7.3e6, stop=2e-6, points=20001)
+    assert measure.frequency(measure.crossings(t, v, 0.0)) == pytest.approx(7.3e6, rel=1e-6)
+
+
+def test_frequency_two_edges():
+    assert measure.frequency([1e-9, 3e-9]) == pytest.approx(5e8)
+
+
+@pytest.mark.parametrize("edges", [[1e-9], [1e-9, np.nan, 3e-9], [1e-9, 3e-9, 2e-9]])
+def test_frequency_garbled(edges):
+    with pytest.raises(ValueError):
+        measure.frequency(edges)
+
+
+# phase errors
+
+REF = 20e-9 * np.arange(40) + 3e-9
+
+
+def test_phase_errors_fb_late_is_positive():
+    times, errors = measure.phase_errors(REF, REF + 30e-12)
+    assert np.allclose(errors, 30e-12, atol=1e-16)
+    assert np.array_equal(times, REF)
+    times, errors = measure.phase_errors(REF, REF - 30e-12)
+    assert np.allclose(errors, -30e-12, atol=1e-16)
+
+
+def test_phase_errors_skips_unpaired_edges():
+    fb = np.delete(REF, [5, 6]) + 1e-9
+    times, errors = measure.phase_errors(REF, fb)
+    assert times.size == REF.size - 2
+    assert not np.isin(REF[[5, 6]], times).any()
+    assert np.allclose(errors, 1e-9)
+
+
+def test_phase_errors_too_few_partners():
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF, REF[:15] + 1e-9)
+
+
+def test_phase_errors_garbled():
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF[:1], REF[:1])
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF, REF[::-1])
+    with pytest.raises(ValueError):
+        measure.phase_errors(REF, [])
+
+
+# lock and static phase error
+
+@pytest.mark.parametrize(
+    "errors, peak",
+    [
+        ([9.0] + [0.0] * 9 + [-5.0] + [1.0] * 9, 5.0),
+        ([9.0] + [-5.0] + [1.0] * 18, 1.0),
+        ([1.0] * 10 + [-2.0] + [0.5] * 8 + [3.0], 3.0),
+        ([1.0] * 10 + [3.0] + [0.5] * 8 + [-2.0], 3.0),
+    ],
+    ids=["peak-first", "outside-window", "peak-last", "negative-last"],
+)
+def test_lock_error(errors, peak):
+    assert measure.lock_error(errors) == peak
+
+
+def test_static_phase_error_signed():
+    errors = [50.0] * 5 + [-30e-12, -10e-12] * 5
+    assert measure.static_phase_error(errors) == pytest.approx(-20e-12)
+    assert measure.static_phase_error(errors, cycles=3) == pytest.approx(-50e-12 / 3)
+
+
+def test_window_too_short():
+    with pytest.raises(ValueError):
+        measure.lock_error([1.0] * 9)
+    with pytest.raises(ValueError):
+        measure.static_phase_error([1.0, np.nan] * 10)
+
+
+# average power
+
+def test_average_power_sine_current():
+    t = np.linspace(0.0, 1e-6, 2001)
+    current = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 4e6 * t)
+    assert measure.average_power(t, current, 1.8, 0.1e-6, 0.6e-6) == pytest.approx(1.8e-3, rel=1e-6)
+
+
+def test_average_power_partial_window():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    current = np.array([0.0, 2.0, 2.0, 0.0])
+    volts = np.array([1.0, 1.0, 3.0, 3.0])
+    # power 1, 2, 6, 3 at 0.5, 1, 2, 2.5 gives (0.75 + 4 + 2.25) / 2
+    assert measure.average_power(t, current, volts, 0.5, 2.5) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.1, 1.0), (0.5, 3.5), (2.0, 1.0)])
+def test_average_power_window_outside(start, stop):
+    with pytest.raises(ValueError):
+        measure.average_power([0.0, 1.0, 2.0, 3.0], [1.0] * 4, 1.8, start, stop)
+
+
+def test_average_power_garbled():
+    with pytest.raises(ValueError):
+        measure.average_power([0.0, 1.0, 2.0], [1.0, np.nan, 1.0], 1.8, 0.0, 2.0)
+    with pytest.raises(ValueError):
+        measure.average_power([0.0, 1.0, 2.0], [1.0] * 3, [1.8, 1.8], 0.0, 2.0)
+
+
+# time-interval error
+
+def test_tie_known_offsets():
+    offsets = np.array([0.0, 3.0, -1.0, 2.0, -4.0, 0.0]) * 1e-12
+    edges = 1.6e-9 * np.arange(6) + 5e-9 + offsets
+    expected = offsets - offsets.mean()
+    assert np.allclose(measure.tie(edges, period=1.6e-9), expected, atol=1e-18)
+    assert measure.tie_pp(edges, period=1.6e-9) == pytest.approx(7e-12, rel=1e-6)
+
+
+def test_tie_removes_frequency_error():
+    edges = 1.601e-9 * np.arange(50) + 5e-9
+    edges[20] += 2e-12
+    errors = measure.tie(edges)
+    assert np.argmax(errors) == 20
+    assert measure.tie_pp(edges) == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_tie_late_edge_is_positive():
+    edges = 1.6e-9 * np.arange(10)
+    edges[-1] += 1e-12
+    assert measure.tie(edges, period=1.6e-9)[-1] > 0
+    edges = 1.6e-9 * np.arange(10)
+    edges[0] += 1e-12
+    assert measure.tie(edges, period=1.6e-9)[0] > 0
+
+
+def test_tie_garbled():
+    with pytest.raises(ValueError):
+        measure.tie([1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.tie([1e-9, 3e-9, 2e-9])
+    with pytest.raises(ValueError):
+        measure.tie([1e-9, 2e-9, 3e-9], period=-1e-9)
+
+
+# spur
+
+def pm_clock(f_clock, f_spur, beta, stop, phase=0.7):
+    # rising zero crossings of sin(2 pi f_clock t + beta sin(2 pi f_spur t + phase))
+    t = np.arange(0.0, stop, 1 / (f_clock * 64))
+    v = np.sin(2 * np.pi * f_clock * t + beta * np.sin(2 * np.pi * f_spur * t + phase))
+    return measure.crossings(t, v, 0.0)
+
+
+@pytest.mark.parametrize("beta", [0.02, 0.005])
+def test_spur_known_beta(beta):
+    from scipy.special import jv
+
+    edges = pm_clock(600e6, 50e6, beta, 0.53e-6)
+    expected = 20 * np.log10(jv(1, beta) / jv(0, beta))
+    assert measure.spur_dbc(edges, 50e6) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_other_frequency_absent():
+    edges = pm_clock(600e6, 50e6, 0.02, 0.53e-6)
+    assert measure.spur_dbc(edges, 25e6) < -80
+
+
+def test_spur_short_record():
+    edges = pm_clock(600e6, 50e6, 0.02, 0.039e-6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, 50e6)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(edges, 400e6)
+
+
+# settling
+
+def test_settling_time():
+    times = np.arange(8.0)
+    assert measure.settling_time(times, [5, -3, 0.5, 2, -0.5, 0.2, 0.1, 0.0], 1.0) == 4.0
+    assert measure.settling_time(times, [0.1, -3, 0.5, 0.5, -0.5, 0.2, 0.1, 0.0], 1.0) == 2.0
+    assert measure.settling_time(times, [0.1] * 8, 1.0) == 0.0
+
+
+def test_settling_never():
+    with pytest.raises(ValueError):
+        measure.settling_time(np.arange(4.0), [0.0, 0.0, 0.0, 2.0], 1.0)
+    with pytest.raises(ValueError):
+        measure.settling_time(np.arange(4.0), [0.0, 0.0, 0.0], 1.0)
+
+
+# linearity
+
+def test_best_fit_inl_bow():
+    bow = np.array([0.2, 0.0, 0.0, -0.2, -0.3, 0.0, 0.0, 0.3])
+    bow -= 0.25 * (np.arange(8) - 3.5) * (bow @ (np.arange(8) - 3.5)) / 10.5
+    values = 100e-12 + 15e-12 * (np.arange(8) + bow)
+    inl, lsb = measure.best_fit_inl(values)
+    assert lsb == pytest.approx(15e-12, rel=1e-9)
+    assert np.allclose(inl, bow, atol=1e-9)
+
+
+def test_best_fit_inl_tilted():
+    values = 15e-12 * np.arange(8)
+    values[3] += 3e-12
+    inl, lsb = measure.best_fit_inl(values)
+    assert lsb == pytest.approx(15e-12 * (1 - 0.2 * 0.5 / 42), rel=1e-9)
+    assert inl[3] == pytest.approx((0.2 - 0.2 / 8 - 0.2 * 0.25 / 42) / (1 - 0.1 / 42), rel=1e-9)
+    assert abs(inl.sum()) < 1e-9 and abs(inl @ np.arange(8)) < 1e-9
+
+
+def test_steps():
+    assert np.allclose(measure.steps([1.0, 3.0, 4.0, 7.0]), [2.0, 1.0, 3.0])
+
+
+def test_linearity_garbled():
+    with pytest.raises(ValueError):
+        measure.best_fit_inl([1.0, np.nan, 3.0])
+    with pytest.raises(ValueError):
+        measure.best_fit_inl([1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.steps([1.0])
