@@ -1,7 +1,7 @@
 * charge pump: net charge at zero phase, pump current and up/dn mismatch over the control window
 
 .param vcalm=0.95 vlock=1.0 vlow=0.7 vhigh=1.3
-.options method=trap
+.options method=trap trtol=1
 
 * supply, bias line and unit reference
 vdd vdd 0 {vdd}
@@ -28,11 +28,12 @@ vt3 t3 0 {vdd}
 vt4 t4 0 0
 vrange range 0 0
 ven cp_en 0 {vdd}
-xpump up upb dn dnb t0 t1 t2 t3 t4 range cp_en ibcp vcalm vctrl vdd 0 chargepump
+xpump up upb dn dnb t0 t1 t2 t3 t4 range cp_en ibcp vcalm vout vdd 0 chargepump
+vsense vctrl vout 0
 
-* vctrl held by a source behind 100 ohm, with the filter's shunt capacitor
+* vctrl held by a source behind 1 kohm, with the filter's shunt capacitor
 vhold hold 0 {vlock}
-rhold vctrl hold 100
+rhold vctrl hold 1k
 xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
 
 .control
@@ -40,8 +41,8 @@ xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
 alter vhold dc = 0.7
 tran 50p 82n
 meas tran q_low integ i(vhold) from=21n to=41n
-meas tran iup_low avg i(vhold) from=46.3n to=47.3n
-meas tran idn_low avg i(vhold) from=66.3n to=67.3n
+meas tran iup_low avg i(vsense) from=46.3n to=47.3n
+meas tran idn_low avg i(vsense) from=66.3n to=67.3n
 let spe = q_low / iup_low * 1e12
 let mismatch = 200 * (iup_low + idn_low) / (iup_low - idn_low)
 let current = iup_low * 1e6
@@ -52,8 +53,8 @@ set icp_low = "$&current"
 alter vhold dc = 1.0
 tran 50p 82n
 meas tran q_lock integ i(vhold) from=21n to=41n
-meas tran iup_lock avg i(vhold) from=46.3n to=47.3n
-meas tran idn_lock avg i(vhold) from=66.3n to=67.3n
+meas tran iup_lock avg i(vsense) from=46.3n to=47.3n
+meas tran idn_lock avg i(vsense) from=66.3n to=67.3n
 let spe = q_lock / iup_lock * 1e12
 let mismatch = 200 * (iup_lock + idn_lock) / (iup_lock - idn_lock)
 let current = iup_lock * 1e6
@@ -64,8 +65,8 @@ set icp_lock = "$&current"
 alter vhold dc = 1.3
 tran 50p 82n
 meas tran q_high integ i(vhold) from=21n to=41n
-meas tran iup_high avg i(vhold) from=46.3n to=47.3n
-meas tran idn_high avg i(vhold) from=66.3n to=67.3n
+meas tran iup_high avg i(vsense) from=46.3n to=47.3n
+meas tran idn_high avg i(vsense) from=66.3n to=67.3n
 let spe = q_high / iup_high * 1e12
 let mismatch = 200 * (iup_high + idn_high) / (iup_high - idn_high)
 let current = iup_high * 1e6

@@ -32,7 +32,7 @@ PUMP_REFERENCE_TRIM = 13
 RING_SETTLE = 20e-9
 RING_WINDOW = 20e-9
 PRESET_TOLERANCE = 0.001
-MAX_STEP = 20e-12
+MAX_STEP = 25e-12
 
 # nodes preset at the start of each run
 VCTRL = "xtop.vctrl"
@@ -196,11 +196,20 @@ def place_reference(setup, band, trim, range_bit, vctrl):
     refd = measure.crossings(t, values["refd"], setup.vdd / 2)
     fb = measure.crossings(t, values["fb"], setup.vdd / 2)
     delay = float(np.median((refd[-3:] - ref[-3:])))
-    enable = PRESET_CYCLES * T_REF
-    target = fb[fb > enable + T_REF / 2][0]
-    edge = target - STEP - delay
-    offset = (edge - first) % T_REF
-    return first + offset, enable + offset - T_REF / 2, delay, target
+    reference_start, enable, target = reference_timing(first, fb, delay)
+    return reference_start, enable, delay, target
+
+
+def reference_timing(first, fb, delay, step=STEP, preset_cycles=PRESET_CYCLES, period=T_REF):
+    """Start of the reference and of the pump, so that REFD leads the first FB edge after the pump
+    is enabled by the step. The FB edges are those of a run with the pump held off."""
+    enable = preset_cycles * period
+    later = fb[fb > enable + period / 2]
+    if later.size == 0:
+        raise ValueError("no FB edge after the preset cycles")
+    target = later[0]
+    edge = target - step - delay
+    return first + (edge - first) % period, edge - period / 2, target
 
 
 def closed_loop(setup, band, trim, range_bit, vctrl, reference_start, enable):
@@ -255,6 +264,8 @@ def behavioural_setup(folder, transistors):
     header = folder / "header.spice"
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     header.write_text(f".lib {models} tt\n.param vdd=1.8\n.temp 27\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
     netlist = folder / "cells.spice"
     # ngspice keeps the first definition of a subcircuit, so the transistor blocks come first
     files = [ROOT / f"spice/{block}.spice" for block in transistors] + [ROOT / "behavioural/blocks.spice"]
@@ -283,7 +294,7 @@ def main(argv=None):
             "kvco_norm_per_v": gain / F_TARGET, "unit_ua": unit * 1e6,
             "icp_ua": unit * calibration.pump_units(trim, range_bit) * 1e6, "vctrl_preset_v": vctrl})
 
-    reference_start, enable, delay, target = place_reference(setup, band, trim, range_bit, vctrl)
+    reference_start, enable, delay, _ = place_reference(setup, band, trim, range_bit, vctrl)
     report({"dtc_delay_ns": delay * 1e9})
     t, values, enable = closed_loop(setup, band, trim, range_bit, vctrl, reference_start, enable)
     result = figures(setup, t, values, enable)

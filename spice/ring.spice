@@ -1,7 +1,7 @@
 .subckt ring VREG B0 B1 B2 B3 OSC VSS
 
 * ring
-XN1 n1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=90 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gm/ID 4.2 at L 0.35 (tt table), 57 uA/um at VCAL mid, about 2.8 mA of ring current at 800 MHz
+XN1 n1 OSC VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=90 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ gm/ID 4.2 at L 0.35 (tt table), 57 uA/um at VCAL mid, sets about 2.7 mA of ring current at 800 MHz
 XP1 n1 OSC VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=180 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ gm/ID 3.1 at L 0.35 (tt table), 31 uA/um, twice the nmos for equal edges
 XN2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=90 nf=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ as XN1
 XP2 n2 n1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=180 nf=1 ad=52.2 as=52.2 pd=360.58 ps=360.58 $ as XP1
@@ -30,30 +30,43 @@ XD3PB g3 g3b VREG VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25.6 nf=1 ad=7.424 a
 
 * band banks, 57 fF units of mim with an 8 um lvt switch each
 * The switch keeps its unit's RC near 20 ps at VCAL mid (3.3 kohm um at tt, 5.1 at ff), a tenth
-* of a stage delay, and the binary banks step the node capacitance by about 4% of band 0.
-XC0A OSC b0a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 $ unit, about 2% of the stage load
+* of a stage delay. A long pmos holds an off bank's bottom plate at VREG, because a floating
+* plate drifts for microseconds after every start and moves the frequency by up to 0.3%.
+XC0A OSC b0a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 $ unit, each lowers band 0 by about 5%
 XS0A b0a g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit switch, gm/ID 4.2 at L 0.35 (tt table)
+XU0A b0a g0 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off-state hold at VREG, 83 kohm per unit at VCAL mid at every corner (hand estimate, checked in triode), so the plate settles in 5 ns yet stays 24 times above 1/(wC)
 XC0B n1 b0b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 $ unit
 XS0B b0b g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit switch
+XU0B b0b g0 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XU0A
 XC0C n2 b0c sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=1 $ unit
 XS0C b0c g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit switch
+XU0C b0c g0 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XU0A
 XC1A OSC b1a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=2 $ two units
 XS1A b1a g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two unit switches
+XU1A b1a g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU0A, width in proportion to the bank
 XC1B n1 b1b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=2 $ two units
 XS1B b1b g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two unit switches
+XU1B b1b g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU1A
 XC1C n2 b1c sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=2 $ two units
 XS1C b1c g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two unit switches
+XU1C b1c g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU1A
 XC2A OSC b2a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=4 $ four units
 XS2A b2a g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four unit switches
+XU2A b2a g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU0A, width in proportion to the bank
 XC2B n1 b2b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=4 $ four units
 XS2B b2b g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four unit switches
+XU2B b2b g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU2A
 XC2C n2 b2c sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=4 $ four units
 XS2C b2c g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four unit switches
+XU2C b2c g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU2A
 XC3A OSC b3a sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=8 $ eight units
 XS3A b3a g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight unit switches
+XU3A b3a g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU0A, width in proportion to the bank
 XC3B n1 b3b sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=8 $ eight units
 XS3B b3b g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight unit switches
+XU3B b3b g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU3A
 XC3C n2 b3c sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 m=8 $ eight units
 XS3C b3c g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight unit switches
+XU3C b3c g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU3A
 
 .ends ring

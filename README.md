@@ -1,0 +1,95 @@
+# regstrobe
+
+regstrobe is an integer-N charge-pump PLL that clocks the DDR PHY of a memory controller on
+SKY130. It runs from 1.8 V ±5% over −40 to 105 °C, takes a 50 MHz reference and gives 550 to
+800 MHz with N from 11 to 16 (1100 to 1600 MT/s). A charge-redistribution constant-slope
+digital-to-time converter (DTC) delays the reference edge ahead of the phase detector, so the
+locked clock can be placed against the strobe in steps of about 15 ps.
+
+```
+REF ──► dtc ──REFD──► pfd ──UP/DN──► chargepump ──► loopfilter ──VCTRL──► ldo ──VREG──► ring ──► outbuf ──► CLK_OUT
+         ▲                │ PHASE_OK      ▲              ▲                  ▲              ▲          │
+     D[6:0], L[3:0]       │         T[4:0], RANGE   CAL_EN, S1, S0        IBLDO         B[3:0]       │
+                          └──── FB ◄──── divider (4 TSPC 2/3 cells, N 11..16) ◄────────────────────┘
+bias (beta multiplier) ──► IBCP, IBLDO, IBDTC
+```
+
+The ring is supply-tuned. The regulator makes VREG follow the filter voltage at unity gain, so the
+oscillator gain is that of the ring against its own supply. The calibration voltages (VCAL low,
+mid and high) come from a replica of the ring's lvt thresholds, with VCAL low and high fixed
+fractions (0.84 and 1.16) of VCAL mid. The pump's unit current is VCAL mid across a res_high_po
+resistor, so the gain that calibration measures and the pump current carry the same factor, and
+the trim law ICP = (8 + TRIM) units, halved by RANGE, holds the bandwidth free of VCAL mid and N.
+
+## Results
+
+Every figure names the run that made it. All figures so far come from the schematic (transistor
+netlists with junction areas and estimated wire loads); nothing is extracted yet.
+
+RESULTS_TABLE
+
+## Blocks
+
+One hand-written subcircuit a file in `spice/`, with the reason for each size beside the device;
+`spice/regstrobe.spice` joins them with estimated wire loads.
+
+| block | function | ports |
+|---|---|---|
+| `pfd` | TSPC tri-state phase-frequency detector; PHASE_OK samples UP after REFD and DN after FB | REFD FB UP UPB DN DNB PHASE_OK VDD VSS |
+| `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
+| `loopfilter` | R, C1, C2 of res_high_po and cap_mim_m3_1; VCAL generator; calibration switch | VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS |
+| `ldo` | PMOS regulator, two-stage error amplifier, VREG follows VCTRL | VCTRL VREG IBLDO LDO_EN VDD VSS |
+| `ring` | three-stage lvt inverter ring on VREG, four bits of switched MIM bands | VREG B0..B3 OSC VSS |
+| `outbuf` | level restoration from VREG to 1.8 V, drives CLK_OUT and the divider | IN VREG OUT VDD VSS |
+| `divider` | four TSPC 2/3 cells with range extension | CLK P0..P3 E FB RESETB VDD VSS |
+| `bias` | beta multiplier with start-up; IBCP, IBLDO and IBDTC are gate lines of 10 µA diodes | BIAS_EN IBCP IBLDO IBDTC VDD VSS |
+| `dtc` | constant-slope discharge from a start voltage set by a 7-bit MIM charge-redistribution DAC | IN OUT D0..D6 L0..L3 IBDTC VDD VSS |
+
+Calibration select {S1, S0} is 00 for VCAL mid, 01 for low and 10 for high. A set band bit
+connects its bank, so a higher band code is a slower band. The divider gives
+N = 8 + 4·P2 + 2·P1 + P0 with E low and N = 16 with E high and P3..P0 low.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges the benches against the
+specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. The
+configuration is `signoff/regstrobe.toml`, of kind models, which includes the locked limits in
+`signoff/regstrobe.limits.toml`. Rows, cells and faults that are not yet built or not yet met
+stand in `signoff/pending`, each with its reason, and CI prints that list before the run.
+
+| bench | kind | figures |
+|---|---|---|
+| `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
+| `pump` | ngspice deck | net charge at zero phase over the pump current, over the control window; 30 mismatch samples at typical |
+| `dtc` | ngspice deck | range, smallest step, best-fit INL, code-127 edge time, supply sensitivity over 128 codes |
+| `loop` | command | calibration as the logic does it, then the whole transistor deck from a 1 ns phase step: lock error, static phase error, power, reference spur |
+
+The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `pfd`, `divider`, `outbuf`)
+are design benches without rows.
+
+## Use
+
+The main job, on a fresh machine:
+
+    make loop CORNER=tt_1v80_27
+
+It installs the Python packages it needs and prints the calibration picks, the lock error, the
+static phase error and the power. The tests:
+
+    make test
+
+run the unit tests of the measurement and calibration code and then `signoff run` on each
+configuration in `signoff/`. CI calls `make test` from `.ci/run`.
+
+| target | does |
+|---|---|
+| `make gmid` | gm/ID tables of the four core devices at three corners, in `build/gmid/` |
+| `make benches CORNER=...` | the block benches at one corner |
+| `make loop CORNER=...` | the loop bench at one corner |
+| `make test` | unit tests, then `signoff run` |
+
+`python3 benches/loop.py --behavioural --transistors ring,bias` runs the same loop bench with
+behavioural stand-ins (in `behavioural/`) for every block not named, a design aid that never
+enters sign-off.
+
+CI_TIME
