@@ -1,24 +1,44 @@
-* charge pump: net charge at zero phase, pump current and up/dn mismatch over the control window
+* charge pump behind the pfd: net charge at zero phase, pump current and up/dn mismatch over the control window
 
-.param vcalm=0.95 vlock=1.0 vlow=0.7 vhigh=1.3
-.options method=trap trtol=1
+.include spice/pfd.spice
+.include spice/chargepump.spice
+.include spice/bias.spice
+.include spice/loopfilter.spice
 
-* supply, bias line and unit reference
+.param vlock=1.0
+.options method=trap trtol=1 chgtol=1e-16
+
+* supply
 vdd vdd 0 {vdd}
-ibias vdd ibcp 10u
-xbias ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcalm vcalm 0 {vcalm}
 
-* reference and feedback edges: 50 MHz, 50 ps edges behind 1 kohm
-* cycle 1 settles, cycle 2 is read at zero phase, REFD leads by 5 ns in cycle 3 and FB in cycle 4
-vref refsrc 0 pwl(0 0 2n 0 2.05n {vdd} 10n {vdd} 10.05n 0 22n 0 22.05n {vdd} 30n {vdd} 30.05n 0
-+ 42n 0 42.05n {vdd} 50n {vdd} 50.05n 0 67n 0 67.05n {vdd} 75n {vdd} 75.05n 0)
-vfb fbsrc 0 pwl(0 0 2n 0 2.05n {vdd} 10n {vdd} 10.05n 0 22n 0 22.05n {vdd} 30n {vdd} 30.05n 0
-+ 47n 0 47.05n {vdd} 55n {vdd} 55.05n 0 62n 0 62.05n {vdd} 70n {vdd} 70.05n 0)
-rref refsrc refd 1k
-rfb fbsrc fb 1k
+* bias lines and vcal mid, as in the product
+ven_bias bias_en 0 {vdd}
+xbias bias_en ibcp ibldo ibdtc vdd 0 bias
+vcal_en cal_en 0 0
+vs0 s0 0 0
+vs1 s1 0 0
+xfilter vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
+
+* reference and feedback, 50 MHz, equal drivers
+* cycle 1 settles, cycle 2 is read at zero phase, then REFD leads by 5 ns and FB leads by 5 ns
+vref ref_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0
++ 42n 0 42.05n {vdd} 52n {vdd} 52.05n 0 62n 0 62.05n {vdd})
+vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0
++ 47n 0 47.05n {vdd} 52n {vdd} 52.05n 0 57n 0 57.05n {vdd})
+rref ref_source ref_in 1k
+rfb fb_source fb_in 1k
+xref1p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref1n ref_mid ref_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xref2p refd ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2n refd ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb1p fb_mid fb_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfb1n fb_mid fb_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb2p fb fb_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfb2n fb fb_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xpfd refd fb up upb dn dnb phase_ok vdd 0 pfd
+xok1 phase_ok_b phase_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xok2 phase_ok_b phase_ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * trim 13, range low, enabled
 vt0 t0 0 {vdd}
@@ -27,56 +47,68 @@ vt2 t2 0 {vdd}
 vt3 t3 0 {vdd}
 vt4 t4 0 0
 vrange range 0 0
-ven cp_en 0 {vdd}
+vcp_en cp_en 0 {vdd}
 xpump up upb dn dnb t0 t1 t2 t3 t4 range cp_en ibcp vcalm vout vdd 0 chargepump
 vsense vctrl vout 0
 
-* vctrl held by a source behind 1 kohm, with the filter's shunt capacitor
+* vctrl set through 1 kohm, the filter is the load
 vhold hold 0 {vlock}
 rhold vctrl hold 1k
-xc2 vctrl 0 sky130_fd_pr__cap_mim_m3_1 W=23 L=23 MF=1
 
 .control
+let points = vector(3)
+let points[0] = 0.7
+let points[1] = 1.0
+let points[2] = 1.3
+let share = vector(3)
+let mismatch = vector(3)
+let current = vector(3)
+let k = 0
+while k < 3
+  let vpoint = points[k]
+  alter vhold dc = $&vpoint
+  tran 100p 63.5n
+  let half = v(vdd)[0] / 2
+  meas tran q integ i(vsense) from=21n to=41n
+  meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
+  meas tran iup avg i(vsense) from=46.3n to=47.3n
+  meas tran idn avg i(vsense) from=61.3n to=62.3n
+  * q is into the pump pin, so net charge into vctrl is -q; the lead of REFD at the pfd pins is taken out
+  let share[k] = q / iup * 1e12 - lead * 1e12
+  let mismatch[k] = 200 * (iup + idn) / (iup - idn)
+  let current[k] = -iup * 1e6
+  if k = 1
+    let lead_ps = lead * 1e12
+    let vcalm_v = v(vcalm)[0]
+  end
+  let k = k + 1
+end
 
-alter vhold dc = 0.7
-tran 50p 82n
-meas tran q_low integ i(vhold) from=21n to=41n
-meas tran iup_low avg i(vsense) from=46.3n to=47.3n
-meas tran idn_low avg i(vsense) from=66.3n to=67.3n
-let spe = q_low / iup_low * 1e12
-let mismatch = 200 * (iup_low + idn_low) / (iup_low - idn_low)
-let current = iup_low * 1e6
-set spe_low = "$&spe"
-set mismatch_low = "$&mismatch"
-set icp_low = "$&current"
+* worst over the window, signed
+let spe_worst = share[0]
+let mismatch_worst = mismatch[0]
+let k = 1
+while k < 3
+  if abs(share[k]) > abs(spe_worst)
+    let spe_worst = share[k]
+  end
+  if abs(mismatch[k]) > abs(mismatch_worst)
+    let mismatch_worst = mismatch[k]
+  end
+  let k = k + 1
+end
+let spe_low = share[0]
+let spe_lock = share[1]
+let spe_high = share[2]
+let icp = current[1]
 
-alter vhold dc = 1.0
-tran 50p 82n
-meas tran q_lock integ i(vhold) from=21n to=41n
-meas tran iup_lock avg i(vsense) from=46.3n to=47.3n
-meas tran idn_lock avg i(vsense) from=66.3n to=67.3n
-let spe = q_lock / iup_lock * 1e12
-let mismatch = 200 * (iup_lock + idn_lock) / (iup_lock - idn_lock)
-let current = iup_lock * 1e6
-set spe_lock = "$&spe"
-set mismatch_lock = "$&mismatch"
-set icp_lock = "$&current"
-
-alter vhold dc = 1.3
-tran 50p 82n
-meas tran q_high integ i(vhold) from=21n to=41n
-meas tran iup_high avg i(vsense) from=46.3n to=47.3n
-meas tran idn_high avg i(vsense) from=66.3n to=67.3n
-let spe = q_high / iup_high * 1e12
-let mismatch = 200 * (iup_high + idn_high) / (iup_high - idn_high)
-let current = iup_high * 1e6
-set spe_high = "$&spe"
-set mismatch_high = "$&mismatch"
-set icp_high = "$&current"
-
-echo "spe_share_ps = $spe_lock"
-echo "icp_ua = $icp_lock"
-echo "spe $spe_low $spe_lock $spe_high"
-echo "mm $mismatch_low $mismatch_lock $mismatch_high"
+echo "spe_share_ps = $&spe_lock"
+echo "spe_low_ps = $&spe_low"
+echo "spe_high_ps = $&spe_high"
+echo "spe_worst_ps = $&spe_worst"
+echo "icp_ua = $&icp"
+echo "mismatch_pct = $&mismatch_worst"
+echo "input_lead_ps = $&lead_ps"
+echo "vcalm_v = $&vcalm_v"
 .endc
 .end

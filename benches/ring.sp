@@ -5,7 +5,6 @@ ring through the regulator: band cover, lock point gain and supply ripple
 .include spice/ldo.spice
 .include spice/ring.spice
 .include spice/outbuf.spice
-.include spice/divider.spice
 
 * supply, ripple switched on for the last run
 vsupply vsup 0 {vdd}
@@ -33,16 +32,23 @@ cw_osc osc 0 10f
 xbuf osc vreg clk_out vdd 0 outbuf
 cw_clk clk_out 0 30f
 cload clk_out 0 200f
-vresetb resetb 0 0
-xdiv clk_out 0 0 0 0 vdd fb resetb vdd 0 divider
-cw_fb fb 0 12f
+* divider clock input as a kit inverter, 7 um of nfet and 5 um of pfet gate at L 0.15 as in its
+* first cells
+xdivn divload clk_out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdivp divload clk_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cdivload divload 0 5f
 
 * band code from logic on the rippled supply, a select at vdd clears its bit
-* The selects are pulses, so one run steps the code from 0 to 15, bit k toggling every 2^k segments.
-vsel0 sel0 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
-vsel1 sel1 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
-vsel2 sel2 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
-vsel3 sel3 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+* The selects are pulses behind 1 kohm, so one run steps the code from 0 to 15, bit k toggling
+* every 2^k segments.
+vsel0 select0 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel1 select1 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel2 select2 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+vsel3 select3 0 pulse({vdd} {vdd} 0 50p 50p 1n 2n)
+rsel0 select0 sel0 1k
+rsel1 select1 sel1 1k
+rsel2 select2 sel2 1k
+rsel3 select3 sel3 1k
 xbn0 b0 sel0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp0 b0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xbn1 b1 sel1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -66,12 +72,14 @@ let vcalh = v(xlf.vcalh)
 echo "vcall_v = $&vcall"
 echo "vcalm_v = $&vcalm"
 echo "vcalh_v = $&vcalh"
-save v(osc) v(clk_out) i(vring)
+save v(osc) v(clk_out) v(vreg) i(vring)
 
 * band sweeps at VCAL low, mid and high
-* Each run settles for 30 ns at code 0, then holds every code for one segment and reads
-* two periods from 1 ns after the code changes. A segment holds three periods of the slowest
-* band at its voltage, and the step gives the fastest band about 50 steps a period.
+* Each run settles for 30 ns at code 0, then holds every code for one segment and reads two
+* periods from 1.3 ns after the code changes. A segment holds three periods of the slowest band
+* at its voltage with 10% to spare at ff_1v89_105, and the step gives the fastest band about 50
+* steps a period. The bits change 100 ps apart and 3.7 ps off the time step grid, because an edge
+* that meets another edge or a grid point within rounding stops the run with a time step too small.
 let settle = 30e-9
 let flow = vector(16) * 0
 let fmid = vector(16) * 0
@@ -85,30 +93,30 @@ while sweep < 3
   end
   if sweep eq 1
     let volts = vcalm
-    let segment = 7.5e-9
+    let segment = 8.5e-9
     let tstep = 12.5e-12
   end
   if sweep eq 2
     let volts = vcalh
-    let segment = 6e-9
+    let segment = 7e-9
     let tstep = 10e-12
   end
   alter vset dc = $&volts
   let half = volts / 2
   set level = "$&half"
-  let delay = settle + segment
+  let delay = settle + segment + 3.7e-12
   let width = segment - 50e-12
   let period = 2 * segment
   alter @vsel0[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 2 * segment
+  let delay = settle + 2 * segment + 103.7e-12
   let width = 2 * segment - 50e-12
   let period = 4 * segment
   alter @vsel1[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 4 * segment
+  let delay = settle + 4 * segment + 203.7e-12
   let width = 4 * segment - 50e-12
   let period = 8 * segment
   alter @vsel2[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 8 * segment
+  let delay = settle + 8 * segment + 303.7e-12
   let width = 8 * segment - 50e-12
   let period = 16 * segment
   alter @vsel3[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
@@ -118,7 +126,7 @@ while sweep < 3
   set run = $curplot
   let measured = vector(16) * 0
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let start = {$results}.settle + $code * {$results}.segment + 1e-9
+    let start = {$results}.settle + $code * {$results}.segment + 1.3e-9
     meas tran first when v(osc)=$level rise=1 td=$&start
     meas tran last when v(osc)=$level rise=3 td=$&start
     let measured[$code] = 2 / (last - first)
@@ -219,14 +227,16 @@ wrdata ring_bands.txt f_low f_mid f_high
 setplot $results
 
 * supply ripple at the lock point, 20 mV at 10 MHz, 200 steps of the 800 MHz period
-* The divider runs, and four whole ripple periods follow 30 ns of start-up.
+* Four whole ripple periods follow 30 ns of start-up.
 alter vset dc = $&lock
-alter vresetb dc = $&supply
 alter @vripple[sin] = [ 0 0.02 10meg ]
 tran 6.25p 430n 0 6.25p
 meas tran ring_current avg i(vring) from=30n to=430n
+meas tran vreg_mean avg v(vreg) from=30n to=430n
 let ring_power = 1e3 * {$results}.supply * ring_current
+let vreg_offset = 1e3 * (vreg_mean - {$results}.lock)
 echo "ring_power_mw = $&ring_power"
+echo "vreg_offset_mv = $&vreg_offset"
 wrdata ring_ripple.txt v(clk_out) v(osc)
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"unable to open|no such vector|could not find a valid modelname", re.I | re.M)
-VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.I | re.M)
+VALUE = re.compile(r"^[ \t]*([a-z_]\w*)[ \t]*=[ \t]*([-+]?[0-9.]+(?:e[-+]?\d+)?)(?:[ \t].*)?$", re.I | re.M)
 
 
 class SimulationError(RuntimeError):
