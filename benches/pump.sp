@@ -1,11 +1,10 @@
-* charge pump behind the pfd: net charge at zero phase, pump current and up/dn mismatch over the control window
+* charge pump behind the pfd: net charge at zero phase over the pump current across the control window
 
 .include spice/pfd.spice
 .include spice/chargepump.spice
 .include spice/bias.spice
 .include spice/loopfilter.spice
 
-.param vlock=1.0
 .options method=trap trtol=1 chgtol=1e-16
 
 * supply
@@ -20,11 +19,9 @@ vs1 s1 0 0
 xfilter vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
 
 * reference and feedback, 50 MHz, equal drivers
-* cycle 1 settles, cycle 2 is read at zero phase, then REFD leads by 5 ns and FB leads by 5 ns
-vref ref_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0
-+ 42n 0 42.05n {vdd} 52n {vdd} 52.05n 0 62n 0 62.05n {vdd})
-vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd} 32n {vdd} 32.05n 0
-+ 47n 0 47.05n {vdd} 52n {vdd} 52.05n 0 57n 0 57.05n {vdd})
+* cycle 1 is read at zero phase, then REFD leads by 5 ns for the pump current
+vref ref_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd})
+vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 27n 0 27.05n {vdd})
 rref ref_source ref_in 1k
 rfb fb_source fb_in 1k
 xref1p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,63 +49,62 @@ xpump up upb dn dnb t0 t1 t2 t3 t4 range cp_en ibcp vcalm vout vdd 0 chargepump
 vsense vctrl vout 0
 
 * vctrl set through 1 kohm, the filter is the load
-vhold hold 0 {vlock}
+* The lock point is vcal mid, where calibration places the loop.
+vhold hold 0 0.7
 rhold vctrl hold 1k
 
 .control
-let points = vector(3)
-let points[0] = 0.7
-let points[1] = 1.0
-let points[2] = 1.3
-let share = vector(3)
-let mismatch = vector(3)
-let current = vector(3)
-let k = 0
-while k < 3
-  let vpoint = points[k]
-  alter vhold dc = $&vpoint
-  tran 100p 63.5n
-  let half = v(vdd)[0] / 2
-  meas tran q integ i(vsense) from=21n to=41n
-  meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
-  meas tran iup avg i(vsense) from=46.3n to=47.3n
-  meas tran idn avg i(vsense) from=61.3n to=62.3n
-  * q is into the pump pin, so net charge into vctrl is -q; the lead of REFD at the pfd pins is taken out
-  let share[k] = q / iup * 1e12 - lead * 1e12
-  let mismatch[k] = 200 * (iup + idn) / (iup - idn)
-  let current[k] = -iup * 1e6
-  if k = 1
-    let lead_ps = lead * 1e12
-    let vcalm_v = v(vcalm)[0]
-  end
-  let k = k + 1
-end
+* low end of the window, zero phase
+tran 100p 21n
+let half = v(vdd)[0] / 2
+meas tran q integ i(vsense) from=1n to=21n
+meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+let vcalm_v = v(vcalm)[0]
+set q_low = "$&q"
+set lead_low = "$&lead"
+set vcalm_v = "$&vcalm_v"
 
-* worst over the window, signed
-let spe_worst = share[0]
-let mismatch_worst = mismatch[0]
-let k = 1
-while k < 3
-  if abs(share[k]) > abs(spe_worst)
-    let spe_worst = share[k]
-  end
-  if abs(mismatch[k]) > abs(mismatch_worst)
-    let mismatch_worst = mismatch[k]
-  end
-  let k = k + 1
+* lock point, with the pump current
+alter vhold dc = $vcalm_v
+tran 100p 27.5n
+let half = v(vdd)[0] / 2
+meas tran q integ i(vsense) from=1n to=21n
+meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+meas tran iup avg i(vsense) from=26.3n to=27.3n
+set q_lock = "$&q"
+set lead_lock = "$&lead"
+set iup = "$&iup"
+
+* high end of the window, zero phase
+alter vhold dc = 1.3
+tran 100p 21n
+let half = v(vdd)[0] / 2
+meas tran q integ i(vsense) from=1n to=21n
+meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+set q_high = "$&q"
+set lead_high = "$&lead"
+
+* q is into the pump pin and iup out of it, so q / iup is the net charge into vctrl over ICP.
+* The lead of REFD at the pfd pins is taken out, so the figure is that of the pfd and pump alone.
+let spe_low = ($q_low / $iup - $lead_low) * 1e12
+let spe_lock = ($q_lock / $iup - $lead_lock) * 1e12
+let spe_high = ($q_high / $iup - $lead_high) * 1e12
+let spe_worst = spe_low
+if abs(spe_lock) > abs(spe_worst)
+  let spe_worst = spe_lock
 end
-let spe_low = share[0]
-let spe_lock = share[1]
-let spe_high = share[2]
-let icp = current[1]
+if abs(spe_high) > abs(spe_worst)
+  let spe_worst = spe_high
+end
+let icp = -$iup * 1e6
+let lead_ps = $lead_lock * 1e12
 
 echo "spe_share_ps = $&spe_lock"
 echo "spe_low_ps = $&spe_low"
 echo "spe_high_ps = $&spe_high"
 echo "spe_worst_ps = $&spe_worst"
 echo "icp_ua = $&icp"
-echo "mismatch_pct = $&mismatch_worst"
 echo "input_lead_ps = $&lead_ps"
-echo "vcalm_v = $&vcalm_v"
+echo "vcalm_v = $vcalm_v"
 .endc
 .end

@@ -39,6 +39,7 @@ RING_WINDOW = 20e-9
 PRESET_TOLERANCE = 0.001
 MAX_STEP = 25e-12
 SETTLING_MAX_STEP = 1e-9
+PLACEMENT_TOLERANCE = 30e-12
 DIVIDER_INPUT = 10e-15
 
 # nodes preset at the start of each run
@@ -216,18 +217,32 @@ def pulse(start):
     return f"vsrc refsrc 0 pulse(0 {{vdd}} {start:.9g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
 
 
-def held_off(setup, name, band, trim, range_bit, vctrl, cycles, stand_ins=None):
-    """Run with the pump held off and return the first reference start, the REFD and the FB edges."""
-    first = 0.5 * T_REF
+def held_off(setup, name, band, trim, range_bit, vctrl, start, cycles, stand_ins=None):
+    """Run with the pump held off and return the REFD and the FB edges."""
     stop = (cycles + 1.5) * T_REF
-    body = [pulse(first), "rref refsrc ref 200", "cload clk_out 0 200f", top(band, trim, range_bit),
+    body = [pulse(start), "rref refsrc ref 200", "cload clk_out 0 200f", top(band, trim, range_bit),
             presets(vctrl, kick=stand_ins is None),
             ".control", "run", f"wrdata {name}.txt v(xtop.refd) v(fb)", ".endc"]
     step = MAX_STEP if stand_ins is None else SETTLING_MAX_STEP
     simulate(setup, name, deck(setup, f"{name}, pump held off", body,
                                f".tran 10p {stop:.6g} 0 {step:.3g}{setup.start}", stand_ins))
     t, values = waves.read_wrdata(setup.folder / f"{name}.txt", ["refd", "fb"])
-    return first, measure.crossings(t, values["refd"], setup.vdd / 2), measure.crossings(t, values["fb"], setup.vdd / 2)
+    return measure.crossings(t, values["refd"], setup.vdd / 2), measure.crossings(t, values["fb"], setup.vdd / 2)
+
+
+def place_reference(setup, name, band, trim, range_bit, vctrl, step, preset_cycles, rounds, stand_ins=None):
+    """Reference start and pump enable for the step. The PFD's pulses move VCTRL a little even with
+    the pump off, so FB depends on where the reference lies: the placement is repeated from its own
+    result until it stands still."""
+    start = 0.5 * T_REF
+    for round in range(rounds):
+        refd, fb = held_off(setup, f"{name}_preset{round}", band, trim, range_bit, vctrl, start, preset_cycles + 1, stand_ins)
+        placed, enable, _ = reference_timing(start, refd, fb, step, preset_cycles)
+        moved = (placed - start + T_REF / 2) % T_REF - T_REF / 2
+        start = placed
+        if abs(moved) < PLACEMENT_TOLERANCE:
+            break
+    return start, enable
 
 
 def reference_timing(first, refd, fb, step, preset_cycles, period=T_REF):
@@ -258,8 +273,7 @@ def closed(setup, name, band, trim, range_bit, vctrl, start, enable, stop, stand
 
 
 def settling_run(setup, band, trim, range_bit, vctrl, fit):
-    first, refd, fb = held_off(setup, "settling_preset", band, trim, range_bit, vctrl, SETTLING_PRESET_CYCLES + 1, fit)
-    start, enable, _ = reference_timing(first, refd, fb, STEP, SETTLING_PRESET_CYCLES)
+    start, enable = place_reference(setup, "settling", band, trim, range_bit, vctrl, STEP, SETTLING_PRESET_CYCLES, 3, fit)
     t, values = closed(setup, "settling", band, trim, range_bit, vctrl, start, enable, enable + T_REF + SETTLE, fit)
     return settling_figures(setup, t, values, enable)
 
@@ -280,8 +294,8 @@ def settling_figures(setup, t, values, enable):
 
 def transistor_run(setup, band, trim, range_bit, vctrl, phase):
     """Ten reference cycles on transistors alone from the settled VCTRL, REFD ahead of its lock phase."""
-    first, refd, fb = held_off(setup, "transistor_preset", band, trim, range_bit, vctrl, TRANSISTOR_PRESET_CYCLES + 1)
-    start, enable, _ = reference_timing(first, refd, fb, phase + TRANSISTOR_STEP, TRANSISTOR_PRESET_CYCLES)
+    start, enable = place_reference(setup, "transistor", band, trim, range_bit, vctrl, phase + TRANSISTOR_STEP,
+                                    TRANSISTOR_PRESET_CYCLES, 1)
     stop = enable + (TRANSISTOR_CYCLES + 0.5) * T_REF
     t, values = closed(setup, "transistor", band, trim, range_bit, vctrl, start, enable, stop)
     return transistor_figures(setup, t, values, enable, phase)
@@ -344,5 +358,5 @@ def main(argv=None):
     if not args.settling_only:
         report(transistor_run(setup, band, trim, range_bit, settled["vctrl_lock_v"], settled["spe_ps"] * 1e-12))
     report({"calibration_seconds": sum(seconds for name, seconds in setup.cpu.items() if not name.startswith(("settling", "transistor"))),
-            "settling_seconds": setup.cpu["settling_preset"] + setup.cpu["settling"],
-            "transistor_seconds": setup.cpu.get("transistor_preset", 0) + setup.cpu.get("transistor", 0)})
+            "settling_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("settling")),
+            "transistor_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("transistor"))})

@@ -3,8 +3,6 @@
 * enable
 XMENN enb CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter, minimum
 XMENP enb CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter, minimum
-XMBPASS nbe CP_EN IBCP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes the IBCP gate voltage, carries no dc
-XMBOFF nbe enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the buffer tail off
 
 * unit reference, vcalm across the resistor
 * The reference stays on while CP_EN is low, so the pump is ready a few tens of ns after enable.
@@ -99,7 +97,9 @@ XMSDN VOUT dn2 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.
 XMSDD dump dn1 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from dump, matches XMSDN
 
 * replica buffer, dump follows vout
-XMBT bt nbe VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x IBCP, 80 uA, twice the largest ICP
+* The buffer stays on while CP_EN is low. Switched off, it let dump, upc and dnc float to the rail,
+* and the first pulses after enable carried that charge into VOUT.
+XMBT bt IBCP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8x IBCP, 80 uA, twice the largest ICP
 XMBIN1 b1 VOUT bt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for the 0.6 V floor, gm/ID 17 at L 1
 XMBIN2 dump dump bt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMBIN1
 XMBLA b1 b1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt for the 1.3 V ceiling, gm/ID 11 at L 1

@@ -1,2 +1,185 @@
 .subckt dtc IN OUT D0 D1 D2 D3 D4 D5 D6 L0 L1 L2 L3 IBDTC VDD VSS
+
+* input and phases
+XMin1n in_b IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ input buffer, light load on the reference
+XMin1p in_b IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
+XMin2n early in_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the toggle, latch and gate inputs
+XMin2p early in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
+XMdl1n early_b early VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl1p early_b early VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl2n early_d early_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl2p early_d early_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl3n mid_b early_d VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl3p mid_b early_d VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl4n mid mid_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl4p mid mid_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl5n mid_1 mid VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl5p mid_1 mid VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl6n mid_2 mid_1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl6p mid_2 mid_1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl7n late_b mid_2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl7p late_b mid_2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMdl8n late late_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMdl8p late late_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMjoina join_b in_b join_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic, stacked pair at twice minimum
+XMjoinb join_stack mid_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its pair
+XMjoinc join_b in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+XMjoind join_b mid_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+* the ramp runs from one gate after the join switch opens until the output has fired
+XMruna run_x0 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three-high stack, wide for a sharp start
+XMrunb run_x1 early_b run_x0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as above
+XMrunc run OUT run_x1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as above
+XMrund run in_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+XMrune run early_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+XMrunf run OUT VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+XMparkn park run VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ complement of the run gate
+XMparkp park run VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
+XMchga charge_x in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ two-high stack at twice minimum
+XMchgb charge late_b charge_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as above
+XMchgc charge in_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+XMchgd charge late_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-down
+XMchgba charge_b early chgb_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the 20 um precharge pmos
+XMchgbb chgb_stack late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
+XMchgbc charge_b early VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel pull-up
+XMchgbd charge_b late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel pull-up
+XMreln release mid VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fans out to seven drivers
+XMrelp release mid VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
+
+* code latches, transparent while late is high, and bottom-plate drivers
+XMlat0a lat_p0 D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat0b code_b0 late_b lat_p0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat0c code_b0 late lat_n0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat0d lat_n0 D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv0a bottom0 release drv0_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ width grows as root 2 a bit, settles 2^0 units well inside 8 ns
+XMdrv0b drv0_stack code_b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its pair
+XMdrv0c bottom0 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-up
+XMdrv0d bottom0 code_b0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-up
+XMlat1a lat_p1 D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat1b code_b1 late_b lat_p1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat1c code_b1 late lat_n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat1d lat_n1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv1a bottom1 release drv1_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ width grows as root 2 a bit, settles 2^1 units well inside 8 ns
+XMdrv1b drv1_stack code_b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ as its pair
+XMdrv1c bottom1 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.59 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ parallel pull-up
+XMdrv1d bottom1 code_b1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.59 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ parallel pull-up
+XMlat2a lat_p2 D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat2b code_b2 late_b lat_p2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat2c code_b2 late lat_n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat2d lat_n2 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv2a bottom2 release drv2_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ width grows as root 2 a bit, settles 2^2 units well inside 8 ns
+XMdrv2b drv2_stack code_b2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
+XMdrv2c bottom2 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+XMdrv2d bottom2 code_b2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
+XMlat3a lat_p3 D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat3b code_b3 late_b lat_p3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat3c code_b3 late lat_n3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat3d lat_n3 D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv3a bottom3 release drv3_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ width grows as root 2 a bit, settles 2^3 units well inside 8 ns
+XMdrv3b drv3_stack code_b3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ as its pair
+XMdrv3c bottom3 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.19 nf=1 ad=0.3451 as=0.3451 pd=2.96 ps=2.96 $ parallel pull-up
+XMdrv3d bottom3 code_b3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.19 nf=1 ad=0.3451 as=0.3451 pd=2.96 ps=2.96 $ parallel pull-up
+XMlat4a lat_p4 D4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat4b code_b4 late_b lat_p4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat4c code_b4 late lat_n4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat4d lat_n4 D4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv4a bottom4 release drv4_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ width grows as root 2 a bit, settles 2^4 units well inside 8 ns
+XMdrv4b drv4_stack code_b4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as its pair
+XMdrv4c bottom4 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel pull-up
+XMdrv4d bottom4 code_b4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel pull-up
+XMlat5a lat_p5 D5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat5b code_b5 late_b lat_p5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat5c code_b5 late lat_n5 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat5d lat_n5 D5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv5a bottom5 release drv5_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.76 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ width grows as root 2 a bit, settles 2^5 units well inside 8 ns
+XMdrv5b drv5_stack code_b5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.76 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ as its pair
+XMdrv5c bottom5 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ parallel pull-up
+XMdrv5d bottom5 code_b5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ parallel pull-up
+XMlat6a lat_p6 D6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
+XMlat6b code_b6 late_b lat_p6 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat6c code_b6 late lat_n6 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat6d lat_n6 D6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMdrv6a bottom6 release drv6_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ width grows as root 2 a bit, settles 2^6 units well inside 8 ns
+XMdrv6b drv6_stack code_b6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ as its pair
+XMdrv6c bottom6 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ parallel pull-up
+XMdrv6d bottom6 code_b6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ parallel pull-up
+
+* capacitor dac, unit 10 fF
+XC0 vcap VSS sky130_fd_pr__cap_mim_m3_1 W=33 L=33 $ 2.2 pF, sets the start of code 0 near 0.7 vdd
+XCu0 vcap bottom0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit, 10 fF
+XCu1 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=2 m=2 $ 2^1 units of 10 fF
+XCu2 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=4 m=4 $ 2^2 units of 10 fF
+XCu3 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=8 m=8 $ 2^3 units of 10 fF
+XCu4 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=16 m=16 $ 2^4 units of 10 fF
+XCu5 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=32 m=32 $ 2^5 units of 10 fF
+XCu6 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=64 m=64 $ 2^6 units of 10 fF
+XMpre vcap charge_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ precharge settles 4 pF to 0.1 mV in 6 ns
+XMpren vcap charge VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos half of the gate, helps only far from vdd
+
+* ramp
+XMjoin ramp join_b vcap VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt so it passes 1.1 V at ss cold
+XMrun ramp run tail VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch and cascode, same size as the park switch
+XMpark VDD park tail VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the discharge device saturated between ramps
+XMdis tail gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four units of the sense device, gm/ID 6 at L 2, tt table
+XMclra ramp fire clr VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears the ramp after firing, speeds the crossing
+XMclrb clr charge VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+XCf ramp VSS sky130_fd_pr__cap_mim_m3_1 W=6.8 L=6.8 $ 95 fF, most of the ramp capacitance, so the lsb is a capacitor ratio
+
+* threshold inverter and output buffer
+XMthn fire ramp VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the threshold near 0.9 V at every corner with the lvt pmos
+XMthp fire ramp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so the threshold holds at ss cold
+XMbuf1n fire_b fire VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the threshold inverter
+XMbuf1p fire_b fire VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMbuf2n OUT fire_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the phase detector input
+XMbuf2p OUT fire_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nmos for a symmetric edge
+
+* load bank, a high bit turns its group off
+XMload0 L0 ramp L0 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate unit of 1.8 fF
+XMload1 L1 ramp L1 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ 2^1 gate units of 1.8 fF
+XMload2 L2 ramp L2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ 2^2 gate units of 1.8 fF
+XMload3 L3 ramp L3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ 2^3 gate units of 1.8 fF
+
+* switched-capacitor reference, two capacitors take turns on the sense node
+XMtgla toggle early tog_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum size
+XMtglb toggle in_b tog_m VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMtgl1n tog_mb tog_m VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMtgl1p tog_mb tog_m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMtglc tog_mb in_b tog_s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum size
+XMtgld tog_mb early tog_s VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMtgl2n toggle_b tog_s VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMtgl2p toggle_b tog_s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMtgl3n toggle toggle_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMtgl3p toggle toggle_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XCs1 sc1 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
+XMcon1 sc1 toggle_b sense VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects to the sense node for one period
+XMcop1 sc1 toggle sense VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pmos half for the top of the sawtooth
+XMrca1 rc_a1 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge while the reference is high
+XMrcb1 rc_b1 late_b rc_a1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts after the sample switch opens
+XMrcc1 sc1 toggle_b rc_b1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
+XMsma1 sc1 toggle sm1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
+XMsmb1 sm1 mid_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while the reference is low
+XCs2 sc2 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
+XMcon2 sc2 toggle sense VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects to the sense node for one period
+XMcop2 sc2 toggle_b sense VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pmos half for the top of the sawtooth
+XMrca2 rc_a2 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge while the reference is high
+XMrcb2 rc_b2 late_b rc_a2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts after the sample switch opens
+XMrcc2 sc2 toggle rc_b2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
+XMsma2 sc2 toggle_b sm2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
+XMsmb2 sm2 mid_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while the reference is low
+XMhold VSS held VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 19 fF hold, a sixth of the sampled capacitor
+XMsense sense gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6 at L 2, tt table, same unit as the discharge device
+
+* error amplifier, degenerated pmos pair, integrates into the gate capacitor
+XMbias tail_bias IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ mirrors IBDTC at 0.4 for 4 uA, gm/ID 9 at L 2, tt table
+XMbiasd tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 2, tt table
+XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
+XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
+XMdegen src_a VSS src_b VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 400 kOhm, lowers the loop gain to 0.3 a cycle
+XMina mirror held src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9 at L 1, tt table, lvt for headroom at 0.6 V input
+XMinb gate vref src_b VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its pair
+XMmira mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at L 2, tt table
+XMmirb gate mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its pair
+XMcgate VSS gate VSS VSS sky130_fd_pr__nfet_01v8 L=11 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 1 pF, holds the gate through each ramp
+XMcref VSS vref VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, keeps the divider still
+XR1 VDD vref VSS sky130_fd_pr__res_xhigh_po_0p35 L=66 $ two thirds of the divider, 1.2 uA
+XR2 vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=33 $ one third, vref = vdd/3
 .ends dtc

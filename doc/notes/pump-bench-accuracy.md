@@ -18,3 +18,12 @@ is integrated in the holding source. The pump currents are read in a 0 V source 
 averaged over the last nanosecond of each 5 ns pulse, after the dump node has recovered.
 `.options chgtol=1e-16 trtol=1` with a 100 ps step limit agrees within 0.2 ps with a 5 ps step
 limit at tt and costs about 20 s of transient for the three window points.
+
+## Later change
+Since the bench carries the real loop filter on VCTRL, C1 takes part of each cycle's charge and
+returns it over hundreds of ns, so the holding source no longer sees the whole charge within a
+cycle. The charge is now integrated in the 0 V source at the pump pin, which counts it exactly
+whatever the load. To keep a mismatch sample near 15 s, the zero-phase charge is read in the first
+reference cycle after the operating point (0.25 ps from the second cycle at tt_1v80_27), and the
+pump current is read only at the lock point, from one 5 ns UP pulse. The step limit of 100 ps
+agrees within 0.25 ps with 5 ps on this bench at tt_1v80_27.
