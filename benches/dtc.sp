@@ -1,0 +1,70 @@
+dtc code sweep and supply steps, reference and output edges written for dtc_post.py
+
+.include spice/dtc.spice
+.include spice/pfd.spice
+
+* supplies, the dtc on its own source so its current can be read
+* both step 10 mV up, then 10 mV down, after the sweep; the loop needs about ten cycles to follow
+vdtc vdd_dtc 0 pwl(0 {vdd} 3.116u {vdd} 3.1161u {vdd+0.01} 3.416u {vdd+0.01} 3.4161u {vdd-0.01})
+vrest vdd 0 pwl(0 {vdd} 3.116u {vdd} 3.1161u {vdd+0.01} 3.416u {vdd+0.01} 3.4161u {vdd-0.01})
+
+* reference at 50 MHz through a kit inverter pair
+vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
+XRN1 ref_mid ref_src 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP1 ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN2 ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* code: 25 cycles at 0, then one step a cycle to 127, each set 15 ns after a reference rise
+* bit k is a pulse train of period 2^(k+1) cycles; the step sources then hold every bit high
+vc0 c0a 0 pulse(0 {vdd} 496n 100p 100p 19.9n 40n 64)
+vc1 c1a 0 pulse(0 {vdd} 516n 100p 100p 39.9n 80n 32)
+vc2 c2a 0 pulse(0 {vdd} 556n 100p 100p 79.9n 160n 16)
+vc3 c3a 0 pulse(0 {vdd} 636n 100p 100p 159.9n 320n 8)
+vc4 c4a 0 pulse(0 {vdd} 796n 100p 100p 319.9n 640n 4)
+vc5 c5a 0 pulse(0 {vdd} 1116n 100p 100p 639.9n 1280n 2)
+vc6 c6a 0 pulse(0 {vdd} 1756n 100p 100p 1279.9n 2560n 1)
+vh0 c0b c0a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh1 c1b c1a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh2 c2b c2a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh3 c3b c3a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh4 c4b c4a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh5 c5b c5a pwl(0 0 3.036u 0 3.0361u {vdd})
+vh6 c6b c6a pwl(0 0 3.036u 0 3.0361u {vdd})
+rc0 c0b d0 1k
+rc1 c1b d1 1k
+rc2 c2b d2 1k
+rc3 c3b d3 1k
+rc4 c4b d4 1k
+rc5 c5b d5 1k
+rc6 c6b d6 1k
+
+* load code 8, the design value
+vl load_on 0 0
+vh load_off 0 {vdd}
+rl0 load_on l0 1k
+rl1 load_on l1 1k
+rl2 load_on l2 1k
+rl3 load_off l3 1k
+
+* IBDTC line as the bias block makes it
+ibias vdd ibdtc 10u
+XB ibdtc ibdtc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xdtc ref out d0 d1 d2 d3 d4 d5 d6 l0 l1 l2 l3 ibdtc vdd_dtc 0 dtc
+xpfd out 0 up upb dn dnb phase_ok vdd 0 pfd
+
+* the output edge must be resolved to a fraction of a picosecond, so the step follows
+* a tight truncation limit rather than a fixed count per cycle
+.options method=trap trtol=0.1
+.control
+tran 20p 3.712u 0 200p
+meas tran supply_current avg i(vdtc) from=0.5u to=3.0u
+meas tran supply_level avg v(vdd_dtc) from=0.5u to=3.0u
+let power_uw = -supply_current * supply_level * 1e6
+print power_uw
+set wr_singlescale
+set wr_vecnames
+wrdata dtc.dat v(vdd) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+.endc
+.end

@@ -62,7 +62,17 @@ stand in `signoff/pending`, each with its reason, and CI prints that list before
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
 | `pump` | ngspice deck | net charge at zero phase over the pump current, over the control window; 30 mismatch samples at typical |
 | `dtc` | ngspice deck | range, smallest step, best-fit INL, code-127 edge time, supply sensitivity over 128 codes |
-| `loop` | command | calibration as the logic does it, then the whole transistor deck from a 1 ns phase step: lock error, static phase error, power, reference spur |
+| `loop` | command | calibration as the logic does it from the corner's own ring and pump runs, then the two runs below: lock error, static phase error, power, reference spur |
+
+The whole transistor deck needs 154 to 211 s of CPU for 100 ns, so a settled 1 ns phase step
+would take 70 to 95 minutes a corner. The loop bench is therefore built in the two-run form that
+the specification allows. The settling run keeps bias, DTC, PFD, pump, loop filter and regulator
+as transistors, with the ring, output buffer and divider as stand-ins fitted to the corner's own
+ring runs (`behavioural/oscillator.spice`), and gives the lock error, the static phase error and
+the settling time of a 1 ns step. The transistor run has every block as transistors for ten
+reference cycles, started at the settled VCTRL with REFD a little ahead, and gives the FB count,
+the sign of the correction, the power and the reference spur. Each figure in the results table
+names its run.
 
 The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `pfd`, `divider`, `outbuf`)
 are design benches without rows.

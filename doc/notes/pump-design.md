@@ -10,8 +10,11 @@ feeds the pmos mirror of the UP source, so ICP = (8 + TRIM) × VCALM / 0.95 V µ
 
 The switch pairs are driven from UP and DN only, through local inverter chains with equal stage
 loads, so the charge window does not depend on the skew of UPB and DNB (see the switch drive note).
-CP_EN low cuts the dac from the mirror, pulls both mirror gates to their rails and switches off the
-buffer tail. The resistor loop stays biased from IBCP, so the pump is ready within tens of ns.
+CP_EN low cuts the dac from the mirror and pulls both mirror gates to their rails. The resistor
+loop and the replica buffer stay biased from IBCP, so the dump node, and with it both cascode
+drains, sit at VCTRL while the pump is off and nothing is dumped into the filter at enable (see the
+enable note). The sources need a few hundred ns to reach their current after enable at low trim,
+because the mirror gates charge from the mirror current.
 
 | port | use |
 |---|---|
@@ -25,28 +28,48 @@ buffer tail. The resistor loop stays biased from IBCP, so the pump is ready with
 
 ## Results
 
-Scratch runs of the pump bench deck with a stand-in phase detector of kit flip-flops (the block's
-own phase detector had not landed), schematic, VCALM 0.95 V, trim 13, RANGE low. The ss and ff runs
-used the kit's ss and ff sections without the resistor corners.
+Testbench pump (schematic): the block's own phase detector driven at 50 MHz by two equal kit
+inverter pairs behind 1 kΩ, the real bias block for IBCP, and VCALM from the real loop filter with
+CAL_EN low, so the unit current follows the corner. VOUT drives the filter and is set through
+1 kΩ. The share is the net charge at the pump pin in one zero-phase cycle over ICP, positive into
+VOUT, less any lead of REFD at the phase detector pins. The lock point is VCAL mid, where
+calibration places the loop. Trim 13, RANGE low.
 
-| corner | ICP (µA) | share at 0.7 / 1.0 / 1.3 V (ps) | worst UP-DN mismatch (%) |
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| tt, 1.80 V, 27 °C | 21.1 | 17.5 / 11.6 / 0.8 | −0.78 |
-| ss, 1.71 V, −40 °C | 21.9 | 16.2 / 8.6 / −14.6 | −0.65 |
-| ff, 1.89 V, 105 °C | 19.6 | 23.1 / 22.4 / 6.3 | −1.05 |
+| VCALM, lock point (V) | 0.944 | 1.089 | 0.818 |
+| ICP at the lock point (µA) | 21.05 | 21.80 | 20.30 |
+| share at 0.7 V (ps) | 3.2 | 10.2 | −0.6 |
+| share at the lock point (ps) | 1.0 | 0.8 | 1.5 |
+| share at 1.3 V (ps) | 2.7 | −12.6 | 14.9 |
+| sigma of the lock share, 30 mismatch samples (ps) | 8.9 | 13.1 | 6.3 |
 
-The share is the net charge at zero phase over ICP, positive into VOUT. With ideal-edged 290 ps
-pulses behind 1 kΩ in place of the phase detector, twelve mismatch samples at tt (VCTRL 1.0 V)
-gave a sigma of 5.0 ps about a mean of 9.8 ps (the dummy gate loads were nfet_01v8 in that run).
-The ff share at the lock voltage (22 ps, 9% of a 240 ps reset pulse) is over the 12 ps that the
-static phase error budget gives the systematic part, and is open. The dc UP and DN currents agree within 0.1% from
-0.5 to 1.4 V at tt, so the share comes from switching and not from the sources.
+A mismatch sample takes 12 to 16 s alone on one thread. Removing or adding devices reorders the
+random draws of every sample, so the sigma moves by about 10% from one netlist to the next
+(9.7 ps at tt_1v80_27 before the enable change, which left the enabled circuit unchanged).
 
-| trim at tt (dc, VCTRL 1.0 V) | RANGE 0 (µA) | RANGE 1 (µA) |
+The window ends follow the replica buffer's systematic offset, which moves the dump node from
++13 mV to −3 mV against VCTRL from 0.6 to 1.35 V at tt_1v80_27 (+8.5 to −9 mV at ss_1v71_n40,
++18 to +3 mV at ff_1v89_105, dc scratch runs, schematic). The offset comes from the unequal
+drain voltages of the buffer's input pair and mirror. At the lock point it partly cancels the
+switch charge, so removing it alone would, by the regression below, move the lock share to about
+−4 ps at tt_1v80_27 rather than lower it.
+
+Near zero phase the pump charge grows by about 1.4 ICP per ps of input lead (tt_1v80_27, scratch,
+schematic), because the phase detector's pulse widths grow by 1.2 ps per ps. The closed loop
+therefore settles at about 0.7 of the share.
+
+In twelve scratch mismatch samples at tt_1v80_27 (schematic) the difference between the UP and DN
+widths at the phase detector pins had a sigma of 4.9 ps, the pump's drive chains added 2.3 ps to
+the switch windows, and the buffer offset had a sigma of 2.2 mV (about 1 ps per mV). The phase
+detector's width mismatch is the largest part of the pump row's sigma.
+
+| trim at tt (dc, VCTRL 1.0 V, VCALM 0.95 V) | RANGE 0 (µA) | RANGE 1 (µA) |
 |---|---|---|
 | 0 | 7.83 | 3.93 |
 | 13 | 20.98 | 10.53 |
 | 31 | 38.57 | 19.45 |
 
-With CP_EN low less than 30 pA flows into VOUT at tt. The pump draws 301 µA at trim 31 and 62 µA
-disabled.
+With UP and DN low, 0.1 pA flows at VOUT at tt_1v80_27 and 2.5 pA at ff_1v89_105, enabled or not
+(VOUT 0.94 V, schematic). The pump draws 251 µA at trim 31 and
+136 µA disabled (tt_1v80_27, schematic, IBCP from a 10 µA diode).
