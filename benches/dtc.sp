@@ -1,7 +1,6 @@
 dtc code sweep and supply steps, reference and output edges written for dtc_post.py
 
 .include spice/dtc.spice
-.include spice/pfd.spice
 
 * supplies, the dtc on its own source so its current can be read
 * both step 10 mV up, then 10 mV down, after the sweep; the loop needs about ten cycles to follow
@@ -52,7 +51,13 @@ ibias vdd ibdtc 10u
 XB ibdtc ibdtc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xdtc ref out d0 d1 d2 d3 d4 d5 d6 l0 l1 l2 l3 ibdtc vdd_dtc 0 dtc
-xpfd out 0 up upb dn dnb phase_ok vdd 0 pfd
+
+* load: the phase detector's REFD input stage, as drawn in spice/pfd.spice; the whole detector
+* costs five times the run time and adds nothing to the load on out
+XPI1 pfd_in out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNI1 pfd_in out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPI2 pfd_ck pfd_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNI2 pfd_ck pfd_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * the output edge must be resolved to a fraction of a picosecond, so the step follows
 * a tight truncation limit rather than a fixed count per cycle

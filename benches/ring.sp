@@ -58,8 +58,12 @@ xbp2 b2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 xbn3 b3 sel3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbp3 b3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* kick, so every run oscillates from its first nanosecond
-.ic v(osc)=0
+* kick
+* A current drawn from OSC holds the ring in the operating point and is released in 10 ps at the
+* start of every run. It is set so that the held ring draws its own mean running current, so the
+* regulator starts settled. A ring held by an initial condition draws about three times that,
+* and the regulator's lag-lead and supply-cancel nodes then take about 1 us to recover.
+ikick osc 0 dc 2.7m pulse(2.7m 0 0 10p 10p 1 2)
 .options method=trap
 
 .control
@@ -72,146 +76,239 @@ let vcalh = v(xlf.vcalh)
 echo "vcall_v = $&vcall"
 echo "vcalm_v = $&vcalm"
 echo "vcalh_v = $&vcalh"
-save v(osc) v(clk_out) v(vreg) i(vring)
+save v(osc) v(clk_out) v(vreg) v(vctrl) i(vring)
 
-* band sweeps at VCAL low, mid and high
-* Each run settles for 30 ns at code 0, then holds every code for one segment and reads two
+* runs: 0 to 2 band sweeps at VCAL low, mid and high, 3 and 4 gain, 5 supply ripple
+* Each sweep settles for 15 ns at code 0, then holds every code for one segment and reads two
 * periods from 1.3 ns after the code changes. A segment holds three periods of the slowest band
 * at its voltage with 10% to spare at ff_1v89_105, and the step gives the fastest band about 50
 * steps a period. The bits change 100 ps apart and 3.7 ps off the time step grid, because an edge
 * that meets another edge or a grid point within rounding stops the run with a time step too small.
-let settle = 30e-9
+let settle = 15e-9
 let flow = vector(16) * 0
 let fmid = vector(16) * 0
 let fhigh = vector(16) * 0
-let sweep = 0
-while sweep < 3
-  if sweep eq 0
+let offsets = vector(16) * 0
+let worst = vector(3) * 0
+let target = 800e6
+let choice = 0
+let load = 2.7e-3
+let loaded = 0.93
+let kick = 2.5e-3
+let job = 0
+while job < 6
+  if job eq 0
     let volts = vcall
     let segment = 12e-9
     let tstep = 20e-12
   end
-  if sweep eq 1
+  if job eq 1
     let volts = vcalm
     let segment = 8.5e-9
     let tstep = 12.5e-12
   end
-  if sweep eq 2
+  if job eq 2
     let volts = vcalh
     let segment = 7e-9
     let tstep = 10e-12
   end
-  alter vset dc = $&volts
-  let half = volts / 2
-  set level = "$&half"
-  let delay = settle + segment + 3.7e-12
-  let width = segment - 50e-12
-  let period = 2 * segment
-  alter @vsel0[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 2 * segment + 103.7e-12
-  let width = 2 * segment - 50e-12
-  let period = 4 * segment
-  alter @vsel1[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 4 * segment + 203.7e-12
-  let width = 4 * segment - 50e-12
-  let period = 8 * segment
-  alter @vsel2[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let delay = settle + 8 * segment + 303.7e-12
-  let width = 8 * segment - 50e-12
-  let period = 16 * segment
-  alter @vsel3[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
-  let tstop = settle + 16 * segment
-  tran $&tstep $&tstop 0 $&tstep
+  if job lt 3
+    let tstop = settle + 16 * segment
+  end
 
-  set run = $curplot
-  let measured = vector(16) * 0
-  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let start = {$results}.settle + $code * {$results}.segment + 1.3e-9
-    meas tran first when v(osc)=$level rise=1 td=$&start
-    meas tran last when v(osc)=$level rise=3 td=$&start
-    let measured[$code] = 2 / (last - first)
+  * band search at VCAL mid, a bit kept while the band still reaches 800 MHz (32 counts of 32)
+  * then the lock point, log-linear between the calibration points of the chosen band
+  if job eq 3
+    let choice = 0
+    foreach bit 8 4 2 1
+      let trial = choice + $bit
+      if fmid[trial] ge target
+        let choice = trial
+      end
+    end
+    echo "lock_band = $&choice"
+    let low = flow[choice]
+    let middle = fmid[choice]
+    let high = fhigh[choice]
+    if middle ge target
+      let slope = ln(middle / low) / (vcalm - vcall)
+    else
+      let slope = ln(high / middle) / (vcalh - vcalm)
+    end
+    let guess = vcalm + ln(target / middle) / slope
+    let below = guess - 0.01
+    let above = guess + 0.01
+    let volts = below
+    let tstep = 25e-12
+    let tstop = 20e-9
+  end
+  if job eq 4
+    let volts = above
+  end
+
+  * 20 mV at 10 MHz on the supply, 200 steps of the 800 MHz period
+  * The specification gives 20 mV of ripple without saying peak or peak-to-peak, and the run
+  * takes it as the amplitude (40 mV pp). Four whole ripple periods follow 20 ns of start-up.
+  * The post script takes a cubic trend of the TIE against edge index out of the window, fitted
+  * together with the ripple frequency and its second and third harmonics, so only drift goes.
+  if job eq 5
+    let volts = lock
+    let tstep = 6.25e-12
+    let tstop = 20e-9 + 4 / 10e6
+  end
+
+  * first estimate of the ring current, the last one scaled as VCTRL to the power 3.6
+  let load = load * exp(3.6 * ln(volts / loaded))
+  let loaded = volts
+
+  * band code, stepped in a sweep and held at the chosen band after it
+  if job lt 3
+    let delay = settle + segment + 3.7e-12
+    let width = segment - 50e-12
+    let period = 2 * segment
+    alter @vsel0[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+    let delay = settle + 2 * segment + 103.7e-12
+    let width = 2 * segment - 50e-12
+    let period = 4 * segment
+    alter @vsel1[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+    let delay = settle + 4 * segment + 203.7e-12
+    let width = 4 * segment - 50e-12
+    let period = 8 * segment
+    alter @vsel2[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+    let delay = settle + 8 * segment + 303.7e-12
+    let width = 8 * segment - 50e-12
+    let period = 16 * segment
+    alter @vsel3[pulse] = [ $&supply 0 $&delay 50p 50p $&width $&period ]
+  else
+    let bit = choice - 2 * floor(choice / 2)
+    let select = supply * (1 - bit)
+    alter @vsel0[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+    let bit = floor(choice / 2) - 2 * floor(choice / 4)
+    let select = supply * (1 - bit)
+    alter @vsel1[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+    let bit = floor(choice / 4) - 2 * floor(choice / 8)
+    let select = supply * (1 - bit)
+    alter @vsel2[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+    let bit = floor(choice / 8)
+    let select = supply * (1 - bit)
+    alter @vsel3[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
+  end
+  if job eq 5
+    alter @vripple[sin] = [ 0 0.02 10meg ]
+  end
+
+  * passes 0 and 1 measure the ring's mean current, pass 2 is the run itself
+  * Before each pass the kick is corrected once from an operating point, which brings the held
+  * ring's current within about 1% of the estimate. A short run started from a current 0.2 mA
+  * off reads VREG about 5 mV off and its own current 5% off, so the estimate is taken twice.
+  let pass = 0
+  while pass < 3
+    alter vset dc = $&volts
+    alter ikick dc = $&kick
+    alter @ikick[pulse] = [ $&kick 0 0 10p 10p 1 2 ]
+    op
+    set held = $curplot
+    let corrected = {$results}.kick + {$results}.load - i(vring)
+    setplot $results
+    let kick = {$held}.corrected
+    if kick lt 0
+      let kick = 0
+    end
+    destroy $held
+    alter ikick dc = $&kick
+    alter @ikick[pulse] = [ $&kick 0 0 10p 10p 1 2 ]
+
+    if pass lt 2
+      tran 20p 10n 0 20p
+      meas tran drawn avg i(vring) from=4n to=10n
+      set held = $curplot
+      setplot $results
+      let load = {$held}.drawn
+      destroy $held
+    else
+      tran $&tstep $&tstop 0 $&tstep
+    end
+    set run = $curplot
+    setplot $results
+    let pass = pass + 1
+  end
+
+  set number = "$&job"
+  setplot $run
+  let offset = v(vreg) - v(vctrl)
+  if $number lt 3
+    let measured = vector(16) * 0
+    let shift = vector(16) * 0
+    let half = {$results}.volts / 2
+    set level = "$&half"
+    foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let start = {$results}.settle + $code * {$results}.segment + 1.3e-9
+      meas tran first when v(osc)=$level rise=1 td=$&start
+      meas tran last when v(osc)=$level rise=3 td=$&start
+      meas tran apart avg offset from=$&first to=$&last
+      let measured[$code] = 2 / (last - first)
+      let shift[$code] = apart
+    end
+  end
+  if $number gt 2
+    if $number lt 5
+      let half = {$results}.volts / 2
+      set level = "$&half"
+      meas tran first when v(osc)=$level rise=6
+      meas tran last when v(osc)=$level rise=12
+      meas tran apart avg offset from=$&first to=$&last
+      let frequency = 6 / (last - first)
+    end
   end
   setplot $results
-  if sweep eq 0
+
+  * worst VREG less VCTRL at the reading times of each sweep
+  if job lt 3
+    let offsets = {$run}.shift
+    let top = vecmax(offsets)
+    let bottom = vecmin(offsets)
+    if abs(bottom) gt abs(top)
+      let top = bottom
+    end
+    let worst[job] = 1e3 * top
+  end
+  if job eq 0
     let flow = {$run}.measured
   end
-  if sweep eq 1
+  if job eq 1
     let fmid = {$run}.measured
   end
-  if sweep eq 2
+  if job eq 2
     let fhigh = {$run}.measured
   end
-  destroy $run
-  let sweep = sweep + 1
-end
 
-* band search at VCAL mid, a bit kept while the band still reaches 800 MHz (32 counts of 32)
-let target = 800e6
-let choice = 0
-foreach bit 8 4 2 1
-  let trial = choice + $bit
-  if fmid[trial] ge target
-    let choice = trial
+  * gain from the runs 10 mV either side
+  if job eq 3
+    let fbelow = {$run}.frequency
+    let shift_below = {$run}.apart
   end
+  if job eq 4
+    let fabove = {$run}.frequency
+    let shift_above = {$run}.apart
+    let kvco = (fabove - fbelow) / (above - below) / target
+    let lock = guess + ln(target / sqrt(fabove * fbelow)) / (ln(fabove / fbelow) / (above - below))
+    let gain_offset = 500 * (shift_below + shift_above)
+    echo "kvco_per_v = $&kvco"
+    echo "lock_vctrl_v = $&lock"
+    echo "gain_offset_mv = $&gain_offset"
+  end
+  if job lt 5
+    destroy $run
+  end
+  let job = job + 1
 end
-echo "lock_band = $&choice"
 
-* chosen band held
-let bit = choice - 2 * floor(choice / 2)
-let select = supply * (1 - bit)
-alter @vsel0[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
-let bit = floor(choice / 2) - 2 * floor(choice / 4)
-let select = supply * (1 - bit)
-alter @vsel1[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
-let bit = floor(choice / 4) - 2 * floor(choice / 8)
-let select = supply * (1 - bit)
-alter @vsel2[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
-let bit = floor(choice / 8)
-let select = supply * (1 - bit)
-alter @vsel3[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
-
-* lock point, log-linear between the calibration points of the chosen band
-let low = flow[choice]
-let middle = fmid[choice]
-let high = fhigh[choice]
-if middle ge target
-  let slope = ln(middle / low) / (vcalm - vcall)
-else
-  let slope = ln(high / middle) / (vcalh - vcalm)
-end
-let guess = vcalm + ln(target / middle) / slope
-
-* gain from two runs 10 mV either side
-let below = guess - 0.01
-alter vset dc = $&below
-let half = below / 2
-set level = "$&half"
-tran 25p 30n 0 25p
-meas tran first when v(osc)=$level rise=6
-meas tran last when v(osc)=$level rise=12
-let frequency = 6 / (last - first)
-set run = $curplot
-setplot $results
-let fbelow = {$run}.frequency
-destroy $run
-
-let above = guess + 0.01
-alter vset dc = $&above
-let half = above / 2
-set level = "$&half"
-tran 25p 30n 0 25p
-meas tran first when v(osc)=$level rise=6
-meas tran last when v(osc)=$level rise=12
-let frequency = 6 / (last - first)
-set run = $curplot
-setplot $results
-let fabove = {$run}.frequency
-destroy $run
-
-let kvco = (fabove - fbelow) / (above - below) / target
-let lock = guess + ln(target / sqrt(fabove * fbelow)) / (ln(fabove / fbelow) / (above - below))
-echo "kvco_per_v = $&kvco"
-echo "lock_vctrl_v = $&lock"
+let low_offset = worst[0]
+let mid_offset = worst[1]
+let high_offset = worst[2]
+echo "band_offset_low_mv = $&low_offset"
+echo "band_offset_mid_mv = $&mid_offset"
+echo "band_offset_high_mv = $&high_offset"
 
 * band table for the post script
 setplot new
@@ -224,17 +321,13 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 7
 wrdata ring_bands.txt f_low f_mid f_high
-setplot $results
 
-* supply ripple at the lock point, 20 mV at 10 MHz, 200 steps of the 800 MHz period
-* Four whole ripple periods follow 30 ns of start-up.
-alter vset dc = $&lock
-alter @vripple[sin] = [ 0 0.02 10meg ]
-tran 6.25p 430n 0 6.25p
-meas tran ring_current avg i(vring) from=30n to=430n
-meas tran vreg_mean avg v(vreg) from=30n to=430n
+* ripple run, VREG less VCTRL over the window
+setplot $run
+meas tran ring_current avg i(vring) from=20n to=420n
+meas tran vreg_mean avg offset from=20n to=420n
 let ring_power = 1e3 * {$results}.supply * ring_current
-let vreg_offset = 1e3 * (vreg_mean - {$results}.lock)
+let vreg_offset = 1e3 * vreg_mean
 echo "ring_power_mw = $&ring_power"
 echo "vreg_offset_mv = $&vreg_offset"
 wrdata ring_ripple.txt v(clk_out) v(osc)

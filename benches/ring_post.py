@@ -4,11 +4,13 @@ import sys
 
 import numpy as np
 
-from regstrobe.measure import crossings, frequency, tie_pp
+from regstrobe.measure import crossings, frequency
 
 BANDS = 16
 RIPPLE_HZ = 10e6
 RIPPLE_PERIODS = 4
+RIPPLE_HARMONICS = 3
+TREND_DEGREE = 3
 
 
 def read_table(path, columns, minimum_rows):
@@ -73,10 +75,14 @@ def overlaps(f_low, f_high):
 
 
 def ripple_tie(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
-    """Peak-to-peak TIE of the rising edges over the last whole ripple periods of a record.
+    """TIE of the rising edges over the last whole ripple periods of a record, less a slow trend.
 
-    Returns (tie_pp, frequency) in seconds and hertz. Edges are read at the middle of the
-    signal's swing in that window.
+    The edge times are fitted by least squares with a cubic in the edge index together with
+    sine and cosine terms at the ripple frequency and its harmonics, and only the cubic is
+    taken away. The linear part is the ideal clock. The square and cube remove what is left of
+    the regulator's settling without touching the ripple's response at any phase. Edges are read
+    at the middle of the signal's swing in the window. Returns (edges, tie, trend), with tie
+    positive where an edge is late and trend the nonlinear part of the cubic, in seconds.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -88,7 +94,27 @@ def ripple_tie(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
     edges = crossings(t[inside], v[inside], level, "rise")
     if edges.size < 3 * periods:
         raise ValueError(f"only {edges.size} rising edges in the ripple window")
-    return tie_pp(edges), frequency(edges)
+
+    index = np.arange(edges.size)
+    scaled = 2 * index / (edges.size - 1) - 1
+    trend_columns = [scaled**power for power in range(TREND_DEGREE + 1)]
+    ripple_columns = []
+    for harmonic in range(1, RIPPLE_HARMONICS + 1):
+        angle = 2 * np.pi * harmonic * ripple_hz * (edges - edges[0])
+        ripple_columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(trend_columns + ripple_columns)
+    origin = edges[0]
+    fit, *_ = np.linalg.lstsq(basis, edges - origin, rcond=None)
+    trend = basis[:, : TREND_DEGREE + 1] @ fit[: TREND_DEGREE + 1]
+    tie = edges - origin - trend
+    line = np.polyval(np.polyfit(index, trend, 1), index)
+    return edges, tie, trend - line
+
+
+def ripple_tie_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
+    """Peak-to-peak ripple TIE, mean frequency and peak-to-peak of the trend taken away."""
+    edges, tie, trend = ripple_tie(t, v, ripple_hz, periods)
+    return float(np.ptp(tie)), frequency(edges), float(np.ptp(trend))
 
 
 def main(arguments):
@@ -103,10 +129,11 @@ def main(arguments):
     print(f"overlap_min_pct = {np.min(overlaps(f_low, f_high)):.2f}")
 
     record = read_table(os.path.join(directory, "ring_ripple.txt"), 3, 1000)
-    clock_tie, clock_frequency = ripple_tie(record[:, 0], record[:, 1])
-    ring_tie, _ = ripple_tie(record[:, 0], record[:, 2])
+    clock_tie, clock_frequency, clock_trend = ripple_tie_pp(record[:, 0], record[:, 1])
+    ring_tie, _, _ = ripple_tie_pp(record[:, 0], record[:, 2])
     print(f"supply_tie_pp_ps = {clock_tie * 1e12:.2f}")
     print(f"ring_tie_pp_ps = {ring_tie * 1e12:.2f}")
+    print(f"tie_trend_pp_ps = {clock_trend * 1e12:.2f}")
     print(f"ripple_clock_mhz = {clock_frequency / 1e6:.2f}")
 
 

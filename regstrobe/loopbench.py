@@ -40,6 +40,7 @@ PRESET_TOLERANCE = 0.001
 MAX_STEP = 25e-12
 SETTLING_MAX_STEP = 1e-9
 PLACEMENT_TOLERANCE = 30e-12
+TRANSISTOR_MINUTES = 25
 DIVIDER_INPUT = 10e-15
 
 # nodes preset at the start of each run
@@ -103,7 +104,7 @@ def presets(vctrl, kick=True):
     return ".ic " + " ".join(nodes + [f"v({RING_KICK})=0"] * kick)
 
 
-def simulate(setup, name, text, minutes=60):
+def simulate(setup, name, text, minutes=40):
     """Run a deck and keep the CPU time that ngspice spent on it."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = ngspice.run(text, setup.folder, name, minutes)
@@ -268,7 +269,8 @@ def closed(setup, name, band, trim, range_bit, vctrl, start, enable, stop, stand
             top(band, trim, range_bit, cp_en="cp_en"), presets(vctrl, kick=stand_ins is None),
             ".control", "run", f"wrdata {name}.txt v(xtop.refd) v(fb) v(clk_out) i(vdd) v(xtop.vctrl)", ".endc"]
     step = MAX_STEP if stand_ins is None else SETTLING_MAX_STEP
-    simulate(setup, name, deck(setup, f"{name}, closed loop", body, f".tran 10p {stop:.9g} 0 {step:.3g}{setup.start}", stand_ins))
+    minutes = TRANSISTOR_MINUTES if stand_ins is None else 40
+    simulate(setup, name, deck(setup, f"{name}, closed loop", body, f".tran 10p {stop:.9g} 0 {step:.3g}{setup.start}", stand_ins), minutes)
     return waves.read_wrdata(setup.folder / f"{name}.txt", ["refd", "fb", "clk_out", "idd", "vctrl"])
 
 
@@ -356,7 +358,14 @@ def main(argv=None):
     settled["preset_error_pct"] = (vctrl - settled["vctrl_lock_v"]) / settled["vctrl_lock_v"] * 100
     report(settled)
     if not args.settling_only:
-        report(transistor_run(setup, band, trim, range_bit, settled["vctrl_lock_v"], settled["spe_ps"] * 1e-12))
+        # a failed transistor run is printed as such and listed among the open items, so that the
+        # settling run's figures still reach their rows
+        try:
+            report(transistor_run(setup, band, trim, range_bit, settled["vctrl_lock_v"], settled["spe_ps"] * 1e-12))
+            report({"transistor_run_ok": 1})
+        except (ngspice.SimulationError, ValueError) as problem:
+            print(f"transistor run stopped: {problem}", file=sys.stderr)
+            report({"transistor_run_ok": 0})
     report({"calibration_seconds": sum(seconds for name, seconds in setup.cpu.items() if not name.startswith(("settling", "transistor"))),
             "settling_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("settling")),
             "transistor_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("transistor"))})

@@ -11,23 +11,37 @@ ring_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(ring_post)
 
 
-def clock(f_clock=800e6, rise_tie=10e-12, fall_tie=30e-12, f_ripple=10e6, stop=460e-9, step=2e-12):
-    """Square wave with TIE of peak rise_tie on its rising edges and fall_tie on its falling ones.
+def clock(f_clock=800e6, rise_tie=10e-12, fall_tie=30e-12, f_ripple=10e6, stop=460e-9, step=2e-12,
+          phase=0.0, drift=None):
+    """Square wave whose rising edges carry a TIE of peak rise_tie and falling edges fall_tie.
 
-    The TIE is a cosine from the start of the last four ripple periods, so it has no linear
-    part there and its peak-to-peak is exactly twice the amplitude.
+    The TIE is a cosine of the given phase from the start of the last four ripple periods, plus
+    drift(time) on both edges, so with no drift its peak-to-peak is exactly twice the peak.
     """
     period = 1 / f_clock
     count = int(stop / period) - 1
     n = np.arange(1, count)
     start = stop - 4 / f_ripple
-    rises = n * period + rise_tie * np.cos(2 * np.pi * f_ripple * (n * period - start))
-    falls = (n + 0.5) * period + fall_tie * np.cos(2 * np.pi * f_ripple * ((n + 0.5) * period - start))
+
+    def late(times, peak):
+        shift = peak * np.cos(2 * np.pi * f_ripple * (times - start) + phase)
+        return times + shift + (drift(times) if drift else 0)
+
+    rises = late(n * period, rise_tie)
+    falls = late((n + 0.5) * period, fall_tie)
     ramp = 20e-12
     times = np.column_stack([rises - ramp, rises + ramp, falls - ramp, falls + ramp]).ravel()
     values = np.tile([0.0, 1.8, 1.8, 0.0], n.size)
     t = np.arange(0, stop, step)
     return t, np.interp(t, times, values, left=0.0, right=0.0)
+
+
+def settling(times):
+    """Phase drift of a clock whose frequency settles 0.5% with a 1 us time constant.
+
+    Over the window this is about 1.5 ns of TIE, of which 80 ps is not a straight line.
+    """
+    return -0.005 * 1e-6 * (1 - np.exp(-times / 1e-6))
 
 
 def write_bands(path, f_low, f_mid, f_high, header=True):
@@ -93,15 +107,46 @@ def test_unequal_limit_lists_fail():
 
 def test_tie_of_rising_edges_known_amplitude():
     t, v = clock(rise_tie=10e-12, fall_tie=30e-12)
-    tie, frequency = ring_post.ripple_tie(t, v)
+    tie, frequency, trend = ring_post.ripple_tie_pp(t, v)
     assert tie == pytest.approx(20e-12, rel=0.02)
     assert frequency == pytest.approx(800e6, rel=1e-4)
+    assert trend < 0.5e-12
 
 
 def test_tie_scales_with_amplitude():
     t, v = clock(rise_tie=5e-12, fall_tie=30e-12)
-    tie, _ = ring_post.ripple_tie(t, v)
+    tie, _, _ = ring_post.ripple_tie_pp(t, v)
     assert tie == pytest.approx(10e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5, np.pi / 2, 2.0, np.pi])
+def test_tie_at_every_ripple_phase(phase):
+    # a sine over whole periods tilts a plain least-squares line by up to 15% of its peak
+    t, v = clock(rise_tie=10e-12, fall_tie=10e-12, phase=phase)
+    tie, _, _ = ring_post.ripple_tie_pp(t, v)
+    assert tie == pytest.approx(20e-12, rel=0.03)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.7, np.pi / 2])
+def test_settling_drift_is_removed(phase):
+    t, v = clock(rise_tie=10e-12, fall_tie=10e-12, phase=phase, drift=settling)
+    tie, _, trend = ring_post.ripple_tie_pp(t, v)
+    assert tie == pytest.approx(20e-12, rel=0.03)
+    assert trend > 50e-12
+
+
+def test_quadratic_drift_is_removed():
+    t, v = clock(rise_tie=10e-12, fall_tie=10e-12, drift=lambda times: 300e-12 * (times / 460e-9) ** 2)
+    tie, _, _ = ring_post.ripple_tie_pp(t, v)
+    assert tie == pytest.approx(20e-12, rel=0.03)
+
+
+def test_tie_is_positive_for_late_edges():
+    t, v = clock(rise_tie=10e-12, fall_tie=10e-12, phase=0.7, drift=settling)
+    edges, tie, _ = ring_post.ripple_tie(t, v)
+    start = t[-1] - 4 / 10e6
+    expected = 10e-12 * np.cos(2 * np.pi * 10e6 * (edges - start) + 0.7)
+    assert np.max(np.abs(tie - expected)) < 1.5e-12
 
 
 def test_tie_uses_only_the_last_four_ripple_periods():
@@ -109,7 +154,7 @@ def test_tie_uses_only_the_last_four_ripple_periods():
 
     # a large phase step early in the record lies outside the window
     v = np.where(t < 50e-9, np.roll(v, 200), v)
-    tie, _ = ring_post.ripple_tie(t, v)
+    tie, _, _ = ring_post.ripple_tie_pp(t, v)
     assert tie == pytest.approx(20e-12, rel=0.02)
 
 
@@ -123,6 +168,13 @@ def test_flat_record_fails():
     t = np.arange(0, 460e-9, 5e-12)
     with pytest.raises(ValueError):
         ring_post.ripple_tie(t, np.zeros_like(t))
+
+
+def test_record_with_nan_fails():
+    t, v = clock()
+    v[len(v) - 5000] = np.nan
+    with pytest.raises(ValueError):
+        ring_post.ripple_tie(t, v)
 
 
 # files
@@ -169,7 +221,8 @@ def test_main_prints_the_figures(tmp_path, capsys):
     f_low, f_mid, f_high = bands()
     write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
     t, v = clock(rise_tie=10e-12, fall_tie=30e-12, step=5e-12)
-    rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e} {b / 2:.6e}" for a, b in zip(t, v)]
+    _, ring = clock(rise_tie=30e-12, fall_tie=10e-12, step=5e-12)
+    rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e} {c / 2:.6e}" for a, b, c in zip(t, v, ring)]
     (tmp_path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
 
     ring_post.main(["ring_post.py", str(tmp_path)])
@@ -183,11 +236,29 @@ def test_main_prints_the_figures(tmp_path, capsys):
     top, bottom = 1.8 * 0.96, 1.0
     assert figures["overlap_min_pct"] == pytest.approx(100 * (top - bottom) / ((top + bottom) / 2), abs=0.01)
     assert figures["supply_tie_pp_ps"] == pytest.approx(20, rel=0.02)
+    assert figures["ring_tie_pp_ps"] == pytest.approx(60, rel=0.02)
     assert figures["ripple_clock_mhz"] == pytest.approx(800, rel=1e-4)
-    assert not math.isnan(figures["ring_tie_pp_ps"])
+    assert figures["tie_trend_pp_ps"] < 0.5
 
 
 def test_main_without_a_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         ring_post.main(["ring_post.py"])
+
+
+def test_missing_ripple_file_fails(tmp_path):
+    f_low, f_mid, f_high = bands()
+    write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
+    with pytest.raises(OSError):
+        ring_post.main(["ring_post.py", str(tmp_path)])
+
+
+def test_garbled_ripple_file_fails(tmp_path):
+    f_low, f_mid, f_high = bands()
+    write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
+    t, v = clock(step=5e-12)
+    rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e}" for a, b in zip(t, v)]
+    (tmp_path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(ValueError):
+        ring_post.main(["ring_post.py", str(tmp_path)])

@@ -1,0 +1,27 @@
+# DTC current reference: regulating the sawtooth
+
+## Seen
+The first switched-capacitor reference compared the sense node itself with a divided supply, so
+the amplifier saw the whole sawtooth of the sense node. On the scratch tuning bench (codes 0 and
+127 alternating, supply stepped 10 mV each way) the code-127 delay moved -4 to -8 ps per mV at
+tt_1v80_27, and with the sawtooth referred to 0.7 VDD the nmos input pair ran out of headroom at
+start-up and the gate crept up for microseconds.
+
+## Cause
+A differential pair driven by a sawtooth of about 1 V regulates some nonlinear average of it, and
+that average moved with the supply and the corner, so the current was not proportional to VDD.
+The start-up stall came from the output node sitting below the tail of the nmos pair, which then
+conducted backwards.
+
+## Fix
+The capacitor leaving the sense node holds the end voltage of its period for the whole low phase
+of REF, so it is sampled onto a 19 fF hold node, and the amplifier compares that voltage with
+VDD/3. The charge taken per period is then exactly Csc (VDD - VDD/3). The sampled voltage sits near
+0.6 V, so a pmos lvt pair with an nmos mirror load serves it and its output reaches every gate
+voltage the corners need. The code-127 supply sensitivity on the same bench came down to -0.03 to
++0.3 ps/mV over tt, ss and ff.
+
+Two smaller failures on the way: nmos sample switches could not pass the 1.8 V start-up level to
+a 1.08 V reference (fixed by the lower reference), and a res_xhigh_po degeneration resistor let the
+operating point converge to a node at -2.6 kV through the model's voltage coefficient, so the
+degeneration is a long triode pmos instead.
