@@ -59,11 +59,11 @@ xbn3 b3 sel3 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1
 xbp3 b3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * kick
-* A current drawn from OSC holds the ring in the operating point and is released in 10 ps at the
-* start of every run. It is set so that the held ring draws its own mean running current, so the
-* regulator starts settled. A ring held by an initial condition draws about three times that,
+* A current drawn from OSC holds the ring in the operating point and is released over 100 ps at
+* the start of every run. It is set so that the held ring draws its own mean running current, so
+* the regulator starts settled. A ring held by an initial condition draws about three times that,
 * and the regulator's lag-lead and supply-cancel nodes then take about 1 us to recover.
-ikick osc 0 dc 2.7m pulse(2.7m 0 0 10p 10p 1 2)
+ikick osc 0 dc 2.7m pulse(2.7m 0 0 100p 100p 1 2)
 .options method=trap
 
 .control
@@ -205,7 +205,7 @@ while job < 6
   while pass < 3
     alter vset dc = $&volts
     alter ikick dc = $&kick
-    alter @ikick[pulse] = [ $&kick 0 0 10p 10p 1 2 ]
+    alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
     op
     set held = $curplot
     let corrected = {$results}.kick + {$results}.load - i(vring)
@@ -216,7 +216,7 @@ while job < 6
     end
     destroy $held
     alter ikick dc = $&kick
-    alter @ikick[pulse] = [ $&kick 0 0 10p 10p 1 2 ]
+    alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
 
     if pass lt 2
       tran 20p 10n 0 20p

@@ -26,14 +26,16 @@ Serious findings
      - serious
      - VCAL tracks the ring's lvt thresholds, KVCO is carried per corner, ICP spans 4 to 39 µA,
        regulator PSRR of 40 dB at 10 MHz.
-     - Ring bench ``kvco_per_v`` at three corners and the loop bench ``kvco_norm_per_v``
-       (schematic). Model rows not yet built.
+     - Loop bench ``kvco_norm_per_v``, schematic: 2.78, 2.80 and 2.79 per volt at tt, ss and
+       ff, and ring bench ``kvco_per_v`` 2.50 at tt. The gain is flat over corners as planned,
+       but above the planned 1.2 to 1.7 window (open item ``kvco_window``). Model rows not yet
+       built.
    * - R2
      - A ring of pfet_01v8 at twice minimum length reached only 0.4 to 0.5 GHz at 1.3 V at
        ss −40 °C.
      - serious
      - nfet_01v8_lvt and pfet_01v8_lvt at minimum length.
-     - ``band_cover_high`` at ss_1v71_n40 on the ring bench (schematic).
+     - ``band_cover_high`` on the ring bench (schematic): 1571 MHz at tt; at ss in CI.
    * - R3
      - FB counted by REF flops aliases, so a locked count reads 0 and band search can't tell fast
        from slow.
@@ -62,22 +64,25 @@ Serious findings
      - serious
      - Discharge current from a switched capacitor clocked by REF, range of 2.0 ns at the
        fastest point, code-127 edge before 0.35 TREF.
-     - DTC bench ``range_ns`` and ``edge127_ns`` at three corners, five samples each in CI
-       (schematic, rows pending until the layout exists).
+     - DTC bench (schematic): range 2.30, 2.41 and 2.22 ns and code-127 edge 3.73, 3.93 and
+       3.71 ns at tt, ss and ff; five samples at tt gave 2.27 to 2.43 ns. The run at ff 1.89 V
+       −40 °C is not recorded. The layout is not drawn yet.
    * - R7
      - The reset pulse of a gate chain reaches 370 ps at ss_1v71_n40, and the PFD's input skew was
        not budgeted, so static phase error came to 44 ps.
      - serious
      - Reset of 250 ps at ss_1v71_n40, split of 12 ps systematic, 3 ps skew and 15 ps for three
        sigma.
-     - ``static_phase_error_loop`` at three corners on the loop bench and
-       ``static_phase_error_pump`` with 30 samples on the pump bench (schematic).
+     - Loop bench settling run (schematic): 11.3, −27.2 and 12.2 ps at tt, ss and ff. Pump
+       bench: sigma 8.9 ps over 30 samples at tt. The goal of the two is unmet (54 ps) and
+       listed; the PFD's UP/DN width mismatch dominates the sigma.
    * - R8
      - The closed loop on transistors was estimated at 20 to 40 CPU minutes a corner.
      - serious
      - Time the deck first, preset VCTRL within 0.5%, faults on short benches.
-     - Loop bench prints ``loop_seconds`` and ``calibration_seconds``; timing note in
-       ``doc/notes``; CI wall time in the README.
+     - 100 ns of the whole deck took 211 s at tt and 154 s at ss, so the loop bench is built in
+       the two-run form; it prints the CPU time of each run, and CI's wall time is in the
+       README.
 
 Minor findings
 --------------

@@ -31,9 +31,9 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | lock error, peak over the last ten cycles (ps) | 12.9 | 33.7 | 31.4 | 100 | loop bench, settling run, schematic |
 | static phase error, DTC at code 0 (ps) | 11.3 | −27.2 | 12.2 | ±30 | loop bench, settling run, schematic |
 | settling of a 1 ns step to 100 ps (µs) | 0.69 | 1.85 | 1.13 | | loop bench, settling run, schematic |
-| power at 800 MHz (mW) | TT_POWER | 8.45 | not run | 20 at tt | loop bench, transistor run, schematic |
-| FB count per cycle, N = 16 | TT_COUNT | 16 | not run | 16 | loop bench, transistor run, schematic |
-| sign of the correction (+1 right) | TT_SIGN | −1 | not run | +1 | loop bench, transistor run, schematic |
+| power at 800 MHz (mW) | not finished | 8.45 | not run | 20 at tt | loop bench, transistor run, schematic |
+| FB count per cycle, N = 16 | not finished | 16 | not run | 16 | loop bench, transistor run, schematic |
+| sign of the correction (+1 right) | not finished | −1 | not run | +1 | loop bench, transistor run, schematic |
 | band, trim, range picked | 7, 1, 0 | 10, 8, 1 | 3, 3, 0 | | loop bench, calibration, schematic |
 | KVCO/f at the lock point (1/V) | 2.78 | 2.80 | 2.79 | 1.2 to 1.7 planned | loop bench, calibration, schematic |
 | pump mismatch share at lock, sigma of 30 samples (ps) | 8.9 | | | 10 | pump bench, schematic |
@@ -43,9 +43,17 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | DTC best-fit INL (LSB) | 0.30 | 0.23 | 0.94 | 2 | dtc bench, schematic |
 | DTC LSB (ps) | 18.1 | 18.9 | 17.4 | | dtc bench, schematic |
 | DTC code-127 edge after REF (ns) | 3.73 | 3.93 | 3.71 | 7 planned | dtc bench, schematic |
-| band cover, low and high (MHz) | 358, 1571 | RING_SS | RING_FF | 550, 800 | ring bench, schematic |
-| least band overlap (%) | 72.1 | | | 5 | ring bench, schematic |
-| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | | | 30 | ring bench, schematic |
+| band cover, low and high (MHz) | 358, 1571 | 360, 2040 | in CI | 550, 800 | ring bench, schematic |
+| least band overlap (%) | 72.1 | 80.9 | in CI | 5 | ring bench, schematic |
+| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | in CI | 30 | ring bench, schematic |
+
+The settling-run and transistor-run figures at tt and ss come from single `signoff sim` runs of
+the loop bench before CI; at tt the transistor run did not finish in 43 minutes, and at ff the
+DTC gave a single REFD edge in the transistor run's held-off cycles, so neither gave power or a
+correction sign. An earlier complete transistor run at tt, with a behavioural DTC (the DTC was
+not drawn yet), gave 7.46 mW, a count of 16 and the right sign. The transistor run is now
+stopped after 15 minutes and its failure printed as `transistor_run_ok = 0`. The ring figures
+at ss come from the ring bench run once in its final form; the CI log holds all three corners.
 
 The DTC figures are one sample at each corner, and at typical five mismatch samples gave a range
 of 2.27 to 2.43 ns and an INL of at most 0.36 LSB. Bandwidth, phase margin, random jitter, lock

@@ -9,7 +9,8 @@ At the fall of REF the gate opens, the ramp node joins vcap through an lvt pmos,
 plates of the unselected groups drop to ground. The charge left on the selected groups and the fixed
 capacitor then sets the start voltage, about 0.61 VDD at code 0 and 0.97 VDD at code 127. On the
 next rise of REF the join switch opens and a switch connects the ramp to the discharge device, so
-the ramp falls at a constant slope from its start voltage. The threshold inverter fires as the
+the ramp falls at a constant slope from its start voltage. The two switches move within a gate of
+each other, and any overlap only removes a fixed charge, the same for every code. The threshold inverter fires as the
 ramp crosses about 0.9 V, and two inverters give OUT a clean 1.8 V edge. Code 0 is the shortest
 delay.
 
@@ -76,7 +77,7 @@ RESULTS_TABLE
 | event | after the REF edge |
 |---|---|
 | join switch opens, ramp isolated | rise + 2 gates |
-| ramp switch closes, discharge starts | rise + 4 gates |
+| ramp switch closes, discharge starts | rise + 2 gates |
 | bottom plates forced high | rise + 7 gates |
 | precharge gate opens onto vcap | rise + 10 gates |
 | ramp cleared and switch parked | after OUT fires |

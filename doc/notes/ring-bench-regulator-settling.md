@@ -20,7 +20,7 @@ run then measured that recovery as TIE.
 ## Fix
 
 The initial condition is replaced by a bench current drawn from OSC, which holds the ring in the
-operating point and is released in 10 ps at the start of each run. Its value is corrected from
+operating point and is released over 100 ps at the start of each run. Its value is corrected from
 an operating point so that the held ring draws the ring's mean running current, and that current
 is measured in two 10 ns runs before each real run. The regulator then starts settled (less than
 0.2 mV of VREG less VCTRL in the first 15 ns in a scratch run at VCAL mid, tt_1v80_27). The post
@@ -39,6 +39,9 @@ sweep and of the gain runs.
   about 0.2 mA off after a large change of VCTRL. The two gain runs then started 5.4 mV apart and
   KVCO/f read 2.03 per volt instead of about 2.8 at tt_1v80_27. The bench now scales the last
   current as VCTRL to the power 3.6 before measuring, and measures twice.
+- A release of the kick in 10 ps stopped one run of the bench at tt_1v80_27 under signoff with
+  a time step too small at the initial time point of a late run, while the same deck run by hand
+  went through. The release now takes 100 ps.
 - Two periods read 1.3 ns after a code change still see the band switching. At code 8, where
   banks 0 to 2 are released and their bottom plates charge to VREG, VREG reads up to 11 mV low at
   VCAL high (tt_1v80_27), about 3% in frequency at that code. The overlap margin is large, so the
