@@ -43,9 +43,9 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | DTC best-fit INL (LSB) | 0.30 | 0.23 | 0.94 | 2 | dtc bench, schematic |
 | DTC LSB (ps) | 18.1 | 18.9 | 17.4 | | dtc bench, schematic |
 | DTC code-127 edge after REF (ns) | 3.73 | 3.93 | 3.71 | 7 planned | dtc bench, schematic |
-| band cover, low and high (MHz) | 358, 1571 | 360, 2040 | in CI | 550, 800 | ring bench, schematic |
-| least band overlap (%) | 72.1 | 80.9 | in CI | 5 | ring bench, schematic |
-| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | in CI | 30 | ring bench, schematic |
+| band cover, low and high (MHz) | 358, 1575 | 360, 2040 | 352, 1227 | 550, 800 | ring bench, schematic |
+| least band overlap (%) | 72.7 | 80.9 | 65.9 | 5 | ring bench, schematic |
+| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | 19.6 | 30 | ring bench, schematic |
 
 The settling-run and transistor-run figures at tt and ss come from single `signoff sim` runs of
 the loop bench before CI; at tt the transistor run did not finish in 43 minutes, and at ff the
@@ -55,8 +55,10 @@ not drawn yet), gave 7.46 mW, a count of 16 and the right sign. The transistor r
 stopped after 15 minutes and its failure printed as `transistor_run_ok = 0`. The ring figures
 at ss come from the ring bench run once in its final form; the CI log holds all three corners.
 
-The DTC figures are one sample at each corner, and at typical five mismatch samples gave a range
-of 2.27 to 2.43 ns and an INL of at most 0.36 LSB. Bandwidth, phase margin, random jitter, lock
+The DTC figures above are the nominal run at each corner. Over the five mismatch samples of the
+sign-off run, one sample at tt and one at ss misfire (ranges of 0.27 and 0.31 ns), and one at ss
+steps back by 14.9 ps with an INL of 2.03 LSB, so the three DTC rows are unmet and listed. The
+ring figures come from the ring bench in its final form at each corner. Bandwidth, phase margin, random jitter, lock
 time and the model's agreement need the phase-domain model, which is not built yet; they stand in
 `signoff/pending` with every other open item.
 

@@ -70,7 +70,31 @@ after a REF rise. At code 127 the supply then steps 10 mV up and 10 mV down, 15 
 post script reads each delay from REF's 50% rise to OUT's 50% rise and pairs it with the code
 latched at the fall before.
 
-RESULTS_TABLE
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ff, 1.89 V, −40 °C |
+|---|---|---|---|---|
+| range, code 127 less code 0 (ns) | 2.298 | 2.407 | 2.226 | 2.212 |
+| step, least-squares slope (ps) | 18.09 | 18.95 | 17.48 | 17.40 |
+| smallest step between neighbours (ps) | 15.0 | 14.2 | 11.0 | 13.1 |
+| best-fit INL (LSB) | 0.28 | 0.21 | 0.85 | 0.40 |
+| code-0 delay (ns) | 1.33 | 1.37 | 1.40 | 1.40 |
+| code-127 edge after REF rises (ns) | 3.63 | 3.78 | 3.62 | 3.61 |
+| supply sensitivity at code 127, settled (ps/mV) | +0.16 | −0.42 | +0.25 | +0.29 |
+| power from VDD (µW) | 234 | 224 | 253 | 232 |
+
+The last column is the DTC's fastest point, run as the ff_1v89_105 corner at −40 °C. Five mismatch
+samples at tt_1v80_27 gave MC_SUMMARY
+
+The supply figure is read once the reference loop has followed the step. During the ten cycles
+it takes, the code-127 delay moves by up to 37 ps for the 20 mV step from +10 to −10 mV, about
+1.8 ps/mV, because the start voltage follows VDD at once and the current only through the loop.
+At ss_1v71_n40 the settled figure misses the 0.3 ps/mV target: the gate delays between IN and the
+ramp switch, and between the threshold inverter and OUT, shrink with VDD faster there than at the
+other corners.
+
+With REF at 40% and 60% duty (scratch tuning bench, codes 0 and 127 alternating) the range moved
+by less than 0.3% from the 50% figure at tt_1v80_27 and ss_1v71_n40.
+
+A bench run takes about 5.5 minutes on one thread (85 000 time points, see the time step note).
 
 ## Timing inside a cycle
 

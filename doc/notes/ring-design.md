@@ -36,6 +36,10 @@ ss_1v71_n40, leaving five bands of margin at either end.
 
 ## Bench
 
+The bench was later changed for the real regulator (held ring at its running current, cubic
+trend removed from the TIE, regulator offsets printed); the ring bench's regulator-settling note
+has its present form and figures, and the paragraphs below describe the first form.
+
 The bench instantiates the bias, the loop filter, the regulator, the ring, the outbuf with 200 fF
 and a kit inverter with the gate width of the divider's clock input (7 µm nfet, 5 µm pfet at
 L = 0.15), with the estimated wire loads of the top level. VCAL low, mid and high

@@ -20,6 +20,10 @@ the start of the run. The regulator's slow recovery from that step belongs to th
 
 ## Fix
 
+The fix that stands is the one in the ring bench's regulator-settling note: the ring is held in
+its operating point by a bench current equal to its running current, so the regulator starts
+settled. The first fix, below, was replaced by it.
+
 None in the ring. The bench gives every run 30 ns before its first reading, which is enough for a
 regulator that settles as a 40 MHz follower, and prints `vreg_offset_mv`, the mean of VREG less
 VCTRL over the ripple window, so a regulator that has not settled shows in the figures. The
