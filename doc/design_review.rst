@@ -65,8 +65,9 @@ Serious findings
      - Discharge current from a switched capacitor clocked by REF, range of 2.0 ns at the
        fastest point, code-127 edge before 0.35 TREF.
      - DTC bench (schematic): range 2.30, 2.41 and 2.22 ns and code-127 edge 3.73, 3.93 and
-       3.71 ns at tt, ss and ff; five samples at tt gave 2.27 to 2.43 ns. The run at ff 1.89 V
-       −40 °C is not recorded. The layout is not drawn yet.
+       3.71 ns at tt, ss and ff. In the sign-off run's mismatch samples one sample at tt and one
+       at ss misfire, so the DTC rows are unmet and listed. The run at ff 1.89 V −40 °C is not
+       recorded. The layout is not drawn yet.
    * - R7
      - The reset pulse of a gate chain reaches 370 ps at ss_1v71_n40, and the PFD's input skew was
        not budgeted, so static phase error came to 44 ps.

@@ -52,8 +52,7 @@ the loop bench before CI; at tt the transistor run did not finish in 43 minutes,
 DTC gave a single REFD edge in the transistor run's held-off cycles, so neither gave power or a
 correction sign. An earlier complete transistor run at tt, with a behavioural DTC (the DTC was
 not drawn yet), gave 7.46 mW, a count of 16 and the right sign. The transistor run is now
-stopped after 15 minutes and its failure printed as `transistor_run_ok = 0`. The ring figures
-at ss come from the ring bench run once in its final form; the CI log holds all three corners.
+stopped after 15 minutes and its failure printed as `transistor_run_ok = 0`.
 
 The DTC figures above are the nominal run at each corner. Over the five mismatch samples of the
 sign-off run, one sample at tt and one at ss misfire (ranges of 0.27 and 0.31 ns), and one at ss
