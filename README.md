@@ -135,4 +135,12 @@ configuration in `signoff/`. CI calls `make test` from `.ci/run`.
 behavioural stand-ins (in `behavioural/`) for every block not named, a design aid that never
 enters sign-off.
 
-CI_TIME
+## CI time
+
+`.ci/run` on a clean clone spends about a minute on installs and the unit tests, then runs
+`signoff run`. In the run made before this release the ring, DTC and pump benches were done
+after about 25 minutes on 8 cores, and the loop bench, the longest, takes 35 to 45 minutes of
+wall time a corner under that load (calibration about a minute, settling run about 15 minutes,
+transistor run up to its 15-minute stop), so a whole run takes about 75 minutes, against the
+30 that CI aims at. That run had not reached its end when this was written, so its wall time is
+not recorded yet.
