@@ -28,9 +28,9 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
-| lock error, peak over the last ten cycles (ps) | 12.9 | 33.7 | 31.4 | 100 | loop bench, settling run, schematic |
-| static phase error, DTC at code 0 (ps) | 11.3 | −27.2 | 12.2 | ±30 | loop bench, settling run, schematic |
-| settling of a 1 ns step to 100 ps (µs) | 0.69 | 1.85 | 1.13 | | loop bench, settling run, schematic |
+| lock error, peak over the last ten cycles (ps) | 19.7 | 34.7 | 11.5 | 100 | loop bench, settling run, schematic |
+| static phase error, DTC at code 0 (ps) | 11.2 | −28.4 | 10.1 | ±30 | loop bench, settling run, schematic |
+| settling of a 1 ns step to 100 ps (µs) | 0.69 | 1.89 | 1.03 | | loop bench, settling run, schematic |
 | power at 800 MHz (mW) | not finished | 8.45 | not run | 20 at tt | loop bench, transistor run, schematic |
 | FB count per cycle, N = 16 | not finished | 16 | not run | 16 | loop bench, transistor run, schematic |
 | sign of the correction (+1 right) | not finished | −1 | not run | +1 | loop bench, transistor run, schematic |
@@ -47,8 +47,9 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | least band overlap (%) | 72.7 | 80.9 | 65.9 | 5 | ring bench, schematic |
 | supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | 19.6 | 30 | ring bench, schematic |
 
-The settling-run and transistor-run figures at tt and ss come from single `signoff sim` runs of
-the loop bench before CI; at tt the transistor run did not finish in 43 minutes, and at ff the
+The settling-run figures come from the `signoff run` of `.ci/run` on a clean clone made before
+this release. The transistor-run figures come from single `signoff sim` runs of the loop bench
+made before the DTC's last change; at tt the transistor run did not finish in 43 minutes, and at ff the
 DTC gave a single REFD edge in the transistor run's held-off cycles, so neither gave power or a
 correction sign. An earlier complete transistor run at tt, with a behavioural DTC (the DTC was
 not drawn yet), gave 7.46 mW, a count of 16 and the right sign. The transistor run is now
