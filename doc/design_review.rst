@@ -74,8 +74,8 @@ Serious findings
      - serious
      - Reset of 250 ps at ss_1v71_n40, split of 12 ps systematic, 3 ps skew and 15 ps for three
        sigma.
-     - Loop bench settling run (schematic): 11.3, −27.2 and 12.2 ps at tt, ss and ff. Pump
-       bench: sigma 8.9 ps over 30 samples at tt. The goal of the two is unmet (54 ps) and
+     - Loop bench settling run (schematic): 11.2, −28.4 and 10.1 ps at tt, ss and ff. Pump
+       bench: sigma 8.9 ps over 30 samples at tt. The goal of the two is unmet (55 ps) and
        listed; the PFD's UP/DN width mismatch dominates the sigma.
    * - R8
      - The closed loop on transistors was estimated at 20 to 40 CPU minutes a corner.
