@@ -31,9 +31,9 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | lock error, peak over the last ten cycles (ps) | 19.7 | 34.7 | 11.5 | 100 | loop bench, settling run, schematic |
 | static phase error, DTC at code 0 (ps) | 11.2 | −28.4 | 10.1 | ±30 | loop bench, settling run, schematic |
 | settling of a 1 ns step to 100 ps (µs) | 0.69 | 1.89 | 1.03 | | loop bench, settling run, schematic |
-| power at 800 MHz (mW) | not finished | 8.45 | not run | 20 at tt | loop bench, transistor run, schematic |
-| FB count per cycle, N = 16 | not finished | 16 | not run | 16 | loop bench, transistor run, schematic |
-| sign of the correction (+1 right) | not finished | −1 | not run | +1 | loop bench, transistor run, schematic |
+| power at 800 MHz (mW) | 7.80 | 8.44 | not run | 20 at tt | loop bench, transistor run, schematic |
+| FB count per cycle, N = 16 | 16 | 16 | not run | 16 | loop bench, transistor run, schematic |
+| sign of the correction (+1 right) | −1 | −1 | not run | +1 | loop bench, transistor run, schematic |
 | band, trim, range picked | 7, 1, 0 | 10, 8, 1 | 3, 3, 0 | | loop bench, calibration, schematic |
 | KVCO/f at the lock point (1/V) | 2.78 | 2.80 | 2.79 | 1.2 to 1.7 planned | loop bench, calibration, schematic |
 | pump mismatch share at lock, sigma of 30 samples (ps) | 8.9 | | | 10 | pump bench, schematic |
@@ -47,13 +47,12 @@ netlists with junction areas and estimated wire loads); nothing is extracted yet
 | least band overlap (%) | 72.7 | 80.9 | 65.9 | 5 | ring bench, schematic |
 | supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | 19.6 | 30 | ring bench, schematic |
 
-The settling-run figures come from the `signoff run` of `.ci/run` on a clean clone made before
-this release. The transistor-run figures come from single `signoff sim` runs of the loop bench
-made before the DTC's last change; at tt the transistor run did not finish in 43 minutes, and at ff the
-DTC gave a single REFD edge in the transistor run's held-off cycles, so neither gave power or a
-correction sign. An earlier complete transistor run at tt, with a behavioural DTC (the DTC was
-not drawn yet), gave 7.46 mW, a count of 16 and the right sign. The transistor run is now
-stopped after 15 minutes and its failure printed as `transistor_run_ok = 0`.
+The loop figures come from the `signoff run` of `.ci/run` on a clean clone made before this
+release. At ff the DTC gave a single REFD edge in the transistor run's held-off cycles, so that
+run gave no power or correction sign and printed `transistor_run_ok = 0`. At tt and ss VCTRL fell
+while REFD led at the start, because the regulator's settling after the ring starts runs the ring
+off its lock frequency; the sign is an open item. The transistor run is stopped after 15 minutes
+of wall time.
 
 The DTC figures above are the nominal run at each corner. Over the five mismatch samples of the
 sign-off run, one sample at tt and one at ss misfire (ranges of 0.27 and 0.31 ns), and one at ss
