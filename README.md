@@ -138,9 +138,7 @@ enters sign-off.
 ## CI time
 
 `.ci/run` on a clean clone spends about a minute on installs and the unit tests, then runs
-`signoff run`. In the run made before this release the ring, DTC and pump benches were done
-after about 25 minutes on 8 cores, and the loop bench, the longest, takes 35 to 45 minutes of
-wall time a corner under that load (calibration about a minute, settling run about 15 minutes,
-transistor run up to its 15-minute stop), so a whole run takes about 75 minutes, against the
-30 that CI aims at. That run had not reached its end when this was written, so its wall time is
-not recorded yet.
+`signoff run` on 8 cores. In the clean-clone run made before this release the loop bench
+results were in after about 50 minutes (its settling run takes about 15 minutes and its
+transistor run up to its 15-minute stop at each corner), and the planted fault's three ring runs
+follow, so a whole run takes about 60 minutes, against the 30 that CI aims at.
