@@ -141,4 +141,4 @@ enters sign-off.
 `signoff run` on 8 cores. In the clean-clone run made before this release the loop bench
 results were in after about 50 minutes (its settling run takes about 15 minutes and its
 transistor run up to its 15-minute stop at each corner), and the planted fault's three ring runs
-follow, so a whole run takes about 60 minutes, against the 30 that CI aims at.
+follow, so a whole run took 56 minutes, against the 30 that CI aims at.
