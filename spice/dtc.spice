@@ -138,12 +138,14 @@ XMload2 L2 ramp L2 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.
 XMload3 L3 ramp L3 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ 2^3 gate units of 1.8 fF
 
 * switched-capacitor reference, two capacitors take turns on the sense node
-XMtgla toggle early tog_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum size
-XMtglb toggle in_b tog_m VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+* the toggle's master and slave follow the non-overlapping charge and release phases, so
+* mismatch cannot make it race through both gates at one edge and stop toggling
+XMtgla toggle charge tog_m VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ master pass gate, minimum size
+XMtglb toggle charge_b tog_m VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMtgl1n tog_mb tog_m VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 XMtgl1p tog_mb tog_m VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
-XMtglc tog_mb in_b tog_s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum size
-XMtgld tog_mb early tog_s VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMtglc tog_mb release tog_s VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slave pass gate, minimum size
+XMtgld tog_mb mid tog_s VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMtgl2n toggle_b tog_s VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 XMtgl2p toggle_b tog_s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 XMtgl3n toggle toggle_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
@@ -155,7 +157,7 @@ XMrca1 rc_a1 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XMrcb1 rc_b1 late_b rc_a1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts after the sample switch opens
 XMrcc1 sc1 toggle_b rc_b1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
 XMsma1 sc1 toggle sm1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
-XMsmb1 sm1 mid_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while the reference is low
+XMsmb1 sm1 late_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ after the swap, shut before the recharge starts
 XCs2 sc2 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
 XMcon2 sc2 toggle sense VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects to the sense node for one period
 XMcop2 sc2 toggle_b sense VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pmos half for the top of the sawtooth
@@ -163,7 +165,7 @@ XMrca2 rc_a2 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.5
 XMrcb2 rc_b2 late_b rc_a2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts after the sample switch opens
 XMrcc2 sc2 toggle rc_b2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
 XMsma2 sc2 toggle_b sm2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
-XMsmb2 sm2 mid_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ while the reference is low
+XMsmb2 sm2 late_b held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ after the swap, shut before the recharge starts
 XMhold VSS held VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 19 fF hold, a sixth of the sampled capacitor
 XMsense sense gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6 at L 2, tt table, same unit as the discharge device
 
@@ -172,7 +174,9 @@ XMbias tail_bias IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 a
 XMbiasd tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 2, tt table
 XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
 XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
-XRD src_a src_b VSS sky130_fd_pr__res_xhigh_po_0p35 L=60 $ 400 kOhm holds the loop gain near 0.3 a cycle at every corner
+* res_high_po rather than res_xhigh_po: the latter's voltage coefficient lets the operating point
+* settle with these floating sources near -2.6 kV in some mismatch samples
+XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=400 $ 400 kOhm holds the loop gain near 0.3 a cycle at every corner
 XMina mirror held src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9 at L 1, tt table, lvt for headroom at 0.6 V input
 XMinb gate vref src_b VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its pair
 XMmira mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at L 2, tt table

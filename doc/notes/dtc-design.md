@@ -30,7 +30,8 @@ slope.
 Its gate comes from a switched-capacitor reference clocked by REF. Two 136 fF capacitors take
 turns on a sense node, each for one period. The one coming on has been recharged to VDD, and the
 sense device, a single unit of the discharge device, drains it during the period. At the end of
-the period the departing capacitor is sampled onto a 19 fF hold node while REF is low, and an
+the period the departing capacitor is sampled onto a 19 fF hold node for the rest of the low
+phase of REF, and an
 error amplifier compares the held voltage with VDD/3 from a res_xhigh_po divider and integrates
 the difference into a 1 pF gate capacitor. The loop therefore sets the sense current to
 (2/3) VDD Csc fREF and the discharge current to four times that, so with the ramp capacitance
@@ -40,18 +41,20 @@ LSB = (Cu / Ctot) (Cramp / (k Csc)) TREF, with k = 8/3.
 
 Supply, temperature and drive drop out. Most of Cramp is a 95 fF MIM capacitor, so the remaining
 spread comes from the 30% of the ramp capacitance that is gate and junction. The amplifier is a
-pmos lvt pair with its two tails joined by a long triode pmos, which keeps its gain per cycle near
-0.3 while its 4 µA tails slew the gate quickly at start-up. The loop settles in about 400 ns from
+pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which keeps its gain per
+cycle near 0.3 at every corner while its 4 µA tails slew the gate quickly at start-up. The loop settles in about 400 ns from
 power-up and in ten cycles after a supply step.
 
 ## Load bank
 
 Four binary groups of nfet_01v8 gate capacitors (W 0.42 L 0.5, 1.8 fF a unit) hang on the ramp,
 with source and drain tied to L0..L3. A low bit leaves its group in inversion over the whole ramp,
-a high bit turns it off. The bank trims the ramp capacitance against what is left of the
-channel-length modulation. The design code is 8 (L3 high, 7 units on), the reset value of
-DTC_LOAD. Because the cascode already holds the slope flat, the bank's effect on linearity is small
-and it acts mostly as a ±10% trim of the step.
+a high bit turns it off. The bank trims the ramp capacitance, and with it the step, by about 10%
+either way, and its gate capacitance adds to the slope of the ramp capacitance against voltage. The design code is 8 (L3
+high, 7 units on), the reset value of DTC_LOAD. It centres the step near 18 ps, and the INL at this
+code stays below 1 LSB at every corner run. Because the cascode holds the discharge current flat
+over the start-voltage range, little channel-length modulation is left to shape, and the INL was
+not swept over the load codes with the final netlist.
 
 | port | use |
 |---|---|
@@ -82,7 +85,8 @@ latched at the fall before.
 | power from VDD (µW) | 234 | 224 | 253 | 232 |
 
 The last column is the DTC's fastest point, run as the ff_1v89_105 corner at −40 °C. Five mismatch
-samples at tt_1v80_27 gave MC_SUMMARY
+samples at tt_1v80_27 gave a range of 2.168 to 2.335 ns, a smallest step of 13.8 to 16.7 ps, an
+INL of 0.26 to 0.28 LSB, a step of 17.1 to 18.4 ps and a code-127 edge at 3.46 to 3.69 ns.
 
 The supply figure is read once the reference loop has followed the step. During the ten cycles
 it takes, the code-127 delay moves by up to 37 ps for the 20 mV step from +10 to −10 mV, about
@@ -108,7 +112,8 @@ A bench run takes about 5.5 minutes on one thread (85 000 time points, see the t
 | precharge gate closes | fall + 2 gates |
 | ramp joins vcap, unselected plates drop | fall + 6 and 7 gates |
 | code latch closes | fall + 10 gates |
-| sense capacitors swap | fall + 3 gates |
+| sense capacitors swap | fall + 8 gates |
+| departing capacitor sampled | fall + 9 gates to rise + 9 gates |
 
 REF must stay high for at least the code-127 delay and low long enough for vcap and the bottom
 plates to settle, about 2 ns at ss_1v71_n40. A duty cycle of 40 to 60% leaves several ns of margin

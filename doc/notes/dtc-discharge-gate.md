@@ -16,4 +16,6 @@ current of later cycles to the code through the reference loop.
 A park switch of the same size carries the current to VDD whenever the ramp switch is open, so
 the device stays saturated with its drain near 0.9 V at all times. The ramp switch opens as soon
 as OUT has risen, and a clear device on the ramp, gated by the threshold inverter, takes the ramp
-to ground. The gate ripple fell below 1 mV and the switch node no longer jumps at the ramp start.
+to ground. The gate ripple fell to 1.2 mV peak to peak (scratch bench, tt_1v80_27), and the switch node no
+longer jumps at the ramp start. It still dips to 0.35 V for a moment after the crossing, while the
+clear device pulls the ramp down ahead of OUT.

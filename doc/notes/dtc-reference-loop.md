@@ -18,10 +18,17 @@ The capacitor leaving the sense node holds the end voltage of its period for the
 of REF, so it is sampled onto a 19 fF hold node, and the amplifier compares that voltage with
 VDD/3. The charge taken per period is then exactly Csc (VDD - VDD/3). The sampled voltage sits near
 0.6 V, so a pmos lvt pair with an nmos mirror load serves it and its output reaches every gate
-voltage the corners need. The code-127 supply sensitivity on the same bench came down to -0.03 to
+voltage the corners need. On the same bench the code-127 supply sensitivity came down to -0.5 to
 +0.3 ps/mV over tt, ss and ff.
 
-Two smaller failures on the way: nmos sample switches could not pass the 1.8 V start-up level to
-a 1.08 V reference (fixed by the lower reference), and a res_xhigh_po degeneration resistor let the
-operating point converge to a node at -2.6 kV through the model's voltage coefficient, so the
-degeneration is a long triode pmos instead.
+Smaller failures on the way. Nmos sample switches could not pass the 1.8 V start-up level
+to a 1.08 V reference, which the lower reference fixed. In the nmos-input amplifier a res_xhigh_po
+degeneration resistor let the operating point converge to a node at -2.6 kV through the model's
+voltage coefficient. Its replacement, a long triode pmos, gave the loop too much gain at ff 1.89 V
+-40 °C (dtc bench, schematic), where the code-0 delay still rang by 40 ps after the 25 lead-in
+cycles. The pmos-input amplifier first took the res_xhigh_po resistor again. Its operating point
+was sound at tt, ss and ff, but in one of five mismatch samples at tt_1v80_27 (dtc bench,
+schematic) the operating point again put one amplifier source at -2.6 kV and the gate at 2.7 V,
+and the loop never recovered: every code fired after 0.5 ns and the bench drew 719 µW. The
+degeneration is now 400 kOhm of res_high_po, whose model is linear, and the loop settles within
+about 12 cycles at ff cold.
