@@ -3,7 +3,7 @@ import sys
 from regstrobe import loopbench, ngspice
 
 try:
-    loopbench.main()
+    sys.exit(loopbench.main())
 except (ngspice.SimulationError, ValueError) as problem:
     print(f"loop bench stopped: {problem}", file=sys.stderr)
     sys.exit(1)

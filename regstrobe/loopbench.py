@@ -1,18 +1,18 @@
-"""Closed loop at one corner, from preset codes and a phase step, in two runs.
+"""Closed loop at one corner in the two-run form: shared calibration, settling runs and transistor runs.
 
-The whole transistor deck takes far over 30 minutes a corner for a settled step, so two runs
-serve in its place. The settling run keeps bias, DTC, PFD, pump, filter and regulator as
-transistors, with the ring, output buffer and divider as stand-ins fitted to this corner's own
-ring runs. The transistor run has every block as transistors for ten reference cycles, started
-at the settled VCTRL with REFD a little ahead of FB, and shows the count and the sign of the
-correction. The band and trim are those that calibration would pick, found from this corner's
-ring and pump runs.
+The band, trim and presets are those that calibration would pick, found from this corner's own
+ring and pump runs. The settling runs keep bias, DTC, PFD, pump, filter and regulator as
+transistors, with the ring, output buffer and divider as stand-ins fitted to this corner's runs
+of those blocks. The transistor runs have every block as transistors for ten reference cycles,
+started in lock. The four runs go as parallel single-thread ngspice processes.
 """
 
 import argparse
 import os
-import resource
+import re
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,28 +26,54 @@ N = 16
 F_REF = calibration.F_REF
 T_REF = 1 / F_REF
 F_TARGET = N * F_REF
-STEP = 1e-9
-TRANSISTOR_STEP = 50e-12
-SETTLING_PRESET_CYCLES = 6
-TRANSISTOR_PRESET_CYCLES = 3
-TRANSISTOR_CYCLES = 10
-SETTLE = 2.5e-6
 DTC_LOAD_CODE = 0
-PUMP_REFERENCE_TRIM = 13
+
+# settling runs
+STEP = 1e-9
+FB_LEAD = 2e-9
+SETTLE = 2.5e-6
+SETTLING_ALIGN = 3
+STEP_CYCLE = 9
+SETTLING_MAX_STEP = 1e-9
+
+# transistor runs
+TRANSISTOR_OFFSET = 50e-12
+TRANSISTOR_ALIGN = 2
+TRANSISTOR_CYCLES = 10
+MAX_STEP = 25e-12
+JUDGE_BAND = 10e-12
+JUDGED_MIN = 6
+CHARGE_OPTIONS = "chgtol=1e-16 trtol=1"
+
+# calibration runs
 RING_SETTLE = 15e-9
 RING_WINDOW = 20e-9
-PRESET_TOLERANCE = 0.001
-MAX_STEP = 25e-12
-SETTLING_MAX_STEP = 1e-9
-PLACEMENT_TOLERANCE = 30e-12
-TRANSISTOR_MINUTES = 15
-DIVIDER_INPUT = 10e-15
+LOCK_RUN = 75e-9
+LOCK_STEP = 10e-12
+FREQUENCY_TOLERANCE = 2e-5
+KVCO_SPAN = 10e-3
+KICK = "pulse(0 2m 0 20p 20p 100p 1)"
+HANDOVER = 1e-9
+CLOCK_LOAD = 200e-15
+TOLERANCE = 100e-12
+WORKERS = 4
 
-# nodes preset at the start of each run
-VCTRL = "xtop.vctrl"
-FILTER_MID = "xtop.xlf.vc1"
-VREG = "xtop.vreg"
-RING_KICK = "xtop.xring.n1"
+# wire loads of the top, repeated where a block runs alone
+WIRE_OSC = 10e-15
+WIRE_CLOCK = 30e-15
+WIRE_FB = 12e-15
+
+TOP_PORTS = ("refd", "vctrl", "vreg", "osc")
+SENSE = "cp_out"
+
+
+class LoopFailure(RuntimeError):
+    """The loop bench ran but failed a check; result holds the figures it made."""
+
+    def __init__(self, reasons, result):
+        super().__init__("; ".join(reasons))
+        self.reasons = reasons
+        self.result = result
 
 
 @dataclass
@@ -57,9 +83,34 @@ class Setup:
     header: str
     netlist: str
     stand_ins: str = str(ROOT / "behavioural/oscillator.spice")
-    start: str = ""
     runs: dict = field(default_factory=dict)
-    cpu: dict = field(default_factory=dict)
+    times: dict = field(default_factory=dict)
+
+
+@dataclass
+class Calibration:
+    vcal: tuple
+    band: int
+    trim: int
+    range_bit: int
+    counts: list
+    frequencies: list
+    vreg: float
+    vctrl: float
+    kvco_hz_per_v: float
+    icp_a: float
+    ring_current_a: float
+    start_current_a: float = 0.0
+    regulator_offset_v: float = 0.0
+    stand_in: dict = field(default_factory=dict)
+    stand_in_vctrl: float = 0.0
+    figures: dict = field(default_factory=dict)
+
+
+@dataclass
+class LoopResult:
+    figures: dict
+    step: tuple
 
 
 def bits(value, width):
@@ -70,48 +121,104 @@ def levels(values):
     return " ".join("hi" if value else "0" for value in values)
 
 
-def top(band, trim, range_bit, cp_en="0", cal_en="0", select=(0, 0), n=N):
-    """Instance of the whole IP, with its control pins on the rails or on named nodes."""
+def divider_pins(n=N):
     divide, extension = ([0, 0, 0, 0], 1) if n == 16 else (bits(n - 8, 3) + [0], 0)
+    return levels(divide) + " " + levels([extension])
+
+
+# decks
+
+def subckt_ports(text, name):
+    """Port list of a subcircuit in a netlist text, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", joined, re.I | re.M)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return [port for port in found.group(1).split() if "=" not in port]
+
+
+def bench_top(top_text, cells_text):
+    """The project's top with the pump's output brought out through its own port, for the sense
+    source, and the nets the bench presets or reads brought out as ports. Built from the top's
+    text so the two never drift apart."""
+    joined = re.sub(r"\n\+", " ", top_text)
+    lines = joined.splitlines()
+    header = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+regstrobe\s", line, re.I)]
+    if len(header) != 1:
+        raise ValueError("the top holds no single .subckt regstrobe")
+    nets = set(" ".join(line for line in lines if line[:1].lower() in "xcrv").lower().split())
+    for port in TOP_PORTS:
+        if port not in nets:
+            raise ValueError(f"the top has no net {port}")
+    output = subckt_ports(cells_text, "chargepump").index("VOUT") if "VOUT" in subckt_ports(cells_text, "chargepump") else None
+    if output is None:
+        raise ValueError("the pump has no VOUT port")
+    pumps = [index for index, line in enumerate(lines) if line.split() and line.split()[0].lower().startswith("x")
+             and line.split()[-1].lower() == "chargepump"]
+    if len(pumps) != 1:
+        raise ValueError("the top holds no single chargepump instance")
+    tokens = lines[pumps[0]].split()
+    tokens[1 + output] = SENSE
+    lines[pumps[0]] = " ".join(tokens)
+    lines[header[0]] = re.sub(r"regstrobe", "regstrobe_bench", lines[header[0]], count=1, flags=re.I) \
+        + " " + " ".join(TOP_PORTS + (SENSE,))
+    ends = [index for index, line in enumerate(lines) if re.match(r"\.ends\b", line, re.I)]
+    lines[ends[-1]] = ".ends regstrobe_bench"
+    return "\n".join(lines) + "\n"
+
+
+def write_top(setup):
+    path = Path(setup.folder) / "bench_top.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(bench_top((ROOT / "spice/regstrobe.spice").read_text(), Path(setup.netlist).read_text()))
+    return path
+
+
+def top(band, trim, range_bit, cp_en="hi", cal_en="0", select=(0, 0)):
+    """Instance of the bench's top, control pins on the rails or on named nodes."""
     pins = ["ref", "clk_out", "fb", "phase_ok", levels(bits(0, 7)), levels(bits(DTC_LOAD_CODE, 4)),
-            levels(bits(band, 4)), levels(bits(trim, 5)), levels([range_bit]), levels(divide),
-            levels([extension]), "hi", cp_en, cal_en, levels(select), "hi hi vdd 0"]
-    return "xtop " + " ".join(pins) + " regstrobe"
+            levels(bits(band, 4)), levels(bits(trim, 5)), levels([range_bit]), divider_pins(),
+            "hi", cp_en, cal_en, levels(select), "hi hi vdd 0", " ".join(TOP_PORTS), SENSE]
+    return "xtop " + " ".join(pins) + " regstrobe_bench"
 
 
-def deck(setup, title, body, analysis, stand_ins=None):
-    """A deck of the project's cells. With stand-in parameters, the fitted ring, output buffer and
-    divider come first, and ngspice keeps a subcircuit's first definition."""
-    includes = [setup.stand_ins] * (stand_ins is not None) + [setup.netlist]
+def deck(setup, title, body, analysis, save=(), write=(), options="", stand_ins=None, top_path=None):
+    """A deck of the project's cells, one ngspice thread. With stand-in parameters the fitted
+    ring, output buffer and divider come first, and ngspice keeps a subcircuit's first definition."""
+    includes = [setup.stand_ins] * (stand_ins is not None) + [setup.netlist] + [str(top_path)] * (top_path is not None)
+    control = [".control", "set num_threads=1", "run"]
+    if write:
+        control.append(f"wrdata {write[0]} " + " ".join(write[1:]))
     return "\n".join([
         title,
         f".include {setup.header}",
         *parameters(stand_ins or {}),
         *(f".include {path}" for path in includes),
-        f".include {ROOT / 'spice/regstrobe.spice'}",
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         *body,
-        ".options method=trap",
+        ".options method=trap " + options,
+        *([".save " + " ".join(save)] if save else []),
         analysis,
+        *control,
+        ".endc",
         ".end",
         "",
     ])
 
 
-def presets(vctrl, kick=True):
-    nodes = [f"v({VCTRL})={vctrl:.6f}", f"v({FILTER_MID})={vctrl:.6f}", f"v({VREG})={vctrl:.6f}"]
-    return ".ic " + " ".join(nodes + [f"v({RING_KICK})=0"] * kick)
+def parameters(fit):
+    return [f".param {name}={value:.9g}" for name, value in fit.items()]
 
 
-def simulate(setup, name, text, minutes=40):
-    """Run a deck and keep the CPU time that ngspice spent on it."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = ngspice.run(text, setup.folder, name, minutes)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+def simulate(setup, name, text):
+    usage = {}
+    log = ngspice.run(text, setup.folder, name, usage)
+    setup.times[name] = usage
     return log
 
+
+# calibration
 
 def calibration_voltages(setup):
     body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
@@ -119,49 +226,103 @@ def calibration_voltages(setup):
             ".meas tran vcall find v(xlf.vcall) at=1n",
             ".meas tran vcalm find v(vcalm) at=1n",
             ".meas tran vcalh find v(xlf.vcalh) at=1n"]
-    log = simulate(setup, "vcal", deck(setup, "calibration voltages", body, f".tran 10p 1n{setup.start}"))
+    log = simulate(setup, "vcal", deck(setup, "calibration voltages", body, ".tran 10p 1n"))
     found = ngspice.printed(log, ["vcall", "vcalm", "vcalh"])
     return found["vcall"], found["vcalm"], found["vcalh"]
 
 
-def ring_run(setup, band, vreg):
-    """Frequency and supply current of the ring and output buffer in a band, VREG held by a source."""
+def ring_run(setup, band, vreg, lock=False):
+    """Ring, output buffer and divider with their loads, VREG held by a source. The ring is
+    started by a short kick from its own operating point, as in the transistor runs.
+
+    Returns a dict of frequency, running current and current at the operating point, and with
+    lock the buffer and divider delays and FB's pulse width and edge times."""
     key = (band, round(vreg, 6))
-    if key in setup.runs:
+    if key in setup.runs and (not lock or "fb_width" in setup.runs[key]):
         return setup.runs[key]
-    name = f"ring_b{band}_{len(setup.runs)}"
-    stop = RING_SETTLE + RING_WINDOW
+    name = f"ring_b{band}_{vreg * 1e6:.0f}uv" + "_lock" * lock
+    stop = LOCK_RUN if lock else RING_SETTLE + RING_WINDOW
     body = [f"xring vreg {levels(bits(band, 4))} osc 0 ring", "xbuf osc vreg clk_out vdd 0 outbuf",
-            f"cload clk_out 0 {200e-15 + DIVIDER_INPUT:.4g}", f"vreg vreg 0 {vreg:.6f}", ".ic v(xring.n1)=0",
-            f".meas tran iring avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}",
-            ".control", "run", f"wrdata {name}.txt v(clk_out)", ".endc"]
+            f"cwosc osc 0 {WIRE_OSC:.4g}", f"cload clk_out 0 {CLOCK_LOAD + WIRE_CLOCK:.4g}",
+            f"xdiv clk_out {divider_pins()} fb hi vdd 0 divider", f"cwfb fb 0 {WIRE_FB:.4g}",
+            "xpfd 0 fb up upb dn dnb phase_ok vdd 0 pfd",
+            f"vreg vreg 0 {vreg:.6f}", f"ikick 0 osc {KICK}",
+            ".meas tran istart find i(vreg) at=0",
+            f".meas tran iring avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}"]
+    step = LOCK_STEP if lock else MAX_STEP
     log = simulate(setup, name, deck(setup, f"ring band {band} at {vreg:.4f} V", body,
-                                     f".tran 10p {stop:.4g} 0 {MAX_STEP:.3g}{setup.start}"))
-    t, values = waves.read_wrdata(setup.folder / f"{name}.txt", ["clk_out"])
-    edges = measure.crossings(t, values["clk_out"], setup.vdd / 2)
-    edges = edges[edges > RING_SETTLE]
-    if edges.size < 4:
-        raise ngspice.SimulationError(f"{name}: the ring gave {edges.size} edges in the window")
-    setup.runs[key] = (measure.frequency(edges), -ngspice.printed(log, ["iring"])["iring"])
-    return setup.runs[key]
+                                     f".tran 10p {stop:.4g} 0 {step:.3g}",
+                                     save=("v(osc)", "v(clk_out)", "v(fb)", "i(vreg)"),
+                                     write=(f"{name}.txt", "v(osc)", "v(clk_out)", "v(fb)")))
+    t, values = waves.read_wrdata(setup.folder / f"{name}.txt", ["osc", "clk_out", "fb"])
+    clock = measure.crossings(t, values["clk_out"], setup.vdd / 2)
+    clock = clock[clock > RING_SETTLE]
+    if clock.size < 4:
+        raise ngspice.SimulationError(f"{name}: the ring gave {clock.size} edges in the window")
+    currents = ngspice.printed(log, ["iring", "istart"])
+    result = {"frequency": measure.frequency(clock), "current": -currents["iring"], "start_current": -currents["istart"]}
+    if lock:
+        result.update(block_delays(t, values, vreg, setup.vdd))
+    setup.runs[key] = result
+    return result
+
+
+def block_delays(t, values, vreg, vdd):
+    """Output buffer and divider delays and FB's pulse and edges, from a lock run."""
+    osc = measure.crossings(t, values["osc"], vreg / 2)
+    clock = measure.crossings(t, values["clk_out"], vdd / 2)
+    fb = measure.crossings(t, values["fb"], vdd / 2)
+    fb_fall = measure.crossings(t, values["fb"], vdd / 2, edge="fall")
+    fb = fb[fb > RING_SETTLE]
+    if fb.size < 2:
+        raise ngspice.SimulationError(f"the divider gave {fb.size} FB edges after the ring settled")
+    period = float(np.median(np.diff(clock[clock > RING_SETTLE])))
+    clock_before = [clock[clock < edge][-1] for edge in fb]
+    osc_before = [osc[osc < edge][-1] for edge in clock_before]
+    falls = [fb_fall[fb_fall > edge][0] for edge in fb if np.any(fb_fall > edge)]
+    rise = measure.crossings(t, values["fb"], 0.8 * vdd)
+    start = measure.crossings(t, values["fb"], 0.2 * vdd)
+    fall_low = measure.crossings(t, values["fb"], 0.2 * vdd, edge="fall")
+    fall_high = measure.crossings(t, values["fb"], 0.8 * vdd, edge="fall")
+    rises = [rise[rise > edge][0] - start[start < edge][-1] for edge in fb]
+    fallings = [fall_low[fall_low > edge][0] - fall_high[fall_high < edge][-1] for edge in falls]
+    return {
+        "clock_period": period,
+        "buffer_delay": float(np.mean(np.array(clock_before) - np.array(osc_before))),
+        "divider_delay": float(np.mean(fb - np.array(clock_before))),
+        "fb_width": float(np.mean(np.array(falls) - fb[:len(falls)])),
+        "fb_rise": float(np.mean(rises)),
+        "fb_fall": float(np.mean(fallings)),
+        "fb_period": float(np.mean(np.diff(fb))) if fb.size > 1 else float("nan"),
+    }
+
+
+def ring_runs(setup, points):
+    """Several ring runs as parallel single-thread processes."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for future in [pool.submit(ring_run, setup, *point) for point in points]:
+            future.result()
 
 
 def ring_frequency(setup, band, vreg):
-    return ring_run(setup, band, vreg)[0]
+    return ring_run(setup, band, vreg)["frequency"]
 
 
-def pump_unit(setup, vout):
-    """Unit current of the pump at this corner: UP held on at the reference trim code."""
-    body = [
-        "xbias hi ibcp ibldo ibdtc vdd 0 bias",
-        "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
-        f"xcp hi 0 0 hi {levels(bits(PUMP_REFERENCE_TRIM, 5))} 0 hi ibcp vcalm vout vdd 0 chargepump",
-        f"vout vout 0 {vout:.6f}",
-        f"vctrl vctrl 0 {vout:.6f}",
-        ".meas tran icp find i(vout) at=1n",
-    ]
-    log = simulate(setup, "pump", deck(setup, "pump unit current", body, f".tran 10p 1n{setup.start}"))
-    return ngspice.printed(log, ["icp"])["icp"] / calibration.pump_units(PUMP_REFERENCE_TRIM, 0)
+def pump_current(setup, trim, range_bit, vout):
+    """UP and DN current of the pump at the chosen code, the output held at the preset VCTRL."""
+    found = {}
+    for name, pins in (("up", "hi 0 0 hi"), ("dn", "0 hi hi 0")):
+        body = [
+            "xbias hi ibcp ibldo ibdtc vdd 0 bias",
+            "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
+            f"xcp {pins} {levels(bits(trim, 5))} {levels([range_bit])} hi ibcp vcalm vout vdd 0 chargepump",
+            f"vout vout 0 {vout:.6f}",
+            f"vctrl vctrl 0 {vout:.6f}",
+            ".meas tran icp avg i(vout) from=0.5u to=1u",
+        ]
+        log = simulate(setup, f"pump_{name}", deck(setup, f"pump {name} current", body, ".tran 10n 1u"))
+        found[name] = abs(ngspice.printed(log, ["icp"])["icp"])
+    return found["up"], found["dn"]
 
 
 def regulator_offset(setup, vctrl, load):
@@ -169,160 +330,353 @@ def regulator_offset(setup, vctrl, load):
     body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xldo vctrl vreg ibldo hi vdd 0 ldo",
             f"vctrl vctrl 0 {vctrl:.6f}", f"iload vreg 0 {load:.6g}",
             ".meas tran vreg find v(vreg) at=1n"]
-    log = simulate(setup, "regulator", deck(setup, "regulator offset", body, f".tran 10p 1n{setup.start}"))
+    log = simulate(setup, "regulator", deck(setup, "regulator offset", body, ".tran 10p 1n"))
     return ngspice.printed(log, ["vreg"])["vreg"] - vctrl
 
 
-def calibrate(setup, vcal):
-    """Band search and trim as the logic does them, then the regulated voltage for 800 MHz."""
+def lock_voltage(setup, band, first, gain):
+    """Secant steps to the VREG of F_TARGET."""
+    volts = first
+    previous = None
+    for _ in range(8):
+        frequency = ring_frequency(setup, band, volts)
+        if abs(frequency / F_TARGET - 1) < FREQUENCY_TOLERANCE:
+            return volts
+        if previous is not None and previous[0] != volts:
+            gain = (frequency - previous[1]) / (volts - previous[0])
+        previous = (volts, frequency)
+        volts += (F_TARGET - frequency) / gain
+    raise ValueError(f"band {band}: no VREG within {FREQUENCY_TOLERANCE:g} of {F_TARGET / 1e6:g} MHz after eight runs")
+
+
+def fit_oscillator(setup, band, vreg):
+    """Stand-in laws about the lock voltage: frequency as a quadratic and the ring's supply current
+    as a line through the runs nearest VREG, then the VREG at which the fitted law gives F_TARGET."""
+    points = sorted(volts for key_band, volts in setup.runs if key_band == band)
+    points = np.array(sorted(points, key=lambda volts: abs(volts - vreg))[:4])
+    if len(points) < 3:
+        raise ValueError(f"band {band} has {len(points)} ring runs, three needed for the fit")
+    runs = [setup.runs[(band, round(volts, 6))] for volts in points]
+    frequencies = np.array([run["frequency"] for run in runs])
+    currents = np.array([run["current"] for run in runs])
+    curve = np.polyfit(points - vreg, frequencies / 1e9, 2)
+    line = np.polyfit(points - vreg, currents, 1)
+    roots = [root.real for root in np.roots(curve - [0, 0, F_TARGET / 1e9]) if abs(root.imag) < 1e-12]
+    if not roots:
+        raise ValueError(f"the fitted law of band {band} never reaches {F_TARGET / 1e6:g} MHz")
+    lock = vreg + min(roots, key=abs)
+    residual = np.max(np.abs(np.polyval(curve, points - vreg) * 1e9 / frequencies - 1))
+    fit = {"osc_f0": curve[2], "osc_f1": curve[1], "osc_f2": curve[0], "osc_v0": vreg,
+           "osc_i0": line[1], "osc_gi": line[0], "div_n": N}
+    return fit, lock, residual
+
+
+def stand_in_timing(lock):
+    """Divider stand-in timing from the transistor lock run. The XSPICE divider fires on the ideal
+    oscillator's edge, and the bridge's ramp is linear from rail to rail, so its 20 to 80% time
+    is 0.6 of t_rise and its mid point lies half a ramp after the event."""
+    rise, fall = lock["fb_rise"] / 0.6, lock["fb_fall"] / 0.6
+    delay = lock["buffer_delay"] + lock["divider_delay"] - rise / 2
+    extra = lock["fb_width"] - lock["clock_period"] + rise / 2 - fall / 2
+    return {"fb_rise_time": rise, "fb_fall_time": fall, "fb_rise_delay": delay, "fb_fall_delay": delay + extra}
+
+
+def stand_in_check(setup, fit, lock_volts):
+    """The stand-in ring, buffer and divider alone at the fitted lock voltage: FB period, width and
+    edges, and the ring's current, for comparison with the transistor lock run."""
+    name = "stand_in_check"
+    body = ["xring vreg 0 0 0 0 osc 0 ring", "xbuf osc vreg clk_out vdd 0 outbuf",
+            f"xdiv clk_out {divider_pins()} fb hi vdd 0 divider", f"cwfb fb 0 {WIRE_FB:.4g}",
+            f"vreg vreg 0 {lock_volts:.6f}",
+            ".meas tran iring avg i(vreg) from=10n to=100n"]
+    log = simulate(setup, name, deck(setup, "stand-in check", body, f".tran 10p 110n 0 {LOCK_STEP:.3g}",
+                                     save=("v(fb)", "i(vreg)"), write=(f"{name}.txt", "v(fb)"), stand_ins=fit))
+    t, values = waves.read_wrdata(setup.folder / f"{name}.txt", ["fb"])
+    fb = measure.crossings(t, values["fb"], setup.vdd / 2)
+    falls = measure.crossings(t, values["fb"], setup.vdd / 2, edge="fall")
+    high = measure.crossings(t, values["fb"], 0.8 * setup.vdd)
+    low = measure.crossings(t, values["fb"], 0.2 * setup.vdd)
+    if fb.size < 3:
+        raise ngspice.SimulationError(f"the stand-in divider gave {fb.size} FB edges")
+    return {
+        "fb_period": float(np.mean(np.diff(fb))),
+        "fb_width": float(np.mean(falls[falls > fb[0]][:fb.size - 1] - fb[:fb.size - 1])),
+        "fb_rise": float(np.mean([high[high > edge][0] - low[low < edge][-1] for edge in fb[:-1]])),
+        "current": -ngspice.printed(log, ["iring"])["iring"],
+    }
+
+
+def shared_calibration(setup):
+    """Calibration voltages, band search and trim at N = 16 as the logic does them, from this
+    corner's ring and pump runs; the presets, the measured gains and the stand-in fit."""
+    started = time.monotonic()
+    vcal = calibration_voltages(setup)
     vcall, vcalm, vcalh = vcal
 
     def count_mid(band):
         return calibration.fb_count(ring_frequency(setup, band, vcalm), N, calibration.SEARCH_CYCLES)
 
     band, _ = calibration.band_search(count_mid)
+    ring_runs(setup, [(band, volts) for volts in vcal])
     frequencies = [ring_frequency(setup, band, volts) for volts in vcal]
-    counts = [calibration.fb_count(f, N, calibration.TRIM_CYCLES) for f in frequencies]
+    counts = [calibration.fb_count(frequency, N, calibration.TRIM_CYCLES) for frequency in frequencies]
     ratio, slope = calibration.predicted_lock(counts)
     trim, range_bit = calibration.trim_code(slope)
 
-    # secant steps from the three-count estimate
-    volts = ratio * vcalm
-    gain = np.gradient(frequencies, vcal)[1]
-    for _ in range(3):
-        step = (F_TARGET - ring_frequency(setup, band, volts)) / gain
-        volts += step
-        if abs(step) < PRESET_TOLERANCE * volts:
+    vreg = lock_voltage(setup, band, ratio * vcalm, np.gradient(frequencies, vcal)[1])
+    ring_runs(setup, [(band, vreg - KVCO_SPAN), (band, vreg + KVCO_SPAN), (band, vreg, True)])
+    kvco = (ring_frequency(setup, band, vreg + KVCO_SPAN) - ring_frequency(setup, band, vreg - KVCO_SPAN)) / (2 * KVCO_SPAN)
+    lock = ring_run(setup, band, vreg, lock=True)
+    offset = regulator_offset(setup, vreg, lock["current"])
+    vctrl = vreg - offset
+    icp_up, icp_dn = pump_current(setup, trim, range_bit, vctrl)
+
+    law, law_lock, residual = fit_oscillator(setup, band, vreg)
+    stand_in = {**law, **stand_in_timing(lock)}
+    check = stand_in_check(setup, stand_in, law_lock)
+    result = Calibration(vcal, band, trim, range_bit, counts, frequencies, vreg, vctrl, kvco, icp_up,
+                         lock["current"], lock["start_current"], offset, stand_in, law_lock - offset)
+    result.figures = {
+        "vcall_v": vcall, "vcalm_v": vcalm, "vcalh_v": vcalh,
+        "band": band, "trim": trim, "range": range_bit, "count_low": counts[0], "count_high": counts[2],
+        "f_low_mhz": frequencies[0] / 1e6, "f_mid_mhz": frequencies[1] / 1e6, "f_high_mhz": frequencies[2] / 1e6,
+        "vreg_lock_v": vreg, "vctrl_preset_v": vctrl, "regulator_offset_mv": offset * 1e3,
+        "kvco_norm_at_lock_per_v": kvco / F_TARGET, "icp_up_ua": icp_up * 1e6, "icp_dn_ua": icp_dn * 1e6,
+        "ring_current_ma": lock["current"] * 1e3, "ring_start_current_ma": lock["start_current"] * 1e3,
+        "lock_run_frequency_mhz": lock["frequency"] / 1e6,
+        "buffer_delay_ps": lock["buffer_delay"] * 1e12, "divider_delay_ps": lock["divider_delay"] * 1e12,
+        "fb_width_ps": lock["fb_width"] * 1e12, "clock_period_ps": lock["clock_period"] * 1e12,
+        "fb_rise_ps": lock["fb_rise"] * 1e12, "fb_fall_ps": lock["fb_fall"] * 1e12,
+        "stand_in_law_residual_pct": residual * 100,
+        "stand_in_lock_offset_mv": (law_lock - vreg) * 1e3,
+        "stand_in_fb_period_error_ps": (check["fb_period"] - N / F_TARGET) * 1e12,
+        "stand_in_fb_width_error_ps": (check["fb_width"] - lock["fb_width"]) * 1e12,
+        "stand_in_fb_rise_error_ps": (check["fb_rise"] - lock["fb_rise"]) * 1e12,
+        "stand_in_current_error_pct": (check["current"] / lock["current"] - 1) * 100,
+        "calibration_cpu_s": sum(usage["cpu"] for usage in setup.times.values()),
+        "calibration_wall_s": time.monotonic() - started,
+    }
+    return result
+
+
+# closed-loop runs
+
+def reference_source(start, shifts=()):
+    """REF as a piecewise-linear source from start, each (cycle, shift) moving that cycle and every
+    later one by shift. The edges are 100 ps, as in the earlier pulse source."""
+    return lambda stop: _ref_pwl(start, shifts, stop)
+
+
+def _ref_pwl(start, shifts, stop):
+    points = ["0 0"]
+    cycle = 0
+    while True:
+        edge = start + cycle * T_REF + sum(shift for first, shift in shifts if cycle >= first)
+        if edge > stop:
             break
-    return band, trim, range_bit, frequencies, counts, volts, gain
+        points += [f"{edge:.12g} 0", f"{edge + 100e-12:.12g} {{vdd}}",
+                   f"{edge + T_REF / 2 - 100e-12:.12g} {{vdd}}", f"{edge + T_REF / 2:.12g} 0"]
+        cycle += 1
+    return "vsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
-def fit_oscillator(setup, band, vreg):
-    """Quadratic frequency law about the lock voltage and the ring's supply conductance."""
-    points = sorted(volts for key_band, volts in setup.runs if key_band == band)
-    points = sorted(points, key=lambda volts: abs(volts - vreg))[:4]
-    if len(points) < 3:
-        raise ValueError(f"band {band} has {len(points)} ring runs, three needed for the fit")
-    frequencies = np.array([setup.runs[(band, round(volts, 6))][0] for volts in points])
-    curve = np.polyfit(np.array(points) - vreg, frequencies / 1e9, 2)
-    current = setup.runs[(band, round(min(points, key=lambda volts: abs(volts - vreg)), 6))][1]
-    return {"osc_f0": curve[2], "osc_f1": curve[1], "osc_f2": curve[0], "osc_v0": vreg,
-            "osc_g": current / vreg, "div_n": N}
+def loop_body(calibration, source, stop, transistors, pilot):
+    """The top with the reference, loads, sense source and presets. In a pilot the pump's output
+    goes into a source at the preset, so the run shows where FB falls without the loop acting."""
+    vctrl = calibration.vctrl if transistors else calibration.stand_in_vctrl
+    body = [source(stop), "rref refsrc ref 200", f"cload clk_out 0 {CLOCK_LOAD:.4g}",
+            top(calibration.band, calibration.trim, calibration.range_bit)]
+    if pilot:
+        body += [f"vsense {SENSE} hold 0", f"vhold hold 0 {vctrl:.6f}"]
+    else:
+        body += [f"vsense {SENSE} vctrl 0"]
+    if transistors:
+        # the ring starts from its operating point with a kick, and the source on VREG carries the
+        # difference between its running and its operating-point current until it is running, so
+        # the regulator's slow nodes start where they stand in lock
+        start = calibration.ring_current_a - calibration.start_current_a
+        body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)"]
+    body.append(f".ic v(vctrl)={vctrl:.6f}")
+    return body
 
 
-def parameters(fit):
-    return [f".param {name}={value:.9g}" for name, value in fit.items()]
+def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path):
+    if transistors:
+        save = ["v(refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)", "i(vsense)"]
+        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {MAX_STEP:.3g}", CHARGE_OPTIONS, None
+    else:
+        save = ["v(refd)", "v(fb)", "v(vctrl)", "v(osc)"]
+        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:.3g}", "", calibration.stand_in
+    body = loop_body(calibration, source, stop, transistors, pilot)
+    return deck(setup, f"{name}, closed loop", body, analysis, save=save, write=(f"{name}.txt", *save),
+                options=options, stand_ins=stand_ins, top_path=top_path)
 
 
-def pulse(start):
-    return f"vsrc refsrc 0 pulse(0 {{vdd}} {start:.9g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})"
+def read_loop(setup, name, transistors):
+    names = ["refd", "fb", "clk_out", "vctrl", "idd", "isense"] if transistors else ["refd", "fb", "vctrl", "osc"]
+    return waves.read_wrdata(setup.folder / f"{name}.txt", names)
 
 
-def held_off(setup, name, band, trim, range_bit, vctrl, start, cycles, stand_ins=None):
-    """Run with the pump held off and return the REFD and the FB edges."""
-    stop = (cycles + 1.5) * T_REF
-    body = [pulse(start), "rref refsrc ref 200", "cload clk_out 0 200f", top(band, trim, range_bit),
-            presets(vctrl, kick=stand_ins is None),
-            ".control", "run", f"wrdata {name}.txt v(xtop.refd) v(fb)", ".endc"]
-    step = MAX_STEP if stand_ins is None else SETTLING_MAX_STEP
-    simulate(setup, name, deck(setup, f"{name}, pump held off", body,
-                               f".tran 10p {stop:.6g} 0 {step:.3g}{setup.start}", stand_ins))
-    t, values = waves.read_wrdata(setup.folder / f"{name}.txt", ["refd", "fb"])
-    return measure.crossings(t, values["refd"], setup.vdd / 2), measure.crossings(t, values["fb"], setup.vdd / 2)
+def placement(refd, fb, first, align, period=T_REF):
+    """REF start that puts the REFD edge of cycle align on its FB edge, from a pilot run whose REF
+    started at first. Returns (start, delay) with delay the REF to REFD time."""
+    ref = first + np.arange(align + 1) * period
+    edges = measure.cycle_edges(ref + period / 4, period, refd)
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"the pilot run misses a REFD edge in its first {align + 1} cycles")
+    delay = float(np.median(edges - ref))
+    later = fb[np.abs(fb - edges[align]) < period / 2]
+    if later.size != 1:
+        raise ValueError(f"the pilot run has {later.size} FB edges near REFD edge {align}")
+    start = first + later[0] - edges[align]
+    start = (start - 0.25 * period) % period + 0.25 * period
+    return start, delay
 
 
-def place_reference(setup, name, band, trim, range_bit, vctrl, step, preset_cycles, rounds, stand_ins=None):
-    """Reference start and pump enable for the step. The PFD's pulses move VCTRL a little even with
-    the pump off, so FB depends on where the reference lies: the placement is repeated from its own
-    result until it stands still."""
-    start = 0.5 * T_REF
-    for round in range(rounds):
-        refd, fb = held_off(setup, f"{name}_preset{round}", band, trim, range_bit, vctrl, start, preset_cycles + 1, stand_ins)
-        placed, enable, _ = reference_timing(start, refd, fb, step, preset_cycles)
-        moved = (placed - start + T_REF / 2) % T_REF - T_REF / 2
-        start = placed
-        if abs(moved) < PLACEMENT_TOLERANCE:
-            break
-    return start, enable
+def run_parallel(setup, jobs):
+    """Run (name, text) decks as parallel single-thread processes."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(simulate, setup, name, text) for name, text in jobs]
+        return [future.result() for future in futures]
 
 
-def reference_timing(first, refd, fb, step, preset_cycles, period=T_REF):
-    """Start of the reference and of the pump for a run like the held-off one, with the reference
-    shifted so that REFD leads the first FB edge after the preset cycles by the step."""
-    later = fb[fb > (preset_cycles + 0.5) * period]
-    if later.size == 0:
-        raise ValueError("no FB edge after the preset cycles")
-    target = later[0]
-    before = refd[refd < target - step + period / 2]
-    if before.size == 0:
-        raise ValueError("no REFD edge before the compared FB edge")
-    shift = target - step - before[-1]
-    start = first + shift
-    while start < 0.25 * period:
-        start += period
-    return start, target - step - period / 2, target
+def run_loop(setup, calibration):
+    """Both settling runs and both transistor runs, after one pilot of each kind."""
+    top_path = write_top(setup)
+    first = 0.5 * T_REF
+
+    # pilots
+    settling_pilot_stop = first + (SETTLING_ALIGN + 1.5) * T_REF
+    transistor_pilot_stop = first + (TRANSISTOR_ALIGN + 1.5) * T_REF
+    run_parallel(setup, [
+        ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
+                                     settling_pilot_stop, False, True, top_path)),
+        ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
+                                       transistor_pilot_stop, True, True, top_path)),
+    ])
+    level = setup.vdd / 2
+    pilots = {}
+    for name, transistors, align in (("settling_pilot", False, SETTLING_ALIGN), ("transistor_pilot", True, TRANSISTOR_ALIGN)):
+        t, values = read_loop(setup, name, transistors)
+        refd, fb = measure.crossings(t, values["refd"], level), measure.crossings(t, values["fb"], level)
+        pilots[name] = placement(refd, fb, first, align) + (fb,)
+
+    # the four runs
+    settling_start, settling_delay, settling_fb = pilots["settling_pilot"]
+    transistor_start, transistor_delay, transistor_fb = pilots["transistor_pilot"]
+    step_stop = settling_start + STEP_CYCLE * T_REF + SETTLE
+    lead_stop = settling_start + SETTLING_ALIGN * T_REF + SETTLE
+    transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
+    runs = {
+        "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]), step_stop, False),
+        "settling_lead": (reference_source(settling_start + FB_LEAD), lead_stop, False),
+        "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True),
+        "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True),
+    }
+    run_parallel(setup, [(name, loop_deck(setup, calibration, name, source, stop, transistors, False, top_path))
+                         for name, (source, stop, transistors) in runs.items()])
+
+    figures, failures = {}, []
+    step, step_record = settling_figures(setup, *read_loop(setup, "settling_step", False),
+                                         settling_start + settling_delay, failures)
+    lead_figures = lead_figures_of(setup, *read_loop(setup, "settling_lead", False), failures)
+    figures.update(step)
+    figures.update(lead_figures)
+    figures["lock_error_ps"] = max(step["step_lock_error_ps"], lead_figures["lead_lock_error_ps"])
+    figures["spe_ps"] = max(step["step_spe_ps"], lead_figures["lead_spe_ps"], key=abs)
+
+    centers = transistor_start + transistor_delay + np.arange(TRANSISTOR_ALIGN, TRANSISTOR_ALIGN + TRANSISTOR_CYCLES) * T_REF
+    ahead = read_loop(setup, "transistor_ahead", True)
+    behind = read_loop(setup, "transistor_behind", True)
+    figures.update(transistor_figures(setup, ahead, behind, centers - TRANSISTOR_OFFSET, centers + TRANSISTOR_OFFSET, failures))
+    figures["transistor_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(transistor_fb))) - 1) * 1e6
+    figures["settling_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(settling_fb))) - 1) * 1e6
+
+    for name in ("settling_pilot", "transistor_pilot", *runs):
+        figures[f"{name}_cpu_s"] = setup.times[name]["cpu"]
+        figures[f"{name}_wall_s"] = setup.times[name]["wall"]
+    result = LoopResult(figures, step_record)
+    if failures:
+        raise LoopFailure(failures, result)
+    return result
 
 
-def closed(setup, name, band, trim, range_bit, vctrl, start, enable, stop, stand_ins=None):
-    body = [pulse(start), "rref refsrc ref 200", "cload clk_out 0 200f",
-            f"vcpen cp_en 0 pwl(0 0 {enable:.9g} 0 {enable + 100e-12:.9g} {{vdd}})",
-            top(band, trim, range_bit, cp_en="cp_en"), presets(vctrl, kick=stand_ins is None),
-            ".control", "run", f"wrdata {name}.txt v(xtop.refd) v(fb) v(clk_out) i(vdd) v(xtop.vctrl)", ".endc"]
-    step = MAX_STEP if stand_ins is None else SETTLING_MAX_STEP
-    minutes = TRANSISTOR_MINUTES if stand_ins is None else 40
-    simulate(setup, name, deck(setup, f"{name}, closed loop", body, f".tran 10p {stop:.9g} 0 {step:.3g}{setup.start}", stand_ins), minutes)
-    return waves.read_wrdata(setup.folder / f"{name}.txt", ["refd", "fb", "clk_out", "idd", "vctrl"])
-
-
-def settling_run(setup, band, trim, range_bit, vctrl, fit):
-    start, enable = place_reference(setup, "settling", band, trim, range_bit, vctrl, STEP, SETTLING_PRESET_CYCLES, 3, fit)
-    t, values = closed(setup, "settling", band, trim, range_bit, vctrl, start, enable, enable + T_REF + SETTLE, fit)
-    return settling_figures(setup, t, values, enable)
-
-
-def settling_figures(setup, t, values, enable):
+def settling_figures(setup, t, values, first_refd, failures):
+    """Step run: the phase error before the step, then its largest departure from that after the
+    step, the settling time to 100 ps, and the lock error and static phase error at the end."""
     level = setup.vdd / 2
     refd = measure.crossings(t, values["refd"], level)
-    times, errors = measure.phase_errors(refd[refd > enable], measure.crossings(t, values["fb"], level))
-    return {
-        "step_ps": errors[0] * 1e12,
-        "lock_error_ps": measure.lock_error(errors) * 1e12,
-        "spe_ps": measure.static_phase_error(errors) * 1e12,
-        "settle_us": (measure.settling_time(times, errors, 100e-12) - enable) * 1e6,
+    times, errors = measure.phase_errors(refd, measure.crossings(t, values["fb"], level))
+    step_cycle = int(np.argmin(np.abs(times - (first_refd + STEP_CYCLE * T_REF - STEP))))
+    before = errors[(times > first_refd + (SETTLING_ALIGN - 0.5) * T_REF) & (np.arange(times.size) < step_cycle)]
+    if before.size < 3:
+        raise ValueError(f"the step run holds {before.size} settled cycles before the step")
+    settled = float(np.mean(before))
+    after_times, after = times[step_cycle:] - times[step_cycle], errors[step_cycle:]
+    figures = {
+        "step_ps": (after[0] - settled) * 1e12,
+        "pre_step_phase_ps": settled * 1e12,
+        "pre_step_peak_ps": float(np.max(np.abs(before - settled))) * 1e12,
+        "excursion_ps": float(np.max(np.abs(after - settled))) * 1e12,
+        "step_lock_error_ps": measure.lock_error(after) * 1e12,
+        "step_spe_ps": measure.static_phase_error(after) * 1e12,
         "vctrl_lock_v": float(np.interp(times[-1], t, values["vctrl"])),
-        "cycles": len(errors),
+        "f_end_mhz": float(np.interp(times[-1], t, values["osc"])) * 1e3,
     }
+    try:
+        figures["settle_us"] = measure.settling_time(after_times, after, TOLERANCE) * 1e6
+    except ValueError as problem:
+        failures.append(f"step run: {problem}")
+    if figures["excursion_ps"] > STEP * 1e12 + 0.5:
+        failures.append(f"step run: the phase error went {figures['excursion_ps']:.1f} ps from its settled value, past the {STEP * 1e12:.0f} ps step")
+    return figures, (after_times, after)
 
 
-def transistor_run(setup, band, trim, range_bit, vctrl, phase):
-    """Ten reference cycles on transistors alone from the settled VCTRL, REFD ahead of its lock phase."""
-    start, enable = place_reference(setup, "transistor", band, trim, range_bit, vctrl, phase + TRANSISTOR_STEP,
-                                    TRANSISTOR_PRESET_CYCLES, 1)
-    stop = enable + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    t, values = closed(setup, "transistor", band, trim, range_bit, vctrl, start, enable, stop)
-    return transistor_figures(setup, t, values, enable, phase)
-
-
-def transistor_figures(setup, t, values, enable, phase):
+def lead_figures_of(setup, t, values, failures):
     level = setup.vdd / 2
-    refd = measure.crossings(t, values["refd"], level)
-    fb = measure.crossings(t, values["fb"], level)
-    clock = measure.crossings(t, values["clk_out"], level)
-    times, errors = measure.phase_errors(refd[refd > enable], fb)
-    fb = fb[fb > enable]
-    counts = [np.count_nonzero((clock > start) & (clock <= stop)) for start, stop in zip(fb[:-1], fb[1:])]
-    vctrl = np.interp([times[0], times[-1]], t, values["vctrl"])
-    lead = errors[0] - phase
-    return {
-        "transistor_step_ps": lead * 1e12,
-        "transistor_phase_change_ps": (errors[-1] - errors[0]) * 1e12,
-        "transistor_vctrl_change_mv": (vctrl[1] - vctrl[0]) * 1e3,
-        "transistor_correction_sign": float(np.sign(vctrl[1] - vctrl[0]) * np.sign(lead)),
-        "transistor_count_min": min(counts),
-        "transistor_count_max": max(counts),
-        "power_mw": measure.average_power(t, -values["idd"], setup.vdd, times[0], times[-1]) * 1e3,
-        "ref_spur_dbc": measure.spur_dbc(clock[(clock >= times[0]) & (clock <= times[-1])], F_REF),
+    times, errors = measure.phase_errors(measure.crossings(t, values["refd"], level),
+                                         measure.crossings(t, values["fb"], level))
+    figures = {
+        "lead_start_ps": errors[0] * 1e12,
+        "lead_lock_error_ps": measure.lock_error(errors) * 1e12,
+        "lead_spe_ps": measure.static_phase_error(errors) * 1e12,
     }
+    try:
+        figures["lead_settle_us"] = (measure.settling_time(times, errors, TOLERANCE) - times[0]) * 1e6
+    except ValueError as problem:
+        failures.append(f"lead run: {problem}")
+    return figures
+
+
+def transistor_figures(setup, ahead, behind, centers_ahead, centers_behind, failures):
+    """Count and sign over the ten cycles of the two transistor runs, with power and spur."""
+    level = setup.vdd / 2
+    records = []
+    for (t, values), centers in ((ahead, centers_ahead), (behind, centers_behind)):
+        edges = {name: measure.crossings(t, values[name], level) for name in ("refd", "fb", "clk_out")}
+        errors, good = measure.reference_cycles(centers, T_REF, edges["refd"], edges["fb"], edges["clk_out"], N)
+        charge = measure.window_charge(t, values["isense"], centers, T_REF)
+        window = (centers[0] - T_REF / 2, centers[-1] + T_REF / 2)
+        power = measure.average_power(t, -values["idd"], setup.vdd, *window)
+        clock = edges["clk_out"][(edges["clk_out"] >= window[0]) & (edges["clk_out"] <= window[1])]
+        spur = measure.spur_dbc(clock, F_REF) if clock.size > 3 else float("inf")
+        records.append((errors, good, charge, power, spur))
+    (errors_a, good_a, charge_a, power_a, spur_a), (errors_b, good_b, charge_b, power_b, spur_b) = records
+    wrong, judged = measure.sign_judgement(np.where(good_a, errors_a, np.nan), charge_a,
+                                           np.where(good_b, errors_b, np.nan), charge_b, JUDGE_BAND)
+    figures = {
+        "transistor_count_errors": int(np.count_nonzero(~good_a) + np.count_nonzero(~good_b)),
+        "transistor_sign_errors": wrong,
+        "transistor_judged_cycles": judged,
+        "transistor_ahead_first_ps": float(errors_a[0]) * 1e12,
+        "transistor_behind_first_ps": float(errors_b[0]) * 1e12,
+        "transistor_difference_last_ps": float(errors_a[-1] - errors_b[-1]) * 1e12,
+        "power_mw": (power_a + power_b) / 2 * 1e3,
+        "ref_spur_dbc": max(spur_a, spur_b),
+    }
+    if judged < JUDGED_MIN:
+        failures.append(f"transistor runs: {judged} judged cycles, {JUDGED_MIN} needed")
+    return figures
 
 
 def report(values):
@@ -338,34 +692,20 @@ def signoff_setup():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--settling-only", action="store_true", help="leave out the transistor run")
+    parser.add_argument("--calibration-only", action="store_true", help="stop after the shared calibration")
     args = parser.parse_args(argv)
     setup = signoff_setup()
-
-    vcal = calibration_voltages(setup)
-    report({"vcall_v": vcal[0], "vcalm_v": vcal[1], "vcalh_v": vcal[2]})
-    band, trim, range_bit, frequencies, counts, vreg, gain = calibrate(setup, vcal)
-    ring_current = ring_run(setup, band, vreg)[1]
-    offset = regulator_offset(setup, vreg, ring_current)
-    vctrl = vreg - offset
-    unit = pump_unit(setup, vctrl)
-    report({"band": band, "trim": trim, "range": range_bit, "count_low": counts[0], "count_high": counts[2],
-            "f_low_mhz": frequencies[0] / 1e6, "f_mid_mhz": frequencies[1] / 1e6, "f_high_mhz": frequencies[2] / 1e6,
-            "kvco_norm_per_v": gain / F_TARGET, "ring_current_ma": ring_current * 1e3, "regulator_offset_mv": offset * 1e3,
-            "unit_ua": unit * 1e6, "icp_ua": unit * calibration.pump_units(trim, range_bit) * 1e6, "vctrl_preset_v": vctrl})
-
-    settled = settling_run(setup, band, trim, range_bit, vctrl, fit_oscillator(setup, band, vreg))
-    settled["preset_error_pct"] = (vctrl - settled["vctrl_lock_v"]) / settled["vctrl_lock_v"] * 100
-    report(settled)
-    if not args.settling_only:
-        # a failed transistor run is printed as such and listed among the open items, so that the
-        # settling run's figures still reach their rows
-        try:
-            report(transistor_run(setup, band, trim, range_bit, settled["vctrl_lock_v"], settled["spe_ps"] * 1e-12))
-            report({"transistor_run_ok": 1})
-        except (ngspice.SimulationError, ValueError) as problem:
-            print(f"transistor run stopped: {problem}", file=sys.stderr)
-            report({"transistor_run_ok": 0})
-    report({"calibration_seconds": sum(seconds for name, seconds in setup.cpu.items() if not name.startswith(("settling", "transistor"))),
-            "settling_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("settling")),
-            "transistor_seconds": sum(seconds for name, seconds in setup.cpu.items() if name.startswith("transistor"))})
+    started = time.monotonic()
+    calibrated = shared_calibration(setup)
+    report(calibrated.figures)
+    if args.calibration_only:
+        return 0
+    try:
+        result = run_loop(setup, calibrated)
+    except LoopFailure as failure:
+        report(failure.result.figures)
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        return 1
+    report(result.figures)
+    report({"bench_wall_s": time.monotonic() - started})
+    return 0

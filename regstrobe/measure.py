@@ -213,3 +213,67 @@ def best_fit_inl(values):
 def steps(values):
     """Differences between neighbouring codes."""
     return np.diff(_finite(values, "values", 2))
+
+
+def cycle_edges(centers, period, edges):
+    """The edge of each cycle window [center - period/2, center + period/2).
+
+    A window that holds no edge or more than one gives NaN.
+    """
+    centers = _increasing(centers, "cycle centers", 1)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be one-dimensional and finite")
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    found = np.full(centers.size, np.nan)
+    for index, center in enumerate(centers):
+        inside = edges[(edges >= center - period / 2) & (edges < center + period / 2)]
+        if inside.size == 1:
+            found[index] = inside[0]
+    return found
+
+
+def reference_cycles(centers, period, refd, fb, clock, n):
+    """Phase error and count of each reference cycle of a closed-loop record.
+
+    Cycle i runs from its FB edge to the next one; the window after the last centre supplies
+    that next FB edge. Returns (errors, good): FB minus REFD for each cycle (NaN where an edge
+    is missing or doubled), and whether the cycle has both edges and exactly n clock edges.
+    """
+    centers = _increasing(centers, "cycle centers", 1)
+    clock = np.asarray(clock, dtype=float)
+    windows = np.append(centers, centers[-1] + period)
+    reference = cycle_edges(windows, period, refd)[:-1]
+    feedback = cycle_edges(windows, period, fb)
+    counts = np.array([np.count_nonzero((clock > start) & (clock <= stop))
+                       if np.isfinite(start) and np.isfinite(stop) else -1
+                       for start, stop in zip(feedback[:-1], feedback[1:])])
+    errors = feedback[:-1] - reference
+    good = np.isfinite(errors) & (counts == n)
+    return errors, good
+
+
+def window_charge(t, current, centers, period):
+    """Charge of current over each cycle window [center - period/2, center + period/2)."""
+    t, current = _waveform(t, current)
+    centers = _increasing(centers, "cycle centers", 1)
+    if centers[0] - period / 2 < t[0] or centers[-1] + period / 2 > t[-1]:
+        raise ValueError("cycle windows lie outside the record")
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    return np.interp(centers + period / 2, t, cumulative) - np.interp(centers - period / 2, t, cumulative)
+
+
+def sign_judgement(errors_a, charge_a, errors_b, charge_b, band):
+    """Cycles in which the difference of net charge into the filter between two runs does not
+    share the sign of the difference of their phase errors (FB late is positive, and needs
+    charge in). Cycles whose error difference is under band, or which miss an edge in either
+    run, are not judged. Returns (wrong, judged)."""
+    errors_a, errors_b = np.asarray(errors_a, float), np.asarray(errors_b, float)
+    charge_a, charge_b = np.asarray(charge_a, float), np.asarray(charge_b, float)
+    if not errors_a.shape == errors_b.shape == charge_a.shape == charge_b.shape:
+        raise ValueError("the two runs hold different numbers of cycles")
+    difference = errors_a - errors_b
+    judged = np.isfinite(difference) & (np.abs(np.nan_to_num(difference)) >= band)
+    wrong = judged & (np.sign(charge_a - charge_b) != np.sign(np.nan_to_num(difference)))
+    return int(np.count_nonzero(wrong)), int(np.count_nonzero(judged))

@@ -1,7 +1,9 @@
 """Running ngspice decks in batch mode and reading back what they print."""
 
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -13,21 +15,29 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(text, folder, name, minutes=60):
-    """Write the deck, run it in its folder and return the log. Any error or a non-zero exit raises."""
+def run(text, folder, name, usage=None):
+    """Write the deck, run it in its folder and return the log. Any error or a non-zero exit raises.
+
+    The run is bounded by its own length and step, never by a timeout. With a dict as usage, the
+    run's CPU and wall seconds are stored in it under "cpu" and "wall".
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} ran past {minutes} minutes") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0 or (found := ERROR.search(output)):
-        reason = found.group(0).strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    started = time.monotonic()
+    with log.open("w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this child's own CPU time, which stays right with runs in parallel threads
+        _, status, resources = os.wait4(process.pid, 0)
+    process.returncode = code = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu"] = resources.ru_utime + resources.ru_stime
+        usage["wall"] = time.monotonic() - started
+    output = log.read_text()
+    if code != 0 or (found := ERROR.search(output)):
+        reason = found.group(0).strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"{deck}: {reason}; see {log}")
     return output
 

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,9 @@ from regstrobe import loopbench
 
 PERIOD = loopbench.T_REF
 SETUP = loopbench.Setup(folder=None, vdd=1.8, header="", netlist="")
+CELLS = """.subckt chargepump UP UPB DN DNB T0 T1 T2 T3 T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS
+.ends chargepump
+"""
 
 
 def square(t, edges, high, vdd=1.8, rise=50e-12):
@@ -17,106 +22,235 @@ def square(t, edges, high, vdd=1.8, rise=50e-12):
     return vdd * wave
 
 
-@pytest.mark.parametrize("step", [1e-9, -0.3e-9])
-def test_reference_timing_places_the_step(step):
-    first, delay = 0.5 * PERIOD, 1.2e-9
-    refd = first + delay + np.arange(8) * PERIOD
-    fb = np.arange(1, 9) * PERIOD + 3.3e-9
-    start, enable, target = loopbench.reference_timing(first, refd, fb, step, preset_cycles=3)
-    shifted = refd + (start - first)
-    compared = shifted[np.argmin(abs(shifted - (target - step)))]
-    assert target == pytest.approx(fb[3])
-    assert target - compared == pytest.approx(step)
-    assert enable == pytest.approx(compared - PERIOD / 2)
-    assert start >= 0.25 * PERIOD
+# bench top
+
+def test_bench_top_brings_the_pump_output_out():
+    text = loopbench.bench_top(open(loopbench.ROOT / "spice/regstrobe.spice").read(), CELLS)
+    pump = [line for line in text.splitlines() if line.split() and line.split()[-1] == "chargepump"]
+    assert len(pump) == 1
+    assert pump[0].split()[14] == loopbench.SENSE
+    assert "vctrl" not in pump[0].split()
+    header = [line for line in text.splitlines() if line.lower().startswith(".subckt")][0]
+    assert header.split()[1] == "regstrobe_bench"
+    assert header.split()[-5:] == ["refd", "vctrl", "vreg", "osc", "cp_out"]
+    assert re.search(r"^\.ends regstrobe_bench$", text, re.M)
+    assert any(line.split()[-1] == "loopfilter" and "vctrl" in line.split() for line in text.splitlines() if line.split())
 
 
-def test_reference_timing_needs_fb_edges():
+def test_bench_top_needs_the_pump():
+    top = open(loopbench.ROOT / "spice/regstrobe.spice").read()
     with pytest.raises(ValueError):
-        loopbench.reference_timing(0.5 * PERIOD, np.array([11e-9, 31e-9]), np.array([1e-9, 21e-9]), 1e-9, 3)
+        loopbench.bench_top(re.sub(r"^xcp .*$", "", top, flags=re.M), CELLS)
+    with pytest.raises(ValueError):
+        loopbench.bench_top(top, CELLS.replace("VOUT", "OUT"))
 
 
-def edges_and_waves(errors, t_step=10e-12, power=-4e-3, vctrl=None):
+def test_top_instance_matches_the_port_count():
+    ports = loopbench.subckt_ports(loopbench.bench_top(open(loopbench.ROOT / "spice/regstrobe.spice").read(), CELLS),
+                                   "regstrobe_bench")
+    assert len(loopbench.top(7, 3, 0).split()) == len(ports) + 2
+
+
+# reference
+
+def test_reference_shift_from_its_cycle():
+    text = loopbench.reference_source(5e-9, [(3, -1e-9)])(100e-9)
+    values = [float(value) for value in re.findall(r"([0-9.e-]+) \{vdd\}", text)[::2]]
+    rises = np.array(values) - 100e-12
+    assert np.allclose(rises, [5e-9, 25e-9, 45e-9, 64e-9, 84e-9])
+
+
+@pytest.mark.parametrize("offset", [3e-9, -4e-9])
+def test_placement_puts_refd_on_fb(offset):
+    first, delay = 0.5 * PERIOD, 1.4e-9
+    refd = first + delay + np.arange(5) * PERIOD
+    fb = refd + offset
+    start, found = loopbench.placement(refd, fb, first, 2)
+    assert found == pytest.approx(delay)
+    shifted = refd + (start - first)
+    assert np.min(np.abs(shifted[:, None] - fb[None, :]) % PERIOD) == pytest.approx(0, abs=1e-15)
+    assert 0.25 * PERIOD <= start < 1.25 * PERIOD
+
+
+def test_placement_needs_refd_edges():
+    first = 0.5 * PERIOD
+    refd = first + 1e-9 + np.array([0, 2]) * PERIOD
+    with pytest.raises(ValueError):
+        loopbench.placement(refd, refd + 1e-9, first, 2)
+
+
+# settling runs
+
+def record(errors, t_step=20e-12, first=0.3 * PERIOD, osc=0.8):
     count = errors.size
     t = np.arange(0, (count + 1) * PERIOD, t_step)
-    refd = (np.arange(count) + 0.25) * PERIOD
-    clock = np.arange(0, (count + 1) * PERIOD, PERIOD / 16) + 0.1e-9
+    refd = first + np.arange(count) * PERIOD
     return t, {
-        "refd": square(t, refd, 2e-9),
-        "fb": square(t, refd + errors, 5e-9),
-        "clk_out": square(t, clock, PERIOD / 32),
-        "idd": np.full_like(t, power),
-        "vctrl": np.full_like(t, 0.9) if vctrl is None else vctrl(t),
-    }
+        "refd": square(t, refd, 7e-9),
+        "fb": square(t, refd + errors, 1.25e-9),
+        "vctrl": np.full_like(t, 0.9),
+        "osc": np.full_like(t, osc),
+    }, first
 
 
-@pytest.mark.parametrize("late", [40e-12, -40e-12])
-def test_settling_figures_sign(late):
-    errors = late + 1e-9 * np.exp(-np.arange(30) / 3)
-    t, values = edges_and_waves(errors)
-    result = loopbench.settling_figures(SETUP, t, values, enable=0.1 * PERIOD)
-    assert result["spe_ps"] == pytest.approx(late * 1e12, abs=1.0)
-    assert result["lock_error_ps"] == pytest.approx(abs(late) * 1e12, abs=1.5)
-    assert result["step_ps"] == pytest.approx((late + 1e-9) * 1e12, abs=1.0)
-    assert result["cycles"] == 30
+def step_errors(spe, overshoot=0.0, cycles=60):
+    errors = np.full(cycles, spe)
+    after = np.arange(cycles - loopbench.STEP_CYCLE)
+    errors[loopbench.STEP_CYCLE:] = spe + loopbench.STEP * np.exp(-after / 4) * np.cos(after / 3) + overshoot * (after == 2)
+    return errors
 
 
-@pytest.mark.parametrize("position", [20, 29])
-def test_settling_peak_at_either_end_of_the_window(position):
-    errors = np.full(30, 10e-12)
-    errors[position] = 70e-12
-    t, values = edges_and_waves(errors)
-    assert loopbench.settling_figures(SETUP, t, values, enable=0.1 * PERIOD)["lock_error_ps"] == pytest.approx(70, abs=1)
+@pytest.mark.parametrize("spe", [12e-12, -25e-12])
+def test_settling_figures_of_a_step(spe):
+    t, values, first = record(step_errors(spe))
+    failures = []
+    figures, (times, errors) = loopbench.settling_figures(SETUP, t, values, first, failures)
+    assert failures == []
+    assert figures["step_ps"] == pytest.approx(1000, abs=1)
+    assert figures["excursion_ps"] == pytest.approx(1000, abs=1)
+    assert figures["step_spe_ps"] == pytest.approx(spe * 1e12, abs=1)
+    assert figures["pre_step_phase_ps"] == pytest.approx(spe * 1e12, abs=1)
+    assert times[0] == 0 and errors[0] == pytest.approx(spe + 1e-9, abs=1e-12)
+    expected = np.flatnonzero(np.abs(step_errors(spe)[loopbench.STEP_CYCLE:]) > 100e-12)[-1] + 1
+    assert figures["settle_us"] == pytest.approx(expected * PERIOD * 1e6, abs=1e-4)
+    assert figures["f_end_mhz"] == pytest.approx(800)
 
 
-def test_settling_refuses_a_dead_fb():
-    t, values = edges_and_waves(np.full(30, 10e-12))
-    values["fb"] = np.zeros_like(t)
-    with pytest.raises(ValueError):
-        loopbench.settling_figures(SETUP, t, values, enable=0.1 * PERIOD)
+def test_settling_figures_flag_a_growing_error():
+    t, values, first = record(step_errors(10e-12, overshoot=0.8e-9))
+    failures = []
+    figures, _ = loopbench.settling_figures(SETUP, t, values, first, failures)
+    assert figures["excursion_ps"] > 1200
+    assert any("past" in failure for failure in failures)
 
 
-@pytest.mark.parametrize("lead, slope", [(50e-12, 1.0), (50e-12, -1.0), (-50e-12, 1.0)])
-def test_transistor_figures(lead, slope):
-    phase = 12e-12
-    errors = phase + lead * np.exp(-np.arange(11) / 4)
-    t, values = edges_and_waves(errors, vctrl=lambda t: 0.9 + slope * 1e-3 * t / t[-1])
-    result = loopbench.transistor_figures(SETUP, t, values, enable=0.1 * PERIOD, phase=phase)
-    assert result["transistor_step_ps"] == pytest.approx(lead * 1e12, abs=1.0)
-    assert result["transistor_correction_sign"] == np.sign(slope) * np.sign(lead)
-    assert result["transistor_count_min"] == result["transistor_count_max"] == 16
-    assert result["power_mw"] == pytest.approx(7.2, rel=1e-3)
-    assert np.sign(result["transistor_vctrl_change_mv"]) == slope
-    assert result["ref_spur_dbc"] < -80
+def test_settling_figures_flag_a_run_that_never_settles():
+    errors = step_errors(10e-12)
+    errors[-1] = 400e-12
+    t, values, first = record(errors)
+    failures = []
+    loopbench.settling_figures(SETUP, t, values, first, failures)
+    assert any("settle" in failure for failure in failures)
 
 
-def test_transistor_count_sees_a_missing_clock_edge():
-    errors = np.full(11, 12e-12)
-    t, values = edges_and_waves(errors)
-    clock_edges = np.arange(0, 12 * PERIOD, PERIOD / 16) + 0.1e-9
-    values["clk_out"] = square(t, np.delete(clock_edges, 40), PERIOD / 32)
-    result = loopbench.transistor_figures(SETUP, t, values, enable=0.1 * PERIOD, phase=12e-12)
-    assert result["transistor_count_min"] == 15
-    assert result["transistor_count_max"] == 16
+def test_lead_run_locks():
+    errors = -2e-9 * np.exp(-np.arange(40) / 5) + 5e-12
+    t, values, _ = record(errors)
+    failures = []
+    figures = loopbench.lead_figures_of(SETUP, t, values, failures)
+    assert failures == []
+    assert figures["lead_start_ps"] == pytest.approx(-1995, abs=1)
+    assert figures["lead_lock_error_ps"] < 10
 
+
+# transistor runs
+
+def transistor_record(errors, refd_missing=(), fb_stop=None, t_step=10e-12):
+    count = errors.size + loopbench.TRANSISTOR_ALIGN + 1
+    t = np.arange(0, (count + 1) * PERIOD, t_step)
+    refd = (np.arange(count) + 0.5) * PERIOD
+    errors = np.concatenate([np.full(loopbench.TRANSISTOR_ALIGN, errors[0]), errors, errors[-1:]])
+    fb = refd + errors
+    clock = np.concatenate([edge - np.arange(16)[::-1] * PERIOD / 16 for edge in fb])
+    if fb_stop is not None:
+        fb, clock = fb[:fb_stop], clock[clock < fb[fb_stop - 1] + 1e-9]
+    # pump current: a pulse of 20 uA for the error in each cycle
+    current = np.zeros_like(t)
+    for edge, error in zip(refd, errors):
+        window = (t >= edge) & (t < edge + abs(error))
+        current[window] = 20e-6 * np.sign(error)
+    centers = refd[loopbench.TRANSISTOR_ALIGN:loopbench.TRANSISTOR_ALIGN + errors.size - loopbench.TRANSISTOR_ALIGN - 1]
+    return (t, {
+        "refd": square(t, np.delete(refd, list(refd_missing)), 7e-9),
+        "fb": square(t, fb, 1.25e-9),
+        "clk_out": square(t, clock, PERIOD / 32, rise=20e-12),
+        "idd": np.full_like(t, -4e-3),
+        "isense": current,
+    }), centers
+
+
+def transistor_pair(ahead_errors, behind_errors, **faults):
+    ahead, centers_a = transistor_record(ahead_errors, **faults)
+    behind, centers_b = transistor_record(behind_errors)
+    failures = []
+    figures = loopbench.transistor_figures(SETUP, ahead, behind, centers_a, centers_b, failures)
+    return figures, failures
+
+
+DECAY = np.exp(-np.arange(10) / 8)
+
+
+def test_transistor_runs_in_lock():
+    figures, failures = transistor_pair(50e-12 * DECAY, -50e-12 * DECAY)
+    assert failures == []
+    assert figures["transistor_count_errors"] == 0
+    assert figures["transistor_sign_errors"] == 0
+    assert figures["transistor_judged_cycles"] == 10
+    assert figures["power_mw"] == pytest.approx(7.2, rel=1e-3)
+    assert figures["transistor_ahead_first_ps"] == pytest.approx(50, abs=0.5)
+
+
+def test_transistor_runs_swapped_sign():
+    figures, _ = transistor_pair(-50e-12 * DECAY, 50e-12 * DECAY)
+    assert figures["transistor_sign_errors"] == 0
+    ahead, centers_a = transistor_record(50e-12 * DECAY)
+    behind, centers_b = transistor_record(-50e-12 * DECAY)
+    ahead[1]["isense"] = -ahead[1]["isense"]
+    behind[1]["isense"] = -behind[1]["isense"]
+    figures = loopbench.transistor_figures(SETUP, ahead, behind, centers_a, centers_b, [])
+    assert figures["transistor_sign_errors"] == 10
+
+
+def test_transistor_missing_refd_is_a_count_error():
+    figures, _ = transistor_pair(50e-12 * DECAY, -50e-12 * DECAY, refd_missing=[loopbench.TRANSISTOR_ALIGN + 4])
+    assert figures["transistor_count_errors"] == 1
+    assert figures["transistor_judged_cycles"] == 9
+
+
+def test_transistor_stopped_fb_fails():
+    figures, failures = transistor_pair(50e-12 * DECAY, -50e-12 * DECAY, fb_stop=loopbench.TRANSISTOR_ALIGN + 3)
+    assert figures["transistor_count_errors"] >= 8
+    assert failures
+
+
+def test_transistor_start_inside_the_band_fails():
+    figures, failures = transistor_pair(4e-12 * DECAY, -4e-12 * DECAY)
+    assert figures["transistor_judged_cycles"] == 0
+    assert failures
+
+
+# calibration fits
 
 def test_fit_oscillator_recovers_a_quadratic_law():
     setup = loopbench.Setup(folder=None, vdd=1.8, header="", netlist="")
     law = lambda volts: 0.8e9 + 2.0e9 * (volts - 0.93) + 1.5e9 * (volts - 0.93) ** 2
     for volts in (0.79, 0.94, 1.09, 0.93):
-        setup.runs[(2, round(volts, 6))] = (law(volts), 2.8e-3 * volts / 0.93)
-    setup.runs[(5, 0.94)] = (0.5e9, 1e-3)
-    fit = loopbench.fit_oscillator(setup, 2, 0.93)
-    assert fit["osc_f0"] == pytest.approx(0.8)
-    assert fit["osc_f1"] == pytest.approx(2.0)
+        setup.runs[(2, round(volts, 6))] = {"frequency": law(volts), "current": 2.8e-3 + 4e-3 * (volts - 0.93)}
+    setup.runs[(5, 0.94)] = {"frequency": 0.5e9, "current": 1e-3}
+    fit, lock, residual = loopbench.fit_oscillator(setup, 2, 0.935)
+    assert fit["osc_f0"] == pytest.approx(law(0.935) / 1e9)
     assert fit["osc_f2"] == pytest.approx(1.5)
-    assert fit["osc_g"] == pytest.approx(2.8e-3 / 0.93)
-    assert fit["div_n"] == 16
+    assert fit["osc_i0"] == pytest.approx(2.8e-3 + 4e-3 * 0.005)
+    assert fit["osc_gi"] == pytest.approx(4e-3)
+    assert lock == pytest.approx(0.93)
+    assert residual < 1e-9
 
 
 def test_fit_oscillator_needs_three_points():
     setup = loopbench.Setup(folder=None, vdd=1.8, header="", netlist="")
-    setup.runs[(2, 0.9)] = (0.8e9, 2e-3)
-    setup.runs[(2, 1.0)] = (0.9e9, 2e-3)
+    setup.runs[(2, 0.9)] = {"frequency": 0.8e9, "current": 2e-3}
+    setup.runs[(2, 1.0)] = {"frequency": 0.9e9, "current": 2e-3}
     with pytest.raises(ValueError):
         loopbench.fit_oscillator(setup, 2, 0.93)
+
+
+def test_stand_in_timing():
+    lock = {"fb_rise": 60e-12, "fb_fall": 90e-12, "buffer_delay": 150e-12, "divider_delay": 250e-12,
+            "fb_width": 1.30e-9, "clock_period": 1.25e-9}
+    timing = loopbench.stand_in_timing(lock)
+    assert timing["fb_rise_time"] == pytest.approx(100e-12)
+    assert timing["fb_fall_time"] == pytest.approx(150e-12)
+    # FB's mid-rise 400 ps after the oscillator edge, its mid-fall one width later
+    assert timing["fb_rise_delay"] + timing["fb_rise_time"] / 2 == pytest.approx(400e-12)
+    assert (1.25e-9 + timing["fb_fall_delay"] + timing["fb_fall_time"] / 2
+            - timing["fb_rise_delay"] - timing["fb_rise_time"] / 2) == pytest.approx(1.30e-9)

@@ -271,3 +271,91 @@ def test_linearity_garbled():
         measure.best_fit_inl([1.0, 1.0, 1.0])
     with pytest.raises(ValueError):
         measure.steps([1.0])
+
+
+# reference cycles of the transistor runs
+
+PERIOD = 20e-9
+CENTERS = 12e-9 + np.arange(10) * PERIOD
+
+
+def cycle_record(errors, n=16):
+    refd = CENTERS.copy()
+    fb = np.append(CENTERS, CENTERS[-1] + PERIOD) + np.append(errors, errors[-1])
+    clock = np.arange(-1e-9, CENTERS[-1] + 2 * PERIOD, PERIOD / n) + 0.3e-9
+    return refd, fb, clock
+
+
+def test_reference_cycles_known_errors():
+    errors = np.linspace(40e-12, -20e-12, 10)
+    refd, fb, clock = cycle_record(errors)
+    found, good = measure.reference_cycles(CENTERS, PERIOD, refd, fb, clock, 16)
+    assert np.allclose(found, errors, atol=1e-15)
+    assert good.all()
+
+
+def test_reference_cycles_missing_refd_is_an_error():
+    refd, fb, clock = cycle_record(np.full(10, 5e-12))
+    found, good = measure.reference_cycles(CENTERS, PERIOD, np.delete(refd, 4), fb, clock, 16)
+    assert np.isnan(found[4]) and not good[4]
+    assert np.count_nonzero(~good) == 1
+
+
+def test_reference_cycles_stopped_fb_is_an_error():
+    refd, fb, clock = cycle_record(np.full(10, 5e-12))
+    found, good = measure.reference_cycles(CENTERS, PERIOD, refd, fb[:6], clock, 16)
+    assert good[:5].all()
+    assert not good[5:].any()
+
+
+def test_reference_cycles_counts_clock_edges():
+    refd, fb, clock = cycle_record(np.full(10, 5e-12))
+    _, good = measure.reference_cycles(CENTERS, PERIOD, refd, fb, np.delete(clock, 70), 16)
+    assert np.count_nonzero(~good) == 1
+    _, good = measure.reference_cycles(CENTERS, PERIOD, refd, fb, clock, 15)
+    assert not good.any()
+
+
+def test_reference_cycles_doubled_edge_is_an_error():
+    refd, fb, clock = cycle_record(np.full(10, 5e-12))
+    refd = np.sort(np.append(refd, CENTERS[2] + 3e-9))
+    _, good = measure.reference_cycles(CENTERS, PERIOD, refd, fb, clock, 16)
+    assert list(np.flatnonzero(~good)) == [2]
+
+
+def test_window_charge_known_pulses():
+    t = np.linspace(0, 12 * PERIOD, 240001)
+    current = np.zeros_like(t)
+    for index, center in enumerate(CENTERS):
+        current[(t >= center) & (t < center + 1e-9)] = 10e-6 * (index - 4)
+    charge = measure.window_charge(t, current, CENTERS, PERIOD)
+    assert np.allclose(charge, 10e-15 * (np.arange(10) - 4), atol=0.02e-15)
+
+
+def test_window_charge_outside_record():
+    t = np.linspace(0, 5 * PERIOD, 1001)
+    with pytest.raises(ValueError):
+        measure.window_charge(t, np.zeros_like(t), CENTERS, PERIOD)
+
+
+def test_sign_judgement_right_and_wrong():
+    errors_a = np.full(8, 50e-12)
+    errors_b = np.full(8, -50e-12)
+    charge_a, charge_b = np.full(8, 1e-15), np.full(8, -1e-15)
+    assert measure.sign_judgement(errors_a, charge_a, errors_b, charge_b, 10e-12) == (0, 8)
+    assert measure.sign_judgement(errors_a, charge_b, errors_b, charge_a, 10e-12) == (8, 8)
+    assert measure.sign_judgement(errors_b, charge_b, errors_a, charge_a, 10e-12) == (0, 8)
+    charge_a[3] = -2e-15
+    assert measure.sign_judgement(errors_a, charge_a, errors_b, charge_b, 10e-12) == (1, 8)
+
+
+def test_sign_judgement_band_and_missing_edges():
+    errors_a = np.array([50e-12, 8e-12, np.nan, 20e-12])
+    errors_b = np.array([-50e-12, 0.0, 0.0, 0.0])
+    charge = np.array([1e-15, 1e-15, 1e-15, 1e-15])
+    assert measure.sign_judgement(errors_a, charge, errors_b, -charge, 10e-12) == (0, 2)
+
+
+def test_sign_judgement_unequal_runs():
+    with pytest.raises(ValueError):
+        measure.sign_judgement(np.zeros(3), np.zeros(3), np.zeros(4), np.zeros(4), 10e-12)

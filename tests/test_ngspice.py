@@ -32,13 +32,15 @@ def test_printed_refuses_missing_or_failed(name):
 def test_run_fails_on_an_ngspice_error(tmp_path):
     deck = "bad deck\nr1 a 0 1k\nxnone a b nosuchcell\n.op\n.end\n"
     with pytest.raises(ngspice.SimulationError):
-        ngspice.run(deck, tmp_path, "bad", minutes=1)
+        ngspice.run(deck, tmp_path, "bad")
 
 
 def test_run_returns_the_log(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n"
-    log = ngspice.run(deck, tmp_path, "good", minutes=1)
+    usage = {}
+    log = ngspice.run(deck, tmp_path, "good", usage)
     assert "7.500000e-01" in log
+    assert usage["cpu"] >= 0 and usage["wall"] > 0
 
 
 def test_printed_reads_neighbouring_lines():
