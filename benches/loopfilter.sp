@@ -18,7 +18,7 @@ rs1 s1_drive s1 1k
 
 xlf vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
 
-* next stages: 120 ff on vctrl for the pump output, regulator input pair and wire, 50 kohm pump reference on vcalm
+* next stages: 120 ff on vctrl for the pump output, regulator input and wire (113 ff in ac runs), 50 kohm pump reference on vcalm
 xload_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 xload_vcalm vcalm load_vcalm 0 sky130_fd_pr__res_high_po w=1.41 l=216
 vsense_vcalm load_vcalm 0 0

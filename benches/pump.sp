@@ -1,4 +1,4 @@
-* charge pump behind the pfd: net charge at zero phase over the pump current across the control window
+* charge pump behind the pfd: net charge at zero phase over the pump current at the currents calibration picks, and enable time
 
 .include spice/pfd.spice
 .include spice/chargepump.spice
@@ -19,9 +19,9 @@ vs1 s1 0 0
 xfilter vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
 
 * reference and feedback, 50 MHz, equal drivers
-* cycle 1 is read at zero phase, then REFD leads by 5 ns for the pump current
+* cycle 1 is read at zero phase, then REFD leads by 10 ns for the pump current
 vref ref_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd})
-vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 27n 0 27.05n {vdd})
+vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 32n 0 32.05n {vdd})
 rref ref_source ref_in 1k
 rfb fb_source fb_in 1k
 xref1p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,14 +37,21 @@ xpfd refd fb up upb dn dnb phase_ok vdd 0 pfd
 xok1 phase_ok_b phase_ok vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xok2 phase_ok_b phase_ok 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* trim 13, range low, enabled
-vt0 t0 0 {vdd}
+* enable from a logic-sized inverter pair, held high until the enable runs
+vcp_en cp_en_source 0 pwl(0 {vdd} 1u {vdd})
+rcp_en cp_en_source cp_en_in 1k
+xen1p cp_en_mid cp_en_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xen1n cp_en_mid cp_en_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xen2p cp_en cp_en_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xen2n cp_en cp_en_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* trim set from vcal mid in the control block, range low
+vt0 t0 0 0
 vt1 t1 0 0
-vt2 t2 0 {vdd}
-vt3 t3 0 {vdd}
+vt2 t2 0 0
+vt3 t3 0 0
 vt4 t4 0 0
 vrange range 0 0
-vcp_en cp_en 0 {vdd}
 xpump up upb dn dnb t0 t1 t2 t3 t4 range cp_en ibcp vcalm vout vdd 0 chargepump
 vsense vctrl vout 0
 
@@ -54,57 +61,125 @@ vhold hold 0 0.7
 rhold vctrl hold 1k
 
 .control
-* low end of the window, zero phase
+* every kept vector lives in the const plot, which each tran leaves visible
+op
+let vdd_now = v(vdd)
+let vcalm_now = v(vcalm)
+set vdd_s = "$&vdd_now"
+set vcalm_s = "$&vcalm_now"
+setplot const
+let vdd_v = $vdd_s
+let vcalm_v = $vcalm_s
+let half = vdd_v / 2
+let enable_at = 23n
+
+* calibration picks (8 + trim) units with units times vcal mid between 14.0 and 17.3 V over
+* N 11..16 at the three corners (ring gain 2.79 to 3.36 per volt, filter 5 kohm)
+let units = vector(2)
+let units[0] = floor(14.0 / vcalm_v + 0.5)
+let units[1] = floor(17.3 / vcalm_v + 0.5)
+if units[0] < 8
+  echo "pump bench: the least current needs the range bit"
+  quit 1
+end
+let trim = units - 8
+alter vhold dc = $&vcalm_v
+
+let spe = vector(2)
+let icp = vector(2)
+let enable = vector(2)
+let lead_lock = 0
+let level = 0
+let iup_least = 0
+let spe_low = 0
+let spe_high = 0
+let k = 1
+while k >= 0
+  let code = trim[k]
+  let b0 = code - 2 * floor(code / 2)
+  let b1 = floor(code / 2) - 2 * floor(code / 4)
+  let b2 = floor(code / 4) - 2 * floor(code / 8)
+  let b3 = floor(code / 8) - 2 * floor(code / 16)
+  let b4 = floor(code / 16)
+  let v0 = b0 * vdd_v
+  let v1 = b1 * vdd_v
+  let v2 = b2 * vdd_v
+  let v3 = b3 * vdd_v
+  let v4 = b4 * vdd_v
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  alter vt4 dc = $&v4
+
+* zero phase, then the current from the last ns of a 10 ns UP pulse
+  alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
+  tran 100p 32.5n
+  meas tran q integ i(vsense) from=1n to=21n
+  meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+  meas tran iup avg i(vsense) from=30.8n to=31.8n
+  let icp[k] = -iup
+  let spe[k] = (q / iup - lead) * 1e12
+  if k eq 0
+    let lead_lock = lead
+  end
+
+* enable inside the same UP pulse, delivered from the last crossing of 90%, because the current
+* overshoots on the first edge
+  let level = 0.9 * iup
+  alter @vcp_en[pwl] = [ 0 0 23n 0 23.05n $&vdd_v ]
+  tran 100p 31.8n
+  meas tran enable_edge when v(cp_en)=$&half rise=1
+  meas tran delivered when i(vsense)=$&level cross=last td=$&enable_at
+  let enable[k] = (delivered - enable_edge) * 1e9
+  let k = k - 1
+end
+
+* window ends at zero phase, least current, whose code the loop left set
+alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
+let iup_least = -icp[0]
+
+alter vhold dc = 0.7
 tran 100p 21n
-let half = v(vdd)[0] / 2
 meas tran q integ i(vsense) from=1n to=21n
 meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
-let vcalm_v = v(vcalm)[0]
-set q_low = "$&q"
-set lead_low = "$&lead"
-set vcalm_v = "$&vcalm_v"
+let spe_low = (q / iup_least - lead) * 1e12
 
-* lock point, with the pump current
-alter vhold dc = $vcalm_v
-tran 100p 27.5n
-let half = v(vdd)[0] / 2
-meas tran q integ i(vsense) from=1n to=21n
-meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
-meas tran iup avg i(vsense) from=26.3n to=27.3n
-set q_lock = "$&q"
-set lead_lock = "$&lead"
-set iup = "$&iup"
-
-* high end of the window, zero phase
 alter vhold dc = 1.3
 tran 100p 21n
-let half = v(vdd)[0] / 2
 meas tran q integ i(vsense) from=1n to=21n
 meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
-set q_high = "$&q"
-set lead_high = "$&lead"
+let spe_high = (q / iup_least - lead) * 1e12
 
 * q is into the pump pin and iup out of it, so q / iup is the net charge into vctrl over ICP.
 * The lead of REFD at the pfd pins is taken out, so the figure is that of the pfd and pump alone.
-let spe_low = ($q_low / $iup - $lead_low) * 1e12
-let spe_lock = ($q_lock / $iup - $lead_lock) * 1e12
-let spe_high = ($q_high / $iup - $lead_high) * 1e12
-let spe_worst = spe_low
-if abs(spe_lock) > abs(spe_worst)
-  let spe_worst = spe_lock
+let worst = 0
+if abs(spe[1]) > abs(spe[0])
+  let worst = 1
 end
-if abs(spe_high) > abs(spe_worst)
-  let spe_worst = spe_high
-end
-let icp = -$iup * 1e6
-let lead_ps = $lead_lock * 1e12
+let spe_share = spe[worst]
+let icp_ua = icp[worst] * 1e6
+let spe_least = spe[0]
+let spe_most = spe[1]
+let icp_least = icp[0] * 1e6
+let icp_most = icp[1] * 1e6
+let trim_least = trim[0]
+let trim_most = trim[1]
+let enable_ns = vecmax(enable)
+let lead_ps = lead_lock * 1e12
 
-echo "spe_share_ps = $&spe_lock"
+echo "spe_share_ps = $&spe_share"
+echo "icp_ua = $&icp_ua"
+echo "spe_least_current_ps = $&spe_least"
+echo "spe_most_current_ps = $&spe_most"
+echo "icp_least_ua = $&icp_least"
+echo "icp_most_ua = $&icp_most"
+echo "trim_least = $&trim_least"
+echo "trim_most = $&trim_most"
+echo "enable_ns = $&enable_ns"
 echo "spe_low_ps = $&spe_low"
 echo "spe_high_ps = $&spe_high"
-echo "spe_worst_ps = $&spe_worst"
-echo "icp_ua = $&icp"
 echo "input_lead_ps = $&lead_ps"
-echo "vcalm_v = $vcalm_v"
+echo "vcalm_v = $&vcalm_v"
 .endc
 .end

@@ -9,10 +9,12 @@ SEARCH_CYCLES = 32
 TRIM_CYCLES = 64
 VCAL_RATIOS = (0.84, 1.0, 1.16)
 
-# loop constants the trim law holds (pump unit conductance times filter resistance is fixed by design)
+# trim law constants
+# The pump unit is VCAL mid across a res_high_po resistor and R is res_high_po too, so their
+# product holds over the resistor's spread and only the ring's gain is left to trim.
 BANDWIDTH = 2.0e6
 UNIT_CONDUCTANCE = 1e-6 / 0.95
-FILTER_R = 10e3
+FILTER_R = 5e3
 BASE_UNITS = 8
 TRIM_MAX = 31
 

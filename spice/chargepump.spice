@@ -1,11 +1,6 @@
 .subckt chargepump UP UPB DN DNB T0 T1 T2 T3 T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS
 
-* enable
-XMENN enb CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter, minimum
-XMENP enb CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter, minimum
-
 * unit reference, vcalm across the resistor
-* The reference stays on while CP_EN is low, so the pump is ready a few tens of ns after enable.
 XMVT vt IBCP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x IBCP, 10 uA, gm/ID 9.3 at L 2
 XMVIN1 va VCALM vt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for vcalm up to 1.1 V at ss, gm/ID 19 at L 1
 XMVIN2 vb vr vt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMVIN1
@@ -31,17 +26,15 @@ XMD3 d3 pg VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=16 nf=1 ad=4.64 as=4.64 pd=32.5
 XMS3 dac T3 d3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, static
 XMD4 d4 pg VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 units
 XMS4 dac T4 d4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, static
-XMSEN dac CP_EN x VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable switch, 25 mV at 39 uA
-XMXOFF x enb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the nmos mirror off
 
 * nmos mirror, wide-swing cascode
-XMNRC x vbn y VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, gm/ID 13.6 at L 0.5 and 39 uA
-XMNR y x VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ area for matching, gm/ID 13.8 (L 2 row at equal W/L density)
-XMNR2 y2 x VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ range half, matches XMNR
+XMNRC dac vbn y VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, gm/ID 13.6 at L 0.5 and 39 uA
+XMNR y dac VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ area for matching, gm/ID 13.8 (L 2 row at equal W/L density)
+XMNR2 y2 dac VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ range half, matches XMNR
 XMSR y2 RANGE y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ range switch, 12 mV at 20 uA
-XMNDN yd x VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dn source, matches XMNR
+XMNDN yd dac VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ dn source, matches XMNR
 XMNDNC dnc vbn yd VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ dn cascode, matches XMNRC
-XMNP yp x VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ feeds the pmos mirror, matches XMNR
+XMNP yp dac VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ feeds the pmos mirror, matches XMNR
 XMNPC pz vbn yp VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMNRC
 XMVBN vbn pg VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 units
 XMVBND vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 4.5 at L 2, leaves about 0.25 V across the mirror
@@ -51,7 +44,6 @@ XMPRC pz vbp pw VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=8
 XMPR pw pz VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ area for matching, gm/ID 12.9 (L 2 row at equal W/L density)
 XMPUP uw pz VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=160 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ up source, matches XMPR
 XMPUPC upc vbp uw VDD sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ up cascode, matches XMPRC
-XMPOFF pz CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pmos mirror off
 XMVBP vbp IBCP VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1x IBCP, 10 uA
 XMVBPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 1, leaves 0.22 V across XMPUP at ss for the 1.3 V ceiling
 
@@ -59,24 +51,39 @@ XMVBPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 * UPB and DNB only load dummies. Both switch pairs are driven from UP and DN through local chains
 * of equal stages, so the window each pair gives VOUT is the input pulse plus one rise delay on both
 * sides and does not depend on the skew between a PFD output and its complement.
-XMIU1N up1 UP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMIU1P up1 UP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
+* CP_EN gates UP and DN ahead of the chains, so the stages that drive the switches are unchanged.
+* A disabled pump steers both sources into the dump node and keeps its mirrors biased, so it
+* delivers a few ns after enable.
+XMIUGN upg UP upgs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIUGE upgs CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIUGP upg UP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIUGQ upg CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIUEN upe upg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge into the chain
+XMIUEP upe upg VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edge into the chain
+XMIU1N up1 upe VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
+XMIU1P up1 upe VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMIU2N up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
 XMIU2P up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMIU3N up3 up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
 XMIU3P up3 up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMIU4N up4 up3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of XMIU3
 XMIU4P up4 up3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load twin of XMIU3
-XMID1N dn1 DN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMID1P dn1 DN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
+XMIDGN dng DN dngs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, matches XMIUGN
+XMIDGE dngs CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIDGP dng DN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIDGQ dng CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable gate, minimum
+XMIDEN dne dng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge into the chain
+XMIDEP dne dng VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edge into the chain
+XMID1N dn1 dne VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
+XMID1P dn1 dne VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMID2N dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
 XMID2P dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMID3N dn3 dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of XMID2
 XMID3P dn3 dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load twin of XMID2
 XMIUBN ub UPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same input load as UP
-XMIUBP ub UPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as UP
+XMIUBP ub UPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same input load as UP
 XMIDBN db DNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same input load as DN
-XMIDBP db DNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as DN
+XMIDBP db DNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same input load as DN
 
 * dummy gate loads, one pmos and one nmos switch on every stage
 XMCU1P VDD up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP

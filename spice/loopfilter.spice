@@ -1,12 +1,16 @@
 .subckt loopfilter VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS
 
 * loop filter
-XRZ VCTRL vc1 VSS sky130_fd_pr__res_high_po w=1.41 l=42.2 $ 10 kohm at tt_1v80_27 with the head, sets the zero with c1
-XC1A vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 of 57.0 pf as four 14.25 pf units
+XRZ VCTRL vc1 VSS sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5 kohm at tt_1v80_27 with the head, sets the zero with c1
+XC1A vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 of 114 pf as eight 14.25 pf units
 XC1B vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
 XC1C vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
 XC1D vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
-XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.00 pf, with 144 ff of vctrl parasitics c2 is c1/50
+XC1E vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
+XC1F vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
+XC1G vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
+XC1H vc1 VSS sky130_fd_pr__cap_mim_m3_1 w=84.25 l=84.25 $ c1 unit
+XC2 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6 $ 2.15 pf, with 136 ff of vctrl parasitics c2 is c1/50
 
 * bias from ibldo
 XMB1 pbias IBLDO VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua, half the ibldo unit, gm/id 9.4 at l 2 (tt table)
@@ -145,7 +149,7 @@ XMQN3 vbnf pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.5
 * calibration switches onto vctrl and c1
 XSCN caldrive cal_en VCTRL VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ under 600 ohm at 0.95 v and ss_1v71_n40
 XSCP caldrive cal_en_b VCTRL VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XSCN
-XRI caldrive c1drive VSS sky130_fd_pr__res_high_po w=2.85 l=4 $ 600 ohm keeps c1 off the buffer output above 3 mhz
+XRI caldrive c1drive VSS sky130_fd_pr__res_high_po w=2.85 l=4 $ 600 ohm keeps c1 off the buffer output above 2.3 mhz
 XSRN c1drive cal_en vc1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 300 ohm at ss_1v71_n40, so the path stays under 1 kohm
 XSRP c1drive cal_en_b vc1 VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XSRN
 

@@ -97,8 +97,28 @@ def test_trim_higher_gain_less_current():
     assert high_gain < low_gain
 
 
+@pytest.mark.parametrize("slope, picked", [
+    (168.75, (10, 0)),  # tt_1v80_27, N = 16: about 18 units
+    (193.75, (8, 0)),  # ss_1v71_n40, N = 16
+    (237.5, (5, 0)),  # ss_1v71_n40, N = 11
+    (144.29, (13, 0)),  # ff_1v89_105, N = 16
+    (380.0, (0, 0)),  # 8.04 units, the last code without the range bit
+    (390.0, (8, 1)),  # 7.84 units, halved
+    (600.0, (2, 1)),
+])
+def test_trim_known_picks(slope, picked):
+    assert calibration.trim_code(slope) == picked
+
+
+def test_trim_units_at_the_measured_gain():
+    # KVCO/f of 2.8 per volt at VCAL mid 0.944 V, counted over 64 cycles
+    slope = 2.8 * 0.944 * calibration.TRIM_CYCLES
+    trim, range_bit = calibration.trim_code(slope)
+    assert calibration.pump_units(trim, range_bit) == 18
+
+
 def test_trim_range_bit_for_high_gain():
-    trim, range_bit = calibration.trim_code(300.0)
+    trim, range_bit = calibration.trim_code(600.0)
     assert range_bit == 1
     assert calibration.pump_units(trim, range_bit) < calibration.BASE_UNITS
 
