@@ -1,0 +1,616 @@
+"""Block measurements for the phase-domain model at one corner, and the model's figures."""
+
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+import model
+from model import noise as loopnoise
+
+from . import calibration, measure, ngspice, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_REF = calibration.F_REF
+DIVIDES = range(11, 17)
+BANDS = range(16)
+GAIN_STEP = 0.01
+RING_SETTLE = 10e-9
+RING_WINDOW = 12e-9
+RING_MAX_STEP = 25e-12
+CLOCK_LOAD = 210e-15
+WIRE_VREG = 40e-15
+WIRE_VCTRL = 25e-15
+BIAS_RESISTOR = 10e6
+NOISE_BAND = (100e3, 10e6)
+EDGE = 80e-12
+SOURCE_OHMS = 200
+STOP_DELAYS = 56e-9
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def levels(values):
+    return " ".join("hi" if value else "0" for value in values)
+
+
+def deck(setup, title, body, control):
+    """A deck of the project's cells; every run is single-threaded and driven from .control."""
+    return "\n".join([
+        title,
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        "vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        *body,
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "set sqrnoise",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file as {name: array}; complex where the file is."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"raw file not found: {path}")
+    lines = path.read_text().splitlines()
+    try:
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":", 1)[1]
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":", 1)[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":", 1)[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path} is not an ngspice ascii raw file") from None
+    names = [lines[start + index].split("\t")[2] for index in range(count)]
+    tokens = [token for line in lines[values_at:] for token in line.split()]
+    complex_data = "complex" in flags
+    numbers = []
+    for position, token in enumerate(tokens):
+        if position % (count + 1) == 0:
+            continue
+        if complex_data:
+            real, imag = token.split(",")
+            numbers.append(complex(float(real), float(imag)))
+        else:
+            numbers.append(float(token))
+    if len(numbers) != count * points:
+        raise ValueError(f"{path} holds {len(numbers)} values, {count * points} expected")
+    table = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds NaN or inf")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def noise_groups(vectors):
+    """Sum the per-device output noise of a noise1 plot by the top-level instance (xbias, xcp, ...).
+
+    Device totals only: ngspice names the parts of a device's noise by extending the device's
+    own name with an underscore (resistors) or a dot (BSIM4 devices).
+    """
+    names = {name for name in vectors if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"}
+
+    def is_part(name):
+        return any(name[:position] in names for position, character in enumerate(name)
+                   if character in "_." and position > len("onoise_"))
+
+    totals = [name for name in names if not is_part(name)]
+    if not totals:
+        raise ValueError("the noise run kept no device contributions")
+    groups = {}
+    for name in totals:
+        path = name[len("onoise_"):].split(".")
+        instance = next((part for part in path[1:] if part.startswith("x")), path[0])
+        groups[instance] = groups.get(instance, 0) + np.real(vectors[name])
+    total = np.real(vectors["onoise_spectrum"])
+    if not np.allclose(sum(groups.values()), total, rtol=1e-3, atol=0):
+        raise ValueError("device noise contributions do not add up to the total")
+    return groups
+
+
+def fit_filter(frequency_hz, impedance):
+    """R, C1 and C2 from the impedance seen at VCTRL, by least squares on log magnitude and phase."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency_hz.size < 6 or frequency_hz.size != impedance.size:
+        raise ValueError("the filter impedance needs at least six frequencies")
+    if not (np.imag(impedance[0]) < 0 and np.imag(impedance[-1]) < 0):
+        raise ValueError("the filter impedance is not capacitive at both ends")
+    low = -1 / (np.imag(impedance[0]) * 2 * np.pi * frequency_hz[0])
+    high = -1 / (np.imag(impedance[-1]) * 2 * np.pi * frequency_hz[-1])
+    if low <= high:
+        raise ValueError("the filter's capacitance is not larger at low frequency than at high")
+    mid = np.abs(np.real(impedance)).max()
+
+    def residual(x):
+        r, c1, c2 = np.exp(x)
+        ratio = model.filter_impedance(frequency_hz, r, c1, c2) / impedance
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    found = optimize.least_squares(residual, np.log([mid, low - high, high]), method="lm")
+    r, c1, c2 = np.exp(found.x)
+    error = float(np.max(np.abs(np.exp(residual(found.x)[:frequency_hz.size]) - 1)))
+    return float(r), float(c1), float(c2), error
+
+
+def lock_voltage(volts, frequencies, target):
+    """VREG where a band's cubic fit of frequency reaches the target, inside the swept range."""
+    curve = np.polyfit(volts, frequencies, min(3, len(volts) - 1))
+    roots = [root.real for root in np.roots(curve - np.r_[np.zeros(len(curve) - 1), target])
+             if abs(root.imag) < 1e-9 and volts[0] - 0.05 <= root.real <= volts[-1] + 0.05]
+    if not roots:
+        raise ValueError(f"the band does not reach {target / 1e6:.1f} MHz between {volts[0]:.3f} and {volts[-1]:.3f} V")
+    return float(min(roots, key=lambda root: abs(root - np.mean(volts))))
+
+
+def worst(values, pick):
+    """Worst entry of {key: value} by min or max, with its key."""
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    key = pick(values, key=values.get)
+    return key, values[key]
+
+
+class Bench:
+    def __init__(self, setup, temperature):
+        self.setup = setup
+        self.temperature = temperature
+        self.folder = Path(setup.folder)
+        self.figures = {}
+        self.record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature_c": temperature, "vdd": setup.vdd}
+        self.started = time.monotonic()
+
+    def run(self, name, text):
+        return ngspice.run(text, self.folder, f"model_{name}")
+
+    def report(self, values):
+        self.figures.update(values)
+        for name, value in values.items():
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+
+    # calibration voltages
+    def vcal(self):
+        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter", "vctrl vctrl 0 0.9"]
+        control = ["op", "let vcall = v(xlf.vcall)", "let vcalm = v(vcalm)", "let vcalh = v(xlf.vcalh)",
+                   "print vcall vcalm vcalh"]
+        found = ngspice.printed(self.run("vcal", deck(self.setup, "calibration voltages", body, control)),
+                                ["vcall", "vcalm", "vcalh"])
+        return found["vcall"], found["vcalm"], found["vcalh"]
+
+    # rings, one deck each
+    # Many rings in one transient run slower here than one deck a ring: every ring's edges hold
+    # the shared time step down, and the header loads in well under a second.
+    def rings(self, name, points):
+        """Frequency and supply current of each (band, VREG) pair, every ring with its output buffer."""
+        stop = RING_SETTLE + RING_WINDOW
+        results = []
+        for index, (band, volts) in enumerate(points):
+            run = f"{name}{index}_b{band}"
+            body = [f"xring vreg {levels(bits(band, 4))} osc 0 ring", "xbuf osc vreg clk vdd 0 outbuf",
+                    f"cload clk 0 {CLOCK_LOAD:.4g}", f"vreg vreg 0 {volts:.6f}", ".ic v(xring.n1)=0",
+                    ".save v(clk) i(vreg)",
+                    f".meas tran iring avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}",
+                    f".tran 10p {stop:.4g} 0 {RING_MAX_STEP:.3g}"]
+            log = self.run(run, deck(self.setup, f"ring band {band} at {volts:.4f} V", body,
+                                     ["run", f"wrdata model_{run}.txt v(clk)"]))
+            t, values = waves.read_wrdata(self.folder / f"model_{run}.txt", ["clk"])
+            edges = measure.crossings(t, values["clk"], self.setup.vdd / 2)
+            edges = edges[edges > RING_SETTLE]
+            if edges.size < 4:
+                raise ngspice.SimulationError(f"{run}: the ring gave {edges.size} edges in the window")
+            results.append((measure.frequency(edges), -ngspice.printed(log, ["iring"])["iring"]))
+        return results
+
+    def sweep(self, vcal):
+        points = [(band, float(v)) for band in BANDS for v in vcal]
+        results = self.rings("ring_sweep", points)
+        curves = {}
+        for (band, v), (frequency, current) in zip(points, results):
+            curves.setdefault(band, {"volts": [], "frequency_hz": [], "current_a": []})
+            curves[band]["volts"].append(v)
+            curves[band]["frequency_hz"].append(frequency)
+            curves[band]["current_a"].append(current)
+        return curves
+
+    def picks(self, vcal, curves):
+        """Band, trim and range that calibration picks for each N, from the swept counts."""
+        picked = {}
+        for n in DIVIDES:
+            def count_mid(band):
+                return calibration.fb_count(curves[band]["frequency_hz"][1], n, calibration.SEARCH_CYCLES)
+
+            band, _ = calibration.band_search(count_mid)
+            frequencies = curves[band]["frequency_hz"]
+            counts = [calibration.fb_count(f, n, calibration.TRIM_CYCLES) for f in frequencies]
+            _, slope = calibration.predicted_lock(counts)
+            trim, range_bit = calibration.trim_code(slope)
+            vlock = lock_voltage(curves[band]["volts"], curves[band]["frequency_hz"], n * F_REF)
+            picked[n] = {"band": band, "trim": trim, "range": range_bit, "counts": counts, "vreg_estimate": vlock}
+        return picked
+
+    def lock_points(self, picked):
+        """Ring gain and current at each N's lock point, from a ring either side of the estimate."""
+        points = []
+        for n in sorted(picked):
+            v = picked[n]["vreg_estimate"]
+            points += [(picked[n]["band"], v - GAIN_STEP), (picked[n]["band"], v + GAIN_STEP)]
+        results = self.rings("ring_lock", points)
+        for index, n in enumerate(sorted(picked)):
+            (f_low, i_low), (f_high, i_high) = results[2 * index:2 * index + 2]
+            gain = (f_high - f_low) / (2 * GAIN_STEP)
+            if gain <= 0:
+                raise ValueError(f"N = {n}: the ring's frequency does not rise with VREG")
+            v = picked[n]["vreg_estimate"] + (n * F_REF - (f_low + f_high) / 2) / gain
+            conductance = (i_high - i_low) / (2 * GAIN_STEP)
+            picked[n].update(vreg=v, kvco_hz_per_v=gain, ring_conductance_s=conductance,
+                             ring_current_a=(i_low + i_high) / 2 + conductance * (v - picked[n]["vreg_estimate"]))
+
+    def pumps(self, picked):
+        """Pump current at each N's code, UP alone and DN alone, VOUT at that N's lock voltage; then
+        the output current noise at N = 16 with each side on."""
+        shared = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
+                  f"vctrl vctrl 0 {picked[16]['vreg']:.6f}"]
+
+        def instance(side, n, ac=False):
+            code = f"{levels(bits(picked[n]['trim'], 5))} {levels([picked[n]['range']])}"
+            pins = "hi 0 0 hi" if side == "up" else "0 hi hi 0"
+            return [f"xcp{side}{n} {pins} {code} hi ibcp vcalm out{side}{n} vdd 0 chargepump",
+                    f"vs{side}{n} out{side}{n} set{side}{n} 0",
+                    f"vset{side}{n} set{side}{n} 0 {picked[n]['vreg']:.6f}" + " ac 1" * ac,
+                    f"h{side}{n} sense{side}{n} 0 vs{side}{n} 1"]
+
+        body, control = list(shared), ["op"]
+        for n in sorted(picked):
+            for side in ("up", "dn"):
+                body += instance(side, n)
+                control += [f"let icp_{side}{n} = i(vs{side}{n})", f"print icp_{side}{n}"]
+        log = self.run("pump", deck(self.setup, "pump current at the picked codes", body, control))
+        found = ngspice.printed(log, [f"icp_{side}{n}" for n in sorted(picked) for side in ("up", "dn")])
+        for n in sorted(picked):
+            up, dn = found[f"icp_up{n}"], -found[f"icp_dn{n}"]
+            if up <= 0 or dn <= 0:
+                raise ValueError(f"N = {n}: pump currents {up:.3g} and {dn:.3g} A have the wrong sign")
+            picked[n].update(icp_up_a=up, icp_dn_a=dn, icp_a=(up + dn) / 2)
+
+        # each noise run adds two plots, so the second run's densities are in noise3
+        body = shared + instance("up", 16, True) + instance("dn", 16, True)
+        control = []
+        for side, plot in (("up", "noise1"), ("dn", "noise3")):
+            control += [f"noise v(sense{side}16) vset{side}16 dec 10 1e3 1e8 1", f"setplot {plot}",
+                        f"write model_pump_noise_{side}.raw"]
+        self.run("pump_noise", deck(self.setup, "pump output noise at the N = 16 code", body, control))
+        noise = {}
+        for side in ("up", "dn"):
+            vectors = read_raw(self.folder / f"model_pump_noise_{side}.raw")
+            groups = noise_groups(vectors)
+            bias = sum(value for key, value in groups.items() if key in ("xbias", "xlf"))
+            pump = sum(value for key, value in groups.items() if key not in ("xbias", "xlf"))
+            noise[side] = {"frequency_hz": np.real(vectors["frequency"]), "pump": pump, "bias": bias}
+        return noise
+
+    def regulators(self, picked):
+        """Regulator transfer at each N's lock point, and output noise at N = 16, with the ring's load."""
+        body, control = [], []
+        for n in sorted(picked):
+            v, current, conductance = picked[n]["vreg"], picked[n]["ring_current_a"], picked[n]["ring_conductance_s"]
+            # the ring as its averaged load: the measured current at lock and its slope against VREG
+            body += [f"xbias{n} hi ibcp{n} ibldo{n} ibdtc{n} vdd 0 bias", f"xldo{n} vctrl{n} vreg{n} ibldo{n} hi vdd 0 ldo",
+                     f"vctrl{n} vctrl{n} 0 {v:.6f} ac 1", f"cw{n} vreg{n} 0 {WIRE_VREG:.3g}",
+                     f"rring{n} vreg{n} 0 {1 / conductance:.6g} noisy=0",
+                     f"iring{n} vreg{n} 0 {current - conductance * v:.6g}"]
+        control += ["op"] + [f"let offset{n} = v(vreg{n}) - v(vctrl{n})" for n in sorted(picked)]
+        control += ["print " + " ".join(f"offset{n}" for n in sorted(picked))]
+        control += ["ac dec 20 1e3 1e9", "write model_regulator_ac.raw " + " ".join(f"v(vreg{n})" for n in sorted(picked))]
+        control += ["noise v(vreg16) vctrl16 dec 20 1e3 1e8 1", "setplot noise1", "write model_regulator_noise.raw"]
+        log = self.run("regulator", deck(self.setup, "regulator transfer and noise with the ring's load", body, control))
+        offsets = ngspice.printed(log, [f"offset{n}" for n in sorted(picked)])
+        vectors = read_raw(self.folder / "model_regulator_ac.raw")
+        frequency = np.real(vectors["frequency"])
+        for n in sorted(picked):
+            picked[n]["regulator_offset_v"] = offsets[f"offset{n}"]
+            picked[n]["regulator"] = model.Regulator(frequency, vectors[f"v(vreg{n})"])
+        noise = read_raw(self.folder / "model_regulator_noise.raw")
+        groups = noise_groups(noise)
+        bias = sum(value for key, value in groups.items() if key.startswith("xbias"))
+        return {"frequency_hz": np.real(noise["frequency"]), "total": np.real(noise["onoise_spectrum"]),
+                "bias": bias, "regulator": np.real(noise["onoise_spectrum"]) - bias}
+
+    def filter(self, picked):
+        """Impedance at VCTRL with the pump, regulator and wire load as built, fitted to R, C1 and C2."""
+        p = picked[16]
+        code = f"{levels(bits(p['trim'], 5))} {levels([p['range']])}"
+        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
+                f"xcp 0 hi 0 hi {code} hi ibcp vcalm vctrl vdd 0 chargepump",
+                "xldo vctrl vreg ibldo hi vdd 0 ldo", f"cwc vctrl 0 {WIRE_VCTRL:.3g}", f"cwr vreg 0 {WIRE_VREG:.3g}",
+                f"rring vreg 0 {1 / p['ring_conductance_s']:.6g}",
+                f"iring vreg 0 {p['ring_current_a'] - p['ring_conductance_s'] * p['vreg']:.6g}",
+                f"rhold vctrl hold {BIAS_RESISTOR:.4g}", f"vhold hold 0 {p['vreg']:.6f}", "iac 0 vctrl dc 0 ac 1"]
+        control = ["ac dec 10 3e4 3e8", "write model_filter_ac.raw v(vctrl)"]
+        self.run("filter", deck(self.setup, "impedance at vctrl", body, control))
+        vectors = read_raw(self.folder / "model_filter_ac.raw")
+        frequency = np.real(vectors["frequency"])
+        impedance = 1 / (1 / vectors["v(vctrl)"] - 1 / BIAS_RESISTOR)
+        return (*fit_filter(frequency, impedance), frequency, impedance)
+
+    def delays(self, picked):
+        """Divider delay from CLK to FB, the PFD and pump delay from an edge to the current, and
+        the pump's on-time at lock, with REFD and FB edges through a source resistance."""
+        p = picked[16]
+        code = f"{levels(bits(p['trim'], 5))} {levels([p['range']])}"
+        period = 1 / (16 * F_REF)
+        clock = f"pulse(0 {{vdd}} 2n {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.4g} {period:.4g})"
+        pwl_ref = [(10e-9, 1), (20e-9, 0), (32e-9, 1), (42e-9, 0), (50e-9, 1), (60e-9, 0)]
+        pwl_fb = [(12e-9, 1), (12e-9 + period, 0), (30e-9, 1), (30e-9 + period, 0), (50e-9, 1), (50e-9 + period, 0)]
+
+        def pwl(edges):
+            points = ["0 0"]
+            for at, level in edges:
+                points += [f"{at:.6g} {0 if level else '{vdd}'}", f"{at + EDGE:.6g} {'{vdd}' if level else 0}"]
+            return "pwl(" + " ".join(points) + ")"
+
+        body = [f"vclk clks 0 {clock}", f"rclk clks clk {SOURCE_OHMS}", f"cclk clk 0 {CLOCK_LOAD - 10e-15:.3g}",
+                "vreset resetb 0 pwl(0 0 1n 0 1.1n {vdd})", "xdiv clk 0 0 0 0 hi fbdiv resetb vdd 0 divider",
+                "xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
+                f"vctrl vctrl 0 {p['vreg']:.6f}",
+                f"vref refs 0 {pwl(pwl_ref)}", f"rref refs refd {SOURCE_OHMS}",
+                f"vfb fbs 0 {pwl(pwl_fb)}", f"rfb fbs fb {SOURCE_OHMS}",
+                "xpfd refd fb up upb dn dnb ok vdd 0 pfd",
+                f"xcp up upb dn dnb {code} hi ibcp vcalm out vdd 0 chargepump",
+                "vs out set 0", f"vset set 0 {p['vreg']:.6f}"]
+        body += [".save v(clk) v(fbdiv) v(refd) v(fb) v(up) v(dn) i(vs)", f".tran 10p {STOP_DELAYS:.3g} 0 {RING_MAX_STEP:.3g}"]
+        text = deck(self.setup, "pfd, pump and divider delays", body,
+                    ["run", "wrdata model_delays.txt v(clk) v(fbdiv) v(refd) v(fb) v(up) v(dn) i(vs)"])
+        self.run("delays", text)
+        t, values = waves.read_wrdata(self.folder / "model_delays.txt", ["clk", "fbdiv", "refd", "fb", "up", "dn", "i"])
+        half = self.setup.vdd / 2
+        clock_edges = measure.crossings(t, values["clk"], half)
+        divided = measure.crossings(t, values["fbdiv"], half)
+        divided = divided[divided > 3e-9]
+        if divided.size < 2:
+            raise ValueError("the divider gave fewer than two FB edges")
+        divider = float(np.mean([edge - clock_edges[clock_edges < edge][-1] for edge in divided]))
+
+        current = values["i"]
+        on = measure.crossings(t, current, p["icp_up_a"] / 2, "rise")
+        off = measure.crossings(t, current, p["icp_up_a"] / 2, "fall")
+        dn_on = measure.crossings(t, current, -p["icp_dn_a"] / 2, "fall")
+        dn_off = measure.crossings(t, current, -p["icp_dn_a"] / 2, "rise")
+
+        def first(edges, after, before):
+            found = edges[(edges > after) & (edges < before)]
+            if found.size == 0:
+                raise ValueError(f"no pump current edge between {after * 1e9:.1f} and {before * 1e9:.1f} ns")
+            return found[0]
+
+        refd = measure.crossings(t, values["refd"], half)
+        fb = measure.crossings(t, values["fb"], half)
+        lags = [first(on, refd[0], 20e-9) - refd[0], first(off, fb[0], 20e-9) - fb[0],
+                first(dn_on, fb[1], 40e-9) - fb[1], first(dn_off, refd[1], 40e-9) - refd[1]]
+        up_rise, up_fall = measure.crossings(t, values["up"], half), measure.crossings(t, values["up"], half, "fall")
+        dn_rise, dn_fall = measure.crossings(t, values["dn"], half), measure.crossings(t, values["dn"], half, "fall")
+        on_time = np.mean([first(up_fall, 50e-9, 60e-9) - first(up_rise, 49e-9, 60e-9),
+                           first(dn_fall, 50e-9, 60e-9) - first(dn_rise, 49e-9, 60e-9)])
+        return {"divider_delay_s": divider, "pump_delay_s": float(np.mean(lags)), "pump_lags_s": lags,
+                "on_time_s": float(on_time)}
+
+
+def ring_noise(setup, band, vreg):
+    """The ring's free-running phase noise, from the ring-noise runs; a missing module stops the bench."""
+    try:
+        from . import ringnoise
+    except ImportError as problem:
+        raise RuntimeError(f"regstrobe.ringnoise is not available ({problem}), so the ring's noise is not measured") from None
+    return ringnoise.phase_noise(setup, band, vreg)
+
+
+def log_interpolator(frequency_hz, density, name):
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    density = np.asarray(np.real(density), dtype=float)
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError(f"{name} noise density is negative or not finite")
+    log_f, log_d = np.log(frequency_hz), np.log(np.maximum(density, 1e-60))
+
+    def at(offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.min() < frequency_hz[0] or offsets.max() > frequency_hz[-1]:
+            raise ValueError(f"{name} noise is known from {frequency_hz[0]:g} to {frequency_hz[-1]:g} Hz only")
+        return np.exp(np.interp(np.log(offsets), log_f, log_d))
+
+    return at
+
+
+def loop_parameters(picked, n, r, c1, c2, td):
+    entry = picked[n]
+    return model.LoopParameters(icp_a=entry["icp_a"], r_ohm=r, c1_f=c1, c2_f=c2, kvco_hz_per_v=entry["kvco_hz_per_v"],
+                                n=n, f_ref_hz=F_REF, td_s=td, regulator=entry["regulator"])
+
+
+def measure_blocks(bench):
+    """Every measurement the model needs at this corner; returns (picked, filter, delays, pump noise, regulator noise, curves)."""
+    vcal = bench.vcal()
+    bench.report({"vcall_v": vcal[0], "vcalm_v": vcal[1], "vcalh_v": vcal[2]})
+    curves = bench.sweep(vcal)
+    picked = bench.picks(vcal, curves)
+    bench.lock_points(picked)
+    pump_noise = bench.pumps(picked)
+    regulator_noise = bench.regulators(picked)
+    r, c1, c2, fit_error, frequency, impedance = bench.filter(picked)
+    delays = bench.delays(picked)
+    bench.record.update(vcal=vcal, curves={str(band): value for band, value in curves.items()},
+                        filter={"r_ohm": r, "c1_f": c1, "c2_f": c2, "fit_error": fit_error,
+                                "frequency_hz": frequency.tolist(), "real": impedance.real.tolist(),
+                                "imag": impedance.imag.tolist()},
+                        delays=delays)
+    bench.report({"filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
+                  "filter_fit_error_pct": fit_error * 100, "divider_delay_ps": delays["divider_delay_s"] * 1e12,
+                  "pump_delay_ps": delays["pump_delay_s"] * 1e12, "pump_on_time_ps": delays["on_time_s"] * 1e12})
+    return picked, (r, c1, c2), delays, pump_noise, regulator_noise
+
+
+def loop_figures(bench, picked, filter_values, delays):
+    r, c1, c2 = filter_values
+    td = delays["pump_delay_s"] + delays["divider_delay_s"]
+    bandwidths, margins, per_n = {}, {}, {}
+    for n in DIVIDES:
+        p = loop_parameters(picked, n, r, c1, c2, td)
+        fc = model.unity_gain(p)
+        bandwidths[n], margins[n] = fc, model.phase_margin(p, fc)
+        entry = picked[n]
+        per_n.update({f"n{n}_band": entry["band"], f"n{n}_trim": entry["trim"], f"n{n}_range": entry["range"],
+                      f"n{n}_vreg_v": entry["vreg"], f"n{n}_kvco_norm_per_v": entry["kvco_hz_per_v"] / (n * F_REF),
+                      f"n{n}_icp_ua": entry["icp_a"] * 1e6, f"n{n}_icp_up_ua": entry["icp_up_a"] * 1e6,
+                      f"n{n}_icp_dn_ua": entry["icp_dn_a"] * 1e6,
+                      f"n{n}_regulator_gain_at_bandwidth": float(abs(entry["regulator"](fc))),
+                      f"n{n}_regulator_fit_error_pct": 100 * entry["regulator"].fit_error(),
+                      f"n{n}_bandwidth_mhz": fc / 1e6, f"n{n}_phase_margin_deg": margins[n]})
+    bench.report(per_n)
+    low_n, low = worst(bandwidths, min)
+    high_n, high = worst(bandwidths, max)
+    margin_n, margin = worst(margins, min)
+    bench.report({"bandwidth_min_mhz": low / 1e6, "bandwidth_min_n": low_n, "bandwidth_max_mhz": high / 1e6,
+                  "bandwidth_max_n": high_n, "phase_margin_min_deg": margin, "phase_margin_min_n": margin_n,
+                  "loop_delay_ps": td * 1e12})
+    bench.record["loops"] = {str(n): loop_parameters(picked, n, r, c1, c2, td).as_dict() | {
+        "band": picked[n]["band"], "trim": picked[n]["trim"], "range": picked[n]["range"], "vreg": picked[n]["vreg"],
+        "bandwidth_hz": bandwidths[n], "phase_margin_deg": margins[n]} for n in DIVIDES}
+    return td
+
+
+def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
+    """Output phase noise and rms jitter of each source at one N, as a model estimate."""
+    up, dn = pump_noise["up"], pump_noise["dn"]
+
+    def pump_density(group):
+        at_up = log_interpolator(up["frequency_hz"], up[group], f"pump {group} (UP)")
+        at_dn = log_interpolator(dn["frequency_hz"], dn[group], f"pump {group} (DN)")
+        return lambda offsets: at_up(offsets) + at_dn(offsets)
+
+    sources = [
+        model.Source("ring", "phase", ring.s_phi),
+        model.Source("regulator", "vreg", log_interpolator(regulator_noise["frequency_hz"], regulator_noise["regulator"], "regulator")),
+        model.Source("regulator_bias", "vreg", log_interpolator(regulator_noise["frequency_hz"], regulator_noise["bias"], "regulator bias")),
+        loopnoise.pump("pump", pump_density("pump"), delays["on_time_s"], p),
+        loopnoise.pump("bias", pump_density("bias"), delays["on_time_s"], p),
+        loopnoise.resistor(p, bench.temperature),
+    ]
+    frequency = loopnoise.grid()
+    spectra = {source.name: model.output_noise(frequency, source, p) for source in sources}
+    shares = {name: model.jitter(frequency, density, p.f_out_hz) for name, density in spectra.items()}
+    total = model.jitter(frequency, sum(spectra.values()), p.f_out_hz)
+    print("random jitter below: a model estimate from device noise, 10 kHz to 25 MHz; the reference, DTC, "
+          "divider and PFD noise are left out")
+    bench.report({"rj_ps": total * 1e12, **{f"rj_{name}_ps": value * 1e12 for name, value in shares.items()},
+                  **{f"rj_{name}_share_pct": 100 * (value / total) ** 2 for name, value in shares.items()}})
+    window = (regulator_noise["frequency_hz"] >= NOISE_BAND[0]) & (regulator_noise["frequency_hz"] <= NOISE_BAND[1])
+    bench.report({"regulator_noise_nv": float(np.sqrt(regulator_noise["total"][window].max())) * 1e9})
+    bench.record["noise"] = {"n": p.n, "frequency_hz": frequency.tolist(),
+                             "spectra": {name: density.tolist() for name, density in spectra.items()},
+                             "jitter_ps": {name: value * 1e12 for name, value in shares.items()}, "rj_ps": total * 1e12,
+                             "note": "model estimate; reference, DTC, divider and PFD noise left out"}
+
+
+def step_figures(bench, p):
+    times, errors = model.phase_step(p)
+    settle = measure.settling_time(times, errors, 100e-12)
+    bench.report({"model_settle_us": settle * 1e6})
+    bench.record["model_step"] = {"n": p.n, "times_s": times.tolist(), "errors_s": errors.tolist(), "settle_s": settle}
+    return times, errors, settle
+
+
+def write_record(bench, name):
+    bench.record["figures"] = bench.figures
+    path = bench.folder / name
+    path.write_text(json.dumps(bench.record, indent=1, default=float))
+    return path
+
+
+def run_model(setup, temperature, record_name="model.json"):
+    bench = Bench(setup, temperature)
+    try:
+        picked, filter_values, delays, pump_noise, regulator_noise = measure_blocks(bench)
+        td = loop_figures(bench, picked, filter_values, delays)
+        p16 = loop_parameters(picked, 16, *filter_values, td)
+        step_figures(bench, p16)
+        ring = ring_noise(setup, picked[16]["band"], picked[16]["vreg"])
+        noise_figures(bench, p16, delays, pump_noise, regulator_noise, ring)
+    finally:
+        bench.report({"model_bench_seconds": time.monotonic() - bench.started})
+        write_record(bench, record_name)
+    return bench, picked
+
+
+def run_loop_bench(setup, temperature):
+    """The loop bench: shared calibration, the transistor loop in a thread, and meanwhile the
+    model's own measurements and phase step at the same picks and measured gains."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import loopbench
+
+    bench = Bench(setup, temperature)
+    shared = loopbench.shared_calibration(setup)
+    bench.report(shared.figures)
+    failure = None
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(loopbench.run_loop, setup, shared)
+        try:
+            p = shared_model(bench, shared)
+            _, _, model_settle = step_figures(bench, p)
+        finally:
+            try:
+                result = future.result()
+            except loopbench.LoopFailure as problem:
+                failure, result = problem, problem.result
+    bench.report(result.figures)
+    times, errors = result.step
+    error, transistor_settle = agreement(model_settle, times, errors)
+    bench.record["transistor_step"] = {"n": 16, "times_s": list(map(float, times)), "errors_s": list(map(float, errors)),
+                                       "settle_s": transistor_settle}
+    bench.report({"model_error_pct": error, "transistor_settle_us": transistor_settle * 1e6,
+                  "model_bench_seconds": time.monotonic() - bench.started})
+    write_record(bench, "loop.json")
+    if failure is not None:
+        raise RuntimeError(f"loop bench failed: {failure}")
+    return bench
+
+
+def agreement(model_settle, times, errors):
+    """Model error in percent of the transistors' settling time to 100 ps, and that time."""
+    transistor_settle = measure.settling_time(times, errors, 100e-12)
+    if transistor_settle <= 0 or not np.isfinite(model_settle) or model_settle <= 0:
+        raise ValueError(f"settling times {model_settle:g} (model) and {transistor_settle:g} s (transistors) "
+                         "cannot be compared")
+    return 100 * abs(model_settle - transistor_settle) / transistor_settle, transistor_settle
+
+
+def shared_model(bench, shared):
+    """Model of the N = 16 loop from the shared calibration's picks and gains, with this bench's
+    own regulator, filter and delay measurements."""
+    picked = {16: {"band": shared.band, "trim": shared.trim, "range": shared.range_bit, "vreg_estimate": shared.vreg,
+                   "icp_a": shared.icp_a, "icp_up_a": shared.icp_a, "icp_dn_a": shared.icp_a}}
+    bench.lock_points(picked)
+    picked[16].update(vreg=shared.vreg, kvco_hz_per_v=shared.kvco_hz_per_v)
+    bench.regulators(picked)
+    r, c1, c2, fit_error, _, _ = bench.filter(picked)
+    delays = bench.delays(picked)
+    td = delays["pump_delay_s"] + delays["divider_delay_s"]
+    p = loop_parameters(picked, 16, r, c1, c2, td)
+    bench.report({"model_filter_r_kohm": r / 1e3, "model_filter_c1_pf": c1 * 1e12, "model_filter_c2_pf": c2 * 1e12,
+                  "model_loop_delay_ps": td * 1e12, "model_bandwidth_mhz": model.unity_gain(p) / 1e6,
+                  "model_phase_margin_deg": model.phase_margin(p)})
+    bench.record["loops"] = {"16": p.as_dict()}
+    return p

@@ -1,0 +1,147 @@
+import numpy as np
+import pytest
+
+import model
+from regstrobe import modelbench
+
+RAW_AC = """Title: t
+Date: d
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tv(a)\tvoltage
+Values:
+ 0\t1.0e+03,0.0e+00
+\t3.0e-01,-1.0e-03
+
+ 1\t1.0e+04,0.0e+00
+\t2.0e-01,-2.0e-02
+"""
+
+RAW_NOISE = """Title: t
+Date: d
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 7
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage^2-density
+\t2\tonoise_m.xcp.xm1.msky130_fd_pr__nfet_01v8\tvoltage^2-density
+\t3\tonoise_m.xcp.xm1.msky130_fd_pr__nfet_01v8_id\tvoltage^2-density
+\t4\tonoise_m.xbias.xm2.msky130_fd_pr__pfet_01v8\tvoltage^2-density
+\t5\tonoise_r.xlf.xrz.r0\tvoltage^2-density
+\t6\tonoise_spectrum\tvoltage^2-density
+Values:
+ 0\t1.0e+05
+\t9.9e-10
+\t3.0e-20
+\t2.0e-20
+\t1.0e-20
+\t5.0e-21
+\t4.5e-20
+"""
+
+
+def test_raw_reader_keeps_complex_values(tmp_path):
+    (tmp_path / "a.raw").write_text(RAW_AC)
+    vectors = modelbench.read_raw(tmp_path / "a.raw")
+    assert vectors["v(a)"][1] == pytest.approx(0.2 - 0.02j)
+    assert np.real(vectors["frequency"][1]) == 1e4
+
+
+def test_raw_reader_fails_on_missing_or_short_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        modelbench.read_raw(tmp_path / "none.raw")
+    (tmp_path / "short.raw").write_text(RAW_AC.rsplit("\n", 3)[0])
+    with pytest.raises(ValueError):
+        modelbench.read_raw(tmp_path / "short.raw")
+    (tmp_path / "junk.raw").write_text("not a raw file\n")
+    with pytest.raises(ValueError):
+        modelbench.read_raw(tmp_path / "junk.raw")
+
+
+def test_noise_groups_by_instance_without_parts(tmp_path):
+    (tmp_path / "n.raw").write_text(RAW_NOISE)
+    groups = modelbench.noise_groups(modelbench.read_raw(tmp_path / "n.raw"))
+    assert groups["xcp"][0] == pytest.approx(3e-20)
+    assert groups["xbias"][0] == pytest.approx(1e-20)
+    assert groups["xlf"][0] == pytest.approx(5e-21)
+
+
+def test_noise_groups_fail_when_parts_do_not_add_up(tmp_path):
+    (tmp_path / "n.raw").write_text(RAW_NOISE.replace("\t4.5e-20\n", "\t9.0e-20\n"))
+    with pytest.raises(ValueError):
+        modelbench.noise_groups(modelbench.read_raw(tmp_path / "n.raw"))
+
+
+@pytest.mark.parametrize("r, c1, c2", [(5e3, 114e-12, 2.3e-12), (10e3, 57e-12, 1.4e-12)])
+def test_filter_fit_recovers_r_c1_c2(r, c1, c2):
+    frequency = np.logspace(np.log10(3e4), np.log10(3e8), 41)
+    found = modelbench.fit_filter(frequency, model.filter_impedance(frequency, r, c1, c2))
+    assert found[:3] == pytest.approx((r, c1, c2), rel=1e-4)
+    assert found[3] < 1e-6
+
+
+def test_filter_fit_rejects_a_resistive_curve():
+    frequency = np.logspace(4, 8, 20)
+    with pytest.raises(ValueError):
+        modelbench.fit_filter(frequency, np.full(20, 1e3 + 0j))
+
+
+def test_lock_voltage_on_a_known_curve():
+    volts = [0.8, 0.95, 1.1]
+    frequencies = [500e6 + 2e9 * (v - 0.8) + 1e9 * (v - 0.8) ** 2 for v in volts]
+    found = modelbench.lock_voltage(volts, frequencies, 800e6)
+    assert 500e6 + 2e9 * (found - 0.8) + 1e9 * (found - 0.8) ** 2 == pytest.approx(800e6, rel=1e-9)
+    with pytest.raises(ValueError):
+        modelbench.lock_voltage(volts, frequencies, 2e9)
+
+
+def test_worst_picks_in_both_orders():
+    assert modelbench.worst({11: 1.5, 16: 2.5}, max) == (16, 2.5)
+    assert modelbench.worst({16: 2.5, 11: 1.5}, max) == (16, 2.5)
+    assert modelbench.worst({11: 1.5, 16: 2.5}, min) == (11, 1.5)
+    assert modelbench.worst({16: 2.5, 11: 1.5}, min) == (11, 1.5)
+    with pytest.raises(ValueError):
+        modelbench.worst({}, min)
+
+
+def test_log_interpolator_refuses_outside_and_negative():
+    at = modelbench.log_interpolator([1e3, 1e5], [1e-16, 1e-18], "x")
+    assert at(np.array([1e4]))[0] == pytest.approx(1e-17)
+    with pytest.raises(ValueError):
+        at(np.array([1e6]))
+    with pytest.raises(ValueError):
+        modelbench.log_interpolator([1e3, 1e5], [1e-16, -1e-18], "x")
+
+
+def test_missing_ring_noise_stops_the_bench(monkeypatch):
+    import builtins
+    real = builtins.__import__
+
+    def refuse(name, *args, **kwargs):
+        if name.endswith("ringnoise") or (args and args[2] and "ringnoise" in args[2]):
+            raise ImportError("no ringnoise")
+        return real(name, *args, **kwargs)
+
+    monkeypatch.setattr(builtins, "__import__", refuse)
+    with pytest.raises(RuntimeError):
+        modelbench.ring_noise(None, 7, 0.9)
+
+
+def test_agreement_against_a_known_record():
+    times = np.arange(20) * 20e-9
+    errors = 1e-9 * np.exp(-times / 100e-9)
+    # exp(-t/100 ns) stays within 0.1 from 240 ns on
+    error, settled = modelbench.agreement(300e-9, times, errors)
+    assert settled == pytest.approx(240e-9)
+    assert error == pytest.approx(25.0)
+    assert modelbench.agreement(180e-9, times, errors)[0] == pytest.approx(25.0)
+    with pytest.raises(ValueError):
+        modelbench.agreement(300e-9, times, np.full(20, 1e-9))
+    with pytest.raises(ValueError):
+        modelbench.agreement(float("nan"), times, errors)
