@@ -203,12 +203,46 @@ echo "step_overshoot_mv = $&step_overshoot_mv"
 echo "step_regulation_mv = $&step_regulation_mv"
 alter @istep[pulse] = [ 0 0 20n 1n 1n 40n 200n ]
 
+* settling tail after a held 2 mA step, the ring's current steady
+* The lag-lead path takes out the last of the error with the closed-loop pole near its zero, so
+* the error is read against the mean of the last 200 ns of a 2.1 us run.
+alter @iring[pulse] = [ 0.625m 0.625m 0 50p 50p 1n 2n ]
+alter @istep[pulse] = [ 0 2m 100n 1n 1n 10u 20u ]
+tran 0.1n 2.1u 0 0.5n
+meas tran settle_final avg v(vreg) from=1.9u to=2.1u
+let settle_error_mv = (v(vreg) - settle_final)*1e3
+let settle_after = time gt 101n
+let settle_outside = (abs(settle_error_mv) gt 1) * settle_after * time
+let step_settle_1mv_ns = (vecmax(settle_outside) - 100n)*1e9
+meas tran step_tail_100ns_mv find settle_error_mv at=200n
+meas tran step_tail_300ns_mv find settle_error_mv at=400n
+echo "step_settle_1mv_ns = $&step_settle_1mv_ns"
+echo "step_tail_100ns_mv = $&step_tail_100ns_mv"
+echo "step_tail_300ns_mv = $&step_tail_300ns_mv"
+alter @istep[pulse] = [ 0 0 20n 1n 1n 40n 200n ]
+
 * output noise at 1.0 V with the load resistor, 10 kHz to 25 MHz
 alter rset = 1
 op
 noise v(vreg) vset dec 20 10k 25meg 1
 let noise_uv = onoise_total*1e6
 echo "vreg_noise_uv = $&noise_uv"
+
+* output noise at the lock point with the ring as 350 ohm, bias block included
+alterparam rload = 350
+alterparam iring = 0
+reset
+alter rset = 1
+op
+noise v(vreg) vset dec 20 100k 10meg
+setplot previous
+let noise_density_nv = onoise_spectrum*1e9
+let noise_max_nv = vecmax(noise_density_nv)
+echo "noise_max_nv = $&noise_max_nv"
+noise v(vreg) vset lin 2 2meg 3meg
+setplot previous
+let noise_2mhz_nv = onoise_spectrum[0]*1e9
+echo "noise_2mhz_nv = $&noise_2mhz_nv"
 
 echo "offset_max_mv = $offset_max"
 echo "bw_min_mhz = $bw_min"

@@ -1,0 +1,73 @@
+# Regulator: output noise
+
+## Seen
+
+A `.noise` run of the first regulator at tt_1v80_27 (bias block and regulator as built, VCTRL
+from a quiet source at 1.0 V, the ring as 350 Ω from VREG, schematic) gave 22 to 35 nV/√Hz on
+VREG from 10 kHz to 20 MHz. The same scratch run gave these densities between 100 kHz and
+10 MHz:
+
+| corner | largest (nV/√Hz) | at 2 MHz (nV/√Hz) |
+|---|---|---|
+| tt_1v80_27 | 28.8 | 28.5 |
+| ss_1v71_n40 | 24.2 | 23.5 |
+| ff_1v89_105 | 33.7 | 33.7 |
+
+Through the measured oscillator gain this alone is an estimated 11.5 ps rms of random jitter,
+against 15 ps for the whole loop, so the regulator is budgeted at 10 nV/√Hz or less from 100 kHz
+to 10 MHz at every corner.
+
+## Cause
+
+Inside the regulator's bandwidth VREG carries the error amplifier's input-referred noise at
+unity gain. Above the lag-lead zero the first stage's gain is gm·RZ, which was about 1.05, so
+every noise current of the second stage reached VREG almost as large as the input pair's own.
+At 2 MHz (tt) the diode XM6 (nfet_01v8, W 2.5, L 0.5, 1.25 µm²) gave 19.2 nV/√Hz, nearly all
+flicker, which the 1:8 mirror passed on to the pass gate. XM7 gave 7.3, the floor source XMK
+4.5 and XM5 5.5. The input pair ran at 10 µA a side and gave 10.7 nV/√Hz each, and the mirror
+load XM3 and XM4 5.7 each. RZ gave 6.5 nV/√Hz. Below the zero the first stage's gain is high, so
+at 100 kHz the pair and its load dominated (11.7 and 8.5 nV/√Hz a device), the load mostly
+through its flicker.
+
+## Fix
+
+The pair, its load and every device of the second stage were sized for noise, with the crossover
+held where it was.
+
+| change | from | to |
+|---|---|---|
+| tail current (XMT) | 20 µA | 225 µA |
+| pair XM1, XM2 (nfet_01v8_lvt) | W 20, L 1 | W 112, L 0.5, same current density |
+| load XM3, XM4 (pfet_01v8_lvt) | W 10, L 1, gm/ID 9 | W 55, L 1, gm/ID 7.3 |
+| RZ, CZ | 5.5 kΩ (0p35), 20 pF | 850 Ω (1p41), 60 pF |
+| XM5 | W 12 | W 24, twice the current at the same density |
+| mirror XM6 to XM7 | 1:8, nfet_01v8 W 2.5 L 0.5 | 1:4, nfet_01v8_lvt W 6 L 0.5, degenerated |
+| XMX | W 5.5 | W 5.35, retuned for supply rejection |
+
+The pair's noise is shot-like, so its density falls as the square root of its current at a
+fixed gm/ID. Eleven times the current gives about 3.3 nV/√Hz a device at tt. With gm1 ten times
+larger, RZ is cut to hold gm1·RZ, and so the crossover, about where it was, and CZ is tripled to
+keep the zero below the no-load crossover.
+
+The mirror sources sit on res_high_po resistors (XRS6 about 3 kΩ, XRS7 four of the same units)
+that drop about 0.2 V at the lock point, which is about twice 1/gm of XM6. The degeneration
+divides the mirror's own noise current by about three, and the resistors' thermal noise is
+smaller. Whatever the mirror's size, its noise at VREG scales with its noise current relative to
+its own bias current, so the smaller ratio of 1:4, which doubles the current of XM5 and XM6, also
+helps, and the drive node keeps a small capacitance. The lvt devices keep the drive node within
+the reach of XM5 at 4 mA and ss_1v71_n40, where the drop is largest. With nfet_01v8 devices on
+3.9 kΩ the drive node rose to 1.63 V there and left XM5 in triode.
+
+The figures after the fix, from the `ldo` bench (`noise_max_nv`, `noise_2mhz_nv`) at each corner,
+schematic:
+
+| corner | largest, 100 kHz to 10 MHz (nV/√Hz) | at 2 MHz (nV/√Hz) |
+|---|---|---|
+| tt_1v80_27 | 6.64 | 5.88 |
+| ss_1v71_n40 | 5.73 | 4.84 |
+| ff_1v89_105 | 9.16 | 7.20 |
+
+At tt the pair gives 3.25 nV/√Hz a device at 2 MHz, XM5 1.8, the load 1.6 to 1.7 each and the
+floor source 1.1. At ff_1v89_105 the largest density lies at 10 MHz, where XM5's thermal noise
+(4.2 nV/√Hz) is as large as the pair's. The fix costs about 230 µA of supply current and 0.04 mm²
+more MIM, and it adds about 70 fF to VCTRL (101 fF against 29 fF at 2 MHz, tt).
