@@ -1,9 +1,9 @@
-outbuf delay, duty cycle, supply ripple sensitivity and current at both ends of the vreg window
+outbuf delay, duty cycle, supply ripple sensitivity and current at both ends of the vreg window, and with the ring stopped
 
 .include spice/outbuf.spice
 .include spice/divider.spice
 
-.param per=1.25n vreg=0.6 ripple=0
+.param per=1.25n vreg=0.6 ripple=0 park=0
 
 * supplies, the buffer on its own source so its current is read alone
 vdd vdd 0 {vdd}
@@ -11,8 +11,9 @@ vbuf vbuf 0 dc {vdd} sin({vdd} {ripple} 10meg)
 vreg vreg 0 {vreg}
 vss vss 0 0
 
-* ring node, 0 to vreg through 1 kOhm with 100 ps edges
-vosc oscs 0 pulse(0 {vreg} 0 100p 100p {per/2-100p} {per})
+* ring node, 0 to vreg through 1 kOhm with 100 ps edges, or parked at its start value in the
+* operating point
+vosc oscs 0 pulse({park} {vreg} 0 100p 100p {per/2-100p} {per})
 rosc oscs osc 1k
 cwosc osc vss 10f
 
@@ -26,6 +27,7 @@ cwfb fb vss 12f
 
 .options method=trap
 .control
+set num_threads=1
 let levels = vector(2)
 let levels[0] = 0.6
 let levels[1] = 1.3
@@ -77,5 +79,25 @@ foreach end low high
   echo "ripple_delay_pp_ps_$end = $&ripple_pp_ps"
   let k = k + 1
 end
+
+* ring stopped: VREG at 0 with IN low, and VREG at 0.25 V, below any level the loop runs at, with IN
+* at half of it where a ring settles when it no longer oscillates
+alterparam ripple = 0
+alterparam vreg = 0
+alterparam park = 0
+reset
+op
+let idd_ua = -i(vbuf)*1e6
+let out_v = v(clk)
+echo "idd_stopped_ua_zero = $&idd_ua"
+echo "out_stopped_v_zero = $&out_v"
+alterparam vreg = 0.25
+alterparam park = 0.125
+reset
+op
+let idd_ua = -i(vbuf)*1e6
+let out_v = v(clk)
+echo "idd_stopped_ua_low = $&idd_ua"
+echo "out_stopped_v_low = $&out_v"
 .endc
 .end
