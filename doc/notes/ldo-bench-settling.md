@@ -2,20 +2,34 @@
 
 ## Seen
 
-On the `ldo` bench at tt_1v80_27, schematic, the mean of VREG less VCTRL read over 80 to 120 ns
-with the pulsed load was -2.6, -7.3 and -11.4 mV at 0.7, 1.0 and 1.3 V, against 1.5 to -1 mV at
-the operating point. Over 800 ns to 1 µs it read 1.3, 0.1 and -1.3 mV. An earlier version of the
-deck left the load step source on in every run and read up to 9 mV.
+On the `ldo` bench at tt_1v80_27, schematic, with the first design (lag-lead zero near 1.2 MHz),
+the mean of VREG less VCTRL read over 80 to 120 ns with the pulsed load was -2.6, -7.3 and
+-11.4 mV at 0.7, 1.0 and 1.3 V, against 1.5 to -1 mV at the operating point. Over 800 ns to 1 µs
+it read 1.3, 0.1 and -1.3 mV. An earlier version of the deck left the load step source on in every
+run and read up to 9 mV. After a held 2 mA step (scratch runs, 400 Ω load at 1.0 V) VREG was still
+16 to 24 mV off its final value 100 ns later and took 543 to 587 ns to stay within 1 mV. That tail
+runs the ring off its lock frequency for about a microsecond after it starts.
 
 ## Cause
 
-The lag-lead network gives the regulator a slow closed-loop pole near its zero (about 1.4 MHz).
-Any change of the load between the operating point and the transient, such as the start of the
-pulse train, leaves an error that the fast loop reduces only by its own gain and the slow path
-removes over about a microsecond. A 2 mA step leaves 25 to 44 mV 30 ns later.
+The lag-lead network gives the regulator a slow closed-loop pole just below its zero. Any change
+of the load between the operating point and the transient, such as the start of the pulse train,
+leaves an error that the fast loop reduces only by its own gain, and the slow path removes it with
+the time constant of that pole.
 
 ## Fix
 
 The bench reads offset, ripple and kickback over the last 200 ns of a 1 µs run, and the step
-source is switched on only in the load-step run. The slow tail is a property of the design, and
-the load-step figures print it as `step_regulation_mv`.
+source is switched on only in the load-step runs. The zero now lies near 3 MHz (850 Ω, 60 pF) and
+the first stage's gain above it is about 2, so the tail is smaller and about 2.5 times faster. The
+bench prints it after a held 2 mA step, read against the mean of the last 200 ns of a 2.1 µs run:
+
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+|---|---|---|---|
+| error 100 ns after the step (mV) | -5.0 | -5.1 | -4.6 |
+| error 300 ns after the step (mV) | -0.12 | -0.21 | -0.05 |
+| time to stay within 1 mV (ns) | 185 | 204 | 164 |
+
+A 40 pF capacitor (zero near 4.7 MHz) gave 105 to 134 ns in scratch runs with a 400 Ω load,
+against 165 to 205 ns with 60 pF in the same runs, but only 34° of phase
+margin with no load at ff_1v89_105 and VCTRL 0.6 V, so the 60 pF stays.

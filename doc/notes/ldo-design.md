@@ -2,11 +2,12 @@
 
 The regulator is a unity-gain follower of VCTRL with a PMOS pass device (pfet_01v8_lvt, L 0.35 µm,
 320 µm) in saturation and 100 pF of MIM decoupling on VREG. The error amplifier has two stages. The
-first is an nfet_01v8_lvt pair with a pfet_01v8_lvt mirror load; VCTRL drives the output side and
-VREG the mirror side. VCTRL sees two gates only, so it carries no DC current. The second stage is
-a PMOS common source (XM5) whose current an nmos mirror (1:8) sinks from the diode-connected pass
-finger XM8, which sets the pass gate. The pass is 16 such fingers, so the pass current is about 128
-times the current of XM5, and the pass gate never needs more swing than its own VSG.
+first is an nfet_01v8_lvt pair (W 112, L 0.5, 225 µA of tail) with a pfet_01v8_lvt mirror load;
+VCTRL drives the output side and VREG the mirror side. VCTRL sees two gates only, so it carries no
+DC current. The second stage is a PMOS common source (XM5) whose current a degenerated nmos mirror
+(1:4) sinks from the diode-connected pass finger XM8, which sets the pass gate. The pass is 16 such
+fingers, so the pass current is at most 64 times the current of XM6, and the pass gate never needs
+more swing than its own VSG.
 
 Every node of the amplifier that faces the pass gate is referred to VDD (the mirror load, XM5, the
 lag-lead capacitor), so VDD ripple moves them together and the pass VSG stays put. What remains is
@@ -14,21 +15,26 @@ the output conductance of the pass device. XMX cancels most of it: its gate is a
 gate low-passed to ground above 180 kHz, so its current rises with VDD and takes that current from
 XM8, and the pass gate rises a little more than VDD. Its width is tuned at 10 MHz on the bench.
 
-The output capacitor is the dominant pole. A series RC at the first-stage output (5.5 kΩ, 20 pF)
-gives high gain at low frequency and a flat gain of about 1.4 above its zero near 1.4 MHz, so the
-loop crosses over at 40 to 80 MHz with the ring's load. The pass-gate pole moves with the load
+The output capacitor is the dominant pole. A series RC at the first-stage output (850 Ω, 60 pF)
+gives high gain at low frequency and a flat gain of about 2 above its zero near 3 MHz, so the
+loop crosses over at 33 to 91 MHz with the ring's load. The pass-gate pole moves with the load
 current and so does the crossover, so the ratio holds. XRG (10 kΩ from VDD to the pass gate) and
 the 100 µA bleed keep that pole up with no load, and XMK keeps at least 10 µA in XM5 so that the
 mirror load stays saturated at ff with a light load.
 
+The amplifier is sized for an output noise of 10 nV/√Hz or less from 100 kHz to 10 MHz. The pair
+runs at a high current for its shot-like noise, and the mirror XM6 to XM7 sits on res_high_po
+source resistors that drop about 0.2 V at the lock point, which divides the mirror's flicker
+noise by about three. The noise note gives the cause and the sizes.
+
 IBLDO is used through a 250 kΩ and 1.8 pF low-pass, because the pass mirror multiplies any ripple
-on the tail, floor and bleed currents by about 130.
+on the floor current by up to 64.
 
 | port | use |
 |---|---|
 | VCTRL | reference, gate of XM2 only |
 | VREG | output, 100 pF on chip |
-| IBLDO | bias line, 2x tail, 1x floor, 10x bleed mirrors with L 2 |
+| IBLDO | bias line, 22.5x tail, 1x floor, 10x bleed mirrors with L 2 |
 | LDO_EN | high: on. low: pass gate and second stage to VDD, tail, floor and bleed cut, VREG pulled to VSS |
 | VDD, VSS | supply |
 
@@ -37,30 +43,54 @@ on the tail, floor and bleed currents by about 130.
 Bench `ldo` (`signoff sim signoff/regstrobe.toml ldo --corner NAME`), schematic, with the bias
 block as drawn in `spice/bias.spice` and a ring-like load of a resistor plus a pulse train: 1 mA at
 0.7 V and 550 MHz, 2.5 mA at 1.0 V and 675 MHz, 4 mA at 1.3 V and 800 MHz. VCTRL is held by the loop
-filter's capacitors for the transient figures. Bandwidth and phase margin come from the AC
-response VCTRL to VREG; the loop gain is taken as H/(1-H), which holds because the feedback is
-VREG itself (a loop broken at the XM1 gate gave 56 MHz and 54° against 54.5° from H at
-tt_1v80_27, 1.0 V). Supply current is the VDD current less the load
-current, so it includes the bleed and the bias block.
+filter's capacitors (57 pF, 10 kΩ, 1.1 pF) for the transient figures. Bandwidth and phase margin
+come from the AC response VCTRL to VREG; the loop gain is taken as H/(1-H), which holds because the
+feedback is VREG itself (a loop broken at the XM1 gate gave 56 MHz and 54° against 54.5° from H at
+tt_1v80_27, 1.0 V, in the first design). Supply current is the VDD current less the load current,
+so it includes the bleed and the bias block. The noise densities are read at 1.0 V with the ring
+as 350 Ω from VREG and VCTRL from a quiet source, the bias block included.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| offset at 0.7 / 1.0 / 1.3 V (mV) | 1.3 / 0.1 / -1.3 | 0.6 / -0.5 / -2.1 | 3.6 / 1.1 / -0.8 |
-| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 85 / 112 / 128 | 103 / 139 / 155 | 66 / 89 / 104 |
-| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 44.6 / 39.7 / 40.7 | 39.9 / 38.7 / 36.1 | 41.4 / 47.9 / 36.5 |
-| phase margin with load, least (deg) | 53.7 | 51.8 | 55.2 |
-| phase margin with no load at 0.6 / 1.3 V (deg) | 55.6 / 59.7 | 61.4 / 64.3 | 51.0 / 53.9 |
-| supply current at 0.7 / 1.0 / 1.3 V (µA) | 273 / 437 / 655 | 283 / 465 / 711 | 262 / 412 / 609 |
-| power at 1.0 V (mW) | 0.79 | 0.79 | 0.78 |
-| 2 mA load step: dip / overshoot (mV) | 61 / 29 | 45 / 21 | 80 / 40 |
-| VCTRL ripple from the load at 1.0 V (µV pp) | 180 | 164 | 203 |
-| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 119 | 95 | 148 |
+| offset at 0.7 / 1.0 / 1.3 V (mV) | 3.4 / 2.1 / 0.7 | 2.0 / 1.1 / -0.5 | 10.6 / 5.0 / 2.2 |
+| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 94 / 136 / 154 | 118 / 173 / 172 | 58 / 98 / 120 |
+| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 39.4 / 38.2 / 46.8 | 37.5 / 37.9 / 37.0 | 44.0 / 42.4 / 41.2 |
+| phase margin with load, least (deg) | 54.1 | 52.1 | 59.8 |
+| phase margin with no load at 0.6 / 1.3 V (deg) | 57.5 / 59.0 | 63.2 / 63.2 | 42.9 / 53.9 |
+| supply current at 0.7 / 1.0 / 1.3 V (µA) | 464 / 671 / 917 | 448 / 687 / 965 | 475 / 661 / 883 |
+| power at 1.0 V (mW) | 1.21 | 1.17 | 1.25 |
+| 2 mA load step: dip / overshoot (mV) | 47 / 37 | 36 / 26 | 64 / 54 |
+| held 2 mA step: error 100 ns / 300 ns after (mV) | -5.0 / -0.12 | -5.1 / -0.21 | -4.6 / -0.05 |
+| held 2 mA step: time to stay within 1 mV (ns) | 185 | 204 | 164 |
+| VCTRL ripple from the load at 1.0 V (µV pp) | 542 | 496 | 611 |
+| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 31.9 | 24.4 | 44.4 |
+| VREG noise density, largest from 100 kHz to 10 MHz (nV/√Hz) | 6.64 | 5.73 | 9.16 |
+| VREG noise density at 2 MHz (nV/√Hz) | 5.88 | 4.84 | 7.20 |
 
-PSRR at 10 MHz misses 40 dB by up to 4 dB at the ends of the window and at 1.0 V at ss and tt,
-and power passes 1 mW above about 3 mA of load (1.15 to 1.22 mW at 4 mA). A 2 mA load step leaves
-25 to 44 mV of error 30 to 40 ns later, which the lag-lead path removes with a time constant of
-some 100 ns. The noise figure includes the bias block and the bench's load resistor.
+PSRR at 10 MHz misses 40 dB by up to 3 dB at ss_1v71_n40 over the whole window and at 1.0 V at
+tt. Power passes the 1 mW budget at every load, because the pair's current is set by its noise.
+The larger pair couples the tail's ripple into VCTRL through its gate capacitance, so the kickback
+is about three times that of the first design; the pair adds about 70 fF to VCTRL (101 fF at
+2 MHz, tt). The offset at ff with 1 mA of load comes from the mirror load, whose output side sits
+within 0.28 V of VDD there.
+
+The small-signal transfer VREG/VCTRL at 1.0 V with the ring as a resistor fits
+H(s) = k (1 + s/ωz) / (1 + s/ωp) / (1 + s/(ω0 Q) + s²/ω0²) / (1 + s/ωx) within 0.1% up to 30 MHz
+and 1% up to 100 MHz (scratch `.ac` runs, schematic). The lag-lead network leaves the doublet
+ωz, ωp, and above it the gain is lower by 1 - ωp/ωz.
+
+| load | corner | k | fz (MHz) | fp (MHz) | 1 - fp/fz | f0 (MHz) | Q | fx (MHz) |
+|---|---|---|---|---|---|---|---|---|
+| 500 Ω (2 mA) | tt_1v80_27 | 0.998 | 3.13 | 3.05 | 2.6% | 105 | 1.01 | 229 |
+| 500 Ω (2 mA) | ss_1v71_n40 | 0.998 | 2.56 | 2.50 | 2.3% | 130 | 1.08 | 270 |
+| 500 Ω (2 mA) | ff_1v89_105 | 0.993 | 4.11 | 3.99 | 2.9% | 82 | 0.84 | 202 |
+| 350 Ω (2.9 mA) | tt_1v80_27 | 0.997 | 3.12 | 2.99 | 4.3% | 117 | 1.08 | 251 |
+| 350 Ω (2.9 mA) | ss_1v71_n40 | 0.998 | 2.55 | 2.46 | 3.6% | 141 | 1.15 | 293 |
+| 350 Ω (2.9 mA) | ff_1v89_105 | 0.994 | 3.98 | 3.76 | 5.4% | 95 | 0.91 | 226 |
+| 250 Ω (4 mA) | tt_1v80_27 | 0.997 | 3.12 | 2.93 | 6.0% | 130 | 1.13 | 276 |
+| 250 Ω (4 mA) | ss_1v71_n40 | 0.996 | 2.55 | 2.42 | 4.9% | 152 | 1.19 | 316 |
+| 250 Ω (4 mA) | ff_1v89_105 | 0.994 | 3.93 | 3.63 | 7.7% | 109 | 0.98 | 250 |
 
 Not run: the real ring as the load, mismatch, the crossings of the specification's ranges, and a
 start-up transient from LDO_EN. Disable was checked only at the operating point in a scratch run
-(pass gate within 4 mV of VDD at ff_1v89_105).
+of the first design (pass gate within 4 mV of VDD at ff_1v89_105).

@@ -15,5 +15,10 @@ saturation, so the first stage loses its gain.
 
 XMK sinks 10 µA (one IBLDO unit) from the second-stage mirror node, so XM5 always carries at least
 10 µA more than the mirror passes on and its VSG stays above the mirror's saturation voltage. The
-bench gives 3.6 mV and 66 MHz at ff_1v89_105, 0.7 V. The floor current is what made the no-load
-loop unstable before the gate resistor went in (see the no-load note).
+floor current is what made the no-load loop unstable before the gate resistor went in (see the
+no-load note).
+
+Since the mirror went to 1:4, XM5 carries about 26 µA at 1 mA of load, but it is twice as wide,
+and the load devices of the low-noise first stage carry 113 µA each. The first-stage output sits
+within 0.28 V of VDD at ff_1v89_105 and 0.7 V, and the bench gives 10.6 mV of offset and 58 MHz
+of bandwidth there (3.6 mV and 66 MHz before the noise fix).

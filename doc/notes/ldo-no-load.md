@@ -17,7 +17,13 @@ and the leakage of XM5 (0.3 to 1 µA at the top of its range) is multiplied by t
 
 ## Fix
 
-The lag-lead capacitor is 20 pF (zero near 1.4 MHz). XRG, 10 kΩ from VDD to the pass gate, adds
-100 µS to the gate node without being mirrored. The bleed is 100 µA. With these the bench gives 51°
-to 64° with no load at VCTRL 0.6 and 1.3 V at the three corners, and at most 8 mV of offset with no
-load at ff_1v89_105 in the scratch runs.
+The lag-lead capacitor was raised to 20 pF (zero near 1.4 MHz). XRG, 10 kΩ from VDD to the pass
+gate, adds 100 µS to the gate node without being mirrored. The bleed is 100 µA. With these the
+bench gave 51° to 64° with no load at VCTRL 0.6 and 1.3 V at the three corners, and at most 8 mV
+of offset with no load at ff_1v89_105 in the scratch runs.
+
+The low-noise first stage has 850 Ω and 60 pF (zero near 3 MHz), and its second stage a 1:4
+mirror, so with no load the zero lies closer to the crossover. The bench gives 57.5° / 59.0° at
+tt_1v80_27, 63.2° / 63.2° at ss_1v71_n40 and 42.9° / 53.9° at ff_1v89_105 (VCTRL 0.6 / 1.3 V).
+With no load at ff_1v89_105 XM5 carries little more than the floor current, and scratch runs gave
+21 to 24 mV of offset there.

@@ -20,8 +20,8 @@ to 10 MHz at every corner.
 ## Cause
 
 Inside the regulator's bandwidth VREG carries the error amplifier's input-referred noise at
-unity gain. Above the lag-lead zero the first stage's gain is gm·RZ, which was about 1.05, so
-every noise current of the second stage reached VREG almost as large as the input pair's own.
+unity gain. Above the lag-lead zero the first stage's gain is gm·RZ, which was about 1.3 (RZ
+6.4 kΩ at tt), so every noise source of the second stage reached VREG almost undivided.
 At 2 MHz (tt) the diode XM6 (nfet_01v8, W 2.5, L 0.5, 1.25 µm²) gave 19.2 nV/√Hz, nearly all
 flicker, which the 1:8 mirror passed on to the pass gate. XM7 gave 7.3, the floor source XMK
 4.5 and XM5 5.5. The input pair ran at 10 µA a side and gave 10.7 nV/√Hz each, and the mirror
@@ -39,15 +39,16 @@ held where it was.
 | tail current (XMT) | 20 µA | 225 µA |
 | pair XM1, XM2 (nfet_01v8_lvt) | W 20, L 1 | W 112, L 0.5, same current density |
 | load XM3, XM4 (pfet_01v8_lvt) | W 10, L 1, gm/ID 9 | W 55, L 1, gm/ID 7.3 |
-| RZ, CZ | 5.5 kΩ (0p35), 20 pF | 850 Ω (1p41), 60 pF |
+| RZ, CZ | 6.4 kΩ (0p35), 20 pF | 850 Ω (1p41), 60 pF |
 | XM5 | W 12 | W 24, twice the current at the same density |
 | mirror XM6 to XM7 | 1:8, nfet_01v8 W 2.5 L 0.5 | 1:4, nfet_01v8_lvt W 6 L 0.5, degenerated |
 | XMX | W 5.5 | W 5.35, retuned for supply rejection |
 
 The pair's noise is shot-like, so its density falls as the square root of its current at a
-fixed gm/ID. Eleven times the current gives about 3.3 nV/√Hz a device at tt. With gm1 ten times
-larger, RZ is cut to hold gm1·RZ, and so the crossover, about where it was, and CZ is tripled to
-keep the zero below the no-load crossover.
+fixed gm/ID. Eleven times the current gives about 3.3 nV/√Hz a device at tt. With gm1 eleven
+times larger (2.3 mS), RZ is cut to 850 Ω, so gm1·RZ rises only from 1.3 to 2.0 and the crossover
+at tt and 1.0 V from 58 to 72 MHz. CZ is tripled to keep the zero (now near 3 MHz) below the
+crossover with no load.
 
 The mirror sources sit on res_high_po resistors (XRS6 about 3 kΩ, XRS7 four of the same units)
 that drop about 0.2 V at the lock point, which is about twice 1/gm of XM6. The degeneration
