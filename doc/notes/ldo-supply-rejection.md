@@ -38,7 +38,7 @@ grows, so the best XMX width is 4.5 µm at VREG 0.7 V and 6.5 µm at 1.3 V. A 5.
 36.1 to 44.6 dB on the bench over the window. With the low-noise amplifier (degenerated mirror,
 first-stage gain of about 2 above the zero) the width was retuned to 5.35 µm, which leaves 37.0 to
 46.8 dB over the window and the three corners, the least at ss_1v71_n40 (37.5, 37.9 and 37.0 dB
-at 0.7, 1.0 and 1.3 V). Widths of 4.9 and 5.4 µm gave 36.4 and 37.0 dB at worst. Neither a pfet_01v8 series device on VREG (its
+at 0.7, 1.0 and 1.3 V). Widths of 5.3 and 5.4 µm gave 36.9 and 37.0 dB at worst. Neither a pfet_01v8 series device on VREG (its
 threshold spreads too far over corners) nor a pass of pfet_01v8 at L 0.18 µm (the best width moved
 with the corner) closed the gap, and a cascode under the pass finger with its gate on VREG latched
 at ss (positive feedback through the pass finger's drain). A longer pass (L 0.5 µm halves gds/gm)
