@@ -25,7 +25,7 @@ def load(path):
 
 
 def tuning(records, out):
-    figure, axes = plt.subplots(1, len(records), figsize=(SIZE[0] * len(records) / 2, SIZE[1]), sharey=True, squeeze=False)
+    figure, axes = plt.subplots(1, len(records), figsize=(max(SIZE[0], 3.2 * len(records)), SIZE[1]), sharey=True, squeeze=False)
     for axis, record in zip(axes[0], records):
         curves = record.get("curves")
         if not curves:

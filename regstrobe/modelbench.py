@@ -31,6 +31,8 @@ NOISE_BAND = (100e3, 10e6)
 EDGE = 80e-12
 SOURCE_OHMS = 200
 STOP_DELAYS = 56e-9
+# the wires and the resistor's own capacitance bend the impedance above some 30 MHz, far past the loop
+FILTER_BAND = (3e4, 3e7)
 
 
 def bits(value, width):
@@ -340,7 +342,7 @@ class Bench:
                 f"rring vreg 0 {1 / p['ring_conductance_s']:.6g}",
                 f"iring vreg 0 {p['ring_current_a'] - p['ring_conductance_s'] * p['vreg']:.6g}",
                 f"rhold vctrl hold {BIAS_RESISTOR:.4g}", f"vhold hold 0 {p['vreg']:.6f}", "iac 0 vctrl dc 0 ac 1"]
-        control = ["ac dec 10 3e4 3e8", "write model_filter_ac.raw v(vctrl)"]
+        control = [f"ac dec 10 {FILTER_BAND[0]:.3g} {FILTER_BAND[1]:.3g}", "write model_filter_ac.raw v(vctrl)"]
         self.run("filter", deck(self.setup, "impedance at vctrl", body, control))
         vectors = read_raw(self.folder / "model_filter_ac.raw")
         frequency = np.real(vectors["frequency"])

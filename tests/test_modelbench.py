@@ -145,3 +145,43 @@ def test_agreement_against_a_known_record():
         modelbench.agreement(300e-9, times, np.full(20, 1e-9))
     with pytest.raises(ValueError):
         modelbench.agreement(float("nan"), times, errors)
+
+
+def fake_loop(monkeypatch, tmp_path, failure=False):
+    import json
+    from types import SimpleNamespace
+
+    from regstrobe import loopbench
+
+    times = np.arange(40) * 20e-9
+    errors = 1e-9 * np.exp(-times / 100e-9)
+    result = loopbench.LoopResult({"lock_error_ps": 12.0, "settle_us": 0.24}, (times, errors))
+
+    def run_loop(setup, calibration):
+        if failure:
+            raise loopbench.LoopFailure(["lead run: no lock"], result)
+        return result
+
+    monkeypatch.setattr(loopbench, "shared_calibration", lambda setup: SimpleNamespace(figures={"band": 7}))
+    monkeypatch.setattr(loopbench, "run_loop", run_loop)
+    monkeypatch.setattr(modelbench, "shared_model", lambda bench, shared: "loop")
+    monkeypatch.setattr(modelbench, "step_figures", lambda bench, p: (None, None, 300e-9))
+    setup = SimpleNamespace(folder=tmp_path, vdd=1.8)
+    return setup, json
+
+
+def test_loop_bench_prints_the_loop_figures_and_the_model_error(monkeypatch, tmp_path, capsys):
+    setup, json = fake_loop(monkeypatch, tmp_path)
+    modelbench.run_loop_bench(setup, 27)
+    printed = capsys.readouterr().out
+    assert "lock_error_ps = 12" in printed and "band = 7" in printed
+    assert "model_error_pct = 25" in printed
+    record = json.loads((tmp_path / "loop.json").read_text())
+    assert record["transistor_step"]["settle_s"] == pytest.approx(240e-9)
+
+
+def test_loop_bench_fails_after_printing_when_the_loop_fails(monkeypatch, tmp_path, capsys):
+    setup, _ = fake_loop(monkeypatch, tmp_path, failure=True)
+    with pytest.raises(RuntimeError):
+        modelbench.run_loop_bench(setup, 27)
+    assert "model_error_pct = 25" in capsys.readouterr().out
