@@ -38,7 +38,7 @@ SETTLING_MAX_STEP = 1e-9
 
 # transistor runs
 TRANSISTOR_OFFSET = 50e-12
-TRANSISTOR_ALIGN = 2
+TRANSISTOR_ALIGN = 1
 TRANSISTOR_CYCLES = 10
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
@@ -48,7 +48,7 @@ CHARGE_OPTIONS = "chgtol=1e-16 trtol=1"
 # calibration runs
 RING_SETTLE = 15e-9
 RING_WINDOW = 20e-9
-LOCK_RUN = 75e-9
+LOCK_RUN = 55e-9
 LOCK_STEP = 10e-12
 FREQUENCY_TOLERANCE = 2e-5
 KVCO_SPAN = 10e-3
@@ -64,6 +64,10 @@ WIRE_CLOCK = 30e-15
 WIRE_FB = 12e-15
 
 TOP_PORTS = ("refd", "vctrl", "vreg", "osc")
+STAND_IN_CELLS = ("xring", "xbuf", "xdiv")
+STAND_IN_NETS = ("osc", "clk_out", "fb")
+NODE = re.compile(r"^([a-z_][\w.]*) = ([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+RELEASE = 0.2e-9
 SENSE = "cp_out"
 
 
@@ -104,6 +108,7 @@ class Calibration:
     regulator_offset_v: float = 0.0
     stand_in: dict = field(default_factory=dict)
     stand_in_vctrl: float = 0.0
+    nodesets: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
 
 
@@ -174,11 +179,11 @@ def write_top(setup):
     return path
 
 
-def top(band, trim, range_bit, cp_en="hi", cal_en="0", select=(0, 0)):
+def top(band, trim, range_bit, cp_en="hi", cal_en="0", select=(0, 0), resetb="hi"):
     """Instance of the bench's top, control pins on the rails or on named nodes."""
     pins = ["ref", "clk_out", "fb", "phase_ok", levels(bits(0, 7)), levels(bits(DTC_LOAD_CODE, 4)),
             levels(bits(band, 4)), levels(bits(trim, 5)), levels([range_bit]), divider_pins(),
-            "hi", cp_en, cal_en, levels(select), "hi hi vdd 0", " ".join(TOP_PORTS), SENSE]
+            resetb, cp_en, cal_en, levels(select), "hi hi vdd 0", " ".join(TOP_PORTS), SENSE]
     return "xtop " + " ".join(pins) + " regstrobe_bench"
 
 
@@ -325,13 +330,52 @@ def pump_current(setup, trim, range_bit, vout):
     return found["up"], found["dn"]
 
 
-def regulator_offset(setup, vctrl, load):
-    """VREG less VCTRL with the ring's current drawn from VREG."""
-    body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xldo vctrl vreg ibldo hi vdd 0 ldo",
-            f"vctrl vctrl 0 {vctrl:.6f}", f"iload vreg 0 {load:.6g}",
-            ".meas tran vreg find v(vreg) at=1n"]
-    log = simulate(setup, "regulator", deck(setup, "regulator offset", body, ".tran 10p 1n"))
-    return ngspice.printed(log, ["vreg"])["vreg"] - vctrl
+def operating_point(setup, name, body, stand_ins=None, top_path=None):
+    """Node voltages of a deck's operating point, by name, branch and device nodes left out."""
+    text = deck(setup, name, body, "", stand_ins=stand_ins, top_path=top_path).replace(
+        "run\n", "op\nprint all\n")
+    log = simulate(setup, name, text)
+    nodes = {match[1].lower(): float(match[2]) for match in NODE.finditer(log)}
+    if not nodes:
+        raise ngspice.SimulationError(f"{name}: the operating point printed no node")
+    return nodes
+
+
+def regulator_offset(setup, calibration, vctrl):
+    """VREG less VCTRL in the bench's top with VCTRL held, the stand-in ring drawing its running
+    current, and the top's nodes at that point. The regulator alone on its bench gives another
+    offset, because its bias line is shared with the filter, pump and DTC."""
+    body = loop_body(calibration, lambda stop: "vsrc refsrc 0 0", 0, False, True, vctrl)
+    body = [line for line in body if not line.startswith(".ic")] + [f"vfix vctrl 0 {vctrl:.6f}"]
+    nodes = operating_point(setup, "top_op", body, calibration.stand_in, write_top(setup))
+    return nodes["vreg"] - nodes["vctrl"], nodes
+
+
+def ring_operating_point(setup, band, vreg):
+    """Operating point of the transistor ring, buffer and divider, the divider held in reset."""
+    body = [f"xring vreg {levels(bits(band, 4))} osc 0 ring", "xbuf osc vreg clk_out vdd 0 outbuf",
+            f"cwosc osc 0 {WIRE_OSC:.4g}", f"cload clk_out 0 {CLOCK_LOAD + WIRE_CLOCK:.4g}",
+            f"xdiv clk_out {divider_pins()} fb 0 vdd 0 divider", f"cwfb fb 0 {WIRE_FB:.4g}",
+            "xpfd 0 fb up upb dn dnb phase_ok vdd 0 pfd", f"vreg vreg 0 {vreg:.6f}"]
+    return operating_point(setup, "ring_op", body)
+
+
+def starting_guess(top_nodes, ring_nodes):
+    """Node set for the transistor top's operating point: the top's nodes with the stand-ins, and
+    the ring, buffer and divider nodes from their own operating point. Without it the solver
+    fails gmin and source stepping and falls back to a pseudo-transient that runs the ring."""
+    guess = {}
+    driven = {"hi", "vdd", "refsrc", "hold", "ref", "vctrl", "cp_out", "resetb"}
+    for name, volts in top_nodes.items():
+        if name in driven or name in STAND_IN_NETS or name.startswith(tuple(f"xtop.{cell}." for cell in STAND_IN_CELLS)):
+            continue
+        guess[name] = volts
+    for name, volts in ring_nodes.items():
+        if name.startswith(tuple(f"{cell}." for cell in STAND_IN_CELLS)):
+            guess["xtop." + name] = volts
+        elif name in STAND_IN_NETS:
+            guess[name] = volts
+    return guess
 
 
 def lock_voltage(setup, band, first, gain):
@@ -427,15 +471,19 @@ def shared_calibration(setup):
     ring_runs(setup, [(band, vreg - KVCO_SPAN), (band, vreg + KVCO_SPAN), (band, vreg, True)])
     kvco = (ring_frequency(setup, band, vreg + KVCO_SPAN) - ring_frequency(setup, band, vreg - KVCO_SPAN)) / (2 * KVCO_SPAN)
     lock = ring_run(setup, band, vreg, lock=True)
-    offset = regulator_offset(setup, vreg, lock["current"])
-    vctrl = vreg - offset
-    icp_up, icp_dn = pump_current(setup, trim, range_bit, vctrl)
-
     law, law_lock, residual = fit_oscillator(setup, band, vreg)
     stand_in = {**law, **stand_in_timing(lock)}
     check = stand_in_check(setup, stand_in, law_lock)
-    result = Calibration(vcal, band, trim, range_bit, counts, frequencies, vreg, vctrl, kvco, icp_up,
-                         lock["current"], lock["start_current"], offset, stand_in, law_lock - offset)
+
+    result = Calibration(vcal, band, trim, range_bit, counts, frequencies, vreg, vreg, kvco, 0.0,
+                         lock["current"], lock["start_current"], 0.0, stand_in, law_lock)
+    offset, top_nodes = regulator_offset(setup, result, law_lock)
+    result.nodesets = starting_guess(top_nodes, ring_operating_point(setup, band, vreg))
+    result.regulator_offset_v = offset
+    result.vctrl = vctrl = vreg - offset
+    result.stand_in_vctrl = law_lock - offset
+    icp_up, icp_dn = pump_current(setup, trim, range_bit, vctrl)
+    result.icp_a = icp_up
     result.figures = {
         "vcall_v": vcall, "vcalm_v": vcalm, "vcalh_v": vcalh,
         "band": band, "trim": trim, "range": range_bit, "count_low": counts[0], "count_high": counts[2],
@@ -480,12 +528,13 @@ def _ref_pwl(start, shifts, stop):
     return "vsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_body(calibration, source, stop, transistors, pilot):
+def loop_body(calibration, source, stop, transistors, pilot, vctrl=None):
     """The top with the reference, loads, sense source and presets. In a pilot the pump's output
     goes into a source at the preset, so the run shows where FB falls without the loop acting."""
-    vctrl = calibration.vctrl if transistors else calibration.stand_in_vctrl
+    if vctrl is None:
+        vctrl = calibration.vctrl if transistors else calibration.stand_in_vctrl
     body = [source(stop), "rref refsrc ref 200", f"cload clk_out 0 {CLOCK_LOAD:.4g}",
-            top(calibration.band, calibration.trim, calibration.range_bit)]
+            top(calibration.band, calibration.trim, calibration.range_bit, resetb="resetb" if transistors else "hi")]
     if pilot:
         body += [f"vsense {SENSE} hold 0", f"vhold hold 0 {vctrl:.6f}"]
     else:
@@ -494,8 +543,11 @@ def loop_body(calibration, source, stop, transistors, pilot):
         # the ring starts from its operating point with a kick, and the source on VREG carries the
         # difference between its running and its operating-point current until it is running, so
         # the regulator's slow nodes start where they stand in lock
+        # the divider leaves reset as the ring starts, so FB and the PFD start idle
         start = calibration.ring_current_a - calibration.start_current_a
-        body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)"]
+        body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)",
+                 f"vresetb resetb 0 pwl(0 0 {RELEASE:.3g} 0 {RELEASE + 50e-12:.3g} {{vdd}})"]
+        body += [f".nodeset v({name})={volts:.6g}" for name, volts in calibration.nodesets.items()]
     body.append(f".ic v(vctrl)={vctrl:.6f}")
     return body
 
@@ -524,7 +576,7 @@ def placement(refd, fb, first, align, period=T_REF):
     edges = measure.cycle_edges(ref + period / 4, period, refd)
     if not np.all(np.isfinite(edges)):
         raise ValueError(f"the pilot run misses a REFD edge in its first {align + 1} cycles")
-    delay = float(np.median(edges - ref))
+    delay = float(edges[align] - ref[align])
     later = fb[np.abs(fb - edges[align]) < period / 2]
     if later.size != 1:
         raise ValueError(f"the pilot run has {later.size} FB edges near REFD edge {align}")
