@@ -23,5 +23,6 @@ Three problems showed up on the scratch output-buffer testbench (800 MHz, 250 fF
 IN now drives the coupling capacitor directly. The ring node is driven by devices far larger than
 this load, so no buffer is needed. The bias resistor is about 45 kOhm (corner near 50 MHz), and the
 first two stages are lvt devices at L 0.35 with the same n to p ratio as the replica, so both slice
-at the replica's trip point. The ripple figure fell to about 10 ps and the duty cycle to within
-2% of the input's at the three corners.
+at the replica's trip point. The ripple figure fell to 5 to 13 ps pp and the duty cycle to within
+1% of the input's at the three corners, except at ss_1v71_n40 with VREG at 0.6 V (53.4%), which lies
+below that corner's control floor (see the output buffer note).
