@@ -1,17 +1,28 @@
-# Reference placement for the phase step
+# Reference placement for the closed-loop runs
 
-Seen: the first settling run at tt_1v80_27 (DTC stand-in) began with REFD 1627 ps ahead of FB
-instead of the 1000 ps asked for.
+Every closed-loop run of the loop bench starts with the pump enabled, VCTRL at its lock value and
+the oscillator in phase, so the reference must be placed on FB before the run. A pilot run of the
+same deck gives the placement. In the pilot the pump's output goes through the sense source into
+a source held at the VCTRL preset, so the pump stays biased and switching as in the real run, but
+the loop does not act and FB falls where the preset puts it.
 
-Cause: the reference was placed from a run with the pump held off (CP_EN low), assuming that FB
-does not depend on where the reference lies while the pump is off. It does. Each UP or DN pulse
-of the PFD moves VCTRL by about 28 mV through the pump's switch capacitance while the pulse is
-high, even with CP_EN low, and with FB 10 ns away from REFD the pulses are long. The held-off run
-and the closed run therefore saw different VCTRL humps, and FB drifted apart by 0.6 ns before the
-pump was enabled.
+The REF start is then shifted so that the REFD edge of the alignment cycle lies on that cycle's FB
+edge (cycle 3 for the settling runs, cycle 1 for the transistor runs). The first REFD edge after
+the operating point is not used, because the DTC's first delay differs from its later ones (1.34
+against 0.72 ns at tt_1v80_27). From there the runs add their own offsets:
 
-Fix: the placement is repeated from its own result (held-off run with the reference where the
-last placement put it) until it moves by less than 30 ps, at most three times. The settling run
-then began 910 ps ahead. The transistor run is placed once, because each of its held-off runs
-costs minutes, and it prints the lead it actually began with. The pump's coupling of PFD pulses
-into VCTRL with CP_EN low is an open point of the pump.
+| run | REF against the placed start |
+|---|---|
+| settling, step | every edge from cycle 9 on 1 ns earlier, so REFD leads by 1 ns |
+| settling, leading FB | 2 ns later from the start, so FB leads by 2 ns |
+| transistor, ahead | 50 ps earlier |
+| transistor, behind | 50 ps later |
+
+An earlier form placed the reference from a run with CP_EN low, and repeated the placement until
+it stood still, because the PFD's long pulses coupled into VCTRL through the pump's switches while
+the pump was off. With the pump held at the preset in the pilot this coupling goes into the source,
+and one pilot suffices.
+
+The pilot also shows how close the preset is to lock. At tt_1v80_27 the stand-in oscillator ran
+39 ppm fast in the settling pilot, and FB drifted by about 6.5 ps a cycle in the transistor pilot
+(325 ppm), which the two transistor runs share.

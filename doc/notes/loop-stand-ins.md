@@ -1,0 +1,50 @@
+# Stand-ins of the settling runs
+
+The settling runs keep bias, DTC, PFD, pump, filter and regulator as transistors and replace the
+ring, output buffer and divider by the stand-ins of `behavioural/oscillator.spice`. The loop bench
+fits them at each corner from its own runs of the transistor blocks, so no analog node carries the
+800 MHz clock and the run steps only at the reference and FB edges.
+
+| property the loop sees | stand-in | fitted from |
+|---|---|---|
+| ring frequency against VREG | quadratic about the lock voltage (`osc_f0`, `osc_f1`, `osc_f2`) | the four ring runs nearest the lock voltage, band picked by calibration |
+| ring supply current on VREG | line about the lock voltage (`osc_i0`, `osc_gi`) | the same runs |
+| buffer and divider delay, OSC to FB | `fb_rise_delay` of the XSPICE divider, less half the bridge's ramp | lock run |
+| FB pulse | high for one oscillator period, as the divider's last flop gives it; `fb_fall_delay` trims the width to the lock run's | lock run |
+| FB edge rate | `fb_rise_time`, `fb_fall_time`, the lock run's 20 to 80% times over 0.6 | lock run |
+
+The ring runs hold VREG with a source and load the ring with the transistor output buffer, the
+transistor divider at N = 16, the PFD's FB input and the top's wire loads. The lock run is the
+same deck at the lock voltage with a 10 ps step, and gives the delays, the FB pulse and the edges.
+The stand-in check runs the fitted stand-ins alone at their lock voltage and compares FB's period,
+width and rise time and the ring's current with the lock run. The loop bench prints every row
+below at each corner.
+
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+|---|---|---|---|
+| band, lock VREG (V) | 7, 0.9365 | | |
+| KVCO/f at the lock point, secant over ±10 mV (1/V) | 2.787 | | |
+| largest residual of the frequency law at its points (%) | 0.033 | | |
+| stand-in lock voltage less the ring's (mV) | −0.12 | | |
+| ring current at lock (mA) | 2.687 | | |
+| stand-in current error at lock (%) | −0.04 | | |
+| output buffer delay, OSC to CLK_OUT (ps) | 340 | | |
+| divider delay, CLK_OUT to FB (ps) | 196 | | |
+| FB high time against the clock period (ps) | 1263.8, 1249.2 | | |
+| stand-in FB high time error (ps) | 0.8 | | |
+| FB 20 to 80% rise and fall (ps) | 39.0, 29.5 | | |
+| stand-in FB rise error (ps) | 0.0 | | |
+| stand-in FB period error at its lock voltage (ps) | 0.01 | | |
+
+The divider bench at tt_1v80_27 gives a ratio of 16.0 at N = 16 and 75 µA, with FB held at
+54 µV in reset, which agrees with the lock run's count. The ring bench read KVCO/f at the lock
+point of 2.72 per volt at tt_1v80_27 (its own lock voltage, with the regulator), against 2.787 here
+with VREG held by a source.
+
+Two properties are not reproduced. The stand-in ring has no band drivers on VREG, whose current is
+a few µA, and its frequency does not follow the ripple that the ring's own current pulses put on
+VREG. The transistor runs carry both.
+
+The earlier stand-in divider held FB high for N/2 periods. With the PFD's first stage precharged
+while its input is low, a long FB pulse hides the wrong-way push of a leading FB that the transistor
+divider's one-period pulse shows, so the stand-in now gives the one-period pulse.
