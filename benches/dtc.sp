@@ -3,9 +3,10 @@ dtc code sweep and supply steps, reference and output edges written for dtc_post
 .include spice/dtc.spice
 
 * supplies, the dtc on its own source so its current can be read
-* both step 10 mV up, then 10 mV down, after the sweep; the loop needs about ten cycles to follow
-vdtc vdd_dtc 0 pwl(0 {vdd} 3.116u {vdd} 3.1161u {vdd+0.01} 3.416u {vdd+0.01} 3.4161u {vdd-0.01})
-vrest vdd 0 pwl(0 {vdd} 3.116u {vdd} 3.1161u {vdd+0.01} 3.416u {vdd+0.01} 3.4161u {vdd-0.01})
+* code 127 is held for 20 cycles, then both step 10 mV up and 10 mV down, 12 cycles each and
+* 6 ns after a reference rise, so the next ramp is the first one on the new supply
+vdtc vdd_dtc 0 pwl(0 {vdd} 3.447u {vdd} 3.4471u {vdd+0.01} 3.687u {vdd+0.01} 3.6871u {vdd-0.01})
+vrest vdd 0 pwl(0 {vdd} 3.447u {vdd} 3.4471u {vdd+0.01} 3.687u {vdd+0.01} 3.6871u {vdd-0.01})
 
 * reference at 50 MHz through a kit inverter pair
 vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
@@ -59,17 +60,20 @@ XNI1 pfd_in out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 
 XPI2 pfd_ck pfd_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNI2 pfd_ck pfd_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+.save v(vdd) v(vdd_dtc) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdtc)
+.save v(xdtc.gate) v(xdtc.src_a) v(xdtc.src_b)
+
 * the output edge must be resolved to a fraction of a picosecond, so the step follows
 * a tight truncation limit rather than a fixed count per cycle
 .options method=trap trtol=0.1
 .control
-tran 20p 3.712u 0 200p
+tran 20p 3.929u 0 200p
 meas tran supply_current avg i(vdtc) from=0.5u to=3.0u
 meas tran supply_level avg v(vdd_dtc) from=0.5u to=3.0u
 let power_uw = -supply_current * supply_level * 1e6
 print power_uw
 set wr_singlescale
 set wr_vecnames
-wrdata dtc.dat v(vdd) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+wrdata dtc.dat v(vdd) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdtc.gate) v(xdtc.src_a) v(xdtc.src_b)
 .endc
 .end

@@ -72,12 +72,12 @@ def bench_waves(codes, delays, supplies=None, vdd=1.8):
     return (t[keep], *arrays)
 
 
-def sweep_schedule(delay_of_code, lead=3, steps=(0.0, 0.0), sensitivity=0.0):
-    """Codes 0 for lead cycles, 0 to 127, then 127 with the supply 10 mV up and down."""
-    codes = [0] * lead + list(range(128)) + [127] * 6
+def sweep_schedule(delay_of_code, lead=3, sensitivity=0.0, held=19, stepped=3):
+    """Codes 0 for lead cycles, 0 to 127, 127 held, then the supply 10 mV up and down."""
+    codes = [0] * lead + list(range(128)) + [127] * (held + 2 * stepped)
     supplies = np.full(len(codes), 1.8)
-    supplies[-6:-3] = 1.81
-    supplies[-3:] = 1.79
+    supplies[len(codes) - 2 * stepped:len(codes) - stepped] = 1.81
+    supplies[len(codes) - stepped:] = 1.79
     delays = np.array([delay_of_code(c) for c in codes])
     delays += sensitivity * (supplies - 1.8)
     return codes, delays, supplies
@@ -86,7 +86,8 @@ def sweep_schedule(delay_of_code, lead=3, steps=(0.0, 0.0), sensitivity=0.0):
 def run_figures(codes, delays, supplies):
     t, vdd, ref, out, *bits = bench_waves(codes, delays, supplies)
     found = dtc_post.edge_delays(t, vdd, ref, out, bits)
-    return dtc_post.figures(dtc_post.sweep(*found), dtc_post.supply_sensitivity(*found))
+    return dtc_post.figures(dtc_post.sweep(*found), dtc_post.supply_sensitivity(*found),
+                            dtc_post.supply_immediate(*found), dtc_post.odd_even(*found))
 
 
 # a known ramp
@@ -166,6 +167,34 @@ def test_supply_step_order(first):
         delays = np.array([1e-9 + 18e-12 * c for c in codes]) + 3e-11 * (supplies - 1.8)
     result = run_figures(codes, delays, supplies)
     assert result["supply_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
+    assert result["supply_now_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
+
+
+def test_immediate_and_settled_differ():
+    # the first cycle after the step from high to low moves 1.8 ps/mV, later cycles 0.2
+    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=2e-10)
+    delays[-3] += (1.8e-9 - 2e-10) * -0.02
+    result = run_figures(codes, delays, supplies)
+    assert result["supply_ps_per_mv"] == pytest.approx(0.2, abs=1e-5)
+    assert result["supply_now_ps_per_mv"] == pytest.approx(1.8, abs=1e-5)
+
+
+@pytest.mark.parametrize("larger", ["odd", "even"])
+def test_odd_even_either_order(larger):
+    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c)
+    held = [j for j, c in enumerate(codes) if c == 127 and supplies[j] == 1.8][-20:]
+    for n, j in enumerate(held):
+        if (n % 2 == 1) == (larger == "odd"):
+            delays[j] += 3e-12
+    result = run_figures(codes, delays, supplies)
+    assert result["oddeven_ps"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_odd_even_reads_held_cycles_only():
+    # a step inside the sweep must not count
+    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c + (5e-12 if c % 2 else 0))
+    result = run_figures(codes, delays, supplies)
+    assert result["oddeven_ps"] == pytest.approx(0.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("place", [5, 120])
@@ -186,6 +215,12 @@ def test_missing_code_fails():
         run_figures(codes, delays, supplies)
 
 
+def test_short_hold_fails():
+    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c, held=10)
+    with pytest.raises(ValueError, match="held for"):
+        run_figures(codes, delays, supplies)
+
+
 def test_no_supply_step_fails():
     codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c)
     supplies[:] = 1.8
@@ -193,18 +228,45 @@ def test_no_supply_step_fails():
         run_figures(codes, delays, supplies)
 
 
-def write_wrdata(path, columns):
+def write_wrdata(path, columns, nodes=(0.9, 1.2, 1.2)):
     header = "time " + " ".join(dtc_post.VECTORS)
-    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+    t = columns[0]
+    levels = [np.full_like(t, value) for value in nodes]
+    np.savetxt(path, np.column_stack(list(columns) + levels), header=header, comments="")
 
 
 def test_main_reads_a_written_file(tmp_path, capsys):
     t, vdd, ref, out, *bits = bench_waves(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=1e-11))
-    write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits])
+    write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits], nodes=(0.85, 1.25, 1.3))
     dtc_post.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lsb_ps"]) == pytest.approx(18.0, abs=1e-3)
     assert float(printed["supply_ps_per_mv"]) == pytest.approx(0.01, abs=1e-5)
+    assert float(printed["op_gate_v"]) == pytest.approx(0.85)
+    assert float(printed["op_src_a_v"]) == pytest.approx(1.25)
+    assert float(printed["op_src_b_v"]) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("nodes, bad", [
+    ((0.9, -2784.0, 2.91), "op_src_a_v"),
+    ((0.9, 1.2, 2.91), "op_src_b_v"),
+    ((2.73, 1.2, 1.2), "op_gate_v"),
+    ((-0.05, 1.2, 1.2), "op_gate_v"),
+])
+def test_operating_point_off_the_rails_fails(tmp_path, nodes, bad):
+    t, vdd, ref, out, *bits = bench_waves(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c))
+    write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits], nodes=nodes)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert bad in result.stderr
+    assert "lsb_ps" not in result.stdout
+
+
+def test_operating_point_at_the_rails_passes():
+    found, outside = dtc_post.operating_point(np.array([1.71]), {"a": np.array([1.715]), "b": np.array([-0.005])})
+    assert outside == []
+    found, outside = dtc_post.operating_point(np.array([1.71]), {"a": np.array([1.73]), "b": np.array([0.5])})
+    assert outside == ["a"]
 
 
 def run_script(folder):
