@@ -13,7 +13,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -596,38 +596,63 @@ def run_loop(setup, calibration):
     """Both settling runs and both transistor runs, after one pilot of each kind."""
     top_path = write_top(setup)
     first = 0.5 * T_REF
-
-    # pilots
-    settling_pilot_stop = first + (SETTLING_ALIGN + 1.5) * T_REF
-    transistor_pilot_stop = first + (TRANSISTOR_ALIGN + 1.5) * T_REF
     run_parallel(setup, [
         ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
-                                     settling_pilot_stop, False, True, top_path)),
+                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path)),
         ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
-                                       transistor_pilot_stop, True, True, top_path)),
+                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path)),
     ])
-    level = setup.vdd / 2
-    pilots = {}
-    for name, transistors, align in (("settling_pilot", False, SETTLING_ALIGN), ("transistor_pilot", True, TRANSISTOR_ALIGN)):
-        t, values = read_loop(setup, name, transistors)
-        refd, fb = measure.crossings(t, values["refd"], level), measure.crossings(t, values["fb"], level)
-        pilots[name] = placement(refd, fb, first, align) + (fb,)
+    timing = pilot_timing(setup)
 
-    # the four runs
-    settling_start, settling_delay, settling_fb = pilots["settling_pilot"]
-    transistor_start, transistor_delay, transistor_fb = pilots["transistor_pilot"]
-    step_stop = settling_start + STEP_CYCLE * T_REF + SETTLE
-    lead_stop = settling_start + SETTLING_ALIGN * T_REF + SETTLE
+    # the ring runs' VREG for 800 MHz is good to a few hundred ppm in the whole deck, so the
+    # transistor preset is moved by the pilot's own FB frequency, and FB's edges with it
+    start, delay, fb = timing["transistor"]
+    ratio = N / F_TARGET / float(np.mean(np.diff(fb[1:])))
+    correction = (F_TARGET - ratio * F_TARGET) / calibration.kvco_hz_per_v
+    transistors = replace(calibration, vctrl=calibration.vctrl + correction)
+    aligned = fb[np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))]
+    timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)
+
+    run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else calibration, name, source, stop,
+                                          transistor, False, top_path))
+                         for name, (source, stop, transistor) in loop_runs(timing).items()])
+    try:
+        result = loop_figures(setup, timing)
+    except LoopFailure as failure:
+        failure.result.figures["transistor_preset_correction_mv"] = correction * 1e3
+        raise
+    result.figures["transistor_preset_correction_mv"] = correction * 1e3
+    return result
+
+
+def pilot_timing(setup):
+    """REF start, REF to REFD delay and FB edges of each pilot run."""
+    timing = {}
+    for name, transistors, align in (("settling", False, SETTLING_ALIGN), ("transistor", True, TRANSISTOR_ALIGN)):
+        t, values = read_loop(setup, f"{name}_pilot", transistors)
+        refd = measure.crossings(t, values["refd"], setup.vdd / 2)
+        fb = measure.crossings(t, values["fb"], setup.vdd / 2)
+        timing[name] = placement(refd, fb, 0.5 * T_REF, align) + (fb,)
+    return timing
+
+
+def loop_runs(timing):
+    settling_start = timing["settling"][0]
+    transistor_start, transistor_delay, _ = timing["transistor"]
     transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
-    runs = {
-        "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]), step_stop, False),
-        "settling_lead": (reference_source(settling_start + FB_LEAD), lead_stop, False),
+    return {
+        "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]),
+                          settling_start + STEP_CYCLE * T_REF + SETTLE, False),
+        "settling_lead": (reference_source(settling_start + FB_LEAD), settling_start + SETTLING_ALIGN * T_REF + SETTLE, False),
         "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True),
         "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True),
     }
-    run_parallel(setup, [(name, loop_deck(setup, calibration, name, source, stop, transistors, False, top_path))
-                         for name, (source, stop, transistors) in runs.items()])
 
+
+def loop_figures(setup, timing):
+    """Figures of the four runs from their records."""
+    settling_start, settling_delay, settling_fb = timing["settling"]
+    transistor_start, transistor_delay, transistor_fb = timing["transistor"]
     figures, failures = {}, []
     step, step_record = settling_figures(setup, *read_loop(setup, "settling_step", False),
                                          settling_start + settling_delay, failures)
@@ -641,12 +666,13 @@ def run_loop(setup, calibration):
     ahead = read_loop(setup, "transistor_ahead", True)
     behind = read_loop(setup, "transistor_behind", True)
     figures.update(transistor_figures(setup, ahead, behind, centers - TRANSISTOR_OFFSET, centers + TRANSISTOR_OFFSET, failures))
-    figures["transistor_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(transistor_fb))) - 1) * 1e6
-    figures["settling_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(settling_fb))) - 1) * 1e6
+    for name, edges in (("settling", settling_fb), ("transistor", transistor_fb)):
+        figures[f"{name}_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(edges[1:]))) - 1) * 1e6
 
-    for name in ("settling_pilot", "transistor_pilot", *runs):
-        figures[f"{name}_cpu_s"] = setup.times[name]["cpu"]
-        figures[f"{name}_wall_s"] = setup.times[name]["wall"]
+    for name in ("settling_pilot", "transistor_pilot", "settling_step", "settling_lead", "transistor_ahead", "transistor_behind"):
+        if name in setup.times:
+            figures[f"{name}_cpu_s"] = setup.times[name]["cpu"]
+            figures[f"{name}_wall_s"] = setup.times[name]["wall"]
     result = LoopResult(figures, step_record)
     if failures:
         raise LoopFailure(failures, result)
@@ -679,8 +705,11 @@ def settling_figures(setup, t, values, first_refd, failures):
         figures["settle_us"] = measure.settling_time(after_times, after, TOLERANCE) * 1e6
     except ValueError as problem:
         failures.append(f"step run: {problem}")
-    if figures["excursion_ps"] > STEP * 1e12 + 0.5:
-        failures.append(f"step run: the phase error went {figures['excursion_ps']:.1f} ps from its settled value, past the {STEP * 1e12:.0f} ps step")
+    # the step as REFD saw it carries the DTC's cycle-to-cycle spread, so a later cycle is judged
+    # against the step cycle itself
+    if figures["excursion_ps"] > max(figures["step_ps"], STEP * 1e12) + 0.5:
+        failures.append(f"step run: the phase error went {figures['excursion_ps']:.1f} ps from its settled value, "
+                        f"past the {figures['step_ps']:.1f} ps step")
     return figures, (after_times, after)
 
 

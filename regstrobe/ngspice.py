@@ -27,8 +27,10 @@ def run(text, folder, name, usage=None):
     deck.write_text(text)
     started = time.monotonic()
     with log.open("w") as stream:
+        # a session of its own gives each parallel run its own scheduler group, as a run
+        # started from its own shell would have
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, start_new_session=True)
         # wait4 gives this child's own CPU time, which stays right with runs in parallel threads
         _, status, resources = os.wait4(process.pid, 0)
     process.returncode = code = os.waitstatus_to_exitcode(status)
