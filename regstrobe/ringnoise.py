@@ -109,6 +109,15 @@ def _offsets(offsets):
     return offsets
 
 
+def _times(values, name, minimum):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise ValueError(f"{name}: at least {minimum} times needed")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must be finite and increasing")
+    return values
+
+
 def _cycle_mean(phases, values):
     """Mean over the cycle of samples spread unevenly over phase, each weighted by half the gaps
     to its neighbours."""
@@ -165,7 +174,7 @@ def ring_devices(netlist):
 
 # impulse sensitivity
 
-def isf_deck(setup, band, vreg, probed):
+def isf_deck(setup, band, vreg, probed, name="isf"):
     half = vreg / 2
     nodes = " ".join(node for node in NODES if node != "osc")
     spacing = f"{SPACING_CYCLES} * period + period / {3 * KICKS_PER_NODE}"
@@ -228,10 +237,10 @@ def isf_deck(setup, band, vreg, probed):
 
         # unkicked and kicked runs from the same start
         f"tran 1p $stop 0 {MAX_STEP:.3g}",
-        "wrdata isf_reference.txt v(n1) v(n2) v(osc)",
+        f"wrdata {name}_reference.txt v(n1) v(n2) v(osc)",
         *kicked,
         f"tran 1p $stop 0 {MAX_STEP:.3g}",
-        "wrdata isf_kicked.txt v(osc)",
+        f"wrdata {name}_kicked.txt v(osc)",
         ".endc",
         ".options method=trap",
         ".end",
@@ -253,9 +262,9 @@ def isf_samples(reference, kicked, centres, charge, period):
 
     Each kick's time shift is read at the last kicked edge before the next kick, against the same
     edge of the unkicked run, less the shift read before it."""
-    reference = measure._increasing(reference, "reference edges", 4)
-    kicked = measure._increasing(kicked, "kicked edges", 4)
-    centres = measure._increasing(centres, "kick times", 1)
+    reference = _times(reference, "reference edges", 4)
+    kicked = _times(kicked, "kicked edges", 4)
+    centres = _times(centres, "kick times", 1)
     if not (np.isfinite(charge) and charge > 0 and np.isfinite(period) and period > 0):
         raise ValueError(f"kick charge {charge} and period {period} must be positive")
     count = min(reference.size, kicked.size)
@@ -290,7 +299,7 @@ def isf_samples(reference, kicked, centres, charge, period):
 
 # device noise
 
-def noise_deck(setup, devices, points, vreg):
+def noise_deck(setup, devices, points, vreg, name="device_noise"):
     """Copies of the ring devices, each held at one bias point, whose drain noise currents are
     summed into one output through unity current-controlled sources."""
     lines = [f"vreg vreg 0 {vreg:.6f}", "vin in 0 dc 0 ac 1", "rin in 0 1k"]
@@ -305,7 +314,7 @@ def noise_deck(setup, devices, points, vreg):
                   f"h{index} o{index} {output} vs{index} 1"]
         output = f"o{index}"
     lines += [".control", "set num_threads=1", f"noise v({output}) vin {NOISE_POINTS} 1", "setplot noise1",
-              "set filetype=ascii", "write device_noise.raw", ".endc"]
+              "set filetype=ascii", f"write {name}.raw", ".endc"]
     return "\n".join([f"ring device noise at {len(points)} bias points", f".include {setup.header}",
                       *lines, ".end", ""])
 
@@ -369,7 +378,7 @@ def group_shares(frequency, groups, fit=FLICKER_FIT):
     White noise is cyclostationary and enters through the mean square of sensitivity times its
     modulation. Flicker enters through the cycle mean of that product, because the slow noise of one
     device is coherent over the cycle."""
-    frequency = measure._increasing(frequency, "noise frequencies", 2)
+    frequency = _times(frequency, "noise frequencies", 2)
     window = (frequency >= fit[0]) & (frequency <= fit[1])
     if np.count_nonzero(window) < 2:
         raise ValueError(f"fewer than two noise frequencies between {fit[0]:g} and {fit[1]:g} Hz")
@@ -400,17 +409,18 @@ def phase_noise(setup, band, vreg):
     probed, _ = probed_ring(netlist)
     devices = ring_devices(netlist)
     folder = Path(setup.folder)
-    name = f"ringnoise_b{band}"
+    name = f"ringnoise_b{band}_{round(vreg * 1e4)}"
 
-    log = ngspice.run(isf_deck(setup, band, vreg, probed), folder, f"{name}_isf")
+    log = ngspice.run(isf_deck(setup, band, vreg, probed, f"{name}_isf"), folder, f"{name}_isf")
     delays = [f"kick_delay_{index}_s" for index in range(len(NODES))]
     found = ngspice.printed(log, ["period_s", "qmax_c", "kick_charge_c", "kick_repeat_s", *delays])
-    period, qmax, charge = found["period_s"], found["qmax_c"], found["kick_charge_c"]
-    if not (0 < period < 1e-8 and qmax > 0 and charge > 0):
-        raise ngspice.SimulationError(f"{name}: period {period}, qmax {qmax}, kick {charge} read from the run")
-    t, reference = waves.read_wrdata(folder / "isf_reference.txt", list(NODES))
-    t_kicked, kicked = waves.read_wrdata(folder / "isf_kicked.txt", ["osc"])
+    qmax, charge = found["qmax_c"], found["kick_charge_c"]
+    if not (0 < found["period_s"] < 1e-8 and qmax > 0 and charge > 0):
+        raise ngspice.SimulationError(f"{name}: period {found['period_s']}, qmax {qmax}, kick {charge} read from the run")
+    t, reference = waves.read_wrdata(folder / f"{name}_isf_reference.txt", list(NODES))
+    t_kicked, kicked = waves.read_wrdata(folder / f"{name}_isf_kicked.txt", ["osc"])
     edges = measure.crossings(t, reference["osc"], vreg / 2)
+    period = 1 / measure.frequency(edges[edges > FIRST_KICK])
     centres = kick_centres([found[key] for key in delays], found["kick_repeat_s"], 3 * KICKS_PER_NODE)
     phases, sensitivity = isf_samples(edges, measure.crossings(t_kicked, kicked["osc"], vreg / 2),
                                       centres, charge, period)
@@ -427,8 +437,8 @@ def phase_noise(setup, band, vreg):
                                float(np.interp(moment, t, reference[device.drain]))))
                 owners.append((device, index))
 
-    ngspice.run(noise_deck(setup, devices, points, vreg), folder, f"{name}_noise")
-    frequency, white, flicker = copy_noise(read_ascii_raw(folder / "device_noise.raw"), len(points))
+    ngspice.run(noise_deck(setup, devices, points, vreg, f"{name}_noise"), folder, f"{name}_noise")
+    frequency, white, flicker = copy_noise(read_ascii_raw(folder / f"{name}_noise.raw"), len(points))
 
     groups = {}
     for device in devices:
