@@ -43,25 +43,25 @@ shares of the single-sided output phase noise:
 Flicker is taken as one slow process modulated over the cycle, so its effective ISF is the cycle mean
 of Γ·α. The shares are summed by group (nmos thermal, nmos flicker, pmos thermal, pmos flicker).
 
-The two decks take 85 to 107 s of one thread at a corner on a shared machine. The noise deck runs on
+The two decks take 105 to 117 s of one thread at a corner on a shared machine. The noise deck runs on
 the default solver, because KLU breaks `.noise`.
 
 ## Results
 
 Command bench `phase` of a private configuration calling `phase_noise` through
 `loopbench.signoff_setup()` (`signoff sim`, schematic, one ngspice process). VREG was found by
-secant from ring runs with the same loads, within 0.02% of 800 MHz. The jitter row is the ring's own
-noise as a type-II loop of 2 MHz bandwidth (C1/C2 = 50) leaves it, integrated from 10 kHz to 25 MHz,
-with the reference and every other source left out.
+secant from 30 ns ring runs with the same loads, within 0.02% of 800 MHz. The jitter row is the
+ring's own noise as a type-II loop of 2 MHz bandwidth (C1/C2 = 50) leaves it, integrated from 10 kHz
+to 25 MHz, with the reference and every other source left out.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | band, VREG (V) | 7, 0.9363 | 10, 1.0759 | 3, 0.8075 |
-| frequency (MHz) | 800.07 | 800.03 | 800.14 |
+| frequency (MHz) | 799.98 | 799.99 | 799.97 |
 | qmax (fC) | 1116 | 1462 | 875 |
 | Γrms, mean over n1, n2, OSC | 0.966 | 0.954 | 1.005 |
 | Γdc, mean over n1, n2, OSC | 0.071 | 0.134 | 0.029 |
-| Γdc of n1, n2, OSC | 0.070, 0.072, 0.071 | 0.135, 0.164, 0.102 | 0.029, 0.032, 0.026 |
+| Γdc of n1, n2, OSC | 0.070, 0.072, 0.071 | 0.135, 0.164, 0.102 | 0.029, 0.032, 0.027 |
 | L(1 MHz), free-running (dBc/Hz) | −109.6 | −111.5 | −107.2 |
 | white part at 1 MHz (dBc/Hz) | −111.1 | −114.1 | −107.9 |
 | flicker part at 1 MHz (dBc/Hz) | −115.1 | −114.8 | −115.7 |
