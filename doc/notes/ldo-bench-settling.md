@@ -20,16 +20,18 @@ the time constant of that pole.
 ## Fix
 
 The bench reads offset, ripple and kickback over the last 200 ns of a 1 µs run, and the step
-source is switched on only in the load-step runs. The zero now lies near 3 MHz (850 Ω, 60 pF) and
-the first stage's gain above it is about 2, so the tail is smaller and about 2.5 times faster. The
-bench prints it after a held 2 mA step, read against the mean of the last 200 ns of a 2.1 µs run:
+source is switched on only in the load-step runs. The zero now lies near 4.3 MHz (920 Ω, 40 pF)
+and the first stage's gain above it is about 2, so the tail is smaller and about four times
+faster. The bench prints it after a held 2 mA step on the 1.0 V load, read against the mean of
+the last 200 ns of a 2.1 µs run:
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| error 100 ns after the step (mV) | -5.0 | -5.1 | -4.6 |
-| error 300 ns after the step (mV) | -0.12 | -0.21 | -0.05 |
-| time to stay within 1 mV (ns) | 185 | 204 | 164 |
+| error 100 ns after the step (mV) | -2.2 | -2.6 | -1.6 |
+| error 300 ns after the step (mV) | 0.03 | 0.03 | 0.08 |
+| time to stay within 1 mV (ns) | 128 | 142 | 112 |
 
-A 40 pF capacitor (zero near 4.7 MHz) gave 105 to 134 ns in scratch runs with a 400 Ω load,
-against 165 to 205 ns with 60 pF in the same runs, but only 34° of phase
-margin with no load at ff_1v89_105 and VCTRL 0.6 V, so the 60 pF stays.
+With 60 pF (zero near 2.9 MHz) the same sizes gave 177 to 217 ns in scratch runs with a 400 Ω
+load, against 113 to 142 ns with 40 pF. The smaller capacitor costs the margin with no load at
+ff_1v89_105 and VCTRL 0.6 V (42.7° against 49.6°). A smaller one still would bring the zero
+nearer that crossover (about 5 MHz).

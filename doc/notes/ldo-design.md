@@ -5,8 +5,8 @@ The regulator is a unity-gain follower of VCTRL with a PMOS pass device (pfet_01
 first is an nfet_01v8_lvt pair (W 112, L 0.5, 225 µA of tail) with a pfet_01v8_lvt mirror load;
 VCTRL drives the output side and VREG the mirror side. VCTRL sees two gates only, so it carries no
 DC current. The second stage is a PMOS common source (XM5) whose current a degenerated nmos mirror
-(1:4) sinks from the diode-connected pass finger XM8, which sets the pass gate. The pass is 16 such
-fingers, so the pass current is at most 64 times the current of XM6, and the pass gate never needs
+(1:2) sinks from the diode-connected pass finger XM8, which sets the pass gate. The pass is 16 such
+fingers, so the pass current is at most 32 times the current of XM6, and the pass gate never needs
 more swing than its own VSG.
 
 Every node of the amplifier that faces the pass gate is referred to VDD (the mirror load, XM5, the
@@ -15,9 +15,9 @@ the output conductance of the pass device. XMX cancels most of it: its gate is a
 gate low-passed to ground above 180 kHz, so its current rises with VDD and takes that current from
 XM8, and the pass gate rises a little more than VDD. Its width is tuned at 10 MHz on the bench.
 
-The output capacitor is the dominant pole. A series RC at the first-stage output (850 Ω, 60 pF)
-gives high gain at low frequency and a flat gain of about 2 above its zero near 3 MHz, so the
-loop crosses over at 33 to 91 MHz with the ring's load. The pass-gate pole moves with the load
+The output capacitor is the dominant pole. A series RC at the first-stage output (920 Ω, 40 pF)
+gives high gain at low frequency and a flat gain of about 2 above its zero near 4.3 MHz, so the
+loop crosses over at 29 to 95 MHz with the ring's load. The pass-gate pole moves with the load
 current and so does the crossover, so the ratio holds. XRG (10 kΩ from VDD to the pass gate) and
 the 100 µA bleed keep that pole up with no load, and XMK keeps at least 10 µA in XM5 so that the
 mirror load stays saturated at ff with a light load.
@@ -28,7 +28,7 @@ source resistors that drop about 0.2 V at the lock point, which divides the mirr
 noise by about three. The noise note gives the cause and the sizes.
 
 IBLDO is used through a 250 kΩ and 1.8 pF low-pass, because the pass mirror multiplies any ripple
-on the floor current by up to 64.
+on the floor current by up to 32.
 
 | port | use |
 |---|---|
@@ -52,27 +52,27 @@ as 350 Ω from VREG and VCTRL from a quiet source, the bias block included.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| offset at 0.7 / 1.0 / 1.3 V (mV) | 3.4 / 2.1 / 0.7 | 2.0 / 1.1 / -0.5 | 10.6 / 5.0 / 2.2 |
-| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 94 / 136 / 154 | 118 / 173 / 172 | 58 / 98 / 120 |
-| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 39.4 / 38.2 / 46.8 | 37.5 / 37.9 / 37.0 | 44.0 / 42.4 / 41.2 |
-| phase margin with load, least (deg) | 54.1 | 52.1 | 59.8 |
-| phase margin with no load at 0.6 / 1.3 V (deg) | 57.5 / 59.0 | 63.2 / 63.2 | 42.9 / 53.9 |
-| supply current at 0.7 / 1.0 / 1.3 V (µA) | 464 / 671 / 917 | 448 / 687 / 965 | 475 / 661 / 883 |
-| power at 1.0 V (mW) | 1.21 | 1.17 | 1.25 |
-| 2 mA load step: dip / overshoot (mV) | 47 / 37 | 36 / 26 | 64 / 54 |
-| held 2 mA step: error 100 ns / 300 ns after (mV) | -5.0 / -0.12 | -5.1 / -0.21 | -4.6 / -0.05 |
-| held 2 mA step: time to stay within 1 mV (ns) | 185 | 204 | 164 |
-| VCTRL ripple from the load at 1.0 V (µV pp) | 542 | 496 | 611 |
-| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 31.9 | 24.4 | 44.4 |
-| VREG noise density, largest from 100 kHz to 10 MHz (nV/√Hz) | 6.64 | 5.73 | 9.16 |
-| VREG noise density at 2 MHz (nV/√Hz) | 5.88 | 4.84 | 7.20 |
+| offset at 0.7 / 1.0 / 1.3 V (mV) | 3.7 / 2.3 / 0.8 | 2.2 / 1.3 / -0.3 | 13.0 / 5.6 / 2.5 |
+| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 91 / 141 / 162 | 118 / 180 / 182 | 49 / 99 / 126 |
+| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 38.5 / 38.9 / 46.3 | 37.3 / 38.7 / 37.5 | 41.4 / 42.8 / 41.2 |
+| phase margin with load, least (deg) | 53.2 | 50.8 | 58.6 |
+| phase margin with no load at 0.6 / 1.3 V (deg) | 55.5 / 58.4 | 60.7 / 63.2 | 42.7 / 53.5 |
+| supply current at 0.7 / 1.0 / 1.3 V (µA) | 487 / 729 / 1022 | 478 / 756 / 1088 | 491 / 708 / 973 |
+| power at 1.0 V (mW) | 1.31 | 1.29 | 1.34 |
+| 2 mA load step: dip / overshoot (mV) | 45 / 40 | 34 / 28 | 61 / 58 |
+| held 2 mA step: error 100 ns / 300 ns after (mV) | -2.2 / 0.03 | -2.6 / 0.03 | -1.6 / 0.08 |
+| held 2 mA step: time to stay within 1 mV (ns) | 128 | 142 | 112 |
+| VCTRL ripple from the load at 1.0 V (µV pp) | 526 | 478 | 599 |
+| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 28.8 | 22.8 | 38.1 |
+| VREG noise density, largest from 100 kHz to 10 MHz (nV/√Hz) | 6.44 | 5.73 | 7.84 |
+| VREG noise density at 2 MHz (nV/√Hz) | 5.45 | 4.54 | 6.51 |
 
-PSRR at 10 MHz misses 40 dB by up to 3 dB at ss_1v71_n40 over the whole window and at 1.0 V at
-tt. Power passes the 1 mW budget at every load, because the pair's current is set by its noise.
-The larger pair couples the tail's ripple into VCTRL through its gate capacitance, so the kickback
-is about three times that of the first design; the pair adds about 70 fF to VCTRL (101 fF at
-2 MHz, tt). The offset at ff with 1 mA of load comes from the mirror load, whose output side sits
-within 0.28 V of VDD there.
+PSRR at 10 MHz misses 40 dB by up to 2.7 dB at ss_1v71_n40 over the whole window and at 0.7 and
+1.0 V at tt. Power passes the 1 mW budget at every load, because the pair's current is set by its
+noise. The larger pair couples the tail's ripple into VCTRL through its gate capacitance, so the
+kickback is about three times that of the first design; the pair adds about 70 fF to VCTRL
+(101 fF at 2 MHz, tt). The offset at ff with 1 mA of load comes from the mirror load, whose output
+side sits within 0.26 V of VDD there.
 
 The small-signal transfer VREG/VCTRL at 1.0 V with the ring as a resistor fits
 H(s) = k (1 + s/ωz) / (1 + s/ωp) / (1 + s/(ω0 Q) + s²/ω0²) / (1 + s/ωx) within 0.1% up to 30 MHz
@@ -81,15 +81,19 @@ and 1% up to 100 MHz (scratch `.ac` runs, schematic). The lag-lead network leave
 
 | load | corner | k | fz (MHz) | fp (MHz) | 1 - fp/fz | f0 (MHz) | Q | fx (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 500 Ω (2 mA) | tt_1v80_27 | 0.998 | 3.13 | 3.05 | 2.6% | 105 | 1.01 | 229 |
-| 500 Ω (2 mA) | ss_1v71_n40 | 0.998 | 2.56 | 2.50 | 2.3% | 130 | 1.08 | 270 |
-| 500 Ω (2 mA) | ff_1v89_105 | 0.993 | 4.11 | 3.99 | 2.9% | 82 | 0.84 | 202 |
-| 350 Ω (2.9 mA) | tt_1v80_27 | 0.997 | 3.12 | 2.99 | 4.3% | 117 | 1.08 | 251 |
-| 350 Ω (2.9 mA) | ss_1v71_n40 | 0.998 | 2.55 | 2.46 | 3.6% | 141 | 1.15 | 293 |
-| 350 Ω (2.9 mA) | ff_1v89_105 | 0.994 | 3.98 | 3.76 | 5.4% | 95 | 0.91 | 226 |
-| 250 Ω (4 mA) | tt_1v80_27 | 0.997 | 3.12 | 2.93 | 6.0% | 130 | 1.13 | 276 |
-| 250 Ω (4 mA) | ss_1v71_n40 | 0.996 | 2.55 | 2.42 | 4.9% | 152 | 1.19 | 316 |
-| 250 Ω (4 mA) | ff_1v89_105 | 0.994 | 3.93 | 3.63 | 7.7% | 109 | 0.98 | 250 |
+| 500 Ω (2 mA) | tt_1v80_27 | 0.998 | 4.53 | 4.49 | 1.0% | 107 | 0.99 | 241 |
+| 500 Ω (2 mA) | ss_1v71_n40 | 0.998 | 3.65 | 3.61 | 1.2% | 133 | 1.08 | 282 |
+| 500 Ω (2 mA) | ff_1v89_105 | 0.991 to 0.992 | not resolved | | below 1% | 83 to 86 | 0.78 to 0.80 | 179 to 211 |
+| 350 Ω (2.9 mA) | tt_1v80_27 | 0.997 | 4.39 | 4.27 | 2.8% | 119 | 1.08 | 265 |
+| 350 Ω (2.9 mA) | ss_1v71_n40 | 0.998 | 3.59 | 3.49 | 2.6% | 144 | 1.18 | 305 |
+| 350 Ω (2.9 mA) | ff_1v89_105 | 0.993 | 5.74 | 5.56 | 3.1% | 96 | 0.88 | 247 |
+| 250 Ω (4 mA) | tt_1v80_27 | 0.997 | 4.36 | 4.16 | 4.6% | 132 | 1.16 | 292 |
+| 250 Ω (4 mA) | ss_1v71_n40 | 0.997 | 3.56 | 3.42 | 3.9% | 154 | 1.24 | 330 |
+| 250 Ω (4 mA) | ff_1v89_105 | 0.994 | 5.54 | 5.22 | 5.7% | 110 | 0.97 | 273 |
+
+A second doublet near 146 kHz, from the filter at the gate of XMX, is about 0.1% or less.
+The first design gave 1.2 / 1.1 MHz (8%) at tt, 1.0 / 0.94 MHz (6%) at ss and 1.5 / 1.3 MHz (10%)
+at ff with 350 Ω.
 
 Not run: the real ring as the load, mismatch, the crossings of the specification's ranges, and a
 start-up transient from LDO_EN. Disable was checked only at the operating point in a scratch run

@@ -18,7 +18,7 @@ XMK sinks 10 µA (one IBLDO unit) from the second-stage mirror node, so XM5 alwa
 floor current is what made the no-load loop unstable before the gate resistor went in (see the
 no-load note).
 
-Since the mirror went to 1:4, XM5 carries about 26 µA at 1 mA of load, but it is twice as wide,
-and the load devices of the low-noise first stage carry 113 µA each. The first-stage output sits
-within 0.28 V of VDD at ff_1v89_105 and 0.7 V, and the bench gives 10.6 mV of offset and 58 MHz
-of bandwidth there (3.6 mV and 66 MHz before the noise fix).
+Since the mirror went to 1:2, XM5 carries about 41 µA at 1 mA of load, but it is four times as
+wide, and the load devices of the low-noise first stage carry 113 µA each. The first-stage output
+sits within 0.26 V of VDD at ff_1v89_105 and 0.7 V, and the bench gives 13.0 mV of offset and
+49 MHz of bandwidth there (3.6 mV and 66 MHz before the noise fix).
