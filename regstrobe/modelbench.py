@@ -14,8 +14,6 @@ from model import noise as loopnoise
 
 from . import calibration, measure, ngspice, waves
 
-ROOT = Path(__file__).resolve().parent.parent
-
 F_REF = calibration.F_REF
 DIVIDES = range(11, 17)
 BANDS = range(16)
