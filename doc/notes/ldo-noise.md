@@ -4,8 +4,8 @@
 
 A `.noise` run of the first regulator at tt_1v80_27 (bias block and regulator as built, VCTRL
 from a quiet source at 1.0 V, the ring as 350 Ω from VREG, schematic) gave 22 to 35 nV/√Hz on
-VREG from 10 kHz to 20 MHz. The same scratch run gave these densities between 100 kHz and
-10 MHz:
+VREG from 10 kHz to 20 MHz. Scratch runs of the same form gave these densities between 100 kHz
+and 10 MHz:
 
 | corner | largest (nV/√Hz) | at 2 MHz (nV/√Hz) |
 |---|---|---|
@@ -25,7 +25,7 @@ unity gain. Above the lag-lead zero the first stage's gain is gm·RZ, which was 
 At 2 MHz (tt) the diode XM6 (nfet_01v8, W 2.5, L 0.5, 1.25 µm²) gave 19.2 nV/√Hz, nearly all
 flicker, which the 1:8 mirror passed on to the pass gate. XM7 gave 7.3, the floor source XMK
 4.5 and XM5 5.5. The input pair ran at 10 µA a side and gave 10.7 nV/√Hz each, and the mirror
-load XM3 and XM4 5.7 each. RZ gave 6.5 nV/√Hz. Below the zero the first stage's gain is high, so
+load XM3 and XM4 5.7 to 5.9 each. RZ gave 6.5 nV/√Hz. Below the zero the first stage's gain is high, so
 at 100 kHz the pair and its load dominated (11.7 and 8.5 nV/√Hz a device), the load mostly
 through its flicker.
 
@@ -58,9 +58,11 @@ its own bias current, so the ratio of 1:2, which gives XM6 four times the curren
 so does the larger current of XM5 for its own thermal noise. The floor current of XMK is then a
 smaller part of the current it adds to. A form of this fix with 1:4 (XM5 W 24, XM6 W 6 on about
 3 kΩ, 850 Ω and 60 pF) gave 10.1 nV/√Hz at ff_1v89_105 with VCTRL at 0.8 V, near that corner's
-lock point, against 8.5 with the committed sizes (scratch runs). The lvt devices keep the drive node within the reach of XM5 at 4 mA and
-ss_1v71_n40, where the drop is largest. With nfet_01v8 devices on 3.9 kΩ at 1:4 the drive node
-rose to 1.63 V there and left XM5 in triode.
+lock point, against 8.5 with the committed sizes (scratch runs).
+
+The lvt devices keep the drive node within the reach of XM5 at 4 mA and ss_1v71_n40, where the
+drop is largest. With nfet_01v8 devices on 3.9 kΩ at 1:4 the drive node rose to 1.63 V there and
+left XM5 in triode.
 
 The figures after the fix, from the `ldo` bench (`noise_max_nv`, `noise_2mhz_nv`) at each corner,
 schematic:
