@@ -32,7 +32,7 @@ def tuning(records, out):
             raise ValueError(f"the record of {record['corner']} holds no tuning curves")
         for band, curve in sorted(curves.items(), key=lambda item: int(item[0])):
             axis.plot(curve["volts"], np.array(curve["frequency_hz"]) / 1e6, marker=".", linewidth=0.8,
-                      label=f"{band}" if int(band) % 5 == 0 or int(band) == 15 else None)
+                      color=plt.cm.viridis(int(band) / 15), label=f"{band}" if int(band) % 5 == 0 else None)
         for limit in (550, 800):
             axis.axhline(limit, color="grey", linestyle="--", linewidth=0.7)
         axis.set_title(record["corner"], fontsize=9)
