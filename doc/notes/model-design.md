@@ -80,8 +80,8 @@ response can be compared.
 ## Results
 
 Model figures from the model bench on the schematic (`signoff sim` with every block in `cell`,
-one corner a call, runs tt4, ss4 and ff4 at the netlists committed by 15:50). Limits are the
-specification's.
+one corner a call, runs tt4, ss4 and ff4, started at 15:27, 15:50 and 15:58 on the tree as it
+stood then). Limits are the specification's.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit |
 |---|---|---|---|---|
