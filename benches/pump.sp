@@ -19,9 +19,10 @@ vs1 s1 0 0
 xfilter vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
 
 * reference and feedback, 50 MHz, equal drivers
-* cycle 1 is read at zero phase, then REFD leads by 10 ns for the pump current
-vref ref_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd})
-vfb fb_source 0 pwl(0 0 2n 0 2.05n {vdd} 12n {vdd} 12.05n 0 32n 0 32.05n {vdd})
+* A joint edge at 0.5 ns resets the pfd, because its operating point can hold both outputs high.
+* The cycle from 10 ns is read at zero phase, then REFD leads by 10 ns for the pump current.
+vref ref_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 30n 0 30.05n {vdd})
+vfb fb_source 0 pwl(0 0 0.5n 0 0.55n {vdd} 5n {vdd} 5.05n 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 40n 0 40.05n {vdd})
 rref ref_source ref_in 1k
 rfb fb_source fb_in 1k
 xref1p ref_mid ref_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,7 +72,7 @@ setplot const
 let vdd_v = $vdd_s
 let vcalm_v = $vcalm_s
 let half = vdd_v / 2
-let enable_at = 23n
+let enable_at = 31n
 
 * calibration picks (8 + trim) units with units times vcal mid between 14.0 and 17.3 V over
 * N 11..16 at the three corners (ring gain 2.79 to 3.36 per volt, filter 5 kohm)
@@ -114,10 +115,10 @@ while k >= 0
 
 * zero phase, then the current from the last ns of a 10 ns UP pulse
   alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
-  tran 100p 32.5n
-  meas tran q integ i(vsense) from=1n to=21n
-  meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
-  meas tran iup avg i(vsense) from=30.8n to=31.8n
+  tran 100p 40.5n
+  meas tran q integ i(vsense) from=9n to=29n
+  meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
+  meas tran iup avg i(vsense) from=38.8n to=39.8n
   let icp[k] = -iup
   let spe[k] = (q / iup - lead) * 1e12
   if k eq 0
@@ -127,8 +128,8 @@ while k >= 0
 * enable inside the same UP pulse, delivered from the last crossing of 90%, because the current
 * overshoots on the first edge
   let level = 0.9 * iup
-  alter @vcp_en[pwl] = [ 0 0 23n 0 23.05n $&vdd_v ]
-  tran 100p 31.8n
+  alter @vcp_en[pwl] = [ 0 0 31n 0 31.05n $&vdd_v ]
+  tran 100p 39.8n
   meas tran enable_edge when v(cp_en)=$&half rise=1
   meas tran delivered when i(vsense)=$&level cross=last td=$&enable_at
   let enable[k] = (delivered - enable_edge) * 1e9
@@ -140,15 +141,15 @@ alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
 let iup_least = -icp[0]
 
 alter vhold dc = 0.7
-tran 100p 21n
-meas tran q integ i(vsense) from=1n to=21n
-meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+tran 100p 29n
+meas tran q integ i(vsense) from=9n to=29n
+meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
 let spe_low = (q / iup_least - lead) * 1e12
 
 alter vhold dc = 1.3
-tran 100p 21n
-meas tran q integ i(vsense) from=1n to=21n
-meas tran lead trig v(refd) val=$&half rise=1 targ v(fb) val=$&half rise=1
+tran 100p 29n
+meas tran q integ i(vsense) from=9n to=29n
+meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
 let spe_high = (q / iup_least - lead) * 1e12
 
 * q is into the pump pin and iup out of it, so q / iup is the net charge into vctrl over ICP.
