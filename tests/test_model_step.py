@@ -1,3 +1,10 @@
+import sys
+from pathlib import Path
+
+# the project root goes ahead of benches/, which another test puts on the path and whose model.py is
+# the model bench script, not this package
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
 import numpy as np
 import pytest
 from scipy import signal
