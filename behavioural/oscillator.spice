@@ -17,11 +17,17 @@ bcopy OUT VSS v = v(IN)
 .ends outbuf
 
 * FB rises one buffer and divider delay after an oscillator edge and stays high for one
-* oscillator period, as the transistor divider's last flop gives it
+* oscillator period, as the transistor divider's last flop gives it. RESETB low masks FB without
+* stopping the count, so a run can start with the oscillator in phase and no FB pulse before the
+* first reference edge.
 .subckt divider CLK P0 P1 P2 P3 E FB RESETB VDD VSS
 aosc CLK osc vco
 adiv osc fbd divide
-aout [fbd] [FB] to_analog
+areset [RESETB] [resetd] to_digital
+amask [fbd resetd] fbm mask
+aout [fbm] [FB] to_analog
+.model to_digital adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1e-12 fall_delay=1e-12)
+.model mask d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model vco d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 .model divide d_fdiv(div_factor={div_n} high_cycles=1 i_count=0 rise_delay={fb_rise_delay}

@@ -344,7 +344,7 @@ def operating_point(setup, name, body, stand_ins=None, top_path=None):
 def regulator_offset(setup, calibration, vctrl):
     """VREG less VCTRL in the bench's top with VCTRL held, the stand-in ring drawing its running
     current, and the top's nodes at that point. The regulator alone on its bench gives another
-    offset, because its bias line is shared with the filter, pump and DTC."""
+    offset (see the note on the regulator offset in the top)."""
     body = loop_body(calibration, lambda stop: "vsrc refsrc 0 0", 0, False, True, vctrl)
     body = [line for line in body if not line.startswith(".ic")] + [f"vfix vctrl 0 {vctrl:.6f}"]
     nodes = operating_point(setup, "top_op", body, calibration.stand_in, write_top(setup))
@@ -528,38 +528,39 @@ def _ref_pwl(start, shifts, stop):
     return "vsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_body(calibration, source, stop, transistors, pilot, vctrl=None):
+def loop_body(calibration, source, stop, transistors, pilot, vctrl=None, release=RELEASE):
     """The top with the reference, loads, sense source and presets. In a pilot the pump's output
     goes into a source at the preset, so the run shows where FB falls without the loop acting."""
     if vctrl is None:
         vctrl = calibration.vctrl if transistors else calibration.stand_in_vctrl
     body = [source(stop), "rref refsrc ref 200", f"cload clk_out 0 {CLOCK_LOAD:.4g}",
-            top(calibration.band, calibration.trim, calibration.range_bit, resetb="resetb" if transistors else "hi")]
+            top(calibration.band, calibration.trim, calibration.range_bit, resetb="resetb"),
+            f"vresetb resetb 0 pwl(0 0 {release:.9g} 0 {release + 50e-12:.9g} {{vdd}})"]
     if pilot:
         body += [f"vsense {SENSE} hold 0", f"vhold hold 0 {vctrl:.6f}"]
     else:
         body += [f"vsense {SENSE} vctrl 0"]
     if transistors:
-        # the ring starts from its operating point with a kick, and the source on VREG carries the
-        # difference between its running and its operating-point current until it is running, so
-        # the regulator's slow nodes start where they stand in lock
-        # the divider leaves reset as the ring starts, so FB and the PFD start idle
+        # The ring starts from its operating point with a kick, and the source on VREG carries the
+        # difference between its running and its operating-point current until it runs, so the
+        # regulator's slow nodes start where they stand in lock. The divider leaves reset as the
+        # ring starts, so FB and the PFD start idle. The stand-in divider instead keeps counting
+        # and masks FB until the first reference edge.
         start = calibration.ring_current_a - calibration.start_current_a
-        body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)",
-                 f"vresetb resetb 0 pwl(0 0 {RELEASE:.3g} 0 {RELEASE + 50e-12:.3g} {{vdd}})"]
+        body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)"]
         body += [f".nodeset v({name})={volts:.6g}" for name, volts in calibration.nodesets.items()]
     body.append(f".ic v(vctrl)={vctrl:.6f}")
     return body
 
 
-def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path):
+def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path, release=RELEASE):
     if transistors:
         save = ["v(refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)", "i(vsense)"]
         analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {MAX_STEP:.3g}", CHARGE_OPTIONS, None
     else:
         save = ["v(refd)", "v(fb)", "v(vctrl)", "v(osc)"]
         analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:.3g}", "", calibration.stand_in
-    body = loop_body(calibration, source, stop, transistors, pilot)
+    body = loop_body(calibration, source, stop, transistors, pilot, release=release)
     return deck(setup, f"{name}, closed loop", body, analysis, save=save, write=(f"{name}.txt", *save),
                 options=options, stand_ins=stand_ins, top_path=top_path)
 
@@ -598,7 +599,7 @@ def run_loop(setup, calibration):
     first = 0.5 * T_REF
     run_parallel(setup, [
         ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
-                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path)),
+                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first)),
         ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
                                        first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path)),
     ])
@@ -614,8 +615,8 @@ def run_loop(setup, calibration):
     timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)
 
     run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else calibration, name, source, stop,
-                                          transistor, False, top_path))
-                         for name, (source, stop, transistor) in loop_runs(timing).items()])
+                                          transistor, False, top_path, release))
+                         for name, (source, stop, transistor, release) in loop_runs(timing).items()])
     try:
         result = loop_figures(setup, timing)
     except LoopFailure as failure:
@@ -642,10 +643,11 @@ def loop_runs(timing):
     transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
     return {
         "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]),
-                          settling_start + STEP_CYCLE * T_REF + SETTLE, False),
-        "settling_lead": (reference_source(settling_start + FB_LEAD), settling_start + SETTLING_ALIGN * T_REF + SETTLE, False),
-        "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True),
-        "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True),
+                          settling_start + STEP_CYCLE * T_REF + SETTLE, False, settling_start),
+        "settling_lead": (reference_source(settling_start + FB_LEAD), settling_start + SETTLING_ALIGN * T_REF + SETTLE,
+                          False, settling_start),
+        "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
+        "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
     }
 
 
