@@ -12,12 +12,12 @@ xup2 u_u rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 xun1 u_x rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ discharges x early in the reset pulse, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 
 * fire: y falls on the rising clock when armed and stays low until reset
-* y has no clock precharge, so a short input pulse cannot end the output before reset
+* y has no clock precharge, so a short input pulse cannot end the output before reset; its low
+* state is held by charge alone, so the only dc state with both inputs low is the idle one
 xup4 u_y u_x VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls y up at reset, sets the output fall and the reset pulse width, switch, gm/ID 1.3 at L 0.15 (tt table)
 xun2 u_y u_ck u_v VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xun3 u_v u_x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xukp u_y u_a VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y high while armed, long so the evaluate stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
-xukn u_y u_a VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y low until reset, long so the pull-up wins, switch, gm/ID 1.2 at L 0.5 (tt table)
 
 * outputs, an inverter and a pass gate of equal delay so the pair switch together
 xua1p u_a u_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.3 at L 0.15 (tt table)
@@ -38,7 +38,6 @@ xusp3 u_sy u_sx VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0
 xusn2 u_sy u_ck u_sv VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fires on the rising input, two in series, switch, gm/ID 1.1 at L 0.15 (tt table)
 xusn3 u_sv u_sx VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fires on the rising input, two in series, switch, gm/ID 1.1 at L 0.15 (tt table)
 xuskp u_sy u_sa VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, long so the stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
-xuskn u_sy u_sa VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, long so the pull-up wins, switch, gm/ID 1.2 at L 0.5 (tt table)
 xusap u_sa u_sy VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, switch, gm/ID 1.3 at L 0.15 (tt table)
 xusan u_sa u_sy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, switch, gm/ID 1.1 at L 0.15 (tt table)
 
@@ -84,12 +83,12 @@ xdp2 d_u rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 xdn1 d_x rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ discharges x early in the reset pulse, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 
 * fire: y falls on the rising clock when armed and stays low until reset
-* y has no clock precharge, so a short input pulse cannot end the output before reset
+* y has no clock precharge, so a short input pulse cannot end the output before reset; its low
+* state is held by charge alone, so the only dc state with both inputs low is the idle one
 xdp4 d_y d_x VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls y up at reset, sets the output fall and the reset pulse width, switch, gm/ID 1.3 at L 0.15 (tt table)
 xdn2 d_y d_ck d_v VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdn3 d_v d_x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdkp d_y d_a VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y high while armed, long so the evaluate stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
-xdkn d_y d_a VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y low until reset, long so the pull-up wins, switch, gm/ID 1.2 at L 0.5 (tt table)
 
 * outputs, an inverter and a pass gate of equal delay so the pair switch together
 xda1p d_a d_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.3 at L 0.15 (tt table)
@@ -110,7 +109,6 @@ xdsp3 d_sy d_sx VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0
 xdsn2 d_sy d_ck d_sv VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fires on the rising input, two in series, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdsn3 d_sv d_sx VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fires on the rising input, two in series, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdskp d_sy d_sa VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, long so the stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
-xdskn d_sy d_sa VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, long so the pull-up wins, switch, gm/ID 1.2 at L 0.5 (tt table)
 xdsap d_sa d_sy VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, switch, gm/ID 1.3 at L 0.15 (tt table)
 xdsan d_sa d_sy VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, switch, gm/ID 1.1 at L 0.15 (tt table)
 
