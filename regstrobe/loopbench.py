@@ -605,14 +605,8 @@ def run_loop(setup, calibration):
     ])
     timing = pilot_timing(setup)
 
-    # the ring runs' VREG for 800 MHz is good to a few hundred ppm in the whole deck, so the
-    # transistor preset is moved by the pilot's own FB frequency, and FB's edges with it
-    start, delay, fb = timing["transistor"]
-    ratio = N / F_TARGET / float(np.mean(np.diff(fb[1:])))
-    correction = (F_TARGET - ratio * F_TARGET) / calibration.kvco_hz_per_v
+    correction = preset_correction(timing, calibration.kvco_hz_per_v)
     transistors = replace(calibration, vctrl=calibration.vctrl + correction)
-    aligned = fb[np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))]
-    timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)
 
     run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else calibration, name, source, stop,
                                           transistor, False, top_path, release))
@@ -635,6 +629,17 @@ def pilot_timing(setup):
         fb = measure.crossings(t, values["fb"], setup.vdd / 2)
         timing[name] = placement(refd, fb, 0.5 * T_REF, align) + (fb,)
     return timing
+
+
+def preset_correction(timing, kvco):
+    """The ring runs' VREG for 800 MHz is good to a few hundred ppm in the whole deck, so the
+    transistor preset is moved by the pilot's own FB frequency, and the reference start with FB's
+    edges. Returns the change of VCTRL; the timing is updated in place."""
+    start, delay, fb = timing["transistor"]
+    ratio = N / F_TARGET / float(np.mean(np.diff(fb[1:])))
+    aligned = fb[np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))]
+    timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)
+    return (F_TARGET - ratio * F_TARGET) / kvco
 
 
 def loop_runs(timing):
