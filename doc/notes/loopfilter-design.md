@@ -15,23 +15,26 @@ The loop filter is a passive second-order network on VCTRL. The same block makes
 
 ## Filter
 
-R is one res_high_po resistor (w 1.41, l 42.2) from VCTRL to the C1 node `vc1`. C1 is four cap_mim_m3_1 units of 84.25 × 84.25 µm, and the drawn C2 is one unit of 22.2 × 22.2 µm from VCTRL to VSS. C2 is drawn smaller than C1/50 so that C2 with the parasitics of VCTRL is C1/50 (1.14 pF at tt_1v80_27).
+R is one res_high_po resistor (w 1.41, l 20.5) from VCTRL to the C1 node `vc1`. C1 is eight cap_mim_m3_1 units of 84.25 × 84.25 µm, and the drawn C2 is one unit of 32.6 × 32.6 µm from VCTRL to VSS. C2 is drawn smaller than C1/50 so that C2 with the parasitics of VCTRL is C1/50 (2.28 pF at tt_1v80_27). The zero, 1/(2π R C1) = 279 kHz, is that of the first filter (10 kΩ, 57 pF). Half the resistance lets the loop run at twice the pump current for the same bandwidth, which halves each charge share of the static phase error and makes a trim step 1 µA in about 18.
 
-| VCTRL parasitic assumed | fF |
+The parasitics of VCTRL were read from the imaginary part of the admittance at 2 and 20 MHz in a scratch AC deck at tt_1v80_27 (schematic), with the bias block, the pump enabled at trim 10 with UP and DN low, the regulator driving 350 Ω and this block, each joined to VCTRL through its own 0 V source. The two frequencies agree within 3 fF. The pump's replica buffer input follows VCTRL with its tail node, so it adds far less than its gate area would suggest.
+
+| VCTRL parasitic | fF |
 |---|---|
-| pump output | 40 |
-| regulator input pair gate | 30 |
-| wire | 50 |
-| this block (switch junctions, resistor head), simulated at tt_1v80_27 | 24 |
-| total | 144 |
+| pump output, replica buffer input and switch junctions | 57 |
+| regulator input | 30 |
+| wire, as in the top level | 25 |
+| this block (switch junctions, resistor head) | 23 |
+| total | 136 |
+
+At ss_1v71_n40 the pump and regulator add 57 and 30 fF, and at ff_1v89_105 80 and 39 fF, so C1/C2 is about 50.3 and 48.8 there.
 
 | value (kit models) | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| R, kΩ | 10.00 | 10.98 | 8.99 |
-| C1, pF | 56.99 | 63.68 | 50.60 |
-| C2 drawn, pF | 0.999 | 1.123 | 0.882 |
-
-The pump and regulator figures are estimates until those blocks are measured. The top level carries 25 fF of wire on VCTRL, against the 50 fF assumed here.
+| R, kΩ | 5.00 | 5.49 | 4.49 |
+| C1, pF | 114.0 | 127.4 | 101.2 |
+| C2 drawn, pF | 2.15 | 2.41 | 1.90 |
+| zero, kHz | 279 | 228 | 350 |
 
 ## Calibration voltages
 
@@ -43,7 +46,7 @@ VCALM is `vcalmid` through a two-stage buffer (lvt nfet pair, pfet_01v8_lvt sour
 
 ## Calibration switch
 
-A mux of small lvt transmission gates selects `vcall`, `vcalmid` or `vcalh` onto the input of a unity-gain buffer. The buffer has an lvt nfet input pair (20 µA tail) and a class AB output stage with a floating control pair, whose quiescent current of 20 µA is set by two diode stacks. The output can source or sink about 1 mA at ss_1v71_n40 (read from a device sweep). The buffer drives VCTRL through an lvt transmission gate (W 20 µm each) and the C1 node through a 600 Ω res_high_po resistor and a wider gate (W 40 µm each). The resistor keeps the 57 pF of C1 from making the buffer a double integrator. The buffer stays on with CAL_EN low, so a select change or CAL_EN edge needs no start-up.
+A mux of small lvt transmission gates selects `vcall`, `vcalmid` or `vcalh` onto the input of a unity-gain buffer. The buffer has an lvt nfet input pair (20 µA tail) and a class AB output stage with a floating control pair, whose quiescent current of 20 µA is set by two diode stacks. The output can source or sink about 1 mA at ss_1v71_n40 (read from a device sweep). The buffer drives VCTRL through an lvt transmission gate (W 20 µm each) and the C1 node through a 600 Ω res_high_po resistor and a wider gate (W 40 µm each). The resistor keeps the 114 pF of C1 from making the buffer a double integrator. The buffer stays on with CAL_EN low, so a select change or CAL_EN edge needs no start-up.
 
 With CAL_EN low the switches sit with their gates at the rails and their channels at least 0.4 V beyond cut-off over the whole control window, so only junction leakage remains.
 
@@ -61,23 +64,28 @@ All figures are schematic, from `signoff sim signoff/regstrobe.toml loopfilter -
 | nfet_01v8_lvt replica, V | 0.504 | 0.569 | 0.437 |
 | pfet_01v8_lvt replica, V | 0.316 | 0.526 | 0.116 |
 | VCTRL minus target (low, mid, high), mV | 1.5, 1.4, 1.6 | 2.0, 2.5, 2.3 | 2.2, 1.2, 2.4 |
-| settling, CAL_EN rise from 0 V, ns | 27 | 103 | 110 |
-| settling, worst select change, ns | 45 | 73 | 80 |
-| settling, CAL_EN rise from VCAL high to low, ns | 36 | 62 | 41 |
-| VCTRL step at CAL_EN fall, mV | −0.08 | 0.31 | −0.83 |
-| VCTRL drift over 1 µs, CAL_EN low, µV | 0 | 0 | −2.5 |
-| drive resistance at VCTRL, Ω | 195 | 512 | 191 |
-| drive resistance at the C1 node, Ω | 675 | 897 | 626 |
+| settling, CAL_EN rise from 0 V, ns | 141 | 316 | 75 |
+| settling, worst select change, ns | 106 | 201 | 53 |
+| settling, CAL_EN rise from VCAL high to low, ns | 62 | 193 | 45 |
+| VCTRL step at CAL_EN fall, mV | −0.05 | 0.15 | −0.43 |
+| VCTRL drift over 1 µs, CAL_EN low, µV | 0 | 0 | −1.2 |
+| drive resistance at VCTRL, Ω | 193 | 496 | 190 |
+| drive resistance at the C1 node, Ω | 638 | 832 | 594 |
 | supply current with a 50 kΩ VCALM load, µA | 114 | 98 | 136 |
 | of which the VCALM load, µA | 18.8 | 19.8 | 18.1 |
 | power, µW | 206 | 167 | 257 |
 
+With C1 at 114 pF, VCTRL settles only when C1 is within about 50 mV of the target, because R is
+ten times the VCTRL switch. The C1 path (600 Ω and the switch, about 0.9 kΩ at ss_1v71_n40) then
+sets the time, so the first enable from 0 V takes 316 ns at ss_1v71_n40, just over the 0.3 µs
+that band search allows before its count. Every later change settles within 0.21 µs.
+
 The supply current is the same with CAL_EN high or low. The drift resolution is about 1 µV, set by the simulator tolerances. The ratios at the VCALM port include the VCALM buffer's offset (2 mV at ff_1v89_105). The ladder taps themselves are exact ratios.
 
-The phase margin of the calibration buffer is 59 to 70° driving the filter and 49 to 51° with CAL_EN low (no load), and that of the ladder driver is 66 to 69°. These were read from scratch AC runs at the three corners, schematic.
+The phase margin of the calibration buffer is 59 to 70° driving the filter and 49 to 51° with CAL_EN low (no load), and that of the ladder driver is 66 to 69°. These were read from scratch AC runs at the three corners with the first filter (10 kΩ, 57 pF, 1 pF), schematic, and have not been repeated with the present one.
 
-The same bench was also run at crossings outside CI (scratch decks, schematic). VCAL high stays at or below 1.285 V (ss with res and cap low, and fs, both at −40 °C and 1.71 V) and VCAL low at or above 0.662 V (ff at 105 °C with res and cap high). Settling stays under 135 ns at ss 1.71 V 105 °C, ff 1.71 V 105 °C, ff 1.89 V −40 °C, ss with res and cap low, ff with res and cap high, and fs and sf at 27 °C. At sf 27 °C the two replicas are within 12 mV of each other.
+The same bench was also run at crossings outside CI with the first filter (scratch decks, schematic). VCAL high stays at or below 1.285 V (ss with res and cap low, and fs, both at −40 °C and 1.71 V) and VCAL low at or above 0.662 V (ff at 105 °C with res and cap high). Settling stays under 135 ns at ss 1.71 V 105 °C, ff 1.71 V 105 °C, ff 1.89 V −40 °C, ss with res and cap low, ff with res and cap high, and fs and sf at 27 °C. At sf 27 °C the two replicas are within 12 mV of each other.
 
 ## Not covered
 
-Mismatch was not simulated. It adds to VCAL mid through the replicas, the followers and the pair, multiplied by 1.92. Noise was not simulated. The pump and regulator loads on VCTRL and VCALM are the estimates above and not their netlists.
+This bench runs no mismatch. Mismatch adds to VCAL mid through the replicas, the followers and the pair, multiplied by 1.92. In the 30 mismatch samples of the pump bench at tt_1v80_27 (schematic) VCALM had a sigma of 19 mV (0.907 to 1.006 V). Noise was not simulated. The bench loads VCTRL with 120 fF of MIM for the pump, the regulator and the wire (113 fF read from their netlists, above) and VCALM with 50 kΩ.

@@ -23,7 +23,8 @@ limit at tt and costs about 20 s of transient for the three window points.
 Since the bench carries the real loop filter on VCTRL, C1 takes part of each cycle's charge and
 returns it over hundreds of ns, so the holding source no longer sees the whole charge within a
 cycle. The charge is now integrated in the 0 V source at the pump pin, which counts it exactly
-whatever the load. To keep a mismatch sample near 15 s, the zero-phase charge is read in the first
+whatever the load. To keep a mismatch sample short, the zero-phase charge is read in the first
 reference cycle after the operating point (0.25 ps from the second cycle at tt_1v80_27), and the
-pump current is read only at the lock point, from one 5 ns UP pulse. The step limit of 100 ps
-agrees within 0.25 ps with 5 ps on this bench at tt_1v80_27.
+pump current is read only at the lock point, in the last nanosecond of one 10 ns UP pulse at each
+of the two trims. The step limit of 100 ps agrees within 0.25 ps with 5 ps on this bench at
+tt_1v80_27 (first filter, trim 13).

@@ -17,9 +17,15 @@ the off output switches.
 
 ## Fix
 The buffer tail is biased from IBCP directly and stays on while CP_EN is low, so dump, upc and dnc
-sit at VCTRL before the sources are enabled. CP_EN now gates only the current sources. On the same
+sit at VCTRL before the sources are enabled. CP_EN then gated only the current sources. On the same
 idle scratch deck VCTRL stays within ±0.01 mV of its start and moves −0.02 mV by 300 ns after
 enable. With the phase detector running it moves +0.4 mV at most and −0.5 mV by 200 ns after
 enable. The remaining step comes from the DN source coming up before the UP source,
 because the pmos mirror gate charges through the nmos mirror. The pump draws 136 µA disabled
 instead of 51 µA (tt_1v80_27, schematic, IBCP from a 10 µA diode).
+
+## Later change
+CP_EN now gates the switch drive instead of the sources, and the sources run into the dump node
+while the pump is off (see the enable delay note). Neither source is switched, so the DN source
+no longer comes up before the UP source. The idle and phase-detector scratch decks above were not
+repeated on this netlist.

@@ -16,7 +16,9 @@ Both pairs are driven from UP and DN alone through local inverter chains of equa
 loads: the pmos pair takes the second and third stage of the UP chain, the nmos pair the first and
 second stage of the DN chain. Each window is then the input pulse plus one rise delay on both
 sides. UPB and DNB only load dummy inverters, so the phase detector sees equal loads. The windows
-measured at the switch thresholds on the same bench agree within 0.3 ps.
+measured at the switch thresholds on the same bench agree within 0.3 ps. UP and DN now pass an
+enable gate (a NAND with CP_EN and an inverter) before the chains, and the dummies on UPB and DNB
+match the gate's input.
 
 The phase detector's own UP and DN pulse widths still enter one for one. With the stand-in built
 of kit flip-flops, mismatch moved them by up to 18 ps between samples (scratch, tt, schematic),
