@@ -17,9 +17,10 @@ the divider. The buffer is non-inverting.
 
 Without a stop state the coupled node would sit at the trip point whenever the ring stops, and the
 replica and first stages would draw class-A current. A stop detector prevents this. An lvt nfet
-(W 4, L 0.35) with its gate on VREG pulls the node OFF low against two long pfets in series, so OFF
-stays near VSS, and the detector draws under 1 µA, whenever VREG is above 0.38 V (ff_1v89_105),
-0.46 V (tt_1v80_27) or 0.53 V (ss_1v71_n40). Below that OFF rises to VDD. A pfet (W 40) in series
+(W 4, L 0.35) with its gate on VREG pulls the node OFF low against a long pfet (L 8), so OFF stays
+within 20 mV of VSS from 0.6 V of VREG up, and the detector draws 1.0 to 1.9 µA while the ring runs.
+OFF crosses VDD/2 at a VREG of 0.42 V (ff_1v89_105), 0.49 V (tt_1v80_27) or 0.55 V (ss_1v71_n40),
+and below that it rises to VDD. A pfet (W 40) in series
 with the replica's pfet then cuts the replica, and a minimum nfet pulls the coupled node to VSS, so
 the gain stages rest at the rails and OUT is held low. The replica switch is wide, so its 2.5 mV drop
 in normal operation moves the duty cycle by less than 0.1%.
@@ -43,7 +44,7 @@ at VREG = 0.25 V (IN at 0.125 V).
 | supply power, 800 MHz (mW) | 0.6 V | 1.14 | 0.95 | 1.41 |
 | supply power (mW) | 1.3 V | 1.12 | 0.95 | 1.34 |
 | supply current, ring stopped (µA) | 0 V | 0.013 | 0.00002 | 5.0 |
-| supply current, ring stopped (µA) | 0.25 V | 0.018 | 0.00007 | 5.7 |
+| supply current, ring stopped (µA) | 0.25 V | 0.017 | 0.00007 | 5.3 |
 
 The ff_1v89_105 stopped current is leakage of the wide output drivers at 105 °C. OUT stays within
 0.2 mV of VSS in both stopped cases.
