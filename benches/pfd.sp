@@ -83,7 +83,7 @@ vsense vctrl vout 0
 
 .control
 set num_threads=1
-tran 100p 694n
+tran 50p 694n
 let half = v(vdd)[0] / 2
 let leads = vector(17)
 let leads[0] = -9.375
