@@ -1,0 +1,41 @@
+# Model against the transistor phase step
+
+The model's agreement row compares the settling time of a 1 ns phase step to 100 ps, model
+against the loop bench's settling run, with `measure.settling_time` on both records.
+
+## Failure at tt_1v80_27
+
+In one run of `benches/model.py --loop` at tt_1v80_27 (schematic, run looptt, one loop process
+at a time), the shared calibration picked band 7, trim 10 and range 0, with KVCO/f of 2.79 per
+volt and ICP of 17.8 µA at the lock point. The model's step settled in 0.42 µs and the settling
+run's in 0.26 µs, a model error of 61% against the specification's 20%. The bench was stopped
+after the settling step run, so the lead run and both transistor runs were not made, and the
+figure was computed from the step run's record with the bench's own definitions. Neither
+ss_1v71_n40 nor ff_1v89_105 was run.
+
+| cycle after the step | 0 | 1 | 2 | 3 | 4 | deepest undershoot |
+|---|---|---|---|---|---|---|
+| settling run, FB − REFD (ps) | 941 | 735 | 504 | 291 | 102 | −302 (cycle 8) |
+| model (ps) | 1000 | 830 | 636 | 463 | 319 | −113 (cycle 15) |
+
+The model's row is the step record of the model bench run tt4, with the same picks and gains
+within 0.1%.
+
+The settling run had not settled when the step came. Over the five cycles before it the phase
+error went 236, 159, 89, 28 and −23 ps, still falling by about 50 ps a cycle, and that tail of
+the start runs on under the step's response. Continuing its decay (about 0.85 a cycle) and taking
+it off the settling run leaves per-cycle falls of 164, 194, 183 and 163 ps over the first four
+cycles, against 170, 194, 173 and 144 ps in the model, and the tail's sum to the eighth cycle
+(about −190 ps) accounts for the deeper undershoot. This is a hand estimate from the two
+records, not a run.
+
+Because the loop undershoots by about 10%, the settling time to 100 ps also jumps when the
+undershoot crosses the tolerance (see the model's design notes), so the row is sensitive to a few
+picoseconds of either response.
+
+## Fix
+
+The settling run must start its step from a steady state: the phase error over the cycles before
+the step should move by well under the tolerance, for example by more settled cycles or a preset
+of VCTRL and the C1 node from the pilot's settled values. The row stays open until the loop bench
+runs as `benches/model.py --loop` at three corners with that start.
