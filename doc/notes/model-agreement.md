@@ -23,11 +23,11 @@ within 0.1%.
 
 The settling run had not settled when the step came. Over the five cycles before it the phase
 error went 236, 159, 89, 28 and −23 ps, still falling by about 50 ps a cycle, and that tail of
-the start runs on under the step's response. Continuing its decay (about 0.85 a cycle) and taking
-it off the settling run leaves per-cycle falls of 164, 194, 183 and 163 ps over the first four
-cycles, against 170, 194, 173 and 144 ps in the model, and the tail's sum to the eighth cycle
-(about −190 ps) accounts for the deeper undershoot. This is a hand estimate from the two
-records, not a run.
+the start runs on under the step's response. Continuing the tail at its own decay (0.85 a cycle)
+and taking it off the settling run leaves 1006, 837, 637, 450 and 283 ps for cycles 0 to 4,
+against the model's 1000, 830, 636, 463 and 319 ps, and about −53 ps at cycle 8, where the
+settling run reads −302 ps. This is a hand estimate from the two records, not a run, but it puts
+most of the difference in the settling run's start rather than in the model's gains.
 
 Because the loop undershoots by about 10%, the settling time to 100 ps also jumps when the
 undershoot crosses the tolerance (see the model's design notes), so the row is sensitive to a few
