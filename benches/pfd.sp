@@ -17,8 +17,9 @@ vs0 s0 0 0
 vs1 s1 0 0
 xfilter vctrl cal_en s0 s1 vcalm ibldo vdd 0 loopfilter
 
-* one joint pulse at 0.5 ns resets the pfd, whatever state the operating point left
-* REFD rises at 14 ns and every 20 ns after through the dtc's output buffer, high for 7 ns as at code 127
+* one joint pulse at 0.5 ns resets the pfd from any state before the sweep
+* REFD through the dtc's output buffer, rising at 14 ns and every 20 ns after, high for
+* 7 ns as at code 127 (9.4 ns at code 0)
 vref ref_src ref_prime pulse(0 {vdd} 14n 50p 50p 7n 20n)
 vrefprime ref_prime 0 pulse(0 {vdd} 0.5n 50p 50p 1.25n 1)
 xrefb1p ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
