@@ -26,8 +26,11 @@ error went 236, 159, 89, 28 and −23 ps, still falling by about 50 ps a cycle, 
 the start runs on under the step's response. Continuing the tail at its own decay (0.85 a cycle)
 and taking it off the settling run leaves 1006, 837, 637, 450 and 283 ps for cycles 0 to 4,
 against the model's 1000, 830, 636, 463 and 319 ps, and about −53 ps at cycle 8, where the
-settling run reads −302 ps. This is a hand estimate from the two records, not a run, but it puts
-most of the difference in the settling run's start rather than in the model's gains.
+settling run reads −302 ps. This is a hand estimate from the two records, not a run. It puts the
+first cycles' difference in the settling run's start rather than in the model's gains, but not the
+tail: the settling run is back within 10 ps of its final phase by about 0.5 µs, while the model
+creeps back from its −113 ps undershoot over some 1.5 µs, close to the filter's R·C1 of 0.57 µs.
+That slower tail is not explained yet and stays open with the row.
 
 Because the loop undershoots by about 10%, the settling time to 100 ps also jumps when the
 undershoot crosses the tolerance (see the model's design notes), so the row is sensitive to a few
