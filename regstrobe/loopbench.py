@@ -68,6 +68,9 @@ STAND_IN_CELLS = ("xring", "xbuf", "xdiv")
 STAND_IN_NETS = ("osc", "clk_out", "fb")
 NODE = re.compile(r"^([a-z_][\w.]*) = ([-+]?[0-9.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
 RELEASE = 0.2e-9
+# the stand-in's FB mask lifts a little before the first REF edge, because an event on the
+# same time point as the source's breakpoint collapses the time step
+UNMASK = 1e-9
 SENSE = "cp_out"
 
 
@@ -599,7 +602,7 @@ def run_loop(setup, calibration):
     first = 0.5 * T_REF
     run_parallel(setup, [
         ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
-                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first)),
+                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first - UNMASK)),
         ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
                                        first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path)),
     ])
@@ -648,9 +651,9 @@ def loop_runs(timing):
     transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
     return {
         "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]),
-                          settling_start + STEP_CYCLE * T_REF + SETTLE, False, settling_start),
+                          settling_start + STEP_CYCLE * T_REF + SETTLE, False, settling_start - UNMASK),
         "settling_lead": (reference_source(settling_start + FB_LEAD), settling_start + SETTLING_ALIGN * T_REF + SETTLE,
-                          False, settling_start),
+                          False, settling_start - UNMASK),
         "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
         "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
     }
