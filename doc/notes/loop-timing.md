@@ -11,16 +11,26 @@ ngspice thread, trapezoidal integration and a 25 ps step limit.
 
 Both are far over 30 minutes a corner. The matrix load (device evaluation) took 147 of the 211 s
 at tt, so the cost follows the device count (about 550 MOSFETs), and the ring's edges hold the
-step near 10 ps. The loop bench was therefore built in the two-run form of the specification:
+step near 10 ps. The loop bench is therefore built in the two-run form of the specification.
 
-- a settling run, in which bias, DTC, PFD, pump, filter and regulator are transistors and the
-  ring, output buffer and divider are stand-ins fitted to the corner's own ring runs
-  (`behavioural/oscillator.spice`: frequency against VREG as a quadratic about the lock point,
-  the ring's supply current as a conductance on VREG, the phase in an XSPICE oscillator and
-  divider), so no analog node carries the 800 MHz clock and the step grows to 1 ns between edges;
-- a transistor run of ten reference cycles, every block as transistors, started at the settled
-  VCTRL with REFD 50 ps ahead of its settled phase, which shows the FB count and the sign of the
-  correction, and gives the power and the reference spur.
+After the shared calibration (the ring, pump and regulator runs that calibration and the
+stand-ins need) the bench makes two pilot runs, one of each deck, and then four closed-loop runs,
+each a single-thread ngspice process, all in parallel:
 
-The first complete run at tt_1v80_27 (DTC stand-in) took 113 s of CPU for the calibration runs,
-328 s for the settling run (three placements included) and 606 s for the transistor run, 17.5 minutes of wall time in all.
+| run | blocks as transistors | length |
+|---|---|---|
+| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | 9 cycles, then 2.5 µs after the step |
+| settling, FB leading by 2 ns | the same | 3 cycles and 2.5 µs |
+| transistor, REFD 50 ps ahead | all | 11.6 reference cycles |
+| transistor, REFD 50 ps behind | all | 11.6 reference cycles |
+
+The transistor runs integrate the pump's charge with `chgtol=1e-16` and `trtol=1`, which costs
+about twice the CPU of the default tolerances. Every run is bounded by its length and step, and
+saves only the vectors it reads.
+
+Times at tt_1v80_27 (loop bench, schematic, with the other members' runs on the same machine, so
+wall times are longer than CPU times):
+
+| step | CPU (s) | wall (s) |
+|---|---|---|
+| calibration | 746 | 622 |
