@@ -28,9 +28,19 @@ The transistor runs integrate the pump's charge with `chgtol=1e-16` and `trtol=1
 about twice the CPU of the default tolerances. Every run is bounded by its length and step, and
 saves only the vectors it reads.
 
-Times at tt_1v80_27 (loop bench, schematic, with the other members' runs on the same machine, so
-wall times are longer than CPU times):
+Times measured with the other members' runs sharing the machine, so wall times run longer than CPU
+times (loop bench, schematic). The transistor pilot is 60 ns and the transistor runs 251 ns; the
+settling runs are 2.7 µs.
 
-| step | CPU (s) | wall (s) |
-|---|---|---|
-| calibration | 746 | 622 |
+| step | tt_1v80_27 CPU (min) | tt_1v80_27 wall (min) | ss_1v71_n40 CPU (min) | ss_1v71_n40 wall (min) |
+|---|---|---|---|---|
+| shared calibration | 12.4 | 10.4 | 10.8 | 12.6 |
+| settling pilot | about 1 | about 1 | about 1 | about 1 |
+| transistor pilot | about 8.5 | about 10 | about 9.5 | about 11 |
+| settling run, 1 ns step | about 21 | about 29 | not run | |
+| transistor runs, each | about 41 | about 56 | not run | |
+
+The transistor runs set the bench's length: at tt_1v80_27 the whole bench takes about 80 minutes
+of wall time on a shared machine, and about 62 minutes (calibration, transistor pilot, transistor
+runs) on free cores. At ss_1v71_n40 the bench stopped after its pilots (see the note on the DTC
+start), so its run times are those of the calibration and pilots only.
