@@ -24,8 +24,10 @@ mirror load stays saturated at ff with a light load.
 
 The amplifier is sized for an output noise of 10 nV/√Hz or less from 100 kHz to 10 MHz. The pair
 runs at a high current for its shot-like noise, and the mirror XM6 to XM7 sits on res_high_po
-source resistors that drop about 0.2 V at the lock point, which divides the mirror's flicker
-noise by about three. The noise note gives the cause and the sizes.
+source resistors that drop about 0.1 V at the lock point, which halves the mirror's noise. The
+noise note gives the cause and the sizes. The drop grows with the load, and the resistors are as
+large as the pass's load range allows: the regulator holds VREG up to 8 mA at ss_1v71_n40 and
+1.3 V, above the ring's 6.3 mA at VCAL high in its fastest band (the load range note).
 
 IBLDO is used through a 250 kΩ and 1.8 pF low-pass, because the pass mirror multiplies any ripple
 on the floor current by up to 32.
@@ -52,44 +54,44 @@ as 350 Ω from VREG and VCTRL from a quiet source, the bias block included.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| offset at 0.7 / 1.0 / 1.3 V (mV) | 3.7 / 2.3 / 0.8 | 2.2 / 1.3 / -0.3 | 13.0 / 5.6 / 2.5 |
-| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 91 / 141 / 162 | 118 / 180 / 182 | 49 / 99 / 126 |
-| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 38.5 / 38.9 / 46.3 | 37.3 / 38.7 / 37.5 | 41.4 / 42.8 / 41.2 |
-| phase margin with load, least (deg) | 53.2 | 50.8 | 58.6 |
-| phase margin with no load at 0.6 / 1.3 V (deg) | 55.5 / 58.4 | 60.7 / 63.2 | 42.7 / 53.5 |
-| supply current at 0.7 / 1.0 / 1.3 V (µA) | 487 / 729 / 1022 | 478 / 756 / 1088 | 491 / 708 / 973 |
-| power at 1.0 V (mW) | 1.31 | 1.29 | 1.34 |
-| 2 mA load step: dip / overshoot (mV) | 45 / 40 | 34 / 28 | 61 / 58 |
-| held 2 mA step: error 100 ns / 300 ns after (mV) | -2.2 / 0.03 | -2.6 / 0.03 | -1.6 / 0.08 |
-| held 2 mA step: time to stay within 1 mV (ns) | 128 | 142 | 112 |
-| VCTRL ripple from the load at 1.0 V (µV pp) | 526 | 478 | 599 |
-| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 28.8 | 22.8 | 38.1 |
-| VREG noise density, largest from 100 kHz to 10 MHz (nV/√Hz) | 6.44 | 5.73 | 7.84 |
-| VREG noise density at 2 MHz (nV/√Hz) | 5.45 | 4.54 | 6.51 |
+| offset at 0.7 / 1.0 / 1.3 V (mV) | 3.7 / 2.4 / 1.0 | 2.3 / 1.4 / 0.0 | 13.3 / 5.8 / 2.7 |
+| bandwidth at 0.7 / 1.0 / 1.3 V (MHz) | 92 / 144 / 170 | 120 / 187 / 207 | 50 / 100 / 129 |
+| PSRR at 10 MHz, 0.7 / 1.0 / 1.3 V (dB) | 40.3 / 40.9 / 45.0 | 38.8 / 40.5 / 41.8 | 43.2 / 46.1 / 39.5 |
+| phase margin with load, least (deg) | 53.3 | 50.5 | 58.5 |
+| phase margin with no load at 0.6 / 1.3 V (deg) | 55.6 / 58.5 | 61.0 / 63.5 | 42.6 / 53.6 |
+| supply current at 0.7 / 1.0 / 1.3 V (µA) | 486 / 727 / 1019 | 477 / 754 / 1085 | 490 / 705 / 969 |
+| power at 1.0 V (mW) | 1.31 | 1.29 | 1.33 |
+| 2 mA load step: dip / overshoot (mV) | 44 / 39 | 32 / 27 | 59 / 57 |
+| held 2 mA step: error 100 ns / 300 ns after (mV) | -2.1 / 0.03 | -2.4 / 0.02 | -1.5 / 0.08 |
+| held 2 mA step: time to stay within 1 mV (ns) | 127 | 139 | 111 |
+| VCTRL ripple from the load at 1.0 V (µV pp) | 526 | 479 | 600 |
+| VREG noise, 10 kHz to 25 MHz at 1.0 V (µV rms) | 29.4 | 23.0 | 39.5 |
+| VREG noise density, largest from 100 kHz to 10 MHz (nV/√Hz) | 6.44 | 5.73 | 8.15 |
+| VREG noise density at 2 MHz (nV/√Hz) | 5.48 | 4.55 | 6.58 |
 
-PSRR at 10 MHz misses 40 dB by up to 2.7 dB at ss_1v71_n40 over the whole window and at 0.7 and
-1.0 V at tt. Power passes the 1 mW budget at every load, because the pair's current is set by its
+PSRR at 10 MHz misses 40 dB by 1.2 dB at ss_1v71_n40 and 0.7 V and by 0.5 dB at ff_1v89_105
+and 1.3 V. Power passes the 1 mW budget at every load, because the pair's current is set by its
 noise. The larger pair couples the tail's ripple into VCTRL through its gate capacitance, so the
 kickback is about three times that of the first design; the pair adds about 70 fF to VCTRL
 (101 fF at 2 MHz, tt). The offset at ff with 1 mA of load comes from the mirror load, whose output
 side sits within 0.26 V of VDD there.
 
 The small-signal transfer VREG/VCTRL at 1.0 V with the ring as a resistor fits
-H(s) = k (1 + s/ωz) / (1 + s/ωp) / (1 + s/(ω0 Q) + s²/ω0²) / (1 + s/ωx) within 0.1% up to 30 MHz
-and 1% up to 100 MHz (scratch `.ac` runs, schematic). The lag-lead network leaves the doublet
+H(s) = k (1 + s/ωz) / (1 + s/ωp) / (1 + s/(ω0 Q) + s²/ω0²) / (1 + s/ωx) within 0.1% from 1 to
+30 MHz and 1% from 1 to 100 MHz (scratch `.ac` runs, schematic). The lag-lead network leaves the doublet
 ωz, ωp, and above it the gain is lower by 1 - ωp/ωz.
 
 | load | corner | k | fz (MHz) | fp (MHz) | 1 - fp/fz | f0 (MHz) | Q | fx (MHz) |
 |---|---|---|---|---|---|---|---|---|
-| 500 Ω (2 mA) | tt_1v80_27 | 0.998 | 4.53 | 4.49 | 1.0% | 107 | 0.99 | 241 |
-| 500 Ω (2 mA) | ss_1v71_n40 | 0.998 | 3.65 | 3.61 | 1.2% | 133 | 1.08 | 282 |
-| 500 Ω (2 mA) | ff_1v89_105 | 0.991 to 0.992 | not resolved | | below 1% | 83 to 86 | 0.78 to 0.80 | 179 to 211 |
-| 350 Ω (2.9 mA) | tt_1v80_27 | 0.997 | 4.39 | 4.27 | 2.8% | 119 | 1.08 | 265 |
-| 350 Ω (2.9 mA) | ss_1v71_n40 | 0.998 | 3.59 | 3.49 | 2.6% | 144 | 1.18 | 305 |
-| 350 Ω (2.9 mA) | ff_1v89_105 | 0.993 | 5.74 | 5.56 | 3.1% | 96 | 0.88 | 247 |
-| 250 Ω (4 mA) | tt_1v80_27 | 0.997 | 4.36 | 4.16 | 4.6% | 132 | 1.16 | 292 |
-| 250 Ω (4 mA) | ss_1v71_n40 | 0.997 | 3.56 | 3.42 | 3.9% | 154 | 1.24 | 330 |
-| 250 Ω (4 mA) | ff_1v89_105 | 0.994 | 5.54 | 5.22 | 5.7% | 110 | 0.97 | 273 |
+| 500 Ω (2 mA) | tt_1v80_27 | 0.998 | 4.33 | 4.29 | 0.9% | 110 | 0.98 | 253 |
+| 500 Ω (2 mA) | ss_1v71_n40 | 0.999 | 3.52 | 3.47 | 1.2% | 139 | 1.08 | 295 |
+| 500 Ω (2 mA) | ff_1v89_105 | 0.992 | 7.18 | 7.17 | 0.1% | 84 | 0.77 | 224 |
+| 350 Ω (2.9 mA) | tt_1v80_27 | 0.998 | 4.32 | 4.20 | 2.7% | 123 | 1.08 | 277 |
+| 350 Ω (2.9 mA) | ss_1v71_n40 | 0.998 | 3.51 | 3.43 | 2.4% | 151 | 1.20 | 316 |
+| 350 Ω (2.9 mA) | ff_1v89_105 | 0.994 | 5.46 | 5.30 | 3.1% | 99 | 0.88 | 250 |
+| 250 Ω (4 mA) | tt_1v80_27 | 0.997 | 4.32 | 4.13 | 4.4% | 137 | 1.17 | 304 |
+| 250 Ω (4 mA) | ss_1v71_n40 | 0.997 | 3.51 | 3.38 | 3.6% | 164 | 1.33 | 339 |
+| 250 Ω (4 mA) | ff_1v89_105 | 0.994 | 5.44 | 5.14 | 5.6% | 113 | 0.97 | 277 |
 
 A second doublet near 146 kHz, from the filter at the gate of XMX, is about 0.1% or less.
 The first design gave 1.2 / 1.1 MHz (8%) at tt, 1.0 / 0.94 MHz (6%) at ss and 1.5 / 1.3 MHz (10%)

@@ -20,5 +20,5 @@ no-load note).
 
 Since the mirror went to 1:2, XM5 carries about 41 µA at 1 mA of load, but it is four times as
 wide, and the load devices of the low-noise first stage carry 113 µA each. The first-stage output
-sits within 0.26 V of VDD at ff_1v89_105 and 0.7 V, and the bench gives 13.0 mV of offset and
-49 MHz of bandwidth there (3.6 mV and 66 MHz before the noise fix).
+sits within 0.26 V of VDD at ff_1v89_105 and 0.7 V, and the bench gives 13.3 mV of offset and
+50 MHz of bandwidth there (3.6 mV and 66 MHz before the noise fix).

@@ -23,7 +23,7 @@ bench gave 51° to 64° with no load at VCTRL 0.6 and 1.3 V at the three corners
 of offset with no load at ff_1v89_105 in the scratch runs.
 
 The low-noise first stage has 920 Ω and 40 pF (zero near 4.3 MHz), and its second stage a 1:2
-mirror, so with no load the zero lies closer to the crossover. The bench gives 55.5° / 58.4° at
-tt_1v80_27, 60.7° / 63.2° at ss_1v71_n40 and 42.7° / 53.5° at ff_1v89_105 (VCTRL 0.6 / 1.3 V).
+mirror, so with no load the zero lies closer to the crossover. The bench gives 55.6° / 58.5° at
+tt_1v80_27, 61.0° / 63.5° at ss_1v71_n40 and 42.6° / 53.6° at ff_1v89_105 (VCTRL 0.6 / 1.3 V).
 With no load at ff_1v89_105 XM5 carries little more than the floor current, and scratch runs gave
 36 mV of offset there.
