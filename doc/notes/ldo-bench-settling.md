@@ -31,7 +31,7 @@ the last 200 ns of a 2.1 µs run:
 | error 300 ns after the step (mV) | 0.03 | 0.02 | 0.08 |
 | time to stay within 1 mV (ns) | 127 | 139 | 111 |
 
-With 60 pF (zero near 2.9 MHz) and the mirror on 1.5 kΩ the amplifier gave 177 to 217 ns in scratch runs with a 400 Ω
-load, against 113 to 142 ns with 40 pF. The smaller capacitor costs the margin with no load at
-ff_1v89_105 and VCTRL 0.6 V (42.6° against 49.6°). A smaller one still would bring the zero
-nearer that crossover (about 5 MHz).
+With 60 pF (zero near 2.9 MHz) and the mirror on 1.5 kΩ the amplifier gave 177 to 217 ns in scratch
+runs with a 400 Ω load, against 113 to 142 ns with 40 pF. The smaller capacitor costs the margin
+with no load at ff_1v89_105 and VCTRL 0.6 V (42.6° against 49.6°). A smaller one still would bring
+the zero nearer that crossover (about 5 MHz).
