@@ -35,12 +35,13 @@ gate then rises slightly more than VDD and cancels the pass conductance. The IBL
 
 The cancellation is exact only at one ratio of gds to gm of the pass device, which falls as VSD
 grows, so the best XMX width is 4.5 µm at VREG 0.7 V and 6.5 µm at 1.3 V. A 5.5 µm device left 36.1
-to 44.6 dB on the bench over the window. With the low-noise amplifier (degenerated mirror, first-
-stage gain of about 2 above the zero) the width was retuned to 5.18 µm, which leaves 38.8 to 46.1 dB
-over the window and the three corners. The misses are at ss_1v71_n40 and 0.7 V (38.8 dB) and at
-ff_1v89_105 and 1.3 V (39.5 dB), and every figure at tt_1v80_27 is 40.3 dB or more. In scratch runs
-5.1 µm gave 38.4 dB and 5.25 µm 38.2 dB at worst. Neither a pfet_01v8 series device on VREG (its
-threshold spreads too far over corners) nor a pass of pfet_01v8 at L 0.18 µm (the best width moved
-with the corner) closed the gap, and a cascode under the pass finger with its gate on VREG latched
-at ss (positive feedback through the pass finger's drain). A longer pass (L 0.5 µm halves gds/gm)
-would need twice the mirror current to keep the gate pole, which the power budget does not allow.
+to 44.6 dB on the bench over the window. With the low-noise amplifier (degenerated mirror,
+first-stage gain of about 2 above the zero) the width was retuned to 5.18 µm, which leaves 38.8 to
+46.1 dB over the window and the three corners. The misses are at ss_1v71_n40 and 0.7 V (38.8 dB) and
+at ff_1v89_105 and 1.3 V (39.5 dB), and every figure at tt_1v80_27 is 40.3 dB or more. In scratch
+runs 5.1 µm gave 38.4 dB and 5.25 µm 38.2 dB at worst. Neither a pfet_01v8 series device on VREG
+(its threshold spreads too far over corners) nor a pass of pfet_01v8 at L 0.18 µm (the best width
+moved with the corner) closed the gap, and a cascode under the pass finger with its gate on VREG
+latched at ss (positive feedback through the pass finger's drain). A longer pass (L 0.5 µm halves
+gds/gm) would need twice the mirror current to keep the gate pole, which the power budget does not
+allow.
