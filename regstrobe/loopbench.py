@@ -252,9 +252,12 @@ def ring_run(setup, band, vreg, lock=False):
     stop = LOCK_RUN if lock else RING_SETTLE + RING_WINDOW
     body = [f"xring vreg {levels(bits(band, 4))} osc 0 ring", "xbuf osc vreg clk_out vdd 0 outbuf",
             f"cwosc osc 0 {WIRE_OSC:.4g}", f"cload clk_out 0 {CLOCK_LOAD + WIRE_CLOCK:.4g}",
-            f"xdiv clk_out {divider_pins()} fb hi vdd 0 divider", f"cwfb fb 0 {WIRE_FB:.4g}",
+            f"xdiv clk_out {divider_pins()} fb resetb vdd 0 divider", f"cwfb fb 0 {WIRE_FB:.4g}",
             "xpfd 0 fb up upb dn dnb phase_ok vdd 0 pfd",
             f"vreg vreg 0 {vreg:.6f}", f"ikick 0 osc {KICK}",
+            # the divider is held in reset through the operating point, which otherwise fails
+            # gmin and source stepping at ff_1v89_105
+            f"vresetb resetb 0 pwl(0 0 {RELEASE:.3g} 0 {RELEASE + 50e-12:.3g} {{vdd}})",
             ".meas tran istart find i(vreg) at=0",
             f".meas tran iring avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}"]
     step = LOCK_STEP if lock else MAX_STEP
