@@ -18,6 +18,10 @@ operating point with VREG held at the lock voltage and the divider in reset. The
 in reset through RESETB until 0.2 ns, so FB and the PFD start idle and the pump's output carries no
 current at t = 0. With the guess the operating point converges at the first Newton iteration.
 
+The calibration's ring runs (ring, buffer, divider and the PFD's input, VREG from a source) met the
+same failure at ff_1v89_105, and converge at once with the divider held in reset through the
+operating point, as in the transistor runs.
+
 The ring starts from its metastable point with a 2 mA, 100 ps kick into OSC. A bench source on
 VREG carries the difference between the ring's running current and its current at the operating
 point (0.39 against 2.69 mA at tt_1v80_27), ramped to zero over the first nanosecond, so the
