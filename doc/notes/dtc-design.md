@@ -27,11 +27,11 @@ entering triode. The ramp switch works as a cascode, which keeps the drain of th
 near 0.9 V for every start voltage and removes most of its channel-length modulation from the
 slope.
 
-Its gate comes from a switched-capacitor reference clocked by REF. Two 136 fF capacitors take
+Its gate comes from a switched-capacitor reference clocked by REF. Two 138 fF capacitors take
 turns on a sense node, each for one period. The one coming on has been recharged to VDD, and the
-sense device, a single unit of the discharge device, drains it during the period. At the end of
-the period the departing capacitor is sampled onto a 19 fF hold node for the rest of the low
-phase of REF, and an
+sense device, a single unit of the discharge device, drains it during the period. A toggle flop
+swaps them after each fall of REF through break-before-make selects, and once the swap has
+settled the departing capacitor is sampled onto a 19 fF hold node until the next rise of REF. An
 error amplifier compares the held voltage with VDD/3 from a res_xhigh_po divider and integrates
 the difference into a 1 pF gate capacitor. The loop therefore sets the sense current to
 (2/3) VDD Csc fREF and the discharge current to four times that, so with the ramp capacitance
@@ -42,8 +42,16 @@ LSB = (Cu / Ctot) (Cramp / (k Csc)) TREF, with k = 8/3.
 Supply, temperature and drive drop out. Most of Cramp is a 95 fF MIM capacitor, so the remaining
 spread comes from the 30% of the ramp capacitance that is gate and junction. The amplifier is a
 pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which keeps its gain per
-cycle near 0.3 at every corner while its 4 µA tails slew the gate quickly at start-up. The loop settles in about 400 ns from
-power-up and in ten cycles after a supply step.
+cycle near 0.3 at every corner while its 4 µA tails slew the gate quickly at start-up. An off
+nfet clamps each tail node to ground, which removes a false operating point (see the operating
+point note). The loop settles in about 25 cycles from the operating point and in ten cycles after
+a supply step.
+
+The toggle is a dynamic master-slave flop, so it is held while REF is parked. Every rise of REF
+tops up an alive node for six gate delays through a pmos pair, and a 0.26 µA mirror of IBDTC
+drains it, so it sits near VDD while REF runs and falls below the inverter threshold about
+0.4 µs after REF stops (an estimate from the node's 130 fF). Its complement, hold_rst, forces the
+toggle high, which fixes both selects in the operating point and after any pause of REF.
 
 ## Load bank
 
@@ -69,36 +77,48 @@ not swept over the load codes with the final netlist.
 Testbench dtc (schematic): REF at 50 MHz, 50% duty, through a kit inverter pair, D and L through
 1 kΩ, OUT loaded by a copy of the phase detector's REFD input stage, IBDTC from a W 4 L 2 diode at
 10 µA. After 25 cycles at code 0 the code steps by one each cycle from 0 to 127, changed 15 ns
-after a REF rise. At code 127 the supply then steps 10 mV up and 10 mV down, 15 cycles each. The
-post script reads each delay from REF's 50% rise to OUT's 50% rise and pairs it with the code
-latched at the fall before.
+after a REF rise, and code 127 is then held for 19 more cycles. The supply then steps 10 mV up and
+10 mV down, 12 cycles each, 6 ns after a REF rise. The post script reads each delay from REF's 50%
+rise to OUT's 50% rise and pairs it with the code latched at the fall before. It also prints the
+integrator gate and both amplifier sources at the operating point, and fails the run when one of
+them is more than 10 mV outside the rails.
 
-| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ff, 1.89 V, −40 °C |
-|---|---|---|---|---|
-| range, code 127 less code 0 (ns) | 2.298 | 2.407 | 2.226 | 2.212 |
-| step, least-squares slope (ps) | 18.09 | 18.95 | 17.48 | 17.40 |
-| smallest step between neighbours (ps) | 15.0 | 14.2 | 11.0 | 13.1 |
-| best-fit INL (LSB) | 0.28 | 0.21 | 0.85 | 0.40 |
-| code-0 delay (ns) | 1.33 | 1.37 | 1.40 | 1.40 |
-| code-127 edge after REF rises (ns) | 3.63 | 3.78 | 3.62 | 3.61 |
-| supply sensitivity at code 127, settled (ps/mV) | +0.16 | −0.42 | +0.25 | +0.29 |
-| power from VDD (µW) | 234 | 224 | 253 | 232 |
+| figure | unit |
+|---|---|
+| range_ns, code 127 less code 0 | ns |
+| step_min_ps, smallest step between neighbours | ps |
+| inl_lsb, best-fit INL | LSB |
+| lsb_ps, least-squares slope | ps |
+| edge127_ns, code-127 edge after REF rises | ns |
+| oddeven_ps, odd-cycle less even-cycle mean delay over the 20 cycles at code 127 | ps |
+| supply_ps_per_mv, code 127, last cycle at +10 mV against last at −10 mV | ps/mV |
+| supply_now_ps_per_mv, code 127, first cycle after the step to −10 mV against the cycle before | ps/mV |
+| op_gate_v, op_src_a_v, op_src_b_v, operating point | V |
 
-The last column is the DTC's fastest point, run as the ff_1v89_105 corner at −40 °C. Five mismatch
-samples at tt_1v80_27 gave a range of 2.168 to 2.335 ns, a smallest step of 13.8 to 16.7 ps, an
-INL of 0.26 to 0.28 LSB, a step of 17.1 to 18.4 ps and a code-127 edge at 3.46 to 3.69 ns.
+| run (schematic) | range (ns) | least step (ps) | INL (LSB) | LSB (ps) | code-127 edge (ns) | odd/even (ps) | supply, settled (ps/mV) | supply, immediate (ps/mV) | gate, src_a, src_b at the operating point (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27, sample 1 | 2.289 | 16.8 | 0.33 | 18.00 | 3.64 | 0.06 | +0.08 | +1.73 | 1.49, 1.56, 1.55 |
+| tt_1v80_27, sample 2 | 2.121 | 14.7 | 0.29 | 16.69 | 3.40 | 0.42 | +0.03 | +1.52 | 1.49, 1.54, 1.55 |
+| ss_1v71_n40, sample 2 | 2.224 | 13.0 | 0.19 | 17.51 | 3.57 | 0.03 | −0.74 | +0.62 | 1.31, 1.47, 1.48 |
+| ff_1v89_105 at −40 °C, nominal | 2.206 | 14.8 | 0.33 | 17.37 | 3.60 | 0.05 | +0.14 | +1.73 | 1.04, 1.44, 1.43 |
 
-The supply figure is read once the reference loop has followed the step. During the ten cycles
-it takes, the code-127 delay moves by up to 37 ps for the 20 mV step from +10 to −10 mV, about
-1.8 ps/mV, because the start voltage follows VDD at once and the current only through the loop.
-At ss_1v71_n40 the settled figure misses the 0.3 ps/mV target: the gate delays between IN and the
-ramp switch, and between the threshold inverter and OUT, shrink with VDD faster there than at the
-other corners.
+The last row is the DTC's fastest point. Samples 3 to 5 at tt_1v80_27, the other samples at
+ss_1v71_n40 and ff_1v89_105 and the nominal runs at the three corners were not run with this
+netlist. Power from VDD is 239 to 250 µW over these runs. At ss_1v71_n40 the settled supply
+figure misses the 0.3 ps/mV target, because the gate delays between IN and the ramp switch, and
+between the threshold inverter and OUT, shrink with VDD faster there than at the other corners.
 
-With REF at 40% and 60% duty (scratch tuning bench, codes 0 and 127 alternating) the range moved
-by less than 0.3% from the 50% figure at tt_1v80_27 and ss_1v71_n40.
+The settled supply figure is read once the reference loop has followed the step, and the
+immediate one from the first ramp after it, which starts from a start voltage set at the new
+supply while the current is still that of the old one. A supply ripple faster than the loop's
+ten-cycle settling moves REFD by the immediate figure.
 
-A bench run takes about 5.5 minutes on one thread (85 000 time points, see the time step note).
+With REF at 40% and 60% duty (scratch tuning bench, codes 0 and 127 alternating, earlier netlist
+with the same ramp and output stage) the range moved by less than 0.3% from the 50% figure at
+tt_1v80_27 and ss_1v71_n40. REFD keeps a 37 ps rise and a 26 ps fall (20 to 80%), and falls
+0.70 ns after the fall of REF at every code (tt_1v80_27, sample 1).
+
+A bench run takes about 7 minutes of CPU on one thread (see the time step note).
 
 ## Timing inside a cycle
 
@@ -108,12 +128,15 @@ A bench run takes about 5.5 minutes on one thread (85 000 time points, see the t
 | ramp switch closes, discharge starts | rise + 2 gates |
 | bottom plates forced high | rise + 7 gates |
 | precharge gate opens onto vcap | rise + 10 gates |
+| sample window shuts | rise + 11 gates |
+| recharge of the departed capacitor | rise + 23 gates to fall + 1 gate |
 | ramp cleared and switch parked | after OUT fires |
 | precharge gate closes | fall + 2 gates |
 | ramp joins vcap, unselected plates drop | fall + 6 and 7 gates |
+| toggle moves | fall + 9 gates |
 | code latch closes | fall + 10 gates |
-| sense capacitors swap | fall + 8 gates |
-| departing capacitor sampled | fall + 9 gates to rise + 9 gates |
+| swap settled, departing gate off two gates before the arriving one | fall + 15 gates |
+| sample window opens | fall + 25 gates |
 
 REF must stay high for at least the code-127 delay and low long enough for vcap and the bottom
 plates to settle, about 2 ns at ss_1v71_n40. A duty cycle of 40 to 60% leaves several ns of margin

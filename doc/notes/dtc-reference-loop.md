@@ -27,8 +27,8 @@ degeneration resistor let the operating point converge to a node at -2.6 kV thro
 voltage coefficient. Its replacement, a long triode pmos, gave the loop too much gain at ff 1.89 V
 -40 °C (dtc bench, schematic), where the code-0 delay still rang by 40 ps after the 25 lead-in
 cycles. The pmos-input amplifier first took the res_xhigh_po resistor again. Its operating point
-was sound at tt, ss and ff, but in one of five mismatch samples at tt_1v80_27 (dtc bench,
-schematic) the operating point again put one amplifier source at -2.6 kV and the gate at 2.7 V,
-and the loop never recovered: every code fired after 0.5 ns and the bench drew 719 µW. The
-degeneration is now 400 kOhm of res_high_po, whose model is linear, and the loop settles within
-about 12 cycles at ff cold.
+was sound at tt, ss and ff, but in one of five mismatch samples at tt_1v80_27 and one at
+ss_1v71_n40 (dtc bench, schematic) the operating point put one amplifier source at kilovolts and
+the gate above VDD, and the loop never recovered: every code fired within 0.5 to 0.75 ns. The
+degeneration is now 400 kOhm of res_high_po, which keeps the loop gain near 0.3 a cycle, and an
+off nfet clamps each source node against the false solution (see the operating point note).

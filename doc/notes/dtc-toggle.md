@@ -14,8 +14,7 @@ nodes then reach the rails.
 
 The master and slave were also clocked from in_b and early, which overlap for one gate at each
 edge of REF, so a fast path could race through both gates. No run showed that race, but the flop
-now takes its clocks from the charge and release phases, which never overlap and leave three gates
-between them at both edges. The swap moves to eight gates after the fall of REF, and the sample
-switches close with late_b, after the swap. They open before the recharge starts, because the nmos
-sample switch turns off near 1.2 V of its gate and the pmos recharge switch turns on only below
-0.8 V.
+now takes its clocks from the charge and release phases, which never overlap and leave at least three gates
+between them at both edges. Its output stage is a NOR with hold_rst, so the toggle is forced high
+whenever REF is parked and in the operating point. The selects that it drives and the sample
+window are described in the reference swap note.
