@@ -19,9 +19,10 @@ xun2 u_y u_ck u_v VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd
 xun3 u_v u_x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xukp u_y u_a VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y high while armed, long so the evaluate stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
 
-* outputs, an inverter and a pass gate of equal delay so the pair switch together
-xua1p u_a u_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.3 at L 0.15 (tt table)
-xua1n u_a u_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.1 at L 0.15 (tt table)
+* outputs, the true one through a pass gate, the complement through an inverter that also
+* drives the keeper and the lock flop, so the complement lags by a few tens of ps
+xua1p u_a u_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, keeper and lock flop, switch, gm/ID 1.3 at L 0.15 (tt table)
+xua1n u_a u_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement path, keeper and lock flop, switch, gm/ID 1.1 at L 0.15 (tt table)
 xutn u_t VDD u_y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes the output rise, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xutp u_t VSS u_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes the output fall, wide for matching, switch, gm/ID 1.3 at L 0.15 (tt table)
 xuo1p UP u_t VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a pump input and 4 fF of wire, wide for matching, switch, gm/ID 1.3 at L 0.15 (tt table)
@@ -90,9 +91,10 @@ xdn2 d_y d_ck d_v VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd
 xdn3 d_v d_x VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ evaluate, two in series, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdkp d_y d_a VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeper, holds y high while armed, long so the evaluate stack wins, switch, gm/ID 2.1 at L 0.5 (tt table)
 
-* outputs, an inverter and a pass gate of equal delay so the pair switch together
-xda1p d_a d_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.3 at L 0.15 (tt table)
-xda1n d_a d_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement path, delay matched to the pass gate, switch, gm/ID 1.1 at L 0.15 (tt table)
+* outputs, the true one through a pass gate, the complement through an inverter that also
+* drives the keeper and the lock flop, so the complement lags by a few tens of ps
+xda1p d_a d_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ complement path, keeper and lock flop, switch, gm/ID 1.3 at L 0.15 (tt table)
+xda1n d_a d_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement path, keeper and lock flop, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdtn d_t VDD d_y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes the output rise, wide for matching, switch, gm/ID 1.1 at L 0.15 (tt table)
 xdtp d_t VSS d_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ passes the output fall, wide for matching, switch, gm/ID 1.3 at L 0.15 (tt table)
 xdo1p DN d_t VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a pump input and 4 fF of wire, wide for matching, switch, gm/ID 1.3 at L 0.15 (tt table)

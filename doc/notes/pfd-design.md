@@ -23,9 +23,12 @@ both inputs low is the idle state, so every deck's operating point starts the de
 keeper on both states gave an operating point at the keepers' metastable point, with UP and DN both
 high until the first edges.
 
-UP and DN each leave y through a pass gate and an inverter, and UPB and DNB through two inverters
-of the same sizes, so each complementary pair switches together. The pump switches its current from
-UP and DN alone (UPB and DNB load dummies).
+UP and DN each leave y through a pass gate and an inverter, and UPB and DNB through two inverters,
+the second of the same size as the output inverter. The complement lags: at tt_1v80_27 UPB falls
+39 ps after UP rises and rises 11 ps after UP falls (DNB 39 and 7 ps), because the first inverter
+also drives the keeper and the lock flop (a zero-phase deck with the pump as load, schematic). The
+pump switches its current from UP and DN alone and gives UPB and DNB only dummy loads, so the lag
+does not enter the charge window.
 
 ## Matching
 
@@ -85,7 +88,7 @@ The bench takes about 2.7 minutes of CPU at each corner. The same bench on the f
 detector counted 7 wrong phases at tt_1v80_27.
 
 Over 30 mismatch samples at tt_1v80_27, on a zero-phase copy of the same bench (schematic), UP
-minus DN minus the REFD lead at the pins has a sigma of SIGMA_NEW ps, against 4.46 ps for the first
+minus DN minus the REFD lead at the pins has a sigma of 2.26 ps, against 4.46 ps for the first
 version on the same deck. The REFD lead itself varies by 4.9 ps sigma there, which is the bench
 drivers' own mismatch and is taken out. The pump bench carries the detector in its 30 samples, so
 the pump's figure includes this improvement. Not run: mismatch at ss_1v71_n40 and ff_1v89_105.
