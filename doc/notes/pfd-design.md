@@ -33,8 +33,8 @@ does not enter the charge window.
 ## Matching
 
 The UP and DN paths are identical in structure, sizes and load, and the pump's UP and DN inputs are
-equal inverters. Their random width difference is the largest part of the static phase error's
-sigma and is a time, so the pump current does not shrink it. The devices that set the output edges
+equal inverters. Their random width difference was the largest part of the static phase error's
+sigma in the first version and is a time, so the pump current does not shrink it. The devices that set the output edges
 are 1.6 to 3 times the first version's width at minimum length: the input nmos (3 µm), the
 evaluate stack (3 µm), the x pull-down (3 µm), the y pull-up (4 µm), the pass gate (1.5 µm) and the
 output inverter (4 and 2 µm). The offset's sigma falls with the square root of gate area, and the
