@@ -238,9 +238,9 @@ XMbias tail_bias IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 a
 XMbiasd tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 2, tt table
 XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
 XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
-* each source sees only its tail and the resistor, whose kit model opens up at large voltage, so
-* the operating point could leave a source at kilovolts. the clamps conduct below ground and rule
-* that out
+* each source sees only its tail and the resistor, whose kit model is a polynomial in its voltage,
+* so the operating point could leave a source at kilovolts. the clamps conduct below ground and
+* rule that out
 XMclpa src_a VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp, long so it leaks little at ff hot
 XMclpb src_b VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its pair
 XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=400 $ 400 kOhm holds the loop gain near 0.3 a cycle at every corner

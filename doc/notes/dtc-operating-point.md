@@ -8,21 +8,22 @@ integrator gate at 2.73 V, above VDD, and the loop never left that state.
 
 ## Cause
 Each source node of the amplifier is fed only by its pmos tail and by the degeneration resistor
-to the other source. The kit's poly resistor models (res_xhigh_po and res_high_po alike) scale the
-body resistance by a polynomial in the voltage across it whose cubic term is positive, so a few
-hundred volts across the resistor make it nearly open. Newton's convergence test is relative to
-the node voltage, and with the resistor open and every junction on the node reverse biased it
-accepted a point kilovolts away from any physical solution. Moving to res_high_po L 400 changed
-which samples landed there but did not remove the cause, because the cubic term is still
-positive.
+to the other source. The kit's poly resistor models scale the body resistance by a polynomial in
+the voltage across it. For res_xhigh_po L 60 the terms are negative, so the resistance falls
+through zero near 1 kV and turns negative, and a current loop through it can balance with one
+source kilovolts below ground. Newton's convergence test is relative to the node voltage, so such
+a point was accepted as the operating point. With res_high_po L 400 in its place and no clamps,
+the five samples at tt_1v80_27 started from sound operating points (dtc bench, schematic), but
+that model's resistance grows with the cube of the voltage, which leaves a source nearly floating
+at large voltage, so the cause remained.
 
 ## Fix
 Each source node carries an off nfet_01v8 (W 0.42 L 1, gate, source and body at VSS) as a clamp.
 Its drain junction and channel conduct as soon as the node falls a few tenths of a volt below
 ground, so any solution with a source below ground has a current that nothing can supply, and
 no such point converges. A source node cannot go above VDD either, because the tail and input
-pmos junctions already conduct there. In operation the clamps are reverse biased by about 1.2 V
-and leak the same few picoamperes on both sides.
+pmos junctions already conduct there. In operation the source nodes sit at 1.4 to 1.6 V, so the
+clamps are reverse biased and leak far less than the 4 µA tails, equally on both sides.
 
 The testbench prints the integrator gate and both source nodes at the first point of the
 transient, which is the operating point the run starts from, and the post script exits non-zero
