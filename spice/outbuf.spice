@@ -1,19 +1,10 @@
 .subckt outbuf IN VREG OUT VDD VSS
 * the input is ac coupled and the first stages are biased at their own trip point by a replica,
-* so the restorer never compares a vreg level with a vdd threshold. vreg only enables the buffer.
+* so the restorer never compares a vreg level with a vdd threshold and vreg is left unconnected
 xcc IN b sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 $ 72 fF, ten times the node load, so 0.6 V of input keeps 0.5 V of swing
 
-* stop detector
-* OFF rises to VDD once VREG falls below about 0.5 V (0.42 to 0.55 V over the corners), well under
-* the ring's running range. The replica is then cut and the coupled node pulled to VSS, so the
-* gain stages sit at the rails, OUT is held low and the buffer draws leakage only.
-xsn off VREG VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt so it holds OFF under 20 mV from 0.6 V of VREG, trip set against xsp (dc sweep, three corners)
-xsp off VSS VDD VDD sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak load, 1.0 to 1.9 uA while running, L 8 because the L 20 bin fails its parameter check at ss
-xrh rs off VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ replica switch, wide so its 2.5 mV drop at the replica's 21 uA (tt) moves the duty cycle by under 0.1%
-xbo b off VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only has to win against the cut replica
-
 * trip-point replica
-xrp r r rs VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the first stage, gm/ID 3.2 at L 0.35 (tt table)
+xrp r r VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the first stage, gm/ID 3.2 at L 0.35 (tt table)
 xrn r r VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the first stage, gm/ID 5.0 at L 0.35 (tt table)
 xrb r b VSS sky130_fd_pr__res_xhigh_po_0p35 l=6 $ about 45 kOhm, bias corner near 50 MHz so the bias follows 10 MHz supply ripple
 
