@@ -74,6 +74,10 @@ The nmos flicker exponent is 1.20 and the pmos one 0.88 at every corner, so the 
 as 1/Δf^3.2 and 1/Δf^2.9 rather than 1/Δf³. The sampled ISF is close to a sine (about ±1.3 at its
 peaks), because the banks keep every node in transition for most of the cycle.
 
+The ss_1v71_n40 and ff_1v89_105 runs had a trial stop detector in the output buffer (see the note on
+the buffer's stopped-ring current), which sits behind the same 72 fF input. At tt_1v80_27 the buffer
+in its present form gave the same figures to three digits.
+
 At tt_1v80_27 a run with kicks of 4% of qmax gave the same Γrms and S_φ(1 MHz) within 1% and Γdc
 within 3%, so the kicks stay linear and the sampling error of Γdc is a few percent.
 
