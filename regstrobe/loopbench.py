@@ -52,6 +52,7 @@ LOCK_RUN = 55e-9
 LOCK_STEP = 10e-12
 FREQUENCY_TOLERANCE = 2e-5
 KVCO_SPAN = 10e-3
+FIT_SPACING = 2e-3
 KICK = "pulse(0 2m 0 20p 20p 100p 1)"
 HANDOVER = 1e-9
 CLOCK_LOAD = 200e-15
@@ -402,8 +403,13 @@ def lock_voltage(setup, band, first, gain):
 def fit_oscillator(setup, band, vreg):
     """Stand-in laws about the lock voltage: frequency as a quadratic and the ring's supply current
     as a line through the runs nearest VREG, then the VREG at which the fitted law gives F_TARGET."""
-    points = sorted(volts for key_band, volts in setup.runs if key_band == band)
-    points = np.array(sorted(points, key=lambda volts: abs(volts - vreg))[:4])
+    # the secant leaves runs microvolts apart near the lock voltage, which would make the curvature
+    # noise, so the fit takes the nearest runs that lie at least FIT_SPACING from each other
+    chosen = []
+    for volts in sorted((volts for key_band, volts in setup.runs if key_band == band), key=lambda volts: abs(volts - vreg)):
+        if len(chosen) < 4 and all(abs(volts - other) >= FIT_SPACING for other in chosen):
+            chosen.append(volts)
+    points = np.array(chosen)
     if len(points) < 3:
         raise ValueError(f"band {band} has {len(points)} ring runs, three needed for the fit")
     runs = [setup.runs[(band, round(volts, 6))] for volts in points]
