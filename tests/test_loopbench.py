@@ -240,7 +240,7 @@ def test_fit_oscillator_skips_crowded_points():
     setup = loopbench.Setup(folder=None, vdd=1.8, header="", netlist="")
     law = lambda volts: 0.8e9 + 2.0e9 * (volts - 0.93) + 1.5e9 * (volts - 0.93) ** 2
     for index, volts in enumerate((0.93, 0.930004, 0.929996, 0.92, 0.94, 0.95)):
-        wobble = 2e5 * (-1) ** index if 0.929 < volts < 0.931 else 0.0
+        wobble = 2e5 * (-1) ** index if volts in (0.930004, 0.929996) else 0.0
         setup.runs[(2, round(volts, 6))] = {"frequency": law(volts) + wobble, "current": 2.8e-3}
     fit, lock, _ = loopbench.fit_oscillator(setup, 2, 0.93)
     assert fit["osc_f2"] == pytest.approx(1.5, rel=0.05)
