@@ -70,8 +70,9 @@ def read_wrdata(path, names):
 
     if not np.all(np.isfinite(data)):
         raise ValueError(f"non-finite value (NaN or inf) in {path}")
-    # ngspice repeats the final point at a breakpoint: drop exact copies of the row before
-    repeated = np.flatnonzero(np.all(data[1:] == data[:-1], axis=1)) + 1
+    # ngspice repeats a time point at a breakpoint, and with XSPICE events it may print another
+    # value there after the event settles: keep the last row of each time
+    repeated = np.flatnonzero(data[1:, 0] == data[:-1, 0])
     data, values = np.delete(data, repeated, axis=0), np.delete(values, repeated, axis=0)
     t = data[:, 0]
     if t.size < 2:

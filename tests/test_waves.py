@@ -76,8 +76,9 @@ def test_repeated_final_point(tmp_path):
     assert np.allclose(vectors["a"], [0.1, 1.7, 1.8])
 
 
-def test_same_time_other_value(tmp_path):
-    path = tmp_path / "clash.txt"
-    path.write_text(" 0 0.1\n 1e-9 1.7\n 1e-9 1.2\n")
-    with pytest.raises(ValueError):
-        read_wrdata(path, ["a"])
+def test_same_time_keeps_the_settled_value(tmp_path):
+    path = tmp_path / "event.txt"
+    path.write_text(" 0 0.1\n 1e-9 1.7\n 1e-9 1.2\n 2e-9 1.0\n")
+    time, vectors = read_wrdata(path, ["a"])
+    assert np.allclose(time, [0, 1e-9, 2e-9])
+    assert np.allclose(vectors["a"], [0.1, 1.2, 1.0])
