@@ -37,7 +37,8 @@ settling runs are 2.7 µs.
 | shared calibration | 12.4 | 10.4 | 10.8 | 12.6 |
 | settling pilot | about 1 | about 1 | about 1 | about 1 |
 | transistor pilot | about 8.5 | about 10 | about 9.5 | about 11 |
-| settling run, 1 ns step | about 21 | about 29 | not run | |
+| settling run, 1 ns step | 13.6 | 14.5 | not run | |
+| settling run, FB leading | 16.2 | 17.3 | not run | |
 | transistor runs, each | about 41 | about 56 | not run | |
 
 The transistor runs set the bench's length: at tt_1v80_27 the whole bench takes about 80 minutes
