@@ -99,12 +99,16 @@ them is more than 10 mV outside the rails.
 |---|---|---|---|---|---|---|---|---|---|
 | tt_1v80_27, sample 1 | 2.289 | 16.8 | 0.33 | 18.00 | 3.64 | 0.06 | +0.08 | +1.73 | 1.49, 1.56, 1.55 |
 | tt_1v80_27, sample 2 | 2.121 | 14.7 | 0.29 | 16.69 | 3.40 | 0.42 | +0.03 | +1.52 | 1.49, 1.54, 1.55 |
+| ss_1v71_n40, sample 1 | 2.404 | 17.0 | 0.18 | 18.92 | 3.81 | 0.16 | −0.66 | +0.94 | 1.06, 1.47, 1.47 |
 | ss_1v71_n40, sample 2 | 2.224 | 13.0 | 0.19 | 17.51 | 3.57 | 0.03 | −0.74 | +0.62 | 1.31, 1.47, 1.48 |
+| ff_1v89_105, sample 1 | 2.209 | 12.4 | 0.77 | 17.39 | 3.62 | 0.42 | +0.22 | +1.85 | 1.82, 1.84, 1.83 |
 | ff_1v89_105 at −40 °C, nominal | 2.206 | 14.8 | 0.33 | 17.37 | 3.60 | 0.05 | +0.14 | +1.73 | 1.04, 1.44, 1.43 |
 
-The last row is the DTC's fastest point. Samples 3 to 5 at tt_1v80_27, the other samples at
-ss_1v71_n40 and ff_1v89_105 and the nominal runs at the three corners were not run with this
-netlist. Power from VDD is 239 to 250 µW over these runs. At ss_1v71_n40 the settled supply
+The last row is the DTC's fastest point. The ss and ff rows come from the decks that signoff
+generated for those runs, run by hand with ngspice, because on the loaded machine they ran past
+signoff's 30-minute limit. Samples 3 to 5 at each corner and the nominal runs at
+the three corners were not run with this netlist. Power from VDD is 234 to 268 µW over these
+runs. At ss_1v71_n40 the settled supply
 figure misses the 0.3 ps/mV target, because the gate delays between IN and the ramp switch, and
 between the threshold inverter and OUT, shrink with VDD faster there than at the other corners.
 

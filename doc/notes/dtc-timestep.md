@@ -27,5 +27,6 @@ its steps were rejected and each took more Newton iterations.
 
 The bench now runs 3.93 µs (25 lead-in cycles, 128 codes, 19 more cycles at code 127 and 24
 with the supply stepped), about 470 time points a cycle at 4 Newton iterations each. That is
-about 7 minutes of CPU on one thread, most of it in the device models of the logic edges that
-follow each edge of REF.
+about 7 minutes of CPU on one free thread, most of it in the device models of the logic edges
+that follow each edge of REF. On a machine loaded with more processes than cores a run took 13 to
+15 minutes of CPU and up to 30 minutes of wall time.
