@@ -10,6 +10,9 @@ The regulator's inner nodes differ between the two operating points (its diode n
 the top against 1.154 V alone, the tail at 0.351 against 0.374 V), so the error amplifier does not
 see the same bias in the top. The cause is not found yet and is reported to the regulator.
 
+The offset in the top is 2.15 mV at tt_1v80_27, 0.46 mV at ss_1v71_n40 and 7.08 mV at
+ff_1v89_105 (loop bench calibration, schematic), so at ff it alone is 2% of frequency.
+
 Fix in the bench: the offset is read from the operating point of the bench's own top, with the
 stand-in ring drawing its running current and VCTRL held at the preset, and both presets (the
 transistor runs' and the settling runs') use it. The stand-in oscillator then ran 39 ppm from

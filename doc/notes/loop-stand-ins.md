@@ -18,23 +18,23 @@ transistor divider at N = 16, the PFD's FB input and the top's wire loads. The l
 same deck at the lock voltage with a 10 ps step, and gives the delays, the FB pulse and the edges.
 The stand-in check runs the fitted stand-ins alone at their lock voltage and compares FB's period,
 width and rise time and the ring's current with the lock run. The loop bench prints every row
-below at each corner (loop bench calibration, schematic; ff_1v89_105 was not run).
+below at each corner (loop bench calibration, schematic).
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| band, lock VREG (V) | 7, 0.9366 | 10, 1.0762 | |
-| KVCO/f at the lock point, secant over ±10 mV (1/V) | 2.788 | 2.847 | |
-| largest residual of the frequency law at its points (%) | 0.034 | 0.026 | |
-| stand-in lock voltage less the ring's (mV) | −0.13 | −0.09 | |
-| ring current at lock (mA) | 2.687 | 3.515 | |
-| stand-in current error at lock (%) | −0.07 | −0.07 | |
-| output buffer delay, OSC to CLK_OUT (ps) | 341 | 364 | |
-| divider delay, CLK_OUT to FB (ps) | 196 | 263 | |
-| FB high time against the clock period (ps) | 1263.6, 1249.1 | 1262.5, 1249.4 | |
-| stand-in FB high time error (ps) | 0.9 | 0.6 | |
-| FB 20 to 80% rise and fall (ps) | 39.0, 29.5 | 56.8, 34.6 | |
-| stand-in FB rise error (ps) | 0.0 | 0.0 | |
-| stand-in FB period error at its lock voltage (ps) | −0.02 | 0.02 | |
+| band, lock VREG (V) | 7, 0.9366 | 10, 1.0762 | 3, 0.8077 |
+| KVCO/f at the lock point, secant over ±10 mV (1/V) | 2.788 | 2.847 | 2.790 |
+| largest residual of the frequency law at its points (%) | 0.034 | 0.026 | 0.030 |
+| stand-in lock voltage less the ring's (mV) | −0.13 | −0.09 | −0.15 |
+| ring current at lock (mA) | 2.687 | 3.515 | 2.108 |
+| stand-in current error at lock (%) | −0.07 | −0.07 | −0.06 |
+| output buffer delay, OSC to CLK_OUT (ps) | 341 | 364 | 349 |
+| divider delay, CLK_OUT to FB (ps) | 196 | 263 | 163 |
+| FB high time against the clock period (ps) | 1263.6, 1249.1 | 1262.5, 1249.4 | 1264.8, 1249.1 |
+| stand-in FB high time error (ps) | 0.9 | 0.6 | 0.9 |
+| FB 20 to 80% rise and fall (ps) | 39.0, 29.5 | 56.8, 34.6 | 39.6, 31.1 |
+| stand-in FB rise error (ps) | 0.0 | 0.0 | 0.0 |
+| stand-in FB period error at its lock voltage (ps) | −0.02 | 0.02 | 0.01 |
 
 The divider bench at tt_1v80_27 gives a ratio of 16.0 at N = 16 and 75 µA, with FB held at
 54 µV in reset, which agrees with the lock run's count. The ring bench read KVCO/f at the lock
