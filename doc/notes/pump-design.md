@@ -10,18 +10,18 @@ feeds the pmos mirror of the UP source, so ICP = (8 + TRIM) × VCALM / 0.95 V µ
 
 The switch pairs are driven from UP and DN only, through local inverter chains with equal stage
 loads, so the charge window does not depend on the skew of UPB and DNB (see the switch drive note).
-CP_EN low cuts the dac from the mirror and pulls both mirror gates to their rails. The resistor
-loop and the replica buffer stay biased from IBCP, so the dump node, and with it both cascode
-drains, sit at VCTRL while the pump is off and nothing is dumped into the filter at enable (see the
-enable note). The sources need a few hundred ns to reach their current after enable at low trim,
-because the mirror gates charge from the mirror current.
+CP_EN enters a NAND gate ahead of each chain. With CP_EN low both pairs steer their sources into
+the dump node, while the unit reference, both mirrors and the replica buffer stay biased from IBCP.
+The dump node, and with it both cascode drains, sits at VCTRL while the pump is off, so nothing is
+dumped into the filter at enable, and the pump delivers its current within about 1 ns of CP_EN
+(see the enable notes).
 
 | port | use |
 |---|---|
-| UP, DN | switch drive, each into a local inverter chain |
+| UP, DN | switch drive, each through the enable gate into a local inverter chain |
 | UPB, DNB | dummy inverter load only |
 | T4..T0, RANGE | trim, static |
-| CP_EN | enable, active high |
+| CP_EN | enable, active high; low steers both sources into the dump node |
 | IBCP | gate line of the bias, three mirrors with L 2 (1x, 1x and 8x) |
 | VCALM | unit current reference, 1 µA a unit at 0.95 V |
 | VOUT | to VCTRL |
@@ -33,20 +33,37 @@ inverter pairs behind 1 kΩ, the real bias block for IBCP, and VCALM from the re
 CAL_EN low, so the unit current follows the corner. VOUT drives the filter and is set through
 1 kΩ. The share is the net charge at the pump pin in one zero-phase cycle over ICP, positive into
 VOUT, less any lead of REFD at the phase detector pins. The lock point is VCAL mid, where
-calibration places the loop. Trim 13, RANGE low.
+calibration places the loop.
+
+The bench judges the pump at both ends of the current that calibration picks over N 11..16 at
+the three corners, where the product of units and VCAL mid lies between 14.0 and 17.3 V (see the
+loop current note). It sets the two trims from its own VCALM, RANGE low, and reads ICP in the
+last nanosecond of a 10 ns UP pulse at each. `spe_share_ps` is the worse of the two shares with
+its sign, and `icp_ua` the current measured at that trim. The window ends are read at the lesser
+current. `enable_ns` runs from CP_EN at half supply to the last crossing of 90% of ICP inside an
+UP pulse, the worse of the two trims.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | VCALM, lock point (V) | 0.944 | 1.089 | 0.818 |
-| ICP at the lock point (µA) | 21.05 | 21.80 | 20.30 |
-| share at 0.7 V (ps) | 3.2 | 10.2 | −0.6 |
-| share at the lock point (ps) | 1.0 | 0.8 | 1.5 |
-| share at 1.3 V (ps) | 2.7 | −12.6 | 14.9 |
-| sigma of the lock share, 30 mismatch samples (ps) | 8.9 | 13.1 | 6.3 |
+| trims judged | 7, 10 | 5, 8 | 9, 13 |
+| ICP at the two trims (µA) | 15.28, 17.77 | 14.05, 16.71 | 15.86, 19.63 |
+| share at the lock point, two trims (ps) | 0.46, 1.05 | −2.44, −1.21 | 4.35, 1.86 |
+| share at 0.7 V, lesser current (ps) | 3.9 | 9.9 | 1.7 |
+| share at 1.3 V, lesser current (ps) | 4.1 | −14.4 | 16.8 |
+| CP_EN to 90% of ICP (ns) | 0.97 | 0.88 | 1.01 |
+| sigma of the worse share, 30 mismatch samples (ps) | 7.86 | not run | not run |
 
-A mismatch sample takes 12 to 16 s alone on one thread. Removing or adding devices reorders the
-random draws of every sample, so the sigma moves by about 10% from one netlist to the next
-(9.7 ps at tt_1v80_27 before the enable change, which left the enabled circuit unchanged).
+These come from the phase detector whose outputs hold until reset (the netlist committed with its
+matched output paths). The operating point of that phase detector can hold both outputs high, so
+the bench resets it with a joint edge at 0.5 ns and reads the zero-phase charge in the next cycle.
+Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
+
+A mismatch sample takes about 50 s alone on one thread. Removing or adding devices reorders the
+random draws of every sample, so the sigma moves by about 10% from one netlist to the next.
+With the earlier phase detector, before its output paths were matched, the sigma at tt_1v80_27
+was 9.38 ps over 30 samples. In both runs each sample sets its trims from its own VCALM, whose
+sigma of 19 mV moves them by one code in some samples.
 
 The window ends follow the replica buffer's systematic offset, which moves the dump node from
 +13 mV to −3 mV against VCTRL from 0.6 to 1.35 V at tt_1v80_27 (+8.5 to −9 mV at ss_1v71_n40,
@@ -55,21 +72,23 @@ drain voltages of the buffer's input pair and mirror. At the lock point it partl
 switch charge, so removing it alone would, by the regression below, move the lock share to about
 −4 ps at tt_1v80_27 rather than lower it.
 
-Near zero phase the pump charge grows by about 1.4 ICP per ps of input lead (tt_1v80_27, scratch,
-schematic), because the phase detector's pulse widths grow by 1.2 ps per ps. The closed loop
+Near zero phase the pump charge grew by about 1.4 ICP per ps of input lead with the first phase
+detector (tt_1v80_27, scratch, schematic), because the phase detector's pulse widths grow by 1.2 ps per ps. The closed loop
 therefore settles at about 0.7 of the share.
 
-In twelve scratch mismatch samples at tt_1v80_27 (schematic) the difference between the UP and DN
+In twelve scratch mismatch samples at tt_1v80_27 with the first phase detector and trim 13
+(schematic) the difference between the UP and DN
 widths at the phase detector pins had a sigma of 4.9 ps, the pump's drive chains added 2.3 ps to
 the switch windows, and the buffer offset had a sigma of 2.2 mV (about 1 ps per mV). The phase
-detector's width mismatch is the largest part of the pump row's sigma.
+detector's width mismatch was the largest part of the pump row's sigma. Because these are errors
+in time, they do not shrink as ICP grows.
 
-| trim at tt (dc, VCTRL 1.0 V, VCALM 0.95 V) | RANGE 0 (µA) | RANGE 1 (µA) |
+| trim at tt (dc, VCTRL 1.0 V, VCALM 0.944 V from the filter) | RANGE 0 (µA) | RANGE 1 (µA) |
 |---|---|---|
-| 0 | 7.83 | 3.93 |
-| 13 | 20.98 | 10.53 |
-| 31 | 38.57 | 19.45 |
+| 0 | 7.78 | 3.90 |
+| 13 | 20.85 | 10.47 |
+| 31 | 38.33 | 19.33 |
 
-With UP and DN low, 0.1 pA flows at VOUT at tt_1v80_27 and 2.5 pA at ff_1v89_105, enabled or not
-(VOUT 0.94 V, schematic). The pump draws 251 µA at trim 31 and
-136 µA disabled (tt_1v80_27, schematic, IBCP from a 10 µA diode).
+With UP and DN low, about 0.1 pA flows at VOUT at tt_1v80_27, enabled or not (VOUT 0.94 V,
+scratch dc deck, schematic). The pump draws 249 µA at trim 31, enabled or not (tt_1v80_27,
+schematic, IBCP from the bias block).
