@@ -54,8 +54,8 @@ UP pulse, the worse of the two trims.
 | CP_EN to 90% of ICP (ns) | 0.97 | 0.88 | 1.01 |
 | sigma of the worse share, 30 mismatch samples (ps) | 7.86 | not run | not run |
 
-These come from the phase detector whose outputs hold until reset (the netlist committed with its
-matched output paths). The operating point of that phase detector can hold both outputs high, so
+These come from the phase detector whose outputs hold until reset, as first committed with its
+matched output paths. Its later netlist, whose operating point is the idle state, was not run here. The operating point of that phase detector can hold both outputs high, so
 the bench resets it with a joint edge at 0.5 ns and reads the zero-phase charge in the next cycle.
 Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
 

@@ -42,7 +42,8 @@ over its own VCAL mid, which gives trims 7 and 10 at tt_1v80_27, 5 and 8 at ss_1
 | share at the least and most current (ps) | 0.46, 1.05 | −2.44, −1.21 | 4.35, 1.86 |
 | sigma of the worse share, 30 mismatch samples (ps) | 7.86 | not run | not run |
 
-The shares and the sigma come with the phase detector whose output paths are matched. With the earlier phase
+The shares and the sigma come with the phase detector as first committed with matched output
+paths. Its later netlist, whose operating point is the idle state, was not run here. With the earlier phase
 detector the sigma at tt_1v80_27 was 9.38 ps (30 samples, worse share 9.25 ps at the least current
 and 8.86 ps at the most). The random share hardly changes between 15 and 18 µA, because most of it
 is a mismatch of the UP and DN pulse widths, an error in time that a larger ICP does not shrink.
