@@ -4,7 +4,7 @@ CONFIG = signoff/regstrobe.toml
 PYTHON ?= python3
 BLOCK_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
 
-.PHONY: all setup gmid benches loop test unit signoff model dtc-layout bringup datasheet clean
+.PHONY: all setup gmid benches loop test unit signoff model crossings dtc-layout bringup datasheet clean
 
 all: test
 
@@ -31,9 +31,32 @@ test: setup unit
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-model dtc-layout bringup datasheet:
+# the loop bench fits the model and runs its phase step beside the transistors
+model: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E "settle_us|model_error_pct|bandwidth|phase_margin"
+
+dtc-layout bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
 clean:
 	rm -rf build
+
+CROSSINGS = ss_1v71_105 ff_1v71_105 ff_1v89_n40 ss_1v71_n40_rclow ff_1v89_105_rchigh
+CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
+JOBS ?= 4
+
+# every crossing runs even after a failure, and the target fails at the end if any did
+crossings:
+	@failed=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/crossings/$$corner > build/crossings-$$corner.log 2>&1 || failed=1; \
+		echo "$$corner: build/crossings-$$corner.log"; \
+	done; \
+	for corner in ss_1v71_n40 ss_1v71_105 ff_1v89_n40 ff_1v89_105; do \
+		signoff sim benches/crossings.toml ring_temperature --corner $$corner -j 1 \
+			--out build/crossings/ring_temperature_$$corner > build/crossings-ring_temperature_$$corner.log 2>&1 || failed=1; \
+		echo "ring temperature, $$corner: build/crossings-ring_temperature_$$corner.log"; \
+	done; \
+	exit $$failed

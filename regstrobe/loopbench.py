@@ -43,7 +43,7 @@ TRANSISTOR_CYCLES = 10
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
 JUDGED_MIN = 6
-CHARGE_OPTIONS = "chgtol=1e-16 trtol=1"
+CHARGE_OPTIONS = "chgtol=1e-16 trtol=3"
 
 # calibration runs
 RING_SETTLE = 15e-9

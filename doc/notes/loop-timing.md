@@ -24,9 +24,21 @@ each a single-thread ngspice process, all in parallel:
 | transistor, REFD 50 ps ahead | all | 11.6 reference cycles |
 | transistor, REFD 50 ps behind | all | 11.6 reference cycles |
 
-The transistor runs integrate the pump's charge with `chgtol=1e-16` and `trtol=1`, which costs
-about twice the CPU of the default tolerances. Every run is bounded by its length and step, and
-saves only the vectors it reads.
+The transistor runs integrate the pump's charge with `chgtol=1e-16` and `trtol=3`. The first
+form used `trtol=1`, which made each transistor run about 41 minutes of CPU at tt_1v80_27 and put
+the bench past the CI budget. A 30 ns cut of the transistor pilot at tt_1v80_27 (schematic,
+ngspice alone, one thread) gave:
+
+| options | CPU (s) | charge, 5 to 15 ns (fC) | charge, 15 to 25 ns (fC) |
+|---|---|---|---|
+| chgtol=1e-16 trtol=1 | 180 | 56.932 | 79.452 |
+| chgtol=1e-16 trtol=3 | 114 | 56.930 | 79.473 |
+| chgtol=1e-16 | 81 | 56.908 | 79.536 |
+| defaults | 50 | 56.853 | 79.927 |
+
+At `trtol=3` the charge moves by 0.02 fC at most, against the 0.18 fC that the smallest judged
+phase difference (10 ps at 18 µA) gives, so the sign is read with margin at 0.63 of the CPU.
+Every run is bounded by its length and step, and saves only the vectors it reads.
 
 Times measured with the other members' runs sharing the machine, so wall times run longer than CPU
 times (loop bench, schematic). The transistor pilot is 60 ns and the transistor runs 251 ns; the
