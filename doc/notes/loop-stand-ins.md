@@ -45,6 +45,8 @@ Two properties are not reproduced. The stand-in ring has no band drivers on VREG
 a few µA, and its frequency does not follow the ripple that the ring's own current pulses put on
 VREG. The transistor runs carry both.
 
-The earlier stand-in divider held FB high for N/2 periods. With the PFD's first stage precharged
-while its input is low, a long FB pulse hides the wrong-way push of a leading FB that the transistor
-divider's one-period pulse shows, so the stand-in now gives the one-period pulse.
+The earlier stand-in divider held FB high for N/2 periods. The PFD of that time ended DN when FB
+fell, because its first stage was precharged while its input was low, so the long stand-in pulse
+hid the wrong-way push of a leading FB that the transistor divider's one-period pulse showed. The
+PFD now holds UP and DN until reset, and the stand-in gives the one-period pulse, so the settling
+runs see the FB that the transistor divider gives.
