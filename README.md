@@ -4,7 +4,7 @@ regstrobe is an integer-N charge-pump PLL that clocks the DDR PHY of a memory co
 SKY130. It runs from 1.8 V ±5% over −40 to 105 °C, takes a 50 MHz reference and gives 550 to
 800 MHz with N from 11 to 16 (1100 to 1600 MT/s). A charge-redistribution constant-slope
 digital-to-time converter (DTC) delays the reference edge ahead of the phase detector, so the
-locked clock can be placed against the strobe in steps of about 15 ps.
+locked clock can be placed against the strobe in steps of about 17 ps.
 
 ```
 REF ──► dtc ──REFD──► pfd ──UP/DN──► chargepump ──► loopfilter ──VCTRL──► ldo ──VREG──► ring ──► outbuf ──► CLK_OUT
@@ -15,51 +15,69 @@ bias (beta multiplier) ──► IBCP, IBLDO, IBDTC
 ```
 
 The ring is supply-tuned. The regulator makes VREG follow the filter voltage at unity gain, so the
-oscillator gain is that of the ring against its own supply. The calibration voltages (VCAL low,
-mid and high) come from a replica of the ring's lvt thresholds, with VCAL low and high fixed
-fractions (0.84 and 1.16) of VCAL mid. The pump's unit current is VCAL mid across a res_high_po
-resistor, so the gain that calibration measures and the pump current carry the same factor, and
-the trim law ICP = (8 + TRIM) units, halved by RANGE, holds the bandwidth free of VCAL mid and N.
+oscillator gain is that of the ring against its own supply, about 2.8 per volt of KVCO/f at the
+lock point. The calibration voltages (VCAL low, mid and high) come from a replica of the ring's
+lvt thresholds, with VCAL low and high fixed fractions (0.84 and 1.16) of VCAL mid. The pump's
+unit current is VCAL mid across a res_high_po resistor, so the gain that calibration measures and
+the pump current carry the same factor, and the trim law ICP = (8 + TRIM) units, halved by RANGE,
+holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 114 pF, shunted by
+2.15 pF (C1/C2 = 50 with the 136 fF that VCTRL carries), and calibration picks about 15 to 20 µA.
 
 ## Results
 
-Every figure names the run that made it. All figures so far come from the schematic (transistor
-netlists with junction areas and estimated wire loads); nothing is extracted yet.
+Every figure names the run that made it. All figures come from the schematic (transistor netlists
+with junction areas and estimated wire loads) or from the model; nothing is extracted yet. "Sign-off
+run" is the `signoff run` of `.ci/run` on a clean clone of the commit that carries the present
+netlists and benches.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
-| lock error, peak over the last ten cycles (ps) | 19.7 | 34.7 | 11.5 | 100 | loop bench, settling run, schematic |
-| static phase error, DTC at code 0 (ps) | 11.2 | −28.4 | 10.1 | ±30 | loop bench, settling run, schematic |
-| settling of a 1 ns step to 100 ps (µs) | 0.69 | 1.89 | 1.03 | | loop bench, settling run, schematic |
-| power at 800 MHz (mW) | 7.80 | 8.44 | not run | 20 at tt | loop bench, transistor run, schematic |
-| FB count per cycle, N = 16 | 16 | 16 | not run | 16 | loop bench, transistor run, schematic |
-| sign of the correction (+1 right) | −1 | −1 | not run | +1 | loop bench, transistor run, schematic |
-| band, trim, range picked | 7, 1, 0 | 10, 8, 1 | 3, 3, 0 | | loop bench, calibration, schematic |
-| KVCO/f at the lock point (1/V) | 2.78 | 2.80 | 2.79 | 1.2 to 1.7 planned | loop bench, calibration, schematic |
-| pump mismatch share at lock, sigma of 30 samples (ps) | 8.9 | | | 10 | pump bench, schematic |
-| pump systematic share at lock (ps) | 1.0 | 0.8 | 1.5 | | pump bench, schematic |
-| DTC range (ns) | 2.30 | 2.41 | 2.22 | 1.9 | dtc bench, schematic |
-| DTC smallest step (ps) | 15.5 | 13.3 | 12.5 | 0 | dtc bench, schematic |
-| DTC best-fit INL (LSB) | 0.30 | 0.23 | 0.94 | 2 | dtc bench, schematic |
-| DTC LSB (ps) | 18.1 | 18.9 | 17.4 | | dtc bench, schematic |
-| DTC code-127 edge after REF (ns) | 3.73 | 3.93 | 3.71 | 7 planned | dtc bench, schematic |
-| band cover, low and high (MHz) | 358, 1575 | 360, 2040 | 352, 1227 | 550, 800 | ring bench, schematic |
-| least band overlap (%) | 72.7 | 80.9 | 65.9 | 5 | ring bench, schematic |
-| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.9 | 22.2 | 19.6 | 30 | ring bench, schematic |
+| band cover, low and high (MHz) | 361, 1581 | 363, 2044 | 365, 1236 | 550, 800 | ring bench, sign-off run |
+| least band overlap (%) | 72.3 | 80.5 | 63.6 | 5 | ring bench, sign-off run |
+| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.98 | 23.44 | 25.22 | 30 | ring bench, sign-off run |
+| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.87, 1.95 | 1.90, 1.96 | 1.80, 1.90 | 1.4 to 2.8 | model bench, sign-off run |
+| least phase margin (°) | 61.5 | 61.7 | 60.1 | 55 | model bench, sign-off run |
+| random jitter, model estimate, reference left out (ps rms) | 5.03 | 4.59 | 5.68 | 15 | model bench, sign-off run |
+| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.55 | 7.67 | 10 | model bench, sign-off run |
+| band, trim, range picked at N = 16 | 7, 10, 0 | 10, 8, 0 | 3, 13, 0 | | loop bench, sign-off run |
+| KVCO/f at the lock point (1/V) | 2.79 | 2.85 | 2.79 | | loop bench, sign-off run |
+| ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, sign-off run |
+| lock error, peak over the last ten cycles (ps) | no figure | no figure | 3.2 | 100 | loop bench settling runs, sign-off run |
+| static phase error, DTC at code 0 (ps) | no figure | no figure | 1.5 | ±30 | loop bench settling run, sign-off run |
+| settling of the 1 ns step to 100 ps, transistors and model (µs) | no figure, 0.42 | no figure, 0.14 | 0.34, 0.48 | 20% apart | loop bench, sign-off run |
+| count errors, sign errors, judged cycles of the transistor runs | no figure | no figure | 0, 0, 7 | 0, 0, 6 | loop bench transistor runs, sign-off run |
+| power at 800 MHz (mW) | no figure | no figure | 8.04 | 20 at tt | loop bench transistor runs, sign-off run |
+| reference spur (dBc) | no figure | no figure | −45.7 | −35 stretch | loop bench transistor runs, sign-off run |
+| PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, sign-off run |
+| PFD reset width (ps) | 157 | 226 | 129 | | pfd bench, sign-off run |
+| pump enable, CP_EN to 90% of ICP (ns) | 0.95 | 0.88 | 1.01 | 5 | pump bench, sign-off run |
+| pump systematic share at the worse bracketing trim (ps) | 0.24 | −2.44 | 4.35 | | pump bench, sign-off run |
+| pump mismatch share, sigma of 30 samples (ps) | 7.86 | | | 10 | pump bench, sign-off run |
+| DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.35 | 1.9 | dtc bench, sign-off run |
+| DTC smallest step over five samples (ps) | 14.7 | 13.0 | 11.9 | 0 | dtc bench, sign-off run |
+| DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 0.92 | 2 | dtc bench, sign-off run |
+| DTC odd and even delay difference at code 127, worst of five (ps) | 0.42 | 0.82 | 0.83 | | dtc bench, sign-off run |
+| DTC supply sensitivity at code 127, settled and immediate (ps/mV) | −0.00 to 0.17, 1.5 to 1.9 | −0.74 to −0.41, 0.6 to 1.1 | 0.05 to 0.26, 1.7 to 1.9 | 0.3 planned | dtc bench, sign-off run |
 
-The loop figures come from the `signoff run` of `.ci/run` on a clean clone made before this
-release. At ff the DTC gave a single REFD edge in the transistor run's held-off cycles, so that
-run gave no power or correction sign and printed `transistor_run_ok = 0`. At tt and ss VCTRL fell
-while REFD led at the start, because the regulator's settling after the ring starts runs the ring
-off its lock frequency; the sign is an open item. The transistor run is stopped after 15 minutes
-of wall time.
+The loop bench gave no figures at tt_1v80_27, because both settling runs stopped at their first
+time point (time step too small at the pump's sense source), and none at ss_1v71_n40, where it
+stops at its pilot runs because the DTC's reference loop starts far from its running state and
+gives no REFD edge for the first REF edge. At ff_1v89_105 the 1 ns step settled in 0.34 µs on the
+settling run but undershot by about 440 ps, where the model gives about 130 ps, so the model and
+the transistors are 40.9% apart. Each of these stands in `signoff/pending`. The random jitter
+estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor) is 0.96, 2.58, 1.49,
+0.65 and 3.88 ps at tt_1v80_27, 0.75, 2.11, 1.74, 0.58 and 3.56 ps at ss_1v71_n40, and 1.31, 3.28,
+1.38, 0.77 and 4.15 ps at ff_1v89_105 (model bench, sign-off run); it leaves out the reference, the
+DTC, the divider and the PFD.
 
-The DTC figures above are the nominal run at each corner. Over the five mismatch samples of the
-sign-off run, one sample at tt and one at ss misfire (ranges of 0.27 and 0.31 ns), and one at ss
-steps back by 14.9 ps with an INL of 2.03 LSB, so the three DTC rows are unmet and listed. The
-ring figures come from the ring bench in its final form at each corner. Bandwidth, phase margin, random jitter, lock
-time and the model's agreement need the phase-domain model, which is not built yet; they stand in
-`signoff/pending` with every other open item.
+The planted faults are caught in the sign-off run: the pump trim DAC's reference drawn at twice its
+width halves ICP and gives a least bandwidth of 0.97 to 1.02 MHz (bandwidth_low), and the largest
+band bank drawn at the next one's size gives an overlap of −77 to −61% (band_overlap).
+
+The plots in `doc/plots/` are made by `doc/plots.py` from the model and loop records of the
+sign-off run: tuning curves of every band at three corners, the phase noise by source at
+ff_1v89_105 (the corner of the largest random jitter), and the phase step at ff_1v89_105, model
+against the settling run.
 
 ## Blocks
 
@@ -68,47 +86,89 @@ One hand-written subcircuit a file in `spice/`, with the reason for each size be
 
 | block | function | ports |
 |---|---|---|
-| `pfd` | TSPC tri-state phase-frequency detector; PHASE_OK samples UP after REFD and DN after FB | REFD FB UP UPB DN DNB PHASE_OK VDD VSS |
-| `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
-| `loopfilter` | R, C1, C2 of res_high_po and cap_mim_m3_1; VCAL generator; calibration switch | VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS |
-| `ldo` | PMOS regulator, two-stage error amplifier, VREG follows VCTRL | VCTRL VREG IBLDO LDO_EN VDD VSS |
+| `pfd` | TSPC tri-state phase-frequency detector; UP and DN hold until reset whatever the inputs' duty, with matched output paths; PHASE_OK samples UP after REFD and DN after FB | REFD FB UP UPB DN DNB PHASE_OK VDD VSS |
+| `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE; its mirrors stay biased while CP_EN is low and only the switch drive is gated, so it delivers about 1 ns after CP_EN | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
+| `loopfilter` | R (5 kΩ), C1 (114 pF) and C2 (2.15 pF) of res_high_po and cap_mim_m3_1; VCAL generator; calibration switch | VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS |
+| `ldo` | PMOS regulator, two-stage error amplifier sized for output noise, VREG follows VCTRL | VCTRL VREG IBLDO LDO_EN VDD VSS |
 | `ring` | three-stage lvt inverter ring on VREG, four bits of switched MIM bands | VREG B0..B3 OSC VSS |
 | `outbuf` | level restoration from VREG to 1.8 V, drives CLK_OUT and the divider | IN VREG OUT VDD VSS |
-| `divider` | four TSPC 2/3 cells with range extension | CLK P0..P3 E FB RESETB VDD VSS |
+| `divider` | four TSPC 2/3 cells with range extension; FB is high for one CLK period | CLK P0..P3 E FB RESETB VDD VSS |
 | `bias` | beta multiplier with start-up; IBCP, IBLDO and IBDTC are gate lines of 10 µA diodes | BIAS_EN IBCP IBLDO IBDTC VDD VSS |
-| `dtc` | constant-slope discharge from a start voltage set by a 7-bit MIM charge-redistribution DAC | IN OUT D0..D6 L0..L3 IBDTC VDD VSS |
+| `dtc` | constant-slope discharge from a start voltage set by a 7-bit MIM charge-redistribution DAC; discharge current from a switched-capacitor reference whose two capacitors swap break-before-make and are sampled after the swap settles; clamps hold its reference loop to one operating point | IN OUT D0..D6 L0..L3 IBDTC VDD VSS |
 
 Calibration select {S1, S0} is 00 for VCAL mid, 01 for low and 10 for high. A set band bit
 connects its bank, so a higher band code is a slower band. The divider gives
 N = 8 + 4·P2 + 2·P1 + P0 with E low and N = 16 with E high and P3..P0 low.
+
+## Model
+
+`model/` is a phase-domain model in NumPy and SciPy. Its open loop is
+
+    G(s) = (ICP / 2π) · Z(s) · Hldo(s) · KVCO · e^(−s(T/2 + td)) / (s · N)
+
+with Z(s) the filter, Hldo(s) the regulator's measured transfer (its doublet included), T/2 for the
+PFD's sampling and td for the PFD, pump and divider delay. Bandwidth is the unity-gain frequency of
+G and the phase margin is read there, for N from 11 to 16, each with the band and trim that
+calibration picks at the corner. Each noise source reaches the output phase through its own
+transfer: the ring's free-running phase noise (from its impulse sensitivity function and `.noise`
+at the cycle's bias points, `regstrobe/ringnoise.py`), the regulator's output noise through KVCO,
+pump and bias current noise through the filter, and the filter resistor. Random jitter is
+integrated from 10 kHz to 25 MHz at N = 16. It is always a model estimate from device noise, and
+it leaves out the reference, the DTC, the divider and the PFD. An event-driven part runs the same
+loop cycle by cycle and gives the settling of a 1 ns phase step, read with the same definition as
+the transistor runs (`measure.settling_time`, to 100 ps).
+
+Every parameter comes from a run of the corner's own netlist made by the model bench
+(`benches/model.py`): ring frequency of every band, the calibration picks for each N, the pump's
+current at the chosen codes, the regulator's transfer and noise, `.noise` on the pump and bias, the
+filter as built, the loop's delays and the ring's phase noise.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges the benches against the
 specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. The
 configuration is `signoff/regstrobe.toml`, of kind models, which includes the locked limits in
-`signoff/regstrobe.limits.toml`. Rows, cells and faults that are not yet built or not yet met
-stand in `signoff/pending`, each with its reason, and CI prints that list before the run.
+`signoff/regstrobe.limits.toml` and adds rows of the project's own. Rows, cells and faults that are
+not yet built or not yet met stand in `signoff/pending`, each with its reason, and CI prints that
+list before the run.
 
 | bench | kind | figures |
 |---|---|---|
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
-| `pump` | ngspice deck | net charge at zero phase over the pump current, over the control window; 30 mismatch samples at typical |
-| `dtc` | ngspice deck | range, smallest step, best-fit INL, code-127 edge time, supply sensitivity over 128 codes |
-| `loop` | command | calibration as the logic does it from the corner's own ring and pump runs, then the two runs below: lock error, static phase error, power, reference spur |
+| `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; enable time; 30 mismatch samples at typical |
+| `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
+| `dtc` | ngspice deck, post script | range, smallest step, best-fit INL, code-127 edge, odd and even delays at code 127, supply sensitivity, operating point of the reference loop (fails outside the rails) |
+| `model` | command | the model's bandwidth, phase margin and random jitter over N = 11 to 16, regulator noise |
+| `loop` | command | the shared calibration, the model's phase step, then the two settling runs and the two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
 
-The whole transistor deck needs 154 to 211 s of CPU for 100 ns, so a settled 1 ns phase step
-would take 70 to 95 minutes a corner. The loop bench is therefore built in the two-run form that
-the specification allows. The settling run keeps bias, DTC, PFD, pump, loop filter and regulator
-as transistors, with the ring, output buffer and divider as stand-ins fitted to the corner's own
-ring runs (`behavioural/oscillator.spice`), and gives the lock error, the static phase error and
-the settling time of a 1 ns step. The transistor run has every block as transistors for ten
-reference cycles, started at the settled VCTRL with REFD a little ahead, and gives the FB count,
-the sign of the correction, the power and the reference spur. Each figure in the results table
-names its run.
+| own row | figure | limit |
+|---|---|---|
+| `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
+| `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
+| `pump_enable` | `pump.enable_ns` | 5 ns |
+| `regulator_noise` | `model.regulator_noise_nv` | 10 nV/√Hz |
 
-The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `pfd`, `divider`, `outbuf`)
-are design benches without rows.
+The whole transistor deck needs about 211 s of CPU for 100 ns, so the closed loop is run in the
+two-run form that the specification allows. After the shared calibration (band search and trim as
+the logic does them, from the corner's own ring and pump runs), four runs go as parallel
+single-thread ngspice processes, each bounded by its length and time step:
+
+| run | blocks as transistors | start | figures |
+|---|---|---|---|
+| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after nine cycles | lock error, static phase error, settling to 100 ps, largest excursion |
+| settling, FB leading | the same | FB 2 ns ahead of REFD | lock error |
+| transistor, REFD 50 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count and sign of each of ten cycles |
+| transistor, REFD 50 ps behind | all | the same | the same, power, reference spur |
+
+The settling runs use stand-ins for the ring, output buffer and divider (`behavioural/oscillator.spice`),
+fitted to the corner's own ring runs and checked against them for FB's period, width and edge and
+the ring's current. The transistor runs read the pump's charge through a 0 V source in series with
+its output, and the sign of each cycle is judged from the difference between the two runs, so drift
+common to both cancels. A cycle with a missing REFD, FB or CLK_OUT edge counts as an error, and a
+pair with fewer than six judged cycles fails the bench.
+
+The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `divider`, `outbuf`) are design
+benches without rows.
 
 ## Use
 
@@ -121,7 +181,7 @@ static phase error and the power. The tests:
 
     make test
 
-run the unit tests of the measurement and calibration code and then `signoff run` on each
+run the unit tests of the measurement, calibration and model code and then `signoff run` on the
 configuration in `signoff/`. CI calls `make test` from `.ci/run`.
 
 | target | does |
@@ -129,16 +189,28 @@ configuration in `signoff/`. CI calls `make test` from `.ci/run`.
 | `make gmid` | gm/ID tables of the four core devices at three corners, in `build/gmid/` |
 | `make benches CORNER=...` | the block benches at one corner |
 | `make loop CORNER=...` | the loop bench at one corner |
+| `make model CORNER=...` | the loop bench at one corner, printing the model's and the transistors' settling times and the model error |
+| `make crossings` | each block's bench at the crossings (`benches/crossings.toml`) and the ring's temperature swap, outside CI; results in `doc/crossings.md` |
 | `make test` | unit tests, then `signoff run` |
 
-`python3 benches/loop.py --behavioural --transistors ring,bias` runs the same loop bench with
-behavioural stand-ins (in `behavioural/`) for every block not named, a design aid that never
-enters sign-off.
+`doc/plots.py` draws the tuning curves, the phase noise by source and the phase step from the JSON
+records that the model and loop benches write in their run folders.
 
 ## CI time
 
-`.ci/run` on a clean clone spends about a minute on installs and the unit tests, then runs
-`signoff run` on 8 cores. In the clean-clone run made before this release the loop bench
-results were in after about 50 minutes (its settling run takes about 15 minutes and its
-transistor run up to its 15-minute stop at each corner), and the planted fault's three ring runs
-follow, so a whole run took 56 minutes, against the 30 that CI aims at.
+`.ci/run` on a clean clone with an empty HOME took 4006 s (67 minutes) on 8 cores, against the 60
+aimed at: installs and the 250 unit tests take about a minute, the sign-off run's benches 60
+minutes, and the two planted faults 6 minutes. The times of each bench in that run were:
+
+| bench | runs | wall time of one run (minutes) |
+|---|---|---|
+| `ring` | one a corner | about 6 |
+| `model` | one a corner | 5.9 to 6.3 |
+| `dtc` | five samples at each of three corners | 7 to 15 under load |
+| `pump` | 30 samples at tt_1v80_27 and one at each other corner | about 1 a sample |
+| `pfd` | one a corner | about 2 |
+| `loop` | one a corner | 34 at ff_1v89_105 (calibration 7, then the model's measurements beside the pilots and the four parallel runs), 14 at ss_1v71_n40 where it stops at its pilots, 34 at tt_1v80_27 where it stops after its transistor runs |
+
+The loop bench's four runs go as parallel single-thread ngspice processes, each bounded by its
+length and time step. The transistor runs integrate the pump's charge with `chgtol=1e-16` and
+`trtol=3`, and are the longest single runs.
