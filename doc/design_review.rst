@@ -26,10 +26,11 @@ Serious findings
      - serious
      - VCAL tracks the ring's lvt thresholds, KVCO is carried per corner, ICP spans 4 to 39 µA,
        regulator PSRR of 40 dB at 10 MHz.
-     - Loop bench ``kvco_norm_per_v``, schematic: 2.78, 2.80 and 2.79 per volt at tt, ss and
-       ff, and ring bench ``kvco_per_v`` 2.50 at tt. The gain is flat over corners as planned,
-       but above the planned 1.2 to 1.7 window (open item ``kvco_window``). Model rows not yet
-       built.
+     - Loop bench ``kvco_norm_at_lock_per_v`` in the sign-off run (schematic): 2.79, 2.85 and
+       2.79 per volt at tt, ss and ff. The gain is flat over corners as planned, but above the
+       planned 1.2 to 1.7 window (open item ``kvco_window``). Model bench in the sign-off run:
+       bandwidth 1.80 to 1.96 MHz, margin 60.1 to 61.7° and random jitter 4.6 to 5.7 ps
+       (estimate) at three corners.
    * - R2
      - A ring of pfet_01v8 at twice minimum length reached only 0.4 to 0.5 GHz at 1.3 V at
        ss −40 °C.
@@ -64,19 +65,19 @@ Serious findings
      - serious
      - Discharge current from a switched capacitor clocked by REF, range of 2.0 ns at the
        fastest point, code-127 edge before 0.35 TREF.
-     - DTC bench (schematic): range 2.30, 2.41 and 2.22 ns and code-127 edge 3.73, 3.93 and
-       3.71 ns at tt, ss and ff. In the sign-off run's mismatch samples one sample at tt and one
-       at ss misfire, so the DTC rows are unmet and listed. The run at ff 1.89 V −40 °C is not
-       recorded. The layout is not drawn yet.
+     - DTC bench, sign-off run (schematic, five samples at each of tt, ss and ff): range 2.06 to
+       2.54 ns, code-127 edge 3.40 to 3.97 ns. At ff 1.89 V −40 °C (nominal, a run of the deck
+       made while designing) the range is 2.21 ns and the LSB 17.4 ps. The layout is not drawn
+       yet.
    * - R7
      - The reset pulse of a gate chain reaches 370 ps at ss_1v71_n40, and the PFD's input skew was
        not budgeted, so static phase error came to 44 ps.
      - serious
      - Reset of 250 ps at ss_1v71_n40, split of 12 ps systematic, 3 ps skew and 15 ps for three
        sigma.
-     - Loop bench settling run (schematic): 11.2, −28.4 and 10.1 ps at tt, ss and ff. Pump
-       bench: sigma 8.9 ps over 30 samples at tt. The goal of the two is unmet (55 ps) and
-       listed; the PFD's UP/DN width mismatch dominates the sigma.
+     - Loop bench settling run, sign-off run (schematic): 1.5 ps at ff; no figure at tt and ss,
+       where the bench stopped. Pump bench: sigma 7.86 ps over 30 samples at tt. The goal stays
+       open.
    * - R8
      - The closed loop on transistors was estimated at 20 to 40 CPU minutes a corner.
      - serious
@@ -141,7 +142,7 @@ Minor findings
      - With C1/C2 = 40 the margin at 2.8 MHz fell to 53°.
      - minor
      - C1/C2 = 50 with the parasitics of VCTRL in C2, loop delay in the model.
-     - Loop filter sizes. Model not yet built.
+     - Loop filter sizes; model bench phase margin 60.1 to 61.7° in the sign-off run.
    * - m10
      - VREG decoupling was unsized.
      - minor
@@ -194,7 +195,8 @@ Second review
      - VCAL low and high are fixed fractions (0.84 and 1.16) of VCAL mid, so the measured gain
        carries the same factor and the trim law is free of VCAL mid and N.
      - Loop filter ladder ratios at three corners; trim law in ``regstrobe/calibration.py``
-       with unit tests. Model bandwidth rows not yet built.
+       with unit tests. Model bench bandwidth 1.80 to 1.96 MHz over N = 11 to 16 at three corners
+       in the sign-off run.
    * - S4
      - A DTC jump from 127 to 0 leaves UP high for 2.3 ns, so PHASE_OK fails and LOL is set in
        normal use.
@@ -208,3 +210,134 @@ Second review
      - A RANGE pin, and ICP = (8 + TRIM) units, halved by RANGE.
      - Pump bench ICP at TRIM 0, 13 and 31 with RANGE low and high; the RTL's codes against the
        pump bench are not yet built.
+
+Review of the first closed loop
+-------------------------------
+
+Held when the first loop landed, by reading the netlists, benches, measurement code and notes,
+with a few one-block runs at tt_1v80_27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - The TSPC PFD's first stage was precharged whenever its input was low, so DN ended when
+       the divider's one-period FB pulse fell. With FB leading by more than 1.25 ns the detector
+       gave net UP for a fast oscillator.
+     - serious
+     - UP and DN hold until reset whatever the input's duty; every stand-in reproduces the
+       pulse widths of its block.
+     - PFD bench ``wrong_sign_count`` (row ``pfd_wrong_sign``), FB high for one CLK period and REFD at the DTC's duty, 16 phases over ±TREF/2: 0 at tt, ss and ff in the sign-off run (schematic); the earlier netlist gave 7 on the same bench at tt. Loop bench second settling run with FB leading by 2 ns: locked at ff in the sign-off run (lock error 3.2 ps); no figure at tt and ss, where the bench stopped (open items ``loop_settling_tt`` and ``loop_dtc_start``).
+   * - R10
+     - The DTC's reference loop had a false operating point with a source node at −2784 V, in
+       which the range was 0.26 ns.
+     - serious
+     - An off nfet clamp on each source node, so no operating point with a source below ground can converge.
+     - DTC bench prints the integrator and both source nodes after the operating point and its post script fails when one lies more than 10 mV outside the rails, at three corners on five samples in the sign-off run.
+   * - R11
+     - The ten-cycle transistor run measured the regulator's and the pump's start-up, compared
+       the VCTRL change over ten cycles with the first cycle's lead, and was stopped by wall time.
+     - serious
+     - Start in lock with CP_EN high and the ring's current in the operating point, two runs
+       50 ps either side judged cycle by cycle from the difference of their net pump charge,
+       bounded by length.
+     - Loop bench transistor runs, rows ``transistor_count``, ``transistor_sign`` and ``transistor_judged``: 0 count errors, 0 sign errors and 7 judged cycles at ff in the sign-off run (schematic); no figure at tt and ss, where the bench stopped. Bounded by length, no wall-time stop.
+   * - R12
+     - The pump was judged at 21 µA while calibration picks 8 to 11 µA, where its charge errors
+       are twice as large and the trim step is 5.5%.
+     - serious
+     - Filter moved to about 5 kΩ, 114 pF and 2.3 pF, so the loop runs near 18 µA; the pump is
+       judged at the currents calibration picks.
+     - Pump bench at the two trims that bracket calibration's picks (7 and 10 at tt, 5 and 8 at ss, 9 and 13 at ff), worse share reported; sigma 7.86 ps over 30 samples at tt (schematic). Model bench measures ICP at each N's chosen code.
+   * - R13
+     - The DTC's two sense capacitors were selected with 57 ps of overlap and sampled mid-swap,
+       so the delay alternated between odd and even cycles.
+     - serious
+     - Break-before-make selection, sampling after the swap settles, a reset on the toggle.
+     - DTC bench holds code 127 for 20 cycles and prints ``oddeven_ps``: 0.03 to 0.42 ps on the five samples run while designing (schematic), and 0.03 to 0.83 ps over the fifteen samples of the sign-off run.
+   * - R14
+     - The pump pulled its mirror gates to the rails while off and delivered half a microsecond
+       after CP_EN, so the settling run showed start-up rather than a phase step.
+     - serious
+     - Mirrors stay biased while the pump is off and only its output is gated; the settling run
+       starts from a steady state with the pump on.
+     - Pump bench ``enable_ns`` (row ``pump_enable``, 5 ns): 0.97, 0.88 and 1.01 ns at tt, ss and ff while designing. Loop bench settling run starts with the pump on and prints ``excursion_ps``: 917 ps at ff against the 1 ns step in the sign-off run; no figure at tt and ss.
+   * - R15
+     - The regulator's output noise (27 nV/√Hz at 2 MHz at tt) was an estimated 11.5 ps rms on
+       its own.
+     - serious
+     - A larger, higher-current input pair, the second stage's mirror at 1:2 with degenerated lvt devices, and the lag-lead zero moved to about 4.3 MHz.
+     - Model bench ``regulator_noise_nv`` (row ``regulator_noise``, 10 nV/√Hz): 6.27, 5.55 and 7.67 at tt, ss and ff in the sign-off run; the model's regulator term of random jitter is 2.6, 2.1 and 3.3 ps.
+   * - m14
+     - The loop bench printed a gain at VCAL mid and a current at trim 13 under names that
+       claimed the lock point and the loop's current.
+     - minor
+     - Both are measured where their names say.
+     - Loop bench ``kvco_norm_at_lock_per_v`` (secant ±10 mV about the lock voltage) and ``icp_up_ua`` and ``icp_dn_ua`` at the chosen code.
+   * - m15
+     - With the ring stopped, the output buffer sat at its trip point and drew 171 µA.
+     - minor
+     - Not fixed. A VREG detector that stopped the buffer's replica cut the current to leakage on the buffer bench but stopped the ring bench at ff (time step too small at its node), so it was taken out.
+     - Output buffer bench ``idd_stopped_ua_*``: 144, 50 and 272 µA at tt, ss and ff (schematic). Open item ``outbuf_stopped``.
+   * - m16
+     - The DTC moved about 1.8 ps/mV on a supply step before its reference loop followed.
+     - minor
+     - The DTC bench prints its own supply sensitivity.
+     - DTC bench ``supply_now_ps_per_mv`` (immediate) beside the settled figure: immediate 0.6 to 1.9 ps/mV and settled −0.74 to 0.26 ps/mV over the fifteen samples of the sign-off run. Open item ``dtc_supply``.
+   * - m17
+     - The regulator's compensation zero left a doublet inside the loop bandwidth.
+     - minor
+     - The model carries the regulator's measured transfer.
+     - Model bench measures VREG/VCTRL by ``.ac`` with the ring's averaged load at each N's lock point and uses the measured table for bandwidth and margin, a rational fit for the phase step.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Two settling runs, two transistor runs and the model's gains, run one after another,
+       could take 35 to 75 minutes a corner.
+     - serious
+     - After the shared calibration the runs go as parallel single-thread processes, each timed.
+     - Loop bench runs its four runs as parallel single-thread processes; 34 minutes at ff in the sign-off run. CI took 67 minutes on 8 cores (open item ``ci_time``).
+   * - P2
+     - At about 9 µA a 50 ps error gives 0.45 fC a cycle, the size of the default charge
+       tolerance, and the IP's top had no place to read the pump's current.
+     - serious
+     - A 0 V source in series with the pump's output in the bench's own top, a tight charge
+       tolerance, and the difference of the +50 and −50 ps runs.
+     - Loop bench top built from the IP's top by text with ``vsense`` in series with the pump's output; charge integrated with ``chgtol=1e-16`` and ``trtol=3`` (0.02 fC from the ``trtol=1`` result on a 30 ns cut at tt).
+   * - P3
+     - Missing edges, a stopped divider or a start inside the 10 ps band would leave fewer
+       judged cycles rather than errors.
+     - serious
+     - A missing edge counts as an error, fewer than six judged cycles fails the bench, and a
+       row holds the judged count.
+     - ``measure`` tests feed a record with a missing REFD edge, a stopped FB and a start inside the 10 ps band; row ``transistor_judged`` holds at least six judged cycles.
+   * - P4
+     - At the loop's current the pump's sigma uses the whole 30 ps, and the PFD's UP and DN
+       width mismatch had no budget line.
+     - serious
+     - The filter change, matched PFD output paths, and the static phase error budget's new
+       lines.
+     - Filter at 5 kΩ, 114 pF and 2.15 pF; PFD output paths matched (UP/DN width sigma 2.26 ps against 4.46 over 30 samples at tt on a zero-phase PFD bench copy); pump sigma 7.86 ps. The goal: 1.5 ps of closed loop at ff plus 23.6 ps of three sigma gives 25.1 ps; no closed-loop figure at tt and ss, so the goal stays open.
+   * - P5
+     - A closed-loop case with FB leading by 1 ns can't show the PFD's fault, because FB is
+       still high when REFD rises.
+     - minor
+     - The case starts with FB leading by 2 ns.
+     - Loop bench second settling run starts with FB leading REFD by 2 ns.
