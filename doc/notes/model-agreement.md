@@ -42,3 +42,22 @@ The settling run must start its step from a steady state: the phase error over t
 the step should move by well under the tolerance, for example by more settled cycles or a preset
 of VCTRL and the C1 node from the pilot's settled values. The row stays open until the loop bench
 runs as `benches/model.py --loop` at three corners with that start.
+
+## Sign-off run at ff_1v89_105
+
+In the clean-clone sign-off run the loop bench ran to its end only at ff_1v89_105 (band 3, trim
+13, KVCO/f 2.79 per volt, ICP 19.6 µA, schematic). The settling run now starts from a steady state
+with the pump on. The model settled in 0.48 µs and the settling run in 0.34 µs, a model error of
+40.9%.
+
+| cycle after the step | 0 | 2 | 4 | 6 | 8 | 10 | deepest undershoot |
+|---|---|---|---|---|---|---|---|
+| settling run, FB − REFD (ps) | 884 | 471 | 106 | −145 | −313 | −427 | −439 (cycle 11) |
+| model (ps) | 1000 | 634 | 317 | 106 | −19 | −88 | −134 (cycle 15) |
+
+The first cycles now agree within the step's first-cycle offset, but the settling run falls
+faster and undershoots more than three times as deep, which points to more loop gain or less
+damping in the run than the model holds (the stand-in's gain, the pump current during the PFD's
+pulses, or the filter as the run sees it). The cause is not found, and the row stays open. At
+tt_1v80_27 and ss_1v71_n40 the bench stopped before its settling figures (open items
+`loop_settling_tt` and `loop_dtc_start`).
