@@ -162,7 +162,10 @@ Minor findings
      - A cold calibration at ss drifts to about 0.70 V of VCTRL at 105 °C.
      - minor
      - Checked among the crossings.
-     - Not yet run.
+     - ``make crossings`` holds the ring run at one end of the temperature range with the band
+       chosen at the other (``benches/ring_temperature.py``). A first run at ss_1v71_n40 stopped at
+       its limit when a ring run at 105 °C hung in its operating point, and it was not run again in
+       its final form.
 
 Second review
 -------------
