@@ -22,7 +22,7 @@ in two calls).
 | pfd: wrong-sign count, reset (ps) | 0, 195 | 0, 158 | 0, 129 | 0, 226 | 0, 129 |
 | ldo: noise (nV/√Hz), least PSRR at 10 MHz (dB), least bandwidth (MHz) | 8.5, **25.8**, 52 | 8.1, **23.3**, 49 | 5.0, 42.5, 155 | 5.4, 42.6, 145 | 8.5, **38.8**, **37.7** |
 | pump: systematic share (ps), enable (ns) | −4.0, 1.19 | 5.9, 1.04 | 2.1, 0.75 | −2.5, 0.77 | 7.2, 1.15 |
-| dtc: range (ns), smallest step (ps), INL (LSB), odd/even (ps) | 2.39, 15.4, 0.15, 0.41 | 2.24, 13.0, 0.61, 0.16 | not finished | not finished | 2.43, 13.4, 0.67, 0.22 |
+| dtc: range (ns), smallest step (ps), INL (LSB), odd/even (ps) | 2.39, 15.4, 0.15, 0.41 | 2.24, 13.0, 0.61, 0.16 | 2.21, 14.8, 0.33, 0.05 | 2.23, 12.2, 0.25, 0.31 | 2.43, 13.4, 0.67, 0.22 |
 | loopfilter: VCAL low and high over mid | 0.840, 1.160 | 0.839, 1.159 | 0.840, 1.160 | 0.840, 1.160 | 0.838, 1.158 |
 | outbuf: ripple (ps pp), current with the ring stopped (µA) | 11.8, 93 | 8.5, 194 | 6.7, 257 | 12.4, 50 | 8.0, 286 |
 | divider: N = 11 and 16 counted | yes | yes | yes | yes | yes |
@@ -40,7 +40,6 @@ Figures in bold miss a row of the specification or a budget of the plan.
   of headroom at 1.71 V and 105 °C; at 0.7 and 1.0 V it is 37.2 and 39.9 dB.
 - At ff 1.89 V 105 °C with rc high the regulator's least bandwidth is 37.7 MHz against the 40 MHz
   budget.
-- The DTC runs at ff 1.89 V −40 °C and ss with rc low had not finished when this record was made,
-  and the ring's temperature swap was not run in its final form. A first run of it at ss_1v71_n40
+- The ring's temperature swap was not run in its final form. A first run of it at ss_1v71_n40
   stopped at its 20-minute limit, because a ring run at 105 °C (band 15, VREG 1.006 V) hung in its
   operating point before the loop bench's ring runs gained their starting guess.
