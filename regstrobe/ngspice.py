@@ -1,11 +1,9 @@
 """Running ngspice decks in batch mode and reading back what they print."""
 
-import fcntl
 import os
 import re
 import subprocess
 import time
-from contextlib import contextmanager
 from pathlib import Path
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -27,7 +25,7 @@ def run(text, folder, name, usage=None):
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
-    with slot(), log.open("w") as stream:
+    with log.open("w") as stream:
         started = time.monotonic()
         # a session of its own gives each parallel run its own scheduler group, as a run
         # started from its own shell would have
@@ -44,32 +42,6 @@ def run(text, folder, name, usage=None):
         reason = found.group(0).strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"{deck}: {reason}; see {log}")
     return output
-
-
-@contextmanager
-def slot():
-    """One of the files in the folder named by NGSPICE_SLOTS, held for the run, so that several
-    benches started together never run more ngspice processes than there are files. Without the
-    variable every run starts at once."""
-    folder = os.environ.get("NGSPICE_SLOTS")
-    if not folder:
-        yield
-        return
-    while True:
-        for path in sorted(Path(folder).iterdir()):
-            handle = path.open("a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
-                continue
-            try:
-                yield
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(1)
 
 
 def printed(text, names):

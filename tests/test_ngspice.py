@@ -46,24 +46,3 @@ def test_run_returns_the_log(tmp_path):
 def test_printed_reads_neighbouring_lines():
     log = "vcall = 7.9e-01\nvcalm = 9.4e-01\nvcalh = 1.09e+00\n"
     assert ngspice.printed(log, ["vcall", "vcalm", "vcalh"]) == {"vcall": 0.79, "vcalm": 0.94, "vcalh": 1.09}
-
-
-def test_slots_hold_back_a_second_run(tmp_path, monkeypatch):
-    import threading
-    import time
-
-    (tmp_path / "slot0").touch()
-    monkeypatch.setenv("NGSPICE_SLOTS", str(tmp_path))
-    entered = threading.Event()
-
-    def second():
-        with ngspice.slot():
-            entered.set()
-
-    with ngspice.slot():
-        thread = threading.Thread(target=second)
-        thread.start()
-        time.sleep(1.5)
-        assert not entered.is_set()
-    thread.join(5)
-    assert entered.is_set()
