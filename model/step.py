@@ -63,6 +63,18 @@ class SampledLoop:
         step = exponential(augmented)
         return step[:self.size, :self.size] @ x + step[:self.size, -1]
 
+    def rest(self, rate):
+        """State with no pump current and every node at rest, the oscillator off lock by rate (Hz)."""
+        x = np.zeros(self.size)
+        if rate == 0:
+            return x
+        # C1 and VCTRL share one voltage at rest, and the regulator's states follow it
+        x[:2] = 1.0
+        regulator = slice(2, self.size - 1)
+        if self.size > 3:
+            x[regulator] = -np.linalg.solve(self.a[regulator, regulator], self.a[regulator, 1])
+        return x * rate / self.phase_rate(x)
+
     def phase_rate(self, x):
         return self.a[-1] @ x
 
@@ -82,20 +94,33 @@ class SampledLoop:
         return None if start + guess > limit else start + guess
 
 
-def phase_step(p, step_s=1e-9, cycles=150):
-    """Phase error FB minus REF at each reference cycle after REF is moved step_s earlier.
+def phase_step(p, step_s=1e-9, cycles=150, reference_moves=(), step_cycle=1, start_frequency_error=0.0):
+    """Phase error FB minus REFD at each reference cycle after REF is moved step_s earlier.
 
-    Returns (times, errors) in seconds, times counted from the first REF edge after the step.
+    The loop starts in phase at reference edge 0, with the filter and regulator at rest and the
+    oscillator fast by start_frequency_error (a fraction). reference_moves[k - 1] is how far the
+    reference path (the DTC) moves REFD edge k from its place in lock, later positive; its last
+    value holds after its end. The step moves edge step_cycle and every later one. Returns
+    (times, errors) in seconds for cycles edges from step_cycle on, times counted from the REFD
+    edge step_cycle.
     """
     if not 0 < abs(step_s) < 0.4 / p.f_ref_hz:
         raise ValueError(f"step of {step_s:g} s is outside the PFD's linear range")
+    if int(step_cycle) != step_cycle or step_cycle < 1:
+        raise ValueError(f"step_cycle must be a positive integer, got {step_cycle}")
+    moves = np.asarray(reference_moves, dtype=float)
+    if moves.ndim != 1 or not np.all(np.isfinite(moves)) or np.any(np.abs(moves) >= 0.4 / p.f_ref_hz):
+        raise ValueError("reference_moves must be a finite sequence inside the PFD's linear range")
+    if not np.isfinite(start_frequency_error) or abs(start_frequency_error) > 0.01:
+        raise ValueError(f"start frequency error {start_frequency_error:g} is not a small fraction")
     loop = SampledLoop(p)
     period, f_out, delay = 1 / p.f_ref_hz, p.f_out_hz, p.td_s
-    x = np.zeros(loop.size)
+    x = loop.rest(start_frequency_error * f_out)
     now = 0.0
-    times, errors = [], []
-    for cycle in range(1, cycles + 1):
-        reference = cycle * period - step_s
+    edges, errors = [], []
+    for cycle in range(1, step_cycle + cycles):
+        move = moves[min(cycle, moves.size) - 1] if moves.size else 0.0
+        reference = cycle * period - step_s * (cycle >= step_cycle) + move
         target = cycle * p.n
 
         # FB edge with the pump still off, valid until the earlier pump start
@@ -115,6 +140,7 @@ def phase_step(p, step_s=1e-9, cycles=150):
         x = loop.advance(x, stop - now, current)
         now = stop
 
-        times.append(reference - (period - step_s))
+        edges.append(reference)
         errors.append(feedback - reference)
-    return np.array(times), np.array(errors)
+    edges, errors = np.array(edges[step_cycle - 1:]), np.array(errors[step_cycle - 1:])
+    return edges - edges[0], errors

@@ -31,6 +31,12 @@ SOURCE_OHMS = 200
 STOP_DELAYS = 56e-9
 # the wires and the resistor's own capacitance bend the impedance above some 30 MHz, far past the loop
 FILTER_BAND = (3e4, 3e7)
+DTC_CYCLES = 60
+DTC_SETTLED_CYCLES = 10
+DTC_SETTLED_SPREAD = 10e-12
+# the DTC bench's settings, which the reference loop needs to repeat within a picosecond a cycle
+DTC_MAX_STEP = 200e-12
+DTC_TRTOL = 0.1
 
 
 def bits(value, width):
@@ -408,6 +414,55 @@ class Bench:
         return {"divider_delay_s": divider, "pump_delay_s": float(np.mean(lags)), "pump_lags_s": lags,
                 "on_time_s": float(on_time)}
 
+    def reference_path(self, start, step_cycle, step_s, cycles=DTC_CYCLES):
+        """REF to REFD delay of every reference cycle, the DTC at the loop's codes and started from
+        its operating point with the bias, REF as the settling run drives it, the PFD as its load."""
+        from . import loopbench
+
+        period = 1 / F_REF
+        stop = start + (cycles - 0.5) * period
+        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "cwcp ibcp 0 15f", "cwldo ibldo 0 25f", "cwdtc ibdtc 0 15f",
+                f"xdtc ref refd {levels(bits(0, 7))} {levels(bits(loopbench.DTC_LOAD_CODE, 4))} ibdtc vdd 0 dtc",
+                "cwrefd refd 0 8f", "xpfd refd 0 up upb dn dnb ok vdd 0 pfd",
+                loopbench.reference_source(start, [(step_cycle, -step_s)])(stop), "rref refsrc ref 200",
+                f".options trtol={DTC_TRTOL}", ".save v(refd)", f".tran 10p {stop:.9g} 0 {DTC_MAX_STEP:.3g}"]
+        self.run("reference_path", deck(self.setup, "dtc delay from its operating point", body,
+                                        ["run", "wrdata model_reference_path.txt v(refd)"]))
+        t, values = waves.read_wrdata(self.folder / "model_reference_path.txt", ["refd"])
+        index = np.arange(cycles)
+        # the source's edges take 100 ps, so each is read at its middle
+        ref = start + index * period - step_s * (index >= step_cycle) + 50e-12
+        refd = measure.crossings(t, values["refd"], self.setup.vdd / 2)
+        return settled_delays(path_delays(ref, refd, period))
+
+
+def path_delays(ref_edges, refd_edges, period):
+    """Delay from each REF edge to the first REFD edge after it, which must come within half a
+    period; the DTC's longest delay is under a fifth of one."""
+    ref = measure._increasing(ref_edges, "reference edges", 1)
+    refd = measure._increasing(refd_edges, "REFD edges", 1)
+    if not np.isfinite(period) or period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    found = np.searchsorted(refd, ref, side="right")
+    if found[-1] >= refd.size:
+        raise ValueError(f"no REFD edge after the REF edge at {ref[found >= refd.size][0] * 1e9:.2f} ns")
+    delays = refd[found] - ref
+    if np.any(delays >= period / 2):
+        raise ValueError(f"REF edge at {ref[np.argmax(delays >= period / 2)] * 1e9:.2f} ns has no REFD edge "
+                         "within half a period")
+    return delays
+
+
+def settled_delays(delays, cycles=DTC_SETTLED_CYCLES, spread=DTC_SETTLED_SPREAD):
+    """The delay record if its last cycles stay within spread, so that its last value can stand
+    for every later cycle."""
+    delays = measure._finite(delays, "delays", cycles)
+    tail = delays[-cycles:]
+    if tail.max() - tail.min() > spread:
+        raise ValueError(f"the REF to REFD delay still moves by {(tail.max() - tail.min()) * 1e12:.1f} ps "
+                         f"over the last {cycles} cycles of its run")
+    return delays
+
 
 def ring_noise(setup, band, vreg):
     """The ring's free-running phase noise, from the ring-noise runs; a missing module stops the bench."""
@@ -524,12 +579,28 @@ def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
                              "note": "model estimate; reference, DTC, divider and PFD noise left out"}
 
 
-def step_figures(bench, p):
-    times, errors = model.phase_step(p)
+def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
+    times, errors = model.phase_step(p, reference_moves=moves, step_cycle=step_cycle, start_frequency_error=start_error)
     settle = measure.settling_time(times, errors, 100e-12)
-    bench.report({"model_settle_us": settle * 1e6})
-    bench.record["model_step"] = {"n": p.n, "times_s": times.tolist(), "errors_s": errors.tolist(), "settle_s": settle}
+    bench.report({f"{name}_settle_us": settle * 1e6, f"{name}_undershoot_ps": -errors.min() * 1e12})
+    bench.record[f"{name}_step"] = {"n": p.n, "times_s": times.tolist(), "errors_s": errors.tolist(), "settle_s": settle,
+                                    "reference_moves_s": list(map(float, moves)), "step_cycle": step_cycle,
+                                    "start_frequency_error": start_error}
     return times, errors, settle
+
+
+def reference_moves(bench):
+    """How far the DTC moves REFD at each REF edge of the settling run from the edge that the run
+    starts locked on, from a run of the DTC alone from its operating point."""
+    from . import loopbench
+
+    align, step_cycle = loopbench.SETTLING_ALIGN, loopbench.STEP_CYCLE
+    delays = bench.reference_path(0.5 / F_REF, step_cycle, loopbench.STEP)
+    bench.report({"dtc_locked_delay_ps": delays[align] * 1e12, "dtc_step_delay_ps": delays[step_cycle] * 1e12,
+                  "dtc_settled_delay_ps": delays[-1] * 1e12,
+                  "dtc_move_after_step_ps": (delays[-1] - delays[step_cycle]) * 1e12})
+    bench.record["reference_path"] = {"delays_s": delays.tolist(), "locked_cycle": align, "step_cycle": step_cycle}
+    return delays - delays[align]
 
 
 def write_record(bench, name):
@@ -569,18 +640,26 @@ def run_loop_bench(setup, temperature):
         future = pool.submit(loopbench.run_loop, setup, shared)
         try:
             p = shared_model(bench, shared)
-            _, _, model_settle = step_figures(bench, p)
+            step_figures(bench, p, "model_fixed_path")
+            moves = reference_moves(bench)
         finally:
             try:
                 result = future.result()
             except loopbench.LoopFailure as problem:
                 failure, result = problem, problem.result
     bench.report(result.figures)
+
+    # the settling run's REF edges go through the DTC, whose delay still moves when the step comes,
+    # and its oscillator starts off lock by its pilot's frequency error, so the model's step starts
+    # the same way (cycle 0 of the run is the model's edge 1)
+    start_error = result.figures["settling_start_frequency_error_ppm"] * 1e-6
+    _, _, model_settle = step_figures(bench, p, "model", moves, loopbench.STEP_CYCLE + 1, start_error)
     times, errors = result.step
     error, transistor_settle = agreement(model_settle, times, errors)
     bench.record["transistor_step"] = {"n": 16, "times_s": list(map(float, times)), "errors_s": list(map(float, errors)),
                                        "settle_s": transistor_settle}
     bench.report({"model_error_pct": error, "transistor_settle_us": transistor_settle * 1e6,
+                  "transistor_undershoot_ps": -float(np.min(errors)) * 1e12,
                   "model_bench_seconds": time.monotonic() - bench.started})
     write_record(bench, "loop.json")
     if failure is not None:

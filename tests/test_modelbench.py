@@ -162,7 +162,8 @@ def fake_loop(monkeypatch, tmp_path, failure=False):
 
     times = np.arange(40) * 20e-9
     errors = 1e-9 * np.exp(-times / 100e-9)
-    result = loopbench.LoopResult({"lock_error_ps": 12.0, "settle_us": 0.24}, (times, errors))
+    result = loopbench.LoopResult({"lock_error_ps": 12.0, "settle_us": 0.24, "settling_start_frequency_error_ppm": 500.0},
+                                  (times, errors))
 
     def run_loop(setup, calibration):
         if failure:
@@ -172,23 +173,116 @@ def fake_loop(monkeypatch, tmp_path, failure=False):
     monkeypatch.setattr(loopbench, "shared_calibration", lambda setup: SimpleNamespace(figures={"band": 7}))
     monkeypatch.setattr(loopbench, "run_loop", run_loop)
     monkeypatch.setattr(modelbench, "shared_model", lambda bench, shared: "loop")
-    monkeypatch.setattr(modelbench, "step_figures", lambda bench, p: (None, None, 300e-9))
+    monkeypatch.setattr(modelbench, "reference_moves", lambda bench: np.zeros(3))
+    steps = []
+
+    def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
+        steps.append((name, step_cycle, start_error))
+        return None, None, 300e-9 if name == "model" else 500e-9
+
+    monkeypatch.setattr(modelbench, "step_figures", step_figures)
     setup = SimpleNamespace(folder=tmp_path, vdd=1.8)
-    return setup, json
+    return setup, json, steps
 
 
 def test_loop_bench_prints_the_loop_figures_and_the_model_error(monkeypatch, tmp_path, capsys):
-    setup, json = fake_loop(monkeypatch, tmp_path)
+    from regstrobe import loopbench
+
+    setup, json, steps = fake_loop(monkeypatch, tmp_path)
     modelbench.run_loop_bench(setup, 27)
     printed = capsys.readouterr().out
     assert "lock_error_ps = 12" in printed and "band = 7" in printed
-    assert "model_error_pct = 25" in printed
+    assert "model_error_pct = 25" in printed and "transistor_undershoot_ps = -0" in printed
+    # the compared step starts at the run's step cycle and from its pilot's frequency error
+    assert steps == [("model_fixed_path", 1, 0.0), ("model", loopbench.STEP_CYCLE + 1, pytest.approx(5e-4))]
     record = json.loads((tmp_path / "loop.json").read_text())
     assert record["transistor_step"]["settle_s"] == pytest.approx(240e-9)
 
 
 def test_loop_bench_fails_after_printing_when_the_loop_fails(monkeypatch, tmp_path, capsys):
-    setup, _ = fake_loop(monkeypatch, tmp_path, failure=True)
+    setup, _, _ = fake_loop(monkeypatch, tmp_path, failure=True)
     with pytest.raises(RuntimeError):
         modelbench.run_loop_bench(setup, 27)
     assert "model_error_pct = 25" in capsys.readouterr().out
+
+
+def test_path_delays_pair_each_ref_edge_with_the_next_refd_edge():
+    period = 20e-9
+    ref = 5e-9 + np.arange(5) * period
+    delays = np.array([0.98, 0.54, 0.55, 0.69, 1.48]) * 1e-9
+    # a REFD edge left from before the first REF edge is not paired
+    refd = np.r_[1e-9, ref + delays]
+    assert np.allclose(modelbench.path_delays(ref, refd, period), delays, rtol=0, atol=1e-18)
+
+
+def test_path_delays_fail_on_a_missing_late_or_garbled_edge():
+    period = 20e-9
+    ref = np.arange(4) * period
+    refd = ref + 1e-9
+    with pytest.raises(ValueError):
+        modelbench.path_delays(ref, refd[:3], period)
+    with pytest.raises(ValueError):
+        modelbench.path_delays(ref, np.delete(refd, 1), period)
+    # REFD ahead of REF pairs each edge with the next cycle's, which is too late
+    with pytest.raises(ValueError):
+        modelbench.path_delays(ref, ref + period - 1e-9, period)
+    with pytest.raises(ValueError):
+        modelbench.path_delays(ref, np.r_[refd[:3], np.nan], period)
+    with pytest.raises(ValueError):
+        modelbench.path_delays(ref, refd, 0)
+
+
+def test_settled_delays_refuse_a_record_still_moving():
+    settled = np.r_[np.linspace(0.5e-9, 1.5e-9, 20), np.full(10, 1.5e-9) + 1e-12 * (np.arange(10) % 2)]
+    assert modelbench.settled_delays(settled) is not None
+    with pytest.raises(ValueError):
+        modelbench.settled_delays(np.r_[settled[:-1], 1.52e-9])
+    with pytest.raises(ValueError):
+        modelbench.settled_delays(settled[:5])
+    with pytest.raises(ValueError):
+        modelbench.settled_delays(np.r_[settled[:-1], np.nan])
+
+
+def test_reference_path_reads_each_cycle_of_its_run(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from regstrobe import loopbench
+
+    setup = SimpleNamespace(folder=tmp_path, vdd=1.8, header="h.spice", netlist="n.spice")
+    bench = modelbench.Bench(setup, 27)
+    period, start, step, step_cycle = 20e-9, 10e-9, 1e-9, 3
+    cycles = 20
+    delays = np.r_[0.98, 0.54, 0.60, 0.75, 1.0, 1.3, 1.45, np.full(13, 1.48)] * 1e-9
+    index = np.arange(cycles)
+    ref = start + index * period - step * (index >= step_cycle) + 50e-12
+    decks = []
+
+    def run(name, text):
+        decks.append(text)
+        t = np.sort(np.r_[0, ref + delays - 20e-12, ref + delays + 20e-12, ref + delays + 2e-9, start + cycles * period])
+        level = np.zeros(t.size)
+        for edge in ref + delays:
+            level[(t > edge) & (t < edge + 2e-9)] = 1.8
+        (tmp_path / "model_reference_path.txt").write_text("".join(f"{a:.15e} {b:.6e}\n" for a, b in zip(t, level)))
+        return ""
+
+    monkeypatch.setattr(bench, "run", run)
+    found = bench.reference_path(start, step_cycle, step, cycles)
+    assert np.allclose(found, delays, rtol=0, atol=1e-15)
+    assert "xdtc ref refd 0 0 0 0 0 0 0" in decks[0] and "trtol=0.1" in decks[0]
+    assert loopbench.reference_source(start, [(step_cycle, -step)])(start + 2 * period).split()[0] in decks[0]
+
+
+def test_reference_moves_count_from_the_locked_cycle(monkeypatch, tmp_path, capsys):
+    from types import SimpleNamespace
+
+    from regstrobe import loopbench
+
+    delays = np.r_[0.98, 0.54, 0.55, 0.56, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, np.full(20, 1.48)] * 1e-9
+    bench = modelbench.Bench(SimpleNamespace(folder=tmp_path, vdd=1.8), 27)
+    monkeypatch.setattr(bench, "reference_path", lambda start, step_cycle, step_s: delays)
+    moves = modelbench.reference_moves(bench)
+    assert moves[loopbench.SETTLING_ALIGN] == 0
+    assert moves[-1] == pytest.approx(delays[-1] - delays[loopbench.SETTLING_ALIGN])
+    printed = capsys.readouterr().out
+    assert f"dtc_move_after_step_ps = {(delays[-1] - delays[loopbench.STEP_CYCLE]) * 1e12:.6g}" in printed
