@@ -34,6 +34,7 @@ FILTER_BAND = (3e4, 3e7)
 DTC_CYCLES = 60
 DTC_SETTLED_CYCLES = 10
 DTC_SETTLED_SPREAD = 10e-12
+DTC_PATH_TOLERANCE = 25e-12
 # the DTC bench's settings, which the reference loop needs to repeat within a picosecond a cycle
 DTC_MAX_STEP = 200e-12
 DTC_TRTOL = 0.1
@@ -464,6 +465,35 @@ def settled_delays(delays, cycles=DTC_SETTLED_CYCLES, spread=DTC_SETTLED_SPREAD)
     return delays
 
 
+def loop_path_moves(refd_edges, period, step_s, step_cycle):
+    """REF to REFD delay of each cycle of a settling run less that of its first, from REFD's edges
+    alone. Every REF period is period except the one that ends at the step, short by step_s; the
+    step is found as the one REFD period near that, and the first cycle is step_cycle before it."""
+    refd = measure._increasing(refd_edges, "REFD edges", 2)
+    periods = np.diff(refd)
+    if np.any(np.abs(periods - period) > period / 4):
+        raise ValueError("a REFD period is more than a quarter period off, so an edge is missing or extra")
+    short = np.flatnonzero(np.abs(periods - (period - step_s)) < abs(step_s) / 2)
+    if short.size != 1:
+        raise ValueError(f"{short.size} REFD periods look like the step's, one expected")
+    first = short[0] + 1 - step_cycle
+    if first < 0:
+        raise ValueError(f"the run holds {short[0] + 1} REFD edges before its step, {step_cycle} expected")
+    references = np.full(periods.size, period)
+    references[short[0]] -= step_s
+    delays = np.r_[0.0, np.cumsum(periods - references)]
+    return delays[first:] - delays[first]
+
+
+def path_difference(block_delays, loop_moves):
+    """Largest difference between the DTC's delays from its own run and the moves a settling run's
+    REFD shows, both counted from their first cycle, over the cycles that both hold."""
+    block = measure._finite(block_delays, "block delays", 2)
+    loop = measure._finite(loop_moves, "loop moves", 2)
+    count = min(block.size, loop.size)
+    return float(np.max(np.abs((block[:count] - block[0]) - loop[:count])))
+
+
 def ring_noise(setup, band, vreg):
     """The ring's free-running phase noise, from the ring-noise runs; a missing module stops the bench."""
     try:
@@ -603,6 +633,20 @@ def reference_moves(bench):
     return delays - delays[align]
 
 
+def check_reference_path(bench, setup, moves):
+    """The DTC's run against the REFD of the settling step run: the model's REFD must move as the
+    loop's did, or the comparison of the two steps says nothing."""
+    from . import loopbench
+
+    t, values = loopbench.read_loop(setup, "settling_step", False)
+    refd = measure.crossings(t, values["refd"], setup.vdd / 2)
+    seen = loop_path_moves(refd, 1 / F_REF, loopbench.STEP, loopbench.STEP_CYCLE)
+    difference = path_difference(moves, seen)
+    bench.report({"dtc_path_difference_ps": difference * 1e12})
+    bench.record["reference_path"]["settling_run_moves_s"] = seen.tolist()
+    return difference
+
+
 def write_record(bench, name):
     bench.record["figures"] = bench.figures
     path = bench.folder / name
@@ -654,6 +698,7 @@ def run_loop_bench(setup, temperature):
     # the same way (cycle 0 of the run is the model's edge 1)
     start_error = result.figures["settling_start_frequency_error_ppm"] * 1e-6
     _, _, model_settle = step_figures(bench, p, "model", moves, loopbench.STEP_CYCLE + 1, start_error)
+    path_error = check_reference_path(bench, setup, moves)
     times, errors = result.step
     error, transistor_settle = agreement(model_settle, times, errors)
     bench.record["transistor_step"] = {"n": 16, "times_s": list(map(float, times)), "errors_s": list(map(float, errors)),
@@ -664,6 +709,9 @@ def run_loop_bench(setup, temperature):
     write_record(bench, "loop.json")
     if failure is not None:
         raise RuntimeError(f"loop bench failed: {failure}")
+    if path_error > DTC_PATH_TOLERANCE:
+        raise RuntimeError(f"the DTC's own run moves REFD up to {path_error * 1e12:.1f} ps away from the settling run's "
+                           "REFD, so the model's step is not the loop's")
     return bench
 
 

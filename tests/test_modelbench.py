@@ -154,7 +154,7 @@ def test_agreement_against_a_known_record():
         modelbench.agreement(float("nan"), times, errors)
 
 
-def fake_loop(monkeypatch, tmp_path, failure=False):
+def fake_loop(monkeypatch, tmp_path, failure=False, path_error=5e-12):
     import json
     from types import SimpleNamespace
 
@@ -181,6 +181,7 @@ def fake_loop(monkeypatch, tmp_path, failure=False):
         return None, None, 300e-9 if name == "model" else 500e-9
 
     monkeypatch.setattr(modelbench, "step_figures", step_figures)
+    monkeypatch.setattr(modelbench, "check_reference_path", lambda bench, setup, moves: path_error)
     setup = SimpleNamespace(folder=tmp_path, vdd=1.8)
     return setup, json, steps
 
@@ -286,3 +287,54 @@ def test_reference_moves_count_from_the_locked_cycle(monkeypatch, tmp_path, caps
     assert moves[-1] == pytest.approx(delays[-1] - delays[loopbench.SETTLING_ALIGN])
     printed = capsys.readouterr().out
     assert f"dtc_move_after_step_ps = {(delays[-1] - delays[loopbench.STEP_CYCLE]) * 1e12:.6g}" in printed
+
+
+def test_loop_bench_fails_when_the_dtc_run_is_not_the_loops_path(monkeypatch, tmp_path, capsys):
+    setup, json, _ = fake_loop(monkeypatch, tmp_path, path_error=40e-12)
+    with pytest.raises(RuntimeError, match="DTC"):
+        modelbench.run_loop_bench(setup, 27)
+    assert "model_error_pct = 25" in capsys.readouterr().out
+    assert (tmp_path / "loop.json").is_file()
+
+
+def settling_refd(delays, period=20e-9, step=1e-9, step_cycle=9, start=21e-9):
+    index = np.arange(len(delays))
+    return start + index * period - step * (index >= step_cycle) + np.asarray(delays)
+
+
+def test_loop_path_moves_from_refd_edges_alone():
+    delays = np.r_[0.98, 0.54, 0.54, 0.55, 0.58, 0.60, 0.63, 0.66, 0.69, 0.73, 0.77, 0.82, 0.87, 0.93,
+                   1.0, 1.08, 1.17, 1.27, 1.38, 1.46, 1.51, 1.52, 1.51, 1.49, np.full(8, 1.48)] * 1e-9
+    moves = modelbench.loop_path_moves(settling_refd(delays), 20e-9, 1e-9, 9)
+    assert np.allclose(moves, delays - delays[0], rtol=0, atol=1e-15)
+    # two cycles before the run's first edge are not the run's
+    moves = modelbench.loop_path_moves(np.r_[-19e-9, 1e-9, settling_refd(delays)], 20e-9, 1e-9, 9)
+    assert np.allclose(moves, delays - delays[0], rtol=0, atol=1e-15)
+
+
+def test_loop_path_moves_fail_without_one_step_or_with_a_missing_edge():
+    delays = np.full(30, 1.48e-9)
+    with pytest.raises(ValueError):
+        modelbench.loop_path_moves(settling_refd(delays, step=0.0), 20e-9, 1e-9, 9)
+    with pytest.raises(ValueError):
+        modelbench.loop_path_moves(np.delete(settling_refd(delays), 15), 20e-9, 1e-9, 9)
+    with pytest.raises(ValueError):
+        modelbench.loop_path_moves(settling_refd(delays)[3:], 20e-9, 1e-9, 9)
+    # a step the other way is not the one looked for
+    with pytest.raises(ValueError):
+        modelbench.loop_path_moves(settling_refd(delays, step=-1e-9), 20e-9, 1e-9, 9)
+
+
+def test_path_difference_in_both_orders():
+    block = np.r_[1.0, 0.5, 0.6, 0.9, 1.4, 1.4] * 1e-9
+    loop = (block - block[0])[:5]
+    early, late = loop.copy(), loop.copy()
+    early[1] += 30e-12
+    late[4] -= 30e-12
+    # only the cycles that both records hold count, and the block's own first delay drops out
+    assert modelbench.path_difference(block, loop) == pytest.approx(0, abs=1e-18)
+    assert modelbench.path_difference(block, early) == pytest.approx(30e-12)
+    assert modelbench.path_difference(block, late) == pytest.approx(30e-12)
+    assert modelbench.path_difference((block + 2e-9)[:4], late) == pytest.approx(0, abs=1e-18)
+    with pytest.raises(ValueError):
+        modelbench.path_difference(block, np.r_[0.0, np.nan])
