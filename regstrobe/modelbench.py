@@ -703,15 +703,18 @@ def run_loop_bench(setup, temperature):
     error, transistor_settle = agreement(model_settle, times, errors)
     bench.record["transistor_step"] = {"n": 16, "times_s": list(map(float, times)), "errors_s": list(map(float, errors)),
                                        "settle_s": transistor_settle}
-    bench.report({"model_error_pct": error, "transistor_settle_us": transistor_settle * 1e6,
-                  "transistor_undershoot_ps": -float(np.min(errors)) * 1e12,
-                  "model_bench_seconds": time.monotonic() - bench.started})
+    figures = {"transistor_settle_us": transistor_settle * 1e6, "transistor_undershoot_ps": -float(np.min(errors)) * 1e12}
+    # without the loop's own REFD the model's step is another step, so the figure is withheld and
+    # its row fails for want of it, while the loop's other rows keep theirs
+    if path_error <= DTC_PATH_TOLERANCE:
+        figures["model_error_pct"] = error
+    else:
+        print(f"model_error_pct withheld: the DTC's own run moves REFD up to {path_error * 1e12:.1f} ps away from the "
+              "settling run's REFD", file=sys.stderr)
+    bench.report({**figures, "model_bench_seconds": time.monotonic() - bench.started})
     write_record(bench, "loop.json")
     if failure is not None:
         raise RuntimeError(f"loop bench failed: {failure}")
-    if path_error > DTC_PATH_TOLERANCE:
-        raise RuntimeError(f"the DTC's own run moves REFD up to {path_error * 1e12:.1f} ps away from the settling run's "
-                           "REFD, so the model's step is not the loop's")
     return bench
 
 

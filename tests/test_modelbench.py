@@ -289,11 +289,12 @@ def test_reference_moves_count_from_the_locked_cycle(monkeypatch, tmp_path, caps
     assert f"dtc_move_after_step_ps = {(delays[-1] - delays[loopbench.STEP_CYCLE]) * 1e12:.6g}" in printed
 
 
-def test_loop_bench_fails_when_the_dtc_run_is_not_the_loops_path(monkeypatch, tmp_path, capsys):
+def test_loop_bench_withholds_the_model_error_when_the_dtc_run_is_not_the_loops_path(monkeypatch, tmp_path, capsys):
     setup, json, _ = fake_loop(monkeypatch, tmp_path, path_error=40e-12)
-    with pytest.raises(RuntimeError, match="DTC"):
-        modelbench.run_loop_bench(setup, 27)
-    assert "model_error_pct = 25" in capsys.readouterr().out
+    modelbench.run_loop_bench(setup, 27)
+    printed = capsys.readouterr()
+    assert "model_error_pct =" not in printed.out and "lock_error_ps = 12" in printed.out
+    assert "model_error_pct withheld" in printed.err and "40.0 ps" in printed.err
     assert (tmp_path / "loop.json").is_file()
 
 
