@@ -61,6 +61,9 @@ vsense vctrl vout 0
 vhold hold 0 0.7
 rhold vctrl hold 1k
 
+* 1 on a mismatch sample, which is judged on spe_share_ps alone
+.csparam mismatch_run = {MC_MM_SWITCH}
+
 .control
 * every kept vector lives in the const plot, which each tran leaves visible
 op
@@ -127,30 +130,34 @@ while k >= 0
 
 * enable inside the same UP pulse, delivered from the last crossing of 90%, because the current
 * overshoots on the first edge
-  let level = 0.9 * iup
-  alter @vcp_en[pwl] = [ 0 0 31n 0 31.05n $&vdd_v ]
-  tran 100p 39.8n
-  meas tran enable_edge when v(cp_en)=$&half rise=1
-  meas tran delivered when i(vsense)=$&level cross=last td=$&enable_at
-  let enable[k] = (delivered - enable_edge) * 1e9
+  if mismatch_run eq 0
+    let level = 0.9 * iup
+    alter @vcp_en[pwl] = [ 0 0 31n 0 31.05n $&vdd_v ]
+    tran 100p 39.8n
+    meas tran enable_edge when v(cp_en)=$&half rise=1
+    meas tran delivered when i(vsense)=$&level cross=last td=$&enable_at
+    let enable[k] = (delivered - enable_edge) * 1e9
+  end
   let k = k - 1
 end
 
 * window ends at zero phase, least current, whose code the loop left set
-alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
-let iup_least = -icp[0]
+if mismatch_run eq 0
+  alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
+  let iup_least = -icp[0]
 
-alter vhold dc = 0.7
-tran 100p 29n
-meas tran q integ i(vsense) from=9n to=29n
-meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
-let spe_low = (q / iup_least - lead) * 1e12
+  alter vhold dc = 0.7
+  tran 100p 29n
+  meas tran q integ i(vsense) from=9n to=29n
+  meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
+  let spe_low = (q / iup_least - lead) * 1e12
 
-alter vhold dc = 1.3
-tran 100p 29n
-meas tran q integ i(vsense) from=9n to=29n
-meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
-let spe_high = (q / iup_least - lead) * 1e12
+  alter vhold dc = 1.3
+  tran 100p 29n
+  meas tran q integ i(vsense) from=9n to=29n
+  meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
+  let spe_high = (q / iup_least - lead) * 1e12
+end
 
 * q is into the pump pin and iup out of it, so q / iup is the net charge into vctrl over ICP.
 * The lead of REFD at the pfd pins is taken out, so the figure is that of the pfd and pump alone.
@@ -177,9 +184,11 @@ echo "icp_least_ua = $&icp_least"
 echo "icp_most_ua = $&icp_most"
 echo "trim_least = $&trim_least"
 echo "trim_most = $&trim_most"
-echo "enable_ns = $&enable_ns"
-echo "spe_low_ps = $&spe_low"
-echo "spe_high_ps = $&spe_high"
+if mismatch_run eq 0
+  echo "enable_ns = $&enable_ns"
+  echo "spe_low_ps = $&spe_low"
+  echo "spe_high_ps = $&spe_high"
+end
 echo "input_lead_ps = $&lead_ps"
 echo "vcalm_v = $&vcalm_v"
 .endc
