@@ -1,63 +1,100 @@
 # Model against the transistor phase step
 
 The model's agreement row compares the settling time of a 1 ns phase step to 100 ps, model
-against the loop bench's settling run, with `measure.settling_time` on both records.
+against the loop bench's settling run, with `measure.settling_time` on both. The settling run
+keeps the DTC as transistors, so the PFD sees REF through the DTC's delay, and that delay is not
+constant when the step comes (see below). The model's step in the loop bench therefore takes the
+same path. A run of the DTC alone at the corner gives the REF to REFD delay of every cycle, and the
+model moves each of its REFD edges by the change of that delay from the cycle on which the settling
+run starts locked. The model's oscillator also starts off lock by the frequency error that the
+settling pilot measures at the preset.
 
-## Failure at tt_1v80_27
+The DTC run holds the DTC at code 0 and its load code, with the bias, the PFD as the load on REFD
+and the top's wire loads. It starts from its operating point, as the settling run's DTC does, and
+REF comes as the settling run drives it, through 200 Ω with the 1 ns step at the same cycle. It runs
+60 cycles at the DTC bench's solver settings (trap, trtol 0.1, 200 ps maximum step), which the
+reference loop needs to repeat within a picosecond a cycle. Its last ten cycles must stay within
+10 ps, because the last delay stands for every later cycle.
 
-In one run of `benches/model.py --loop` at tt_1v80_27 (schematic, run looptt, one loop process
-at a time), the shared calibration picked band 7, trim 10 and range 0, with KVCO/f of 2.79 per
-volt and ICP of 17.8 µA at the lock point. The model's step settled in 0.42 µs and the settling
-run's in 0.26 µs, a model error of 61% against the specification's 20%. The bench was stopped
-after the settling step run, so the lead run and both transistor runs were not made, and the
-figure was computed from the step run's record with the bench's own definitions. Neither
-ss_1v71_n40 nor ff_1v89_105 was run.
+The bench checks the DTC run against the settling run itself. The REFD periods of the step run give
+its REF to REFD delay changes without knowing its REF edges, because every REF period is 20 ns
+except the one that ends at the step. When the two records differ by more than 25 ps on any cycle,
+the model's step is not the loop's, and `model_error_pct` is withheld with a message, so that row
+fails for want of a figure while the loop's other rows keep theirs.
 
-| cycle after the step | 0 | 1 | 2 | 3 | 4 | deepest undershoot |
-|---|---|---|---|---|---|---|
-| settling run, FB − REFD (ps) | 941 | 735 | 504 | 291 | 102 | −302 (cycle 8) |
-| model (ps) | 1000 | 830 | 636 | 463 | 319 | −113 (cycle 15) |
+| figure | meaning |
+|---|---|
+| `model_settle_us`, `model_undershoot_ps` | model step through the DTC run's path, started off lock as the settling run; the compared step |
+| `model_fixed_path_settle_us`, `model_fixed_path_undershoot_ps` | model step with a fixed REF to REFD delay, started in lock |
+| `dtc_locked_delay_ps`, `dtc_step_delay_ps`, `dtc_settled_delay_ps` | DTC run, delay on the locked cycle, on the step cycle and at its end |
+| `dtc_move_after_step_ps` | DTC run, REFD moved later after the step by its settling |
+| `dtc_path_difference_ps` | largest difference between the DTC run and the settling run's REFD moves |
+| `transistor_settle_us`, `transistor_undershoot_ps` | settling run |
+| `model_error_pct` | model against the settling run, settling time to 100 ps |
 
-The model's row is the step record of the model bench run tt4, with the same picks and gains
-within 0.1%.
+## Failure at ff_1v89_105 in the sign-off run
 
-The settling run had not settled when the step came. Over the five cycles before it the phase
-error went 236, 159, 89, 28 and −23 ps, still falling by about 50 ps a cycle, and that tail of
-the start runs on under the step's response. Continuing the tail at its own decay (0.85 a cycle)
-and taking it off the settling run leaves 1006, 837, 637, 450 and 283 ps for cycles 0 to 4,
-against the model's 1000, 830, 636, 463 and 319 ps, and about −53 ps at cycle 8, where the
-settling run reads −302 ps. This is a hand estimate from the two records, not a run. It puts the
-first cycles' difference in the settling run's start rather than in the model's gains, but not the
-tail: the settling run is back within 10 ps of its final phase by about 0.5 µs, while the model
-creeps back from its −113 ps undershoot over some 1.5 µs, close to the filter's R·C1 of 0.57 µs.
-That slower tail is not explained yet and stays open with the row.
+In the sign-off run the model settled in 0.48 µs and the settling run in 0.34 µs, a model error of
+40.9%. The settling run undershot by 439 ps at cycle 11 and the model by 134 ps at cycle 15.
 
-Because the loop undershoots by about 10%, the settling time to 100 ps also jumps when the
-undershoot crosses the tolerance (see the model's design notes), so the row is sensitive to a few
-picoseconds of either response.
+The DTC's reference loop had not settled when the step came. In the settling run (REF edges from
+the deck's source, REFD edges from its record) the REF to REFD delay is 545 ps on cycles 1 to 3,
+grows from cycle 4 on, passes 690 ps on the step cycle (cycle 9) and 1518 ps on cycle 22, and holds
+1483 ps from about cycle 27. After the step REFD therefore moves up to 828 ps later and settles
+793 ps later, and the loop, which follows REFD, sees a 917 ps step followed by a ramp back of most
+of it. FB − REFD
+falls faster than a step response and then undershoots. Before the step the loop followed the same
+ramp, FB − REFD going from 48 to −101 ps over cycles 3 to 8, and the bench's check of a settled
+start reads FB − REFD only, so it passed. The lead run, which has no step, shows the same delays within 10 ps on every
+cycle, so the drift is the DTC's start from its operating point and not its reply to the shortened
+period. The DTC design gives about 25 cycles for its reference loop to settle from the operating
+point, and the settling run steps at cycle 9.
 
-## Fix
+The settling run's oscillator also starts 584 ppm fast at the preset (`settling_start_frequency_error_ppm`
+from its pilot). The loop corrects it over the first cycles, and it lowers FB − REFD by 25 to 40 ps
+on the ten cycles after the step.
 
-The settling run must start its step from a steady state: the phase error over the cycles before
-the step should move by well under the tolerance, for example by more settled cycles or a preset
-of VCTRL and the C1 node from the pilot's settled values. The row stays open until the loop bench
-runs as `benches/model.py --loop` at three corners with that start.
+The other parts of the model agree with the blocks. The model's KVCO (2.2317 GHz/V from the ring
+runs) is within 0.2% of the stand-in law's slope at its lock voltage (2.2275 GHz/V), and the law's
+curvature moves the slope by 0.6% over the step's swing of VREG. R, C1, C2, the regulator's transfer
+and the loop delay come from the same corner's block runs. The settling run does not save the pump
+current, so the charge per cycle was not compared directly.
 
-## Sign-off run at ff_1v89_105
+Results of the model with the DTC run, replayed with the bench's own functions on the sign-off
+run's ff_1v89_105 record (schematic). The DTC run was made alone on the netlist of that run
+(60 cycles, about 6 minutes of one ngspice process). The loop bench itself was not run again.
 
-In the clean-clone sign-off run the loop bench ran to its end only at ff_1v89_105 (band 3, trim
-13, KVCO/f 2.79 per volt, ICP 19.6 µA, schematic). The settling run now starts from a steady state
-with the pump on. The model settled in 0.48 µs and the settling run in 0.34 µs, a model error of
-40.9%.
+| cycle after the step | 0 | 2 | 4 | 6 | 8 | 11 | 16 | 20 | settling to 100 ps (µs) |
+|---|---|---|---|---|---|---|---|---|---|
+| settling run, FB − REFD (ps) | 884 | 471 | 106 | −145 | −313 | −439 | −101 | −14 | 0.34 |
+| model, fixed path (ps) | 1000 | 634 | 317 | 106 | −19 | −108 | −133 | −118 | 0.48 |
+| model, DTC run's path (ps) | 924 | 521 | 167 | −85 | −266 | −410 | −107 | −12 | 0.34 |
+| model, DTC run's path and start error (ps) | 883 | 482 | 132 | −117 | −295 | −435 | −126 | −27 | 0.34 |
 
-| cycle after the step | 0 | 2 | 4 | 6 | 8 | 10 | deepest undershoot |
-|---|---|---|---|---|---|---|---|
-| settling run, FB − REFD (ps) | 884 | 471 | 106 | −145 | −313 | −427 | −439 (cycle 11) |
-| model (ps) | 1000 | 634 | 317 | 106 | −19 | −88 | −134 (cycle 15) |
+With the DTC run's path and the start error the model undershoots by 435 ps at cycle 11, against
+439 ps at cycle 11 in the settling run, and both settle on the 17th cycle after the step, so the
+model error is 0.0%. The two records differ by 31 ps at most, at cycle 5. The DTC
+run and the settling run's REFD differ by 9.5 ps at most over the 60 cycles. The lead run agrees
+as well: the model with the same path and start error gives its second swing of FB − REFD, 241 ps
+at cycle 29 against 211 ps at cycle 28, where the fixed path peaks at 268 ps on cycle 15.
 
-The first cycles now agree within the step's first-cycle offset, but the settling run falls
-faster and undershoots more than three times as deep, which points to more loop gain or less
-damping in the run than the model holds (the stand-in's gain, the pump current during the PFD's
-pulses, or the filter as the run sees it). The cause is not found, and the row stays open. At
-tt_1v80_27 and ss_1v71_n40 the bench stopped before its settling figures (open items
-`loop_settling_tt` and `loop_dtc_start`).
+## Earlier run at tt_1v80_27
+
+An earlier run of the loop bench at tt_1v80_27 (schematic, run looptt) gave 0.42 µs for the model
+and 0.26 µs for the settling run, with FB − REFD of 941, 735, 504, 291 and 102 ps on cycles 0 to 4
+and −302 ps at cycle 8. The same DTC run at tt_1v80_27 on the sign-off run's netlist gives a delay
+of 672 ps on cycle 1, 812 ps on the step cycle and 1447 ps on cycle 18, and it holds 1417 ps from
+about cycle 26. REFD moves 605 ps after the step. With that path, the sign-off run's tt picks and
+gains and the regulator of its tt record, the model gives 918, 718, 495, 288 and 106 ps and −304 ps
+at cycle 8, and 0.26 µs. The earlier explanation, a tail of the settling run's start, was this
+drift. At ss_1v71_n40 the DTC run gives no REFD edge for the first REF edge, and its delay then falls
+from 3.35 ns to 1.46 ns by cycle 12, so REFD moves 35 ps after the step there.
+
+## What remains on the transistor side
+
+The comparison now holds, but the settling run still measures a step on top of the DTC's start, not
+the loop's own step response. The loop bench should make its step after the DTC has settled, or
+start the DTC settled, and its check of a settled start should read the REF to REFD delay as well as
+FB − REFD. The DTC itself should settle within a cycle or two of its operating point (see the note on
+the DTC start in the closed-loop runs). When the settling runs start the DTC another way, the
+model's DTC run must start the same way, or the path check withholds the model error.
