@@ -339,3 +339,25 @@ def test_path_difference_in_both_orders():
     assert modelbench.path_difference((block + 2e-9)[:4], late) == pytest.approx(0, abs=1e-18)
     with pytest.raises(ValueError):
         modelbench.path_difference(block, np.r_[0.0, np.nan])
+
+
+def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
+    from types import SimpleNamespace
+
+    delays = np.r_[0.98, 0.54, 0.54, 0.55, 0.58, 0.60, 0.63, 0.66, 0.69, 0.73, 0.77, 0.82, np.full(20, 0.85)] * 1e-9
+    edges = settling_refd(delays)
+    t = np.sort(np.r_[0, edges - 20e-12, edges + 20e-12, edges + 2e-9, edges[-1] + 10e-9])
+    refd = np.zeros(t.size)
+    for edge in edges:
+        refd[(t > edge) & (t < edge + 2e-9)] = 1.8
+    columns = [t, refd, t, np.zeros(t.size), t, np.full(t.size, 0.8), t, np.full(t.size, 0.8)]
+    np.savetxt(tmp_path / "settling_step.txt", np.array(columns).T)
+    setup = SimpleNamespace(folder=tmp_path, vdd=1.8)
+    bench = modelbench.Bench(setup, 27)
+    bench.record["reference_path"] = {}
+    block = delays - delays[3]
+    assert modelbench.check_reference_path(bench, setup, block) == pytest.approx(0, abs=1e-15)
+    off = block.copy()
+    off[12] += 30e-12
+    assert modelbench.check_reference_path(bench, setup, off) == pytest.approx(30e-12, rel=1e-6)
+    assert "dtc_path_difference_ps = 30" in capsys.readouterr().out
