@@ -1,7 +1,8 @@
 * ring, output buffer and divider for the loop bench's settling runs, fitted at the corner
 * the loop bench writes the parameters from its own runs of the transistor ring, buffer and divider:
-* osc_f0, osc_f1, osc_f2 (ghz), osc_v0 (v), osc_i0 (a), osc_gi (s), div_n, and FB's edge times and
-* delays fb_rise_time, fb_fall_time, fb_rise_delay, fb_fall_delay (s)
+* osc_f0, osc_f1, osc_f2 (ghz), osc_v0 (v), osc_i0 (a), osc_gi (s), div_n, the divider's starting
+* count div_i_count, and FB's edge times and delays fb_rise_time, fb_fall_time, fb_rise_delay,
+* fb_fall_delay (s)
 * the oscillator's phase lives in the divider's d_osc, so no analog node carries the output clock
 * and the run needs time steps only at the reference and FB edges
 
@@ -30,7 +31,7 @@ aout [fbm] [FB] to_analog
 .model mask d_and(rise_delay=1e-12 fall_delay=1e-12)
 .model vco d_osc(cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
-.model divide d_fdiv(div_factor={div_n} high_cycles=1 i_count=0 rise_delay={fb_rise_delay}
+.model divide d_fdiv(div_factor={div_n} high_cycles=1 i_count={div_i_count} rise_delay={fb_rise_delay}
 + fall_delay={fb_fall_delay})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise={fb_rise_time} t_fall={fb_fall_time})
 .ends divider

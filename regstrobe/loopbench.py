@@ -31,7 +31,7 @@ DTC_LOAD_CODE = 0
 # settling runs
 STEP = 1e-9
 FB_LEAD = 2e-9
-SETTLE = 2.5e-6
+SETTLE = 1.6e-6
 SETTLING_ALIGN = 3
 STEP_CYCLE = 9
 SETTLING_MAX_STEP = 1e-9
@@ -44,6 +44,18 @@ MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
 JUDGED_MIN = 6
 CHARGE_OPTIONS = "chgtol=1e-16 trtol=3"
+
+# DTC state run: the reference runs long enough for the DTC's reference loop to settle, and each
+# closed-loop run starts with the DTC's nets where that run left them
+STATE_FIRST = T_REF / 2
+STATE_CYCLES = 24
+STATE_STEP = 200e-12
+STATE_AFTER_FALL = 0.5e-9
+PILOT_FIRST = T_REF / 2 - 0.5e-9
+# the settling runs' first rise, lead run included, falls where the reference has been low for
+# less than half a period, moved there by starting the stand-in divider's count later
+SETTLING_FIRST_LOW = 2e-9
+SETTLING_FIRST_HIGH = T_REF / 2 - 0.5e-9 - FB_LEAD
 
 # calibration runs
 RING_SETTLE = 15e-9
@@ -114,6 +126,7 @@ class Calibration:
     stand_in_vctrl: float = 0.0
     nodesets: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    dtc: tuple = ()
 
 
 @dataclass
@@ -367,6 +380,63 @@ def ring_operating_point(setup, band, vreg):
     return operating_point(setup, "ring_op", body)
 
 
+def cell_nets(cells_text, name):
+    """Nets of a subcircuit's own devices, ports left out, in lower case."""
+    joined = re.sub(r"\n\+", " ", cells_text)
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends\b", joined, re.I | re.M | re.S)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    ports = {port.lower() for port in found.group(1).split() if "=" not in port}
+    terminals = {"m": 4, "c": 2, "r": 3}
+    nets = {}
+    for line in found.group(2).splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].lower().startswith("x") or len(tokens[0]) < 2:
+            continue
+        count = terminals.get(tokens[0][1].lower())
+        if count is None:
+            raise ValueError(f"{name}: no terminal count for device {tokens[0]}")
+        nets.update(dict.fromkeys(token.lower() for token in tokens[1:1 + count]))
+    inner = [net for net in nets if net not in ports and net not in ("0", "gnd")]
+    if not inner:
+        raise ValueError(f"{name} has no nets of its own")
+    return inner
+
+
+def dtc_state(setup):
+    """The DTC, its bias and its load on REFD with the reference running at code 0 for
+    STATE_CYCLES cycles. Returns (t, {net: volts}, last REF edge) for the DTC's own nets."""
+    nets = cell_nets(Path(setup.netlist).read_text(), "dtc")
+    loads = [line for line in (ROOT / "spice/regstrobe.spice").read_text().splitlines()
+             if line.lower().startswith("cw_") and line.split()[1].lower() in ("refd", "ibdtc")]
+    last = STATE_FIRST + (STATE_CYCLES - 1) * T_REF
+    stop = last + T_REF - 1e-9
+    body = [reference_source(STATE_FIRST)(last + T_REF / 2), "rref refsrc ref 200",
+            "xbias hi ibcp ibldo ibdtc vdd 0 bias",
+            f"xdtc ref refd {levels(bits(0, 7))} {levels(bits(DTC_LOAD_CODE, 4))} ibdtc vdd 0 dtc",
+            "xpfd refd fb up upb dn dnb phase_ok vdd 0 pfd", "vfb fb 0 0",
+            *(line.replace("VSS", "0") for line in loads)]
+    save = ["v(ref)", *(f"v(xdtc.{net})" for net in nets)]
+    text = deck(setup, "dtc state", body, f".tran 10p {stop:.9g} 0 {STATE_STEP:.3g}", save=save,
+                write=("dtc_state.txt", *save))
+    simulate(setup, "dtc_state", text)
+    t, values = waves.read_wrdata(setup.folder / "dtc_state.txt", ["ref", *nets])
+    return t, values, last
+
+
+def dtc_snapshot(state, first):
+    """.ic lines that start the top's DTC where the state run stood with the reference low and its
+    next rise first later. A first longer than the low half of a period starts just after the
+    fall, so that cycle's period is long by the difference."""
+    t, values, last = state
+    at = last + max(T_REF - first, T_REF / 2 + STATE_AFTER_FALL)
+    if not t[0] < at < t[-1]:
+        raise ValueError(f"the DTC state run holds no time {at:g} s")
+    if np.interp(at, t, values["ref"]) > 0.05:
+        raise ValueError(f"the reference is not low at {at:g} s in the DTC state run")
+    return [f".ic v(xtop.xdtc.{net})={np.interp(at, t, volts):.6g}" for net, volts in values.items() if net != "ref"]
+
+
 def starting_guess(top_nodes, ring_nodes):
     """Node set for the transistor top's operating point: the top's nodes with the stand-ins, and
     the ring, buffer and divider nodes from their own operating point. Without it the solver
@@ -466,6 +536,14 @@ def shared_calibration(setup):
     """Calibration voltages, band search and trim at N = 16 as the logic does them, from this
     corner's ring and pump runs; the presets, the measured gains and the stand-in fit."""
     started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        state = pool.submit(dtc_state, setup)
+        result = _calibrate(setup, started)
+        result.dtc = state.result()
+    return result
+
+
+def _calibrate(setup, started):
     vcal = calibration_voltages(setup)
     vcall, vcalm, vcalh = vcal
 
@@ -484,7 +562,7 @@ def shared_calibration(setup):
     kvco = (ring_frequency(setup, band, vreg + KVCO_SPAN) - ring_frequency(setup, band, vreg - KVCO_SPAN)) / (2 * KVCO_SPAN)
     lock = ring_run(setup, band, vreg, lock=True)
     law, law_lock, residual = fit_oscillator(setup, band, vreg)
-    stand_in = {**law, **stand_in_timing(lock)}
+    stand_in = {**law, **stand_in_timing(lock), "div_i_count": 0}
     check = stand_in_check(setup, stand_in, law_lock)
 
     result = Calibration(vcal, band, trim, range_bit, counts, frequencies, vreg, vreg, kvco, 0.0,
@@ -540,9 +618,10 @@ def _ref_pwl(start, shifts, stop):
     return "vsrc refsrc 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_body(calibration, source, stop, transistors, pilot, vctrl=None, release=RELEASE):
+def loop_body(calibration, source, stop, transistors, pilot, vctrl=None, release=RELEASE, first=None):
     """The top with the reference, loads, sense source and presets. In a pilot the pump's output
-    goes into a source at the preset, so the run shows where FB falls without the loop acting."""
+    goes into a source at the preset, so the run shows where FB falls without the loop acting.
+    With first, the reference's first rise, the DTC starts from its state run."""
     if vctrl is None:
         vctrl = calibration.vctrl if transistors else calibration.stand_in_vctrl
     body = [source(stop), "rref refsrc ref 200", f"cload clk_out 0 {CLOCK_LOAD:.4g}",
@@ -560,19 +639,24 @@ def loop_body(calibration, source, stop, transistors, pilot, vctrl=None, release
         # and masks FB until the first reference edge.
         start = calibration.ring_current_a - calibration.start_current_a
         body += [f"ikick 0 osc {KICK}", f"istart vreg 0 pwl(0 {start:.6g} {HANDOVER:.3g} 0)"]
-        body += [f".nodeset v({name})={volts:.6g}" for name, volts in calibration.nodesets.items()]
-    body.append(f".ic v(vctrl)={vctrl:.6f}")
+        body += [f".nodeset v({name})={volts:.6g}" for name, volts in calibration.nodesets.items()
+                 if first is None or not name.startswith("xtop.xdtc.")]
+    if first is not None:
+        body += dtc_snapshot(calibration.dtc, first)
+    # the sense source is 0 V, and an initial condition on one side alone leaves the
+    # operating point unsolved in the kit's compatibility mode
+    body.append(f".ic v(vctrl)={vctrl:.6f}" + ("" if pilot else f" v({SENSE})={vctrl:.6f}"))
     return body
 
 
-def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path, release=RELEASE):
+def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path, release=RELEASE, first=None):
     if transistors:
         save = ["v(refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)", "i(vsense)"]
         analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {MAX_STEP:.3g}", CHARGE_OPTIONS, None
     else:
         save = ["v(refd)", "v(fb)", "v(vctrl)", "v(osc)"]
         analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:.3g}", "", calibration.stand_in
-    body = loop_body(calibration, source, stop, transistors, pilot, release=release)
+    body = loop_body(calibration, source, stop, transistors, pilot, release=release, first=first)
     return deck(setup, f"{name}, closed loop", body, analysis, save=save, write=(f"{name}.txt", *save),
                 options=options, stand_ins=stand_ins, top_path=top_path)
 
@@ -608,27 +692,32 @@ def run_parallel(setup, jobs):
 def run_loop(setup, calibration):
     """Both settling runs and both transistor runs, after one pilot of each kind."""
     top_path = write_top(setup)
-    first = 0.5 * T_REF
+    first = PILOT_FIRST
     run_parallel(setup, [
         ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
-                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first - UNMASK)),
+                                     first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first - UNMASK,
+                                     first)),
         ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
-                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path)),
+                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path, first=first)),
     ])
     timing = pilot_timing(setup)
 
     correction = preset_correction(timing, calibration.kvco_hz_per_v)
     transistors = replace(calibration, vctrl=calibration.vctrl + correction)
+    start, delay, fb = timing["settling"]
+    start, count = settling_fold(start)
+    timing["settling"] = (start, delay, fb)
+    settling = replace(calibration, stand_in={**calibration.stand_in, "div_i_count": count})
 
-    run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else calibration, name, source, stop,
-                                          transistor, False, top_path, release))
-                         for name, (source, stop, transistor, release) in loop_runs(timing).items()])
+    run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else settling, name, reference_source(first, shifts),
+                                          stop, transistor, False, top_path, release, first))
+                         for name, (first, shifts, stop, transistor, release) in loop_runs(timing).items()])
     try:
         result = loop_figures(setup, timing)
     except LoopFailure as failure:
-        failure.result.figures["transistor_preset_correction_mv"] = correction * 1e3
+        failure.result.figures.update(transistor_preset_correction_mv=correction * 1e3, settling_divider_count=count)
         raise
-    result.figures["transistor_preset_correction_mv"] = correction * 1e3
+    result.figures.update(transistor_preset_correction_mv=correction * 1e3, settling_divider_count=count)
     return result
 
 
@@ -639,7 +728,7 @@ def pilot_timing(setup):
         t, values = read_loop(setup, f"{name}_pilot", transistors)
         refd = measure.crossings(t, values["refd"], setup.vdd / 2)
         fb = measure.crossings(t, values["fb"], setup.vdd / 2)
-        timing[name] = placement(refd, fb, 0.5 * T_REF, align) + (fb,)
+        timing[name] = placement(refd, fb, PILOT_FIRST, align) + (fb,)
     return timing
 
 
@@ -654,17 +743,29 @@ def preset_correction(timing, kvco):
     return (F_TARGET - ratio * F_TARGET) / kvco
 
 
+def settling_fold(start):
+    """(first rise, count) that keep the settling runs' alignment with the stand-in divider's count
+    started that many oscillator cycles later, the first rise inside the settling window."""
+    clock = 1 / F_TARGET
+    for count in range(N):
+        first = (start - count * clock - SETTLING_FIRST_LOW) % T_REF + SETTLING_FIRST_LOW
+        if first <= SETTLING_FIRST_HIGH:
+            return first, count
+    raise ValueError(f"no divider count puts the settling runs' first rise between {SETTLING_FIRST_LOW:g} "
+                     f"and {SETTLING_FIRST_HIGH:g} s")
+
+
 def loop_runs(timing):
     settling_start = timing["settling"][0]
     transistor_start, transistor_delay, _ = timing["transistor"]
     transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
     return {
-        "settling_step": (reference_source(settling_start, [(STEP_CYCLE, -STEP)]),
-                          settling_start + STEP_CYCLE * T_REF + SETTLE, False, settling_start - UNMASK),
-        "settling_lead": (reference_source(settling_start + FB_LEAD), settling_start + SETTLING_ALIGN * T_REF + SETTLE,
-                          False, settling_start - UNMASK),
-        "transistor_ahead": (reference_source(transistor_start - TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
-        "transistor_behind": (reference_source(transistor_start + TRANSISTOR_OFFSET), transistor_stop, True, RELEASE),
+        "settling_step": (settling_start, [(STEP_CYCLE, -STEP)], settling_start + STEP_CYCLE * T_REF + SETTLE, False,
+                          settling_start - UNMASK),
+        "settling_lead": (settling_start + FB_LEAD, [], settling_start + SETTLING_ALIGN * T_REF + SETTLE, False,
+                          settling_start - UNMASK),
+        "transistor_ahead": (transistor_start - TRANSISTOR_OFFSET, [], transistor_stop, True, RELEASE),
+        "transistor_behind": (transistor_start + TRANSISTOR_OFFSET, [], transistor_stop, True, RELEASE),
     }
 
 

@@ -265,3 +265,70 @@ def test_stand_in_timing():
     assert timing["fb_rise_delay"] + timing["fb_rise_time"] / 2 == pytest.approx(400e-12)
     assert (1.25e-9 + timing["fb_fall_delay"] + timing["fb_fall_time"] / 2
             - timing["fb_rise_delay"] - timing["fb_rise_time"] / 2) == pytest.approx(1.30e-9)
+
+
+# DTC start
+
+DTC_CELL = """.subckt dtc IN OUT VDD VSS
+XMa mid IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XMb OUT mid VDD
++ VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+XCa mid VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XRa VDD tap VSS sky130_fd_pr__res_high_po_0p35 L=4
+.ends dtc
+.subckt other A B
+XMc inner A B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends other
+"""
+
+
+def test_cell_nets_keep_only_the_cells_own_nets():
+    assert loopbench.cell_nets(DTC_CELL, "dtc") == ["mid", "tap"]
+
+
+def test_cell_nets_refuse_a_missing_cell_or_an_unknown_device():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        loopbench.cell_nets(DTC_CELL, "pump")
+    with pytest.raises(ValueError, match="terminal count"):
+        loopbench.cell_nets(DTC_CELL.replace("XCa", "XQa"), "dtc")
+
+
+def state_record(last=470e-9):
+    t = np.linspace(0, last + PERIOD - 1e-9, 4001)
+    phase = (t - loopbench.STATE_FIRST) % PERIOD
+    ref = np.where(phase < PERIOD / 2, 1.8, 0.0)
+    return t, {"ref": ref, "gate": t * 1e6, "held": 0.6 + 0 * t}, last
+
+
+def test_dtc_snapshot_keeps_the_period_when_the_reference_starts_early():
+    t, values, last = state = state_record()
+    lines = loopbench.dtc_snapshot(state, 5e-9)
+    assert ".ic v(xtop.xdtc.held)=0.6" in lines
+    gate = float(next(line for line in lines if "gate" in line).split("=")[1])
+    assert gate == pytest.approx((last + PERIOD - 5e-9) * 1e6, rel=1e-4)
+
+
+def test_dtc_snapshot_starts_after_the_fall_when_the_reference_starts_late():
+    _, _, last = state = state_record()
+    lines = loopbench.dtc_snapshot(state, 18e-9)
+    gate = float(next(line for line in lines if "gate" in line).split("=")[1])
+    assert gate == pytest.approx((last + PERIOD / 2 + loopbench.STATE_AFTER_FALL) * 1e6, rel=1e-4)
+
+
+def test_dtc_snapshot_refuses_a_high_reference_or_a_short_record():
+    t, values, last = state_record()
+    with pytest.raises(ValueError, match="not low"):
+        loopbench.dtc_snapshot((t, {**values, "ref": 1.8 + 0 * t}, last), 5e-9)
+    with pytest.raises(ValueError, match="no time"):
+        loopbench.dtc_snapshot((t[:2000], {name: v[:2000] for name, v in values.items()}, last), 5e-9)
+
+
+def test_settling_fold_moves_the_first_rise_by_whole_clock_cycles():
+    clock = 1 / loopbench.F_TARGET
+    first, count = loopbench.settling_fold(20.5e-9)
+    assert loopbench.SETTLING_FIRST_LOW <= first <= loopbench.SETTLING_FIRST_HIGH
+    assert ((20.5e-9 - first) / clock) % loopbench.N == pytest.approx(count % loopbench.N)
+    assert count == 11 and first == pytest.approx(20.5e-9 - 11 * clock)
+    assert loopbench.settling_fold(5e-9) == (pytest.approx(5e-9), 0)
+    later, count = loopbench.settling_fold(9e-9)
+    assert count == 2 and later == pytest.approx(9e-9 - 2 * clock)
