@@ -59,7 +59,8 @@ matched output paths. Its later netlist, whose operating point is the idle state
 the bench resets it with a joint edge at 0.5 ns and reads the zero-phase charge in the next cycle.
 Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
 
-A mismatch sample takes about 50 s alone on one thread. Removing or adding devices reorders the
+A mismatch sample runs only the two charge runs and takes about 46 s of CPU alone on one thread
+(100 s while it ran the whole deck, see the note on the pump bench's run time). Removing or adding devices reorders the
 random draws of every sample, so the sigma moves by about 10% from one netlist to the next.
 With the earlier phase detector, before its output paths were matched, the sigma at tt_1v80_27
 was 9.38 ps over 30 samples. In both runs each sample sets its trims from its own VCALM, whose
