@@ -31,7 +31,7 @@ SOURCE_OHMS = 200
 STOP_DELAYS = 56e-9
 # the wires and the resistor's own capacitance bend the impedance above some 30 MHz, far past the loop
 FILTER_BAND = (3e4, 3e7)
-DTC_CYCLES = 60
+DTC_CYCLES = 34
 DTC_SETTLED_CYCLES = 10
 DTC_SETTLED_SPREAD = 10e-12
 DTC_PATH_TOLERANCE = 25e-12
@@ -415,9 +415,10 @@ class Bench:
         return {"divider_delay_s": divider, "pump_delay_s": float(np.mean(lags)), "pump_lags_s": lags,
                 "on_time_s": float(on_time)}
 
-    def reference_path(self, start, step_cycle, step_s, cycles=DTC_CYCLES):
-        """REF to REFD delay of every reference cycle, the DTC at the loop's codes and started from
-        its operating point with the bias, REF as the settling run drives it, the PFD as its load."""
+    def reference_path(self, start, step_cycle, step_s, initial=(), cycles=DTC_CYCLES):
+        """REF to REFD delay of every reference cycle, the DTC at the loop's codes with the bias, REF
+        as the settling run drives it, the PFD as its load. initial holds the .ic lines of the
+        DTC's nets, as instance xdtc, that the settling run starts from."""
         from . import loopbench
 
         period = 1 / F_REF
@@ -426,8 +427,8 @@ class Bench:
                 f"xdtc ref refd {levels(bits(0, 7))} {levels(bits(loopbench.DTC_LOAD_CODE, 4))} ibdtc vdd 0 dtc",
                 "cwrefd refd 0 8f", "xpfd refd 0 up upb dn dnb ok vdd 0 pfd",
                 loopbench.reference_source(start, [(step_cycle, -step_s)])(stop), "rref refsrc ref 200",
-                f".options trtol={DTC_TRTOL}", ".save v(refd)", f".tran 10p {stop:.9g} 0 {DTC_MAX_STEP:.3g}"]
-        self.run("reference_path", deck(self.setup, "dtc delay from its operating point", body,
+                *initial, f".options trtol={DTC_TRTOL}", ".save v(refd)", f".tran 10p {stop:.9g} 0 {DTC_MAX_STEP:.3g}"]
+        self.run("reference_path", deck(self.setup, "dtc delay through the settling run's step", body,
                                         ["run", "wrdata model_reference_path.txt v(refd)"]))
         t, values = waves.read_wrdata(self.folder / "model_reference_path.txt", ["refd"])
         index = np.arange(cycles)
@@ -619,13 +620,16 @@ def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0
     return times, errors, settle
 
 
-def reference_moves(bench):
+def reference_moves(bench, shared):
     """How far the DTC moves REFD at each REF edge of the settling run from the edge that the run
-    starts locked on, from a run of the DTC alone from its operating point."""
+    starts locked on, from a run of the DTC alone started as the settling run starts it. The DTC
+    starts settled with the reference periodic, so the run's own first rise is not needed."""
     from . import loopbench
 
     align, step_cycle = loopbench.SETTLING_ALIGN, loopbench.STEP_CYCLE
-    delays = bench.reference_path(0.5 / F_REF, step_cycle, loopbench.STEP)
+    first = loopbench.PILOT_FIRST
+    initial = [line.replace("xtop.xdtc.", "xdtc.") for line in loopbench.dtc_snapshot(shared.dtc, first)]
+    delays = bench.reference_path(first, step_cycle, loopbench.STEP, initial)
     bench.report({"dtc_locked_delay_ps": delays[align] * 1e12, "dtc_step_delay_ps": delays[step_cycle] * 1e12,
                   "dtc_settled_delay_ps": delays[-1] * 1e12,
                   "dtc_move_after_step_ps": (delays[-1] - delays[step_cycle]) * 1e12})
@@ -685,7 +689,7 @@ def run_loop_bench(setup, temperature):
         try:
             p = shared_model(bench, shared)
             step_figures(bench, p, "model_fixed_path")
-            moves = reference_moves(bench)
+            moves = reference_moves(bench, shared)
         finally:
             try:
                 result = future.result()

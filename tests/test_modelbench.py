@@ -173,7 +173,7 @@ def fake_loop(monkeypatch, tmp_path, failure=False, path_error=5e-12):
     monkeypatch.setattr(loopbench, "shared_calibration", lambda setup: SimpleNamespace(figures={"band": 7}))
     monkeypatch.setattr(loopbench, "run_loop", run_loop)
     monkeypatch.setattr(modelbench, "shared_model", lambda bench, shared: "loop")
-    monkeypatch.setattr(modelbench, "reference_moves", lambda bench: np.zeros(3))
+    monkeypatch.setattr(modelbench, "reference_moves", lambda bench, shared: np.zeros(3))
     steps = []
 
     def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
@@ -268,9 +268,10 @@ def test_reference_path_reads_each_cycle_of_its_run(monkeypatch, tmp_path):
         return ""
 
     monkeypatch.setattr(bench, "run", run)
-    found = bench.reference_path(start, step_cycle, step, cycles)
+    found = bench.reference_path(start, step_cycle, step, [".ic v(xdtc.gate)=0.61"], cycles)
     assert np.allclose(found, delays, rtol=0, atol=1e-15)
     assert "xdtc ref refd 0 0 0 0 0 0 0" in decks[0] and "trtol=0.1" in decks[0]
+    assert ".ic v(xdtc.gate)=0.61" in decks[0]
     assert loopbench.reference_source(start, [(step_cycle, -step)])(start + 2 * period).split()[0] in decks[0]
 
 
@@ -281,8 +282,16 @@ def test_reference_moves_count_from_the_locked_cycle(monkeypatch, tmp_path, caps
 
     delays = np.r_[0.98, 0.54, 0.55, 0.56, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.3, np.full(20, 1.48)] * 1e-9
     bench = modelbench.Bench(SimpleNamespace(folder=tmp_path, vdd=1.8), 27)
-    monkeypatch.setattr(bench, "reference_path", lambda start, step_cycle, step_s: delays)
-    moves = modelbench.reference_moves(bench)
+    started = []
+
+    def reference_path(start, step_cycle, step_s, initial):
+        started.append((start, initial))
+        return delays
+
+    monkeypatch.setattr(bench, "reference_path", reference_path)
+    monkeypatch.setattr(loopbench, "dtc_snapshot", lambda state, first: [".ic v(xtop.xdtc.gate)=0.61"])
+    moves = modelbench.reference_moves(bench, SimpleNamespace(dtc=None))
+    assert started == [(loopbench.PILOT_FIRST, [".ic v(xdtc.gate)=0.61"])]
     assert moves[loopbench.SETTLING_ALIGN] == 0
     assert moves[-1] == pytest.approx(delays[-1] - delays[loopbench.SETTLING_ALIGN])
     printed = capsys.readouterr().out
