@@ -52,6 +52,9 @@ STATE_CYCLES = 24
 STATE_STEP = 200e-12
 STATE_AFTER_FALL = 0.5e-9
 PILOT_FIRST = T_REF / 2 - 0.5e-9
+# the transistor divider's first FB comes about 20 ns after its reset, later at ss, and the
+# pilot's frequency needs the two periods after it
+PILOT_TAIL = 4e-9
 # the settling runs' first rise, lead run included, falls where the reference has been low for
 # less than half a period, moved there by starting the stand-in divider's count later
 SETTLING_FIRST_LOW = 2e-9
@@ -606,6 +609,8 @@ def reference_source(start, shifts=()):
 
 
 def _ref_pwl(start, shifts, stop):
+    if not (np.isfinite(start) and np.isfinite(stop) and all(np.isfinite(shift) for _, shift in shifts)):
+        raise ValueError(f"reference source from {start:g} to {stop:g} s is not finite")
     points = ["0 0"]
     cycle = 0
     while True:
@@ -698,7 +703,8 @@ def run_loop(setup, calibration):
                                      first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first - UNMASK,
                                      first)),
         ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
-                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF, True, True, top_path, first=first)),
+                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF + PILOT_TAIL, True, True, top_path,
+                                       first=first)),
     ])
     timing = pilot_timing(setup)
 
@@ -737,6 +743,8 @@ def preset_correction(timing, kvco):
     transistor preset is moved by the pilot's own FB frequency, and the reference start with FB's
     edges. Returns the change of VCTRL; the timing is updated in place."""
     start, delay, fb = timing["transistor"]
+    if fb.size < 3:
+        raise ValueError(f"the transistor pilot gave {fb.size} FB edges, three needed for its frequency")
     ratio = N / F_TARGET / float(np.mean(np.diff(fb[1:])))
     aligned = fb[np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))]
     timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)

@@ -332,3 +332,17 @@ def test_settling_fold_moves_the_first_rise_by_whole_clock_cycles():
     assert loopbench.settling_fold(5e-9) == (pytest.approx(5e-9), 0)
     later, count = loopbench.settling_fold(9e-9)
     assert count == 2 and later == pytest.approx(9e-9 - 2 * clock)
+
+
+def test_reference_source_refuses_a_stop_that_is_not_finite():
+    with pytest.raises(ValueError, match="not finite"):
+        loopbench.reference_source(5e-9)(float("nan"))
+
+
+def test_preset_correction_needs_three_fb_edges():
+    timing = {"transistor": (18e-9, 1e-9, np.array([20.5e-9, 40.5e-9]))}
+    with pytest.raises(ValueError, match="2 FB edges"):
+        loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
+    timing = {"transistor": (18e-9, 1e-9, np.array([20.5e-9, 40.5e-9, 60.5e-9 - 20e-12]))}
+    correction = loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
+    assert correction == pytest.approx((1 - 20e-9 / 19.98e-9) / 2.8, rel=1e-6)
