@@ -50,15 +50,17 @@ CHARGE_OPTIONS = "chgtol=1e-16 trtol=3"
 STATE_FIRST = T_REF / 2
 STATE_CYCLES = 24
 STATE_STEP = 200e-12
-STATE_AFTER_FALL = 0.5e-9
-PILOT_FIRST = T_REF / 2 - 0.5e-9
+STATE_AFTER_FALL = 3e-9
+STATE_AFTER_RISE = 0.8e-9
+PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
+PILOT_FIRST = T_REF / 2 - STATE_AFTER_FALL
 # the transistor divider's first FB comes about 20 ns after its reset, later at ss, and the
 # pilot's frequency needs the two periods after it
 PILOT_TAIL = 4e-9
 # the settling runs' first rise, lead run included, falls where the reference has been low for
 # less than half a period, moved there by starting the stand-in divider's count later
 SETTLING_FIRST_LOW = 2e-9
-SETTLING_FIRST_HIGH = T_REF / 2 - 0.5e-9 - FB_LEAD
+SETTLING_FIRST_HIGH = T_REF / 2 - STATE_AFTER_FALL - FB_LEAD
 
 # calibration runs
 RING_SETTLE = 15e-9
@@ -390,16 +392,15 @@ def cell_nets(cells_text, name):
     if not found:
         raise ValueError(f"no subcircuit {name} in the netlist")
     ports = {port.lower() for port in found.group(1).split() if "=" not in port}
-    terminals = {"m": 4, "c": 2, "r": 3}
     nets = {}
     for line in found.group(2).splitlines():
-        tokens = line.split()
-        if not tokens or not tokens[0].lower().startswith("x") or len(tokens[0]) < 2:
+        tokens = line.split("$")[0].split()
+        if not tokens or not tokens[0].lower().startswith("x"):
             continue
-        count = terminals.get(tokens[0][1].lower())
-        if count is None:
-            raise ValueError(f"{name}: no terminal count for device {tokens[0]}")
-        nets.update(dict.fromkeys(token.lower() for token in tokens[1:1 + count]))
+        kit = [index for index, token in enumerate(tokens) if token.lower().startswith("sky130_fd_pr__")]
+        if not kit:
+            raise ValueError(f"{name}: device {tokens[0]} is no kit device")
+        nets.update(dict.fromkeys(token.lower() for token in tokens[1:kit[0]]))
     inner = [net for net in nets if net not in ports and net not in ("0", "gnd")]
     if not inner:
         raise ValueError(f"{name} has no nets of its own")
@@ -407,9 +408,11 @@ def cell_nets(cells_text, name):
 
 
 def dtc_state(setup):
-    """The DTC, its bias and its load on REFD with the reference running at code 0 for
-    STATE_CYCLES cycles. Returns (t, {net: volts}, last REF edge) for the DTC's own nets."""
-    nets = cell_nets(Path(setup.netlist).read_text(), "dtc")
+    """The DTC, its bias, the PFD and the top's wire loads on REFD with the reference running at
+    code 0 for STATE_CYCLES cycles, FB a copy of REFD so the PFD resets as in lock. Returns
+    (t, {net: volts}, last REF rise); the DTC's own nets go by name, the PFD's as pfd.NAME."""
+    cells = Path(setup.netlist).read_text()
+    dtc, pfd = cell_nets(cells, "dtc"), cell_nets(cells, "pfd") + list(PFD_OUTPUTS)
     loads = [line for line in (ROOT / "spice/regstrobe.spice").read_text().splitlines()
              if line.lower().startswith("cw_") and line.split()[1].lower() in ("refd", "ibdtc")]
     last = STATE_FIRST + (STATE_CYCLES - 1) * T_REF
@@ -417,27 +420,53 @@ def dtc_state(setup):
     body = [reference_source(STATE_FIRST)(last + T_REF / 2), "rref refsrc ref 200",
             "xbias hi ibcp ibldo ibdtc vdd 0 bias",
             f"xdtc ref refd {levels(bits(0, 7))} {levels(bits(DTC_LOAD_CODE, 4))} ibdtc vdd 0 dtc",
-            "xpfd refd fb up upb dn dnb phase_ok vdd 0 pfd", "vfb fb 0 0",
+            "xpfd refd fb up upb dn dnb phase_ok vdd 0 pfd", "bfb fb 0 v = v(refd)",
             *(line.replace("VSS", "0") for line in loads)]
-    save = ["v(ref)", *(f"v(xdtc.{net})" for net in nets)]
+    save = ["v(ref)", "v(refd)", *(f"v(xdtc.{net})" for net in dtc),
+            *(f"v({net})" if net in PFD_OUTPUTS else f"v(xpfd.{net})" for net in pfd)]
     text = deck(setup, "dtc state", body, f".tran 10p {stop:.9g} 0 {STATE_STEP:.3g}", save=save,
                 write=("dtc_state.txt", *save))
     simulate(setup, "dtc_state", text)
-    t, values = waves.read_wrdata(setup.folder / "dtc_state.txt", ["ref", *nets])
+    t, values = waves.read_wrdata(setup.folder / "dtc_state.txt", ["ref", "refd", *dtc, *(f"pfd.{net}" for net in pfd)])
     return t, values, last
 
 
+def starts_high(first):
+    """Whether a run whose reference first rises at first starts with it high: the reference ran
+    before the run, and its last rise before the run is less than half a period before it."""
+    return first > T_REF / 2 + 0.2e-9
+
+
 def dtc_snapshot(state, first):
-    """.ic lines that start the top's DTC where the state run stood with the reference low and its
-    next rise first later. A first longer than the low half of a period starts just after the
-    fall, so that cycle's period is long by the difference."""
+    """.ic lines that start the top's DTC and PFD where the state run stood for a run whose
+    reference first rises at first, so the DTC sees one period from its last rise in the state run
+    to that rise. A run that starts with the reference low starts where REFD is low and the DTC
+    quiet; one that starts high starts after REFD and FB have risen and the PFD has reset, and when
+    that is later than the period allows, the DTC's first period is long by the difference."""
     t, values, last = state
-    at = last + max(T_REF - first, T_REF / 2 + STATE_AFTER_FALL)
+    high = starts_high(first)
+    if high:
+        rises = measure.crossings(t, values["refd"], 0.5 * values["ref"].max())
+        delay = rises[(rises > last) & (rises < last + T_REF / 2)]
+        if delay.size != 1:
+            raise ValueError(f"the DTC state run has {delay.size} REFD rises after its last REF rise")
+        at = last + max(T_REF - first, delay[0] - last + STATE_AFTER_RISE)
+    else:
+        at = last + max(T_REF - first, T_REF / 2 + STATE_AFTER_FALL)
     if not t[0] < at < t[-1]:
-        raise ValueError(f"the DTC state run holds no time {at:g} s")
-    if np.interp(at, t, values["ref"]) > 0.05:
-        raise ValueError(f"the reference is not low at {at:g} s in the DTC state run")
-    return [f".ic v(xtop.xdtc.{net})={np.interp(at, t, volts):.6g}" for net, volts in values.items() if net != "ref"]
+        raise ValueError(f"the DTC state run holds no state for a first rise at {first:g} s")
+    level = 0.5 * values["ref"].max()
+    for name, wanted in (("ref", high), ("refd", high), ("pfd.up", False), ("pfd.dn", False)):
+        if (np.interp(at, t, values[name]) > level) != wanted:
+            raise ValueError(f"{name} is not {'high' if wanted else 'low'} at {at:g} s in the DTC state run")
+    lines = []
+    for net, volts in values.items():
+        if net in ("ref", "refd"):
+            continue
+        name = net[4:] if net.startswith("pfd.") else net
+        place = f"xtop.{name}" if name in PFD_OUTPUTS else f"xtop.xpfd.{name}" if net.startswith("pfd.") else f"xtop.xdtc.{net}"
+        lines.append(f".ic v({place})={np.interp(at, t, volts):.6g}")
+    return lines
 
 
 def starting_guess(top_nodes, ring_nodes):
@@ -602,16 +631,18 @@ def _calibrate(setup, started):
 
 # closed-loop runs
 
-def reference_source(start, shifts=()):
+def reference_source(start, shifts=(), running=False):
     """REF as a piecewise-linear source from start, each (cycle, shift) moving that cycle and every
-    later one by shift. The edges are 100 ps, as in the earlier pulse source."""
-    return lambda stop: _ref_pwl(start, shifts, stop)
+    later one by shift. The edges are 100 ps, as in the earlier pulse source. A running reference
+    that starts_high starts high and falls half a period before start."""
+    return lambda stop: _ref_pwl(start, shifts, stop, running and starts_high(start))
 
 
-def _ref_pwl(start, shifts, stop):
+def _ref_pwl(start, shifts, stop, high=False):
     if not (np.isfinite(start) and np.isfinite(stop) and all(np.isfinite(shift) for _, shift in shifts)):
         raise ValueError(f"reference source from {start:g} to {stop:g} s is not finite")
-    points = ["0 0"]
+    fall = start - T_REF / 2
+    points = [f"0 {{vdd}} {fall - 100e-12:.12g} {{vdd}} {fall:.12g} 0"] if high else ["0 0"]
     cycle = 0
     while True:
         edge = start + cycle * T_REF + sum(shift for first, shift in shifts if cycle >= first)
@@ -715,7 +746,7 @@ def run_loop(setup, calibration):
     timing["settling"] = (start, delay, fb)
     settling = replace(calibration, stand_in={**calibration.stand_in, "div_i_count": count})
 
-    run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else settling, name, reference_source(first, shifts),
+    run_parallel(setup, [(name, loop_deck(setup, transistors if transistor else settling, name, reference_source(first, shifts, running=True),
                                           stop, transistor, False, top_path, release, first))
                          for name, (first, shifts, stop, transistor, release) in loop_runs(timing).items()])
     try:

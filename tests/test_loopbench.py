@@ -289,38 +289,63 @@ def test_cell_nets_keep_only_the_cells_own_nets():
 def test_cell_nets_refuse_a_missing_cell_or_an_unknown_device():
     with pytest.raises(ValueError, match="no subcircuit"):
         loopbench.cell_nets(DTC_CELL, "pump")
-    with pytest.raises(ValueError, match="terminal count"):
-        loopbench.cell_nets(DTC_CELL.replace("XCa", "XQa"), "dtc")
+    with pytest.raises(ValueError, match="no kit device"):
+        loopbench.cell_nets(DTC_CELL.replace("sky130_fd_pr__cap_mim_m3_1", "capacitor"), "dtc")
 
 
-def state_record(last=470e-9):
-    t = np.linspace(0, last + PERIOD - 1e-9, 4001)
+def state_record(last=470e-9, delay=1.4e-9):
+    t = np.linspace(0, last + PERIOD - 1e-9, 40001)
     phase = (t - loopbench.STATE_FIRST) % PERIOD
     ref = np.where(phase < PERIOD / 2, 1.8, 0.0)
-    return t, {"ref": ref, "gate": t * 1e6, "held": 0.6 + 0 * t}, last
+    refd = np.where((phase > delay) & (phase < PERIOD / 2 + 1e-9), 1.8, 0.0)
+    values = {"ref": ref, "refd": refd, "gate": t * 1e6, "held": 0.6 + 0 * t, "pfd.up": 0 * t, "pfd.dn": 0 * t,
+              "pfd.upb": 1.8 + 0 * t, "pfd.u_in": 1.8 + 0 * t}
+    return t, values, last
 
 
-def test_dtc_snapshot_keeps_the_period_when_the_reference_starts_early():
-    t, values, last = state = state_record()
+def ic_value(lines, net):
+    return float(next(line for line in lines if f"({net})" in line).split("=")[1])
+
+
+def test_dtc_snapshot_keeps_the_period_when_the_reference_starts_low():
+    _, _, last = state = state_record()
     lines = loopbench.dtc_snapshot(state, 5e-9)
     assert ".ic v(xtop.xdtc.held)=0.6" in lines
-    gate = float(next(line for line in lines if "gate" in line).split("=")[1])
-    assert gate == pytest.approx((last + PERIOD - 5e-9) * 1e6, rel=1e-4)
+    assert ic_value(lines, "xtop.xdtc.gate") == pytest.approx((last + PERIOD - 5e-9) * 1e6, rel=1e-4)
+    assert ic_value(lines, "xtop.upb") == pytest.approx(1.8) and ic_value(lines, "xtop.xpfd.u_in") == pytest.approx(1.8)
+    assert not any("refd" in line or "(ref)" in line for line in lines)
 
 
-def test_dtc_snapshot_starts_after_the_fall_when_the_reference_starts_late():
+def test_dtc_snapshot_keeps_the_period_when_the_reference_starts_high():
     _, _, last = state = state_record()
-    lines = loopbench.dtc_snapshot(state, 18e-9)
-    gate = float(next(line for line in lines if "gate" in line).split("=")[1])
-    assert gate == pytest.approx((last + PERIOD / 2 + loopbench.STATE_AFTER_FALL) * 1e6, rel=1e-4)
+    assert loopbench.starts_high(18e-9) and not loopbench.starts_high(5e-9)
+    lines = loopbench.dtc_snapshot(state, 17.5e-9)
+    assert ic_value(lines, "xtop.xdtc.gate") == pytest.approx((last + PERIOD - 17.5e-9) * 1e6, rel=1e-4)
 
 
-def test_dtc_snapshot_refuses_a_high_reference_or_a_short_record():
+def test_dtc_snapshot_waits_for_refd_and_the_pfd_when_the_rise_is_late():
+    _, _, last = state = state_record()
+    lines = loopbench.dtc_snapshot(state, 19.5e-9)
+    # REFD rises 1.4 ns after the last REF rise, and the PFD needs its reset after that
+    wanted = last + 1.4e-9 + loopbench.STATE_AFTER_RISE
+    assert ic_value(lines, "xtop.xdtc.gate") == pytest.approx(wanted * 1e6, abs=2e-3)
+
+
+def test_dtc_snapshot_refuses_a_pfd_left_on_or_a_short_record():
     t, values, last = state_record()
-    with pytest.raises(ValueError, match="not low"):
-        loopbench.dtc_snapshot((t, {**values, "ref": 1.8 + 0 * t}, last), 5e-9)
-    with pytest.raises(ValueError, match="no time"):
-        loopbench.dtc_snapshot((t[:2000], {name: v[:2000] for name, v in values.items()}, last), 5e-9)
+    with pytest.raises(ValueError, match="pfd.up is not low"):
+        loopbench.dtc_snapshot((t, {**values, "pfd.up": 1.8 + 0 * t}, last), 5e-9)
+    with pytest.raises(ValueError, match="refd is not low"):
+        loopbench.dtc_snapshot((t, {**values, "refd": 1.8 + 0 * t}, last), 5e-9)
+    with pytest.raises(ValueError, match="no state"):
+        loopbench.dtc_snapshot((t[:20000], {name: v[:20000] for name, v in values.items()}, last), 5e-9)
+
+
+def test_a_running_reference_starts_high_and_falls_half_a_period_before_its_first_rise():
+    text = loopbench.reference_source(18e-9, running=True)(60e-9)
+    points = text.split("pwl(")[1].rstrip(")").split()
+    assert points[:6] == ["0", "{vdd}", f"{8e-9 - 100e-12:.12g}", "{vdd}", f"{8e-9:.12g}", "0"]
+    assert loopbench.reference_source(5e-9, running=True)(60e-9).split("pwl(")[1].startswith("0 0 ")
 
 
 def test_settling_fold_moves_the_first_rise_by_whole_clock_cycles():
@@ -328,10 +353,10 @@ def test_settling_fold_moves_the_first_rise_by_whole_clock_cycles():
     first, count = loopbench.settling_fold(20.5e-9)
     assert loopbench.SETTLING_FIRST_LOW <= first <= loopbench.SETTLING_FIRST_HIGH
     assert ((20.5e-9 - first) / clock) % loopbench.N == pytest.approx(count % loopbench.N)
-    assert count == 11 and first == pytest.approx(20.5e-9 - 11 * clock)
+    assert count == 13 and first == pytest.approx(20.5e-9 - 13 * clock)
     assert loopbench.settling_fold(5e-9) == (pytest.approx(5e-9), 0)
     later, count = loopbench.settling_fold(9e-9)
-    assert count == 2 and later == pytest.approx(9e-9 - 2 * clock)
+    assert count == 4 and later == pytest.approx(9e-9 - 4 * clock)
 
 
 def test_reference_source_refuses_a_stop_that_is_not_finite():
