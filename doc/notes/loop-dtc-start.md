@@ -17,24 +17,39 @@ shows in its first cycles at code 0. A run that claims to start in lock must sta
 settled, as it would be after the sequencer's calibration, which runs the reference for many
 microseconds before the pump is enabled.
 
-Fix, in the bench: a DTC state run (the DTC with its bias, the PFD's REFD input and the top's
-wire loads, code 0, 24 reference cycles from the operating point, run beside the calibration)
-gives the voltage of every DTC net, and each closed-loop run starts the top's DTC from those
-values by initial conditions. The state is taken with the reference low, at the time that puts the
-run's first REF rise exactly one period after the last one of the state run. That is possible
-only when the run's first rise comes within half a period of its start:
+Fix, in the bench: a DTC state run (the DTC with its bias, the PFD and the top's wire loads on
+REFD, code 0, 24 reference cycles from the operating point, FB a copy of REFD so that the PFD
+resets every cycle as in lock, run beside the calibration) gives the voltage of every DTC and PFD
+net, and each closed-loop run starts the top's DTC and PFD from those values by initial
+conditions. The DTC measures the period from one fall of REF to the next, so the state is taken at
+the time that leaves exactly one period from the state run's last REF edge to the run's first:
 
-- The pilots start their reference at 9.5 ns.
-- The settling runs keep their first rise between 2 and 7.5 ns (the lead run 2 ns later) by
-  starting the stand-in divider's count later by whole oscillator cycles, which moves FB by whole
-  clock periods and keeps the placement from the pilot.
-- The transistor runs cannot: the transistor divider gives its first FB about 19 ns after its
-  reset (about 20.5 ns at ss_1v71_n40), so their first rise comes about 18 ns after the start and
-  the DTC sees one period about 8.5 ns long. A DTC-only run at ss_1v71_n40 from the state run
-  (scratch deck, schematic) moved REFD by -4, +69, +153, +96, +4, -39 and -35 ps on the cycles
-  after such a period, against 0 to 2 ps with the first rise at 9.5 ns. The move is the same in
-  both transistor runs, so their difference, which the count and sign rows judge, does not carry
-  it, but their phase errors do.
+- A run whose first rise comes within 7 ns starts with REF low, from a state at least 3 ns after
+  the fall, where REFD is low and the DTC quiet. The pilots start their reference at 7 ns, and
+  the settling runs keep their first rise between 2 and 5 ns (the lead run 2 ns later) by starting
+  the stand-in divider's count later by whole oscillator cycles, which moves FB by whole clock
+  periods and keeps the placement from the pilot.
+- The transistor divider gives its first FB about 19 ns after its reset (about 20.5 ns at
+  ss_1v71_n40), so the transistor runs' first rise comes about 18 to 19 ns after the start. They
+  start with REF high, as a reference that was running before the run, from a state after REFD
+  has risen and the PFD has reset. Where that is later than the period allows (REFD's delay plus
+  0.8 ns), the DTC's first period is long by the difference.
+
+DTC and PFD alone from the state run (scratch decks with the sign-off run's netlist, schematic,
+sign-off start-up file), REF-to-REFD delay of the first seven cycles:
+
+| corner | first rise | delays (ps) |
+|---|---|---|
+| ss_1v71_n40 | 7 ns, REF low | 1455.6, 1455.5, 1455.9, 1456.5, 1457.0, 1457.0, 1456.9 |
+| ss_1v71_n40 | 19.05 ns, REF high, period 1.35 ns long | 1468.0, 1485.8, 1472.6, 1458.1, 1450.8, 1451.1, 1454.7 |
+| tt_1v80_27 | 18.2 ns, REF high, period 0.4 ns long | 1408.8, 1414.2, 1411.0, 1406.4, 1403.7, 1402.7, 1402.8 |
+
+UP and DN stayed below 6 mV before the first rise in all three. Two earlier forms failed. Starting
+every run with REF low gave the transistor runs a first period about 11 ns long, and REFD then
+moved by up to 194 ps over six cycles at ss_1v71_n40. Taking the state 0.5 ns after the fall left
+REFD high in the operating point, so the PFD started with UP on and the pump ran until the first
+FB edge; at tt_1v80_27 that moved VCTRL enough to make FB's period 17 ns and gave four count
+errors.
 
 A DTC that settles within a cycle or two of its operating point would make the state run
 unnecessary, and would shorten the DTC's restart after a reference loss. That is a change to the
