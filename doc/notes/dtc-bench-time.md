@@ -2,8 +2,9 @@
 
 ## Seen
 A run of the DTC bench takes about 10 minutes of CPU on a machine with six of its eight cores
-busy (tt_1v80_27 and ss_1v71_n40, nominal and sample 1, schematic, 596 to 656 s), against the 3
-minutes planned. Fifteen such runs hold up the loop bench in the sign-off run.
+busy (tt_1v80_27 and ss_1v71_n40, nominal and sample 1, schematic, 596 to 656 s), and 753 to
+782 s with the machine's load above seven, against the 3 minutes planned. Fifteen such runs hold
+up the loop bench in the sign-off run.
 
 ## Cause
 The run is 196 reference cycles of 20 ns at about 530 time points a cycle (tt_1v80_27, nominal):
@@ -37,6 +38,7 @@ committed settings (trtol=0.1, 200 ps step limit). CPU times are on the loaded m
 | breakpoints moved to each expected output edge during the run, trtol=2 | 379 s | delays tens to hundreds of ps off from mid-sweep |
 | the same at trtol=7 | 300 s | delays up to 700 ps off |
 | trtol=0.1 or 0.2 with a 1 ns step limit | over 500 s | stopped unfinished, no faster |
+| KLU in place of the default sparse solver, 30 cycles, committed load | 0.80 of the time a cycle | delays within 0.2 ps |
 
 At trtol=1 the integrator gate stays within 0.04 mV of the committed run, so the reference loop
 is not what moves. A 30-cycle diagnostic run shows where the error is made: the ramp switch
@@ -56,6 +58,6 @@ the sweep on, whose cause was not found.
 
 ## Status
 The bench keeps trtol=0.1 and the 200 ps step limit. No setting tried brings a run to 3 minutes
-of CPU with its figures within a tenth of an LSB. Still untried are KLU in place of ngspice's
-default sparse solver (the runs use SPARSE 1.3) and fewer held cycles for the odd and even
-figure.
+of CPU with its figures within a tenth of an LSB. KLU (`.options klu`) gives the same time points
+and iterations as the sparse solver and about a fifth less CPU on 30 cycles, run one after the
+other on the loaded machine, but it has not been run over the whole bench or at another corner.
