@@ -67,7 +67,7 @@ cw_refd out 0 8f
 
 * the output edge must be resolved to a fraction of a picosecond, so the step follows
 * a tight truncation limit rather than a fixed count per cycle
-.options method=trap trtol=0.1
+.options klu method=trap trtol=0.1
 .control
 tran 20p 3.929u 0 200p
 meas tran supply_current avg i(vdtc) from=0.5u to=3.0u

@@ -64,7 +64,7 @@ xbp3 b3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.24 as=0.24 
 * the regulator starts settled. A ring held by an initial condition draws about three times that,
 * and the regulator's lag-lead and supply-cancel nodes then take about 1 us to recover.
 ikick osc 0 dc 2.7m pulse(2.7m 0 0 100p 100p 1 2)
-.options method=trap
+.options klu method=trap
 
 .control
 op

@@ -38,7 +38,7 @@ SETTLING_MAX_STEP = 1e-9
 
 # transistor runs
 TRANSISTOR_OFFSET = 50e-12
-TRANSISTOR_ALIGN = 1
+TRANSISTOR_ALIGN = 0
 TRANSISTOR_CYCLES = 10
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
@@ -224,7 +224,7 @@ def deck(setup, title, body, analysis, save=(), write=(), options="", stand_ins=
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         *body,
-        ".options method=trap " + options,
+        ".options klu method=trap " + options,
         *([".save " + " ".join(save)] if save else []),
         analysis,
         *control,
@@ -824,7 +824,13 @@ def loop_figures(setup, timing):
     centers = transistor_start + transistor_delay + np.arange(TRANSISTOR_ALIGN, TRANSISTOR_ALIGN + TRANSISTOR_CYCLES) * T_REF
     ahead = read_loop(setup, "transistor_ahead", True)
     behind = read_loop(setup, "transistor_behind", True)
-    figures.update(transistor_figures(setup, ahead, behind, centers - TRANSISTOR_OFFSET, centers + TRANSISTOR_OFFSET, failures))
+    pair = []
+    figures.update(transistor_figures(setup, ahead, behind, centers - TRANSISTOR_OFFSET, centers + TRANSISTOR_OFFSET, pair))
+    if pair:
+        # a pair that judges too few cycles says nothing of the sign, so that figure is withheld and
+        # its row fails; the count and the settling runs' figures stand
+        del figures["transistor_sign_errors"]
+        print("transistor_sign_errors withheld: " + "; ".join(pair), file=sys.stderr)
     for name, edges in (("settling", settling_fb), ("transistor", transistor_fb)):
         figures[f"{name}_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(edges[1:]))) - 1) * 1e6
 

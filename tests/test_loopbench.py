@@ -371,3 +371,30 @@ def test_preset_correction_needs_three_fb_edges():
     timing = {"transistor": (18e-9, 1e-9, np.array([20.5e-9, 40.5e-9, 60.5e-9 - 20e-12]))}
     correction = loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
     assert correction == pytest.approx((1 - 20e-9 / 19.98e-9) / 2.8, rel=1e-6)
+
+
+def loop_figures_with(monkeypatch, ahead_errors, behind_errors):
+    records = {"transistor_ahead": transistor_record(ahead_errors), "transistor_behind": transistor_record(behind_errors)}
+    centers = records["transistor_ahead"][1]
+    # the synthetic records place both runs' REFD alike, so their windows need no offset
+    monkeypatch.setattr(loopbench, "TRANSISTOR_OFFSET", 0.0)
+    monkeypatch.setattr(loopbench, "read_loop", lambda setup, name, transistors: records[name][0] if transistors else (0, 0))
+    monkeypatch.setattr(loopbench, "settling_figures",
+                        lambda setup, t, values, first, failures: ({"step_lock_error_ps": 3.0, "step_spe_ps": -1.0}, ()))
+    monkeypatch.setattr(loopbench, "lead_figures_of",
+                        lambda setup, t, values, failures: {"lead_lock_error_ps": 5.0, "lead_spe_ps": 2.0})
+    fb = np.arange(4) * PERIOD
+    start = centers[0] - loopbench.TRANSISTOR_ALIGN * PERIOD
+    timing = {"settling": (5e-9, 1e-9, fb), "transistor": (start, 0.0, fb)}
+    return loopbench.loop_figures(SETUP, timing).figures
+
+
+def test_loop_figures_withhold_the_sign_of_a_pair_with_few_judged_cycles(monkeypatch, capsys):
+    short = 50e-12 * np.exp(-np.arange(10) / 1.5)
+    figures = loop_figures_with(monkeypatch, short, -short)
+    assert "transistor_sign_errors" not in figures
+    assert figures["transistor_count_errors"] == 0 and figures["transistor_judged_cycles"] == 4
+    assert figures["lock_error_ps"] == 5.0 and figures["spe_ps"] == 2.0
+    assert "withheld" in capsys.readouterr().err
+    figures = loop_figures_with(monkeypatch, 50e-12 * DECAY, -50e-12 * DECAY)
+    assert figures["transistor_sign_errors"] == 0 and figures["transistor_judged_cycles"] == 10
