@@ -819,7 +819,10 @@ def loop_figures(setup, timing):
     figures.update(step)
     figures.update(lead_figures)
     figures["lock_error_ps"] = max(step["step_lock_error_ps"], lead_figures["lead_lock_error_ps"])
-    figures["spe_ps"] = max(step["step_spe_ps"], lead_figures["lead_spe_ps"], key=abs)
+    # the filter's zero leaves a tail of about 0.57 us, so only the step run, started in lock and
+    # 2.5 us past a 1 ns step, is settled to a picosecond or two at its end; the lead run still
+    # falls by about 0.2 ps a cycle there
+    figures["spe_ps"] = step["step_spe_ps"]
 
     centers = transistor_start + transistor_delay + np.arange(TRANSISTOR_ALIGN, TRANSISTOR_ALIGN + TRANSISTOR_CYCLES) * T_REF
     ahead = read_loop(setup, "transistor_ahead", True)

@@ -394,7 +394,7 @@ def test_loop_figures_withhold_the_sign_of_a_pair_with_few_judged_cycles(monkeyp
     figures = loop_figures_with(monkeypatch, short, -short)
     assert "transistor_sign_errors" not in figures
     assert figures["transistor_count_errors"] == 0 and figures["transistor_judged_cycles"] == 4
-    assert figures["lock_error_ps"] == 5.0 and figures["spe_ps"] == 2.0
+    assert figures["lock_error_ps"] == 5.0 and figures["spe_ps"] == -1.0
     assert "withheld" in capsys.readouterr().err
     figures = loop_figures_with(monkeypatch, 50e-12 * DECAY, -50e-12 * DECAY)
     assert figures["transistor_sign_errors"] == 0 and figures["transistor_judged_cycles"] == 10
