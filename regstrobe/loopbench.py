@@ -32,6 +32,8 @@ DTC_LOAD_CODE = 0
 STEP = 1e-9
 FB_LEAD = 2e-9
 SETTLE = 2.5e-6
+# the lead run shows lock from 2 ns and holds it; its static phase error is not read
+LEAD_SETTLE = 1.6e-6
 SETTLING_ALIGN = 3
 STEP_CYCLE = 9
 SETTLING_MAX_STEP = 1e-9
@@ -801,7 +803,7 @@ def loop_runs(timing):
     return {
         "settling_step": (settling_start, [(STEP_CYCLE, -STEP)], settling_start + STEP_CYCLE * T_REF + SETTLE, False,
                           settling_start - UNMASK),
-        "settling_lead": (settling_start + FB_LEAD, [], settling_start + SETTLING_ALIGN * T_REF + SETTLE, False,
+        "settling_lead": (settling_start + FB_LEAD, [], settling_start + SETTLING_ALIGN * T_REF + LEAD_SETTLE, False,
                           settling_start - UNMASK),
         "transistor_ahead": (transistor_start - TRANSISTOR_OFFSET, [], transistor_stop, True, RELEASE),
         "transistor_behind": (transistor_start + TRANSISTOR_OFFSET, [], transistor_stop, True, RELEASE),
