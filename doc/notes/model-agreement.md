@@ -10,11 +10,12 @@ run starts locked. The model's oscillator also starts off lock by the frequency 
 settling pilot measures at the preset.
 
 The DTC run holds the DTC at code 0 and its load code, with the bias, the PFD as the load on REFD
-and the top's wire loads. It starts from its operating point, as the settling run's DTC does, and
-REF comes as the settling run drives it, through 200 Ω with the 1 ns step at the same cycle. It runs
-60 cycles at the DTC bench's solver settings (trap, trtol 0.1, 200 ps maximum step), which the
-reference loop needs to repeat within a picosecond a cycle. Its last ten cycles must stay within
-10 ps, because the last delay stands for every later cycle.
+and the top's wire loads. It starts from the DTC state run's values, as the settling run's DTC
+does (see the note on the DTC start in the closed-loop runs), and REF comes as the settling run
+drives it, through 200 Ω with the 1 ns step at the same cycle. It runs 34 cycles at the DTC
+bench's solver settings (trap, trtol 0.1, 200 ps maximum step), which the reference loop needs to
+repeat within a picosecond a cycle. Its last ten cycles must stay within 10 ps, because the last
+delay stands for every later cycle.
 
 The bench checks the DTC run against the settling run itself. The REFD periods of the step run give
 its REF to REFD delay changes without knowing its REF edges, because every REF period is 20 ns
@@ -32,9 +33,9 @@ fails for want of a figure while the loop's other rows keep theirs.
 | `transistor_settle_us`, `transistor_undershoot_ps` | settling run |
 | `model_error_pct` | model against the settling run, settling time to 100 ps |
 
-## Failure at ff_1v89_105 in the sign-off run
+## Failure at ff_1v89_105 in an earlier sign-off run
 
-In the sign-off run the model settled in 0.48 µs and the settling run in 0.34 µs, a model error of
+In that run, where every loop run started the DTC from its operating point, the model settled in 0.48 µs and the settling run in 0.34 µs, a model error of
 40.9%. The settling run undershot by 439 ps at cycle 11 and the model by 134 ps at cycle 15.
 
 The DTC's reference loop had not settled when the step came. In the settling run (REF edges from
@@ -90,11 +91,19 @@ at cycle 8, and 0.26 µs. The earlier explanation, a tail of the settling run's 
 drift. At ss_1v71_n40 the DTC run gives no REFD edge for the first REF edge, and its delay then falls
 from 3.35 ns to 1.46 ns by cycle 12, so REFD moves 35 ps after the step there.
 
-## What remains on the transistor side
+## With the DTC started settled
 
-The comparison now holds, but the settling run still measures a step on top of the DTC's start, not
-the loop's own step response. The loop bench should make its step after the DTC has settled, or
-start the DTC settled, and its check of a settled start should read the REF to REFD delay as well as
-FB − REFD. The DTC itself should settle within a cycle or two of its operating point (see the note on
-the DTC start in the closed-loop runs). When the settling runs start the DTC another way, the
-model's DTC run must start the same way, or the path check withholds the model error.
+The loop bench now starts the DTC of every closed-loop run from its state run, so REFD no longer
+drifts through the step. Loop bench at one corner each (`signoff sim ... loop`, schematic):
+
+| corner | settling run: settle (µs), undershoot (ps) | model: settle (µs), undershoot (ps) | model error | DTC run against the settling run's REFD |
+|---|---|---|---|---|
+| tt_1v80_27 | 0.28, 100.3 | 0.42, 115.7 | 50.0% | 1.4 ps |
+| ss_1v71_n40 | 0.12, 88.6 | 0.12, 98.3 | 0.0% | 2.4 ps |
+
+The model's fixed-path step gives 0.42 µs and 113.0 ps at tt_1v80_27 and 0.14 µs and 97.1 ps at
+ss_1v71_n40. The undershoot now lies near the 100 ps band, so the settling time jumps between the
+first entry into the band and the end of the undershoot's tail when the undershoot crosses 100 ps.
+At tt_1v80_27 the transistors' undershoot is 100.3 ps and the model's 115.7 ps; the two steps agree
+within 15 ps on every cycle, yet the settling times are 50% apart. The row is held as it stands,
+and the remaining 15 ps of undershoot in the model is not yet explained.
