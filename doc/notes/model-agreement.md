@@ -104,6 +104,8 @@ drifts through the step. Loop bench at one corner each (`signoff sim ... loop`, 
 The model's fixed-path step gives 0.42 µs and 113.0 ps at tt_1v80_27 and 0.14 µs and 97.1 ps at
 ss_1v71_n40. The undershoot now lies near the 100 ps band, so the settling time jumps between the
 first entry into the band and the end of the undershoot's tail when the undershoot crosses 100 ps.
-At tt_1v80_27 the transistors' undershoot is 100.3 ps and the model's 115.7 ps; the two steps agree
-within 15 ps on every cycle, yet the settling times are 50% apart. The row is held as it stands,
-and the remaining 15 ps of undershoot in the model is not yet explained.
+At tt_1v80_27 the transistors' undershoot is 100.3 ps and the model's 115.7 ps; the two steps differ
+by 24 ps at most (cycle 6, where the model lags), yet the settling times are 50% apart. At
+ss_1v71_n40 they differ by 22 ps at most, also at cycle 6. In both the model runs slightly slower
+and deeper than the transistors, which the steps alone do not explain. The row is held as it
+stands.
