@@ -155,17 +155,27 @@ single-thread ngspice processes, each bounded by its length and time step:
 
 | run | blocks as transistors | start | figures |
 |---|---|---|---|
-| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after nine cycles | lock error, static phase error, settling to 100 ps, largest excursion |
-| settling, FB leading | the same | FB 2 ns ahead of REFD | lock error |
+| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after nine cycles, 2.5 µs after the step | lock error, static phase error, settling to 100 ps, largest excursion |
+| settling, FB leading | the same | FB 2 ns ahead of REFD, 1.6 µs | lock error |
 | transistor, REFD 50 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count and sign of each of ten cycles |
 | transistor, REFD 50 ps behind | all | the same | the same, power, reference spur |
+
+Every run starts its DTC and PFD from a state run of the DTC with its bias, the PFD and the wire
+loads on REFD (24 reference cycles from the operating point, FB a copy of REFD), taken so that the
+DTC sees one reference period from its last edge in the state run to the run's first. The DTC's
+reference loop needs about 25 cycles to settle from its operating point, and a run that started it
+there measured that settling rather than the loop. The settling runs' first reference edge is moved
+into the first quarter of a period by starting the stand-in divider's count later; the transistor
+divider's first FB comes about 19 ns after its reset, so the transistor runs start with REF high.
 
 The settling runs use stand-ins for the ring, output buffer and divider (`behavioural/oscillator.spice`),
 fitted to the corner's own ring runs and checked against them for FB's period, width and edge and
 the ring's current. The transistor runs read the pump's charge through a 0 V source in series with
 its output, and the sign of each cycle is judged from the difference between the two runs, so drift
-common to both cancels. A cycle with a missing REFD, FB or CLK_OUT edge counts as an error, and a
-pair with fewer than six judged cycles fails the bench.
+common to both cancels. A cycle with a missing REFD, FB or CLK_OUT edge counts as an error. A pair
+with fewer than six judged cycles withholds its sign figure, so the sign row fails, while the count
+and the settling runs' figures stand. The static phase error is read at the end of the step run,
+the one settled there; the lock error is the worse of the two settling runs.
 
 The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `divider`, `outbuf`) are design
 benches without rows.

@@ -59,6 +59,10 @@ interval of constant current. A step moves REF 1 ns earlier, and the phase error
 each reference edge is read with `measure.settling_time(times, errors, 100e-12)`, the definition
 used for the transistor runs.
 
+In the loop bench the model's REFD edges also move with the DTC's delay from a run of the DTC alone,
+started as the settling run starts it, and its oscillator starts off lock by the frequency error
+that the settling pilot measures (see the note on the model's agreement).
+
 ## Bench run time
 
 The bench takes 6.5 to 10.5 minutes a corner with one ngspice process on the shared machine
