@@ -127,3 +127,53 @@ def test_a_start_error_beyond_a_percent_fails():
         model.phase_step(textbook(), 1e-9, start_frequency_error=0.05)
     with pytest.raises(ValueError):
         model.phase_step(textbook(), 1e-9, start_frequency_error=float("nan"))
+
+
+def linear_charge(icp, lock=0.0, extra=0.0):
+    widths = np.linspace(-1.5e-9, 1.5e-9, 61)
+    return model.PumpCharge(widths, icp * (widths - lock) + extra * np.tanh((widths - lock) / 10e-12))
+
+
+def test_a_charge_of_icp_times_the_width_gives_the_plain_step_wherever_it_locks():
+    p = textbook(td=300e-12)
+    plain = model.phase_step(p, 1e-9, cycles=60)[1]
+    for lock in (0.0, 7e-12, -12e-12):
+        charged = model.phase_step(p, 1e-9, cycles=60, pump_charge=linear_charge(p.icp_a, lock))[1]
+        assert np.max(np.abs(charged - plain)) < 0.05e-12
+
+
+def test_extra_charge_of_the_pulses_own_sign_speeds_the_loop_both_ways():
+    p = textbook(td=300e-12)
+    extra = linear_charge(p.icp_a, extra=p.icp_a * 25e-12)
+    for step in (1e-9, -1e-9):
+        plain = model.phase_step(p, step, cycles=200)[1]
+        charged = model.phase_step(p, step, cycles=200, pump_charge=extra)[1]
+        # 25 ps more pulse on every cycle
+        assert abs(charged[3]) < abs(plain[3]) - 10e-12
+        assert abs(charged[30]) < abs(plain[30]) - 20e-12
+        assert abs(charged[-1]) < 0.1e-12
+
+
+def test_pump_charge_counts_from_its_zero_and_extends_at_its_slope():
+    widths = np.array([-100, -50, -10, 0, 10, 50, 100]) * 1e-12
+    charges = np.array([-2.0, -1.0, -0.1, 0.1, 0.3, 1.1, 3.1]) * 1e-15
+    charge = model.PumpCharge(widths, charges)
+    assert charge.lock_width_s == pytest.approx(-5e-12)
+    assert charge(0.0) == pytest.approx(0.0, abs=1e-22)
+    assert charge(15e-12) == pytest.approx(0.3e-15)
+    assert charge(-95e-12) == pytest.approx(-2.0e-15)
+    # beyond either end the end slopes, 40 aC/ps and 20 aC/ps
+    assert charge.at_width(150e-12) == pytest.approx(5.1e-15)
+    assert charge.at_width(-150e-12) == pytest.approx(-3.0e-15)
+
+
+@pytest.mark.parametrize("widths, charges", [
+    ([-2, -1, 0, 1, 2], [-2, -1, 0.5, 0.2, 2]),
+    ([-2, -1, 0, 1, 2], [1, 2, 3, 4, 5]),
+    ([-2, -1, 0, 1, 2], [-2, -1, float("nan"), 1, 2]),
+    ([-2, -1, 1, 0, 2], [-2, -1, 0, 1, 2]),
+    ([-1, 0, 1], [-1, 0, 1]),
+])
+def test_a_garbled_pump_charge_table_fails(widths, charges):
+    with pytest.raises(ValueError):
+        model.PumpCharge(np.array(widths) * 1e-12, np.array(charges) * 1e-15)
