@@ -25,7 +25,10 @@ fails for want of a figure while the loop's other rows keep theirs.
 
 | figure | meaning |
 |---|---|
-| `model_settle_us`, `model_undershoot_ps` | model step through the DTC run's path, started off lock as the settling run; the compared step |
+| `model_settle_us`, `model_undershoot_ps` | model step through the DTC run's path, started off lock as the settling run, with the pump's measured charge; the compared step |
+| `model_dc_pump_settle_us`, `model_dc_pump_undershoot_ps` | the same step with ICP for exactly the time between the edges |
+| `pump_extra_up_ps`, `pump_extra_dn_ps` | pump charge run, charge beyond ICP times a 200 ps error from lock, as time at ICP |
+| `pump_charge_lock_width_ps` | pump charge run, FB − REFD at which the net charge is zero |
 | `model_fixed_path_settle_us`, `model_fixed_path_undershoot_ps` | model step with a fixed REF to REFD delay, started in lock |
 | `dtc_locked_delay_ps`, `dtc_step_delay_ps`, `dtc_settled_delay_ps` | DTC run, delay on the locked cycle, on the step cycle and at its end |
 | `dtc_move_after_step_ps` | DTC run, REFD moved later after the step by its settling |
@@ -55,11 +58,11 @@ The settling run's oscillator also starts 584 ppm fast at the preset (`settling_
 from its pilot). The loop corrects it over the first cycles, and it lowers FB − REFD by 25 to 40 ps
 on the ten cycles after the step.
 
-The other parts of the model agree with the blocks. The model's KVCO (2.2317 GHz/V from the ring
+The other parts of the model agree with the blocks, apart from the pump's charge for each pulse (see
+the section on the pump's charge below). The model's KVCO (2.2317 GHz/V from the ring
 runs) is within 0.2% of the stand-in law's slope at its lock voltage (2.2275 GHz/V), and the law's
 curvature moves the slope by 0.6% over the step's swing of VREG. R, C1, C2, the regulator's transfer
-and the loop delay come from the same corner's block runs. The settling run does not save the pump
-current, so the charge per cycle was not compared directly.
+and the loop delay come from the same corner's block runs.
 
 Results of the model with the DTC run, replayed with the bench's own functions on the sign-off
 run's ff_1v89_105 record (schematic). The DTC run was made alone on the netlist of that run
@@ -107,5 +110,54 @@ first entry into the band and the end of the undershoot's tail when the undersho
 At tt_1v80_27 the transistors' undershoot is 100.3 ps and the model's 115.7 ps; the two steps differ
 by 24 ps at most (cycle 6, where the model lags), yet the settling times are 50% apart. At
 ss_1v71_n40 they differ by 22 ps at most, also at cycle 6. In both the model runs slightly slower
-and deeper than the transistors, which the steps alone do not explain. The row is held as it
-stands.
+and deeper than the transistors. The cause is the pump's charge for each pulse, below.
+
+## Pump charge of short pulses
+
+The pump does not deliver ICP times the time between REFD and FB. Its net charge for a cycle whose
+error is past about 100 ps exceeds ICP times the error by a near constant amount of the pulse's own
+sign, and the excess falls to zero through lock. The settling run shows it without saving the pump
+current. Its charge per cycle follows from VCTRL alone, as C1 times the change of C1's voltage (VCTRL
+integrated through R) plus C2 times the change of VCTRL, read 0.3 ns before each REFD edge with the
+model's R, C1 and C2. On every cycle from the step to cycle 30 that charge exceeds ICP times FB −
+REFD by 0.28 to 0.50 fC on UP cycles and 0.30 to 0.37 fC on DN cycles at tt_1v80_27, which is 16 to
+28 ps and 17 to 20 ps of ICP. At ss_1v71_n40 it is 15 to 20 ps on UP cycles and 10 to 15 ps on DN
+cycles. The model had none of it, so each pulse moved VCTRL too little and the model lagged.
+
+The other paths agree. VREG, read back from the stand-in's frequency through its law, follows the
+settling run's own VCTRL through the model's fitted regulator within 2.5 ps of oscillator phase at
+tt_1v80_27 over the whole step (the model slightly slow). The model's KVCO is 0.15% above the
+law's slope at lock, and moving td by 200 ps or KVCO by 0.15% changes no step by more than 1 ps.
+R, C1 and C2 agree with the loop filter's resistor and capacitors as drawn, and an error in them
+would scale the charge, not add a fixed amount to it.
+
+The loop bench now measures the charge with the PFD and pump at the corner, as the delay run drives
+them (REFD and FB through 200 Ω with 80 ps edges, bias and loop filter for the pump's references,
+VOUT held at the lock voltage). One reference cycle is run for each FB − REFD from −1000 to 1000 ps
+(17 widths), and the current into VOUT is integrated over each period. The run needs a 5 ps maximum
+step, since the charge of one width scatters by 0.2 fC (10 ps of ICP) at 25 ps. The charge must rise
+with the width at every point of the table, or the bench stops. The model's pump then delivers ICP
+for the table's charge divided by ICP, counted from the width of zero net charge, starting at the
+earlier delayed edge. The bandwidth, phase margin and noise keep ICP.
+
+| FB − REFD from lock (ps) | −1000 | −300 | −100 | −50 | −25 | 25 | 50 | 100 | 300 | 1000 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| extra charge, tt_1v80_27 (ps of ICP) | −16.2 | −17.1 | −15.2 | −12.4 | −8.3 | 9.8 | 16.6 | 24.2 | 32.3 | 31.5 |
+| extra charge, ss_1v71_n40 (ps of ICP) | −12.0 | −12.0 | −9.3 | −7.2 | −4.6 | 5.3 | 9.4 | 13.9 | 20.3 | 23.1 |
+
+The pump charge run was made alone on the netlists of the loop runs above (schematic, 370 ns at
+each corner, about 7 minutes of one ngspice process). The loop bench itself was not run again, so
+the figures below replay the bench's model with that table on the two records.
+
+| corner | settling run: settle (µs), undershoot (ps) | model with ICP: settle, undershoot | model with the charge table: settle, undershoot | model error before, after | largest cycle difference before, after (ps) |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 0.28, 100.3 | 0.42, 115.7 | 0.34, 106.2 | 50.0%, 21.4% | 24.1, 7.1 |
+| ss_1v71_n40 | 0.12, 88.6 | 0.12, 98.3 | 0.12, 93.8 | 0.0%, 0.0% | 21.6, 8.9 |
+
+With the charge table the model follows the settling run within 7 ps at tt_1v80_27 (cycles 0 to
+30 after the step: 997, 639, 291, 72, −39, −86, −104, −106 ps on cycles 0 to 14 in steps of two,
+against 1000, 643, 296, 76, −35, −80, −97, −99 ps). It still undershoots 6 ps deeper at tt_1v80_27
+and 5 ps at ss_1v71_n40. On the DN cycles of the tail the block run gives 12 to 15 ps of extra
+charge at tt_1v80_27 where the settling run shows 17 to 20 ps, and the regulator path accounts for
+about 2.5 ps. At tt_1v80_27 the undershoot of 100.3 ps sits on the 100 ps band, so the remaining
+6 ps still leave the model error at 21.4%.
