@@ -154,8 +154,8 @@ the figures below replay the bench's model with that table on the two records.
 | tt_1v80_27 | 0.28, 100.3 | 0.42, 115.7 | 0.34, 106.2 | 50.0%, 21.4% | 24.1, 7.1 |
 | ss_1v71_n40 | 0.12, 88.6 | 0.12, 98.3 | 0.12, 93.8 | 0.0%, 0.0% | 21.6, 8.9 |
 
-With the charge table the model follows the settling run within 7 ps at tt_1v80_27 (cycles 0 to
-30 after the step: 997, 639, 291, 72, −39, −86, −104, −106 ps on cycles 0 to 14 in steps of two,
+With the charge table the model follows the settling run within 7.1 ps at tt_1v80_27 over the
+record's 125 cycles (997, 639, 291, 72, −39, −86, −104, −106 ps on cycles 0 to 14 in steps of two,
 against 1000, 643, 296, 76, −35, −80, −97, −99 ps). It still undershoots 6 ps deeper at tt_1v80_27
 and 5 ps at ss_1v71_n40. On the DN cycles of the tail the block run gives 12 to 15 ps of extra
 charge at tt_1v80_27 where the settling run shows 17 to 20 ps, and the regulator path accounts for
