@@ -38,15 +38,13 @@ DTC_PATH_TOLERANCE = 25e-12
 # the DTC bench's settings, which the reference loop needs to repeat within a picosecond a cycle
 DTC_MAX_STEP = 200e-12
 DTC_TRTOL = 0.1
-# pump charge runs: FB minus REFD in ps, each width held for CHARGE_REPEATS reference cycles; the
-# pump's tail is over within 12 ns, and two cycles of one width gave the same charge within 1 aC
-CHARGE_WIDTHS = (-1000, -500, -250, -120, -70, -40, -20, -10, 0, 10, 20, 40, 70, 120, 250, 500, 1000)
-CHARGE_REPEATS = 1
+# pump charge runs: FB minus REFD in ps, each width held for CHARGE_REPEATS reference cycles
+CHARGE_WIDTHS = (-1200, -1000, -800, -600, -400, -300, -200, -150, -100, -70, -50, -35, -25, -15, -8, 0,
+                 8, 15, 25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1000, 1200)
+CHARGE_REPEATS = 2
 CHARGE_FIRST = 10e-9
 CHARGE_SPREAD = 0.1e-15
 CHARGE_PROBE = 200e-12
-# at the delay runs' 25 ps step the charge of one width scatters by 0.2 fC
-CHARGE_MAX_STEP = 5e-12
 
 
 def bits(value, width):
@@ -440,7 +438,7 @@ class Bench:
                 "xpfd refd fb up upb dn dnb ok vdd 0 pfd",
                 f"xcp up upb dn dnb {code} hi ibcp vcalm out vdd 0 chargepump",
                 "vs out set 0", f"vset set 0 {p['vreg']:.6f}",
-                ".save v(refd) v(fb) i(vs)", f".tran 5p {stop:.4g} 0 {CHARGE_MAX_STEP:.3g}"]
+                ".save v(refd) v(fb) i(vs)", f".tran 10p {stop:.4g} 0 {RING_MAX_STEP:.3g}"]
         self.run("pump_charge", deck(self.setup, "pfd and pump charge per cycle", body,
                                      ["run", "wrdata model_pump_charge.txt v(refd) v(fb) i(vs)"]))
         t, values = waves.read_wrdata(self.folder / "model_pump_charge.txt", ["refd", "fb", "i"])
