@@ -5,7 +5,6 @@ from .regulator import Regulator
 from .loop import filter_impedance, open_loop, unity_gain, phase_margin
 from .noise import Source, output_noise, jitter
 from .step import phase_step
-from .pump import PumpCharge
 
 __all__ = ["LoopParameters", "Regulator", "filter_impedance", "open_loop", "unity_gain", "phase_margin",
-           "Source", "output_noise", "jitter", "phase_step", "PumpCharge"]
+           "Source", "output_noise", "jitter", "phase_step"]

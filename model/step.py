@@ -94,8 +94,7 @@ class SampledLoop:
         return None if start + guess > limit else start + guess
 
 
-def phase_step(p, step_s=1e-9, cycles=150, reference_moves=(), step_cycle=1, start_frequency_error=0.0,
-               pump_charge=None):
+def phase_step(p, step_s=1e-9, cycles=150, reference_moves=(), step_cycle=1, start_frequency_error=0.0):
     """Phase error FB minus REFD at each reference cycle after REF is moved step_s earlier.
 
     The loop starts in phase at reference edge 0, with the filter and regulator at rest and the
@@ -104,10 +103,6 @@ def phase_step(p, step_s=1e-9, cycles=150, reference_moves=(), step_cycle=1, sta
     value holds after its end. The step moves edge step_cycle and every later one. Returns
     (times, errors) in seconds for cycles edges from step_cycle on, times counted from the REFD
     edge step_cycle.
-
-    With pump_charge (a PumpCharge) each cycle's pulse carries the measured charge for its phase
-    error, delivered as ICP for the matching time from the earlier delayed edge; without it the
-    pulse is ICP for exactly the time between the edges.
     """
     if not 0 < abs(step_s) < 0.4 / p.f_ref_hz:
         raise ValueError(f"step of {step_s:g} s is outside the PFD's linear range")
@@ -139,14 +134,9 @@ def phase_step(p, step_s=1e-9, cycles=150, reference_moves=(), step_cycle=1, sta
             now = reference + delay
             feedback = loop.crossing(x, now, p.icp_a, target, f_out, limit=np.inf)
 
-        # pump pulse from the earlier delayed edge, UP when REF leads
-        if pump_charge is None:
-            current = p.icp_a if reference < feedback else -p.icp_a
-            stop = max(reference, feedback) + delay
-        else:
-            charge = pump_charge(feedback - reference)
-            current = p.icp_a if charge > 0 else -p.icp_a
-            stop = now + abs(charge) / p.icp_a
+        # pump pulse between the delayed edges, UP when REF leads
+        current = p.icp_a if reference < feedback else -p.icp_a
+        stop = max(reference, feedback) + delay
         x = loop.advance(x, stop - now, current)
         now = stop
 

@@ -38,13 +38,6 @@ DTC_PATH_TOLERANCE = 25e-12
 # the DTC bench's settings, which the reference loop needs to repeat within a picosecond a cycle
 DTC_MAX_STEP = 200e-12
 DTC_TRTOL = 0.1
-# pump charge runs: FB minus REFD in ps, each width held for CHARGE_REPEATS reference cycles
-CHARGE_WIDTHS = (-1200, -1000, -800, -600, -400, -300, -200, -150, -100, -70, -50, -35, -25, -15, -8, 0,
-                 8, 15, 25, 35, 50, 70, 100, 150, 200, 300, 400, 600, 800, 1000, 1200)
-CHARGE_REPEATS = 2
-CHARGE_FIRST = 10e-9
-CHARGE_SPREAD = 0.1e-15
-CHARGE_PROBE = 200e-12
 
 
 def bits(value, width):
@@ -422,39 +415,6 @@ class Bench:
         return {"divider_delay_s": divider, "pump_delay_s": float(np.mean(lags)), "pump_lags_s": lags,
                 "on_time_s": float(on_time)}
 
-    def pump_charge(self, picked):
-        """Net charge of the PFD and pump in each reference cycle against FB minus REFD, at the
-        N = 16 code with VOUT held at the lock voltage, REFD and FB through a source resistance."""
-        p = picked[16]
-        code = f"{levels(bits(p['trim'], 5))} {levels([p['range']])}"
-        period = 1 / F_REF
-        widths = [0.0] + [width * 1e-12 for width in CHARGE_WIDTHS for _ in range(CHARGE_REPEATS)]
-        refd, fb = charge_edges(widths, CHARGE_FIRST, period, 1 / (16 * F_REF))
-        stop = CHARGE_FIRST + len(widths) * period
-        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
-                f"vctrl vctrl 0 {p['vreg']:.6f}",
-                f"vref refs 0 {edge_pwl(refd)}", f"rref refs refd {SOURCE_OHMS}",
-                f"vfb fbs 0 {edge_pwl(fb)}", f"rfb fbs fb {SOURCE_OHMS}",
-                "xpfd refd fb up upb dn dnb ok vdd 0 pfd",
-                f"xcp up upb dn dnb {code} hi ibcp vcalm out vdd 0 chargepump",
-                "vs out set 0", f"vset set 0 {p['vreg']:.6f}",
-                ".save v(refd) v(fb) i(vs)", f".tran 10p {stop:.4g} 0 {RING_MAX_STEP:.3g}"]
-        self.run("pump_charge", deck(self.setup, "pfd and pump charge per cycle", body,
-                                     ["run", "wrdata model_pump_charge.txt v(refd) v(fb) i(vs)"]))
-        t, values = waves.read_wrdata(self.folder / "model_pump_charge.txt", ["refd", "fb", "i"])
-        half = self.setup.vdd / 2
-        measured, charges = cycle_charges(t, values["i"], measure.crossings(t, values["refd"], half),
-                                          measure.crossings(t, values["fb"], half), period)
-        table_widths, table_charges, spread = charge_table(measured[1:], charges[1:], CHARGE_REPEATS)
-        charge = model.PumpCharge(table_widths, table_charges)
-        up, dn = charge(CHARGE_PROBE), charge(-CHARGE_PROBE)
-        self.report({"pump_charge_lock_width_ps": charge.lock_width_s * 1e12,
-                     "pump_charge_spread_fc": spread * 1e15,
-                     "pump_extra_up_ps": (up / p["icp_a"] - CHARGE_PROBE) * 1e12,
-                     "pump_extra_dn_ps": (-dn / p["icp_a"] - CHARGE_PROBE) * 1e12})
-        self.record["pump_charge"] = charge.as_dict()
-        return charge
-
     def reference_path(self, start, step_cycle, step_s, initial=(), cycles=DTC_CYCLES):
         """REF to REFD delay of every reference cycle, the DTC at the loop's codes with the bias, REF
         as the settling run drives it, the PFD as its load. initial holds the .ic lines of the
@@ -476,61 +436,6 @@ class Bench:
         ref = start + index * period - step_s * (index >= step_cycle) + 50e-12
         refd = measure.crossings(t, values["refd"], self.setup.vdd / 2)
         return settled_delays(path_delays(ref, refd, period))
-
-
-def charge_edges(widths, first, period, fb_high):
-    """REFD and FB as (time, level) edges: REFD rises every period from first and is high for half
-    of it, and FB rises widths[k] after REFD edge k and is high for fb_high."""
-    widths = measure._finite(widths, "widths", 1)
-    if np.any(np.abs(widths) + fb_high >= period / 4):
-        raise ValueError("a width and FB's high time must stay within a quarter period")
-    refd, fb = [], []
-    for index, width in enumerate(widths):
-        edge = first + index * period
-        refd += [(edge, 1), (edge + period / 2, 0)]
-        fb += [(edge + width, 1), (edge + width + fb_high, 0)]
-    return refd, fb
-
-
-def edge_pwl(edges):
-    points = ["0 0"]
-    for at, level in edges:
-        points += [f"{at:.9g} {0 if level else '{vdd}'}", f"{at + EDGE:.9g} {'{vdd}' if level else 0}"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def cycle_charges(t, current, refd_edges, fb_edges, period):
-    """FB minus REFD of each REFD edge and the current integrated from a quarter period before the
-    edge to three quarters after it. A REFD edge without an FB edge within a quarter period fails."""
-    t, current = measure._waveform(t, current)
-    refd = measure._increasing(refd_edges, "REFD edges", 1)
-    fb = measure._increasing(fb_edges, "FB edges", 1)
-    if refd.size != fb.size:
-        raise ValueError(f"{refd.size} REFD edges but {fb.size} FB edges")
-    widths = fb - refd
-    if np.any(np.abs(widths) >= period / 4):
-        raise ValueError("an FB edge lies a quarter period or more from its REFD edge")
-    if refd[0] - period / 4 < t[0] or refd[-1] + 3 * period / 4 > t[-1]:
-        raise ValueError("the run does not hold a whole period around every REFD edge")
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))])
-    starts = np.interp(refd - period / 4, t, charge)
-    ends = np.interp(refd + 3 * period / 4, t, charge)
-    return widths, ends - starts
-
-
-def charge_table(widths, charges, repeats):
-    """One (width, charge) per group of repeats, the group's last cycle, sorted by width, and the
-    largest spread of charge within a group."""
-    widths = measure._finite(widths, "widths", repeats)
-    charges = measure._finite(charges, "charges", repeats)
-    if widths.size != charges.size or widths.size % repeats:
-        raise ValueError(f"{widths.size} widths and {charges.size} charges do not make groups of {repeats}")
-    widths, charges = widths.reshape(-1, repeats), charges.reshape(-1, repeats)
-    spread = float(np.max(np.ptp(charges, axis=1)))
-    if spread > CHARGE_SPREAD:
-        raise ValueError(f"the pump's charge differs by {spread * 1e15:.3f} fC between cycles of one width")
-    order = np.argsort(widths[:, -1])
-    return widths[order, -1], charges[order, -1], spread
 
 
 def path_delays(ref_edges, refd_edges, period):
@@ -705,14 +610,13 @@ def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
                              "note": "model estimate; reference, DTC, divider and PFD noise left out"}
 
 
-def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0, charge=None):
-    times, errors = model.phase_step(p, reference_moves=moves, step_cycle=step_cycle, start_frequency_error=start_error,
-                                     pump_charge=charge)
+def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
+    times, errors = model.phase_step(p, reference_moves=moves, step_cycle=step_cycle, start_frequency_error=start_error)
     settle = measure.settling_time(times, errors, 100e-12)
     bench.report({f"{name}_settle_us": settle * 1e6, f"{name}_undershoot_ps": -errors.min() * 1e12})
     bench.record[f"{name}_step"] = {"n": p.n, "times_s": times.tolist(), "errors_s": errors.tolist(), "settle_s": settle,
                                     "reference_moves_s": list(map(float, moves)), "step_cycle": step_cycle,
-                                    "start_frequency_error": start_error, "pump_charge": charge is not None}
+                                    "start_frequency_error": start_error}
     return times, errors, settle
 
 
@@ -783,8 +687,8 @@ def run_loop_bench(setup, temperature):
     with ThreadPoolExecutor(max_workers=1) as pool:
         future = pool.submit(loopbench.run_loop, setup, shared)
         try:
-            p, charge = shared_model(bench, shared)
-            step_figures(bench, p, "model_fixed_path", charge=charge)
+            p = shared_model(bench, shared)
+            step_figures(bench, p, "model_fixed_path")
             moves = reference_moves(bench, shared)
         finally:
             try:
@@ -795,11 +699,9 @@ def run_loop_bench(setup, temperature):
 
     # the settling run's REF edges go through the DTC, whose delay still moves when the step comes,
     # and its oscillator starts off lock by its pilot's frequency error, so the model's step starts
-    # the same way (cycle 0 of the run is the model's edge 1); the pump's charge for each pulse
-    # is the measured one, and the step with ICP alone is kept beside it
+    # the same way (cycle 0 of the run is the model's edge 1)
     start_error = result.figures["settling_start_frequency_error_ppm"] * 1e-6
-    step_figures(bench, p, "model_dc_pump", moves, loopbench.STEP_CYCLE + 1, start_error)
-    _, _, model_settle = step_figures(bench, p, "model", moves, loopbench.STEP_CYCLE + 1, start_error, charge)
+    _, _, model_settle = step_figures(bench, p, "model", moves, loopbench.STEP_CYCLE + 1, start_error)
     path_error = check_reference_path(bench, setup, moves)
     times, errors = result.step
     error, transistor_settle = agreement(model_settle, times, errors)
@@ -831,7 +733,7 @@ def agreement(model_settle, times, errors):
 
 def shared_model(bench, shared):
     """Model of the N = 16 loop from the shared calibration's picks and gains, with this bench's
-    own regulator, filter, delay and pump charge measurements; returns (parameters, pump charge)."""
+    own regulator, filter and delay measurements."""
     picked = {16: {"band": shared.band, "trim": shared.trim, "range": shared.range_bit, "vreg_estimate": shared.vreg,
                    "icp_a": shared.icp_a, "icp_up_a": shared.icp_a, "icp_dn_a": shared.icp_a}}
     bench.lock_points(picked)
@@ -839,11 +741,10 @@ def shared_model(bench, shared):
     bench.regulators(picked)
     r, c1, c2, fit_error, _, _ = bench.filter(picked)
     delays = bench.delays(picked)
-    charge = bench.pump_charge(picked)
     td = delays["pump_delay_s"] + delays["divider_delay_s"]
     p = loop_parameters(picked, 16, r, c1, c2, td)
     bench.report({"model_filter_r_kohm": r / 1e3, "model_filter_c1_pf": c1 * 1e12, "model_filter_c2_pf": c2 * 1e12,
                   "model_loop_delay_ps": td * 1e12, "model_bandwidth_mhz": model.unity_gain(p) / 1e6,
                   "model_phase_margin_deg": model.phase_margin(p)})
     bench.record["loops"] = {"16": p.as_dict()}
-    return p, charge
+    return p

@@ -172,12 +172,12 @@ def fake_loop(monkeypatch, tmp_path, failure=False, path_error=5e-12):
 
     monkeypatch.setattr(loopbench, "shared_calibration", lambda setup: SimpleNamespace(figures={"band": 7}))
     monkeypatch.setattr(loopbench, "run_loop", run_loop)
-    monkeypatch.setattr(modelbench, "shared_model", lambda bench, shared: ("loop", "charge"))
+    monkeypatch.setattr(modelbench, "shared_model", lambda bench, shared: "loop")
     monkeypatch.setattr(modelbench, "reference_moves", lambda bench, shared: np.zeros(3))
     steps = []
 
-    def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0, charge=None):
-        steps.append((name, step_cycle, start_error, charge))
+    def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
+        steps.append((name, step_cycle, start_error))
         return None, None, 300e-9 if name == "model" else 500e-9
 
     monkeypatch.setattr(modelbench, "step_figures", step_figures)
@@ -195,10 +195,7 @@ def test_loop_bench_prints_the_loop_figures_and_the_model_error(monkeypatch, tmp
     assert "lock_error_ps = 12" in printed and "band = 7" in printed
     assert "model_error_pct = 25" in printed and "transistor_undershoot_ps = -0" in printed
     # the compared step starts at the run's step cycle and from its pilot's frequency error
-    # and the compared step takes the pump's measured charge, the ICP-only step beside it
-    assert steps == [("model_fixed_path", 1, 0.0, "charge"),
-                     ("model_dc_pump", loopbench.STEP_CYCLE + 1, pytest.approx(5e-4), None),
-                     ("model", loopbench.STEP_CYCLE + 1, pytest.approx(5e-4), "charge")]
+    assert steps == [("model_fixed_path", 1, 0.0), ("model", loopbench.STEP_CYCLE + 1, pytest.approx(5e-4))]
     record = json.loads((tmp_path / "loop.json").read_text())
     assert record["transistor_step"]["settle_s"] == pytest.approx(240e-9)
 
@@ -373,83 +370,3 @@ def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
     off[12] += 30e-12
     assert modelbench.check_reference_path(bench, setup, off) == pytest.approx(30e-12, rel=1e-6)
     assert "dtc_path_difference_ps = 30" in capsys.readouterr().out
-
-
-def test_charge_edges_place_fb_by_each_width():
-    refd, fb = modelbench.charge_edges([0.0, 0.3e-9, -0.2e-9], 10e-9, 20e-9, 1.25e-9)
-    assert [at for at, _ in refd] == pytest.approx([10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9])
-    assert [level for _, level in refd] == [1, 0, 1, 0, 1, 0]
-    assert fb[2] == (pytest.approx(30.3e-9), 1) and fb[3] == (pytest.approx(31.55e-9), 0)
-    assert fb[4] == (pytest.approx(49.8e-9), 1)
-    with pytest.raises(ValueError):
-        modelbench.charge_edges([0.0, 4.5e-9], 10e-9, 20e-9, 1.25e-9)
-    assert modelbench.edge_pwl(refd[:2]).startswith("pwl(0 0 1e-08 0 1.008e-08 {vdd} 2e-08 {vdd}")
-
-
-def pulse_current(edges, widths, extra_up, extra_dn, icp=20e-6, step=1e-12):
-    """UP current for a width plus extra_up when FB is late, DN for its width plus extra_dn when early."""
-    # the samples sit between the picosecond edges, so no edge falls on a sample
-    t = np.arange(0, edges[-1] + 20e-9, step) + step / 4
-    current = np.zeros(t.size)
-    for edge, width in zip(edges, widths):
-        start, length = min(edge, edge + width), abs(width) + (extra_up if width > 0 else extra_dn if width < 0 else 0)
-        current[(t >= start + 0.5e-9) & (t < start + 0.5e-9 + length)] += icp if width > 0 else -icp
-    return t, current
-
-
-def test_cycle_charges_on_pulses_of_known_charge():
-    edges = 10e-9 + np.arange(4) * 20e-9
-    widths = np.array([300e-12, -300e-12, 0.0, 100e-12])
-    t, current = pulse_current(edges, widths, 25e-12, 10e-12)
-    measured, charges = modelbench.cycle_charges(t, current, edges, edges + widths, 20e-9)
-    assert np.allclose(measured, widths)
-    assert np.allclose(charges, [20e-6 * 325e-12, -20e-6 * 310e-12, 0.0, 20e-6 * 125e-12], rtol=0, atol=0.03e-15)
-
-
-def test_cycle_charges_fail_on_a_missing_or_far_fb_edge():
-    edges = 10e-9 + np.arange(3) * 20e-9
-    t, current = pulse_current(edges, np.zeros(3), 0, 0)
-    with pytest.raises(ValueError):
-        modelbench.cycle_charges(t, current, edges, edges[:2], 20e-9)
-    with pytest.raises(ValueError):
-        modelbench.cycle_charges(t, current, edges, edges + [0, 6e-9, 0], 20e-9)
-    with pytest.raises(ValueError):
-        modelbench.cycle_charges(t[t < 55e-9], current[t < 55e-9], edges, edges, 20e-9)
-
-
-def test_charge_table_keeps_each_widths_last_cycle_sorted():
-    widths = np.array([50, 50, -50, -50, 0, 0]) * 1e-12
-    charges = np.array([1.05, 1.0, -0.95, -1.0, 0.02, 0.0]) * 1e-15
-    table_widths, table_charges, spread = modelbench.charge_table(widths, charges, 2)
-    assert np.allclose(table_widths, [-50e-12, 0, 50e-12])
-    assert np.allclose(table_charges, [-1.0e-15, 0, 1.0e-15])
-    assert spread == pytest.approx(0.05e-15)
-    with pytest.raises(ValueError):
-        modelbench.charge_table(widths, charges + [0, 0, 0, 0.2e-15, 0, 0], 2)
-    with pytest.raises(ValueError):
-        modelbench.charge_table(widths[:5], charges[:5], 2)
-
-
-def test_pump_charge_run_reads_its_table(monkeypatch, tmp_path, capsys):
-    from types import SimpleNamespace
-
-    bench = modelbench.Bench(SimpleNamespace(folder=tmp_path, vdd=1.8, header="h", netlist="n"), 27)
-    decks = []
-
-    def run(name, text):
-        decks.append(text)
-        widths = [0.0] + [width * 1e-12 for width in modelbench.CHARGE_WIDTHS for _ in range(modelbench.CHARGE_REPEATS)]
-        edges = modelbench.CHARGE_FIRST + np.arange(len(widths)) * 20e-9
-        t, current = pulse_current(edges, widths, 25e-12, 10e-12, step=2e-12)
-        refd = ((t[:, None] >= edges) & (t[:, None] < edges + 10e-9)).any(axis=1) * 1.8
-        fb = ((t[:, None] >= edges + widths) & (t[:, None] < edges + np.array(widths) + 1.25e-9)).any(axis=1) * 1.8
-        np.savetxt(tmp_path / "model_pump_charge.txt", np.column_stack([t, refd, t, fb, t, current]))
-
-    monkeypatch.setattr(bench, "run", run)
-    charge = bench.pump_charge({16: {"trim": 10, "range": 0, "vreg": 0.93, "icp_a": 20e-6}})
-    assert "xcp up upb dn dnb 0 hi 0 hi 0 0 hi ibcp vcalm out vdd 0 chargepump" in decks[0]
-    assert charge.lock_width_s == pytest.approx(0.0, abs=2e-12)
-    printed = capsys.readouterr().out
-    up = float(printed.split("pump_extra_up_ps = ")[1].split()[0])
-    dn = float(printed.split("pump_extra_dn_ps = ")[1].split()[0])
-    assert up == pytest.approx(25, abs=2) and dn == pytest.approx(10, abs=2)
