@@ -40,7 +40,7 @@ SETTLING_MAX_STEP = 1e-9
 
 # transistor runs
 TRANSISTOR_OFFSET = 50e-12
-TRANSISTOR_ALIGN = 0
+TRANSISTOR_ALIGN = 1
 TRANSISTOR_CYCLES = 10
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
@@ -226,7 +226,7 @@ def deck(setup, title, body, analysis, save=(), write=(), options="", stand_ins=
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         *body,
-        ".options klu method=trap " + options,
+        ".options method=trap " + options,
         *([".save " + " ".join(save)] if save else []),
         analysis,
         *control,

@@ -57,7 +57,7 @@ def deck(setup, title, body, control):
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         *body,
-        ".options klu method=trap",
+        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set filetype=ascii",

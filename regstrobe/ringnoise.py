@@ -242,7 +242,7 @@ def isf_deck(setup, band, vreg, probed, name="isf"):
         f"tran 1p $stop 0 {MAX_STEP:.3g}",
         f"wrdata {name}_kicked.txt v(osc)",
         ".endc",
-        ".options klu method=trap",
+        ".options method=trap",
         ".end",
         "",
     ]
