@@ -25,10 +25,7 @@ fails for want of a figure while the loop's other rows keep theirs.
 
 | figure | meaning |
 |---|---|
-| `model_settle_us`, `model_undershoot_ps` | model step through the DTC run's path, started off lock as the settling run, with the pump's measured charge; the compared step |
-| `model_dc_pump_settle_us`, `model_dc_pump_undershoot_ps` | the same step with ICP for exactly the time between the edges |
-| `pump_extra_up_ps`, `pump_extra_dn_ps` | pump charge run, charge beyond ICP times a 200 ps error from lock, as time at ICP |
-| `pump_charge_lock_width_ps` | pump charge run, FB − REFD at which the net charge is zero |
+| `model_settle_us`, `model_undershoot_ps` | model step through the DTC run's path, started off lock as the settling run; the compared step |
 | `model_fixed_path_settle_us`, `model_fixed_path_undershoot_ps` | model step with a fixed REF to REFD delay, started in lock |
 | `dtc_locked_delay_ps`, `dtc_step_delay_ps`, `dtc_settled_delay_ps` | DTC run, delay on the locked cycle, on the step cycle and at its end |
 | `dtc_move_after_step_ps` | DTC run, REFD moved later after the step by its settling |
@@ -110,7 +107,8 @@ first entry into the band and the end of the undershoot's tail when the undersho
 At tt_1v80_27 the transistors' undershoot is 100.3 ps and the model's 115.7 ps; the two steps differ
 by 24 ps at most (cycle 6, where the model lags), yet the settling times are 50% apart. At
 ss_1v71_n40 they differ by 22 ps at most, also at cycle 6. In both the model runs slightly slower
-and deeper than the transistors. The cause is the pump's charge for each pulse, below.
+and deeper than the transistors. The cause found is the pump's charge for each pulse, below; the
+committed model does not carry it yet.
 
 ## Pump charge of short pulses
 
@@ -131,21 +129,22 @@ law's slope at lock, and moving td by 200 ps or KVCO by 0.15% changes no step by
 R, C1 and C2 agree with the loop filter's resistor and capacitors as drawn, and an error in them
 would scale the charge, not add a fixed amount to it.
 
-The loop bench now measures the charge with the PFD and pump at the corner, as the delay run drives
-them (REFD and FB through 200 Ω with 80 ps edges, bias and loop filter for the pump's references,
+A pump charge run was tried in the loop bench, which measured the charge with the PFD and pump at
+the corner as the delay run drives them (REFD and FB through 200 Ω with 80 ps edges, bias and loop filter for the pump's references,
 VOUT held at the lock voltage). One reference cycle is run for each FB − REFD from −1000 to 1000 ps
 (17 widths), and the current into VOUT is integrated over each period. The run needs a 5 ps maximum
-step, since the charge of one width scatters by 0.2 fC (10 ps of ICP) at 25 ps. The charge must rise
-with the width at every point of the table, or the bench stops. The model's pump then delivers ICP
-for the table's charge divided by ICP, counted from the width of zero net charge, starting at the
-earlier delayed edge. The bandwidth, phase margin and noise keep ICP.
+step, since the charge of one width scatters by 0.2 fC (10 ps of ICP) at 25 ps. The model's pump then
+delivered ICP for the table's charge divided by ICP, counted from the width of zero net charge,
+starting at the earlier delayed edge, while the bandwidth, phase margin and noise kept ICP. That
+change was taken back out of the committed model, because the loop bench has not run with it and
+it adds about 7 minutes of CPU a corner to a sign-off run that is already over its time.
 
 | FB − REFD from lock (ps) | −1000 | −300 | −100 | −50 | −25 | 25 | 50 | 100 | 300 | 1000 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | extra charge, tt_1v80_27 (ps of ICP) | −16.2 | −17.1 | −15.2 | −12.4 | −8.3 | 9.8 | 16.6 | 24.2 | 32.3 | 31.5 |
 | extra charge, ss_1v71_n40 (ps of ICP) | −12.0 | −12.0 | −9.3 | −7.2 | −4.6 | 5.3 | 9.4 | 13.9 | 20.3 | 23.1 |
 
-The pump charge run was made alone on the netlists of the loop runs above (schematic, 370 ns at
+The pump charge runs were made alone on the netlists of the loop runs above (schematic, 370 ns at
 each corner, about 7 minutes of one ngspice process). The loop bench itself was not run again, so
 the figures below replay the bench's model with that table on the two records.
 
@@ -160,4 +159,4 @@ against 1000, 643, 296, 76, −35, −80, −97, −99 ps). It still undershoots
 and 5 ps at ss_1v71_n40. On the DN cycles of the tail the block run gives 12 to 15 ps of extra
 charge at tt_1v80_27 where the settling run shows 17 to 20 ps, and the regulator path accounts for
 about 2.5 ps. At tt_1v80_27 the undershoot of 100.3 ps sits on the 100 ps band, so the remaining
-6 ps still leave the model error at 21.4%.
+6 ps still leave the model error at 21.4%, over the 20% row, even with the table.
