@@ -26,48 +26,55 @@ holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 1
 ## Results
 
 Every figure names the run that made it. All figures come from the schematic (transistor netlists
-with junction areas and estimated wire loads) or from the model; nothing is extracted yet. "Sign-off
-run" is the `signoff run` of `.ci/run` on a clean clone of the commit that carries the present
-netlists and benches.
+with junction areas and estimated wire loads) or from the model; nothing is extracted yet.
+"Clean-clone run" is the `signoff run` of `.ci/run` on a clean clone with an empty HOME of the
+commit that carries the present netlists and benches, started at 23:04 on 21 December; its verdict
+was FAIL only because two DTC samples at ff_1v89_105 ran past the DTC bench's wall-time guard of
+45 minutes while three loop benches shared the machine (the guard is now 90 minutes), so the DTC
+figures at ff_1v89_105 come from three samples. "Sign-off run" is the earlier clean-clone run of
+commit 7b87256, whose pump and PFD benches are unchanged since.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
-| band cover, low and high (MHz) | 361, 1581 | 363, 2044 | 365, 1236 | 550, 800 | ring bench, sign-off run |
-| least band overlap (%) | 72.3 | 80.5 | 63.6 | 5 | ring bench, sign-off run |
-| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.98 | 23.44 | 25.22 | 30 | ring bench, sign-off run |
-| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.87, 1.95 | 1.90, 1.96 | 1.80, 1.90 | 1.4 to 2.8 | model bench, sign-off run |
-| least phase margin (°) | 61.5 | 61.7 | 60.1 | 55 | model bench, sign-off run |
-| random jitter, model estimate, reference left out (ps rms) | 5.03 | 4.59 | 5.68 | 15 | model bench, sign-off run |
-| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.55 | 7.67 | 10 | model bench, sign-off run |
-| band, trim, range picked at N = 16 | 7, 10, 0 | 10, 8, 0 | 3, 13, 0 | | loop bench, sign-off run |
-| KVCO/f at the lock point (1/V) | 2.79 | 2.85 | 2.79 | | loop bench, sign-off run |
-| ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, sign-off run |
-| lock error, peak over the last ten cycles (ps) | no figure | no figure | 3.2 | 100 | loop bench settling runs, sign-off run |
-| static phase error, DTC at code 0 (ps) | no figure | no figure | 1.5 | ±30 | loop bench settling run, sign-off run |
-| settling of the 1 ns step to 100 ps, transistors and model (µs) | no figure, 0.42 | no figure, 0.14 | 0.34, 0.48 | 20% apart | loop bench, sign-off run |
-| count errors, sign errors, judged cycles of the transistor runs | no figure | no figure | 0, 0, 7 | 0, 0, 6 | loop bench transistor runs, sign-off run |
-| power at 800 MHz (mW) | no figure | no figure | 8.04 | 20 at tt | loop bench transistor runs, sign-off run |
-| reference spur (dBc) | no figure | no figure | −45.7 | −35 stretch | loop bench transistor runs, sign-off run |
+| band cover, low and high (MHz) | 361, 1581 | 363, 2044 | 365, 1236 | 550, 800 | ring bench, clean-clone run |
+| least band overlap (%) | 72.3 | 80.5 | 63.6 | 5 | ring bench, clean-clone run |
+| supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.98 | 23.43 | 25.22 | 30 | ring bench, clean-clone run |
+| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.87, 1.95 | 1.90, 1.96 | 1.80, 1.90 | 1.4 to 2.8 | model bench, clean-clone run |
+| least phase margin (°) | 61.5 | 61.7 | 60.1 | 55 | model bench, clean-clone run |
+| random jitter, model estimate, reference left out (ps rms) | 5.03 | 4.59 | 5.68 | 15 | model bench, clean-clone run |
+| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.55 | 7.67 | 10 | model bench, clean-clone run |
+| band, trim, range picked at N = 16 | 7, 10, 0 | 10, 8, 0 | 3, 13, 0 | | loop bench, clean-clone run |
+| KVCO/f at the lock point (1/V) | 2.79 | 2.85 | 2.79 | | loop bench, clean-clone run |
+| ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, clean-clone run |
+| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 20.8 | 29.6 | 9.6 | 100 | loop bench settling runs, clean-clone run |
+| static phase error, DTC at code 0, end of the step run (ps) | 2.55 | −0.21 | 0.00 | ±30 | loop bench settling run, clean-clone run |
+| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.28, 0.42, 50.0% | 0.12, 0.12, 0.0% | 0.46, 0.52, 13.0% | 20% | loop bench, clean-clone run |
+| count errors, sign errors, judged cycles of the transistor runs | 0, withheld, 4 | 0, withheld, 4 | 0, 0, 6 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
+| power at 800 MHz (mW) | 8.32 | 9.45 | 7.77 | 20 at tt | loop bench transistor runs, clean-clone run |
+| reference spur (dBc) | −61.9 | −60.1 | −58.7 | −35 stretch | loop bench transistor runs, clean-clone run |
 | PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, sign-off run |
 | PFD reset width (ps) | 157 | 226 | 129 | | pfd bench, sign-off run |
 | pump enable, CP_EN to 90% of ICP (ns) | 0.95 | 0.88 | 1.01 | 5 | pump bench, sign-off run |
 | pump systematic share at the worse bracketing trim (ps) | 0.24 | −2.44 | 4.35 | | pump bench, sign-off run |
 | pump mismatch share, sigma of 30 samples (ps) | 7.86 | | | 10 | pump bench, sign-off run |
-| DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.35 | 1.9 | dtc bench, sign-off run |
-| DTC smallest step over five samples (ps) | 14.7 | 13.0 | 11.9 | 0 | dtc bench, sign-off run |
-| DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 0.92 | 2 | dtc bench, sign-off run |
-| DTC odd and even delay difference at code 127, worst of five (ps) | 0.42 | 0.82 | 0.83 | | dtc bench, sign-off run |
-| DTC supply sensitivity at code 127, settled and immediate (ps/mV) | −0.00 to 0.17, 1.5 to 1.9 | −0.74 to −0.41, 0.6 to 1.1 | 0.05 to 0.26, 1.7 to 1.9 | 0.3 planned | dtc bench, sign-off run |
+| DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.22 (three samples) | 1.9 | dtc bench, clean-clone run |
+| DTC smallest step over five samples (ps) | 14.0 | 14.0 | 12.1 (three samples) | 0 | dtc bench, clean-clone run |
+| DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 0.81 (three samples) | 2 | dtc bench, clean-clone run |
+| DTC odd and even delay difference at code 127, worst of five (ps) | 0.24 | 0.98 | 0.58 (three samples) | | dtc bench, clean-clone run |
+| DTC supply sensitivity at code 127, settled and immediate (ps/mV) | −0.01 to 0.15, 1.5 to 1.9 | −0.80 to −0.46, 0.6 to 1.1 | 0.21 to 0.24, 1.7 to 1.8 (three samples) | 0.3 planned | dtc bench, clean-clone run |
 
-The loop bench gave no figures at tt_1v80_27, because both settling runs stopped at their first
-time point (time step too small at the pump's sense source), and none at ss_1v71_n40, where it
-stops at its pilot runs because the DTC's reference loop starts far from its running state and
-gives no REFD edge for the first REF edge. At ff_1v89_105 the 1 ns step settled in 0.34 µs on the
-settling run but undershot by about 440 ps, where the model gives about 130 ps, so the model and
-the transistors are 40.9% apart. Each of these stands in `signoff/pending`. The random jitter
+The loop bench now starts every closed-loop run with its DTC and PFD settled (see the loop bench
+below) and runs at all three corners. The transistor pair counts the right number of CLK_OUT edges
+in every cycle at every corner, but the loop removes the two runs' 100 ps difference within about
+five cycles, so only four cycles are judged at tt_1v80_27 and ss_1v71_n40 and their sign figure is
+withheld; at ff_1v89_105 six are judged, with no sign error. The model and the transistors settle
+0.0% apart at ss_1v71_n40 and 13.0% at ff_1v89_105; at tt_1v80_27 the transistors' undershoot of
+100.3 ps sits on the 100 ps band while the model's is 115.7 ps, so the two are 50.0% apart. The
+cause found is the pump's extra charge of about 15 to 30 ps of ICP per pulse, which the model leaves
+out (see the note on the model's agreement). Each of these stands in `signoff/pending`. The random jitter
 estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor) is 0.96, 2.58, 1.49,
 0.65 and 3.88 ps at tt_1v80_27, 0.75, 2.11, 1.74, 0.58 and 3.56 ps at ss_1v71_n40, and 1.31, 3.28,
-1.38, 0.77 and 4.15 ps at ff_1v89_105 (model bench, sign-off run); it leaves out the reference, the
+1.38, 0.77 and 4.15 ps at ff_1v89_105 (model bench, clean-clone run); it leaves out the reference, the
 DTC, the divider and the PFD.
 
 The planted faults are caught in the sign-off run: the pump trim DAC's reference drawn at twice its
@@ -208,18 +215,19 @@ records that the model and loop benches write in their run folders.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME took 4006 s (67 minutes) on 8 cores, against the 60
-aimed at: installs and the 250 unit tests take about a minute, the sign-off run's benches 60
-minutes, and the two planted faults 6 minutes. The times of each bench in that run were:
+`.ci/run` on a clean clone with an empty HOME (the clean-clone run) spent 93 minutes in the sign-off
+run's spec check on 8 cores, against the 60 aimed at, now that the loop bench runs all four of its
+runs at every corner; the planted faults follow it. The wall time of each bench in that run, with
+the machine shared by every bench at once:
 
 | bench | runs | wall time of one run (minutes) |
 |---|---|---|
-| `ring` | one a corner | about 6 |
-| `model` | one a corner | 5.9 to 6.3 |
-| `dtc` | five samples at each of three corners | 7 to 15 under load |
-| `pump` | 30 samples at tt_1v80_27 and one at each other corner | about 1 a sample |
-| `pfd` | one a corner | about 2 |
-| `loop` | one a corner | 34 at ff_1v89_105 (calibration 7, then the model's measurements beside the pilots and the four parallel runs), 14 at ss_1v71_n40 where it stops at its pilots, 34 at tt_1v80_27 where it stops after its transistor runs |
+| `ring` | one a corner | about 10 |
+| `model` | one a corner | 7.3 to 7.7 |
+| `dtc` | five samples at each of three corners | 5 to 15, and over 45 at ff_1v89_105 while three loop benches ran beside it |
+| `pump` | 30 samples at tt_1v80_27 and one at each other corner | 1 to 2 a sample |
+| `pfd` | one a corner | about 3 |
+| `loop` | one a corner | about 55: calibration 7 to 10, transistor pilot 8, then the four parallel runs 40 (the transistor runs 1520 to 1620 s of CPU each) |
 
 The loop bench's four runs go as parallel single-thread ngspice processes, each bounded by its
 length and time step. The transistor runs integrate the pump's charge with `chgtol=1e-16` and
