@@ -236,7 +236,7 @@ with a few one-block runs at tt_1v80_27.
      - serious
      - UP and DN hold until reset whatever the input's duty; every stand-in reproduces the
        pulse widths of its block.
-     - PFD bench ``wrong_sign_count`` (row ``pfd_wrong_sign``), FB high for one CLK period and REFD at the DTC's duty, 16 phases over ±TREF/2: 0 at tt, ss and ff in the sign-off run (schematic); the earlier netlist gave 7 on the same bench at tt. Loop bench second settling run with FB leading by 2 ns: locked at ff in the sign-off run (lock error 3.2 ps); no figure at tt and ss, where the bench stopped (open items ``loop_settling_tt`` and ``loop_dtc_start``).
+     - PFD bench ``wrong_sign_count`` (row ``pfd_wrong_sign``), FB high for one CLK period and REFD at the DTC's duty, 16 phases over ±TREF/2: 0 at tt, ss and ff in the sign-off run (schematic); the earlier netlist gave 7 on the same bench at tt. Loop bench second settling run with FB leading by 2 ns: locked at tt, ss and ff in the clean-clone run (lock error 20.8, 29.6 and 9.6 ps after 1.6 µs, settled to 100 ps in 0.62, 0.62 and 0.56 µs).
    * - R10
      - The DTC's reference loop had a false operating point with a source node at −2784 V, in
        which the range was 0.26 ns.
@@ -250,7 +250,7 @@ with a few one-block runs at tt_1v80_27.
      - Start in lock with CP_EN high and the ring's current in the operating point, two runs
        50 ps either side judged cycle by cycle from the difference of their net pump charge,
        bounded by length.
-     - Loop bench transistor runs, rows ``transistor_count``, ``transistor_sign`` and ``transistor_judged``: 0 count errors, 0 sign errors and 7 judged cycles at ff in the sign-off run (schematic); no figure at tt and ss, where the bench stopped. Bounded by length, no wall-time stop.
+     - Loop bench transistor runs, rows ``transistor_count``, ``transistor_sign`` and ``transistor_judged``, with the DTC and PFD started settled from a state run: 0 count errors at tt, ss and ff; 6 judged cycles and 0 sign errors at ff; 4 judged cycles at tt and ss, where the sign figure is withheld (clean-clone run, schematic; open items ``transistor_sign`` and ``transistor_judged``). Bounded by length, no wall-time stop.
    * - R12
      - The pump was judged at 21 µA while calibration picks 8 to 11 µA, where its charge errors
        are twice as large and the trim step is 5.5%.
@@ -270,7 +270,7 @@ with a few one-block runs at tt_1v80_27.
      - serious
      - Mirrors stay biased while the pump is off and only its output is gated; the settling run
        starts from a steady state with the pump on.
-     - Pump bench ``enable_ns`` (row ``pump_enable``, 5 ns): 0.97, 0.88 and 1.01 ns at tt, ss and ff while designing. Loop bench settling run starts with the pump on and prints ``excursion_ps``: 917 ps at ff against the 1 ns step in the sign-off run; no figure at tt and ss.
+     - Pump bench ``enable_ns`` (row ``pump_enable``, 5 ns): 0.97, 0.88 and 1.01 ns at tt, ss and ff while designing. Loop bench settling run starts with the pump on and the DTC settled and prints ``excursion_ps``: 999.1, 999.3 and 992.5 ps at tt, ss and ff against the 1 ns step in the clean-clone run.
    * - R15
      - The regulator's output noise (27 nV/√Hz at 2 MHz at tt) was an estimated 11.5 ps rms on
        its own.
@@ -316,7 +316,7 @@ Review of the revised plan
        could take 35 to 75 minutes a corner.
      - serious
      - After the shared calibration the runs go as parallel single-thread processes, each timed.
-     - Loop bench runs its four runs as parallel single-thread processes; 34 minutes at ff in the sign-off run. CI took 67 minutes on 8 cores (open item ``ci_time``).
+     - Loop bench runs its four runs as parallel single-thread processes; about 55 minutes a corner in the clean-clone run, where all three corners ran in full on a shared machine. The spec check took 93 minutes on 8 cores (open item ``ci_time``).
    * - P2
      - At about 9 µA a 50 ps error gives 0.45 fC a cycle, the size of the default charge
        tolerance, and the IP's top had no place to read the pump's current.
@@ -330,14 +330,14 @@ Review of the revised plan
      - serious
      - A missing edge counts as an error, fewer than six judged cycles fails the bench, and a
        row holds the judged count.
-     - ``measure`` tests feed a record with a missing REFD edge, a stopped FB and a start inside the 10 ps band; row ``transistor_judged`` holds at least six judged cycles.
+     - ``measure`` tests feed a record with a missing REFD edge, a stopped FB and a start inside the 10 ps band; row ``transistor_judged`` holds at least six judged cycles. A pair with fewer withholds its sign figure, so the sign row fails while the count and settling figures stand.
    * - P4
      - At the loop's current the pump's sigma uses the whole 30 ps, and the PFD's UP and DN
        width mismatch had no budget line.
      - serious
      - The filter change, matched PFD output paths, and the static phase error budget's new
        lines.
-     - Filter at 5 kΩ, 114 pF and 2.15 pF; PFD output paths matched (UP/DN width sigma 2.26 ps against 4.46 over 30 samples at tt on a zero-phase PFD bench copy); pump sigma 7.86 ps. The goal: 1.5 ps of closed loop at ff plus 23.6 ps of three sigma gives 25.1 ps; no closed-loop figure at tt and ss, so the goal stays open.
+     - Filter at 5 kΩ, 114 pF and 2.15 pF; PFD output paths matched (UP/DN width sigma 2.26 ps against 4.46 over 30 samples at tt on a zero-phase PFD bench copy); pump sigma 7.86 ps. The goal: the closed loop's worst static phase error, 2.55 ps at tt at the end of the step run, plus 23.6 ps of three sigma gives 26.1 ps, met in the clean-clone run.
    * - P5
      - A closed-loop case with FB leading by 1 ns can't show the PFD's fault, because FB is
        still high when REFD rises.
