@@ -31,8 +31,7 @@ with junction areas and estimated wire loads) or from the model; nothing is extr
 commit that carries the present netlists and benches, started at 23:04 on 21 December; its verdict
 was FAIL only because two DTC samples at ff_1v89_105 ran past the DTC bench's wall-time guard of
 45 minutes while three loop benches shared the machine (the guard is now 90 minutes), so the DTC
-figures at ff_1v89_105 come from three samples. "Sign-off run" is the earlier clean-clone run of
-commit 7b87256, whose pump and PFD benches are unchanged since.
+figures at ff_1v89_105 come from three samples.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
@@ -52,11 +51,11 @@ commit 7b87256, whose pump and PFD benches are unchanged since.
 | count errors, sign errors, judged cycles of the transistor runs | 0, withheld, 4 | 0, withheld, 4 | 0, 0, 6 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
 | power at 800 MHz (mW) | 8.32 | 9.45 | 7.77 | 20 at tt | loop bench transistor runs, clean-clone run |
 | reference spur (dBc) | −61.9 | −60.1 | −58.7 | −35 stretch | loop bench transistor runs, clean-clone run |
-| PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, sign-off run |
-| PFD reset width (ps) | 157 | 226 | 129 | | pfd bench, sign-off run |
-| pump enable, CP_EN to 90% of ICP (ns) | 0.95 | 0.88 | 1.01 | 5 | pump bench, sign-off run |
-| pump systematic share at the worse bracketing trim (ps) | 0.24 | −2.44 | 4.35 | | pump bench, sign-off run |
-| pump mismatch share, sigma of 30 samples (ps) | 7.86 | | | 10 | pump bench, sign-off run |
+| PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, clean-clone run |
+| PFD reset width (ps) | 157 | 226 | 129 | | pfd bench, clean-clone run |
+| pump enable, CP_EN to 90% of ICP (ns) | 0.95 | 0.88 | 1.01 | 5 | pump bench, clean-clone run |
+| pump systematic share at the worse bracketing trim (ps) | 0.24 | −2.44 | 4.35 | | pump bench, clean-clone run |
+| pump mismatch share, sigma of 30 samples (ps) | 7.86 | | | 10 | pump bench, clean-clone run |
 | DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.22 (three samples) | 1.9 | dtc bench, clean-clone run |
 | DTC smallest step over five samples (ps) | 14.0 | 14.0 | 12.1 (three samples) | 0 | dtc bench, clean-clone run |
 | DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 0.81 (three samples) | 2 | dtc bench, clean-clone run |
@@ -82,7 +81,7 @@ width halves ICP and gives a least bandwidth of 0.97 to 1.02 MHz (bandwidth_low)
 band bank drawn at the next one's size gives an overlap of −77 to −61% (band_overlap).
 
 The plots in `doc/plots/` are made by `doc/plots.py` from the model and loop records of the
-sign-off run: tuning curves of every band at three corners, the phase noise by source at
+clean-clone run: tuning curves of every band at three corners, the phase noise by source at
 ff_1v89_105 (the corner of the largest random jitter), and the phase step at ff_1v89_105, model
 against the settling run.
 
