@@ -76,7 +76,7 @@ estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor) is 0
 1.38, 0.77 and 4.15 ps at ff_1v89_105 (model bench, clean-clone run); it leaves out the reference, the
 DTC, the divider and the PFD.
 
-The planted faults are caught in the sign-off run: the pump trim DAC's reference drawn at twice its
+The planted faults are caught in the clean-clone run: the pump trim DAC's reference drawn at twice its
 width halves ICP and gives a least bandwidth of 0.97 to 1.02 MHz (bandwidth_low), and the largest
 band bank drawn at the next one's size gives an overlap of −77 to −61% (band_overlap).
 
@@ -215,8 +215,8 @@ records that the model and loop benches write in their run folders.
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME (the clean-clone run) spent 93 minutes in the sign-off
-run's spec check on 8 cores, against the 60 aimed at, now that the loop bench runs all four of its
-runs at every corner; the planted faults follow it. The wall time of each bench in that run, with
+run's spec check on 8 cores and 103 minutes in all, against the 60 aimed at, now that the loop
+bench runs all four of its runs at every corner; the planted faults took 9 minutes after it. The wall time of each bench in that run, with
 the machine shared by every bench at once:
 
 | bench | runs | wall time of one run (minutes) |
