@@ -447,8 +447,9 @@ def dtc_snapshot(state, first):
     that is later than the period allows, the DTC's first period is long by the difference."""
     t, values, last = state
     high = starts_high(first)
+    level = 0.5 * values["ref"].max()
     if high:
-        rises = measure.crossings(t, values["refd"], 0.5 * values["ref"].max())
+        rises = measure.crossings(t, values["refd"], level)
         delay = rises[(rises > last) & (rises < last + T_REF / 2)]
         if delay.size != 1:
             raise ValueError(f"the DTC state run has {delay.size} REFD rises after its last REF rise")
@@ -457,7 +458,6 @@ def dtc_snapshot(state, first):
         at = last + max(T_REF - first, T_REF / 2 + STATE_AFTER_FALL)
     if not t[0] < at < t[-1]:
         raise ValueError(f"the DTC state run holds no state for a first rise at {first:g} s")
-    level = 0.5 * values["ref"].max()
     for name, wanted in (("ref", high), ("refd", high), ("pfd.up", False), ("pfd.dn", False)):
         if (np.interp(at, t, values[name]) > level) != wanted:
             raise ValueError(f"{name} is not {'high' if wanted else 'low'} at {at:g} s in the DTC state run")
