@@ -15,6 +15,9 @@ WINDOW = (0.6, 1.3)
 SS_COLD_FLOOR = 0.7
 LOWEST_VREG = 0.45
 TOLERANCE = 1e-3
+# Outside the calibration voltages the bracket widens in steps, because a ring near its threshold
+# runs too slowly for the ring run's window (at ff and -40 C about 90 MHz at 0.6 V).
+WIDEN_STEPS = (0.05, 0.1, 0.2, 0.4)
 SEARCH_RUNS = 8
 
 
@@ -76,8 +79,9 @@ def window_margin(volts, window):
 def lock_vreg(frequency_at, target, low, high, limits):
     """VREG at which the band runs at the target, by regula falsi (Illinois) from VCAL low and high.
 
-    Where the target lies beyond them, the bracket widens on that side to each of limits in turn
-    (the control window's edge, then the furthest VREG tried). Returns (volts, runs)."""
+    Where the target lies beyond them, the bracket widens on that side by WIDEN_STEPS up to the
+    first of that side's limits (the control window's edge), then to the second (the furthest VREG
+    tried). Returns (volts, runs)."""
     runs = []
 
     def run(volts):
@@ -90,7 +94,11 @@ def lock_vreg(frequency_at, target, low, high, limits):
     lower, upper = (low, run(low)), (high, run(high))
     if upper[1] <= lower[1]:
         raise ValueError(f"the frequency does not rise from {low:.4f} to {high:.4f} V")
-    for edge in (limits[0] if target < lower[1] else limits[1]):
+    if target < lower[1]:
+        edges = [low - step for step in WIDEN_STEPS if low - step > limits[0][0]] + list(limits[0])
+    else:
+        edges = [high + step for step in WIDEN_STEPS if high + step < limits[1][0]] + list(limits[1])
+    for edge in edges:
         if lower[1] <= target <= upper[1]:
             break
         if target < lower[1] and edge < lower[0]:
@@ -146,7 +154,7 @@ def swap(frequency_home, frequency_other, vcal_home, vcal_other, window, vdd, re
     for n, band in chosen.items():
         target = n * calibration.F_REF
         try:
-            volts, runs = lock_vreg(lambda v: frequency_other(band, v), target, vcal_other[0], vcal_other[2], limits)
+            volts, _ = lock_vreg(lambda v: frequency_other(band, v), target, vcal_other[0], vcal_other[2], limits)
         except Unreachable as miss:
             report({f"reach_margin_n{n}_pct": miss.margin * 100})
             print(f"ring temperature: N = {n}, band {band}: {miss}", file=sys.stderr)
@@ -154,8 +162,7 @@ def swap(frequency_home, frequency_other, vcal_home, vcal_other, window, vdd, re
         except ngspice.SimulationError as problem:
             failures.append(f"N = {n}, band {band}: {problem}")
             continue
-        report({f"vreg_other_n{n}_v": volts, f"window_margin_n{n}_mv": window_margin(volts, window) * 1e3,
-                f"search_runs_n{n}": runs})
+        report({f"vreg_other_n{n}_v": volts, f"window_margin_n{n}_mv": window_margin(volts, window) * 1e3})
     return failures
 
 

@@ -118,8 +118,17 @@ def test_lock_below_vcal_low_widens_down_only():
     frequency = ring(0.25)
     run, seen = counted(lambda volts: frequency(0, volts))
     volts, _ = swap_bench.lock_vreg(run, 550e6, 0.75, 1.0, LIMITS)
-    assert volts < 0.75 and frequency(0, volts) == pytest.approx(550e6, rel=swap_bench.TOLERANCE)
-    assert 0.6 in seen and max(seen) == 1.0
+    assert 0.65 < volts < 0.70 and frequency(0, volts) == pytest.approx(550e6, rel=swap_bench.TOLERANCE)
+    assert seen[:4] == [0.75, 1.0, pytest.approx(0.70), pytest.approx(0.65)]
+    assert min(seen) == pytest.approx(0.65) and max(seen) == 1.0
+
+
+def test_lock_widens_by_steps_to_the_window_edge_before_the_limit():
+    frequency = ring(0.25)
+    run, seen = counted(lambda volts: frequency(0, volts))
+    volts, _ = swap_bench.lock_vreg(run, 300e6, 0.75, 1.0, LIMITS)
+    assert 0.45 < volts < 0.6 and frequency(0, volts) == pytest.approx(300e6, rel=swap_bench.TOLERANCE)
+    assert seen[:6] == [0.75, 1.0, pytest.approx(0.70), pytest.approx(0.65), 0.6, 0.45]
 
 
 def test_lock_above_vcal_high_widens_up_only():
@@ -191,7 +200,7 @@ def test_swap_returns_a_failed_run_and_keeps_the_other_figures():
     fast = ring(0.25)
 
     def broken(band, volts):
-        if volts < 0.7:
+        if volts < 0.8:
             raise swap_bench.ngspice.SimulationError("timestep too small")
         return fast(band, volts)
 
