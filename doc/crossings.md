@@ -10,7 +10,9 @@ netlists of the clean-clone sign-off run, nominal (no mismatch).
 
 The runs recorded here were `signoff sim benches/crossings.toml <benches> --corner <corner>
 --samples 0 -j 2`, one call for each crossing, with the nine block benches (at ss 1.71 V 105 °C
-in two calls).
+in two calls). The temperature swap was run as `signoff sim benches/crossings.toml
+ring_temperature --corner <corner> -j 1`, one call for each of ss_1v71_n40, ss_1v71_105,
+ff_1v89_n40 and ff_1v89_105, where the corner is the end at which the band is chosen.
 
 ## Results
 
@@ -30,6 +32,47 @@ in two calls).
 
 Figures in bold miss a row of the specification or a budget of the plan.
 
+## Temperature swap
+
+The swap bench chooses the band for N = 11 (550 MHz) and N = 16 (800 MHz) by the calibration's
+band search at one end of the temperature range, at that end's VCAL mid. The same band then runs
+at the other end, at the same process and supply, where the bench reads its frequency at that
+end's VCAL low and high and searches the VREG at which it runs at the target. Every ring run is the
+calibration's own (ring, output buffer, divider and PFD input, VREG from a source, the divider in
+reset through the operating point).
+
+The calibration margin is the target's distance inside the band's frequencies at the other end's
+VCAL low and high, over the target. It is negative where the band reaches the target only outside
+those voltages, so a calibration of that band at the other end would find the target outside its
+counts. The window margin is the lock VREG's distance inside the control window (0.6 to 1.3 V,
+floor 0.7 V at ss 1.71 V −40 °C). Negative margins are in bold.
+
+| band chosen at | run at | N | band | VCAL low, high there (V) | band there at VCAL low, high (MHz) | calibration margin (%) | lock VREG (V) | window margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss 1.71 V −40 °C | 105 °C | 11 | 15 | 0.728, 1.006 | 220.3, 558.2 | 1.5 | 0.999 | 301 |
+| ss 1.71 V −40 °C | 105 °C | 16 | 10 | 0.728, 1.006 | 267.2, 670.1 | **−16.2** | 1.093 | 207 |
+| ss 1.71 V 105 °C | −40 °C | 11 | 6 | 0.913, 1.261 | 542.4, 1463.3 | 1.4 | 0.916 | 216 |
+| ss 1.71 V 105 °C | −40 °C | 16 | 0 | 0.913, 1.261 | 811.3, 2046.4 | **−1.4** | 0.910 | 210 |
+| ff 1.89 V −40 °C | 105 °C | 11 | 15 | 0.681, 0.941 | 346.7, 755.5 | 37.0 | 0.811 | 211 |
+| ff 1.89 V −40 °C | 105 °C | 16 | 15 | 0.681, 0.941 | 346.7, 755.5 | **−5.6** | 0.969 | 331 |
+| ff 1.89 V 105 °C | −40 °C | 11 | 15 | 0.842, 1.163 | 562.3, 1324.6 | **−2.2** | 0.836 | 236 |
+| ff 1.89 V 105 °C | −40 °C | 16 | 3 | 0.842, 1.163 | 885.8, 1992.0 | **−10.7** | 0.816 | 216 |
+
+VCAL mid is 1.089 V at ss 1.71 V −40 °C and 0.870 V at 105 °C, 1.004 V at ff 1.89 V −40 °C and
+0.818 V at 105 °C. Each row's run is the swap bench at the corner of its first column
+(ss_1v71_n40, ss_1v71_105, ff_1v89_n40, ff_1v89_105), schematic, nominal. The four runs took 9 to
+13 minutes each against the bench's 20-minute guard.
+
+At ff 1.89 V −40 °C the band search picks band 15, the slowest code, for both divide ratios,
+since band 15 still runs at 800 MHz or more at VCAL mid there (see Failures, the bands' cover).
+For N = 11 band 15 runs at 562.3 MHz at that corner's VCAL low (the swap run at ff_1v89_105
+above), so a calibration at ff 1.89 V −40 °C already misses 550 MHz before any drift, and that row
+shows only where band 15 would lock at 105 °C.
+
+Not run: the loop's bandwidth and phase margin at a lock point reached by drift (the pump trim is
+set from the gain at the calibration's own lock point), the swap at tt, at ff 1.71 V and with res
+and cap swapped, and mismatch.
+
 ## Failures
 
 - At ff 1.89 V −40 °C the bands do not cover 550 MHz between that point's own VCAL low and high
@@ -40,6 +83,12 @@ Figures in bold miss a row of the specification or a budget of the plan.
   of headroom at 1.71 V and 105 °C; at 0.7 and 1.0 V it is 37.2 and 39.9 dB.
 - At ff 1.89 V 105 °C with rc high the regulator's least bandwidth is 37.7 MHz against the 40 MHz
   budget.
-- The ring's temperature swap was not run in its final form. A first run of it at ss_1v71_n40
-  stopped at its 20-minute limit, because a ring run at 105 °C (band 15, VREG 1.006 V) hung in its
-  operating point before the loop bench's ring runs gained their starting guess.
+- In five of the eight temperature swaps the band chosen at one end reaches its target at the
+  other end only outside that end's VCAL low and high, by up to 16.2% (ss 1.71 V, band 10 chosen at
+  −40 °C for N = 16, run at 105 °C). VCAL follows the ring's lvt thresholds, and its mid value
+  moves by 187 to 219 mV between the ends, more than its half span (0.16 of VCAL mid, 139 to
+  174 mV). A fixed band's lock VREG follows far less: at N = 16 it lies within 40 mV of the VCAL
+  mid at which the band was chosen.
+  Every swap still locks, at least 207 mV inside the control window, so the loop holds lock across
+  the range from a calibration at either end, as the plan asks of a band. The loop's bandwidth at
+  the drifted lock point has not been measured.
