@@ -174,9 +174,9 @@ def report(figures):
 
 def main():
     setup = loopbench.signoff_setup()
-    temp = other_end(os.environ["SIGNOFF_TEMP"])
-    other = at_temperature(setup, temp)
-    window = control_window(os.environ["SIGNOFF_PROCESS"], setup.vdd, temp)
+    other_temp = other_end(os.environ["SIGNOFF_TEMP"])
+    other = at_temperature(setup, other_temp)
+    window = control_window(os.environ["SIGNOFF_PROCESS"], setup.vdd, other_temp)
     vcal = loopbench.calibration_voltages(setup)
     vcal_other = loopbench.calibration_voltages(other)
     report({"vcalm_v": vcal[1], "vcall_other_v": vcal_other[0], "vcalm_other_v": vcal_other[1],
