@@ -163,9 +163,12 @@ Minor findings
      - minor
      - Checked among the crossings.
      - ``make crossings`` holds the ring run at one end of the temperature range with the band
-       chosen at the other (``benches/ring_temperature.py``). A first run at ss_1v71_n40 stopped at
-       its limit when a ring run at 105 °C hung in its operating point, and it was not run again in
-       its final form.
+       chosen at the other (``benches/ring_temperature.py``), run at ss and ff at 1.71 and 1.89 V
+       (crossings runs, schematic, nominal). A band chosen cold at ss locks at 105 °C at 0.999 and
+       1.093 V of VREG (N = 11 and 16), not near 0.70 V, and every swap locks at least 207 mV inside
+       the control window. In five of the eight cases the lock point lies outside the other end's
+       calibration voltages (down to −16.2%), because VCAL mid moves 187 to 219 mV over temperature
+       while a band's lock voltage moves far less (the crossings record, temperature swap).
 
 Second review
 -------------
