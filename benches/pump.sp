@@ -97,6 +97,12 @@ let level = 0
 let iup_least = 0
 let spe_low = 0
 let spe_high = 0
+let extra_charge = 0
+let extra = vector(4)
+let extra_m300 = 0
+let extra_m50 = 0
+let extra_p50 = 0
+let extra_p300 = 0
 let k = 1
 while k >= 0
   let code = trim[k]
@@ -146,6 +152,28 @@ if mismatch_run eq 0
   alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
   let iup_least = -icp[0]
 
+* linearity at the least current: FB - REFD of -300, -50, 50 and 300 ps, one 10 ns cycle each
+  alter @vref[pwl] = [ 0 0 0.5n 0 0.55n $&vdd_v 5n $&vdd_v 5.05n 0 10n 0 10.05n $&vdd_v 15n $&vdd_v 15.05n 0 20n 0 20.05n $&vdd_v 25n $&vdd_v 25.05n 0 30n 0 30.05n $&vdd_v 35n $&vdd_v 35.05n 0 40n 0 40.05n $&vdd_v 45n $&vdd_v 45.05n 0 ]
+  alter @vfb[pwl] = [ 0 0 0.5n 0 0.55n $&vdd_v 5n $&vdd_v 5.05n 0 9.7n 0 9.75n $&vdd_v 12.2n $&vdd_v 12.25n 0 19.95n 0 20n $&vdd_v 22.45n $&vdd_v 22.5n 0 30.05n 0 30.1n $&vdd_v 32.55n $&vdd_v 32.6n 0 40.3n 0 40.35n $&vdd_v 42.8n $&vdd_v 42.85n 0 ]
+  tran 100p 47.5n
+  let k = 0
+  while k < 4
+    let open_at = 7.5n + k * 10n
+    let close_at = open_at + 10n
+    let edge = k + 2
+    meas tran q integ i(vsense) from=$&open_at to=$&close_at
+    meas tran lead trig v(refd) val=$&half rise=$&edge targ v(fb) val=$&half rise=$&edge
+    let extra[k] = (q / iup_least - lead) * 1e12
+    let k = k + 1
+  end
+  let extra_charge = vecmax(abs(extra))
+  let extra_m300 = extra[0]
+  let extra_m50 = extra[1]
+  let extra_p50 = extra[2]
+  let extra_p300 = extra[3]
+  alter @vref[pwl] = [ 0 0 0.5n 0 0.55n $&vdd_v 5n $&vdd_v 5.05n 0 10n 0 10.05n $&vdd_v 20n $&vdd_v 20.05n 0 30n 0 30.05n $&vdd_v ]
+  alter @vfb[pwl] = [ 0 0 0.5n 0 0.55n $&vdd_v 5n $&vdd_v 5.05n 0 10n 0 10.05n $&vdd_v 20n $&vdd_v 20.05n 0 40n 0 40.05n $&vdd_v ]
+
   alter vhold dc = 0.7
   tran 100p 29n
   meas tran q integ i(vsense) from=9n to=29n
@@ -188,6 +216,11 @@ if mismatch_run eq 0
   echo "enable_ns = $&enable_ns"
   echo "spe_low_ps = $&spe_low"
   echo "spe_high_ps = $&spe_high"
+  echo "extra_charge_ps = $&extra_charge"
+  echo "extra_charge_m300_ps = $&extra_m300"
+  echo "extra_charge_m50_ps = $&extra_m50"
+  echo "extra_charge_p50_ps = $&extra_p50"
+  echo "extra_charge_p300_ps = $&extra_p300"
 end
 echo "input_lead_ps = $&lead_ps"
 echo "vcalm_v = $&vcalm_v"
