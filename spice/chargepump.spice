@@ -51,6 +51,9 @@ XMVBPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 * UPB and DNB only load dummies. Both switch pairs are driven from UP and DN through local chains
 * of equal stages, so the window each pair gives VOUT is the input pulse plus one rise delay on both
 * sides and does not depend on the skew between a PFD output and its complement.
+* Each dump switch takes the stage after its VOUT switch, so VOUT is connected before the dump is
+* released. In the other order both switches were off for about 50 ps at turn-on, the cascode
+* drains moved by 80 and 200 mV, and a reset-width pulse ended before that charge reached VOUT.
 * CP_EN gates UP and DN ahead of the chains, so the stages that drive the switches are unchanged.
 * A disabled pump steers both sources into the dump node and keeps its mirrors biased, so it
 * delivers a few ns after enable.
@@ -64,10 +67,10 @@ XMIU1N up1 upe VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMIU1P up1 upe VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMIU2N up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
 XMIU2P up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMIU3N up3 up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
+XMIU3N up3 up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ up window against dn window, about 20 ps of lock share per 1 um
 XMIU3P up3 up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMIU4N up4 up3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of XMIU3
-XMIU4P up4 up3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load twin of XMIU3
+XMIU4N up4 up3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the up dump switch
+XMIU4P up4 up3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up dump switch
 XMIDGN dng DN dngs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, stacked pair at twice the inverter width
 XMIDGE dngs CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, stacked pair at twice the inverter width
 XMIDGP dng DN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, as the inverter pull-up
@@ -78,8 +81,8 @@ XMID1N dn1 dne VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMID1P dn1 dne VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
 XMID2N dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
 XMID2P dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMID3N dn3 dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load twin of XMID2
-XMID3P dn3 dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load twin of XMID2
+XMID3N dn3 dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the dn dump switch
+XMID3P dn3 dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dn dump switch
 XMIUBN ub UPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as UP, gate of XMIUGN and XMIUGP
 XMIUBP ub UPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as UP
 XMIDBN db DNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as DN
@@ -89,9 +92,13 @@ XMIDBP db DNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 XMCU1P VDD up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
 XMCU1N VSS up1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
 XMCU2 VSS up2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
+XMCU2P VDD up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUD
+XMCU4 VSS up4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
 XMCU3 VSS up3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
 XMCD1 VDD dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
 XMCD2 VDD dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
+XMCD1N VSS dn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDD
+XMCD3 VDD dn3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
 
 * steering switches
 * A switch pair that differs in threshold leaves dnc (or upc) at two levels, and each pulse moves
@@ -99,9 +106,9 @@ XMCD2 VDD dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd
 * threshold offset moves the node by a few mV instead of one for one. The widths are the least
 * net charge at zero phase found on the pump bench.
 XMSUP VOUT up3 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up to vout, 60 mV at 39 uA and vout 1.3 V
-XMSUD dump up2 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up to dump, matches XMSUP
+XMSUD dump up4 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up to dump, matches XMSUP
 XMSDN VOUT dn2 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from vout, lvt keeps it in triode up to about 1.1 V
-XMSDD dump dn1 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from dump, matches XMSDN
+XMSDD dump dn3 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from dump, matches XMSDN
 
 * replica buffer, dump follows vout
 * The buffer stays on while CP_EN is low. Switched off, it let dump, upc and dnc float to the rail,

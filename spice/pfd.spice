@@ -151,6 +151,7 @@ xr0pb2 xr0_s2 d_y VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.8
 xr0pa2 rst u_y xr0_s2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four reset gates, switch, gm/ID 1.3 at L 0.15 (tt table)
 xr0na rst u_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four reset gates, switch, gm/ID 1.1 at L 0.15 (tt table)
 xr0nb rst d_y VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four reset gates, switch, gm/ID 1.1 at L 0.15 (tt table)
+xrc rst VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 $ 50 fF, reset near 285 ps at tt so the pump's cascode drains settle within the pulses at lock
 
 * lock flag
 xokpa xok_s u_q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives logic, switch, gm/ID 1.3 at L 0.15 (tt table)

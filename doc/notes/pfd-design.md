@@ -11,8 +11,11 @@ while REFD is high for 7 to 9.4 ns (see the short input pulse note).
 
 Reset is a NOR of the two y nodes, with its pmos stacks split so that both inputs see the same
 delay. It rises once both outputs are high, pulls x low, and x pulls y high. The reset width is
-therefore the delay of that gate loop, with no added delay element, and both outputs pulse for the
-reset width at zero phase, so there is no dead zone. x cannot re-arm until the input falls, so an
+the delay of that gate loop with a 50 fF MIM capacitor on the reset node, and both outputs pulse
+for the reset width at zero phase, so there is no dead zone. The capacitor sets the width for the
+pump rather than for the detector: without it the reset pulse was 157 ps at tt_1v80_27, too short
+for the pump's cascode drains to settle, which gave the loop 1.3 to 1.4 times ICP near lock (see
+the note on the pump's short-pulse charge). x cannot re-arm until the input falls, so an
 input held high through reset gives no second pulse.
 
 A weak pmos keeper (L 0.5) holds y high while a half is armed. The low state of y is held by its
@@ -73,22 +76,25 @@ of the lead of REFD.
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | phases with net charge of the wrong sign, of 16 | 0 | 0 | 0 |
-| charge at REFD leading by 9.375 and 0.625 ns (fC) | 166.8, 11.9 | 179.0, 14.1 | 157.6, 12.2 |
-| charge at FB leading by 9.375 and 0.625 ns (fC) | −166.8, −11.0 | −179.1, −11.5 | −156.1, −10.3 |
-| UP / DN width at the zero step (ps) | 172 / 142 | 245 / 207 | 143 / 116 |
-| reset width, mean of UP and DN at the zero step (ps) | 157 | 226 | 129 |
+| charge at REFD leading by 9.375 and 0.625 ns (fC) | 166.4, 10.9 | 178.6, 13.0 | 157.0, 11.1 |
+| charge at FB leading by 9.375 and 0.625 ns (fC) | −165.9, −10.2 | −178.6, −10.5 | −156.1, −9.6 |
+| UP / DN width at the zero step (ps) | 301 / 274 | 448 / 416 | 226 / 203 |
+| reset width, mean of UP and DN at the zero step (ps) | 287 | 432 | 214 |
 | REFD lead at the pins at the zero step (ps) | 28.9 | 34.3 | 22.5 |
-| UP minus DN minus that lead (ps) | 1.2 | 3.7 | 3.7 |
+| UP minus DN minus that lead (ps) | −2.4 | −1.6 | 1.2 |
 | sampling delay after the REFD edge (ps) | 1126 | 1674 | 861 |
 | PHASE_OK at the zero step | 1 | 1 | 1 |
 | phases beyond ±1.5 ns with PHASE_OK high | 0 | 0 | 0 |
-| supply current at the zero step (µA) | 37.0 | 35.7 | 43.6 |
+| supply current at the zero step (µA) | 40.9 | 39.9 | 47.4 |
 
-The bench takes about 2.7 minutes of CPU at each corner. The same bench on the first version of the
+With the 157, 226 and 129 ps reset pulses of the detector before its reset capacitor, the same
+bench gave 0 wrong phases at every corner, 11.9 and −11.0 fC at 0.625 ns either way at
+tt_1v80_27, and a supply current of 37.0, 35.7 and 43.6 µA. The bench takes about 2.7 minutes of
+CPU at each corner. The same bench on the first version of the
 detector counted 7 wrong phases at tt_1v80_27.
 
-Over 30 mismatch samples at tt_1v80_27, on a zero-phase copy of the same bench (schematic), UP
-minus DN minus the REFD lead at the pins has a sigma of 2.26 ps, against 4.46 ps for the first
+Over 30 mismatch samples at tt_1v80_27, on a zero-phase copy of the same bench (schematic) and
+before the reset capacitor, UP minus DN minus the REFD lead at the pins has a sigma of 2.26 ps, against 4.46 ps for the first
 version on the same deck. The REFD lead itself varies by 4.9 ps sigma there, which is the bench
 drivers' own mismatch and is taken out. The pump bench carries the detector in its 30 samples, so
 the pump's figure includes this improvement. Not run: mismatch at ss_1v71_n40 and ff_1v89_105.

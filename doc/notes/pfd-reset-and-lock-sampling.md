@@ -35,6 +35,12 @@ On the pfd testbench (schematic) the reset width is 157 ps at tt_1v80_27, 226 ps
 PHASE_OK is high at the zero step at all three corners and low at every phase of 1.875 ns or more
 either way.
 
+## Later change
+A 50 fF MIM capacitor on the reset node lengthens the reset pulse to 287 ps at tt_1v80_27, 432 ps
+at ss_1v71_n40 and 214 ps at ff_1v89_105 (pfd testbench, schematic), with the sampling delay
+unchanged. The pump needs the longer pulse so that its cascode drains settle within the pulses
+that both outputs give at lock (see the note on the pump's short-pulse charge).
+
 ## Open
 The detector's delay still depends on the slope of its input edge. The testbench's REFD edge (the
 DTC's output buffer) is slower than its FB edge (the divider's output stage), and the offset read at

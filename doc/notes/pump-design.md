@@ -41,22 +41,35 @@ loop current note). It sets the two trims from its own VCALM, RANGE low, and rea
 last nanosecond of a 10 ns UP pulse at each. `spe_share_ps` is the worse of the two shares with
 its sign, and `icp_ua` the current measured at that trim. The window ends are read at the lesser
 current. `enable_ns` runs from CP_EN at half supply to the last crossing of 90% of ICP inside an
-UP pulse, the worse of the two trims.
+UP pulse, the worse of the two trims. `extra_charge_ps` is the largest magnitude of the net charge
+over ICP less FB − REFD at the detector pins, over one 10 ns cycle each at −300, −50, 50 and
+300 ps, at the lesser current and the lock point. It runs on the nominal run only.
+
+The table is from `signoff sim signoff/regstrobe.toml pump` at each corner (schematic, nominal
+run, and five mismatch samples at tt_1v80_27). With the netlists before the dump switches moved
+and the reset capacitor was added, the same bench gave shares at the lock point of 0.01 and 0.24,
+−2.44 and −1.21, and 4.35 and 1.86 ps, shares at 0.7 V of 1.7, 8.6 and 1.7 ps, shares at 1.3 V of
+5.3, −14.4 and 16.8 ps, CP_EN to 90% of ICP of 0.95, 0.88 and 1.01 ns, and extra charge of 33.8,
+18.7 and 46.3 ps. Over the same five samples the sigma was 8.32 ps, and over 30 samples it was
+7.86 ps. The shares at the ends of the window moved because the gap of each steering pair is now
+at turn-off, where its charge goes to the dump node and its length follows the switch thresholds
+at that VOUT. 30 samples were not run on the present netlists.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | VCALM, lock point (V) | 0.944 | 1.089 | 0.818 |
 | trims judged | 7, 10 | 5, 8 | 9, 13 |
-| ICP at the two trims (µA) | 15.28, 17.77 | 14.05, 16.71 | 15.86, 19.63 |
-| share at the lock point, two trims (ps) | 0.46, 1.05 | −2.44, −1.21 | 4.35, 1.86 |
-| share at 0.7 V, lesser current (ps) | 3.9 | 9.9 | 1.7 |
-| share at 1.3 V, lesser current (ps) | 4.1 | −14.4 | 16.8 |
-| CP_EN to 90% of ICP (ns) | 0.97 | 0.88 | 1.01 |
-| sigma of the worse share, 30 mismatch samples (ps) | 7.86 | not run | not run |
+| ICP at the two trims (µA) | 15.28, 17.77 | 14.06, 16.72 | 15.86, 19.63 |
+| share at the lock point, two trims (ps) | −0.77, 0.61 | 0.09, −0.16 | −2.47, −1.31 |
+| share at 0.7 V, lesser current (ps) | −11.0 | −9.0 | −13.8 |
+| share at 1.3 V, lesser current (ps) | 12.3 | −4.5 | 31.8 |
+| CP_EN to 90% of ICP (ns) | 1.08 | 1.07 | 1.14 |
+| extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 3.10 | 2.72 | 3.09 |
+| sigma of the worse share, 5 mismatch samples (ps) | 8.35 | not run | not run |
 
-These come from the phase detector whose outputs hold until reset, as first committed with its
-matched output paths. Its later netlist, whose operating point is the idle state, was not run here. The operating point of that phase detector can hold both outputs high, so
-the bench resets it with a joint edge at 0.5 ns and reads the zero-phase charge in the next cycle.
+These come from the present phase detector with its 50 fF reset capacitor. The bench still resets
+it with a joint edge at 0.5 ns, as it did for an earlier detector whose operating point could hold
+both outputs high, and reads the zero-phase charge in the next cycle.
 Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
 
 A mismatch sample runs only the two charge runs and takes about 46 s of CPU alone on one thread

@@ -23,3 +23,10 @@ match the gate's input.
 The phase detector's own UP and DN pulse widths still enter one for one. With the stand-in built
 of kit flip-flops, mismatch moved them by up to 18 ps between samples (scratch, tt, schematic),
 which is why the pump's random share was judged with ideal-edged pulses behind 1 kΩ as well.
+
+## Later change
+Each dump switch now takes the stage after its VOUT switch (up4 and dn3), so VOUT is connected
+before the dump is released, and the stages on either side carry dummy gates for equal loads. The
+VOUT windows still come from up3 and dn2. The earlier order left both switches of a pair off for
+about 50 ps at turn-on, and a pulse of the reset width ended before the charge piled on the cascode
+drain reached VOUT (see the note on the short pulse's extra charge).

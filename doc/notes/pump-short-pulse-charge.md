@@ -1,0 +1,74 @@
+# Pump: extra charge of the short pulse at lock
+
+## Seen
+The phase detector and pump together did not deliver ICP times FB − REFD. Past about 100 ps of
+error the net charge of a cycle exceeded ICP × (FB − REFD) by a nearly constant amount of the
+pulse's own sign, and the excess fell through zero at lock, so the gain near lock was about 1.3
+to 1.4 ICP. The scratch deck below gave, at tt_1v80_27 with trim 10 (17.77 µA):
+
+| FB − REFD (ps) | −1000 | −300 | −100 | −50 | −25 | 0 | 25 | 50 | 100 | 300 | 1000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| extra charge over ICP (ps) | −15.8 | −17.3 | −15.5 | −12.8 | −8.7 | −0.2 | 9.8 | 16.8 | 24.4 | 32.7 | 31.4 |
+
+The scratch deck holds the phase detector, the pump, the bias and the loop filter (schematic),
+REFD and FB from 80 ps edges through 200 Ω, VOUT held at VCALM by a source, one reference cycle
+for each FB − REFD, a 5 ps step limit, and the charge into VOUT integrated over each 20 ns cycle.
+The extra charge is that charge over ICP minus FB − REFD at the detector's pins.
+
+## Cause
+The drive chains were not the cause. At lock the switch gates swing rail to rail (up3 to −0.04 V,
+dn2 to 1.89 V) for the 157 ps reset pulse, and the windows at their half-supply crossings are 174
+and 169 ps and grow one for one with the detector's pulses. The detector's UP − DN width follows
+FB − REFD within 5 ps from 25 to 1000 ps.
+
+The steering pairs were. Each dump switch was driven one stage ahead of its VOUT switch, so at
+turn-on the dump side opened before the VOUT side closed. The pmos switches conduct only in the
+last 0.1 V of their gate swing (upc sits at 1.08 V and the body is at VDD), and the nmos switches
+only in the top 0.4 V, so both switches of a pair were off for about 50 ps. The sources piled
+their current onto the cascode drains, upc rose by 80 mV and dnc fell by 200 mV, and that charge
+then reached VOUT through the switch with a time constant near 100 ps. A long pulse delivered all
+of it, about 32 ps of ICP on the UP side and 16 ps on the DN side. A pulse of the reset width ended
+while upc was still about 20 mV high, and the rest went to the dump node at turn-off. At lock both
+sides lose the same share, so the excess is zero there and grows with the error until the longer
+pulse has settled.
+
+## Fix
+Each dump switch now takes the stage after its VOUT switch (up4 and dn3, which were load twins),
+so VOUT is connected before the dump is released and no charge piles up at turn-on. The gap moves
+to turn-off, where its charge goes to the dump node in every pulse alike. The stages that lost or
+gained a switch carry dummy gates so that every stage keeps its load. What remained was the
+settling of the cascode drains at turn-on, about 10 ps of ICP with the 157 ps reset pulse, so the
+detector's reset node carries a 50 fF MIM capacitor, which lengthens the reset pulse to about
+285 ps at tt_1v80_27. The pull-down of the up3 stage (XMIU3N) is 1.1 µm instead of 1 µm, which
+brings the lock share back near zero: the share moves by about 20 ps for each µm of that width,
+because the pmos switch turns on at the very end of the up3 fall.
+
+## Results
+
+## Trials
+All at tt_1v80_27 on the scratch deck with FB − REFD of −300, −50, 0, 50 and 300 ps unless noted,
+extra charge in ps of ICP at trim 10.
+
+| netlist | lock | −300 | −50 | 50 | 300 |
+|---|---|---|---|---|---|
+| committed before | −0.2 | −17.3 | −12.8 | 16.8 | 32.7 |
+| dump switch one stage after VOUT switch (A) | −6.6 | −14.3 | −14.5 | 2.5 | 6.4 |
+| lvt pmos switches L 0.35, old order | 15.1 | −7.4 | −1.7 | 32.0 | 42.1 |
+| A with lvt pmos switches | 23.4 | 13.9 | 12.0 | 33.9 | 34.9 |
+| old order, 32 fF on reset (reset 246 ps) | 9.3 | 4.7 | 5.9 | 14.6 | 21.1 |
+| A, 32 fF on reset | −4.2 | −3.4 | −5.7 | −2.0 | −1.5 |
+| A, 32 fF on reset, at ss_1v71_n40 (trim 8) | −4.4 | −2.1 | −4.8 | −3.7 | −3.7 |
+| A, 32 fF on reset, at ff_1v89_105 (trim 13) | −6.5 | −4.8 | −8.9 | −2.1 | −0.1 |
+| A, 32 fF on reset, XMIU3N 2 µm | 15.2 | 16.4 | 14.0 | 16.9 | 15.9 |
+| A, 50 fF on reset, at ff_1v89_105 (trim 13) | −4.5 | −1.8 | −6.2 | −1.4 | −0.5 |
+| A, 50 fF on reset, XMIU3N 1.2 µm | 2.4 | 4.2 | 1.6 | 3.9 | 3.2 |
+| the same at ff_1v89_105 (trim 13) | 0.9 | 3.9 | −0.6 | 3.7 | 4.0 |
+| A, XMIU3N 2 µm and XMID2P 4 µm, no capacitor | −10.6 | −14.4 | −16.3 | −3.8 | −2.7 |
+
+Faster switch-drive edges alone do not settle the cascode drains within the 157 ps pulse, and
+lvt pmos switches shift the lock share without making the pulses linear.
+
+A pump with make-before-break at both edges (the dump gate a NOR of up1 and up3, and a NAND of
+dne and dn2) was linear within 3 ps of its lock share on the pump bench at tt_1v80_27, but the
+overlap split the current by the switches' conductances, and the share at trim 7 was 29.3 ps at
+the lock point, 51.4 ps at 0.7 V and −7.7 ps at 1.3 V. It was dropped.
