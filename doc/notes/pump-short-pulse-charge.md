@@ -44,6 +44,33 @@ brings the lock share back near zero: the share moves by about 20 ps for each µ
 because the pmos switch turns on at the very end of the up3 fall.
 
 ## Results
+Extra charge over ICP at the lesser current that the pump bench judges, from its `extra_charge_ps`
+run (one 10 ns cycle each, 100 ps step limit, schematic, nominal run). The earlier netlists were
+run through the same bench from copies of the files as they stood before this change.
+
+| corner, trim | netlist | −300 | −50 | 50 | 300 | `extra_charge_ps` |
+|---|---|---|---|---|---|---|
+| tt_1v80_27, 7 | before | −16.8 | −14.2 | 15.7 | 33.8 | 33.8 |
+| tt_1v80_27, 7 | after | 3.1 | −1.5 | 0.6 | 0.1 | 3.1 |
+| ss_1v71_n40, 5 | before | −14.2 | −9.8 | 7.7 | 18.7 | 18.7 |
+| ss_1v71_n40, 5 | after | 2.7 | −0.3 | −0.8 | −1.3 | 2.7 |
+| ff_1v89_105, 9 | before | −9.8 | −10.7 | 27.3 | 46.3 | 46.3 |
+| ff_1v89_105, 9 | after | 3.1 | −3.0 | 1.5 | 1.2 | 3.1 |
+
+At tt_1v80_27 the bench's 100 ps step and 10 ns cycles agree within 1.5 ps with the scratch deck's
+5 ps step and 20 ns cycles on the earlier netlists.
+
+The reset pulse is now 287, 432 and 214 ps at the three corners (pfd testbench, schematic), against
+157, 226 and 129 ps before. Its cost is a longer time with both sources on at lock, which adds to
+the pump's share of the on-time noise and to the charge of a current mismatch. The sigma of the pump
+bench's share over five mismatch samples at tt_1v80_27 is 8.35 ps, against 8.32 ps for the earlier
+netlists on the same five samples; 30 samples were not run. The pfd testbench still counts no phase
+of the wrong sign at any corner, ICP at the judged trims is unchanged within 0.01 µA, and CP_EN to
+90% of ICP is 1.08, 1.07 and 1.14 ns (pump bench). The share at the ends of the VOUT range moved,
+to −11.0 and 12.3 ps at 0.7 and 1.3 V at tt_1v80_27 (before 1.7 and 5.3 ps) and to 31.8 ps at
+1.3 V at ff_1v89_105 (before 16.8 ps), because the gap of each pair now lies at turn-off, where its
+length follows the switch thresholds at that VOUT (see the pump design note for the full table).
+The closed loop with the new netlists (loop and model benches) was not run.
 
 ## Trials
 All at tt_1v80_27 on the scratch deck with FB − REFD of −300, −50, 0, 50 and 300 ps unless noted,
