@@ -118,6 +118,6 @@ XMBIN1 b1 VOUT bt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 
 XMBIN2 dump dump bt VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XMBIN1
 XMBLA b1 b1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ lvt for the 1.3 V ceiling, gm/ID 11 at L 1
 XMBLB dump b1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XMBLA
-XMCD VSS dump VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.4 pF, compensation and charge reservoir
+XMCD VSS dump VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1.6 pF, compensation and charge reservoir, a 1 ns pulse moves the dump node by about 10 mV
 
 .ends chargepump

@@ -76,8 +76,8 @@ of the lead of REFD.
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | phases with net charge of the wrong sign, of 16 | 0 | 0 | 0 |
-| charge at REFD leading by 9.375 and 0.625 ns (fC) | 166.4, 10.9 | 178.6, 13.0 | 157.0, 11.1 |
-| charge at FB leading by 9.375 and 0.625 ns (fC) | −165.9, −10.2 | −178.6, −10.5 | −156.1, −9.6 |
+| charge at REFD leading by 9.375 and 0.625 ns (fC) | 166.3, 10.9 | 178.6, 13.0 | 157.0, 11.3 |
+| charge at FB leading by 9.375 and 0.625 ns (fC) | −165.9, −10.3 | −178.6, −10.5 | −156.2, −9.8 |
 | UP / DN width at the zero step (ps) | 301 / 274 | 448 / 416 | 226 / 203 |
 | reset width, mean of UP and DN at the zero step (ps) | 287 | 432 | 214 |
 | REFD lead at the pins at the zero step (ps) | 28.9 | 34.3 | 22.5 |

@@ -13,7 +13,7 @@ loads, so the charge window does not depend on the skew of UPB and DNB (see the 
 CP_EN enters a NAND gate ahead of each chain. With CP_EN low both pairs steer their sources into
 the dump node, while the unit reference, both mirrors and the replica buffer stay biased from IBCP.
 The dump node, and with it both cascode drains, sits at VCTRL while the pump is off, so nothing is
-dumped into the filter at enable, and the pump delivers its current within about 1 ns of CP_EN
+dumped into the filter at enable, and the pump delivers its current within about 0.4 ns of CP_EN
 (see the enable notes).
 
 | port | use |
@@ -46,12 +46,14 @@ over ICP less FB − REFD at the detector pins, over one 10 ns cycle each at −
 300 ps, at the lesser current and the lock point. It runs on the nominal run only.
 
 The table is from `signoff sim signoff/regstrobe.toml pump` at each corner (schematic, nominal
-run, and five mismatch samples at tt_1v80_27). With the netlists before the dump switches moved
-and the reset capacitor was added, the same bench gave shares at the lock point of 0.01 and 0.24,
+run, and five mismatch samples at tt_1v80_27). With the netlists before the dump switches moved,
+the reset capacitor was added and the dump capacitor grew, the same bench gave shares at the lock point of 0.01 and 0.24,
 −2.44 and −1.21, and 4.35 and 1.86 ps, shares at 0.7 V of 1.7, 8.6 and 1.7 ps, shares at 1.3 V of
 5.3, −14.4 and 16.8 ps, CP_EN to 90% of ICP of 0.95, 0.88 and 1.01 ns, and extra charge of 33.8,
 18.7 and 46.3 ps. Over the same five samples the sigma was 8.32 ps, and over 30 samples it was
-7.86 ps. The shares at the ends of the window moved because the gap of each steering pair is now
+7.86 ps. With the dump switches moved and the reset capacitor in, but the dump capacitor at its first
+size, CP_EN to 90% of ICP was 1.08, 1.07 and 1.14 ns, so the shorter enable comes from the larger
+dump capacitor. Its mechanism was not looked into. The shares at the ends of the window moved because the gap of each steering pair is now
 at turn-off, where its charge goes to the dump node and its length follows the switch thresholds
 at that VOUT. 30 samples were not run on the present netlists.
 
@@ -59,13 +61,13 @@ at that VOUT. 30 samples were not run on the present netlists.
 |---|---|---|---|
 | VCALM, lock point (V) | 0.944 | 1.089 | 0.818 |
 | trims judged | 7, 10 | 5, 8 | 9, 13 |
-| ICP at the two trims (µA) | 15.28, 17.77 | 14.06, 16.72 | 15.86, 19.63 |
-| share at the lock point, two trims (ps) | −0.77, 0.61 | 0.09, −0.16 | −2.47, −1.31 |
-| share at 0.7 V, lesser current (ps) | −11.0 | −9.0 | −13.8 |
-| share at 1.3 V, lesser current (ps) | 12.3 | −4.5 | 31.8 |
-| CP_EN to 90% of ICP (ns) | 1.08 | 1.07 | 1.14 |
-| extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 3.10 | 2.72 | 3.09 |
-| sigma of the worse share, 5 mismatch samples (ps) | 8.35 | not run | not run |
+| ICP at the two trims (µA) | 15.31, 17.80 | 14.07, 16.74 | 15.91, 19.68 |
+| share at the lock point, two trims (ps) | −0.89, −0.39 | −0.05, 0.16 | −1.23, −1.49 |
+| share at 0.7 V, lesser current (ps) | −11.1 | −9.7 | −15.1 |
+| share at 1.3 V, lesser current (ps) | 12.7 | −4.4 | 32.7 |
+| CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.22 |
+| extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 1.94 | 1.43 | 2.60 |
+| sigma of the worse share, 5 mismatch samples (ps) | 7.96 | not run | not run |
 
 These come from the present phase detector with its 50 fF reset capacitor. The bench still resets
 it with a joint edge at 0.5 ns, as it did for an earlier detector whose operating point could hold

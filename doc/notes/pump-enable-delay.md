@@ -24,6 +24,10 @@ switch edge).
 |---|---|---|---|
 | CP_EN to 90% of ICP, worse of the two trims (ns) | 0.97 | 0.88 | 1.01 |
 
+Since the dump capacitor grew to about 1.6 pF and the dump switches moved one stage later (see the
+note on the short pulse's extra charge), the same figure is 0.27, 0.36 and 0.22 ns (pump bench,
+schematic).
+
 The gates were first placed as the first stage of each chain, which put the NAND's stacked
 pull-down on the DN dump switch. With the first phase detector this raised the zero-phase share at
 tt_1v80_27 from about 1 to 4 ps. Ahead of the chains, at minimum size, it came back to 1.1 to

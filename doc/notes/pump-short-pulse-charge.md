@@ -41,7 +41,10 @@ settling of the cascode drains at turn-on, about 10 ps of ICP with the 157 ps re
 detector's reset node carries a 50 fF MIM capacitor, which lengthens the reset pulse to about
 285 ps at tt_1v80_27. The pull-down of the up3 stage (XMIU3N) is 1.1 µm instead of 1 µm, which
 brings the lock share back near zero: the share moves by about 20 ps for each µm of that width,
-because the pmos switch turns on at the very end of the up3 fall.
+because the pmos switch turns on at the very end of the up3 fall. The dump node's capacitor
+(XMCD) is four times its first size, about 1.6 pF, so that a long pulse, which steers one source
+away from the dump node for its whole width, moves that node by about 10 mV instead of 20 mV
+(see below).
 
 ## Results
 Extra charge over ICP at the lesser current that the pump bench judges, from its `extra_charge_ps`
@@ -51,24 +54,44 @@ run through the same bench from copies of the files as they stood before this ch
 | corner, trim | netlist | −300 | −50 | 50 | 300 | `extra_charge_ps` |
 |---|---|---|---|---|---|---|
 | tt_1v80_27, 7 | before | −16.8 | −14.2 | 15.7 | 33.8 | 33.8 |
-| tt_1v80_27, 7 | after | 3.1 | −1.5 | 0.6 | 0.1 | 3.1 |
+| tt_1v80_27, 7 | after | 0.6 | −1.0 | 1.9 | 1.4 | 1.9 |
 | ss_1v71_n40, 5 | before | −14.2 | −9.8 | 7.7 | 18.7 | 18.7 |
-| ss_1v71_n40, 5 | after | 2.7 | −0.3 | −0.8 | −1.3 | 2.7 |
+| ss_1v71_n40, 5 | after | 0.2 | −1.4 | 0.8 | −0.9 | 1.4 |
 | ff_1v89_105, 9 | before | −9.8 | −10.7 | 27.3 | 46.3 | 46.3 |
-| ff_1v89_105, 9 | after | 3.1 | −3.0 | 1.5 | 1.2 | 3.1 |
+| ff_1v89_105, 9 | after | 0.6 | −2.0 | 1.5 | 2.6 | 2.6 |
 
 At tt_1v80_27 the bench's 100 ps step and 10 ns cycles agree within 1.5 ps with the scratch deck's
-5 ps step and 20 ns cycles on the earlier netlists.
+5 ps step and 20 ns cycles on the earlier netlists. The scratch deck over the whole range, at trim
+10 (tt_1v80_27) and trim 8 (ss_1v71_n40), first with the dump capacitor at its first size:
+
+| FB − REFD (ps) | −1000 | −300 | −100 | −50 | −25 | 0 | 25 | 50 | 100 | 300 | 1000 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 8.3 | 1.6 | −0.6 | −1.1 | −1.0 | −0.3 | 0.5 | 1.3 | 1.7 | 0.8 | −4.6 |
+| ss_1v71_n40 | 17.1 | 2.1 | 0.0 | −0.7 | −0.5 | −0.4 | −0.3 | 0.0 | 0.1 | −0.1 | −1.1 |
+
+Past 300 ps the pulses lost charge. A long pulse steers one source away from the dump node for its
+whole width, so the dump node drifted from its idle level, by 21 mV during a 1 ns DN pulse and
+−21 mV during a 1 ns UP pulse at tt_1v80_27. When the other side's reset-width pulse then starts,
+its VOUT and dump switches are on together for a moment and pass current between VOUT and the
+displaced dump node, against the long pulse. With the capacitor at 1.6 pF the drift is 9.7 and
+−9.1 mV, and the same deck gives:
+
+| FB − REFD (ps) | −1000 | −300 | 0 | 300 | 1000 |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 1.2 | −0.7 | −0.3 | 2.0 | 0.3 |
+| ss_1v71_n40 | 9.8 | −0.3 | −0.3 | 0.1 | −0.1 |
+
+At ss_1v71_n40 a 1 ns DN pulse still delivers 9.8 ps of ICP too little. Its cause was not found, and FB − REFD
+beyond 300 ps at ff_1v89_105 was not run on the scratch deck.
 
 The reset pulse is now 287, 432 and 214 ps at the three corners (pfd testbench, schematic), against
 157, 226 and 129 ps before. Its cost is a longer time with both sources on at lock, which adds to
 the pump's share of the on-time noise and to the charge of a current mismatch. The sigma of the pump
-bench's share over five mismatch samples at tt_1v80_27 is 8.35 ps, against 8.32 ps for the earlier
-netlists on the same five samples; 30 samples were not run. The pfd testbench still counts no phase
-of the wrong sign at any corner, ICP at the judged trims is unchanged within 0.01 µA, and CP_EN to
-90% of ICP is 1.08, 1.07 and 1.14 ns (pump bench). The share at the ends of the VOUT range moved,
-to −11.0 and 12.3 ps at 0.7 and 1.3 V at tt_1v80_27 (before 1.7 and 5.3 ps) and to 31.8 ps at
-1.3 V at ff_1v89_105 (before 16.8 ps), because the gap of each pair now lies at turn-off, where its
+bench's share over five mismatch samples at tt_1v80_27 is 7.96 ps, against 8.32 ps for the earlier
+netlists on the same five samples; 30 samples were not run. ICP at the judged trims is 0.1 to
+0.3% higher, and CP_EN to 90% of ICP is 0.27, 0.36 and 0.22 ns (pump bench). The share at the ends
+of the VOUT range moved, to −11.1 and 12.7 ps at 0.7 and 1.3 V at tt_1v80_27 (before 1.7 and
+5.3 ps) and to 32.7 ps at 1.3 V at ff_1v89_105 (before 16.8 ps), because the gap of each pair now lies at turn-off, where its
 length follows the switch thresholds at that VOUT (see the pump design note for the full table).
 The closed loop with the new netlists (loop and model benches) was not run.
 
