@@ -80,9 +80,9 @@ displaced dump node, against the long pulse. With the capacitor at 1.6 pF the dr
 |---|---|---|---|---|---|
 | tt_1v80_27 | 1.2 | −0.7 | −0.3 | 2.0 | 0.3 |
 | ss_1v71_n40 | 9.8 | −0.3 | −0.3 | 0.1 | −0.1 |
+| ff_1v89_105, trim 13 | 3.9 | −1.2 | −1.5 | 3.5 | 1.1 |
 
-At ss_1v71_n40 a 1 ns DN pulse still delivers 9.8 ps of ICP too little. Its cause was not found, and FB − REFD
-beyond 300 ps at ff_1v89_105 was not run on the scratch deck.
+At ss_1v71_n40 a 1 ns DN pulse still delivers 9.8 ps of ICP too little. Its cause was not found.
 
 The reset pulse is now 287, 432 and 214 ps at the three corners (pfd testbench, schematic), against
 157, 226 and 129 ps before. Its cost is a longer time with both sources on at lock, which adds to
