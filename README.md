@@ -93,7 +93,7 @@ One hand-written subcircuit a file in `spice/`, with the reason for each size be
 | block | function | ports |
 |---|---|---|
 | `pfd` | TSPC tri-state phase-frequency detector; UP and DN hold until reset whatever the inputs' duty, with matched output paths; PHASE_OK samples UP after REFD and DN after FB | REFD FB UP UPB DN DNB PHASE_OK VDD VSS |
-| `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE; its mirrors stay biased while CP_EN is low and only the switch drive is gated, so it delivers about 1 ns after CP_EN | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
+| `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE; each VOUT switch closes one stage before its dump switch opens, so the charge follows the pulse width down to the PFD's reset pulse; its mirrors stay biased while CP_EN is low and only the switch drive is gated | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
 | `loopfilter` | R (5 kΩ), C1 (114 pF) and C2 (2.15 pF) of res_high_po and cap_mim_m3_1; VCAL generator; calibration switch | VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS |
 | `ldo` | PMOS regulator, two-stage error amplifier sized for output noise, VREG follows VCTRL | VCTRL VREG IBLDO LDO_EN VDD VSS |
 | `ring` | three-stage lvt inverter ring on VREG, four bits of switched MIM bands | VREG B0..B3 OSC VSS |
@@ -141,7 +141,7 @@ list before the run.
 | bench | kind | figures |
 |---|---|---|
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
-| `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; enable time; 30 mismatch samples at typical |
+| `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; extra charge over ICP at four phase errors; enable time; 30 mismatch samples at typical |
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
 | `dtc` | ngspice deck, post script | range, smallest step, best-fit INL, code-127 edge, odd and even delays at code 127, supply sensitivity, operating point of the reference loop (fails outside the rails) |
 | `model` | command | the model's bandwidth, phase margin and random jitter over N = 11 to 16, regulator noise |
@@ -151,6 +151,7 @@ list before the run.
 |---|---|---|
 | `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
 | `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
+| `pump_linearity` | `pump.extra_charge_ps` | 5 ps |
 | `pump_enable` | `pump.enable_ns` | 5 ns |
 | `regulator_noise` | `model.regulator_noise_nv` | 10 nV/√Hz |
 
