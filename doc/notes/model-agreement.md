@@ -160,3 +160,14 @@ and 5 ps at ss_1v71_n40. On the DN cycles of the tail the block run gives 12 to 
 charge at tt_1v80_27 where the settling run shows 17 to 20 ps, and the regulator path accounts for
 about 2.5 ps. At tt_1v80_27 the undershoot of 100.3 ps sits on the 100 ps band, so the remaining
 6 ps still leave the model error at 21.4%, over the 20% row, even with the table.
+
+## With the pump made linear
+
+The pump's extra charge came from its steering pairs, not from the model: each dump switch opened
+one stage before its VOUT switch closed, so a long pulse delivered the charge that the cascode
+drains took up in the gap and a reset-width pulse did not (see the note on the pump's short-pulse
+charge). With the VOUT switch now closing first and a longer PFD reset pulse, the committed model,
+which delivers ICP for the time between the edges, needs no charge table. Loop bench at tt_1v80_27
+while designing (`signoff sim ... loop`, schematic, pump before its dump capacitor grew from 0.4
+to 1.6 pF): the settling run settled in 0.42 µs with an undershoot of 111.1 ps, the model in
+0.44 µs with 115.7 ps, a model error of 4.8%.
