@@ -239,7 +239,7 @@ with a few one-block runs at tt_1v80_27.
      - serious
      - UP and DN hold until reset whatever the input's duty; every stand-in reproduces the
        pulse widths of its block.
-     - PFD bench ``wrong_sign_count`` (row ``pfd_wrong_sign``), FB high for one CLK period and REFD at the DTC's duty, 16 phases over ±TREF/2: 0 at tt, ss and ff in the sign-off run (schematic); the earlier netlist gave 7 on the same bench at tt. Loop bench second settling run with FB leading by 2 ns: locked at tt, ss and ff in the clean-clone run (lock error 20.8, 29.6 and 9.6 ps after 1.6 µs, settled to 100 ps in 0.62, 0.62 and 0.56 µs).
+     - PFD bench ``wrong_sign_count`` (row ``pfd_wrong_sign``), FB high for one CLK period and REFD at the DTC's duty, 16 phases over ±TREF/2: 0 at tt, ss and ff in the sign-off run (schematic); the earlier netlist gave 7 on the same bench at tt. Loop bench second settling run with FB leading by 2 ns: locked at tt, ss and ff in the clean-clone run (lock error 25.1, 29.9 and 16.2 ps after 1.6 µs, settled to 100 ps in 0.74, 0.72 and 0.70 µs).
    * - R10
      - The DTC's reference loop had a false operating point with a source node at −2784 V, in
        which the range was 0.26 ns.
@@ -253,14 +253,14 @@ with a few one-block runs at tt_1v80_27.
      - Start in lock with CP_EN high and the ring's current in the operating point, two runs
        50 ps either side judged cycle by cycle from the difference of their net pump charge,
        bounded by length.
-     - Loop bench transistor runs, rows ``transistor_count``, ``transistor_sign`` and ``transistor_judged``, with the DTC and PFD started settled from a state run: 0 count errors at tt, ss and ff; 6 judged cycles and 0 sign errors at ff; 4 judged cycles at tt and ss, where the sign figure is withheld (clean-clone run, schematic; open items ``transistor_sign`` and ``transistor_judged``). Bounded by length, no wall-time stop.
+     - Loop bench transistor runs, rows ``transistor_count``, ``transistor_sign`` and ``transistor_judged``, with the DTC and PFD started settled from a state run: 0 count errors at tt, ss and ff; 6 judged cycles and 0 sign errors at tt and ff; 5 judged cycles at ss, where the sign figure is withheld and none of the five has the wrong sign (clean-clone run, schematic; open items ``transistor_sign`` and ``transistor_judged``). With the pump made linear the pair's difference decays as the model's, and the sixth cycle lies within about 1 ps of the 10 ps band. Bounded by length, no wall-time stop.
    * - R12
      - The pump was judged at 21 µA while calibration picks 8 to 11 µA, where its charge errors
        are twice as large and the trim step is 5.5%.
      - serious
      - Filter moved to about 5 kΩ, 114 pF and 2.3 pF, so the loop runs near 18 µA; the pump is
        judged at the currents calibration picks.
-     - Pump bench at the two trims that bracket calibration's picks (7 and 10 at tt, 5 and 8 at ss, 9 and 13 at ff), worse share reported; sigma 7.86 ps over 30 samples at tt (schematic). Model bench measures ICP at each N's chosen code.
+     - Pump bench at the two trims that bracket calibration's picks (7 and 10 at tt, 5 and 8 at ss, 9 and 13 at ff), worse share reported; sigma 9.23 ps over 30 samples at tt in the clean-clone run (schematic), 7.86 ps before the PFD's reset pulse grew to make the pump linear. Model bench measures ICP at each N's chosen code.
    * - R13
      - The DTC's two sense capacitors were selected with 57 ps of overlap and sampled mid-swap,
        so the delay alternated between odd and even cycles.
@@ -273,7 +273,7 @@ with a few one-block runs at tt_1v80_27.
      - serious
      - Mirrors stay biased while the pump is off and only its output is gated; the settling run
        starts from a steady state with the pump on.
-     - Pump bench ``enable_ns`` (row ``pump_enable``, 5 ns): 0.97, 0.88 and 1.01 ns at tt, ss and ff while designing. Loop bench settling run starts with the pump on and the DTC settled and prints ``excursion_ps``: 999.1, 999.3 and 992.5 ps at tt, ss and ff against the 1 ns step in the clean-clone run.
+     - Pump bench ``enable_ns`` (row ``pump_enable``, 5 ns): 0.27, 0.36 and 0.22 ns at tt, ss and ff in the clean-clone run. Loop bench settling run starts with the pump on and the DTC settled and prints ``excursion_ps``: 998.2, 1001.4 and 987.1 ps at tt, ss and ff against steps of 998.2, 1001.4 and 987.1 ps as REFD saw them, in the clean-clone run.
    * - R15
      - The regulator's output noise (27 nV/√Hz at 2 MHz at tt) was an estimated 11.5 ps rms on
        its own.
@@ -319,7 +319,7 @@ Review of the revised plan
        could take 35 to 75 minutes a corner.
      - serious
      - After the shared calibration the runs go as parallel single-thread processes, each timed.
-     - Loop bench runs its four runs as parallel single-thread processes; about 55 minutes a corner in the clean-clone run, where all three corners ran in full on a shared machine. The spec check took 93 minutes on 8 cores (open item ``ci_time``).
+     - Loop bench runs its four runs as parallel single-thread processes; 57 to 59 minutes a corner in the clean-clone run, where all three corners ran in full on a shared machine. The spec check took 86 minutes on 8 cores and the whole ``.ci/run`` 96 (open item ``ci_time``).
    * - P2
      - At about 9 µA a 50 ps error gives 0.45 fC a cycle, the size of the default charge
        tolerance, and the IP's top had no place to read the pump's current.
@@ -340,7 +340,7 @@ Review of the revised plan
      - serious
      - The filter change, matched PFD output paths, and the static phase error budget's new
        lines.
-     - Filter at 5 kΩ, 114 pF and 2.15 pF; PFD output paths matched (UP/DN width sigma 2.26 ps against 4.46 over 30 samples at tt on a zero-phase PFD bench copy); pump sigma 7.86 ps. The goal: the closed loop's worst static phase error, 2.55 ps at tt at the end of the step run, plus 23.6 ps of three sigma gives 26.1 ps, met in the clean-clone run.
+     - Filter at 5 kΩ, 114 pF and 2.15 pF; PFD output paths matched (UP/DN width sigma 2.26 ps against 4.46 over 30 samples at tt on a zero-phase PFD bench copy); pump sigma 9.23 ps. The goal: the closed loop's worst static phase error, 4.22 ps at ff at the end of the step run, plus 27.7 ps of three sigma gives 31.9 ps, over 30 in the clean-clone run (open goal). With the earlier, non-linear pump and its 157 ps reset pulse it was 26.1 ps.
    * - P5
      - A closed-loop case with FB leading by 1 ns can't show the PFD's fault, because FB is
        still high when REFD rises.

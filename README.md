@@ -27,57 +27,60 @@ holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 1
 
 Every figure names the run that made it. All figures come from the schematic (transistor netlists
 with junction areas and estimated wire loads) or from the model; nothing is extracted yet.
-"Clean-clone run" is the `signoff run` of `.ci/run` on a clean clone with an empty HOME of the
-commit that carries the present netlists and benches, started at 23:04 on 21 December; its verdict
-was FAIL only because two DTC samples at ff_1v89_105 ran past the DTC bench's wall-time guard of
-45 minutes while three loop benches shared the machine (the guard is now 90 minutes), so the DTC
-figures at ff_1v89_105 come from three samples.
+"Clean-clone run" is the `signoff run` of `.ci/run` on a clean clone with an empty HOME of commit
+7a7921e, which carries the present netlists and benches (started at 04:33 on 21 December). Its
+verdict was FAIL, on the pending rows alone apart from two: the static phase error goal missed 30 ps,
+and the model's agreement, now met at every corner, still stood on the pending list. Both are
+recorded in `signoff/pending`.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
 | band cover, low and high (MHz) | 361, 1581 | 363, 2044 | 365, 1236 | 550, 800 | ring bench, clean-clone run |
 | least band overlap (%) | 72.3 | 80.5 | 63.6 | 5 | ring bench, clean-clone run |
 | supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 19.98 | 23.43 | 25.22 | 30 | ring bench, clean-clone run |
-| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.87, 1.95 | 1.90, 1.96 | 1.80, 1.90 | 1.4 to 2.8 | model bench, clean-clone run |
-| least phase margin (°) | 61.5 | 61.7 | 60.1 | 55 | model bench, clean-clone run |
-| random jitter, model estimate, reference left out (ps rms) | 5.03 | 4.59 | 5.68 | 15 | model bench, clean-clone run |
+| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.87, 1.95 | 1.90, 1.96 | 1.80, 1.91 | 1.4 to 2.8 | model bench, clean-clone run |
+| least phase margin (°) | 61.5 | 61.6 | 60.1 | 55 | model bench, clean-clone run |
+| random jitter, model estimate, reference left out (ps rms) | 5.24 | 4.93 | 5.82 | 15 | model bench, clean-clone run |
 | regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.55 | 7.67 | 10 | model bench, clean-clone run |
 | band, trim, range picked at N = 16 | 7, 10, 0 | 10, 8, 0 | 3, 13, 0 | | loop bench, clean-clone run |
 | KVCO/f at the lock point (1/V) | 2.79 | 2.85 | 2.79 | | loop bench, clean-clone run |
 | ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, clean-clone run |
-| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 20.8 | 29.6 | 9.6 | 100 | loop bench settling runs, clean-clone run |
-| static phase error, DTC at code 0, end of the step run (ps) | 2.55 | −0.21 | 0.00 | ±30 | loop bench settling run, clean-clone run |
-| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.28, 0.42, 50.0% | 0.12, 0.12, 0.0% | 0.46, 0.52, 13.0% | 20% | loop bench, clean-clone run |
-| count errors, sign errors, judged cycles of the transistor runs | 0, withheld, 4 | 0, withheld, 4 | 0, 0, 6 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
-| power at 800 MHz (mW) | 8.32 | 9.45 | 7.77 | 20 at tt | loop bench transistor runs, clean-clone run |
-| reference spur (dBc) | −61.9 | −60.1 | −58.7 | −35 stretch | loop bench transistor runs, clean-clone run |
+| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 25.1 | 29.9 | 16.2 | 100 | loop bench settling runs, clean-clone run |
+| static phase error, DTC at code 0, end of the step run (ps) | 2.03 | 2.55 | 4.22 | ±30 | loop bench settling run, clean-clone run |
+| static phase error goal, worst closed loop plus three sigma of the pump (ps) | | | | 30 | 4.22 + 3 × 9.23 = 31.9, clean-clone run |
+| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.40, 0.42, 5.0% | 0.12, 0.12, 0.0% | 0.50, 0.52, 4.0% | 20% | loop bench, clean-clone run |
+| count errors, sign errors, judged cycles of the transistor runs | 0, 0, 6 | 0, withheld, 5 | 0, 0, 6 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
+| power at 800 MHz (mW) | 8.33 | 9.46 | 7.78 | 20 at tt | loop bench transistor runs, clean-clone run |
+| reference spur (dBc) | −59.4 | −60.4 | −57.3 | −35 stretch | loop bench transistor runs, clean-clone run |
 | PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, clean-clone run |
-| PFD reset width (ps) | 157 | 226 | 129 | | pfd bench, clean-clone run |
-| pump enable, CP_EN to 90% of ICP (ns) | 0.95 | 0.88 | 1.01 | 5 | pump bench, clean-clone run |
-| pump systematic share at the worse bracketing trim (ps) | 0.24 | −2.44 | 4.35 | | pump bench, clean-clone run |
-| pump mismatch share, sigma of 30 samples (ps) | 7.86 | | | 10 | pump bench, clean-clone run |
-| DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.22 (three samples) | 1.9 | dtc bench, clean-clone run |
-| DTC smallest step over five samples (ps) | 14.0 | 14.0 | 12.1 (three samples) | 0 | dtc bench, clean-clone run |
-| DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 0.81 (three samples) | 2 | dtc bench, clean-clone run |
-| DTC odd and even delay difference at code 127, worst of five (ps) | 0.24 | 0.98 | 0.58 (three samples) | | dtc bench, clean-clone run |
-| DTC supply sensitivity at code 127, settled and immediate (ps/mV) | −0.01 to 0.15, 1.5 to 1.9 | −0.80 to −0.46, 0.6 to 1.1 | 0.21 to 0.24, 1.7 to 1.8 (three samples) | 0.3 planned | dtc bench, clean-clone run |
+| PFD reset width (ps) | 287 | 432 | 214 | | pfd bench, clean-clone run |
+| pump enable, CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.22 | 5 | pump bench, clean-clone run |
+| pump extra charge over ICP at ±50 and ±300 ps, largest (ps) | 1.94 | 1.43 | 2.60 | 5 | pump bench, clean-clone run |
+| pump systematic share at the worse bracketing trim (ps) | −0.89 | 0.16 | −1.49 | | pump bench, clean-clone run |
+| pump mismatch share, sigma of 30 samples (ps) | 9.23 | | | 10 | pump bench, clean-clone run |
+| DTC range over five samples (ns) | 2.12 to 2.43 | 2.22 to 2.54 | 2.06 to 2.35 | 1.9 | dtc bench, clean-clone run |
+| DTC smallest step over five samples (ps) | 14.0 | 14.0 | 11.8 | 0 | dtc bench, clean-clone run |
+| DTC best-fit INL, worst of five samples (LSB) | 0.33 | 0.45 | 1.00 | 2 | dtc bench, clean-clone run |
+| DTC odd and even delay difference at code 127, worst of five (ps) | 0.24 | 0.98 | 0.58 | | dtc bench, clean-clone run |
+| DTC supply sensitivity at code 127, settled and immediate (ps/mV) | −0.01 to 0.15, 1.5 to 1.9 | −0.80 to −0.46, 0.6 to 1.1 | 0.05 to 0.24, 1.7 to 1.9 | 0.3 planned | dtc bench, clean-clone run |
 
-The loop bench now starts every closed-loop run with its DTC and PFD settled (see the loop bench
-below) and runs at all three corners. The transistor pair counts the right number of CLK_OUT edges
-in every cycle at every corner, but the loop removes the two runs' 100 ps difference within about
-five cycles, so only four cycles are judged at tt_1v80_27 and ss_1v71_n40 and their sign figure is
-withheld; at ff_1v89_105 six are judged, with no sign error. The model and the transistors settle
-0.0% apart at ss_1v71_n40 and 13.0% at ff_1v89_105; at tt_1v80_27 the transistors' undershoot of
-100.3 ps sits on the 100 ps band while the model's is 115.7 ps, so the two are 50.0% apart. The
-cause found is the pump's extra charge of about 15 to 30 ps of ICP per pulse, which the model leaves
-out (see the note on the model's agreement). Each of these stands in `signoff/pending`. The random jitter
-estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor) is 0.96, 2.58, 1.49,
-0.65 and 3.88 ps at tt_1v80_27, 0.75, 2.11, 1.74, 0.58 and 3.56 ps at ss_1v71_n40, and 1.31, 3.28,
-1.38, 0.77 and 4.15 ps at ff_1v89_105 (model bench, clean-clone run); it leaves out the reference, the
-DTC, the divider and the PFD.
+The pump now delivers ICP for the time between REFD and FB within 2.6 ps at every corner. Before,
+each dump switch opened before its VOUT switch closed, and the charge that the cascode drains took
+up in that gap reached VOUT in a long pulse but not in a reset-width one, so the pump's gain near
+lock was 1.3 to 1.4 times ICP (see the note on the pump's short-pulse charge). With that fixed the
+model and the transistors settle within 5.0% of each other at every corner, and the transistor
+pair's phase difference decays as the model's. The pair counts the right number of CLK_OUT edges in
+every cycle and gives no wrong sign at any corner, but the loop's own decay leaves the sixth cycle
+within about a picosecond of the 10 ps band, so at ss_1v71_n40 only five cycles are judged and the
+sign figure is withheld there. The longer reset pulse that the fix needs raised the pump's
+mismatch sigma from 7.86 to 9.23 ps, so the static phase error goal is 31.9 ps against 30. Each of
+these stands in `signoff/pending`. The random jitter estimate by source at N = 16 (ring, regulator,
+pump, bias, filter resistor) is 0.96, 2.58, 2.01, 0.87 and 3.88 ps at tt_1v80_27, 0.75, 2.11,
+2.44, 0.81 and 3.56 ps at ss_1v71_n40, and 1.31, 3.28, 1.78, 0.98 and 4.15 ps at ff_1v89_105
+(model bench, clean-clone run); it leaves out the reference, the DTC, the divider and the PFD.
 
 The planted faults are caught in the clean-clone run: the pump trim DAC's reference drawn at twice its
-width halves ICP and gives a least bandwidth of 0.97 to 1.02 MHz (bandwidth_low), and the largest
+width halves ICP and gives a least bandwidth of 0.98 to 1.02 MHz (bandwidth_low), and the largest
 band bank drawn at the next one's size gives an overlap of −77 to −61% (band_overlap).
 
 The plots in `doc/plots/` are made by `doc/plots.py` from the model and loop records of the
@@ -215,19 +218,21 @@ records that the model and loop benches write in their run folders.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME (the clean-clone run) spent 93 minutes in the sign-off
-run's spec check on 8 cores and 103 minutes in all, against the 60 aimed at, now that the loop
-bench runs all four of its runs at every corner; the planted faults took 9 minutes after it. The wall time of each bench in that run, with
-the machine shared by every bench at once:
+`.ci/run` on a clean clone with an empty HOME (the clean-clone run) took 96 minutes on 8 cores: 86
+minutes in the sign-off run's spec check and 9 in the planted faults, against the 60 aimed at. The
+wall time of each bench in that run, with the machine shared by every bench at once:
 
 | bench | runs | wall time of one run (minutes) |
 |---|---|---|
-| `ring` | one a corner | about 10 |
-| `model` | one a corner | 7.3 to 7.7 |
-| `dtc` | five samples at each of three corners | 5 to 15, and over 45 at ff_1v89_105 while three loop benches ran beside it |
-| `pump` | 30 samples at tt_1v80_27 and one at each other corner | 1 to 2 a sample |
-| `pfd` | one a corner | about 3 |
-| `loop` | one a corner | about 55: calibration 7 to 10, transistor pilot 8, then the four parallel runs 40 (the transistor runs 1520 to 1620 s of CPU each) |
+| `ring` | one a corner | 8 to 9 |
+| `model` | one a corner | 6 |
+| `dtc` | five samples at each of three corners | 10 to 18, and 31 and 38 for two samples at ff_1v89_105 while three loop benches ran beside them |
+| `pump` | 30 samples at tt_1v80_27 and one at each other corner | 1 to 10 a run, the longest while the loop benches ran |
+| `pfd` | one a corner | about 4 |
+| `loop` | one a corner | 57 to 59: calibration 8 to 12, transistor pilot 10, then the four parallel runs about 40 (the transistor runs 1550 to 1600 s of CPU each) |
+
+The loop benches start 19 to 22 minutes into the run, once the ring, model and first DTC runs have
+freed their cores, and end last.
 
 The loop bench's four runs go as parallel single-thread ngspice processes, each bounded by its
 length and time step. The transistor runs integrate the pump's charge with `chgtol=1e-16` and

@@ -7,7 +7,7 @@ figure to stand.
 
 ## Seen
 
-In the clean-clone sign-off run (schematic) the pair judged 4, 4 and 6 cycles at tt_1v80_27,
+In a clean-clone sign-off run before the pump was made linear (schematic) the pair judged 4, 4 and 6 cycles at tt_1v80_27,
 ss_1v71_n40 and ff_1v89_105, so the sign figure was withheld at tt_1v80_27 and ss_1v71_n40 (no
 wrong sign on any judged cycle at any corner). The phase-error difference at tt_1v80_27 was 78.5,
 54.5, 34.5, 18.7 and 7.6 ps on the first five cycles and −9.8 ps on the tenth.
@@ -44,3 +44,16 @@ cycle even with a linear pump.
    difference ran 100.1, 82.7, 62.5, 44.9, 30.7, 19.2, 10.6 ps from the release cycle, within
    1.3 ps of the model, so six cycles were judged with no sign error, and the model's step agreed
    with the settling run within 4.8%. The sixth cycle clears the band by only 0.6 ps.
+
+In the clean-clone sign-off run on the linear pump (commit 7a7921e, dump capacitor at 1.6 pF,
+schematic) the pair judged 6, 5 and 6 cycles at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 with no
+count error and no wrong sign. The differences on cycles 1 to 6 were 82.7, 62.8, 45.4, 30.9, 19.4,
+10.4 ps at tt_1v80_27, 85.1, 64.5, 45.1, 29.6, 17.9, 9.2 ps at ss_1v71_n40 and 82.7, 62.5, 44.9,
+30.1, 18.3, 8.7 ps at ff_1v89_105, where the tenth cycle's −10.0 ps is the sixth judged one. At
+ss_1v71_n40 the five judged cycles have the right sign, and so do the charge differences of all
+ten cycles (read from that run's records with the bench's own functions), but the bench withholds
+the sign figure there.
+
+The row is therefore open at ss_1v71_n40 by 0.8 ps on the sixth cycle. A slower loop would judge
+more cycles (the model gives seven at 1.5 MHz), but it means a lower ICP, and each charge share of
+the static phase error grows with 1/ICP while that goal is already over its 30 ps.

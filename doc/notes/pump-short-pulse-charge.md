@@ -93,7 +93,12 @@ netlists on the same five samples; 30 samples were not run. ICP at the judged tr
 of the VOUT range moved, to −11.1 and 12.7 ps at 0.7 and 1.3 V at tt_1v80_27 (before 1.7 and
 5.3 ps) and to 32.7 ps at 1.3 V at ff_1v89_105 (before 16.8 ps), because the gap of each pair now lies at turn-off, where its
 length follows the switch thresholds at that VOUT (see the pump design note for the full table).
-The closed loop with the new netlists (loop and model benches) was not run.
+In the clean-clone sign-off run on these netlists the sigma over 30 samples at tt_1v80_27 is
+9.23 ps (7.86 ps before), with a mean of 4.06 ps against −0.89 ps for the nominal run, so the
+static phase error goal (the closed loop's worst figure plus three sigma) came to 31.9 ps against
+30. The same run gives the model's agreement at 5.0, 0.0 and 4.0% and the transistor pair's
+judged cycles at 6, 5 and 6 (loop bench, schematic), where they were 50.0, 0.0 and 13.0% and 4,
+4 and 6 with the earlier pump.
 
 ## Trials
 All at tt_1v80_27 on the scratch deck with FB − REFD of −300, −50, 0, 50 and 300 ps unless noted,
