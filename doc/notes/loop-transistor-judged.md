@@ -55,5 +55,6 @@ ten cycles (read from that run's records with the bench's own functions), but th
 the sign figure there.
 
 The row is therefore open at ss_1v71_n40 by 0.8 ps on the sixth cycle. A slower loop would judge
-more cycles (the model gives seven at 1.5 MHz), but it means a lower ICP, and each charge share of
-the static phase error grows with 1/ICP while that goal is already over its 30 ps.
+more cycles (the model gives seven at 1.5 MHz), but it means a lower ICP, and the shares of the
+static phase error whose charge does not scale with the current grow as ICP falls, while that goal
+is already over its 30 ps.
