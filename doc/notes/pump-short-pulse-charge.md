@@ -127,3 +127,20 @@ A pump with make-before-break at both edges (the dump gate a NOR of up1 and up3,
 dne and dn2) was linear within 3 ps of its lock share on the pump bench at tt_1v80_27, but the
 overlap split the current by the switches' conductances, and the share at trim 7 was 29.3 ps at
 the lock point, 51.4 ps at 0.7 V and −7.7 ps at 1.3 V. It was dropped.
+
+## Reset length against mismatch
+The longer reset pulse raised the sigma of the pump's share, so the pump bench was run with 30
+mismatch samples at tt_1v80_27 on copies of the committed netlists with only the reset capacitor
+changed (`signoff sim ... pump --corner tt_1v80_27`, schematic, the sign-off run's seeds):
+
+| reset capacitor | reset pulse at tt_1v80_27 (ps) | sigma of 30 samples (ps) | mean (ps) | `extra_charge_ps` |
+|---|---|---|---|---|
+| 50 fF (committed) | 287 | 9.23 | 4.06 | 1.94 |
+| 32 fF | about 246 | 8.76 | 3.25 | 2.31 |
+| none | 157 | 7.33 | −2.40 | 11.29 |
+| none, earlier switch order | 157 | 7.86 | | 33.8 |
+
+The sigma grows by about 1 ps for every 65 ps of reset pulse, far more than the mirrors' own
+current mismatch gives over that time, so some charge that flows while both sides are on depends
+on mismatch. That path was not found. With the closed loop's 4.22 ps the goal needs a sigma of
+8.6 ps at most, which none of the linear variants reaches.
