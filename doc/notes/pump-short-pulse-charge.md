@@ -142,5 +142,6 @@ changed (`signoff sim ... pump --corner tt_1v80_27`, schematic, the sign-off run
 
 The sigma grows by about 1 ps for every 65 ps of reset pulse, far more than the mirrors' own
 current mismatch gives over that time, so some charge that flows while both sides are on depends
-on mismatch. That path was not found. With the closed loop's 4.22 ps the goal needs a sigma of
-8.6 ps at most, which none of the linear variants reaches.
+on mismatch. The note on the mismatch in the share at lock traces it to the steering switches
+and their drive chains, mainly the UP pmos pair. With the closed loop's 4.22 ps the goal needs a
+sigma of 8.6 ps at most, which none of the linear variants reaches.
