@@ -4,7 +4,7 @@ CONFIG = signoff/regstrobe.toml
 PYTHON ?= python3
 BLOCK_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
 
-.PHONY: all setup gmid benches loop test unit signoff model crossings dtc-layout bringup datasheet clean
+.PHONY: all setup gmid benches loop test unit signoff ledger model crossings dtc-layout bringup datasheet clean
 
 all: test
 
@@ -25,6 +25,10 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# processor time of each run of the last signoff run
+ledger:
+	$(PYTHON) doc/ledger.py build/signoff/regstrobe
 
 test: setup unit
 	@echo "open items (signoff/pending):"

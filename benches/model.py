@@ -1,5 +1,6 @@
 import argparse
 import os
+import resource
 import sys
 
 # this script's folder would shadow the model package, which has the same name
@@ -21,3 +22,7 @@ try:
 except (ngspice.SimulationError, ValueError, RuntimeError, KeyError, FileNotFoundError) as problem:
     print(f"model bench stopped: {problem}", file=sys.stderr)
     sys.exit(1)
+finally:
+    # processor time of the bench and every simulation it waited for, for the sign-off run's ledger
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"bench_cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.1f}", flush=True)

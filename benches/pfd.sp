@@ -157,5 +157,7 @@ echo "phase_ok_zero = $&phase_ok_zero"
 echo "idd_ua = $&idd_ua"
 echo "wrong_sign_count = $&wrong"
 echo "phase_ok_far_count = $&far_ok"
+* processor time for the sign-off ledger
+rusage time netloadtime
 .endc
 .end

@@ -1,0 +1,65 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("ledger", Path(__file__).resolve().parent.parent / "doc" / "ledger.py")
+ledger = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(ledger)
+
+
+def write(root, path, text):
+    log = root / path / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text(text)
+
+
+DECK = "x = 1\nTotal analysis time (seconds) = {0}\nNetlist loading time= {1}\n"
+
+
+def test_deck_and_command_runs(tmp_path):
+    write(tmp_path, "spec/pump/tt_1v80_27", DECK.format(100, 12))
+    write(tmp_path, "spec/pump/tt_1v80_27/sample 2", DECK.format(50, 10))
+    write(tmp_path, "spec/loop/ss_1v71_n40", "lock_error_ps = 20\nbench_cpu_s = 3000.5\n")
+    groups = ledger.ledger(tmp_path)
+    assert sorted(s for _, s in groups[("spec", "pump")]) == [60, 112]
+    assert groups[("spec", "loop")] == [("ss_1v71_n40", 3000.5)]
+    text = ledger.table(groups)
+    # largest first, shares of 3172.5 s
+    rows = text.splitlines()
+    assert rows[2].startswith("| spec | loop | 1 | 3000 | 50.0 | 94.6 |")
+    assert rows[3].startswith("| spec | pump | 2 | 60 to 112 | 2.9 | 5.4 |")
+
+
+def test_fault_runs_are_their_own_part(tmp_path):
+    write(tmp_path, "spec/ring/tt_1v80_27", DECK.format(400, 0))
+    write(tmp_path, "faults/band_bank/spec/ring/tt_1v80_27", DECK.format(200, 0))
+    groups = ledger.ledger(tmp_path)
+    assert groups[("faults band_bank", "ring")] == [("tt_1v80_27", 200)]
+    assert groups[("spec", "ring")] == [("tt_1v80_27", 400)]
+
+
+def test_last_printed_time_counts(tmp_path):
+    write(tmp_path, "spec/dtc/ff_1v89_105", DECK.format(5, 0) + DECK.format(30, 2))
+    assert ledger.ledger(tmp_path)[("spec", "dtc")] == [("ff_1v89_105", 32)]
+
+
+def test_missing_time_fails(tmp_path):
+    write(tmp_path, "spec/pfd/tt_1v80_27", "wrong_sign_count = 0\n")
+    with pytest.raises(ValueError, match="no processor time"):
+        ledger.ledger(tmp_path)
+
+
+def test_garbled_time_fails(tmp_path):
+    write(tmp_path, "spec/pfd/tt_1v80_27", "Total analysis time (seconds) = nan\n")
+    with pytest.raises(ValueError):
+        ledger.ledger(tmp_path)
+    write(tmp_path, "spec/loop/tt_1v80_27", "bench_cpu_s = fast\n")
+    with pytest.raises(ValueError):
+        ledger.ledger(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(ValueError, match="no run.log"):
+        ledger.ledger(tmp_path)
+    assert ledger.main(["ledger.py", str(tmp_path)]) == 1
