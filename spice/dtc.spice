@@ -103,14 +103,136 @@ XMdrv6c bottom6 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.
 XMdrv6d bottom6 code_b6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ parallel pull-up
 
 * capacitor dac, unit 10 fF
+* one instance per unit, as drawn, so each unit takes its own mismatch draw; a multiplier
+* would scale one draw by the bit's weight
 XC0 vcap VSS sky130_fd_pr__cap_mim_m3_1 W=33 L=33 $ 2.2 pF, sets the start of code 0 near 0.7 vdd
 XCu0 vcap bottom0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit, 10 fF
-XCu1 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=2 m=2 $ 2^1 units of 10 fF
-XCu2 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=4 m=4 $ 2^2 units of 10 fF
-XCu3 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=8 m=8 $ 2^3 units of 10 fF
-XCu4 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=16 m=16 $ 2^4 units of 10 fF
-XCu5 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=32 m=32 $ 2^5 units of 10 fF
-XCu6 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=64 m=64 $ 2^6 units of 10 fF
+XCu1_0 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 1, 2 units
+XCu1_1 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_0 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 2, 4 units
+XCu2_1 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_2 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_3 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_0 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 3, 8 units
+XCu3_1 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_2 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_3 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_4 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_5 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_6 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_7 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_0 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 4, 16 units
+XCu4_1 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_2 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_3 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_4 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_5 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_6 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_7 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_8 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_9 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_10 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_11 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_12 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_13 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_14 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_15 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_0 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 5, 32 units
+XCu5_1 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_2 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_3 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_4 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_5 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_6 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_7 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_8 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_9 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_10 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_11 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_12 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_13 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_14 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_15 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_16 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_17 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_18 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_19 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_20 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_21 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_22 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_23 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_24 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_25 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_26 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_27 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_28 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_29 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_30 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_31 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_0 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 6, 64 units
+XCu6_1 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_2 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_3 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_4 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_5 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_6 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_7 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_8 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_9 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_10 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_11 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_12 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_13 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_14 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_15 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_16 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_17 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_18 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_19 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_20 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_21 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_22 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_23 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_24 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_25 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_26 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_27 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_28 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_29 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_30 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_31 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_32 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_33 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_34 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_35 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_36 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_37 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_38 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_39 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_40 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_41 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_42 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_43 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_44 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_45 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_46 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_47 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_48 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_49 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_50 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_51 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_52 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_53 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_54 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_55 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_56 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_57 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_58 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_59 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_60 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_61 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_62 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_63 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
 XMpre vcap charge_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ precharge settles 4 pF to 0.1 mV in 6 ns
 XMpren vcap charge VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos half of the gate, helps only far from vdd
 
