@@ -1,12 +1,10 @@
-dtc code sweep and supply steps, reference and output edges written for dtc_post.py
+dtc code sweep, reference and output edges written for dtc_post.py
 
 .include spice/dtc.spice
 
 * supplies, the dtc on its own source so its current can be read
-* code 127 is held for 20 cycles, then both step 10 mV up and 10 mV down, 12 cycles each and
-* 6 ns after a reference rise, so the next ramp is the first one on the new supply
-vdtc vdd_dtc 0 pwl(0 {vdd} 3.447u {vdd} 3.4471u {vdd+0.01} 3.687u {vdd+0.01} 3.6871u {vdd-0.01})
-vrest vdd 0 pwl(0 {vdd} 3.447u {vdd} 3.4471u {vdd+0.01} 3.687u {vdd+0.01} 3.6871u {vdd-0.01})
+vdtc vdd_dtc 0 {vdd}
+vrest vdd 0 {vdd}
 
 * reference at 50 MHz through a kit inverter pair
 vref ref_src 0 pulse(0 {vdd} 1n 50p 50p 9.95n 20n)
@@ -15,29 +13,23 @@ XRP1 ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=
 XRN2 ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* code: 25 cycles at 0, then one step a cycle to 127, each set 15 ns after a reference rise
-* bit k is a pulse train of period 2^(k+1) cycles; the step sources then hold every bit high
-vc0 c0a 0 pulse(0 {vdd} 496n 100p 100p 19.9n 40n 64)
-vc1 c1a 0 pulse(0 {vdd} 516n 100p 100p 39.9n 80n 32)
-vc2 c2a 0 pulse(0 {vdd} 556n 100p 100p 79.9n 160n 16)
-vc3 c3a 0 pulse(0 {vdd} 636n 100p 100p 159.9n 320n 8)
-vc4 c4a 0 pulse(0 {vdd} 796n 100p 100p 319.9n 640n 4)
-vc5 c5a 0 pulse(0 {vdd} 1116n 100p 100p 639.9n 1280n 2)
-vc6 c6a 0 pulse(0 {vdd} 1756n 100p 100p 1279.9n 2560n 1)
-vh0 c0b c0a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh1 c1b c1a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh2 c2b c2a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh3 c3b c3a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh4 c4b c4a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh5 c5b c5a pwl(0 0 3.036u 0 3.0361u {vdd})
-vh6 c6b c6a pwl(0 0 3.036u 0 3.0361u {vdd})
-rc0 c0b d0 1k
-rc1 c1b d1 1k
-rc2 c2b d2 1k
-rc3 c3b d3 1k
-rc4 c4b d4 1k
-rc5 c5b d5 1k
-rc6 c6b d6 1k
+* code: 16 cycles at 0 from the operating point, then one step a cycle to 127, each set 15 ns
+* after a reference rise; bit k is a pulse train of period 2^(k+1) cycles, and the run ends
+* with the first ramp at code 127
+vc0 d0s 0 pulse(0 {vdd} 316n 100p 100p 19.9n 40n 64)
+vc1 d1s 0 pulse(0 {vdd} 336n 100p 100p 39.9n 80n 32)
+vc2 d2s 0 pulse(0 {vdd} 376n 100p 100p 79.9n 160n 16)
+vc3 d3s 0 pulse(0 {vdd} 456n 100p 100p 159.9n 320n 8)
+vc4 d4s 0 pulse(0 {vdd} 616n 100p 100p 319.9n 640n 4)
+vc5 d5s 0 pulse(0 {vdd} 936n 100p 100p 639.9n 1280n 2)
+vc6 d6s 0 pulse(0 {vdd} 1.576u 100p 100p 1279.9n 2560n 1)
+rc0 d0s d0 1k
+rc1 d1s d1 1k
+rc2 d2s d2 1k
+rc3 d3s d3 1k
+rc4 d4s d4 1k
+rc5 d5s d5 1k
+rc6 d6s d6 1k
 
 * load code 8, the design value
 vl load_on 0 0
@@ -69,9 +61,9 @@ cw_refd out 0 8f
 * a tight truncation limit rather than a fixed count per cycle
 .options klu method=trap trtol=0.1
 .control
-tran 20p 3.929u 0 200p
-meas tran supply_current avg i(vdtc) from=0.5u to=3.0u
-meas tran supply_level avg v(vdd_dtc) from=0.5u to=3.0u
+tran 20p 2.869u 0 200p
+meas tran supply_current avg i(vdtc) from=320n to=2.82u
+meas tran supply_level avg v(vdd_dtc) from=320n to=2.82u
 let power_uw = -supply_current * supply_level * 1e6
 print power_uw
 set wr_singlescale

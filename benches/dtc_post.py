@@ -1,7 +1,12 @@
-"""Figures of the dtc bench from the reference and output edges in dtc.dat."""
+"""Figures of the dtc benches from the reference and output edges.
+
+The code sweep (dtc.sp) writes dtc.dat and the held code with its supply steps
+(dtc_hold.sp) writes dtc_hold.dat; the argument "hold" selects the second.
+"""
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +16,7 @@ from regstrobe import measure, waves
 CODES = 128
 NODES = ["v(xdtc.gate)", "v(xdtc.src_a)", "v(xdtc.src_b)"]
 VECTORS = ["v(vdd)", "v(ref)", "v(out)"] + [f"v(d{bit})" for bit in range(7)] + NODES
+FILES = {"sweep": "dtc.dat", "hold": "dtc_hold.dat"}
 
 # supply steps are 10 mV; a cycle counts as stepped when it is off nominal by half that
 STEP_TOLERANCE = 0.005
@@ -19,14 +25,17 @@ STEP_TOLERANCE = 0.005
 RAIL_TOLERANCE = 0.01
 
 HELD_CYCLES = 20
+SETTLE_TOLERANCE = 1e-12
+
+Edges = namedtuple("Edges", "delay code supply cycle")
 
 
 def edge_delays(t, vdd, ref, out, bits):
-    """Delay, code and supply of every reference rise that has an output rise after it.
+    """Delay, code, supply and cycle number of every reference rise with an output rise after it.
 
     Edges are read at half the supply of the moment. The code of a rise is the one
     on the inputs at the reference fall before it, where the converter latches it.
-    Returns arrays (delay, code, supply), one entry per rise.
+    Cycles are numbered from 1 at the first reference rise.
     """
     rises = measure.crossings(t, ref / vdd, 0.5)
     falls = measure.crossings(t, ref / vdd, 0.5, edge="fall")
@@ -35,8 +44,8 @@ def edge_delays(t, vdd, ref, out, bits):
         raise ValueError(f"{rises.size} reference rises found")
 
     period = float(np.median(np.diff(rises)))
-    delays, codes, supplies = [], [], []
-    for rise in rises:
+    delays, codes, supplies, cycles = [], [], [], []
+    for number, rise in enumerate(rises, start=1):
         before = falls[falls < rise]
         after = outputs[(outputs > rise) & (outputs < rise + period)]
         if before.size == 0 or after.size == 0:
@@ -46,17 +55,21 @@ def edge_delays(t, vdd, ref, out, bits):
         delays.append(after[0] - rise)
         codes.append(code)
         supplies.append(np.interp(rise, t, vdd))
+        cycles.append(number)
     if not delays:
         raise ValueError("no reference rise is followed by an output rise")
-    return np.array(delays), np.array(codes), np.array(supplies)
+    return Edges(np.array(delays), np.array(codes), np.array(supplies), np.array(cycles))
 
 
-def sweep(delays, codes, supplies):
+def nominal(edges):
+    return np.abs(edges.supply - np.median(edges.supply)) < STEP_TOLERANCE
+
+
+def sweep(edges):
     """Delay of each code at the nominal supply, the last cycle that held it."""
-    nominal = np.median(supplies)
-    keep = np.abs(supplies - nominal) < STEP_TOLERANCE
+    keep = nominal(edges)
     table = {}
-    for delay, code in zip(delays[keep], codes[keep]):
+    for delay, code in zip(edges.delay[keep], edges.code[keep]):
         table[int(code)] = delay
     missing = sorted(set(range(CODES)) - set(table))
     if missing:
@@ -64,50 +77,79 @@ def sweep(delays, codes, supplies):
     return np.array([table[code] for code in range(CODES)])
 
 
-def supply_classes(codes, supplies, code):
-    nominal = np.median(supplies)
-    chosen = codes == code
-    high = chosen & (supplies > nominal + STEP_TOLERANCE)
-    low = chosen & (supplies < nominal - STEP_TOLERANCE)
+def supply_classes(edges, code):
+    level = np.median(edges.supply)
+    chosen = edges.code == code
+    high = chosen & (edges.supply > level + STEP_TOLERANCE)
+    low = chosen & (edges.supply < level - STEP_TOLERANCE)
     if not high.any() or not low.any():
         raise ValueError(f"code {code} has no cycle both above and below the nominal supply")
     return high, low
 
 
-def supply_sensitivity(delays, codes, supplies, code=CODES - 1):
+def supply_sensitivity(edges, code=CODES - 1):
     """Delay change per volt of supply at one code, from the last cycle above and below nominal."""
-    high, low = supply_classes(codes, supplies, code)
+    high, low = supply_classes(edges, code)
     upper = np.flatnonzero(high)[-1]
     lower = np.flatnonzero(low)[-1]
-    return (delays[upper] - delays[lower]) / (supplies[upper] - supplies[lower])
+    return (edges.delay[upper] - edges.delay[lower]) / (edges.supply[upper] - edges.supply[lower])
 
 
-def supply_immediate(delays, codes, supplies, code=CODES - 1):
+def supply_immediate(edges, code=CODES - 1):
     """Delay change per volt across the last step between the high and low supply.
 
     Only the first cycle after the step is used, before the reference loop has
     followed it.
     """
-    high, low = supply_classes(codes, supplies, code)
+    high, low = supply_classes(edges, code)
     side = np.where(high, 1, np.where(low, -1, 0))
     steps = [j for j in range(1, side.size) if side[j] * side[j - 1] == -1]
     if not steps:
         raise ValueError(f"code {code} has no step between the high and low supply")
     after = steps[-1]
-    return (delays[after] - delays[after - 1]) / (supplies[after] - supplies[after - 1])
+    return ((edges.delay[after] - edges.delay[after - 1])
+            / (edges.supply[after] - edges.supply[after - 1]))
 
 
-def odd_even(delays, codes, supplies, code=CODES - 1, cycles=HELD_CYCLES):
+def held_run(edges, code):
+    """Indices of the first unbroken run of cycles at one code and the nominal supply."""
+    held = np.flatnonzero((edges.code == code) & nominal(edges))
+    if held.size == 0:
+        raise ValueError(f"code {code} is never held at the nominal supply")
+    gaps = np.flatnonzero(np.diff(edges.cycle[held]) != 1)
+    return held[:gaps[0] + 1] if gaps.size else held
+
+
+def odd_even(edges, code=CODES - 1, cycles=HELD_CYCLES):
     """Difference of the mean delay of odd and even cycles, last cycles held at one code."""
-    nominal = np.median(supplies)
-    held = np.flatnonzero((codes == code) & (np.abs(supplies - nominal) < STEP_TOLERANCE))
+    held = held_run(edges, code)
     if held.size < cycles:
         raise ValueError(f"code {code} held for {held.size} cycles at the nominal supply, {cycles} needed")
-    last = held[-cycles:]
-    if np.any(np.diff(last) != 1):
-        raise ValueError(f"the last {cycles} cycles at code {code} are not consecutive")
-    values = delays[last]
+    values = edges.delay[held[-cycles:]]
     return abs(float(np.mean(values[1::2]) - np.mean(values[0::2])))
+
+
+def settling(edges, code=CODES - 1, cycles=HELD_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """First cycle from which every delay at one code stays within tolerance of its settled value.
+
+    The settled value is the mean of the last cycles of the run held at the nominal
+    supply from the start, taken over odd and even cycles apart so that the swap of the
+    reference capacitors does not count; the cycle is counted from the first reference rise.
+    """
+    held = held_run(edges, code)
+    if held.size < cycles + 1:
+        raise ValueError(f"code {code} held for {held.size} cycles at the nominal supply, over {cycles} needed")
+    if edges.cycle[held[0]] != edges.cycle[0]:
+        raise ValueError(f"code {code} is not held from the first measured cycle")
+    last = held[-cycles:]
+    parity = edges.cycle[held] % 2
+    settled = np.where(parity == edges.cycle[last[0]] % 2,
+                       np.mean(edges.delay[last[0::2]]), np.mean(edges.delay[last[1::2]]))
+    outside = np.flatnonzero(np.abs(edges.delay[held] - settled) > tolerance)
+    if outside.size and outside[-1] >= held.size - cycles:
+        raise ValueError(f"code {code} does not settle within {tolerance * 1e12:g} ps")
+    first = held[outside[-1] + 1] if outside.size else held[0]
+    return int(edges.cycle[first])
 
 
 def operating_point(vdd, nodes):
@@ -119,23 +161,31 @@ def operating_point(vdd, nodes):
     return found, outside
 
 
-def figures(values, slope, immediate, alternation):
-    """Named figures from the 128 code delays and the supply and odd/even figures, in bench units."""
+def sweep_figures(values):
+    """Named figures from the 128 code delays, in bench units."""
     inl, lsb = measure.best_fit_inl(values)
     return {
         "range_ns": (values[-1] - values[0]) * 1e9,
         "step_min_ps": float(np.min(measure.steps(values))) * 1e12,
         "inl_lsb": float(np.max(np.abs(inl))),
         "lsb_ps": lsb * 1e12,
-        "edge127_ns": values[-1] * 1e9,
-        "supply_ps_per_mv": slope * 1e12 * 1e-3,
-        "supply_now_ps_per_mv": immediate * 1e12 * 1e-3,
-        "oddeven_ps": alternation * 1e12,
     }
 
 
-def main(folder):
-    t, data = waves.read_wrdata(Path(folder) / "dtc.dat", VECTORS)
+def hold_figures(edges):
+    """Named figures of the held code 127 and its supply steps, in bench units."""
+    held = held_run(edges, CODES - 1)
+    return {
+        "edge127_ns": edges.delay[held[-1]] * 1e9,
+        "oddeven_ps": odd_even(edges) * 1e12,
+        "settle_cycles": settling(edges),
+        "supply_ps_per_mv": supply_sensitivity(edges) * 1e12 * 1e-3,
+        "supply_now_ps_per_mv": supply_immediate(edges) * 1e12 * 1e-3,
+    }
+
+
+def main(folder, kind="sweep"):
+    t, data = waves.read_wrdata(Path(folder) / FILES[kind], VECTORS)
 
     names = {"v(xdtc.gate)": "op_gate_v", "v(xdtc.src_a)": "op_src_a_v", "v(xdtc.src_b)": "op_src_b_v"}
     found, outside = operating_point(data["v(vdd)"], {names[node]: data[node] for node in NODES})
@@ -145,8 +195,8 @@ def main(folder):
         raise SystemExit(f"operating point outside the rails: {', '.join(outside)}")
 
     bits = [data[f"v(d{bit})"] for bit in range(7)]
-    found = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
-    result = figures(sweep(*found), supply_sensitivity(*found), supply_immediate(*found), odd_even(*found))
+    edges = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
+    result = sweep_figures(sweep(edges)) if kind == "sweep" else hold_figures(edges)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
@@ -155,4 +205,7 @@ if __name__ == "__main__":
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("SIGNOFF_DIR is not set")
-    main(folder)
+    kind = sys.argv[1] if len(sys.argv) > 1 else "sweep"
+    if kind not in FILES:
+        sys.exit(f"unknown bench kind {kind!r}, expected one of {', '.join(FILES)}")
+    main(folder, kind)

@@ -275,11 +275,12 @@ XMtgl3p toggle toggle_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.
 
 * toggle reset while the reference is parked
 * every rise of IN tops up the alive node for six gates and a 0.26 uA mirror drains it, so
-* hold_rst asserts about 0.4 us after IN stops, and in the operating point
-XMalva alive_x in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-up window opens at the rise of IN
-XMalvb alive mid alive_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and closes when mid rises
+* hold_rst asserts about 0.1 us after IN stops, and in the operating point. it must release
+* within the first high phase of IN, or the preset below ends with the toggle half forced
+XMalva alive_x in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top-up window opens at the rise of IN, lifts alive past the threshold in one window
+XMalvb alive mid alive_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ and closes when mid rises
 XMalvl alive IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ IBDTC mirror at about 1/40, 0.26 uA
-XMalvc VSS alive VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 130 fF, loses 40 mV a cycle
+XMalvc VSS alive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 fF, loses 160 mV a cycle
 XMrstn hold_rst alive VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 XMrstp hold_rst alive VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 
@@ -332,8 +333,10 @@ XMlt14n late14 late13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 XMlt14p late14 late13 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 XMsmpa sample late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, minimum size
 XMsmpb sample late14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMsmpc sample_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the inverter pmos
-XMsmpd sample late14 sample_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
+XMsmpe sample first VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, no sample while first is high
+XMsmpc sample_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series trio at three times the inverter pmos
+XMsmpf sample_y first sample_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as above
+XMsmpd sample late14 sample_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as above
 
 * switched-capacitor reference, two capacitors take turns on the sense node
 XCs1 sc1 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
@@ -374,4 +377,33 @@ XMcgate VSS gate VSS VSS sky130_fd_pr__nfet_01v8 L=11 W=11 nf=1 ad=3.19 as=3.19 
 XMcref VSS vref VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, keeps the divider still
 XR1 VDD vref VSS sky130_fd_pr__res_xhigh_po_0p35 L=66 $ two thirds of the divider, 1.2 uA
 XR2 vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=33 $ one third, vref = vdd/3
+
+* start-up preset of the reference loop
+* while hold_rst is asserted the sense device is diode-connected and carries the expected sense
+* current, so the gate starts near its running value and not where the operating point leaves
+* it. the first sample after the release is of a capacitor that sat on the diode, so it is
+* blocked: armed clears in the first low phase of IN after the release, first at the next rise,
+* and held stays at vref until then, which keeps the amplifier balanced
+XMrsbn hold_rst_b hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMrsbp hold_rst_b hold_rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMpbn pre_d IBDTC pre_s VSS sky130_fd_pr__nfet_01v8 L=2 W=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ IBDTC at 0.98, 9.8 uA, centres the gate between ss and ff
+XMpbs pre_s hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no current once released
+XMpbd pre_d pre_d VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, stays saturated with the sense node near 1 V
+XMpbm pre_o pre_d VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
+XMpbw sense hold_rst_b pre_o VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops under 10 mV at 10 uA
+XMdgn sense hold_rst gate VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode connection, carries only gate charge, minimum size
+XMdgp sense hold_rst_b gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge at release
+XMasn armed_b hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, twice minimum against the stack
+XMaca armed_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear stack, low phase of IN only
+XMacc armed_y early armed_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMacb armed_b hold_rst armed_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMain armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMaip armed armed_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMfsn first_b armed VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, twice minimum against the stack
+XMfca first_x late_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear stack, once late is high, so the sample window is already shut
+XMfcb first_b armed first_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMfin first first_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMfip first first_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMhsn held first vref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held to vref, minimum size on the 19 fF hold
+XMhsp held first_b vref VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge at release
 .ends dtc

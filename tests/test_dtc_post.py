@@ -72,42 +72,55 @@ def bench_waves(codes, delays, supplies=None, vdd=1.8):
     return (t[keep], *arrays)
 
 
-def sweep_schedule(delay_of_code, lead=3, sensitivity=0.0, held=19, stepped=3):
-    """Codes 0 for lead cycles, 0 to 127, 127 held, then the supply 10 mV up and down."""
-    codes = [0] * lead + list(range(128)) + [127] * (held + 2 * stepped)
-    supplies = np.full(len(codes), 1.8)
-    supplies[len(codes) - 2 * stepped:len(codes) - stepped] = 1.81
-    supplies[len(codes) - stepped:] = 1.79
+def sweep_schedule(delay_of_code, lead=3):
+    """Codes 0 for lead cycles, then 0 to 127, at the nominal supply."""
+    codes = [0] * lead + list(range(128))
     delays = np.array([delay_of_code(c) for c in codes])
-    delays += sensitivity * (supplies - 1.8)
+    return codes, delays, np.full(len(codes), 1.8)
+
+
+def hold_schedule(delay, lead=6, sensitivity=0.0, held=21, stepped=3, start=None):
+    """Code 127 from the start, then the supply 10 mV up and down.
+
+    start, if given, is added to the delays of the first cycles (the settling).
+    """
+    codes = [127] * (lead + held + 2 * stepped)
+    supplies = np.full(len(codes), 1.8)
+    supplies[lead + held:lead + held + stepped] = 1.81
+    supplies[lead + held + stepped:] = 1.79
+    delays = np.full(len(codes), delay) + sensitivity * (supplies - 1.8)
+    if start is not None:
+        delays[:len(start)] += start
     return codes, delays, supplies
 
 
-def run_figures(codes, delays, supplies):
+def found_edges(codes, delays, supplies):
     t, vdd, ref, out, *bits = bench_waves(codes, delays, supplies)
-    found = dtc_post.edge_delays(t, vdd, ref, out, bits)
-    return dtc_post.figures(dtc_post.sweep(*found), dtc_post.supply_sensitivity(*found),
-                            dtc_post.supply_immediate(*found), dtc_post.odd_even(*found))
+    return dtc_post.edge_delays(t, vdd, ref, out, bits)
+
+
+def run_sweep(codes, delays, supplies):
+    return dtc_post.sweep_figures(dtc_post.sweep(found_edges(codes, delays, supplies)))
+
+
+def run_hold(codes, delays, supplies):
+    return dtc_post.hold_figures(found_edges(codes, delays, supplies))
 
 
 # a known ramp
 
 def test_linear_ramp():
-    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, sensitivity=2e-11)
-    result = run_figures(codes, delays, supplies)
+    result = run_sweep(*sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c))
     assert result["lsb_ps"] == pytest.approx(18.0, abs=1e-3)
     assert result["range_ns"] == pytest.approx(127 * 0.018, abs=1e-5)
     assert result["step_min_ps"] == pytest.approx(18.0, abs=1e-3)
-    assert result["edge127_ns"] == pytest.approx(1.5 + 127 * 0.018, abs=1e-5)
     assert result["inl_lsb"] < 1e-3
-    assert result["supply_ps_per_mv"] == pytest.approx(0.02, abs=1e-5)
 
 
 def test_known_inl():
     # a bow of 2 LSB at mid-code, measured against the least-squares line
     bow = lambda c: 2.0 * (1 - ((c - 63.5) / 63.5) ** 2)
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 20e-12 * (c + bow(c)))
-    result = run_figures(codes, delays, supplies)
+    result = run_sweep(*sweep_schedule(lambda c: 1e-9 + 20e-12 * (c + bow(c))))
     reference = np.array([c + bow(c) for c in range(128)])
     slope, offset = np.polyfit(np.arange(128), reference, 1)
     expected = np.max(np.abs(reference - (offset + slope * np.arange(128)))) / slope
@@ -115,26 +128,40 @@ def test_known_inl():
     assert 1.0 < result["inl_lsb"] < 1.5
 
 
+def test_lead_in_is_not_the_sweep():
+    # the lead-in's unsettled code-0 cycles must not stand for code 0
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=5)
+    delays[:5] += 300e-12
+    result = run_sweep(codes, delays, supplies)
+    assert result["range_ns"] == pytest.approx(127 * 0.018, abs=1e-5)
+    assert result["step_min_ps"] == pytest.approx(18.0, abs=1e-3)
+
+
+def test_cycles_numbered_from_the_first_rise():
+    edges = found_edges(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c, lead=4))
+    # the first rise has no fall before it and is left out
+    assert edges.cycle[0] == 2
+    assert np.all(np.diff(edges.cycle) == 1)
+
+
 # edges and signs
 
 def test_output_fall_is_not_taken():
     # output falls land 11 ns after each rise; the delay must come from the rise
-    codes, delays, supplies = sweep_schedule(lambda c: 2e-9 + 15e-12 * c)
-    result = run_figures(codes, delays, supplies)
+    result = run_hold(*hold_schedule(2e-9 + 127 * 15e-12))
     assert result["edge127_ns"] == pytest.approx(2 + 127 * 0.015, abs=1e-5)
 
 
 def test_descending_transfer_is_negative():
-    codes, delays, supplies = sweep_schedule(lambda c: 5e-9 - 15e-12 * c)
-    result = run_figures(codes, delays, supplies)
+    result = run_sweep(*sweep_schedule(lambda c: 5e-9 - 15e-12 * c))
     assert result["range_ns"] == pytest.approx(-127 * 0.015, abs=1e-5)
     assert result["step_min_ps"] == pytest.approx(-15.0, abs=1e-3)
     assert result["lsb_ps"] < 0
 
 
 def test_supply_sign():
-    falling = run_figures(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=-5e-11))
-    rising = run_figures(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=5e-11))
+    falling = run_hold(*hold_schedule(3e-9, sensitivity=-5e-11))
+    rising = run_hold(*hold_schedule(3e-9, sensitivity=5e-11))
     assert falling["supply_ps_per_mv"] == pytest.approx(-0.05, abs=1e-5)
     assert rising["supply_ps_per_mv"] == pytest.approx(0.05, abs=1e-5)
 
@@ -142,9 +169,7 @@ def test_supply_sign():
 def test_code_read_at_fall_before_rise():
     # a code applied one cycle late would pair each delay with the wrong code
     codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c + (40e-12 if c == 64 else 0))
-    t, vdd, ref, out, *bits = bench_waves(codes, delays, supplies)
-    found = dtc_post.edge_delays(t, vdd, ref, out, bits)
-    values = dtc_post.sweep(*found)
+    values = dtc_post.sweep(found_edges(codes, delays, supplies))
     assert values[64] - values[63] == pytest.approx(58e-12, abs=1e-15)
 
 
@@ -155,45 +180,48 @@ def test_least_step_found_anywhere(small):
     def delay(c):
         return 1e-9 + 18e-12 * c - (12e-12 if c >= small else 0)
 
-    result = run_figures(*sweep_schedule(delay))
+    result = run_sweep(*sweep_schedule(delay))
     assert result["step_min_ps"] == pytest.approx(6.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("first", ["up", "down"])
 def test_supply_step_order(first):
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=3e-11)
+    codes, delays, supplies = hold_schedule(3e-9)
     if first == "down":
         supplies[-6:-3], supplies[-3:] = 1.79, 1.81
-        delays = np.array([1e-9 + 18e-12 * c for c in codes]) + 3e-11 * (supplies - 1.8)
-    result = run_figures(codes, delays, supplies)
+    else:
+        supplies[-6:-3], supplies[-3:] = 1.81, 1.79
+    delays = 3e-9 + 3e-11 * (supplies - 1.8)
+    result = run_hold(codes, delays, supplies)
     assert result["supply_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
     assert result["supply_now_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
 
 
 def test_immediate_and_settled_differ():
     # the first cycle after the step from high to low moves 1.8 ps/mV, later cycles 0.2
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=2e-10)
+    codes, delays, supplies = hold_schedule(3e-9, sensitivity=2e-10)
     delays[-3] += (1.8e-9 - 2e-10) * -0.02
-    result = run_figures(codes, delays, supplies)
+    result = run_hold(codes, delays, supplies)
     assert result["supply_ps_per_mv"] == pytest.approx(0.2, abs=1e-5)
     assert result["supply_now_ps_per_mv"] == pytest.approx(1.8, abs=1e-5)
 
 
 @pytest.mark.parametrize("larger", ["odd", "even"])
 def test_odd_even_either_order(larger):
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c)
-    held = [j for j, c in enumerate(codes) if c == 127 and supplies[j] == 1.8][-20:]
+    codes, delays, supplies = hold_schedule(3e-9)
+    held = [j for j, c in enumerate(codes) if supplies[j] == 1.8][-20:]
     for n, j in enumerate(held):
         if (n % 2 == 1) == (larger == "odd"):
             delays[j] += 3e-12
-    result = run_figures(codes, delays, supplies)
+    result = run_hold(codes, delays, supplies)
     assert result["oddeven_ps"] == pytest.approx(3.0, abs=1e-3)
 
 
-def test_odd_even_reads_held_cycles_only():
-    # a step inside the sweep must not count
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c + (5e-12 if c % 2 else 0))
-    result = run_figures(codes, delays, supplies)
+def test_odd_even_reads_the_last_held_cycles():
+    # an alternation during the settling cycles must not count
+    codes, delays, supplies = hold_schedule(3e-9, lead=6)
+    delays[1:6:2] += 5e-12
+    result = run_hold(codes, delays, supplies)
     assert result["oddeven_ps"] == pytest.approx(0.0, abs=1e-3)
 
 
@@ -202,8 +230,57 @@ def test_worst_inl_either_end(place):
     def delay(c):
         return 1e-9 + 18e-12 * c + (36e-12 if c == place else 0)
 
-    result = run_figures(*sweep_schedule(delay))
+    result = run_sweep(*sweep_schedule(delay))
     assert 1.9 < result["inl_lsb"] < 2.05
+
+
+# settling from the operating point
+
+def test_settling_known_cycle():
+    # the first rise has no fall before it, so measured cycles start at 2; offsets of 40,
+    # -20, 5, 1.5 and 0.5 ps on cycles 2 to 6 settle from cycle 6
+    start = np.array([0, 40e-12, -20e-12, 5e-12, 1.5e-12, 0.5e-12])
+    result = run_hold(*hold_schedule(3e-9, start=start))
+    assert result["settle_cycles"] == 6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_either_side(sign):
+    start = sign * np.array([0, 0, 0, 0, 0, 2e-12])
+    result = run_hold(*hold_schedule(3e-9, start=start))
+    assert result["settle_cycles"] == 7
+
+
+def test_settled_from_the_start():
+    result = run_hold(*hold_schedule(3e-9))
+    assert result["settle_cycles"] == 2
+
+
+@pytest.mark.parametrize("larger", ["odd", "even"])
+def test_settling_ignores_the_alternation(larger):
+    # 3 ps between odd and even cycles, settled from cycle 4
+    codes, delays, supplies = hold_schedule(3e-9)
+    offset = 1 if larger == "odd" else 0
+    delays[offset::2] += 3e-12
+    delays[2] += 2e-12
+    result = run_hold(codes, delays, supplies)
+    assert result["settle_cycles"] == 4
+    assert result["oddeven_ps"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_unsettled_hold_fails():
+    # still moving inside the 20 cycles that the odd and even figure reads
+    codes, delays, supplies = hold_schedule(3e-9, lead=2)
+    delays[:12] += np.linspace(30e-12, 3e-12, 12)
+    with pytest.raises(ValueError, match="does not settle"):
+        run_hold(codes, delays, supplies)
+
+
+def test_hold_not_from_the_start_fails():
+    codes, delays, supplies = hold_schedule(3e-9)
+    codes[:4] = [0] * 4
+    with pytest.raises(ValueError, match="not held from the first"):
+        run_hold(codes, delays, supplies)
 
 
 # bad input
@@ -212,20 +289,20 @@ def test_missing_code_fails():
     codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c)
     codes = [c if c != 77 else 76 for c in codes]
     with pytest.raises(ValueError, match="codes never seen"):
-        run_figures(codes, delays, supplies)
+        run_sweep(codes, delays, supplies)
 
 
 def test_short_hold_fails():
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c, held=10)
+    codes, delays, supplies = hold_schedule(3e-9, lead=0, held=15)
     with pytest.raises(ValueError, match="held for"):
-        run_figures(codes, delays, supplies)
+        run_hold(codes, delays, supplies)
 
 
 def test_no_supply_step_fails():
-    codes, delays, supplies = sweep_schedule(lambda c: 1e-9 + 18e-12 * c)
+    codes, delays, supplies = hold_schedule(3e-9)
     supplies[:] = 1.8
     with pytest.raises(ValueError, match="above and below"):
-        run_figures(codes, delays, supplies)
+        run_hold(codes, delays, supplies)
 
 
 def write_wrdata(path, columns, nodes=(0.9, 1.2, 1.2)):
@@ -236,15 +313,39 @@ def write_wrdata(path, columns, nodes=(0.9, 1.2, 1.2)):
 
 
 def test_main_reads_a_written_file(tmp_path, capsys):
-    t, vdd, ref, out, *bits = bench_waves(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c, sensitivity=1e-11))
+    t, vdd, ref, out, *bits = bench_waves(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c))
     write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits], nodes=(0.85, 1.25, 1.3))
     dtc_post.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["lsb_ps"]) == pytest.approx(18.0, abs=1e-3)
-    assert float(printed["supply_ps_per_mv"]) == pytest.approx(0.01, abs=1e-5)
+    assert "supply_ps_per_mv" not in printed
     assert float(printed["op_gate_v"]) == pytest.approx(0.85)
     assert float(printed["op_src_a_v"]) == pytest.approx(1.25)
     assert float(printed["op_src_b_v"]) == pytest.approx(1.3)
+
+
+def test_main_reads_the_hold_file(tmp_path, capsys):
+    t, vdd, ref, out, *bits = bench_waves(*hold_schedule(3.5e-9, sensitivity=1e-11, start=[0, 9e-12, 3e-12]))
+    write_wrdata(tmp_path / "dtc_hold.dat", [t, vdd, ref, out, *bits])
+    dtc_post.main(tmp_path, "hold")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["edge127_ns"]) == pytest.approx(3.5, abs=1e-5)
+    assert float(printed["supply_ps_per_mv"]) == pytest.approx(0.01, abs=1e-5)
+    assert int(printed["settle_cycles"]) == 4
+    assert "lsb_ps" not in printed
+
+
+def test_hold_kind_needs_its_own_file(tmp_path):
+    t, vdd, ref, out, *bits = bench_waves(*hold_schedule(3.5e-9))
+    write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits])
+    result = run_script(tmp_path, "hold")
+    assert result.returncode != 0
+    assert "edge127_ns" not in result.stdout
+
+
+def test_unknown_kind_exits_nonzero(tmp_path):
+    result = run_script(tmp_path, "sweeps")
+    assert result.returncode != 0
 
 
 @pytest.mark.parametrize("nodes, bad", [
@@ -269,9 +370,9 @@ def test_operating_point_at_the_rails_passes():
     assert outside == ["a"]
 
 
-def run_script(folder):
+def run_script(folder, *arguments):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "dtc_post.py")],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "dtc_post.py"), *arguments],
                           env=environment, capture_output=True, text=True, cwd=ROOT)
 
 
@@ -281,9 +382,10 @@ def test_missing_file_exits_nonzero(tmp_path):
     assert "lsb_ps" not in result.stdout
 
 
-def test_garbled_file_exits_nonzero(tmp_path):
-    (tmp_path / "dtc.dat").write_text("time v(ref)\n0 0.1\n1e-9 garbage\n")
-    result = run_script(tmp_path)
+@pytest.mark.parametrize("kind", ["sweep", "hold"])
+def test_garbled_file_exits_nonzero(tmp_path, kind):
+    (tmp_path / dtc_post.FILES[kind]).write_text("time v(ref)\n0 0.1\n1e-9 garbage\n")
+    result = run_script(tmp_path, kind)
     assert result.returncode != 0
 
 
