@@ -2,8 +2,8 @@
 
 The DTC delays each rising edge of REF by a start voltage that rises with the code, followed by a
 discharge at constant slope, after the charge-redistribution constant-slope DTC article (sections
-II and III). A 7-bit DAC of cap_mim_m3_1 units (10 fF, drawn as seven binary groups of one unit
-each with mult and m of 2^k) shares its top plate, vcap, with a fixed 2.2 pF capacitor. While REF
+II and III). A 7-bit DAC of cap_mim_m3_1 units (10 fF, 2^k separate unit instances for bit k, as
+the layout will have them, see the note on the DAC units) shares its top plate, vcap, with a fixed 2.2 pF capacitor. While REF
 is high, vcap is precharged to VDD through a transmission gate with every bottom plate held at VDD.
 At the fall of REF the gate opens, the ramp node joins vcap through an lvt pmos, and the bottom
 plates of the unselected groups drop to ground. The charge left on the selected groups and the fixed
@@ -44,14 +44,22 @@ spread comes from the 30% of the ramp capacitance that is gate and junction. The
 pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which keeps its gain per
 cycle near 0.3 at every corner while its 4 µA tails slew the gate quickly at start-up. An off
 nfet clamps each tail node to ground, which removes a false operating point (see the operating
-point note). The loop settles in about 25 cycles from the operating point and in ten cycles after
-a supply step.
+point note). The loop settles in ten cycles after a supply step.
+
+While REF is parked and in the operating point the sense device is diode-connected and carries a
+mirror of IBDTC, so the gate starts near its running value. The held node is tied to vref until
+the first sample that follows a whole period at that gate, and the sample of the capacitor that
+sat on the diode is blocked. From the operating point the code-0 delay stays within 1 ps from
+cycle 9 to 15 and the code-127 delay from cycle 12 to 20 over tt, ss and ff (see the start-up
+note).
 
 The toggle is a dynamic master-slave flop, so it is held while REF is parked. Every rise of REF
 tops up an alive node for six gate delays through a pmos pair, and a 0.26 µA mirror of IBDTC
 drains it, so it sits near VDD while REF runs and falls below the inverter threshold about
-0.4 µs after REF stops (an estimate from the node's 130 fF). Its complement, hold_rst, forces the
-toggle high, which fixes both selects in the operating point and after any pause of REF.
+0.1 µs after REF stops (an estimate from the node's 32 fF). The top-up lifts it past the
+threshold within the first high phase of REF. Its complement, hold_rst, forces the toggle high,
+which fixes both selects in the operating point and after any pause of REF, and holds the
+reference loop's preset.
 
 ## Load bank
 
@@ -74,11 +82,12 @@ not swept over the load codes with the final netlist.
 
 ## Results
 
-Testbench dtc (schematic): REF at 50 MHz, 50% duty, through a kit inverter pair, D and L through
-1 kΩ, OUT loaded by a copy of the phase detector's REFD input stage, IBDTC from a W 4 L 2 diode at
-10 µA. After 25 cycles at code 0 the code steps by one each cycle from 0 to 127, changed 15 ns
-after a REF rise, and code 127 is then held for 19 more cycles. The supply then steps 10 mV up and
-10 mV down, 12 cycles each, 6 ns after a REF rise. The post script reads each delay from REF's 50%
+Testbenches dtc and dtc_hold (schematic): REF at 50 MHz, 50% duty, through a kit inverter pair, D
+and L through 1 kΩ, OUT loaded by a copy of the phase detector's REFD input stage, IBDTC from a
+W 4 L 2 diode at 10 µA. On dtc, after 16 cycles at code 0 the code steps by one each cycle from 0
+to 127, changed 15 ns after a REF rise. On dtc_hold, code 127 is held from the operating point for
+43 cycles, and the supply then steps 10 mV up and 10 mV down, 12 cycles each, 6 ns after a REF
+rise (see the note on the bench split). The post script reads each delay from REF's 50%
 rise to OUT's 50% rise and pairs it with the code latched at the fall before. It also prints the
 integrator gate and both amplifier sources at the operating point, and fails the run when one of
 them is more than 10 mV outside the rails.
@@ -89,10 +98,11 @@ them is more than 10 mV outside the rails.
 | step_min_ps, smallest step between neighbours | ps |
 | inl_lsb, best-fit INL | LSB |
 | lsb_ps, least-squares slope | ps |
-| edge127_ns, code-127 edge after REF rises | ns |
-| oddeven_ps, odd-cycle less even-cycle mean delay over the 20 cycles at code 127 | ps |
-| supply_ps_per_mv, code 127, last cycle at +10 mV against last at −10 mV | ps/mV |
-| supply_now_ps_per_mv, code 127, first cycle after the step to −10 mV against the cycle before | ps/mV |
+| edge127_ns, code-127 edge after REF rises (dtc_hold) | ns |
+| oddeven_ps, odd-cycle less even-cycle mean delay over the last 20 cycles at code 127 (dtc_hold) | ps |
+| settle_cycles, first cycle from the operating point within 1 ps at code 127 (dtc_hold) | |
+| supply_ps_per_mv, code 127, last cycle at +10 mV against last at −10 mV (dtc_hold) | ps/mV |
+| supply_now_ps_per_mv, code 127, first cycle after the step to −10 mV against the cycle before (dtc_hold) | ps/mV |
 | op_gate_v, op_src_a_v, op_src_b_v, operating point | V |
 
 | run (schematic) | range (ns) | least step (ps) | INL (LSB) | LSB (ps) | code-127 edge (ns) | odd/even (ps) | supply, settled (ps/mV) | supply, immediate (ps/mV) | gate, src_a, src_b at the operating point (V) |
@@ -122,7 +132,9 @@ with the same ramp and output stage) the range moved by less than 0.3% from the 
 tt_1v80_27 and ss_1v71_n40. REFD keeps a 37 ps rise and a 26 ps fall (20 to 80%), and falls
 0.70 ns after the fall of REF at every code (tt_1v80_27, sample 1).
 
-A bench run takes about 7 minutes of CPU on one thread (see the time step note).
+The table above was made with the single bench before the split and before the preset. A sweep
+run takes about 6 minutes of CPU on one thread and a dtc_hold run about 3 (see the bench split
+note).
 
 ## Timing inside a cycle
 

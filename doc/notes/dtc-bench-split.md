@@ -1,0 +1,58 @@
+# DTC benches: sweep and held code
+
+## Seen
+Each run of the one DTC bench took 196 reference cycles: 25 cycles of lead-in at code 0, the
+sweep of codes 0 to 127, 20 cycles held at code 127 and 24 cycles of supply steps. The three
+sampled rows (range, smallest step, INL) read only the sweep, but every one of the fifteen
+mismatch runs also simulated the held code and the steps, 44 cycles that no sampled row reads.
+A run took 448 s of CPU at tt_1v80_27, nominal (7.5 minutes of wall time on the shared machine,
+committed netlist before the split), and 10 to 38 minutes of wall time in the clean-clone run.
+
+## Fix
+The bench is split in two, each starting the DTC from its operating point.
+
+| bench | stimulus | figures | runs |
+|---|---|---|---|
+| `dtc` | 16 cycles at code 0, then one code a cycle from 0 to 127 | `range_ns`, `step_min_ps`, `inl_lsb`, `lsb_ps`, `power_uw`, operating point | five mismatch samples at each corner |
+| `dtc_hold` | code 127 from the start for 43 cycles, then 10 mV up and 10 mV down for 12 cycles each | `edge127_ns`, `oddeven_ps`, `settle_cycles`, `supply_ps_per_mv`, `supply_now_ps_per_mv`, operating point | nominal at each corner |
+
+Both print the integrator gate and the amplifier sources at the first point and fail when one
+lies more than 10 mV outside the rails, so the sweep's mismatch samples still check for the
+false operating point. The sweep's table takes the last cycle of each code at the nominal
+supply, so code 0 comes from the first cycle of the sweep and not from the lead-in, and code 127
+from the sweep's last cycle. Before the split code 127 came from the last of its held cycles;
+the two differ by the loop's residual, below 0.1 ps once settled.
+
+`dtc_post.py sweep` reads `dtc.dat` and `dtc_post.py hold` reads `dtc_hold.dat`. The odd and
+even figure is read over the last 20 cycles of the held run at the nominal supply. The start-up
+figure, `settle_cycles`, is the first reference cycle, counted from the first rise of REF, from
+which every delay of that run stays within 1 ps of the settled value, the mean of its last 20
+cycles taken over odd and even cycles apart. The post script fails when the delay is still
+outside 1 ps inside those 20 cycles, because the odd and even figure would then read a moving
+delay. The supply sensitivity stays a printed figure (an open item), not a row.
+
+Because `signoff run` runs only benches that a row reads, `dtc_hold` carries rows of the
+project's own at every corner:
+
+| row | figure | limit |
+|---|---|---|
+| `dtc_oddeven` | `dtc_hold.oddeven_ps` | at most 3 ps |
+| `dtc_edge127` | `dtc_hold.edge127_ns` | at most 7 ns, 0.35 TREF |
+| `dtc_start` | `dtc_hold.settle_cycles` | at most 22, the hold bench's lead-in |
+
+## Figures
+All from the schematic, nominal, `signoff sim` with `--samples 0` on the shared machine.
+
+| run | cycles | CPU (s) | wall |
+|---|---|---|---|
+| `dtc` before the split, tt_1v80_27 | 196 | 448 | 7 min 31 s |
+| `dtc` sweep, tt_1v80_27 | 144 | 347 | 6 min 22 s |
+| `dtc_hold`, ss_1v71_n40 | 67 | 160 | 3 min 17 s |
+
+| run | range (ns) | least step (ps) | INL (LSB) | LSB (ps) | power (µW) |
+|---|---|---|---|---|---|
+| `dtc` before the split, tt_1v80_27 | 2.2935 | 14.69 | 0.264 | 18.047 | 246.8 |
+| `dtc` sweep, tt_1v80_27 | 2.2908 | 15.22 | 0.234 | 18.032 | 249.0 |
+
+The two sweep rows differ by the netlist as well as the bench (the reference loop's preset and
+the unit DAC instances, see the start-up note).
