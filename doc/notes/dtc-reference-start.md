@@ -64,7 +64,9 @@ DTC state run from the operating point at code 0 needs 16 cycles on the same gro
 The preset does not move the settled figures beyond the extra load on the input: with the alive
 pair at W 4 the code-0 delay is 5 ps longer at tt_1v80_27 (1358.75 against 1353.60 ps), the same
 for every code. The restart after a loss of reference now starts from the same preset, since
-hold_rst asserts about 0.1 µs after REF stops; that restart was not simulated.
+hold_rst asserts about 0.1 µs after REF stops. With REF stopped for 0.6 µs after 20 cycles at
+code 0 (tt_1v80_27, scratch start-up deck), the first edge after the pause came 19.4 ps late and
+the delay stayed within 1 ps from the ninth cycle after the restart, as from the operating point.
 
 ## Attempts
 All on the scratch start-up deck at code 0, nominal, schematic, unless stated.
