@@ -41,18 +41,33 @@ project's own at every corner:
 | `dtc_start` | `dtc_hold.settle_cycles` | at most 22, the hold bench's lead-in |
 
 ## Figures
-All from the schematic, nominal, `signoff sim` with `--samples 0` on the shared machine.
+All from the schematic, `signoff sim` on the shared machine, whose load stood at 7 to 11 for
+these runs, so CPU times of runs made at the same time are not comparable with each other.
 
 | run | cycles | CPU (s) | wall |
 |---|---|---|---|
-| `dtc` before the split, tt_1v80_27 | 196 | 448 | 7 min 31 s |
-| `dtc` sweep, tt_1v80_27 | 144 | 347 | 6 min 22 s |
-| `dtc_hold`, ss_1v71_n40 | 67 | 160 | 3 min 17 s |
+| `dtc` before the split, tt_1v80_27, nominal | 196 | 448 | 7 min 31 s |
+| `dtc` sweep, tt_1v80_27, nominal | 144 | 347 | 6 min 22 s |
+| `dtc` sweep, ss_1v71_n40, nominal | 144 | 467 | 8 min 35 s |
+| `dtc` sweep, tt_1v80_27, five samples, two at a time | 144 each | 2819 in all | 35 min 9 s in all, 10 to 16 min a run |
+| `dtc_hold`, tt_1v80_27, nominal | 67 | 213 | 3 min 36 s |
+| `dtc_hold`, ss_1v71_n40, nominal | 67 | 160 | 3 min 17 s |
+| `dtc_hold`, ff_1v89_105, nominal | 67 | 197 | 3 min 19 s |
 
 | run | range (ns) | least step (ps) | INL (LSB) | LSB (ps) | power (µW) |
 |---|---|---|---|---|---|
-| `dtc` before the split, tt_1v80_27 | 2.2935 | 14.69 | 0.264 | 18.047 | 246.8 |
-| `dtc` sweep, tt_1v80_27 | 2.2908 | 15.22 | 0.234 | 18.032 | 249.0 |
+| `dtc` before the split, tt_1v80_27, nominal | 2.2935 | 14.69 | 0.264 | 18.05 | 246.8 |
+| `dtc` sweep, tt_1v80_27, nominal | 2.2908 | 15.22 | 0.234 | 18.03 | 249.0 |
+| `dtc` sweep, ss_1v71_n40, nominal | 2.4008 | 15.88 | 0.227 | 18.90 | 237.2 |
+| `dtc` sweep, tt_1v80_27, five samples | 2.165 to 2.350 | 12.99 to 16.22 | 0.219 to 0.247 | 17.04 to 18.50 | 247.8 to 253.8 |
 
-The two sweep rows differ by the netlist as well as the bench (the reference loop's preset and
-the unit DAC instances, see the start-up note).
+| run | code-127 edge (ns) | odd/even (ps) | start-up (cycles) | supply, settled (ps/mV) | supply, immediate (ps/mV) |
+|---|---|---|---|---|---|
+| `dtc` before the split, tt_1v80_27, nominal | 3.6437 | 0.18 | | +0.087 | +1.72 |
+| `dtc_hold`, tt_1v80_27, nominal | 3.6464 | 0.19 | 12 | +0.047 | +1.63 |
+| `dtc_hold`, ss_1v71_n40, nominal | 3.8099 | 0.11 | 20 | −0.670 | +0.97 |
+| `dtc_hold`, ff_1v89_105, nominal | 3.6342 | 0.10 | 19 | +0.212 | +1.82 |
+
+The rows after the split differ from those before by the netlist as well as the bench (the
+reference loop's preset and the unit DAC instances, see the start-up note). The five samples
+draw a different mismatch than before the unit instances, since the DAC now takes 127 draws.
