@@ -52,7 +52,9 @@ one stay within 1 ps of the settled delay. All from the schematic, nominal.
 | code 127, `dtc_hold` bench, preset | 12 | 20 | 19 |
 
 Code 127 takes longer because its ramp is three times as long, so the same current error moves
-it three times as far. The three-cycle target was not reached: the preset would have to put the
+it three times as far. At ff_1v89_105 the last picosecond comes in slowly: the code-127 delay is
+1.15 ps short at cycle 17 and creeps on to 0.45 ps long at cycle 42 (`dtc_hold`, nominal), which
+is about 0.5 ps at code 0 over the whole sweep. The three-cycle target was not reached: the preset would have to put the
 gate within about 1 mV at every corner, and the loop as built cannot remove a 20 mV error in two
 cycles (at ss_1v71_n40 it rings with a period of about six cycles).
 
