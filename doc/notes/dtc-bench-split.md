@@ -51,6 +51,7 @@ these runs, so CPU times of runs made at the same time are not comparable with e
 | `dtc` sweep, ss_1v71_n40, nominal | 144 | 467 | 8 min 35 s |
 | `dtc` sweep, ff_1v89_105, nominal | 144 | 410 | 7 min 4 s |
 | `dtc` sweep, tt_1v80_27, five samples, two at a time | 144 each | 2819 in all | 35 min 9 s in all, 10 to 16 min a run |
+| `dtc` sweep, ss_1v71_n40, samples 1 and 2 side by side | 144 each | 1055 in all | 12 min 30 s |
 | `dtc_hold`, tt_1v80_27, nominal | 67 | 213 | 3 min 36 s |
 | `dtc_hold`, ss_1v71_n40, nominal | 67 | 160 | 3 min 17 s |
 | `dtc_hold`, ff_1v89_105, nominal | 67 | 197 | 3 min 19 s |
@@ -62,6 +63,7 @@ these runs, so CPU times of runs made at the same time are not comparable with e
 | `dtc` sweep, ss_1v71_n40, nominal | 2.4008 | 15.88 | 0.227 | 18.90 | 237.2 |
 | `dtc` sweep, ff_1v89_105, nominal | 2.2228 | 12.62 | 0.740 | 17.47 | 273.2 |
 | `dtc` sweep, tt_1v80_27, five samples | 2.165 to 2.350 | 12.99 to 16.22 | 0.219 to 0.247 | 17.04 to 18.50 | 247.8 to 253.8 |
+| `dtc` sweep, ss_1v71_n40, samples 1 and 2 | 2.342 to 2.442 | 15.38 to 16.42 | 0.194 to 0.204 | 18.44 to 19.22 | 236.8 to 238.3 |
 
 | run | code-127 edge (ns) | odd/even (ps) | start-up (cycles) | supply, settled (ps/mV) | supply, immediate (ps/mV) |
 |---|---|---|---|---|---|
