@@ -103,14 +103,136 @@ XMdrv6c bottom6 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.
 XMdrv6d bottom6 code_b6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ parallel pull-up
 
 * capacitor dac, unit 10 fF
+* one instance per unit, as drawn, so each unit takes its own mismatch draw; a multiplier
+* would scale one draw by the bit's weight
 XC0 vcap VSS sky130_fd_pr__cap_mim_m3_1 W=33 L=33 $ 2.2 pF, sets the start of code 0 near 0.7 vdd
 XCu0 vcap bottom0 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit, 10 fF
-XCu1 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=2 m=2 $ 2^1 units of 10 fF
-XCu2 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=4 m=4 $ 2^2 units of 10 fF
-XCu3 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=8 m=8 $ 2^3 units of 10 fF
-XCu4 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=16 m=16 $ 2^4 units of 10 fF
-XCu5 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=32 m=32 $ 2^5 units of 10 fF
-XCu6 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 mult=64 m=64 $ 2^6 units of 10 fF
+XCu1_0 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 1, 2 units
+XCu1_1 vcap bottom1 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_0 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 2, 4 units
+XCu2_1 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_2 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu2_3 vcap bottom2 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_0 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 3, 8 units
+XCu3_1 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_2 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_3 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_4 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_5 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_6 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu3_7 vcap bottom3 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_0 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 4, 16 units
+XCu4_1 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_2 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_3 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_4 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_5 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_6 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_7 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_8 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_9 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_10 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_11 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_12 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_13 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_14 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu4_15 vcap bottom4 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_0 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 5, 32 units
+XCu5_1 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_2 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_3 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_4 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_5 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_6 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_7 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_8 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_9 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_10 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_11 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_12 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_13 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_14 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_15 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_16 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_17 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_18 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_19 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_20 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_21 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_22 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_23 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_24 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_25 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_26 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_27 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_28 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_29 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_30 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu5_31 vcap bottom5 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_0 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ bit 6, 64 units
+XCu6_1 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_2 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_3 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_4 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_5 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_6 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_7 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_8 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_9 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_10 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_11 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_12 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_13 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_14 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_15 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_16 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_17 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_18 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_19 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_20 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_21 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_22 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_23 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_24 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_25 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_26 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_27 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_28 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_29 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_30 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_31 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_32 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_33 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_34 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_35 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_36 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_37 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_38 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_39 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_40 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_41 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_42 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_43 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_44 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_45 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_46 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_47 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_48 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_49 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_50 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_51 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_52 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_53 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_54 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_55 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_56 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_57 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_58 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_59 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_60 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_61 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_62 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
+XCu6_63 vcap bottom6 sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 $ unit
 XMpre vcap charge_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ precharge settles 4 pF to 0.1 mV in 6 ns
 XMpren vcap charge VDD VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos half of the gate, helps only far from vdd
 
@@ -153,11 +275,12 @@ XMtgl3p toggle toggle_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.
 
 * toggle reset while the reference is parked
 * every rise of IN tops up the alive node for six gates and a 0.26 uA mirror drains it, so
-* hold_rst asserts about 0.4 us after IN stops, and in the operating point
-XMalva alive_x in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top-up window opens at the rise of IN
-XMalvb alive mid alive_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ and closes when mid rises
+* hold_rst asserts about 0.1 us after IN stops, and in the operating point. it must release
+* within the first high phase of IN, or the preset below ends with the toggle half forced
+XMalva alive_x in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top-up window opens at the rise of IN, lifts alive past the threshold in one window
+XMalvb alive mid alive_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ and closes when mid rises
 XMalvl alive IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ IBDTC mirror at about 1/40, 0.26 uA
-XMalvc VSS alive VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 130 fF, loses 40 mV a cycle
+XMalvc VSS alive VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 fF, loses 160 mV a cycle
 XMrstn hold_rst alive VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 XMrstp hold_rst alive VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 
@@ -210,8 +333,10 @@ XMlt14n late14 late13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 XMlt14p late14 late13 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 XMsmpa sample late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, minimum size
 XMsmpb sample late14 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMsmpc sample_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the inverter pmos
-XMsmpd sample late14 sample_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
+XMsmpe sample first VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, no sample while first is high
+XMsmpc sample_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ series trio at three times the inverter pmos
+XMsmpf sample_y first sample_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as above
+XMsmpd sample late14 sample_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as above
 
 * switched-capacitor reference, two capacitors take turns on the sense node
 XCs1 sc1 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
@@ -252,4 +377,33 @@ XMcgate VSS gate VSS VSS sky130_fd_pr__nfet_01v8 L=11 W=11 nf=1 ad=3.19 as=3.19 
 XMcref VSS vref VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, keeps the divider still
 XR1 VDD vref VSS sky130_fd_pr__res_xhigh_po_0p35 L=66 $ two thirds of the divider, 1.2 uA
 XR2 vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=33 $ one third, vref = vdd/3
+
+* start-up preset of the reference loop
+* while hold_rst is asserted the sense device is diode-connected and carries the expected sense
+* current, so the gate starts near its running value and not where the operating point leaves
+* it. the first sample after the release is of a capacitor that sat on the diode, so it is
+* blocked: armed clears in the first low phase of IN after the release, first at the next rise,
+* and held stays at vref until then, which keeps the amplifier balanced
+XMrsbn hold_rst_b hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMrsbp hold_rst_b hold_rst VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMpbn pre_d IBDTC pre_s VSS sky130_fd_pr__nfet_01v8 L=2 W=3.9 nf=1 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ IBDTC at 0.98, 9.8 uA, centres the gate between ss and ff
+XMpbs pre_s hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no current once released
+XMpbd pre_d pre_d VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching, stays saturated with the sense node near 1 V
+XMpbm pre_o pre_d VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its pair
+XMpbw sense hold_rst_b pre_o VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops under 10 mV at 10 uA
+XMdgn sense hold_rst gate VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode connection, carries only gate charge, minimum size
+XMdgp sense hold_rst_b gate VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge at release
+XMasn armed_b hold_rst VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, twice minimum against the stack
+XMaca armed_x late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear stack, low phase of IN only
+XMacc armed_y early armed_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMacb armed_b hold_rst armed_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMain armed armed_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMaip armed armed_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMfsn first_b armed VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set, twice minimum against the stack
+XMfca first_x late_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clear stack, once late is high, so the sample window is already shut
+XMfcb first_b armed first_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as above
+XMfin first first_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMfip first first_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMhsn held first vref VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held to vref, minimum size on the 19 fF hold
+XMhsp held first_b vref VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge at release
 .ends dtc
