@@ -1,8 +1,9 @@
 """CPU ledger of a sign-off run: each bench's runs, the processor time of each and the share of the whole.
 
-Reads every run.log below a signoff output folder (build/signoff/regstrobe after `signoff run`). A deck's
-run gives ngspice's own count (`rusage time netloadtime` at the end of its control block); a command
-bench prints bench_cpu_s, which holds every simulation it waited for. Prints a Markdown table.
+Reads every run log below a signoff output folder (build/signoff/regstrobe after `signoff run`). A deck's
+run.log gives ngspice's own count (`rusage time netloadtime` at the end of its control block); a command
+bench's command.log holds bench_cpu_s, which counts every simulation it waited for. Post scripts are
+left out. Prints a Markdown table.
 """
 
 import re
@@ -39,7 +40,7 @@ def run_seconds(log):
 
 
 def group_of(log, root):
-    """(section, bench, run) of a run.log: section is 'spec' or the fault's name."""
+    """(section, bench, run) of a run log: section is 'spec' or the fault's name."""
     parts = log.relative_to(root).parts[:-1]
     if "spec" not in parts:
         raise ValueError(f"{log}: not below a spec folder")
@@ -52,9 +53,9 @@ def group_of(log, root):
 
 def ledger(root):
     root = Path(root)
-    logs = sorted(root.rglob("run.log"))
+    logs = sorted([*root.rglob("run.log"), *root.rglob("command.log")])
     if not logs:
-        raise ValueError(f"{root}: no run.log found")
+        raise ValueError(f"{root}: no run.log or command.log found")
     groups = defaultdict(list)
     for log in logs:
         section, bench, run = group_of(log, root)

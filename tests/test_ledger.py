@@ -8,8 +8,8 @@ ledger = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(ledger)
 
 
-def write(root, path, text):
-    log = root / path / "run.log"
+def write(root, path, text, name="run.log"):
+    log = root / path / name
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
@@ -20,7 +20,7 @@ DECK = "x = 1\nTotal analysis time (seconds) = {0}\nNetlist loading time= {1}\n"
 def test_deck_and_command_runs(tmp_path):
     write(tmp_path, "spec/pump/tt_1v80_27", DECK.format(100, 12))
     write(tmp_path, "spec/pump/tt_1v80_27/sample 2", DECK.format(50, 10))
-    write(tmp_path, "spec/loop/ss_1v71_n40", "lock_error_ps = 20\nbench_cpu_s = 3000.5\n")
+    write(tmp_path, "spec/loop/ss_1v71_n40", "lock_error_ps = 20\nbench_cpu_s = 3000.5\n", "command.log")
     groups = ledger.ledger(tmp_path)
     assert sorted(s for _, s in groups[("spec", "pump")]) == [60, 112]
     assert groups[("spec", "loop")] == [("ss_1v71_n40", 3000.5)]
@@ -60,6 +60,6 @@ def test_garbled_time_fails(tmp_path):
 
 
 def test_empty_folder_fails(tmp_path):
-    with pytest.raises(ValueError, match="no run.log"):
+    with pytest.raises(ValueError, match="no run.log or command.log"):
         ledger.ledger(tmp_path)
     assert ledger.main(["ledger.py", str(tmp_path)]) == 1
