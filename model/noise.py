@@ -13,7 +13,8 @@ class Source:
     """A noise source and its density at its own injection point.
 
     kind: "phase" for free-running oscillator phase (rad^2/Hz), "vreg" for voltage on VREG,
-    "vctrl" for voltage on VCTRL and "current" for current into the filter (A^2/Hz).
+    "vctrl" for voltage on VCTRL, "current" for current into the filter (A^2/Hz) and "edge"
+    for the time of the REFD or FB edge that the PFD compares (s^2/Hz).
     density: a function of offset frequency giving the single-sided density.
     """
 
@@ -38,6 +39,9 @@ def output_noise(frequency_hz, source, p):
         return density * np.abs(p.regulator(frequency_hz)) ** 2 * oscillator * high_pass
     if source.kind == "current":
         return density * np.abs(forward(frequency_hz, p)) ** 2 * high_pass
+    if source.kind == "edge":
+        # an edge early by t is a reference phase of 2 pi fREF t, which reaches the output times N
+        return density * (2 * np.pi * p.f_out_hz) ** 2 * np.abs(1 - error_transfer(frequency_hz, p)) ** 2
     raise ValueError(f"noise source {source.name} has unknown kind {source.kind!r}")
 
 

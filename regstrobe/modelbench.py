@@ -12,7 +12,7 @@ from scipy import optimize
 import model
 from model import noise as loopnoise
 
-from . import calibration, measure, ngspice, waves
+from . import calibration, measure, ngspice, pathnoise, waves
 
 F_REF = calibration.F_REF
 DIVIDES = range(11, 17)
@@ -26,6 +26,7 @@ WIRE_VREG = 40e-15
 WIRE_VCTRL = 25e-15
 BIAS_RESISTOR = 10e6
 NOISE_BAND = (100e3, 10e6)
+REFERENCE_BLOCKS = ("dtc", "pfd", "divider")
 EDGE = 80e-12
 SOURCE_OHMS = 200
 STOP_DELAYS = 56e-9
@@ -520,6 +521,13 @@ def log_interpolator(frequency_hz, density, name):
     return at
 
 
+def reference_edges(bench, lock):
+    """The DTC's, PFD's and divider's edge noise at the N = 16 lock point."""
+    from . import loopbench
+
+    return pathnoise.measure(bench, lock, F_REF, loopbench.DTC_LOAD_CODE)
+
+
 def loop_parameters(picked, n, r, c1, c2, td):
     entry = picked[n]
     return model.LoopParameters(icp_a=entry["icp_a"], r_ohm=r, c1_f=c1, c2_f=c2, kvco_hz_per_v=entry["kvco_hz_per_v"],
@@ -577,7 +585,7 @@ def loop_figures(bench, picked, filter_values, delays):
     return td
 
 
-def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
+def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring, edges):
     """Output phase noise and rms jitter of each source at one N, as a model estimate."""
     up, dn = pump_noise["up"], pump_noise["dn"]
 
@@ -593,13 +601,14 @@ def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
         loopnoise.pump("pump", pump_density("pump"), delays["on_time_s"], p),
         loopnoise.pump("bias", pump_density("bias"), delays["on_time_s"], p),
         loopnoise.resistor(p, bench.temperature),
+        *(model.Source(block, "edge", pathnoise.block_density(edges, block)) for block in REFERENCE_BLOCKS),
     ]
     frequency = loopnoise.grid()
     spectra = {source.name: model.output_noise(frequency, source, p) for source in sources}
     shares = {name: model.jitter(frequency, density, p.f_out_hz) for name, density in spectra.items()}
     total = model.jitter(frequency, sum(spectra.values()), p.f_out_hz)
-    print("random jitter below: a model estimate from device noise, 10 kHz to 25 MHz; the reference, DTC, "
-          "divider and PFD noise are left out")
+    print("random jitter below: a model estimate from device noise, 10 kHz to 25 MHz; the reference clock's "
+          "own noise is left out")
     bench.report({"rj_ps": total * 1e12, **{f"rj_{name}_ps": value * 1e12 for name, value in shares.items()},
                   **{f"rj_{name}_share_pct": 100 * (value / total) ** 2 for name, value in shares.items()}})
     window = (regulator_noise["frequency_hz"] >= NOISE_BAND[0]) & (regulator_noise["frequency_hz"] <= NOISE_BAND[1])
@@ -607,7 +616,21 @@ def noise_figures(bench, p, delays, pump_noise, regulator_noise, ring):
     bench.record["noise"] = {"n": p.n, "frequency_hz": frequency.tolist(),
                              "spectra": {name: density.tolist() for name, density in spectra.items()},
                              "jitter_ps": {name: value * 1e12 for name, value in shares.items()}, "rj_ps": total * 1e12,
-                             "note": "model estimate; reference, DTC, divider and PFD noise left out"}
+                             "note": "model estimate; the reference clock's own noise left out"}
+
+
+def edge_figures(bench, edges, figures):
+    """Each reference-path edge's time noise over the jitter band, before the loop filters it."""
+    per_block = {block: float(np.sqrt(sum(pathnoise.band_sigma(edge) ** 2 for edge in edges if edge.block == block)))
+                 for block in REFERENCE_BLOCKS}
+    dtc = {f"dtc_{edge.name.replace(' ', '_')}_edge_ps": pathnoise.band_sigma(edge) * 1e12
+           for edge in edges if edge.name in ("ramp", "threshold", "ramp start")}
+    print("reference path edges below: time noise of each block's edges, 10 kHz to 25 MHz, from .noise at their "
+          "switching points; the DTC ramp from VDD bounds every code; the DTC's reference loop (error amplifier, "
+          "sense and hold capacitors) is not measured and not included")
+    bench.report({**figures, **dtc, **{f"{block}_edge_ps": value * 1e12 for block, value in per_block.items()}})
+    bench.record["reference_edges"] = [{"block": edge.block, "name": edge.name, "band_sigma_s": pathnoise.band_sigma(edge),
+                                        **edge.details} for edge in edges]
 
 
 def step_figures(bench, p, name="model", moves=(), step_cycle=1, start_error=0.0):
@@ -665,8 +688,10 @@ def run_model(setup, temperature, record_name="model.json"):
         td = loop_figures(bench, picked, filter_values, delays)
         p16 = loop_parameters(picked, 16, *filter_values, td)
         step_figures(bench, p16)
+        edges, figures = reference_edges(bench, picked[16])
+        edge_figures(bench, edges, figures)
         ring = ring_noise(setup, picked[16]["band"], picked[16]["vreg"])
-        noise_figures(bench, p16, delays, pump_noise, regulator_noise, ring)
+        noise_figures(bench, p16, delays, pump_noise, regulator_noise, ring, edges)
     finally:
         bench.report({"model_bench_seconds": time.monotonic() - bench.started})
         write_record(bench, record_name)
