@@ -166,14 +166,16 @@ def block_density(edges, block):
 
 
 def gate_for_current(gate_v, current_a, target_a):
-    """Gate voltage at which a swept current reaches the target; the sweep must rise through it."""
+    """Gate voltage at which a swept current reaches the target; the sweep must rise through it.
+    The current keeps its sign, because junction leakage at the bottom of a hot sweep flows the
+    other way."""
     gate_v = np.asarray(gate_v, dtype=float)
-    current_a = np.abs(np.asarray(current_a, dtype=float))
+    current_a = np.asarray(current_a, dtype=float)
     if gate_v.size < 2 or current_a.shape != gate_v.shape or not np.all(np.isfinite(current_a)):
         raise ValueError("the gate sweep is empty or not finite")
     if not (np.isfinite(target_a) and target_a > 0):
         raise ValueError(f"the target current must be positive, got {target_a}")
-    if np.any(np.diff(gate_v) <= 0) or np.any(np.diff(current_a) < 0):
+    if np.any(np.diff(gate_v) <= 0) or np.any(np.diff(current_a) < -1e-3 * target_a):
         raise ValueError("the swept current must not fall as the gate rises")
     if not current_a[0] < target_a < current_a[-1]:
         raise ValueError(f"the sweep reaches {current_a[0]:.3g} to {current_a[-1]:.3g} A, not {target_a:.3g} A")

@@ -99,7 +99,11 @@ def test_bad_tables_fail():
 def test_gate_for_current():
     gate = np.linspace(0.3, 1.4, 221)
     current = 1e-4 * np.maximum(gate - 0.5, 0) ** 2
-    assert pathnoise.gate_for_current(gate, -current, 1e-4 * 0.45**2) == pytest.approx(0.95, abs=1e-3)
+    assert pathnoise.gate_for_current(gate, current, 1e-4 * 0.45**2) == pytest.approx(0.95, abs=1e-3)
+    # leakage of the other sign at the bottom of the sweep, as at ff_1v89_105
+    assert pathnoise.gate_for_current(gate, current - 1e-8 * (gate < 0.5), 1e-4 * 0.45**2) == pytest.approx(0.95, abs=1e-3)
+    with pytest.raises(ValueError):
+        pathnoise.gate_for_current(gate, -current, 1e-4 * 0.45**2)
     with pytest.raises(ValueError):
         pathnoise.gate_for_current(gate, current, 1.0)
     with pytest.raises(ValueError):
