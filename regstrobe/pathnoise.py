@@ -197,6 +197,13 @@ def _bits(value, width):
     return " ".join("hi" if (value >> index) & 1 else "0" for index in range(width))
 
 
+def _input_held(load, node):
+    """The loading PFD's input stage held at its level before the edge. With its input at mid-rail
+    the PFD behind it has no single dc state, and at ff_1v89_105 every analysis's operating point
+    then fell back on a transient of a minute or more."""
+    return [f"v{load}in {load}.{node} 0 {{vdd}}"]
+
+
 def _instance(block, instance, pump_code, dtc_load, loaded):
     """The block with its inputs just after the edge; with loaded, its real neighbours' load on its
     output, which only a held output needs."""
@@ -205,7 +212,7 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
         if loaded:
             lines += [f"c{instance}w {instance}_out 0 {WIRE_REFD:.3g}",
                       f"{instance}p {instance}_out 0 {instance}_pu {instance}_pub {instance}_pd {instance}_pdb "
-                      f"{instance}_pok vdd 0 pfd"]
+                      f"{instance}_pok vdd 0 pfd", *_input_held(f"{instance}p", "u_in")]
         return lines
     if block == "pfd":
         lines = [f"{instance} hi hi {instance}_up {instance}_upb {instance}_dn {instance}_dnb {instance}_ok vdd 0 pfd"]
@@ -222,7 +229,7 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
         if loaded:
             lines += [f"c{instance}w {instance}_fb 0 {WIRE_FB:.3g}",
                       f"{instance}p 0 {instance}_fb {instance}_pu {instance}_pub {instance}_pd {instance}_pdb "
-                      f"{instance}_pok vdd 0 pfd"]
+                      f"{instance}_pok vdd 0 pfd", *_input_held(f"{instance}p", "d_in")]
         return lines
     raise ValueError(f"unknown block {block}")
 
