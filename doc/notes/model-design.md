@@ -28,6 +28,8 @@ those the bench writes in its run folder.
 | R, C1, C2 | `model_filter`, `.ac` of the impedance at VCTRL with the pump, regulator and wire load attached, fitted from 30 kHz to 30 MHz |
 | td | `model_delays`, REFD or FB edge to half the pump current, plus CLK to FB of the divider |
 | pump on-time at lock | `model_delays`, width of UP and DN with REFD and FB together |
+| DTC threshold and discharge gate | `model_pathnoise_bias`, dc sweeps of the ramp and of the discharge gate |
+| edge noise of the DTC, PFD and divider | `model_pathnoise_*`, one deck for each switching point, `.op`, `.ac` and `.noise` |
 
 The event-driven part needs Hldo in state-space form, so `model.Regulator` keeps a rational fit
 beside the measured table. The fit takes the lowest order that is stable and within 0.5% up to
@@ -46,9 +48,16 @@ the pump's unit. The ring's noise comes from `regstrobe.ringnoise.phase_noise`, 
 from the ring's impulse sensitivity function and `.noise` at the cycle's bias points. The bench
 stops with an error if that module is missing, and no ring figure is printed then.
 
+The DTC, the PFD and the divider move the REFD and FB edges that the PFD compares. An edge early by
+t is a reference phase of 2π·fREF·t, so a block's edge-time density S_t (s²/Hz, sampled once a
+reference period) reaches the output as (2π·fout)²·|G/(1 + G)|²·S_t, low-passed by the closed loop.
+`regstrobe.pathnoise` measures S_t from `.noise` at each edge's switching point, as the note on the
+reference path's noise describes.
+
 Random jitter is integrated from 10 kHz to 25 MHz at N = 16 and is always a model estimate from
-device noise. The reference is not the IP's and is left out, and so are the DTC, the divider and
-the PFD, which the bench does not measure.
+device noise. The reference clock is not the IP's and its own noise is left out. So is the noise
+of the DTC's reference loop (its error amplifier and the sense and hold capacitors), which the bench
+does not measure.
 
 ## Phase step
 
