@@ -326,10 +326,12 @@ wrdata ring_bands.txt f_low f_mid f_high
 setplot $run
 meas tran ring_current avg i(vring) from=20n to=420n
 meas tran vreg_mean avg offset from=20n to=420n
+meas tran vreg_level avg v(vreg) from=20n to=420n
 let ring_power = 1e3 * {$results}.supply * ring_current
 let vreg_offset = 1e3 * vreg_mean
 echo "ring_power_mw = $&ring_power"
 echo "vreg_offset_mv = $&vreg_offset"
-wrdata ring_ripple.txt v(clk_out) v(osc)
+echo "ripple_vreg_v = $&vreg_level"
+wrdata ring_ripple.txt v(clk_out) v(osc) v(vreg) v(vctrl)
 .endc
 .end

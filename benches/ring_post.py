@@ -117,6 +117,34 @@ def ripple_tie_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
     return float(np.ptp(tie)), frequency(edges), float(np.ptp(trend))
 
 
+def ripple_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS, step=1e-12):
+    """Peak-to-peak of the ripple frequency's own component over the last whole ripple periods.
+
+    The record is resampled on a uniform grid first, because the simulator's steps crowd at the
+    ring's edges and would weight them in the fit. The fit holds a line, the ripple frequency
+    and its harmonics, and returns twice the amplitude at the ripple frequency with the mean.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise ValueError("time and signal must be two equal lists")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("record contains NaN or inf")
+    start = t[-1] - periods / ripple_hz
+    if start < t[0]:
+        raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} ripple periods")
+    grid = np.arange(start, t[-1], step)
+    samples = np.interp(grid, t, v)
+
+    span = (grid - start) / (t[-1] - start)
+    columns = [np.ones_like(grid), span]
+    for harmonic in range(1, RIPPLE_HARMONICS + 1):
+        angle = 2 * np.pi * harmonic * ripple_hz * (grid - start)
+        columns += [np.sin(angle), np.cos(angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(2 * np.hypot(fit[2], fit[3])), float(np.mean(samples))
+
+
 def main(arguments):
     directory = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -128,13 +156,17 @@ def main(arguments):
     print(f"cover_high_mhz = {high / 1e6:.2f}")
     print(f"overlap_min_pct = {np.min(overlaps(f_low, f_high)):.2f}")
 
-    record = read_table(os.path.join(directory, "ring_ripple.txt"), 3, 1000)
+    record = read_table(os.path.join(directory, "ring_ripple.txt"), 5, 1000)
     clock_tie, clock_frequency, clock_trend = ripple_tie_pp(record[:, 0], record[:, 1])
     ring_tie, _, _ = ripple_tie_pp(record[:, 0], record[:, 2])
+    vreg_ripple, _ = ripple_pp(record[:, 0], record[:, 3])
+    vctrl_ripple, _ = ripple_pp(record[:, 0], record[:, 4])
     print(f"supply_tie_pp_ps = {clock_tie * 1e12:.2f}")
     print(f"ring_tie_pp_ps = {ring_tie * 1e12:.2f}")
     print(f"tie_trend_pp_ps = {clock_trend * 1e12:.2f}")
     print(f"ripple_clock_mhz = {clock_frequency / 1e6:.2f}")
+    print(f"vreg_ripple_pp_mv = {vreg_ripple * 1e3:.3f}")
+    print(f"vctrl_ripple_pp_mv = {vctrl_ripple * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -177,6 +177,65 @@ def test_record_with_nan_fails():
         ring_post.ripple_tie(t, v)
 
 
+# supply ripple on a node
+
+def rail(amplitude=0.5e-3, phase=0.0, stop=460e-9, mean=0.9, harmonic=0.0, early=0.0):
+    """VREG-like record: mean, 10 MHz ripple of the given amplitude, 800 MHz switching and drift.
+
+    Steps crowd near every ring edge as the simulator's do. The 20 MHz harmonic and a ripple of
+    the early part before the window must not count.
+    """
+    coarse = np.arange(0, stop, 20e-12)
+    fine = (np.arange(0, stop, 1.25e-9)[:, None] + np.linspace(0, 40e-12, 9)[None, :]).ravel()
+    t = np.unique(np.concatenate([coarse, fine[fine < stop]]))
+    start = stop - 4 / 10e6
+    angle = 2 * np.pi * 10e6 * (t - start) + phase
+    v = mean + amplitude * np.sin(angle) + harmonic * np.sin(2 * angle)
+    ring = 2 * np.pi * 800e6 * t
+    v += 20e-3 * np.sin(ring) + 6e-3 * np.sin(3 * ring) + 2e-3 * t / stop
+    v += np.where(t < start, early * np.sin(angle), 0)
+    return t, v
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, np.pi / 2, 2.5])
+def test_ripple_known_amplitude(phase):
+    t, v = rail(amplitude=0.5e-3, phase=phase)
+    ripple, mean = ring_post.ripple_pp(t, v)
+    assert ripple == pytest.approx(1.0e-3, rel=0.03)
+    assert mean == pytest.approx(0.901, abs=1e-3)
+
+
+def test_ripple_scales_with_amplitude():
+    small, _ = ring_post.ripple_pp(*rail(amplitude=0.25e-3))
+    large, _ = ring_post.ripple_pp(*rail(amplitude=0.5e-3))
+    assert large / small == pytest.approx(2, rel=0.03)
+
+
+def test_ripple_leaves_out_harmonic_and_earlier_record():
+    t, v = rail(amplitude=0.5e-3, harmonic=2e-3, early=10e-3)
+    ripple, _ = ring_post.ripple_pp(t, v)
+    assert ripple == pytest.approx(1.0e-3, rel=0.03)
+
+
+def test_short_ripple_record_fails():
+    t, v = rail(stop=300e-9)
+    with pytest.raises(ValueError):
+        ring_post.ripple_pp(t, v)
+
+
+def test_ripple_record_with_nan_fails():
+    t, v = rail()
+    v[len(v) - 100] = np.nan
+    with pytest.raises(ValueError):
+        ring_post.ripple_pp(t, v)
+
+
+def test_unequal_ripple_record_fails():
+    t, v = rail()
+    with pytest.raises(ValueError):
+        ring_post.ripple_pp(t, v[:-1])
+
+
 # files
 
 def test_band_file_read_with_and_without_header(tmp_path):
@@ -222,7 +281,11 @@ def test_main_prints_the_figures(tmp_path, capsys):
     write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
     t, v = clock(rise_tie=10e-12, fall_tie=30e-12, step=5e-12)
     _, ring = clock(rise_tie=30e-12, fall_tie=10e-12, step=5e-12)
-    rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e} {c / 2:.6e}" for a, b, c in zip(t, v, ring)]
+    vreg = 0.9 + 0.4e-3 * np.sin(2 * np.pi * 10e6 * t)
+    vctrl = 0.9 + 0.1e-3 * np.cos(2 * np.pi * 10e6 * t)
+    rows = ["time v(clk_out) v(osc) v(vreg) v(vctrl)"] + [
+        f"{a:.9e} {b:.6e} {c / 2:.6e} {d:.9e} {e:.9e}" for a, b, c, d, e in zip(t, v, ring, vreg, vctrl)
+    ]
     (tmp_path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
 
     ring_post.main(["ring_post.py", str(tmp_path)])
@@ -239,6 +302,8 @@ def test_main_prints_the_figures(tmp_path, capsys):
     assert figures["ring_tie_pp_ps"] == pytest.approx(60, rel=0.02)
     assert figures["ripple_clock_mhz"] == pytest.approx(800, rel=1e-4)
     assert figures["tie_trend_pp_ps"] < 0.5
+    assert figures["vreg_ripple_pp_mv"] == pytest.approx(0.8, rel=0.02)
+    assert figures["vctrl_ripple_pp_mv"] == pytest.approx(0.2, rel=0.02)
 
 
 def test_main_without_a_folder_fails(monkeypatch):
@@ -258,7 +323,7 @@ def test_garbled_ripple_file_fails(tmp_path):
     f_low, f_mid, f_high = bands()
     write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
     t, v = clock(step=5e-12)
-    rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e}" for a, b in zip(t, v)]
+    rows = ["time v(clk_out) v(osc) v(vreg) v(vctrl)"] + [f"{a:.9e} {b:.6e} {b:.6e} 0.9" for a, b in zip(t, v)]
     (tmp_path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(ValueError):
         ring_post.main(["ring_post.py", str(tmp_path)])
