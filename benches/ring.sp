@@ -67,6 +67,7 @@ ikick osc 0 dc 2.7m pulse(2.7m 0 0 100p 100p 1 2)
 .options klu method=trap
 
 .control
+set num_threads=1
 op
 set results = $curplot
 let supply = v(vsup)
