@@ -79,7 +79,8 @@ echo "vcalm_v = $&vcalm"
 echo "vcalh_v = $&vcalh"
 save v(osc) v(clk_out) v(vreg) v(vctrl) i(vring)
 
-* runs: 0 to 2 band sweeps at VCAL low, mid and high, 3 and 4 gain, 5 supply ripple
+* runs: 0 to 2 band sweeps at VCAL low, mid and high, 3 and 4 gain, 5 lock point without
+* ripple, 6 the same with supply ripple
 * Each sweep settles for 15 ns at code 0, then holds every code for one segment and reads two
 * periods from 1.3 ns after the code changes. A segment holds three periods of the slowest band
 * at its voltage with 10% to spare at ff_1v89_105, and the step gives the fastest band about 50
@@ -97,7 +98,7 @@ let load = 2.7e-3
 let loaded = 0.93
 let kick = 2.5e-3
 let job = 0
-while job < 6
+while job < 7
   if job eq 0
     let volts = vcall
     let segment = 12e-9
@@ -152,7 +153,10 @@ while job < 6
   * takes it as the amplitude (40 mV pp). Four whole ripple periods follow 20 ns of start-up.
   * The post script takes a cubic trend of the TIE against edge index out of the window, fitted
   * together with the ripple frequency and its second and third harmonics, so only drift goes.
-  if job eq 5
+  * Run 6 repeats run 5 from the same start with the ripple on, and the post script takes the
+  * edges of run 5 from those of run 6. The start alone leaves about 10 ps pp of slow wander
+  * in the window that the cubic does not take out (ss 1.71 V 105 C), and it is not the ripple's.
+  if job gt 4
     let volts = lock
     let tstep = 6.25e-12
     let tstop = 20e-9 + 4 / 10e6
@@ -194,7 +198,7 @@ while job < 6
     let select = supply * (1 - bit)
     alter @vsel3[pulse] = [ $&select $&select 0 50p 50p 1n 2n ]
   end
-  if job eq 5
+  if job eq 6
     alter @vripple[sin] = [ 0 0.02 10meg ]
   end
 
@@ -202,22 +206,28 @@ while job < 6
   * Before each pass the kick is corrected once from an operating point, which brings the held
   * ring's current within about 1% of the estimate. A short run started from a current 0.2 mA
   * off reads VREG about 5 mV off and its own current 5% off, so the estimate is taken twice.
+  * the ripple run keeps the kick of the run without ripple, so both start alike
   let pass = 0
+  if job eq 6
+    let pass = 2
+  end
   while pass < 3
-    alter vset dc = $&volts
-    alter ikick dc = $&kick
-    alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
-    op
-    set held = $curplot
-    let corrected = {$results}.kick + {$results}.load - i(vring)
-    setplot $results
-    let kick = {$held}.corrected
-    if kick lt 0
-      let kick = 0
+    if job lt 6
+      alter vset dc = $&volts
+      alter ikick dc = $&kick
+      alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
+      op
+      set held = $curplot
+      let corrected = {$results}.kick + {$results}.load - i(vring)
+      setplot $results
+      let kick = {$held}.corrected
+      if kick lt 0
+        let kick = 0
+      end
+      destroy $held
+      alter ikick dc = $&kick
+      alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
     end
-    destroy $held
-    alter ikick dc = $&kick
-    alter @ikick[pulse] = [ $&kick 0 0 100p 100p 1 2 ]
 
     if pass lt 2
       tran 20p 10n 0 20p
@@ -301,6 +311,9 @@ while job < 6
   if job lt 5
     destroy $run
   end
+  if job eq 5
+    set reference = $run
+  end
   let job = job + 1
 end
 
@@ -334,5 +347,7 @@ echo "ring_power_mw = $&ring_power"
 echo "vreg_offset_mv = $&vreg_offset"
 echo "ripple_vreg_v = $&vreg_level"
 wrdata ring_ripple.txt v(clk_out) v(osc) v(vreg) v(vctrl)
+setplot $reference
+wrdata ring_reference.txt v(clk_out) v(osc)
 .endc
 .end

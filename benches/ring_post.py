@@ -95,6 +95,15 @@ def ripple_tie(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
     if edges.size < 3 * periods:
         raise ValueError(f"only {edges.size} rising edges in the ripple window")
 
+    tie, trend = _detrend(edges, edges - edges[0], ripple_hz)
+    return edges, tie, trend
+
+
+def _detrend(edges, times, ripple_hz):
+    """Times against edge index less a cubic fitted together with the ripple and its harmonics.
+
+    Returns the residual and the nonlinear part of the cubic.
+    """
     index = np.arange(edges.size)
     scaled = 2 * index / (edges.size - 1) - 1
     trend_columns = [scaled**power for power in range(TREND_DEGREE + 1)]
@@ -103,18 +112,66 @@ def ripple_tie(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
         angle = 2 * np.pi * harmonic * ripple_hz * (edges - edges[0])
         ripple_columns += [np.sin(angle), np.cos(angle)]
     basis = np.column_stack(trend_columns + ripple_columns)
-    origin = edges[0]
-    fit, *_ = np.linalg.lstsq(basis, edges - origin, rcond=None)
+    fit, *_ = np.linalg.lstsq(basis, times, rcond=None)
     trend = basis[:, : TREND_DEGREE + 1] @ fit[: TREND_DEGREE + 1]
-    tie = edges - origin - trend
     line = np.polyval(np.polyfit(index, trend, 1), index)
-    return edges, tie, trend - line
+    return times - trend, trend - line
 
 
 def ripple_tie_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
     """Peak-to-peak ripple TIE, mean frequency and peak-to-peak of the trend taken away."""
     edges, tie, trend = ripple_tie(t, v, ripple_hz, periods)
     return float(np.ptp(tie)), frequency(edges), float(np.ptp(trend))
+
+
+def paired_edges(t, v, t_quiet, v_quiet, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
+    """Rising edges of a ripple run and of the same run without ripple, paired one to one.
+
+    Both records must end together. Edges are read over the ripple run's window at the middle
+    of its swing, and each is paired with the nearest edge of the quiet run within a quarter of
+    the mean period. Returns the paired edge times of the ripple run and of the quiet run.
+    """
+    t = np.asarray(t, dtype=float)
+    t_quiet = np.asarray(t_quiet, dtype=float)
+    v = np.asarray(v, dtype=float)
+    v_quiet = np.asarray(v_quiet, dtype=float)
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(v_quiet))):
+        raise ValueError("record contains NaN or inf")
+    start = t[-1] - periods / ripple_hz
+    if start < t[0] or start < t_quiet[0]:
+        raise ValueError(f"a record is shorter than {periods} ripple periods")
+    if abs(t[-1] - t_quiet[-1]) > 1e-3 / ripple_hz:
+        raise ValueError("the runs with and without ripple do not end together")
+
+    inside = t >= start
+    level = (np.max(v[inside]) + np.min(v[inside])) / 2
+    edges = crossings(t[inside], v[inside], level, "rise")
+    quiet_inside = t_quiet >= start
+    quiet = crossings(t_quiet[quiet_inside], v_quiet[quiet_inside], level, "rise")
+    if edges.size < 3 * periods or quiet.size < 3 * periods:
+        raise ValueError(f"only {edges.size} and {quiet.size} rising edges in the ripple window")
+
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    nearest = np.clip(np.searchsorted(quiet, edges), 1, quiet.size - 1)
+    nearest = np.where(np.abs(quiet[nearest - 1] - edges) < np.abs(quiet[nearest] - edges), nearest - 1, nearest)
+    close = np.abs(quiet[nearest] - edges) < period / 4
+    if np.count_nonzero(close) < max(3 * periods, edges.size - 2):
+        raise ValueError("the edges of the runs with and without ripple do not pair up")
+    if np.any(np.diff(nearest[close]) != 1):
+        raise ValueError("the edges of the runs with and without ripple do not pair in order")
+    return edges[close], quiet[nearest[close]]
+
+
+def ripple_tie_difference(t, v, t_quiet, v_quiet, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
+    """TIE that the ripple adds, from the edge times of a ripple run less those without ripple.
+
+    The difference is detrended as in ripple_tie, so a ripple that only moves the mean
+    frequency adds nothing. Returns (edges, tie, trend) in seconds, tie positive where the
+    ripple makes an edge late.
+    """
+    edges, quiet = paired_edges(t, v, t_quiet, v_quiet, ripple_hz, periods)
+    tie, trend = _detrend(edges, edges - quiet, ripple_hz)
+    return edges, tie, trend
 
 
 def ripple_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS, step=1e-12):
@@ -157,13 +214,18 @@ def main(arguments):
     print(f"overlap_min_pct = {np.min(overlaps(f_low, f_high)):.2f}")
 
     record = read_table(os.path.join(directory, "ring_ripple.txt"), 5, 1000)
-    clock_tie, clock_frequency, clock_trend = ripple_tie_pp(record[:, 0], record[:, 1])
-    ring_tie, _, _ = ripple_tie_pp(record[:, 0], record[:, 2])
+    quiet = read_table(os.path.join(directory, "ring_reference.txt"), 3, 1000)
+    t, t_quiet = record[:, 0], quiet[:, 0]
+    edges, clock_tie, clock_trend = ripple_tie_difference(t, record[:, 1], t_quiet, quiet[:, 1])
+    _, ring_tie, _ = ripple_tie_difference(t, record[:, 2], t_quiet, quiet[:, 2])
+    start_tie, _, _ = ripple_tie_pp(t_quiet, quiet[:, 1])
+    clock_frequency = frequency(edges)
     vreg_ripple, _ = ripple_pp(record[:, 0], record[:, 3])
     vctrl_ripple, _ = ripple_pp(record[:, 0], record[:, 4])
-    print(f"supply_tie_pp_ps = {clock_tie * 1e12:.2f}")
-    print(f"ring_tie_pp_ps = {ring_tie * 1e12:.2f}")
-    print(f"tie_trend_pp_ps = {clock_trend * 1e12:.2f}")
+    print(f"supply_tie_pp_ps = {np.ptp(clock_tie) * 1e12:.2f}")
+    print(f"ring_tie_pp_ps = {np.ptp(ring_tie) * 1e12:.2f}")
+    print(f"tie_trend_pp_ps = {np.ptp(clock_trend) * 1e12:.2f}")
+    print(f"start_tie_pp_ps = {start_tie * 1e12:.2f}")
     print(f"ripple_clock_mhz = {clock_frequency / 1e6:.2f}")
     print(f"vreg_ripple_pp_mv = {vreg_ripple * 1e3:.3f}")
     print(f"vctrl_ripple_pp_mv = {vctrl_ripple * 1e3:.3f}")

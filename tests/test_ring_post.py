@@ -177,6 +177,75 @@ def test_record_with_nan_fails():
         ring_post.ripple_tie(t, v)
 
 
+# tie against the run without ripple
+
+def wander(times):
+    """Settling with a 3.6 MHz wobble of 4 ps, which a cubic leaves in the window."""
+    return settling(times) + 4e-12 * np.sin(2 * np.pi * 3.6e6 * times)
+
+
+def test_difference_known_amplitude():
+    t, v = clock(rise_tie=10e-12, fall_tie=30e-12, phase=0.7, drift=wander, step=5e-12)
+    t_quiet, v_quiet = clock(rise_tie=0.0, fall_tie=0.0, drift=wander, step=5e-12)
+    edges, tie, _ = ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+    assert np.ptp(tie) == pytest.approx(20e-12, rel=0.03)
+    start = t[-1] - 4 / 10e6
+    expected = 10e-12 * np.cos(2 * np.pi * 10e6 * (edges - start) + 0.7)
+    assert np.max(np.abs(tie - expected)) < 1.5e-12
+
+    # the wander alone would read as ripple without the run to compare
+    alone, _, _ = ring_post.ripple_tie_pp(t, v)
+    assert alone > 1.1 * np.ptp(tie)
+
+
+def test_difference_scales_with_amplitude():
+    t_quiet, v_quiet = clock(rise_tie=0.0, fall_tie=0.0, drift=wander, step=5e-12)
+    t, v = clock(rise_tie=5e-12, fall_tie=0.0, drift=wander, step=5e-12)
+    _, small, _ = ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+    t, v = clock(rise_tie=10e-12, fall_tie=0.0, drift=wander, step=5e-12)
+    _, large, _ = ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+    assert np.ptp(large) / np.ptp(small) == pytest.approx(2, rel=0.03)
+
+
+def test_difference_swapped_runs_change_sign():
+    t, v = clock(rise_tie=10e-12, fall_tie=0.0, drift=wander, step=5e-12)
+    t_quiet, v_quiet = clock(rise_tie=0.0, fall_tie=0.0, drift=wander, step=5e-12)
+    edges, tie, _ = ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+    swapped_edges, swapped, _ = ring_post.ripple_tie_difference(t_quiet, v_quiet, t, v)
+    start = t[-1] - 4 / 10e6
+    assert tie[0] == pytest.approx(10e-12 * np.cos(2 * np.pi * 10e6 * (edges[0] - start)), abs=1e-12)
+    assert swapped[0] == pytest.approx(-tie[0], abs=1e-12)
+
+
+def test_runs_that_do_not_end_together_fail():
+    t, v = clock(rise_tie=10e-12, step=5e-12)
+    t_quiet, v_quiet = clock(rise_tie=0.0, stop=470e-9, step=5e-12)
+    with pytest.raises(ValueError):
+        ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+
+
+def test_runs_at_other_frequencies_fail():
+    t, v = clock(rise_tie=10e-12, step=5e-12)
+    t_quiet, v_quiet = clock(f_clock=810e6, rise_tie=0.0, step=5e-12)
+    with pytest.raises(ValueError):
+        ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+
+
+def test_short_pair_fails():
+    t, v = clock(rise_tie=10e-12, stop=300e-9, step=5e-12)
+    t_quiet, v_quiet = clock(rise_tie=0.0, stop=300e-9, step=5e-12)
+    with pytest.raises(ValueError):
+        ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+
+
+def test_pair_with_nan_fails():
+    t, v = clock(rise_tie=10e-12, step=5e-12)
+    t_quiet, v_quiet = clock(rise_tie=0.0, step=5e-12)
+    v_quiet[len(v_quiet) - 3000] = np.nan
+    with pytest.raises(ValueError):
+        ring_post.ripple_tie_difference(t, v, t_quiet, v_quiet)
+
+
 # supply ripple on a node
 
 def rail(amplitude=0.5e-3, phase=0.0, stop=460e-9, mean=0.9, harmonic=0.0, early=0.0):
@@ -281,6 +350,9 @@ def test_main_prints_the_figures(tmp_path, capsys):
     write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
     t, v = clock(rise_tie=10e-12, fall_tie=30e-12, step=5e-12)
     _, ring = clock(rise_tie=30e-12, fall_tie=10e-12, step=5e-12)
+    _, quiet = clock(rise_tie=0.0, fall_tie=0.0, step=5e-12)
+    quiet_rows = ["time v(clk_out) v(osc)"] + [f"{a:.9e} {b:.6e} {b / 2:.6e}" for a, b in zip(t, quiet)]
+    (tmp_path / "ring_reference.txt").write_text("\n".join(quiet_rows) + "\n")
     vreg = 0.9 + 0.4e-3 * np.sin(2 * np.pi * 10e6 * t)
     vctrl = 0.9 + 0.1e-3 * np.cos(2 * np.pi * 10e6 * t)
     rows = ["time v(clk_out) v(osc) v(vreg) v(vctrl)"] + [
@@ -302,6 +374,7 @@ def test_main_prints_the_figures(tmp_path, capsys):
     assert figures["ring_tie_pp_ps"] == pytest.approx(60, rel=0.02)
     assert figures["ripple_clock_mhz"] == pytest.approx(800, rel=1e-4)
     assert figures["tie_trend_pp_ps"] < 0.5
+    assert figures["start_tie_pp_ps"] < 0.5
     assert figures["vreg_ripple_pp_mv"] == pytest.approx(0.8, rel=0.02)
     assert figures["vctrl_ripple_pp_mv"] == pytest.approx(0.2, rel=0.02)
 
@@ -317,6 +390,36 @@ def test_missing_ripple_file_fails(tmp_path):
     write_bands(tmp_path / "ring_bands.txt", f_low, f_mid, f_high)
     with pytest.raises(OSError):
         ring_post.main(["ring_post.py", str(tmp_path)])
+
+
+def write_runs(path, reference_columns=3):
+    f_low, f_mid, f_high = bands()
+    write_bands(path / "ring_bands.txt", f_low, f_mid, f_high)
+    t, v = clock(rise_tie=10e-12, step=5e-12)
+    rows = ["time v(clk_out) v(osc) v(vreg) v(vctrl)"] + [f"{a:.9e} {b:.6e} {b:.6e} 0.9 0.9" for a, b in zip(t, v)]
+    (path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
+    _, quiet = clock(rise_tie=0.0, step=5e-12)
+    rows = ["time v(clk_out) v(osc)"] + [" ".join([f"{a:.9e}"] + [f"{b:.6e}"] * (reference_columns - 1)) for a, b in zip(t, quiet)]
+    (path / "ring_reference.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_missing_reference_file_fails(tmp_path):
+    write_runs(tmp_path)
+    (tmp_path / "ring_reference.txt").unlink()
+    with pytest.raises(OSError):
+        ring_post.main(["ring_post.py", str(tmp_path)])
+
+
+def test_garbled_reference_file_fails(tmp_path):
+    write_runs(tmp_path, reference_columns=2)
+    with pytest.raises(ValueError):
+        ring_post.main(["ring_post.py", str(tmp_path)])
+
+
+def test_runs_read_from_files(tmp_path, capsys):
+    write_runs(tmp_path)
+    ring_post.main(["ring_post.py", str(tmp_path)])
+    assert "supply_tie_pp_ps = 20." in capsys.readouterr().out
 
 
 def test_garbled_ripple_file_fails(tmp_path):
