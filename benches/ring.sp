@@ -82,10 +82,13 @@ save v(osc) v(clk_out) v(vreg) v(vctrl) i(vring)
 * runs: 0 to 2 band sweeps at VCAL low, mid and high, 3 and 4 gain, 5 lock point without
 * ripple, 6 the same with supply ripple
 * Each sweep settles for 15 ns at code 0, then holds every code for one segment and reads two
-* periods from 1.3 ns after the code changes. A segment holds three periods of the slowest band
-* at its voltage with 10% to spare at ff_1v89_105, and the step gives the fastest band about 50
-* steps a period. The bits change 100 ps apart and 3.7 ps off the time step grid, because an edge
-* that meets another edge or a grid point within rounding stops the run with a time step too small.
+* periods from 1.3 ns after the code changes. A segment holds 1.3 ns and three periods of the
+* slowest band at its voltage with 10% to spare at ss 1.71 V 105 C, the slowest point of the
+* specification's ranges, and the step gives the fastest band about 50 steps a period. A shorter
+* segment gives no error for a slow code, whose reading simply runs on into the next code, and
+* only the last code's reading fails. The bits change 100 ps apart and 3.7 ps off the time step
+* grid, because an edge that meets another edge or a grid point within rounding stops the run
+* with a time step too small.
 let settle = 15e-9
 let flow = vector(16) * 0
 let fmid = vector(16) * 0
@@ -101,17 +104,17 @@ let job = 0
 while job < 7
   if job eq 0
     let volts = vcall
-    let segment = 12e-9
+    let segment = 18e-9
     let tstep = 20e-12
   end
   if job eq 1
     let volts = vcalm
-    let segment = 8.5e-9
+    let segment = 11e-9
     let tstep = 12.5e-12
   end
   if job eq 2
     let volts = vcalh
-    let segment = 7e-9
+    let segment = 8e-9
     let tstep = 10e-12
   end
   if job lt 3
