@@ -5,22 +5,29 @@ beside the three CI corners: ss at 1.71 V and 105 °C, ff at 1.71 V and 105 °C,
 −40 °C (the DTC's fastest point), and the passives against the transistors (ss at 1.71 V and
 −40 °C with res and cap low, ff at 1.89 V and 105 °C with res and cap high). The ring also runs at
 one end of the temperature range with the band chosen at the other. `make crossings` makes every
-run with the corners of `benches/crossings.toml`. Every figure below is from the schematic, on the
-netlists of the clean-clone sign-off run, nominal (no mismatch).
+run with the corners of `benches/crossings.toml`. Every figure below is from the schematic,
+nominal (no mismatch). The ring's rows at ss 1.71 V 105 °C and ff 1.89 V −40 °C are from the ring
+with 71 fF band units and the ring bench that reads the supply TIE against a run without ripple
+(see the notes on the cover at cold ff and on the ripple run's start). Every other figure,
+including the ring's other columns and the temperature swap, is from the netlists of the
+clean-clone sign-off run, with 57 fF band units, and the benches as they stood then.
 
 The runs recorded here were `signoff sim benches/crossings.toml <benches> --corner <corner>
 --samples 0 -j 2`, one call for each crossing, with the nine block benches (at ss 1.71 V 105 °C
 in two calls). The temperature swap was run as `signoff sim benches/crossings.toml
 ring_temperature --corner <corner> -j 1`, one call for each of ss_1v71_n40, ss_1v71_105,
-ff_1v89_n40 and ff_1v89_105, where the corner is the end at which the band is chosen.
+ff_1v89_n40 and ff_1v89_105, where the corner is the end at which the band is chosen. The ring's
+new rows are from `signoff sim benches/crossings.toml ring --corner <corner> --samples 0 -j 1`,
+one call for each crossing, which took 13.6 minutes of CPU at ss_1v71_105 and 16.3 at
+ff_1v89_n40.
 
 ## Results
 
 | block | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ff 1.89 V −40 °C | ss −40 °C, rc low | ff 105 °C, rc high |
 |---|---|---|---|---|---|
-| ring: cover (MHz) | 225 to 1080 | 358 to 1223 | **570** to 2274 | 466 to 2132 | 290 to 1167 |
-| ring: least overlap (%) | 74.7 | 64.4 | **−81.9** | 78.9 | 64.9 |
-| ring: supply TIE (ps pp) | **30.94** | 28.56 | 14.52 | 23.34 | 24.67 |
+| ring: cover (MHz) | 198 to 1058 | 358 to 1223 | 507 to 2236 | 466 to 2132 | 290 to 1167 |
+| ring: least overlap (%) | 73.8 | 64.4 | 63.8 | 78.9 | 64.9 |
+| ring: supply TIE (ps pp) | 21.21 | 28.56 | 13.34 | 23.34 | 24.67 |
 | pfd: wrong-sign count, reset (ps) | 0, 195 | 0, 158 | 0, 129 | 0, 226 | 0, 129 |
 | ldo: noise (nV/√Hz), least PSRR at 10 MHz (dB), least bandwidth (MHz) | 8.5, **25.8**, 52 | 8.1, **23.3**, 49 | 5.0, 42.5, 155 | 5.4, 42.6, 145 | 8.5, **38.8**, **37.7** |
 | pump: systematic share (ps), enable (ns) | −4.0, 1.19 | 5.9, 1.04 | 2.1, 0.75 | −2.5, 0.77 | 7.2, 1.15 |
@@ -31,6 +38,41 @@ ff_1v89_n40 and ff_1v89_105, where the corner is the end at which the band is ch
 | bias: IBCP line (µA), start-up (ns) | 7.83, 93 | 11.05, 80 | 12.80, 51 | 11.43, 70 | 8.76, 73 |
 
 Figures in bold miss a row of the specification or a budget of the plan.
+
+## Ring at the crossings
+
+The ring bench at two crossings before and after the 71 fF band units and the paired ripple runs.
+"Before" is the ring with 57 fF units on the ring bench that prints VREG and the ripple on VREG
+and VCTRL but reads the TIE from the ripple run alone (CPU 7.5 minutes at ff_1v89_n40 and 5.7 at
+ss_1v71_105). "After" is the present ring and bench. All are `signoff sim benches/crossings.toml
+ring --corner <corner> --samples 0`, schematic, nominal. The clean-clone netlists had given 570 to
+2274 MHz, −81.9% and 14.52 ps at ff 1.89 V −40 °C, and the −81.9% is not seen on the netlist
+that the before runs used.
+
+| figure | ff 1.89 V −40 °C before | after | ss 1.71 V 105 °C before | after |
+|---|---|---|---|---|
+| VCAL low, mid, high (V) | 0.842, 1.004, 1.163 | same | 0.728, 0.870, 1.006 | same |
+| cover (MHz) | **570.03** to 2273.5 | 506.84 to 2235.5 | 225.46 to 1079.7 | 198.47 to 1057.9 |
+| least overlap (%) | 70.01 | 63.84 | 74.74 | 73.85 |
+| lock band, lock VCTRL (V) | 15, 0.928 | 15, 0.982 | 0, 0.880 | 0, 0.888 |
+| KVCO/f at the lock point (1/V) | 4.48 | 2.67 | 2.79 | 2.74 |
+| mean VREG in the ripple window (V) | | 0.984 | 0.883 | 0.891 |
+| VREG, VCTRL ripple at 10 MHz (mV pp) | | 0.170, 0.353 | 0.300, 0.396 | 0.298, 0.397 |
+| supply TIE, TIE at OSC (ps pp) | **93.73**, 98.57 | 13.34, 7.93 | **30.94**, 22.54 | 21.21, 12.13 |
+| TIE of the run without ripple alone (ps pp) | | 2.46 | | 8.70 |
+| clock in the ripple run (MHz) | 767.72 | 800.63 | 800.74 | 800.41 |
+
+The before run at ff 1.89 V −40 °C locked band 15 at 0.928 V, where its two gain runs read VREG
+20.6 and 30.2 mV above VCTRL, so KVCO/f, the lock point and the ripple run's frequency were all
+off, and its TIE of 93.73 ps is mostly the drift of a clock 4% slow. The sweep at VCAL low of the
+ss 1.71 V 105 °C runs read the slowest codes over more than their 12 ns segments before the
+segments were lengthened, so the before cover and overlap there include codes read partly in
+the next code.
+
+The supply TIE at ss 1.71 V 105 °C comes below 30 ps because the bench no longer counts the
+wander that a run's start leaves in the window (8.70 ps pp alone). The ring, regulator and
+outbuf are unchanged for it, and about 22 ps of 10 MHz TIE at CLK_OUT remains, from VREG's ripple
+through KVCO/f and from the outbuf's own supply sensitivity in roughly equal parts.
 
 ## Temperature swap
 
@@ -64,10 +106,11 @@ VCAL mid is 1.089 V at ss 1.71 V −40 °C and 0.870 V at 105 °C, 1.004 V at ff
 13 minutes each against the bench's 20-minute guard.
 
 At ff 1.89 V −40 °C the band search picks band 15, the slowest code, for both divide ratios,
-since band 15 still runs at 800 MHz or more at VCAL mid there (see Failures, the bands' cover).
-For N = 11 band 15 runs at 562.3 MHz at that corner's VCAL low (the swap run at ff_1v89_105
-above), so a calibration at ff 1.89 V −40 °C already misses 550 MHz before any drift, and that row
-shows only where band 15 would lock at 105 °C.
+since band 15 still runs at 800 MHz or more at VCAL mid there. For N = 11 band 15 ran at
+562.3 MHz at that corner's VCAL low (the swap run at ff_1v89_105 above), so a calibration at
+ff 1.89 V −40 °C missed 550 MHz before any drift, and that row shows only where band 15 would
+lock at 105 °C. The swap has not been run with the 71 fF units, with which band 15 reaches
+506.84 MHz at ff 1.89 V −40 °C and VCAL low on the ring bench.
 
 Not run: the loop's bandwidth and phase margin at a lock point reached by drift (the pump trim is
 set from the gain at the calibration's own lock point), the swap at tt, at ff 1.71 V and with res
@@ -75,12 +118,10 @@ and cap swapped, and mismatch.
 
 ## Failures
 
-- At ff 1.89 V −40 °C the bands do not cover 550 MHz between that point's own VCAL low and high
-  (lowest 570 MHz), and neighbouring bands overlap by −81.9%, so the band order breaks there.
-  Both are rows of the specification, and both are open.
-- At ss 1.71 V 105 °C the supply TIE is 30.94 ps against 30. The regulator's PSRR at 10 MHz falls
-  to 25.8 dB at VCTRL 1.3 V there (23.3 dB at ff 1.71 V 105 °C), because the pass device runs out
-  of headroom at 1.71 V and 105 °C; at 0.7 and 1.0 V it is 37.2 and 39.9 dB.
+- The regulator's PSRR at 10 MHz falls to 25.8 dB at VCTRL 1.3 V at ss 1.71 V 105 °C (23.3 dB
+  at ff 1.71 V 105 °C), because the pass device runs out of headroom at 1.71 V and 105 °C. At 0.7
+  and 1.0 V it is 37.2 and 39.9 dB. The ring's lock point there is 0.888 V, where VREG carries
+  0.298 mV pp of the 40 mV pp on the supply (42.5 dB).
 - At ff 1.89 V 105 °C with rc high the regulator's least bandwidth is 37.7 MHz against the 40 MHz
   budget.
 - In five of the eight temperature swaps the band chosen at one end reaches its target at the

@@ -23,16 +23,21 @@ current, which the 5.5 mW budget does not allow. The average ring current is set
 and hardly changes with the band (2.7 mA at 800 MHz at tt_1v80_27), because a heavier load slows
 the ring in proportion.
 
-A bank unit is a 5.2 × 5.2 µm cap_mim_m3_1 (57 fF) from the stage node to a bottom plate, and an
-8 µm nfet_01v8_lvt from the plate to VSS. Bank k has 2^k units on each of the three nodes. The
-switch gates are driven by two inverters on VREG, so the 1.8 V code reaches only the gates of the
-first one. A long pfet_01v8_lvt holds the bottom plate of an off bank at VREG (see the note on
-floating plates). One unit lowers band 0 by about 5%, and all fifteen by a factor of 1.9.
+A bank unit is a 5.8 × 5.8 µm cap_mim_m3_1 (about 71 fF) from the stage node to a bottom plate,
+and a 10 µm nfet_01v8_lvt from the plate to VSS. Bank k has 2^k units on each of the three nodes,
+drawn as one instance with `m` and `mf` both equal to 2^k, so that each unit has its own mismatch
+draw. The switch gates are driven by two inverters on VREG, so the 1.8 V code reaches only the
+gates of the first one. A long pfet_01v8_lvt holds the bottom plate of an off bank at VREG (see
+the note on floating plates). One unit lowers band 0 by about 6%, and all fifteen by a factor of
+about 2.0. The units were 5.2 µm (57 fF) with 8 µm switches until the slowest band missed
+550 MHz at ff 1.89 V −40 °C (see the note on the cover at cold ff), and the figures of the
+Results section below are from that first form.
 
 Each band spans about 2.2 times in frequency between VCAL low and VCAL high, because the gain is
 high (see the note on the oscillator gain), so the banks only have to absorb the spread of the
-corners at VCAL mid. The lock band at 800 MHz is 3 at ff_1v89_105, 7 at tt_1v80_27 and 10 at
-ss_1v71_n40, leaving five bands of margin at either end.
+corners at VCAL mid. The lock band at 800 MHz was 3 at ff_1v89_105, 7 at tt_1v80_27 and 10 at
+ss_1v71_n40 with the first units. With the present units the ring bench picks the bands given
+in the crossings' record.
 
 ## Bench
 
@@ -52,17 +57,24 @@ segment and reading two periods 1.3 ns after the change. The band search is then
 logic does it: from the top bit down, a bit is kept while the band at VCAL mid still reaches
 800 MHz (32 FB counts in 32 reference cycles at N = 16). The lock voltage is interpolated
 log-linearly between the calibration points of the chosen band and refined from two runs 10 mV
-either side, whose difference gives KVCO/f. The last run holds the lock point for 430 ns at
-200 steps a period with 20 mV (amplitude) of 10 MHz ripple on the supply of every block, the
-logic that drives the band code included.
+either side, whose difference gives KVCO/f. The last two runs hold the lock point for 420 ns at
+200 steps a period, the first without ripple and the second from the same start with 20 mV
+(amplitude) of 10 MHz ripple on the supply of every block, the logic that drives the band code
+included. A segment holds 1.3 ns and three periods of the slowest band at its voltage at
+ss 1.71 V 105 °C, the slowest point that the specification's ranges allow (18, 11 and 8 ns at
+VCAL low, mid and high).
 
-The post script reads `ring_bands.txt` and `ring_ripple.txt` from the run folder. Its command
+The post script reads `ring_bands.txt`, `ring_ripple.txt` and `ring_reference.txt` from the run
+folder. Its command
 line is `PYTHONPATH=. python3 benches/ring_post.py` (it takes the folder from `SIGNOFF_DIR`, or
 as an argument). Neighbouring bands are codes k and k + 1, and their overlap is the span that both
 reach between VCAL low and high, in percent of its middle frequency. A pair in which code k + 1 is
 not slower than code k at both voltages counts as negative, because the band search then steps
 the wrong way. TIE is taken on the rising edges of the outbuf output over the last four ripple
-periods, against the least-squares ideal clock.
+periods. Each edge of the ripple run is paired with the same edge of the run without ripple, and
+the TIE is their time difference less a cubic in edge index, fitted together with the ripple
+frequency and its harmonics. The start of a run alone leaves up to about 10 ps pp of slow wander
+in the window (see the note on the ripple run's start), which a single run would count as ripple.
 
 | figure | printed by | meaning |
 |---|---|---|
@@ -72,11 +84,15 @@ periods, against the least-squares ideal clock.
 | kvco_per_v | deck | KVCO/f at the lock point |
 | ring_power_mw | deck | supply times the ring current through the regulator, at the lock point |
 | vreg_offset_mv | deck | mean VREG less VCTRL over the ripple window |
+| ripple_vreg_v | deck | mean VREG over the ripple window |
 | cover_low_mhz, cover_high_mhz | post | lowest and highest frequency that some band reaches between VCAL low and high |
 | overlap_min_pct | post | least overlap of neighbouring bands |
-| supply_tie_pp_ps | post | peak-to-peak TIE at the outbuf output |
+| supply_tie_pp_ps | post | peak-to-peak TIE that the ripple adds at the outbuf output |
 | ring_tie_pp_ps | post | the same at OSC |
+| tie_trend_pp_ps | post | nonlinear part of the cubic taken out of the supply TIE |
+| start_tie_pp_ps | post | TIE of the run without ripple alone, read as a single run would read it |
 | ripple_clock_mhz | post | mean frequency of the ripple run |
+| vreg_ripple_pp_mv, vctrl_ripple_pp_mv | post | peak-to-peak of the 10 MHz component of VREG and VCTRL in the ripple run |
 
 A run takes about 4.5 minutes at one corner on one thread, of which the ripple run is half.
 
@@ -135,7 +151,9 @@ on the output took 15 minutes, which led to the inverter in its place.
 
 `tests/faults/band_bank.patch` draws bank 3 at the size of bank 2. On the same bench at
 tt_1v80_27, code 8 then runs faster than code 7 (559 against 486 MHz at VCAL low) and the least
-overlap reads −68.9%, so band_overlap fails. Cover stays at 411 to 1582 MHz.
+overlap reads −68.9%, so band_overlap fails. Cover stays at 411 to 1582 MHz. Those figures are
+from the 57 fF units. The patch now draws bank 3 as four 71 fF units with bank 2's switch and
+holder, applies to the present netlist (`patch --dry-run -p1`), and has not been run against it.
 
 ## Not run
 
