@@ -35,13 +35,15 @@ without ripple (see the note on the ripple run's start):
 
 | figure | 57 fF units | 71 fF units | limit |
 |---|---|---|---|
-| cover low, high (MHz) | 570.03, 2273.5 | see the crossings' record | 550, 800 |
-| least overlap (%) | 70.01 | see the crossings' record | 5 |
-| supply TIE (ps pp) | 93.73 | see the crossings' record | 30 |
-| lock band, lock VCTRL (V), KVCO/f (1/V) | 15, 0.928, 4.48 | see the crossings' record | |
+| cover low, high (MHz) | 570.03, 2273.5 | 506.84, 2235.5 | 550, 800 |
+| least overlap (%) | 70.01 | 63.84 | 5 |
+| supply TIE (ps pp) | 93.73 | 13.34 | 30 |
+| lock band, lock VCTRL (V), KVCO/f (1/V) | 15, 0.928, 4.48 | 15, 0.982, 2.67 | |
+| CPU time of the run (minutes) | 7.5 | 16.3 | |
 
-The lock point moves up to about 0.98 V, where the gain runs start settled, and KVCO/f reads
-2.67 per volt. The CI corners' figures are in the crossings' record beside them.
+The lock point moves up to 0.982 V, where the gain runs start settled (VREG 2.0 mV above VCTRL),
+and KVCO/f reads 2.67 per volt. The ring bench's figures at the CI corners with the new units are
+given in the table below.
 
 ## Attempts
 

@@ -94,7 +94,9 @@ in the window (see the note on the ripple run's start), which a single run would
 | ripple_clock_mhz | post | mean frequency of the ripple run |
 | vreg_ripple_pp_mv, vctrl_ripple_pp_mv | post | peak-to-peak of the 10 MHz component of VREG and VCTRL in the ripple run |
 
-A run takes about 4.5 minutes at one corner on one thread, of which the ripple run is half.
+A run took about 4.5 minutes at one corner on one thread in this first form, of which the ripple
+run was half. With the paired lock point runs and the longer segments it took 13.6 minutes of
+CPU at ss_1v71_105 and 16.3 at ff_1v89_n40.
 
 ## Results
 

@@ -42,7 +42,8 @@ and takes their time difference as the ripple's TIE (detrended as before). The r
 the other run's kick, so both start from the same operating point. The pair from the scratch
 runs reads 21.50 ps at CLK_OUT and 12.93 ps at OSC, close to the 10 MHz figures above. The bench
 prints the run without ripple as `start_tie_pp_ps`, so the start stays in view. The second run
-adds about two minutes of CPU at each corner.
+and the longer sweep segments (see the ring design note) take the bench from 5.7 to 7.5 minutes
+of CPU a corner to 13.6 to 16.3 minutes at the two crossings.
 
 The ring, regulator and outbuf are unchanged for this row. The 10 MHz part at CLK_OUT, about
 22 ps, is what the design itself gives, and it splits roughly evenly between the regulator's
@@ -60,5 +61,7 @@ VREG ripple through KVCO/f and the outbuf's own supply sensitivity.
    functions by hand on its folder gave 21.21 ps of supply TIE, 12.13 ps at OSC, 8.70 ps for the
    start alone, 0.298 mV pp of VREG ripple and 0.397 mV pp on VCTRL, with band 0 at 0.888 V and
    KVCO/f 2.74 per volt. The segments were lengthened to 18, 11 and 8 ns.
-4. Ring bench with the 71 fF ring, the paired runs and the longer segments, ss_1v71_105, nominal:
-   see the crossings' record.
+4. Ring bench with the 71 fF ring, the paired runs and the longer segments, ss_1v71_105, nominal
+   (13.6 minutes of CPU): supply TIE 21.21 ps, 12.13 ps at OSC, 8.70 ps for the start alone,
+   VREG 0.891 V with 0.298 mV pp of ripple, 0.397 mV pp on VCTRL, band 0 at 0.888 V, KVCO/f
+   2.74 per volt, cover 198.47 to 1057.9 MHz, least overlap 73.85%. Kept.
