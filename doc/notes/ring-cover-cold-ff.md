@@ -42,8 +42,26 @@ without ripple (see the note on the ripple run's start):
 | CPU time of the run (minutes) | 7.5 | 16.3 | |
 
 The lock point moves up to 0.982 V, where the gain runs start settled (VREG 2.0 mV above VCTRL),
-and KVCO/f reads 2.67 per volt. The ring bench's figures at the CI corners with the new units are
-given in the table below.
+and KVCO/f reads 2.67 per volt.
+
+At the CI corners the ring bench (`signoff sim signoff/regstrobe.toml ring --corner <corner>`,
+schematic, present ring and bench) gives:
+
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit |
+|---|---|---|---|---|
+| cover low, high (MHz) | 319.52, 1551.3 | 317.64, 2001.9 | 327.56, 1216.4 | 550, 800 |
+| least overlap (%) | 71.63 | 79.90 | 62.98 | 5 |
+| supply TIE, TIE at OSC (ps pp) | 17.30, 10.04 | 22.37, 9.92 | 17.53, 11.44 | 30 |
+| TIE of the run without ripple alone (ps pp) | 5.36 | 2.58 | 8.75 | |
+| lock band, lock VCTRL (V), KVCO/f (1/V) | 5, 0.928, 2.80 | 8, 1.078, 2.79 | 3, 0.817, 2.65 | |
+| VREG, VCTRL ripple at 10 MHz (mV pp) | 0.226, 0.381 | 0.220, 0.408 | 0.274, 0.365 | |
+| CPU time of the run (minutes) | 10.5 | 10.1 | 9.9 | |
+
+The clean-clone run, with 57 fF units and the TIE of the ripple run alone, had given cover 361 to
+1581, 363 to 2044 and 365 to 1236 MHz, overlaps of 72.3, 80.5 and 63.6%, and TIE of 19.98, 23.43
+and 25.22 ps at the same corners. The lock band at tt_1v80_27 moves from 7 to 5 and at
+ss_1v71_n40 from 10 to 8, so the loop bench's calibration picks and the model's band tables
+change with these units.
 
 ## Attempts
 
