@@ -59,9 +59,10 @@ schematic, present ring and bench) gives:
 
 The clean-clone run, with 57 fF units and the TIE of the ripple run alone, had given cover 361 to
 1581, 363 to 2044 and 365 to 1236 MHz, overlaps of 72.3, 80.5 and 63.6%, and TIE of 19.98, 23.43
-and 25.22 ps at the same corners. The lock band at tt_1v80_27 moves from 7 to 5 and at
-ss_1v71_n40 from 10 to 8, so the loop bench's calibration picks and the model's band tables
-change with these units.
+and 25.22 ps at the same corners. The ring bench now picks band 5 at tt_1v80_27, 8 at
+ss_1v71_n40 and 3 at ff_1v89_105 for 800 MHz, where the loop bench's calibration picked 7, 10 and
+3 in the clean-clone run, so the loop bench's picks and the model's band tables change with these
+units. Neither bench has been run on them.
 
 ## Attempts
 
