@@ -6,28 +6,30 @@ beside the three CI corners: ss at 1.71 V and 105 °C, ff at 1.71 V and 105 °C,
 −40 °C with res and cap low, ff at 1.89 V and 105 °C with res and cap high). The ring also runs at
 one end of the temperature range with the band chosen at the other. `make crossings` makes every
 run with the corners of `benches/crossings.toml`. Every figure below is from the schematic,
-nominal (no mismatch). The ring's rows at ss 1.71 V 105 °C and ff 1.89 V −40 °C are from the ring
-with 71 fF band units and the ring bench that reads the supply TIE against a run without ripple
-(see the notes on the cover at cold ff and on the ripple run's start). Every other figure,
-including the ring's other columns and the temperature swap, is from the netlists of the
-clean-clone sign-off run, with 57 fF band units, and the benches as they stood then.
+nominal (no mismatch). The ring's rows are from the ring with 71 fF band units and the ring
+bench that reads the supply TIE against a run without ripple (see the notes on the cover at cold
+ff and on the ripple run's start). Every other figure, the temperature swap included, is from the
+netlists of the clean-clone sign-off run, with 57 fF band units, and the benches as they stood
+then. The other blocks' netlists are unchanged since, but the ring's units are not.
 
 The runs recorded here were `signoff sim benches/crossings.toml <benches> --corner <corner>
 --samples 0 -j 2`, one call for each crossing, with the nine block benches (at ss 1.71 V 105 °C
 in two calls). The temperature swap was run as `signoff sim benches/crossings.toml
 ring_temperature --corner <corner> -j 1`, one call for each of ss_1v71_n40, ss_1v71_105,
 ff_1v89_n40 and ff_1v89_105, where the corner is the end at which the band is chosen. The ring's
-new rows are from `signoff sim benches/crossings.toml ring --corner <corner> --samples 0 -j 1`,
-one call for each crossing, which took 13.6 minutes of CPU at ss_1v71_105 and 16.3 at
-ff_1v89_n40.
+rows are from `signoff sim benches/crossings.toml ring --corner <corner> --samples 0 -j 1`, one
+call for each crossing, which took 13.6, 10.0, 16.3, 10.9 and 11.0 minutes of CPU in the order
+of the table's columns.
 
 ## Results
 
 | block | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ff 1.89 V −40 °C | ss −40 °C, rc low | ff 105 °C, rc high |
 |---|---|---|---|---|---|
-| ring: cover (MHz) | 198 to 1058 | 358 to 1223 | 507 to 2236 | 466 to 2132 | 290 to 1167 |
-| ring: least overlap (%) | 73.8 | 64.4 | 63.8 | 78.9 | 64.9 |
-| ring: supply TIE (ps pp) | 21.21 | 28.56 | 13.34 | 23.34 | 24.67 |
+| ring: cover (MHz) | 198 to 1058 | 321 to 1204 | 507 to 2236 | 412 to 2089 | 257 to 1148 |
+| ring: least overlap (%) | 73.8 | 63.7 | 63.8 | 78.5 | 64.0 |
+| ring: supply TIE (ps pp) | 21.21 | 22.07 | 13.34 | 23.26 | 18.22 |
+| ring: lock band, KVCO/f at the lock point (1/V) | 0, 2.74 | 2, 2.74 | 15, 2.67 | 13, 2.59 | 1, 2.82 |
+| ring: TIE of the run without ripple alone (ps pp) | 8.70 | 9.72 | 2.46 | 0.54 | 6.13 |
 | pfd: wrong-sign count, reset (ps) | 0, 195 | 0, 158 | 0, 129 | 0, 226 | 0, 129 |
 | ldo: noise (nV/√Hz), least PSRR at 10 MHz (dB), least bandwidth (MHz) | 8.5, **25.8**, 52 | 8.1, **23.3**, 49 | 5.0, 42.5, 155 | 5.4, 42.6, 145 | 8.5, **38.8**, **37.7** |
 | pump: systematic share (ps), enable (ns) | −4.0, 1.19 | 5.9, 1.04 | 2.1, 0.75 | −2.5, 0.77 | 7.2, 1.15 |
@@ -47,7 +49,10 @@ and VCTRL but reads the TIE from the ripple run alone (CPU 7.5 minutes at ff_1v8
 ss_1v71_105). "After" is the present ring and bench. All are `signoff sim benches/crossings.toml
 ring --corner <corner> --samples 0`, schematic, nominal. The clean-clone netlists had given 570 to
 2274 MHz, −81.9% and 14.52 ps at ff 1.89 V −40 °C, and the −81.9% is not seen on the netlist
-that the before runs used.
+that the before runs used. At the other three crossings (ff 1.71 V 105 °C, ss −40 °C with rc low,
+ff 105 °C with rc high) the clean-clone netlists and bench had given cover of 358 to 1223, 466 to
+2132 and 290 to 1167 MHz, least overlaps of 64.4, 78.9 and 64.9%, and supply TIE of 28.56, 23.34
+and 24.67 ps.
 
 | figure | ff 1.89 V −40 °C before | after | ss 1.71 V 105 °C before | after |
 |---|---|---|---|---|
@@ -121,7 +126,7 @@ and cap swapped, and mismatch.
 - The regulator's PSRR at 10 MHz falls to 25.8 dB at VCTRL 1.3 V at ss 1.71 V 105 °C (23.3 dB
   at ff 1.71 V 105 °C), because the pass device runs out of headroom at 1.71 V and 105 °C. At 0.7
   and 1.0 V it is 37.2 and 39.9 dB. The ring's lock point there is 0.888 V, where VREG carries
-  0.298 mV pp of the 40 mV pp on the supply (42.5 dB).
+  0.298 mV pp of the 40 mV pp on the supply (42.6 dB).
 - At ff 1.89 V 105 °C with rc high the regulator's least bandwidth is 37.7 MHz against the 40 MHz
   budget.
 - In five of the eight temperature swaps the band chosen at one end reaches its target at the
