@@ -10,7 +10,8 @@ nominal (no mismatch). The ring's rows are from the ring with 71 fF band units a
 bench that reads the supply TIE against a run without ripple (see the notes on the cover at cold
 ff and on the ripple run's start). Every other figure, the temperature swap included, is from the
 netlists of the clean-clone sign-off run, with 57 fF band units, and the benches as they stood
-then. The other blocks' netlists are unchanged since, but the ring's units are not.
+then, apart from the two swaps chosen at ff 1.89 V, which were run again on the new units. The
+other blocks' netlists are unchanged since, but the ring's units are not.
 
 The runs recorded here were `signoff sim benches/crossings.toml <benches> --corner <corner>
 --samples 0 -j 2`, one call for each crossing, with the nine block benches (at ss 1.71 V 105 °C
@@ -116,6 +117,20 @@ since band 15 still runs at 800 MHz or more at VCAL mid there. For N = 11 band 1
 ff 1.89 V −40 °C missed 550 MHz before any drift, and that row shows only where band 15 would
 lock at 105 °C. The swap has not been run with the 71 fF units, with which band 15 reaches
 506.84 MHz at ff 1.89 V −40 °C and VCAL low on the ring bench.
+
+With the 71 fF units the swaps chosen at ff 1.89 V were run again (swap bench, nominal, 7.3
+minutes of CPU chosen at 105 °C and 5.1 chosen at −40 °C):
+
+| band chosen at | run at | N | band | band there at VCAL low, high (MHz) | calibration margin (%) | lock VREG (V) | window margin (mV) |
+|---|---|---|---|---|---|---|---|
+| ff 1.89 V −40 °C | 105 °C | 11 | 15 | 311.1, 682.1 | 24.0 | 0.849 | 249 |
+| ff 1.89 V −40 °C | 105 °C | 16 | 15 | 311.1, 682.1 | **−14.7** | 1.023 | 277 |
+| ff 1.89 V 105 °C | −40 °C | 11 | 12 | 557.4, 1314.8 | **−1.3** | 0.839 | 239 |
+| ff 1.89 V 105 °C | −40 °C | 16 | 2 | 891.5, 2004.1 | **−11.4** | 0.815 | 215 |
+
+Band 15 is slower with the new units, so when it is chosen at −40 °C for N = 16 it needs a higher
+VREG at 105 °C, and its calibration margin there falls from −5.6 to −14.7%, while the lock stays
+277 mV inside the window. The swaps chosen at ss 1.71 V have not been run with the new units.
 
 Not run: the loop's bandwidth and phase margin at a lock point reached by drift (the pump trim is
 set from the gain at the calibration's own lock point), the swap at tt, at ff 1.71 V and with res
