@@ -41,31 +41,31 @@ XU0B b0b g0 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0
 XC0C n2 b0c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=1 $ unit
 XS0C b0c g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit switch
 XU0C b0c g0 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XU0A
-XC1A OSC b1a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mf=2 $ two units
+XC1A OSC b1a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mult=2 $ two units
 XS1A b1a g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit switches
 XU1A b1a g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU0A, width in proportion to the bank
-XC1B n1 b1b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mf=2 $ two units
+XC1B n1 b1b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mult=2 $ two units
 XS1B b1b g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit switches
 XU1B b1b g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU1A
-XC1C n2 b1c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mf=2 $ two units
+XC1C n2 b1c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=2 mult=2 $ two units
 XS1C b1c g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two unit switches
 XU1C b1c g1 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XU1A
-XC2A OSC b2a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mf=4 $ four units
+XC2A OSC b2a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mult=4 $ four units
 XS2A b2a g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four unit switches
 XU2A b2a g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU0A, width in proportion to the bank
-XC2B n1 b2b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mf=4 $ four units
+XC2B n1 b2b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mult=4 $ four units
 XS2B b2b g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four unit switches
 XU2B b2b g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU2A
-XC2C n2 b2c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mf=4 $ four units
+XC2C n2 b2c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=4 mult=4 $ four units
 XS2C b2c g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four unit switches
 XU2C b2c g2 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as XU2A
-XC3A OSC b3a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mf=8 $ eight units
+XC3A OSC b3a sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mult=8 $ eight units
 XS3A b3a g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight unit switches
 XU3A b3a g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU0A, width in proportion to the bank
-XC3B n1 b3b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mf=8 $ eight units
+XC3B n1 b3b sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mult=8 $ eight units
 XS3B b3b g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight unit switches
 XU3B b3b g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU3A
-XC3C n2 b3c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mf=8 $ eight units
+XC3C n2 b3c sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8 m=8 mult=8 $ eight units
 XS3C b3c g3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ eight unit switches
 XU3C b3c g3 VREG VREG sky130_fd_pr__pfet_01v8_lvt L=1 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as XU3A
 

@@ -25,8 +25,8 @@ the ring in proportion.
 
 A bank unit is a 5.8 × 5.8 µm cap_mim_m3_1 (about 71 fF) from the stage node to a bottom plate,
 and a 10 µm nfet_01v8_lvt from the plate to VSS. Bank k has 2^k units on each of the three nodes,
-drawn as one instance with `m` and `mf` both equal to 2^k, so that each unit has its own mismatch
-draw. The switch gates are driven by two inverters on VREG, so the 1.8 V code reaches only the
+drawn as one instance with `m` and `mult` both equal to 2^k, so that the bank's mismatch is that
+of 2^k drawn units. The switch gates are driven by two inverters on VREG, so the 1.8 V code reaches only the
 gates of the first one. A long pfet_01v8_lvt holds the bottom plate of an off bank at VREG (see
 the note on floating plates). One unit lowers band 0 by about 6%, and all fifteen by a factor of
 about 2.0. The units were 5.2 µm (57 fF) with 8 µm switches until the slowest band missed
