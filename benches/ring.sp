@@ -352,5 +352,7 @@ echo "ripple_vreg_v = $&vreg_level"
 wrdata ring_ripple.txt v(clk_out) v(osc) v(vreg) v(vctrl)
 setplot $reference
 wrdata ring_reference.txt v(clk_out) v(osc)
+* processor time for the sign-off ledger
+rusage time netloadtime
 .endc
 .end
