@@ -55,6 +55,8 @@ XMVBPD vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 * released. In the other order both switches were off for about 50 ps at turn-on, the cascode
 * drains moved by 80 and 200 mV, and a reset-width pulse ended before that charge reached VOUT.
 * CP_EN gates UP and DN ahead of the chains, so the stages that drive the switches are unchanged.
+* The stages that carry a switch and a dummy are twice the first size, as their gate load is, so
+* the edges keep about their first rates.
 * A disabled pump steers both sources into the dump node and keeps its mirrors biased, so it
 * delivers a few ns after enable.
 XMIUGN upg UP upgs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, stacked pair at twice the inverter width
@@ -63,52 +65,55 @@ XMIUGP upg UP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd
 XMIUGQ upg CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, as the inverter pull-up
 XMIUEN upe upg VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge into the chain
 XMIUEP upe upg VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edge into the chain
-XMIU1N up1 upe VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMIU1P up1 upe VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMIU2N up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMIU2P up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMIU3N up3 up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ up window against dn window, about 20 ps of lock share per 1 um
-XMIU3P up3 up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMIU4N up4 up3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the up dump switch
-XMIU4P up4 up3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up dump switch
+XMIU1N up1 upe VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage, twice the first, as the switch gates
+XMIU1P up1 upe VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drive stage, as XMIU1N
+XMIU2N up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage, as XMIU1N
+XMIU2P up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drive stage, as XMIU1N
+XMIU3N up3 up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ up window against dn window, about 10 ps of lock share per 1 um
+XMIU3P up3 up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drive stage, as XMIU1N
+XMIU4N up4 up3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the up dump switch, as XMIU1N
+XMIU4P up4 up3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the up dump switch, as XMIU1N
 XMIDGN dng DN dngs VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, stacked pair at twice the inverter width
 XMIDGE dngs CP_EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, stacked pair at twice the inverter width
 XMIDGP dng DN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, as the inverter pull-up
 XMIDGQ dng CP_EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable gate, as the inverter pull-up
 XMIDEN dne dng VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the edge into the chain
 XMIDEP dne dng VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edge into the chain
-XMID1N dn1 dne VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMID1P dn1 dne VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMID2N dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive stage
-XMID2P dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage
-XMID3N dn3 dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the dn dump switch
-XMID3P dn3 dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dn dump switch
+XMID1N dn1 dne VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage, as XMIU1N
+XMID1P dn1 dne VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drive stage, as XMIU1N
+XMID2N dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drive stage, as XMIU1N
+XMID2P dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drive stage, as XMIU1N
+XMID3N dn3 dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dn dump switch, as XMIU1N
+XMID3P dn3 dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the dn dump switch, as XMIU1N
 XMIUBN ub UPB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as UP, gate of XMIUGN and XMIUGP
 XMIUBP ub UPB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as UP
 XMIDBN db DNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as DN
 XMIDBP db DNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same input load as DN
 
 * dummy gate loads, one pmos and one nmos switch on every stage
-XMCU1P VDD up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
-XMCU1N VSS up1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
-XMCU2 VSS up2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
-XMCU2P VDD up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUD
-XMCU4 VSS up4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
-XMCU3 VSS up3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDN
-XMCD1 VDD dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
-XMCD2 VDD dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
-XMCD1N VSS dn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMSDD
-XMCD3 VDD dn3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMSUP
+XMCU1P VDD up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMSUP
+XMCU1N VSS up1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMSDN
+XMCU2 VSS up2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMSDN
+XMCU2P VDD up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMSUD
+XMCU4 VSS up4 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMSDN
+XMCU3 VSS up3 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMSDN
+XMCD1 VDD dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMSUP
+XMCD2 VDD dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMSUP
+XMCD1N VSS dn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ as XMSDD
+XMCD3 VDD dn3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as XMSUP
 
 * steering switches
 * A switch pair that differs in threshold leaves dnc (or upc) at two levels, and each pulse moves
 * that node's charge between dump and VOUT. The dn pair is lvt so that it stays in triode, where a
-* threshold offset moves the node by a few mV instead of one for one. The widths are the least
-* net charge at zero phase found on the pump bench.
-XMSUP VOUT up3 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up to vout, 60 mV at 39 uA and vout 1.3 V
-XMSUD dump up4 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ up to dump, matches XMSUP
-XMSDN VOUT dn2 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from vout, lvt keeps it in triode up to about 1.1 V
-XMSDD dump dn3 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dn from dump, matches XMSDN
+* threshold offset moves the node by a few mV instead of one for one.
+* Both pairs have about twice their first gate area, and nearly equal areas, because the lock share
+* follows the difference of the two areas. Larger pairs moved the share apart between corners.
+* The up pair is widened at L 0.15, because at L 0.3 the kit's pmos has a much higher threshold and
+* conducts about 8 times less with upc near 1.1 V.
+XMSUP VOUT up3 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ up to vout, 1.7 times the first area, near XMSDN's gate area
+XMSUD dump up4 upc VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ up to dump, matches XMSUP
+XMSDN VOUT dn2 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ dn from vout, twice the first area, lvt keeps it in triode
+XMSDD dump dn3 dnc VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1.4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ dn from dump, matches XMSDN
 
 * replica buffer, dump follows vout
 * The buffer stays on while CP_EN is low. Switched off, it let dump, upc and dnc float to the rail,
