@@ -46,35 +46,42 @@ over ICP less FB − REFD at the detector pins, over one 10 ns cycle each at −
 300 ps, at the lesser current and the lock point. It runs on the nominal run only.
 
 The table is from `signoff sim signoff/regstrobe.toml pump` at each corner (schematic, nominal
-run, and five mismatch samples at tt_1v80_27). With the netlists before the dump switches moved,
-the reset capacitor was added and the dump capacitor grew, the same bench gave shares at the lock point of 0.01 and 0.24,
-−2.44 and −1.21, and 4.35 and 1.86 ps, shares at 0.7 V of 1.7, 8.6 and 1.7 ps, shares at 1.3 V of
-5.3, −14.4 and 16.8 ps, CP_EN to 90% of ICP of 0.95, 0.88 and 1.01 ns, and extra charge of 33.8,
-18.7 and 46.3 ps. Over the same five samples the sigma was 8.32 ps, and over 30 samples it was
-7.86 ps. With the dump switches moved and the reset capacitor in, but the dump capacitor at its first
-size, CP_EN to 90% of ICP was 1.08, 1.07 and 1.14 ns, so the shorter enable comes from the larger
-dump capacitor. Its mechanism was not looked into. The shares at the ends of the window moved because the gap of each steering pair is now
-at turn-off, where its charge goes to the dump node and its length follows the switch thresholds
-at that VOUT. 30 samples were not run on the present netlists.
+run, and 30 mismatch samples at tt_1v80_27 and at ss_1v71_n40) on the netlist with the steering
+pairs at about twice their first gate area (see the note on the steering switch area). With the
+first pairs and the same phase detector the shares at the lock point were −0.89 and −0.39,
+−0.05 and 0.16, and −1.23 and −1.49 ps, the shares at 0.7 V −11.1, −9.7 and −15.1 ps, at 1.3 V
+12.7, −4.4 and 32.7 ps, CP_EN to 90% of ICP 0.27, 0.36 and 0.22 ns, the extra charge 1.94, 1.43
+and 2.60 ps, and the sigma over 30 samples at tt_1v80_27 9.23 ps (clean-clone run). With the
+netlists before the dump switches moved, the reset capacitor was added and the dump capacitor
+grew, the same bench gave shares at the lock point of 0.01 and 0.24, −2.44 and −1.21, and 4.35
+and 1.86 ps, shares at 0.7 V of 1.7, 8.6 and 1.7 ps, shares at 1.3 V of 5.3, −14.4 and 16.8 ps,
+CP_EN to 90% of ICP of 0.95, 0.88 and 1.01 ns, and extra charge of 33.8, 18.7 and 46.3 ps, with
+a sigma of 7.86 ps over 30 samples. With the dump switches moved and the reset capacitor in, but
+the dump capacitor at its first size, CP_EN to 90% of ICP was 1.08, 1.07 and 1.14 ns, so the
+shorter enable comes from the larger dump capacitor. Its mechanism was not looked into. The
+shares at the ends of the window moved because the gap of each steering pair is now at turn-off,
+where its charge goes to the dump node and its length follows the switch thresholds at that
+VOUT, and they moved again with the larger switches.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
 | VCALM, lock point (V) | 0.944 | 1.089 | 0.818 |
 | trims judged | 7, 10 | 5, 8 | 9, 13 |
 | ICP at the two trims (µA) | 15.31, 17.80 | 14.07, 16.74 | 15.91, 19.68 |
-| share at the lock point, two trims (ps) | −0.89, −0.39 | −0.05, 0.16 | −1.23, −1.49 |
-| share at 0.7 V, lesser current (ps) | −11.1 | −9.7 | −15.1 |
-| share at 1.3 V, lesser current (ps) | 12.7 | −4.4 | 32.7 |
-| CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.22 |
-| extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 1.94 | 1.43 | 2.60 |
-| sigma of the worse share, 5 mismatch samples (ps) | 7.96 | not run | not run |
+| share at the lock point, two trims (ps) | 0.13, −1.07 | 0.56, −2.77 | −4.44, −2.72 |
+| share at 0.7 V, lesser current (ps) | −19.0 | −17.2 | −23.4 |
+| share at 1.3 V, lesser current (ps) | 27.6 | 3.0 | 53.3 |
+| CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.23 |
+| extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 1.77 | 1.54 | 3.23 |
+| sigma of the worse share, 30 mismatch samples (ps) | 7.37 | SIGMA_SS | not run |
+| mean of the worse share, 30 mismatch samples (ps) | 4.23 | MEAN_SS | not run |
 
 These come from the present phase detector with its 50 fF reset capacitor. The bench still resets
 it with a joint edge at 0.5 ns, as it did for an earlier detector whose operating point could hold
 both outputs high, and reads the zero-phase charge in the next cycle.
 Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
 
-A mismatch sample runs only the two charge runs and takes about 46 s of CPU alone on one thread
+A mismatch sample runs only the two charge runs and takes about 48 s of CPU alone on one thread
 (100 s while it ran the whole deck, see the note on the pump bench's run time). Removing or adding devices reorders the
 random draws of every sample, so the sigma moves by about 10% from one netlist to the next.
 With the earlier phase detector, before its output paths were matched, the sigma at tt_1v80_27

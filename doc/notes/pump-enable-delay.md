@@ -26,6 +26,8 @@ switch edge).
 
 Since the dump capacitor grew to about 1.6 pF and the dump switches moved one stage later (see the
 note on the short pulse's extra charge), the same figure is 0.27, 0.36 and 0.22 ns (pump bench,
+schematic). With the steering pairs at about twice their first gate area and
+their drive stages twice as wide it is 0.27, 0.36 and 0.23 ns (pump bench, nominal runs,
 schematic).
 
 The gates were first placed as the first stage of each chain, which put the NAND's stacked

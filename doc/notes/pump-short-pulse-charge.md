@@ -100,6 +100,15 @@ static phase error goal (the closed loop's worst figure plus three sigma) came t
 judged cycles at 6, 5 and 6 (loop bench, schematic), where they were 50.0, 0.0 and 13.0% and 4,
 4 and 6 with the earlier pump.
 
+## Later change
+The steering pairs now have about twice their first gate area (pmos W 5 L 0.15, lvt nmos W 1.4
+L 0.5), the stages that drive them are twice as wide, and XMIU3N is 2.2 µm, twice the 1.1 µm
+above, so the UP and DN windows keep their ratio. Every VOUT switch still closes one stage before
+its dump switch opens. The pump bench's `extra_charge_ps` on that netlist is 1.77, 1.54 and
+3.23 ps at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (nominal runs, schematic), and the share at the
+lock point is 0.13 and −1.07, 0.56 and −2.77, and −4.44 and −2.72 ps at the two trims (see the
+note on the steering switch area).
+
 ## Trials
 All at tt_1v80_27 on the scratch deck with FB − REFD of −300, −50, 0, 50 and 300 ps unless noted,
 extra charge in ps of ICP at trim 10.

@@ -20,3 +20,8 @@ dump node must follow VCTRL within a few mV: its offset costs about 0.6 ps per m
 Moving the switches below the cascodes was tried as well and dropped: the off cascode's source
 floats and recharges through a device in weak inversion for longer than a reference cycle, which
 gave 225 ps on the second cycle of the bench.
+
+## Later change
+Both steering pairs now have about twice their first gate area with nearly equal areas: the nmos
+pair is nfet_01v8_lvt W 1.4 L 0.5 and the pmos pair pfet_01v8 W 5 L 0.15 (see the note on the
+steering switch area). The nmos pair keeps the lvt device, so it stays in triode.
