@@ -35,17 +35,17 @@ A sample's charge run at each trim runs to 40.5 ns, but its last measure (the UP
 39.8 ns. The last 0.7 ns hold FB's edge at 40 ns, which ends the 10 ns UP pulse and resets the
 phase detector, so no figure of a sample reads them. The run at tt_1v80_27 below is sample 1 of
 the sign-off seeds on the netlist with the steering pairs at about twice their first gate area,
-run alone with ngspice on one thread from the deck that signoff wrote, with only the stated
-change (schematic, the machine shared with other runs).
+run with ngspice on one thread from the deck that signoff wrote, with only the stated change
+(schematic), once while the machine was heavily loaded and once while it was nearly idle.
 
-| sample 1, tt_1v80_27 | CPU (s) | `spe_share_ps` (ps) |
-|---|---|---|
-| bench as it stands | 48.1 | 9.33833 |
-| both charge runs stopped at 39.8 ns | 36.1 | 9.33837 |
-| the same, saving only the six vectors the deck reads | 42.2 | 9.33837 |
+| sample 1, tt_1v80_27 | CPU, heavy load (s) | CPU, light load (s) | `spe_share_ps` (ps) |
+|---|---|---|---|
+| bench as it stands | 48.1 | 38.3 | 9.33833 |
+| both charge runs stopped at 39.8 ns | 36.1 | 30.1 | 9.33837 |
+| the same, saving only the six vectors the deck reads | 42.2 | 31.2 | 9.33837 |
 
-The 0.7 ns after the last measure cost about a quarter of a sample's CPU, about 6 minutes over the
-30 samples of a sign-off run, and the figure moves by less than 0.0001 ps. Saving only the vectors
+The 0.7 ns after the last measure cost a fifth to a quarter of a sample's CPU, 4 to 6 minutes
+over the 30 samples of a sign-off run, and the figure moves by less than 0.0001 ps. Saving only the vectors
 read made no difference that stands out from the spread of CPU times on the shared machine. The
 30 samples at tt_1v80_27 took 1571 s of CPU and 1170 s of wall time with two cores, the nominal
 run included (`signoff sim signoff/regstrobe.toml pump --corner tt_1v80_27 -j 2`). The bench

@@ -73,15 +73,15 @@ VOUT, and they moved again with the larger switches.
 | share at 1.3 V, lesser current (ps) | 27.6 | 3.0 | 53.3 |
 | CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.23 |
 | extra charge over ICP, worst of ±50 and ±300 ps, lesser current (ps) | 1.77 | 1.54 | 3.23 |
-| sigma of the worse share, 30 mismatch samples (ps) | 7.37 | SIGMA_SS | not run |
-| mean of the worse share, 30 mismatch samples (ps) | 4.23 | MEAN_SS | not run |
+| sigma of the worse share, 30 mismatch samples (ps) | 7.37 | 13.43 | not run |
+| mean of the worse share, 30 mismatch samples (ps) | 4.23 | 4.99 | not run |
 
 These come from the present phase detector with its 50 fF reset capacitor. The bench still resets
 it with a joint edge at 0.5 ns, as it did for an earlier detector whose operating point could hold
 both outputs high, and reads the zero-phase charge in the next cycle.
 Three zero-phase cycles in a row agree within 0.4 ps at tt_1v80_27 (scratch deck, schematic).
 
-A mismatch sample runs only the two charge runs and takes about 48 s of CPU alone on one thread
+A mismatch sample runs only the two charge runs and takes 38 to 48 s of CPU on one thread
 (100 s while it ran the whole deck, see the note on the pump bench's run time). Removing or adding devices reorders the
 random draws of every sample, so the sigma moves by about 10% from one netlist to the next.
 With the earlier phase detector, before its output paths were matched, the sigma at tt_1v80_27

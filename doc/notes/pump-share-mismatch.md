@@ -74,10 +74,15 @@ On the committed netlist the pump bench gives the following (`signoff sim signof
 | run | sigma (ps) | mean (ps) | nominal share, lesser and greater trim (ps) |
 |---|---|---|---|
 | 30 samples, tt_1v80_27 | 7.37 | 4.23 | 0.13, −1.07 |
-| 30 samples, ss_1v71_n40 | SIGMA_SS | MEAN_SS | 0.56, −2.77 |
+| 30 samples, ss_1v71_n40 | 13.43 | 4.99 | 0.56, −2.77 |
 
 With the closed loop's 4.22 ps at ff_1v89_105 from the clean-clone run, the static phase error goal
 comes to 4.22 + 3 × 7.37 = 26.3 ps against 30. The closed loop was not rerun with this pump.
+The row is judged at tt_1v80_27 alone. At ss_1v71_n40, where the detector's reset pulse is 432
+against 287 ps, the sigma is 13.43 ps, over the row's 10 ps, so the goal would not be met with
+the sigma of that corner. The first pairs gave 17.33 ps (mean 6.05 ps) on the
+same seeds at ss_1v71_n40, from a copy of the netlist before this change.
+
 The lead of REFD at the detector pins, which the bench takes out of each share, reads 0 or about
 ±1.7 ps from sample to sample (sigma 0.88 ps over the 30 samples at tt_1v80_27). Its steps look
 like those of the 100 ps step limit rather than the drivers' mismatch, which was not looked into.
