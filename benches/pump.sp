@@ -224,5 +224,7 @@ if mismatch_run eq 0
 end
 echo "input_lead_ps = $&lead_ps"
 echo "vcalm_v = $&vcalm_v"
+* processor time for the sign-off ledger
+rusage time netloadtime
 .endc
 .end
