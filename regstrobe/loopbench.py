@@ -31,17 +31,26 @@ DTC_LOAD_CODE = 0
 # settling runs
 STEP = 1e-9
 FB_LEAD = 2e-9
+# the static phase error is read at the step run's end, where the filter's tail still leaves
+# about 1.6 ps at 2.5 us (3 to 5 ps at 2.0 us), so this length is not cut
 SETTLE = 2.5e-6
-# the lead run shows lock from 2 ns and holds it; its static phase error is not read
-LEAD_SETTLE = 1.6e-6
-SETTLING_ALIGN = 3
-STEP_CYCLE = 9
+# the lead run shows lock from 2 ns and holds it, and its static phase error is not read. The model
+# brings a 2 ns lead within 100 ps in 0.7 to 0.9 us at 15 to 20 uA, and ten cycles later its peak
+# is about 50 to 65 ps
+LEAD_SETTLE = 1.3e-6
+# the DTC starts settled from its state run, so one cycle of lead-in and four before the step do
+SETTLING_ALIGN = 1
+STEP_CYCLE = 5
 SETTLING_MAX_STEP = 1e-9
 
 # transistor runs
-TRANSISTOR_OFFSET = 50e-12
-TRANSISTOR_ALIGN = 1
+TRANSISTOR_OFFSET = 80e-12
+TRANSISTOR_ALIGN = 0
 TRANSISTOR_CYCLES = 10
+# a run started in lock stays within the lock rows' 100 ps
+PEAK_LIMIT = 100e-12
+# the FB edge after the last cycle closes its count
+TRANSISTOR_TAIL = 2e-9
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
 JUDGED_MIN = 6
@@ -56,9 +65,9 @@ STATE_AFTER_FALL = 3e-9
 STATE_AFTER_RISE = 0.8e-9
 PFD_OUTPUTS = ("up", "upb", "dn", "dnb")
 PILOT_FIRST = T_REF / 2 - STATE_AFTER_FALL
-# the transistor divider's first FB comes about 20 ns after its reset, later at ss, and the
-# pilot's frequency needs the two periods after it
-PILOT_TAIL = 4e-9
+# the transistor pilot starts as its pair does, REFD on the divider's first FB, and ends just past
+# the next FB edge, which gives the frequency
+PILOT_TAIL = 2e-9
 # the settling runs' first rise, lead run included, falls where the reference has been low for
 # less than half a period, moved there by starting the stand-in divider's count later
 SETTLING_FIRST_LOW = 2e-9
@@ -131,6 +140,7 @@ class Calibration:
     regulator_offset_v: float = 0.0
     stand_in: dict = field(default_factory=dict)
     stand_in_vctrl: float = 0.0
+    fb_first: float = 0.0
     nodesets: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     dtc: tuple = ()
@@ -326,6 +336,7 @@ def block_delays(t, values, vreg, vdd):
         "fb_rise": float(np.mean(rises)),
         "fb_fall": float(np.mean(fallings)),
         "fb_period": float(np.mean(np.diff(fb))) if fb.size > 1 else float("nan"),
+        "fb_first": float(fb[0]),
     }
 
 
@@ -433,6 +444,16 @@ def dtc_state(setup):
     return t, values, last
 
 
+def state_delay(state):
+    """REF to REFD delay of the DTC state run's last cycle."""
+    t, values, last = state
+    rises = measure.crossings(t, values["refd"], 0.5 * values["ref"].max())
+    delay = rises[(rises > last) & (rises < last + T_REF / 2)]
+    if delay.size != 1:
+        raise ValueError(f"the DTC state run has {delay.size} REFD rises after its last REF rise")
+    return float(delay[0] - last)
+
+
 def starts_high(first):
     """Whether a run whose reference first rises at first starts with it high: the reference ran
     before the run, and its last rise before the run is less than half a period before it."""
@@ -449,11 +470,7 @@ def dtc_snapshot(state, first):
     high = starts_high(first)
     level = 0.5 * values["ref"].max()
     if high:
-        rises = measure.crossings(t, values["refd"], level)
-        delay = rises[(rises > last) & (rises < last + T_REF / 2)]
-        if delay.size != 1:
-            raise ValueError(f"the DTC state run has {delay.size} REFD rises after its last REF rise")
-        at = last + max(T_REF - first, delay[0] - last + STATE_AFTER_RISE)
+        at = last + max(T_REF - first, state_delay(state) + STATE_AFTER_RISE)
     else:
         at = last + max(T_REF - first, T_REF / 2 + STATE_AFTER_FALL)
     if not t[0] < at < t[-1]:
@@ -606,6 +623,7 @@ def _calibrate(setup, started):
     result.regulator_offset_v = offset
     result.vctrl = vctrl = vreg - offset
     result.stand_in_vctrl = law_lock - offset
+    result.fb_first = lock["fb_first"]
     icp_up, icp_dn = pump_current(setup, trim, range_bit, vctrl)
     result.icp_a = icp_up
     result.figures = {
@@ -704,9 +722,10 @@ def read_loop(setup, name, transistors):
     return waves.read_wrdata(setup.folder / f"{name}.txt", names)
 
 
-def placement(refd, fb, first, align, period=T_REF):
+def placement(refd, fb, first, align, period=T_REF, fold=True):
     """REF start that puts the REFD edge of cycle align on its FB edge, from a pilot run whose REF
-    started at first. Returns (start, delay) with delay the REF to REFD time."""
+    started at first. Returns (start, delay) with delay the REF to REFD time. With fold the start
+    is moved by whole periods to lie between a quarter and one and a quarter periods."""
     ref = first + np.arange(align + 1) * period
     edges = measure.cycle_edges(ref + period / 4, period, refd)
     if not np.all(np.isfinite(edges)):
@@ -716,7 +735,8 @@ def placement(refd, fb, first, align, period=T_REF):
     if later.size != 1:
         raise ValueError(f"the pilot run has {later.size} FB edges near REFD edge {align}")
     start = first + later[0] - edges[align]
-    start = (start - 0.25 * period) % period + 0.25 * period
+    if fold:
+        start = (start - 0.25 * period) % period + 0.25 * period
     return start, delay
 
 
@@ -731,17 +751,19 @@ def run_loop(setup, calibration):
     """Both settling runs and both transistor runs, after one pilot of each kind."""
     top_path = write_top(setup)
     first = PILOT_FIRST
+    pilot_first, pilot_stop = transistor_pilot_span(calibration)
     run_parallel(setup, [
         ("settling_pilot", loop_deck(setup, calibration, "settling_pilot", reference_source(first),
                                      first + (SETTLING_ALIGN + 1.5) * T_REF, False, True, top_path, first - UNMASK,
                                      first)),
-        ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot", reference_source(first),
-                                       first + (TRANSISTOR_ALIGN + 1.5) * T_REF + PILOT_TAIL, True, True, top_path,
-                                       first=first)),
+        ("transistor_pilot", loop_deck(setup, calibration, "transistor_pilot",
+                                       reference_source(pilot_first, running=True), pilot_stop, True, True, top_path,
+                                       first=pilot_first)),
     ])
-    timing = pilot_timing(setup)
+    timing = pilot_timing(setup, pilot_first)
+    pilot_miss = timing["transistor"][0] - pilot_first
 
-    correction = preset_correction(timing, calibration.kvco_hz_per_v)
+    correction, shift = preset_correction(timing, calibration.kvco_hz_per_v)
     transistors = replace(calibration, vctrl=calibration.vctrl + correction)
     start, delay, fb = timing["settling"]
     start, count = settling_fold(start)
@@ -754,34 +776,58 @@ def run_loop(setup, calibration):
     try:
         result = loop_figures(setup, timing)
     except LoopFailure as failure:
-        failure.result.figures.update(transistor_preset_correction_mv=correction * 1e3, settling_divider_count=count)
+        failure.result.figures.update(transistor_preset_correction_mv=correction * 1e3,
+                                      transistor_placement_shift_ps=shift * 1e12,
+                                      transistor_pilot_fb_after_refd_ps=pilot_miss * 1e12, settling_divider_count=count)
         raise
-    result.figures.update(transistor_preset_correction_mv=correction * 1e3, settling_divider_count=count)
+    result.figures.update(transistor_preset_correction_mv=correction * 1e3, transistor_placement_shift_ps=shift * 1e12,
+                          transistor_pilot_fb_after_refd_ps=pilot_miss * 1e12, settling_divider_count=count)
     return result
 
 
-def pilot_timing(setup):
-    """REF start, REF to REFD delay and FB edges of each pilot run."""
+def transistor_pilot_span(calibration):
+    """First REF rise and stop of the transistor pilot. The pilot starts as its pair will, with the
+    reference running and REFD on the divider's first FB edge as the lock run gave it, so the DTC
+    sees the same long first period in both and its first delays cancel out of the placement."""
+    delay = state_delay(calibration.dtc)
+    first = calibration.fb_first - delay - TRANSISTOR_ALIGN * T_REF
+    return first, first + delay + (TRANSISTOR_ALIGN + 1) * T_REF + PILOT_TAIL
+
+
+def pilot_timing(setup, transistor_first):
+    """REF start, REF to REFD delay and FB edges of each pilot run. The transistor start is not
+    folded, so that it stays on the FB edge it was placed on."""
     timing = {}
-    for name, transistors, align in (("settling", False, SETTLING_ALIGN), ("transistor", True, TRANSISTOR_ALIGN)):
+    for name, transistors, align, first in (("settling", False, SETTLING_ALIGN, PILOT_FIRST),
+                                            ("transistor", True, TRANSISTOR_ALIGN, transistor_first)):
         t, values = read_loop(setup, f"{name}_pilot", transistors)
         refd = measure.crossings(t, values["refd"], setup.vdd / 2)
         fb = measure.crossings(t, values["fb"], setup.vdd / 2)
-        timing[name] = placement(refd, fb, PILOT_FIRST, align) + (fb,)
+        timing[name] = placement(refd, fb, first, align, fold=not transistors) + (fb,)
     return timing
 
 
 def preset_correction(timing, kvco):
     """The ring runs' VREG for 800 MHz is good to a few hundred ppm in the whole deck, so the
-    transistor preset is moved by the pilot's own FB frequency, and the reference start with FB's
-    edges. Returns the change of VCTRL; the timing is updated in place."""
+    transistor preset is moved by the pilot's own FB period after the aligned edge, and the
+    reference start by the time that the aligned edge moves when the ring runs at F_TARGET from its
+    start. Returns (change of VCTRL, change of start); the timing is updated in place and keeps the
+    FB edges from the aligned one on."""
     start, delay, fb = timing["transistor"]
-    if fb.size < 3:
-        raise ValueError(f"the transistor pilot gave {fb.size} FB edges, three needed for its frequency")
-    ratio = N / F_TARGET / float(np.mean(np.diff(fb[1:])))
-    aligned = fb[np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))]
-    timing["transistor"] = (start + aligned * (ratio - 1), delay, fb)
-    return (F_TARGET - ratio * F_TARGET) / kvco
+    aligned = int(np.argmin(np.abs(fb - (start + delay + TRANSISTOR_ALIGN * T_REF)))) if fb.size else 0
+    later = fb[aligned:]
+    if later.size < 2:
+        raise ValueError(f"the transistor pilot gave {later.size} FB edges from its aligned one, two needed "
+                         "for its frequency")
+    ratio = start_frequency_ratio(later)
+    shift = later[0] * (ratio - 1)
+    timing["transistor"] = (start + shift, delay, later)
+    return (F_TARGET - ratio * F_TARGET) / kvco, shift
+
+
+def start_frequency_ratio(fb):
+    """Frequency of FB edges over the target's."""
+    return T_REF / float(np.mean(np.diff(measure._increasing(fb, "FB edges", 2))))
 
 
 def settling_fold(start):
@@ -799,7 +845,7 @@ def settling_fold(start):
 def loop_runs(timing):
     settling_start = timing["settling"][0]
     transistor_start, transistor_delay, _ = timing["transistor"]
-    transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES + 0.6) * T_REF
+    transistor_stop = transistor_start + transistor_delay + (TRANSISTOR_ALIGN + TRANSISTOR_CYCLES) * T_REF + TRANSISTOR_TAIL
     return {
         "settling_step": (settling_start, [(STEP_CYCLE, -STEP)], settling_start + STEP_CYCLE * T_REF + SETTLE, False,
                           settling_start - UNMASK),
@@ -836,8 +882,8 @@ def loop_figures(setup, timing):
         # its row fails; the count and the settling runs' figures stand
         del figures["transistor_sign_errors"]
         print("transistor_sign_errors withheld: " + "; ".join(pair), file=sys.stderr)
-    for name, edges in (("settling", settling_fb), ("transistor", transistor_fb)):
-        figures[f"{name}_start_frequency_error_ppm"] = (N / F_TARGET / float(np.mean(np.diff(edges[1:]))) - 1) * 1e6
+    for name, edges in (("settling", settling_fb[1:]), ("transistor", transistor_fb)):
+        figures[f"{name}_start_frequency_error_ppm"] = (start_frequency_ratio(edges) - 1) * 1e6
 
     for name in ("settling_pilot", "transistor_pilot", "settling_step", "settling_lead", "transistor_ahead", "transistor_behind"):
         if name in setup.times:
@@ -900,7 +946,8 @@ def lead_figures_of(setup, t, values, failures):
 
 
 def transistor_figures(setup, ahead, behind, centers_ahead, centers_behind, failures):
-    """Count and sign over the ten cycles of the two transistor runs, with power and spur."""
+    """Count, sign and peak error over the ten cycles of the two transistor runs, with power and
+    spur."""
     level = setup.vdd / 2
     records = []
     for (t, values), centers in ((ahead, centers_ahead), (behind, centers_behind)):
@@ -921,12 +968,23 @@ def transistor_figures(setup, ahead, behind, centers_ahead, centers_behind, fail
         "transistor_judged_cycles": judged,
         "transistor_ahead_first_ps": float(errors_a[0]) * 1e12,
         "transistor_behind_first_ps": float(errors_b[0]) * 1e12,
+        "transistor_midpoint_first_ps": float(errors_a[0] + errors_b[0]) / 2 * 1e12,
         "transistor_difference_last_ps": float(errors_a[-1] - errors_b[-1]) * 1e12,
         "power_mw": (power_a + power_b) / 2 * 1e3,
         "ref_spur_dbc": max(spur_a, spur_b),
     }
     if judged < JUDGED_MIN:
         failures.append(f"transistor runs: {judged} judged cycles, {JUDGED_MIN} needed")
+    for name, errors in (("ahead", errors_a), ("behind", errors_b)):
+        try:
+            peak = measure.peak_error(errors)
+        except ValueError as problem:
+            failures.append(f"transistor {name} run: no peak error, {problem}")
+            continue
+        figures[f"transistor_{name}_peak_ps"] = peak * 1e12
+        if peak > PEAK_LIMIT:
+            failures.append(f"transistor {name} run: peak phase error {peak * 1e12:.1f} ps, past the "
+                            f"{PEAK_LIMIT * 1e12:.0f} ps of lock")
     return figures
 
 

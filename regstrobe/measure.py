@@ -97,6 +97,11 @@ def lock_error(errors, cycles=10):
     return float(np.max(np.abs(_last(errors, cycles))))
 
 
+def peak_error(errors):
+    """Largest magnitude of a run's errors; a missing cycle (NaN) raises."""
+    return float(np.max(np.abs(_finite(errors, "errors"))))
+
+
 def static_phase_error(errors, cycles=10):
     """Signed mean of the last cycles errors."""
     return float(np.mean(_last(errors, cycles)))

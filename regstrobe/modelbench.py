@@ -31,7 +31,8 @@ SOURCE_OHMS = 200
 STOP_DELAYS = 56e-9
 # the wires and the resistor's own capacitance bend the impedance above some 30 MHz, far past the loop
 FILTER_BAND = (3e4, 3e7)
-DTC_CYCLES = 34
+# cycles after the settling run's step for the DTC's reference loop to settle again
+DTC_SETTLE_CYCLES = 25
 DTC_SETTLED_CYCLES = 10
 DTC_SETTLED_SPREAD = 10e-12
 DTC_PATH_TOLERANCE = 25e-12
@@ -415,12 +416,14 @@ class Bench:
         return {"divider_delay_s": divider, "pump_delay_s": float(np.mean(lags)), "pump_lags_s": lags,
                 "on_time_s": float(on_time)}
 
-    def reference_path(self, start, step_cycle, step_s, initial=(), cycles=DTC_CYCLES):
+    def reference_path(self, start, step_cycle, step_s, initial=(), cycles=None):
         """REF to REFD delay of every reference cycle, the DTC at the loop's codes with the bias, REF
         as the settling run drives it, the PFD as its load. initial holds the .ic lines of the
         DTC's nets, as instance xdtc, that the settling run starts from."""
         from . import loopbench
 
+        if cycles is None:
+            cycles = step_cycle + DTC_SETTLE_CYCLES
         period = 1 / F_REF
         stop = start + (cycles - 0.5) * period
         body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "cwcp ibcp 0 15f", "cwldo ibldo 0 25f", "cwdtc ibdtc 0 15f",

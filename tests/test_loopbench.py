@@ -213,6 +213,30 @@ def test_transistor_stopped_fb_fails():
     assert failures
 
 
+def test_transistor_peak_error_of_each_run():
+    figures, failures = transistor_pair(80e-12 * DECAY + 10e-12, -80e-12 * DECAY + 10e-12)
+    assert failures == []
+    assert figures["transistor_ahead_peak_ps"] == pytest.approx(90, abs=0.5)
+    assert figures["transistor_behind_peak_ps"] == pytest.approx(70, abs=0.5)
+    assert figures["transistor_midpoint_first_ps"] == pytest.approx(10, abs=0.5)
+    figures, _ = transistor_pair(80e-12 * DECAY - 10e-12, -80e-12 * DECAY - 10e-12)
+    assert figures["transistor_ahead_peak_ps"] == pytest.approx(70, abs=0.5)
+    assert figures["transistor_behind_peak_ps"] == pytest.approx(90, abs=0.5)
+
+
+@pytest.mark.parametrize("ahead, behind", [(110e-12, -80e-12), (80e-12, -110e-12)])
+def test_transistor_run_past_lock_fails(ahead, behind):
+    figures, failures = transistor_pair(ahead * DECAY, behind * DECAY)
+    assert figures["transistor_count_errors"] == 0 and figures["transistor_sign_errors"] == 0
+    assert [failure for failure in failures if "peak" in failure and "110.0 ps" in failure]
+
+
+def test_transistor_missing_edge_leaves_no_peak():
+    figures, failures = transistor_pair(80e-12 * DECAY, -80e-12 * DECAY, refd_missing=[loopbench.TRANSISTOR_ALIGN + 4])
+    assert "transistor_ahead_peak_ps" not in figures and "transistor_behind_peak_ps" in figures
+    assert any("no peak error" in failure for failure in failures)
+
+
 def test_transistor_start_inside_the_band_fails():
     figures, failures = transistor_pair(4e-12 * DECAY, -4e-12 * DECAY)
     assert figures["transistor_judged_cycles"] == 0
@@ -364,13 +388,56 @@ def test_reference_source_refuses_a_stop_that_is_not_finite():
         loopbench.reference_source(5e-9)(float("nan"))
 
 
-def test_preset_correction_needs_three_fb_edges():
-    timing = {"transistor": (18e-9, 1e-9, np.array([20.5e-9, 40.5e-9]))}
-    with pytest.raises(ValueError, match="2 FB edges"):
+def test_preset_correction_moves_preset_and_start_by_the_pilot_frequency():
+    # a ring 1000 ppm fast, an early edge out of reset, REFD of cycle 0 placed on the 20.5 ns edge
+    period = PERIOD / 1.001
+    fb = np.array([0.4e-9, 20.5e-9, 20.5e-9 + period])
+    timing = {"transistor": (19.1e-9, 1.4e-9, fb)}
+    correction, shift = loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
+    assert correction == pytest.approx(-0.001 / 2.8, rel=1e-6)
+    assert shift == pytest.approx(20.5e-9 * 0.001, rel=1e-6)
+    start, delay, later = timing["transistor"]
+    assert start == pytest.approx(19.1e-9 + 20.5e-12, abs=1e-16) and delay == 1.4e-9
+    assert np.array_equal(later, fb[1:])
+
+
+def test_preset_correction_needs_an_fb_edge_after_the_aligned_one():
+    timing = {"transistor": (19.1e-9, 1.4e-9, np.array([0.4e-9, 20.5e-9]))}
+    with pytest.raises(ValueError, match="1 FB edges"):
         loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
-    timing = {"transistor": (18e-9, 1e-9, np.array([20.5e-9, 40.5e-9, 60.5e-9 - 20e-12]))}
-    correction = loopbench.preset_correction(timing, 2.8 * loopbench.F_TARGET)
-    assert correction == pytest.approx((1 - 20e-9 / 19.98e-9) / 2.8, rel=1e-6)
+    with pytest.raises(ValueError, match="0 FB edges"):
+        loopbench.preset_correction({"transistor": (19.1e-9, 1.4e-9, np.array([]))}, 2.8 * loopbench.F_TARGET)
+
+
+def test_placement_without_fold_keeps_the_pilot_edge():
+    first, delay = 19e-9, 1.4e-9
+    refd = first + delay + np.arange(2) * PERIOD
+    start, found = loopbench.placement(refd, refd + 0.3e-9, first, 0, fold=False)
+    assert start == pytest.approx(first + 0.3e-9) and found == pytest.approx(delay)
+    earlier = refd - PERIOD
+    start, _ = loopbench.placement(earlier, earlier - 0.3e-9, first - PERIOD, 1, fold=False)
+    assert start == pytest.approx(first - PERIOD - 0.3e-9)
+    folded, _ = loopbench.placement(earlier, earlier - 0.3e-9, first - PERIOD, 1)
+    assert folded == pytest.approx(first - 0.3e-9)
+
+
+def test_state_delay_and_the_transistor_pilot_span():
+    state = state_record(delay=1.4e-9)
+    assert loopbench.state_delay(state) == pytest.approx(1.4e-9, abs=0.03e-9)
+    calibrated = loopbench.Calibration((0.7, 0.8, 0.9), 7, 10, 0, [], [], 0.9, 0.9, 2.2e9, 17e-6, 3e-3,
+                                       fb_first=20.5e-9, dtc=state)
+    first, stop = loopbench.transistor_pilot_span(calibrated)
+    assert first == pytest.approx(19.1e-9, abs=0.03e-9) and loopbench.starts_high(first)
+    assert stop == pytest.approx(20.5e-9 + PERIOD + loopbench.PILOT_TAIL, abs=1e-15)
+    t, values, last = state
+    with pytest.raises(ValueError, match="0 REFD rises"):
+        loopbench.state_delay((t, {**values, "refd": 0 * t}, last))
+
+
+def test_start_frequency_ratio():
+    assert loopbench.start_frequency_ratio(np.array([1e-9, 1e-9 + PERIOD / 1.002])) == pytest.approx(1.002)
+    with pytest.raises(ValueError):
+        loopbench.start_frequency_ratio(np.array([1e-9]))
 
 
 def loop_figures_with(monkeypatch, ahead_errors, behind_errors):

@@ -115,6 +115,17 @@ def test_lock_error(errors, peak):
     assert measure.lock_error(errors) == peak
 
 
+@pytest.mark.parametrize("errors", [[80e-12, -95e-12, 40e-12], [-40e-12, 95e-12, -80e-12], [95e-12, -80e-12]])
+def test_peak_error_either_sign_and_order(errors):
+    assert measure.peak_error(errors) == pytest.approx(95e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [80e-12, np.nan], [[80e-12], [-95e-12]]])
+def test_peak_error_garbled(errors):
+    with pytest.raises(ValueError):
+        measure.peak_error(errors)
+
+
 def test_static_phase_error_signed():
     errors = [50.0] * 5 + [-30e-12, -10e-12] * 5
     assert measure.static_phase_error(errors) == pytest.approx(-20e-12)

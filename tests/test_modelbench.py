@@ -353,8 +353,10 @@ def test_path_difference_in_both_orders():
 def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
     from types import SimpleNamespace
 
+    from regstrobe import loopbench
+
     delays = np.r_[0.98, 0.54, 0.54, 0.55, 0.58, 0.60, 0.63, 0.66, 0.69, 0.73, 0.77, 0.82, np.full(20, 0.85)] * 1e-9
-    edges = settling_refd(delays)
+    edges = settling_refd(delays, step_cycle=loopbench.STEP_CYCLE)
     t = np.sort(np.r_[0, edges - 20e-12, edges + 20e-12, edges + 2e-9, edges[-1] + 10e-9])
     refd = np.zeros(t.size)
     for edge in edges:
@@ -364,7 +366,7 @@ def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
     setup = SimpleNamespace(folder=tmp_path, vdd=1.8)
     bench = modelbench.Bench(setup, 27)
     bench.record["reference_path"] = {}
-    block = delays - delays[3]
+    block = delays - delays[loopbench.SETTLING_ALIGN]
     assert modelbench.check_reference_path(bench, setup, block) == pytest.approx(0, abs=1e-15)
     off = block.copy()
     off[12] += 30e-12
