@@ -882,7 +882,8 @@ def loop_figures(setup, timing):
         # its row fails; the count and the settling runs' figures stand
         del figures["transistor_sign_errors"]
         print("transistor_sign_errors withheld: " + "; ".join(pair), file=sys.stderr)
-    for name, edges in (("settling", settling_fb[1:]), ("transistor", transistor_fb)):
+    # the stand-in's FB can rise where its mask lifts, before the pilot's first REF edge
+    for name, edges in (("settling", settling_fb[settling_fb > PILOT_FIRST]), ("transistor", transistor_fb)):
         figures[f"{name}_start_frequency_error_ppm"] = (start_frequency_ratio(edges) - 1) * 1e6
 
     for name in ("settling_pilot", "transistor_pilot", "settling_step", "settling_lead", "transistor_ahead", "transistor_behind"):

@@ -440,7 +440,7 @@ def test_start_frequency_ratio():
         loopbench.start_frequency_ratio(np.array([1e-9]))
 
 
-def loop_figures_with(monkeypatch, ahead_errors, behind_errors):
+def loop_figures_with(monkeypatch, ahead_errors, behind_errors, settling_fb=None):
     records = {"transistor_ahead": transistor_record(ahead_errors), "transistor_behind": transistor_record(behind_errors)}
     centers = records["transistor_ahead"][1]
     # the synthetic records place both runs' REFD alike, so their windows need no offset
@@ -452,7 +452,7 @@ def loop_figures_with(monkeypatch, ahead_errors, behind_errors):
                         lambda setup, t, values, failures: {"lead_lock_error_ps": 5.0, "lead_spe_ps": 2.0})
     fb = np.arange(4) * PERIOD
     start = centers[0] - loopbench.TRANSISTOR_ALIGN * PERIOD
-    timing = {"settling": (5e-9, 1e-9, fb), "transistor": (start, 0.0, fb)}
+    timing = {"settling": (5e-9, 1e-9, fb if settling_fb is None else settling_fb), "transistor": (start, 0.0, fb)}
     return loopbench.loop_figures(SETUP, timing).figures
 
 
@@ -465,3 +465,13 @@ def test_loop_figures_withhold_the_sign_of_a_pair_with_few_judged_cycles(monkeyp
     assert "withheld" in capsys.readouterr().err
     figures = loop_figures_with(monkeypatch, 50e-12 * DECAY, -50e-12 * DECAY)
     assert figures["transistor_sign_errors"] == 0 and figures["transistor_judged_cycles"] == 10
+
+
+def test_loop_figures_start_frequency_of_each_pilot(monkeypatch):
+    # the stand-in's FB rises where its mask lifts, before the pilot's first REF edge
+    settling = np.array([6e-9, 21.25e-9, 21.25e-9 + PERIOD / 1.0005])
+    figures = loop_figures_with(monkeypatch, 50e-12 * DECAY, -50e-12 * DECAY, settling)
+    assert figures["settling_start_frequency_error_ppm"] == pytest.approx(500, abs=0.01)
+    assert figures["transistor_start_frequency_error_ppm"] == pytest.approx(0, abs=1e-6)
+    with pytest.raises(ValueError):
+        loop_figures_with(monkeypatch, 50e-12 * DECAY, -50e-12 * DECAY, settling[:2])
