@@ -25,7 +25,7 @@ conditions. The DTC measures the period from one fall of REF to the next, so the
 the time that leaves exactly one period from the state run's last REF edge to the run's first:
 
 - A run whose first rise comes within 7 ns starts with REF low, from a state at least 3 ns after
-  the fall, where REFD is low and the DTC quiet. The pilots start their reference at 7 ns, and
+  the fall, where REFD is low and the DTC quiet. The settling pilot starts its reference at 7 ns, and
   the settling runs keep their first rise between 2 and 5 ns (the lead run 2 ns later) by starting
   the stand-in divider's count later by whole oscillator cycles, which moves FB by whole clock
   periods and keeps the placement from the pilot.
@@ -33,7 +33,8 @@ the time that leaves exactly one period from the state run's last REF edge to th
   ss_1v71_n40), so the transistor runs' first rise comes about 18 to 19 ns after the start. They
   start with REF high, as a reference that was running before the run, from a state after REFD
   has risen and the PFD has reset. Where that is later than the period allows (REFD's delay plus
-  0.8 ns), the DTC's first period is long by the difference.
+  0.8 ns), the DTC's first period is long by the difference. The transistor pilot starts the same way,
+  so that it shows the DTC's first delays as its pair will have them.
 
 DTC and PFD alone from the state run (scratch decks with the sign-off run's netlist, schematic,
 sign-off start-up file), REF-to-REFD delay of the first seven cycles:

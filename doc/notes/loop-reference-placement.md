@@ -7,16 +7,20 @@ a source held at the VCTRL preset, so the pump stays biased and switching as in 
 the loop does not act and FB falls where the preset puts it.
 
 The REF start is then shifted so that the REFD edge of the alignment cycle lies on that cycle's FB
-edge (cycle 3 for the settling runs, cycle 1 for the transistor runs). The first REFD edge after
-the operating point is not used, because the DTC's first delay differs from its later ones (1.34
-against 0.72 ns at tt_1v80_27). From there the runs add their own offsets:
+edge (cycle 1 for the settling runs, cycle 0 for the transistor runs). Every run starts its DTC
+and PFD from the DTC state run, so the DTC's delay is settled from the first REFD edge on. The
+settling pilot starts its reference at 7 ns, and the settling runs keep the placement by starting
+the stand-in divider's count later by whole oscillator cycles. The transistor pilot starts as its
+pair does, with the reference running and REFD on the divider's first FB edge, and its placement is
+not moved by whole periods (see the note on the pair's centring). From there the runs add their
+own offsets:
 
 | run | REF against the placed start |
 |---|---|
-| settling, step | every edge from cycle 9 on 1 ns earlier, so REFD leads by 1 ns |
+| settling, step | every edge from cycle 5 on 1 ns earlier, so REFD leads by 1 ns |
 | settling, leading FB | 2 ns later from the start, so FB leads by 2 ns |
-| transistor, ahead | 50 ps earlier |
-| transistor, behind | 50 ps later |
+| transistor, ahead | 80 ps earlier |
+| transistor, behind | 80 ps later |
 
 An earlier form placed the reference from a run with CP_EN low, and repeated the placement until
 it stood still, because the PFD's long pulses coupled into VCTRL through the pump's switches while
@@ -25,4 +29,5 @@ and one pilot suffices.
 
 The pilot also shows how close the preset is to lock. At tt_1v80_27 the stand-in oscillator ran
 39 ppm fast in the settling pilot, and FB drifted by about 6.5 ps a cycle in the transistor pilot
-(325 ppm), which the two transistor runs share.
+(325 ppm). The transistor preset is therefore moved by the pilot's own FB period after the aligned
+edge, and the start by the time that edge moves at the corrected frequency.

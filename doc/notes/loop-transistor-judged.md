@@ -1,9 +1,11 @@
 # Judged cycles of the transistor pair
 
-The loop bench's two transistor runs start in lock with REFD 50 ps ahead of and behind the settled
-phase, run ten reference cycles each, and judge the sign of the pump charge only on cycles where
-the two phase errors are 10 ps or more apart. At least six judged cycles are needed for the sign
-figure to stand.
+The loop bench's two transistor runs start in lock with REFD 80 ps ahead of and behind the phase
+that the transistor pilot finds, run ten reference cycles each from their first REFD edge, and
+judge the sign of the pump charge only on cycles where the two phase errors are 10 ps or more
+apart. At least six judged cycles are needed for the sign figure to stand. The runs stood at 50 ps
+either side and were judged from their second REFD edge until the pilot was made to start as its
+pair (see the note on the pair's centring).
 
 ## Seen
 
@@ -36,7 +38,9 @@ cycle even with a linear pump.
 ## Attempts
 1. Judging from the pair's first cycle, where the two runs are 100 ps apart, would add one cycle.
    In a clean-clone run the transistor pilot's first REFD edge then had no FB edge within half a
-   period, so the placement failed, and the pair went back to judging from its second cycle.
+   period, so the placement failed, and the pair went back to judging from its second cycle. The
+   pilot then started its reference at 7 ns, 13 ns before the divider's first FB edge. It now
+   starts with REFD on that edge, and the pair is judged from its first cycle.
 2. A linear pump. The extra charge came from the steering pairs' turn-on gap (see the note on the
    pump's short-pulse charge), and the pump now closes each VOUT switch before it opens the dump
    switch, with a longer PFD reset pulse. Loop bench at tt_1v80_27 while designing (`signoff sim
@@ -54,7 +58,12 @@ ss_1v71_n40 the five judged cycles have the right sign, and so do the charge dif
 ten cycles (read from that run's records with the bench's own functions), but the bench withholds
 the sign figure there.
 
-The row is therefore open at ss_1v71_n40 by 0.8 ps on the sixth cycle. A slower loop would judge
+That left the row open at ss_1v71_n40 by 0.8 ps on the sixth cycle. A slower loop would judge
 more cycles (the model gives seven at 1.5 MHz), but it means a lower ICP, and the shares of the
 static phase error whose charge does not scale with the current grow as ICP falls, while that goal
 is already over its 30 ps.
+
+The pair now starts 80 ps either side and is judged from cycle 0. At ss_1v71_n40 (loop bench,
+`--samples 0`, schematic) the difference ran 161.5, 136.3, 103.1, 71.6, 47.1, 28.8 and 15.4 ps on
+cycles 0 to 6, so seven cycles are judged, the seventh 5.4 ps clear of the band, with no sign
+error and no count error. The peaks of the two runs were 79.8 and 84.4 ps.
