@@ -19,10 +19,10 @@ each a single-thread ngspice process, all in parallel:
 
 | run | blocks as transistors | length |
 |---|---|---|
-| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | 9 cycles, then 2.5 µs after the step |
-| settling, FB leading by 2 ns | the same | 3 cycles and 2.5 µs |
-| transistor, REFD 50 ps ahead | all | 11.6 reference cycles |
-| transistor, REFD 50 ps behind | all | 11.6 reference cycles |
+| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | 5 cycles, then 2.5 µs after the step |
+| settling, FB leading by 2 ns | the same | 1 cycle and 1.3 µs |
+| transistor, REFD 80 ps ahead | all | start, ten reference cycles and the next FB edge |
+| transistor, REFD 80 ps behind | all | the same |
 
 The transistor runs integrate the pump's charge with `chgtol=1e-16` and `trtol=3`. The first
 form used `trtol=1`, which made each transistor run about 41 minutes of CPU at tt_1v80_27 and put
@@ -41,8 +41,8 @@ phase difference (10 ps at 18 µA) gives, so the sign is read with margin at 0.6
 Every run is bounded by its length and step, and saves only the vectors it reads.
 
 Times measured with the other members' runs sharing the machine, so wall times run longer than CPU
-times (loop bench, schematic). The transistor pilot is 60 ns and the transistor runs 251 ns; the
-settling runs are 2.7 µs.
+times (loop bench, schematic). At that time the transistor pilot was 60 ns and the transistor runs
+251 ns, and the settling runs 2.7 µs.
 
 | step | tt_1v80_27 CPU (min) | tt_1v80_27 wall (min) | ss_1v71_n40 CPU (min) | ss_1v71_n40 wall (min) |
 |---|---|---|---|---|
@@ -53,7 +53,37 @@ settling runs are 2.7 µs.
 | settling run, FB leading | 16.2 | 17.3 | not run | |
 | transistor runs, each | about 41 | about 56 | not run | |
 
-The transistor runs set the bench's length: at tt_1v80_27 the whole bench takes about 80 minutes
-of wall time on a shared machine, and about 62 minutes (calibration, transistor pilot, transistor
-runs) on free cores. At ss_1v71_n40 the bench stopped after its pilots (see the note on the DTC
-start), so its run times are those of the calibration and pilots only.
+## Run lengths
+
+Each run is now as long as the figure it gives needs, with the time steps and tolerances kept.
+
+| run | before | now | reason |
+|---|---|---|---|
+| settling pilot | 4.5 cycles | 2.5 cycles | placement on cycle 1, and two FB edges after the first REF edge for the frequency |
+| settling, 1 ns step | 9 cycles and 2.5 µs | 5 cycles and 2.5 µs | the DTC starts settled, so cycles 1 to 4 give the phase before the step |
+| settling, FB leading | 3 cycles and 1.6 µs | 1 cycle and 1.3 µs | lock within 100 ps over the last ten cycles and the settling time |
+| transistor pilot | 60 ns | about 42 ns | starts on the divider's first FB edge and ends 2 ns after the next |
+| transistor runs | 11.6 cycles from the start | 10 cycles from cycle 0 and 2 ns | judged from cycle 0, the next FB edge closes cycle 9 |
+| DTC reference path (model part) | 34 cycles | the step cycle and 25 | the DTC's reference loop settles again within 25 cycles of the step |
+
+The step run's static phase error is read over its last ten cycles and is not settled at a shorter
+length. At ss_1v71_n40 the mean over ten cycles ending 20, 10 and 0 cycles before the end was
+−1.94, 0.02 and 2.71 ps, still rising by about 0.2 ps a cycle, and the model's step has about
+1.6 ps of the filter zero's tail left at 2.5 µs. So the figure reads about 1.5 ps below the settled
+value at that corner, and the 2.5 µs is not cut. The lead run at ss_1v71_n40 settled to 100 ps in
+0.72 µs, and its last ten cycles peak at 52.0 ps at 1.3 µs, against about 30 ps at 1.6 µs.
+
+Loop bench at ss_1v71_n40, `--samples 0`, schematic, with other runs loading the machine to 8 to
+11 runnable processes on 8 cores, so CPU times read long. The earlier times are from the clean-clone
+run on the linear pump at 50 ps either side.
+
+| run | earlier CPU (s) | CPU now (s) | wall now (s) |
+|---|---|---|---|
+| shared calibration | 8 to 12 min of wall | 620 | 462 |
+| settling pilot | | 51 | 51 |
+| transistor pilot | about 10 min of wall | 252 | 254 |
+| settling, 1 ns step | | 1212 | 1225 |
+| settling, FB leading | | 674 | 686 |
+| transistor, ahead | 1550 to 1600 | 1222 | 1235 |
+| transistor, behind | 1550 to 1600 | 1173 | 1188 |
+| whole bench | 57 to 59 min of wall | | 1951 |
