@@ -67,23 +67,24 @@ Each run is now as long as the figure it gives needs, with the time steps and to
 | DTC reference path (model part) | 34 cycles | the step cycle and 25 | the DTC's reference loop settles again within 25 cycles of the step |
 
 The step run's static phase error is read over its last ten cycles and is not settled at a shorter
-length. At ss_1v71_n40 the mean over ten cycles ending 20, 10 and 0 cycles before the end was
-−1.94, 0.02 and 2.71 ps, still rising by about 0.2 ps a cycle, and the model's step has about
-1.6 ps of the filter zero's tail left at 2.5 µs. So the figure reads about 1.5 ps below the settled
-value at that corner, and the 2.5 µs is not cut. The lead run at ss_1v71_n40 settled to 100 ps in
-0.72 µs, and its last ten cycles peak at 52.0 ps at 1.3 µs, against about 30 ps at 1.6 µs.
+length. The mean over ten cycles ending 20, 10 and 0 cycles before the end was −1.94, 0.02 and
+2.71 ps at ss_1v71_n40 and −0.43, 0.69 and 2.02 ps at tt_1v80_27, still rising by 0.1 to 0.2 ps a
+cycle, and the model's step has about 1.6 ps of the filter zero's tail left at 2.5 µs. So the
+figure reads about 1.5 ps below the settled value, and the 2.5 µs is not cut. The lead run settled
+to 100 ps in 0.72 µs at ss_1v71_n40 and 0.74 µs at tt_1v80_27, and its last ten cycles peak at 52.0
+and 45.0 ps at 1.3 µs, against about 30 ps at 1.6 µs.
 
-Loop bench at ss_1v71_n40, `--samples 0`, schematic, with other runs loading the machine to 8 to
-11 runnable processes on 8 cores, so CPU times read long. The earlier times are from the clean-clone
-run on the linear pump at 50 ps either side.
+Loop bench, `--samples 0`, schematic, one corner at a time, with other runs loading the machine to
+8 to 11 runnable processes on 8 cores, so CPU times read long. The earlier times are from the
+clean-clone run on the linear pump at 50 ps either side.
 
-| run | earlier CPU (s) | CPU now (s) | wall now (s) |
+| run | earlier CPU (s) | tt_1v80_27 CPU, wall (s) | ss_1v71_n40 CPU, wall (s) |
 |---|---|---|---|
-| shared calibration | 8 to 12 min of wall | 620 | 462 |
-| settling pilot | | 51 | 51 |
-| transistor pilot | about 10 min of wall | 252 | 254 |
-| settling, 1 ns step | | 1212 | 1225 |
-| settling, FB leading | | 674 | 686 |
-| transistor, ahead | 1550 to 1600 | 1222 | 1235 |
-| transistor, behind | 1550 to 1600 | 1173 | 1188 |
-| whole bench | 57 to 59 min of wall | | 1951 |
+| shared calibration | 8 to 12 min of wall | 460, 324 | 620, 462 |
+| settling pilot | | 42, 42 | 51, 51 |
+| transistor pilot | about 10 min of wall | 202, 202 | 252, 254 |
+| settling, 1 ns step | | 972, 980 | 1212, 1225 |
+| settling, FB leading | | 515, 520 | 674, 686 |
+| transistor, ahead | 1550 to 1600 | 1049, 1056 | 1222, 1235 |
+| transistor, behind | 1550 to 1600 | 1103, 1111 | 1173, 1188 |
+| whole bench | 57 to 59 min of wall | 1637 of wall | 1951 of wall |

@@ -51,9 +51,19 @@ cycle 0 has not yet been reduced by the loop.
 
 ## Results
 
-Loop bench at ss_1v71_n40 (`signoff sim ... loop --samples 0`, schematic). The pilot's FB came
-10.4 ps before its REFD (the lock run's FB edge less the DTC's delay), FB ran 447 ppm fast, and the
-preset correction was −0.157 mV with a start shift of 9.2 ps.
+Loop bench, `signoff sim ... loop --samples 0`, schematic, one corner at a time.
+
+| figure | tt_1v80_27 | ss_1v71_n40 |
+|---|---|---|
+| pilot FB less REFD on cycle 0 (ps) | 37.7 | −10.4 |
+| pilot FB frequency error (ppm) | 937 | 447 |
+| preset correction (mV), start shift (ps) | −0.336, 17.8 | −0.157, 9.2 |
+| ahead and behind on cycle 0 (ps) | 77.9, −82.1 | 79.8, −81.7 |
+| midpoint on cycle 0 (ps) | −2.1 | −1.0 |
+| peak of each run (ps) | 77.9, 82.1 | 79.8, 84.4 |
+| judged cycles, sign errors, count errors | 7, 0, 0 | 7, 0, 0 |
+
+Each cycle at ss_1v71_n40:
 
 | cycle | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -63,9 +73,12 @@ preset correction was −0.157 mV with a start shift of 9.2 ps.
 | midpoint (ps) | −1.0 | −16.3 | −2.5 | 14.5 | 21.0 | 17.4 | 10.0 | 4.4 | 1.7 | 1.4 |
 | charge difference (fC) | 2.70 | 2.27 | 1.74 | 1.20 | 0.81 | 0.48 | 0.27 | 0.09 | −0.04 | −0.12 |
 
-Seven cycles are judged, with no sign error and no count error, and the peaks are 79.8 and
-84.4 ps. The midpoint still moves by up to 21 ps after cycle 0. Its first swing is the DTC's
-delay on cycle 1, 18 ps longer than on cycle 0 after the long first period, and the rest is the
-loop's answer to it. The pair shares that movement, so it leaves the difference and the sign
+At tt_1v80_27 the difference ran 160.0, 132.5, 100.5, 72.1, 49.1, 30.6 and 16.0 ps on cycles 0 to
+6, and the midpoint rose steadily from −2.1 to 20.1 ps over the ten cycles, a start about
+120 ppm off after the correction.
+
+At ss_1v71_n40 the midpoint moves by up to 21 ps after cycle 0. Its first swing is the DTC's
+delay on cycle 1, about 16 ps longer than on cycle 0 after the long first period, and the rest is
+the loop's answer to it. The pair shares that movement, so it leaves the difference and the sign
 alone, but it adds to each run's peak. A DTC whose delay does not depend on the length of its
 first period would remove it.

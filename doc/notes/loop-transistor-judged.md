@@ -66,4 +66,6 @@ is already over its 30 ps.
 The pair now starts 80 ps either side and is judged from cycle 0. At ss_1v71_n40 (loop bench,
 `--samples 0`, schematic) the difference ran 161.5, 136.3, 103.1, 71.6, 47.1, 28.8 and 15.4 ps on
 cycles 0 to 6, so seven cycles are judged, the seventh 5.4 ps clear of the band, with no sign
-error and no count error. The peaks of the two runs were 79.8 and 84.4 ps.
+error and no count error. The peaks of the two runs were 79.8 and 84.4 ps. At tt_1v80_27 (same
+bench) the difference ran 160.0, 132.5, 100.5, 72.1, 49.1, 30.6 and 16.0 ps, again seven judged
+cycles with no sign or count error, and peaks of 77.9 and 82.1 ps.
