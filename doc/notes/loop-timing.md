@@ -74,6 +74,12 @@ figure reads about 1.5 ps below the settled value, and the 2.5 µs is not cut. T
 to 100 ps in 0.72 µs at ss_1v71_n40 and 0.74 µs at tt_1v80_27, and its last ten cycles peak at 52.0
 and 45.0 ps at 1.3 µs, against about 30 ps at 1.6 µs.
 
+The shorter lead-in moved the model's error at tt_1v80_27 from 5.0 to 10.0% (model 0.44 µs against
+0.40 µs on transistors). The model's undershoot there lies on the 100 ps band for several cycles
+and leaves it 0.1 ps late (−100.1 ps 0.42 µs after the step), so one cycle of its settling time
+turns on a fraction of a picosecond. The same model (that run's record) with the step two or four
+cycles later settles in 0.42 µs.
+
 Loop bench, `--samples 0`, schematic, one corner at a time, with other runs loading the machine to
 8 to 11 runnable processes on 8 cores, so CPU times read long. The earlier times are from the
 clean-clone run on the linear pump at 50 ps either side.

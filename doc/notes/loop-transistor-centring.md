@@ -74,8 +74,7 @@ Each cycle at ss_1v71_n40:
 | charge difference (fC) | 2.70 | 2.27 | 1.74 | 1.20 | 0.81 | 0.48 | 0.27 | 0.09 | −0.04 | −0.12 |
 
 At tt_1v80_27 the difference ran 160.0, 132.5, 100.5, 72.1, 49.1, 30.6 and 16.0 ps on cycles 0 to
-6, and the midpoint rose steadily from −2.1 to 20.1 ps over the ten cycles, a start about
-120 ppm off after the correction.
+6, and the midpoint rose steadily from −2.1 to 20.1 ps over the ten cycles, about 2.4 ps a cycle.
 
 At ss_1v71_n40 the midpoint moves by up to 21 ps after cycle 0. Its first swing is the DTC's
 delay on cycle 1, about 16 ps longer than on cycle 0 after the long first period, and the rest is
