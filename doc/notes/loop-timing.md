@@ -75,7 +75,7 @@ to 100 ps in 0.72 µs at ss_1v71_n40 and 0.74 µs at tt_1v80_27, and its last te
 and 45.0 ps at 1.3 µs, against about 30 ps at 1.6 µs.
 
 The shorter lead-in moved the model's error at tt_1v80_27 from 5.0 to 10.0% (model 0.44 µs against
-0.40 µs on transistors). The model's undershoot there lies on the 100 ps band for several cycles
+0.40 µs on transistors), and at ff_1v89_105 from 4.0 to 8.0% (0.54 against 0.50 µs). The model's undershoot there lies on the 100 ps band for several cycles
 and leaves it 0.1 ps late (−100.1 ps 0.42 µs after the step), so one cycle of its settling time
 turns on a fraction of a picosecond. The same model (that run's record) with the step two or four
 cycles later settles in 0.42 µs.
@@ -84,13 +84,13 @@ Loop bench, `--samples 0`, schematic, one corner at a time, with other runs load
 8 to 11 runnable processes on 8 cores, so CPU times read long. The earlier times are from the
 clean-clone run on the linear pump at 50 ps either side.
 
-| run | earlier CPU (s) | tt_1v80_27 CPU, wall (s) | ss_1v71_n40 CPU, wall (s) |
-|---|---|---|---|
-| shared calibration | 8 to 12 min of wall | 460, 324 | 620, 462 |
-| settling pilot | | 42, 42 | 51, 51 |
-| transistor pilot | about 10 min of wall | 202, 202 | 252, 254 |
-| settling, 1 ns step | | 972, 980 | 1212, 1225 |
-| settling, FB leading | | 515, 520 | 674, 686 |
-| transistor, ahead | 1550 to 1600 | 1049, 1056 | 1222, 1235 |
-| transistor, behind | 1550 to 1600 | 1103, 1111 | 1173, 1188 |
-| whole bench | 57 to 59 min of wall | 1637 of wall | 1951 of wall |
+| run | earlier CPU (s) | tt_1v80_27 CPU, wall (s) | ss_1v71_n40 CPU, wall (s) | ff_1v89_105 CPU, wall (s) |
+|---|---|---|---|---|
+| shared calibration | 8 to 12 min of wall | 460, 324 | 620, 462 | 423, 302 |
+| settling pilot | | 42, 42 | 51, 51 | 34, 34 |
+| transistor pilot | about 10 min of wall | 202, 202 | 252, 254 | 188, 188 |
+| settling, 1 ns step | | 972, 980 | 1212, 1225 | 873, 873 |
+| settling, FB leading | | 515, 520 | 674, 686 | 469, 469 |
+| transistor, ahead | 1550 to 1600 | 1049, 1056 | 1222, 1235 | 1018, 1018 |
+| transistor, behind | 1550 to 1600 | 1103, 1111 | 1173, 1188 | 1039, 1039 |
+| whole bench | 57 to 59 min of wall | 1637 of wall | 1951 of wall | 1531 of wall |

@@ -53,15 +53,15 @@ cycle 0 has not yet been reduced by the loop.
 
 Loop bench, `signoff sim ... loop --samples 0`, schematic, one corner at a time.
 
-| figure | tt_1v80_27 | ss_1v71_n40 |
-|---|---|---|
-| pilot FB less REFD on cycle 0 (ps) | 37.7 | −10.4 |
-| pilot FB frequency error (ppm) | 937 | 447 |
-| preset correction (mV), start shift (ps) | −0.336, 17.8 | −0.157, 9.2 |
-| ahead and behind on cycle 0 (ps) | 77.9, −82.1 | 79.8, −81.7 |
-| midpoint on cycle 0 (ps) | −2.1 | −1.0 |
-| peak of each run (ps) | 77.9, 82.1 | 79.8, 84.4 |
-| judged cycles, sign errors, count errors | 7, 0, 0 | 7, 0, 0 |
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+|---|---|---|---|
+| pilot FB less REFD on cycle 0 (ps) | 37.7 | −10.4 | −58.5 |
+| pilot FB frequency error (ppm) | 937 | 447 | 1500 |
+| preset correction (mV), start shift (ps) | −0.336, 17.8 | −0.157, 9.2 | −0.538, 28.4 |
+| ahead and behind on cycle 0 (ps) | 77.9, −82.1 | 79.8, −81.7 | 77.1, −83.0 |
+| midpoint on cycle 0 (ps) | −2.1 | −1.0 | −2.9 |
+| peak of each run (ps) | 77.9, 82.1 | 79.8, 84.4 | 77.1, 83.0 |
+| judged cycles, sign errors, count errors | 7, 0, 0 | 7, 0, 0 | 8, 0, 0 |
 
 Each cycle at ss_1v71_n40:
 

@@ -68,4 +68,5 @@ The pair now starts 80 ps either side and is judged from cycle 0. At ss_1v71_n40
 cycles 0 to 6, so seven cycles are judged, the seventh 5.4 ps clear of the band, with no sign
 error and no count error. The peaks of the two runs were 79.8 and 84.4 ps. At tt_1v80_27 (same
 bench) the difference ran 160.0, 132.5, 100.5, 72.1, 49.1, 30.6 and 16.0 ps, again seven judged
-cycles with no sign or count error, and peaks of 77.9 and 82.1 ps.
+cycles with no sign or count error, and peaks of 77.9 and 82.1 ps. At ff_1v89_105 eight cycles were
+judged with no sign or count error, and the peaks were 77.1 and 83.0 ps.
