@@ -12,8 +12,10 @@ the model's agreement).
 
 Cause: the DTC's reference loop (switched-capacitor sense, error amplifier into the 1 pF gate
 node) starts from its operating point, where nothing is switched and the gate sits far from the
-value that it holds while REF runs. It needs about 25 reference cycles to settle, as the DTC bench
-shows in its first cycles at code 0. A run that claims to start in lock must start with the DTC
+value that it holds while REF runs. It needed about 25 reference cycles to settle, as the DTC bench
+showed in its first cycles at code 0. With the reference loop's start-up preset (see the note on
+the DTC's reference start) it settles to 1 ps in 9 to 15 cycles at code 0 on a scratch start-up
+deck at three corners, so the state run's 24 cycles leave it settled. A run that claims to start in lock must start with the DTC
 settled, as it would be after the sequencer's calibration, which runs the reference for many
 microseconds before the pump is enabled.
 

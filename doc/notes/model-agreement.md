@@ -12,8 +12,8 @@ settling pilot measures at the preset.
 The DTC run holds the DTC at code 0 and its load code, with the bias, the PFD as the load on REFD
 and the top's wire loads. It starts from the DTC state run's values, as the settling run's DTC
 does (see the note on the DTC start in the closed-loop runs), and REF comes as the settling run
-drives it, through 200 Ω with the 1 ns step at the same cycle. It runs 34 cycles at the DTC
-bench's solver settings (trap, trtol 0.1, 200 ps maximum step), which the reference loop needs to
+drives it, through 200 Ω with the 1 ns step at the same cycle. It runs to 25 cycles past the
+step at the DTC bench's solver settings (trap, trtol 0.1, 200 ps maximum step), which the reference loop needs to
 repeat within a picosecond a cycle. Its last ten cycles must stay within 10 ps, because the last
 delay stands for every later cycle.
 
