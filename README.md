@@ -103,7 +103,7 @@ One hand-written subcircuit a file in `spice/`, with the reason for each size be
 | `outbuf` | level restoration from VREG to 1.8 V, drives CLK_OUT and the divider | IN VREG OUT VDD VSS |
 | `divider` | four TSPC 2/3 cells with range extension; FB is high for one CLK period | CLK P0..P3 E FB RESETB VDD VSS |
 | `bias` | beta multiplier with start-up; IBCP, IBLDO and IBDTC are gate lines of 10 µA diodes | BIAS_EN IBCP IBLDO IBDTC VDD VSS |
-| `dtc` | constant-slope discharge from a start voltage set by a 7-bit MIM charge-redistribution DAC; discharge current from a switched-capacitor reference whose two capacitors swap break-before-make and are sampled after the swap settles; clamps hold its reference loop to one operating point | IN OUT D0..D6 L0..L3 IBDTC VDD VSS |
+| `dtc` | constant-slope discharge from a start voltage set by a 7-bit MIM charge-redistribution DAC; discharge current from a switched-capacitor reference whose two capacitors swap break-before-make and are sampled after the swap settles; clamps hold its reference loop to one operating point, and a preset from IBDTC starts it near its running value | IN OUT D0..D6 L0..L3 IBDTC VDD VSS |
 
 Calibration select {S1, S0} is 00 for VCAL mid, 01 for low and 10 for high. A set band bit
 connects its bank, so a higher band code is a slower band. The divider gives
@@ -122,8 +122,10 @@ calibration picks at the corner. Each noise source reaches the output phase thro
 transfer: the ring's free-running phase noise (from its impulse sensitivity function and `.noise`
 at the cycle's bias points, `regstrobe/ringnoise.py`), the regulator's output noise through KVCO,
 pump and bias current noise through the filter, and the filter resistor. Random jitter is
-integrated from 10 kHz to 25 MHz at N = 16. It is always a model estimate from device noise, and
-it leaves out the reference, the DTC, the divider and the PFD. An event-driven part runs the same
+integrated from 10 kHz to 25 MHz at N = 16. It is always a model estimate from device noise. The
+DTC's ramp and threshold, the PFD's edges and the divider's FB edge enter as edge-time noise from
+`.noise` at each switching point (`regstrobe/pathnoise.py`), through N times the closed loop. It
+leaves out the reference and the DTC's reference loop. An event-driven part runs the same
 loop cycle by cycle and gives the settling of a 1 ns phase step, read with the same definition as
 the transistor runs (`measure.settling_time`, to 100 ps).
 
@@ -146,7 +148,8 @@ list before the run.
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
 | `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; extra charge over ICP at four phase errors; enable time; 30 mismatch samples at typical |
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
-| `dtc` | ngspice deck, post script | range, smallest step, best-fit INL, code-127 edge, odd and even delays at code 127, supply sensitivity, operating point of the reference loop (fails outside the rails) |
+| `dtc` | ngspice deck, post script | the code sweep, five mismatch samples a corner: range, smallest step, best-fit INL, operating point of the reference loop (fails outside the rails) |
+| `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, code-127 edge, odd and even delays, supply sensitivity settled and immediate |
 | `model` | command | the model's bandwidth, phase margin and random jitter over N = 11 to 16, regulator noise |
 | `loop` | command | the shared calibration, the model's phase step, then the two settling runs and the two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
 
@@ -154,6 +157,9 @@ list before the run.
 |---|---|---|
 | `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
 | `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
+| `dtc_oddeven` | `dtc_hold.oddeven_ps` | 3 ps |
+| `dtc_edge127` | `dtc_hold.edge127_ns` | 7 ns |
+| `dtc_start` | `dtc_hold.settle_cycles` | 22 cycles |
 | `pump_linearity` | `pump.extra_charge_ps` | 5 ps |
 | `pump_enable` | `pump.enable_ns` | 5 ns |
 | `regulator_noise` | `model.regulator_noise_nv` | 10 nV/√Hz |
@@ -165,18 +171,23 @@ single-thread ngspice processes, each bounded by its length and time step:
 
 | run | blocks as transistors | start | figures |
 |---|---|---|---|
-| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after nine cycles, 2.5 µs after the step | lock error, static phase error, settling to 100 ps, largest excursion |
-| settling, FB leading | the same | FB 2 ns ahead of REFD, 1.6 µs | lock error |
-| transistor, REFD 50 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count and sign of each of ten cycles |
-| transistor, REFD 50 ps behind | all | the same | the same, power, reference spur |
+| settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after five cycles, 2.5 µs after the step | lock error, static phase error, settling to 100 ps, largest excursion |
+| settling, FB leading | the same | FB 2 ns ahead of REFD, one cycle and 1.3 µs | lock error |
+| transistor, REFD 80 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count, sign and peak error of each of ten cycles |
+| transistor, REFD 80 ps behind | all | the same | the same, power, reference spur |
 
 Every run starts its DTC and PFD from a state run of the DTC with its bias, the PFD and the wire
 loads on REFD (24 reference cycles from the operating point, FB a copy of REFD), taken so that the
 DTC sees one reference period from its last edge in the state run to the run's first. The DTC's
-reference loop needs about 25 cycles to settle from its operating point, and a run that started it
-there measured that settling rather than the loop. The settling runs' first reference edge is moved
+reference loop starts from a preset and settles to 1 ps in 9 to 15 cycles from its operating point
+at code 0, and a run that started it there would measure that settling rather than the loop. The settling runs' first reference edge is moved
 into the first quarter of a period by starting the stand-in divider's count later; the transistor
 divider's first FB comes about 19 ns after its reset, so the transistor runs start with REF high.
+
+The transistor pilot starts exactly as its pair does, with the reference already running, and
+places REFD's first edge on the divider's first FB edge, corrected by its own FB period. The pair
+then starts 80 ps either side of that placement and is judged from its first cycle. Either run
+peaking past 100 ps fails the bench, because such a run did not start in lock.
 
 The settling runs use stand-ins for the ring, output buffer and divider (`behavioural/oscillator.spice`),
 fitted to the corner's own ring runs and checked against them for FB's period, width and edge and
