@@ -347,3 +347,110 @@ Review of the revised plan
      - minor
      - The case starts with FB leading by 2 ns.
      - Loop bench second settling run starts with FB leading REFD by 2 ns.
+
+Review of the repairs
+---------------------
+
+Held when the repairs and the model landed, from a clean-clone ``.ci/run``, the pump, PFD and DTC
+netlists, the loop bench, the crossings record and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Two clean-clone runs of ``.ci/run`` took 96 and 86 minutes of CI's 120, with the loop
+       benches starting 20 to 26 minutes in behind the DTC's 15 sampled runs, each of which also
+       ran the held code and the supply steps that no sampled row reads.
+     - serious
+     - The locked rows start with the closed loop. The DTC's sweep alone carries the samples, and
+       the held code moves to the nominal ``dtc_hold`` bench. The DTC's reference loop starts
+       from a preset. Every loop run is cut to the length its figure needs. Every run prints its
+       processor time, and ``doc/ledger.py`` tables it.
+     - CLEANCLONE_R16
+   * - R17
+     - At 50 ps either side the transistor pair's difference decayed below the 10 ps band on the
+       sixth cycle, so only five cycles were judged at ss_1v71_n40.
+     - serious
+     - The pilot starts as its pair does, the placement is not folded, and the pair starts 80 ps
+       either side of the placement and is judged from cycle 0. Each run's peak error is printed
+       and fails the bench above 100 ps.
+     - CLEANCLONE_R17
+   * - R18
+     - The steering switches and their drive chains carried about 8.4 ps of the pump's 9.23 ps
+       sigma, and the static phase error goal was 31.9 ps against 30.
+     - serious
+     - Steering pairs at about twice their gate area, with equal areas on both sides, drive
+       stages twice as wide and XMIU3N retuned. Four times the area was tried in 22 recorded
+       sizings on the pump bench and broke the linearity row or the share at some corner.
+     - CLEANCLONE_R18
+   * - R19
+     - At ff 1.89 V −40 °C the slowest band reached only 570 MHz at that point's VCAL low, and at
+       ss 1.71 V 105 °C the supply TIE read 30.94 ps.
+     - serious
+     - Band units of 71 fF with 10 µm switches. The ring bench prints the ripple case's VREG,
+       ripple and KVCO/f, which showed 8.6 ps pp of the 30.94 ps to be the ripple run's start,
+       so the bench runs the lock point once without ripple from the same start and takes its
+       edges from the ripple run's.
+     - Ring bench at every crossing (``doc/crossings.md``, schematic, nominal): cover from
+       506.84 MHz and overlap 63.84% at ff 1.89 V −40 °C, supply TIE 21.21 ps at ss 1.71 V
+       105 °C. CLEANCLONE_R19
+   * - m18
+     - The DTC's DAC bits were single capacitor instances scaled by ``m``.
+     - minor
+     - One instance per unit in the DAC. The capacitor model that the runs load scales its
+       mismatch by ``mult`` and has no ``mf``, so the ring's banks carry ``mult`` equal to ``m``.
+     - CLEANCLONE_M18
+   * - m19
+     - The random jitter estimate left out the DTC, the PFD and the divider.
+     - minor
+     - Edge-time noise from ``.noise`` at each switching point, through N times the closed loop.
+     - CLEANCLONE_M19
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - The first levers would not bring CI to 60 minutes, and later parts add 15 to 25.
+     - serious
+     - A CPU ledger of every bench and every run cut to its figure's length.
+     - CLEANCLONE_P6
+   * - P7
+     - The ring bench can't be split, because four locked rows read it.
+     - minor
+     - The ring bench stays whole.
+     - Ring bench unchanged in its rows.
+   * - P8
+     - A bench that no row reads never runs.
+     - serious
+     - ``dtc_hold`` carries the rows ``dtc_oddeven`` (3 ps), ``dtc_edge127`` (7 ns) and
+       ``dtc_start`` (22 cycles), and the operating-point check stays on the sampled sweep.
+     - CLEANCLONE_P8
+   * - P9
+     - A start 100 ps away is not a start in lock, and the pair's midpoint sat 18 to 36 ps below
+       the settled phase.
+     - serious
+     - The pilot starts as its pair, the pair starts 80 ps either side of the placement, and each
+       run's peak error is printed and failed above 100 ps.
+     - CLEANCLONE_P9
+   * - P10
+     - The supply row's miss was not where the first fix looked.
+     - serious
+     - The ripple case's VREG, VREG ripple and KVCO/f are printed, and the repair follows them.
+     - Ring bench at ss 1.71 V 105 °C (crossings run, schematic): VREG 0.883 V with 0.300 mV pp
+       of ripple (42.5 dB), KVCO/f 2.79 per volt, 13.8 ps pp of TIE at OSC from the ripple, about
+       10.9 ps pp from the output buffer and 8.6 ps pp of the run's start.
