@@ -70,6 +70,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata dtc.dat v(vdd) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdtc.gate) v(xdtc.src_a) v(xdtc.src_b)
 * processor time for the sign-off ledger
-rusage time netloadtime
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

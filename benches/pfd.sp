@@ -158,6 +158,6 @@ echo "idd_ua = $&idd_ua"
 echo "wrong_sign_count = $&wrong"
 echo "phase_ok_far_count = $&far_ok"
 * processor time for the sign-off ledger
-rusage time netloadtime
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

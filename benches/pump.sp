@@ -225,6 +225,6 @@ end
 echo "input_lead_ps = $&lead_ps"
 echo "vcalm_v = $&vcalm_v"
 * processor time for the sign-off ledger
-rusage time netloadtime
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end

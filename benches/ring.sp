@@ -353,6 +353,6 @@ wrdata ring_ripple.txt v(clk_out) v(osc) v(vreg) v(vctrl)
 setplot $reference
 wrdata ring_reference.txt v(clk_out) v(osc)
 * processor time for the sign-off ledger
-rusage time netloadtime
+shell sh $ROOT/benches/deck_cpu.sh
 .endc
 .end
