@@ -239,11 +239,13 @@ def bias_deck(vdd, dtc_load):
     loop settles to: the ramp swept with the run switch on, and the gate swept with the sense node
     and a sense capacitor held at the middle of their swing."""
     middle = 2 * vdd / 3
+    # alive held high: with the reference running the start-up preset is off, and in a dc solution
+    # it would tie the gate to the sense node
     body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias",
             f"xtrip hi trip_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
-            "vtriprun xtrip.run 0 {vdd}",
+            "vtriprun xtrip.run 0 {vdd}", "vtripalive xtrip.alive 0 {vdd}",
             f"xgate hi gate_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
-            "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", f"vgateramp xgate.ramp 0 {vdd / 2:.6f}",
+            "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", "vgatealive xgate.alive 0 {vdd}", f"vgateramp xgate.ramp 0 {vdd / 2:.6f}",
             f"vsense xgate.sense 0 {middle:.6f}", f"vsc xgate.sc1 0 {middle:.6f} ac 1"]
     control = ["op", "let reference = v(xgate.vref)", "print reference",
                f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
@@ -300,7 +302,7 @@ def points(vdd, pump_code, dtc_load, trip_v, gate_v):
     # the ramp at the threshold, the run switch on and the output not yet fired
     ramp = Point("xramp", "dtc", vdd)
     ramp.body += _instance("dtc", ramp.name, pump_code, dtc_load, True)
-    ramp.force({"run": "hi", "fire": "lo", "fire_b": "lo", "gate": gate_v})
+    ramp.force({"run": "hi", "fire": "lo", "fire_b": "lo", "gate": gate_v, "alive": "hi"})
     ramp.hold("ramp", "xramp.ramp", trip_v)
     ramp.hold("vcap", "xramp.vcap", "hi", sensed=False)
     ramp.measure("ramp", "ramp")
@@ -308,13 +310,13 @@ def points(vdd, pump_code, dtc_load, trip_v, gate_v):
     # the threshold inverter with its input at its own trip
     comp = Point("xcomp", "dtc", vdd)
     comp.body += _instance("dtc", comp.name, pump_code, dtc_load, False)
-    comp.force({"run": "hi"})
+    comp.force({"run": "hi", "alive": "hi"})
     comp.hold("comp", "xcomp.ramp", trip_v, sensed=False)
     comp.measure("comp", "threshold", "voltage", "xcomp.fire")
 
     logic = Point("xdtclogic", "dtc", vdd)
     logic.body += _instance("dtc", logic.name, pump_code, dtc_load, False)
-    logic.force({"in_b": "lo", "OUT": "lo", "fire": "hi"})
+    logic.force({"in_b": "lo", "OUT": "lo", "fire": "hi", "alive": "hi"})
     found += [ramp, comp, logic]
     shared = {point.name: point for point in found}
     for _, name, node, instance in DTC_POINTS:
