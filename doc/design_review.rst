@@ -372,7 +372,7 @@ netlists, the loop bench, the crossings record and the pending list.
        the held code moves to the nominal ``dtc_hold`` bench. The DTC's reference loop starts
        from a preset. Every loop run is cut to the length its figure needs. Every run prints its
        processor time, and ``doc/ledger.py`` tables it.
-     - CLEANCLONE_R16
+     - Clean-clone run of commit 815311a: 82 minutes for the whole ``.ci/run`` on 8 cores (spec check 67, planted faults 14), against 96 and 86 before. The loop benches took 93 to 100 minutes of CPU each, of which the two transistor runs 44 to 46. The ledger is in the README, and the time stays open as ``ci_time``.
    * - R17
      - At 50 ps either side the transistor pair's difference decayed below the 10 ps band on the
        sixth cycle, so only five cycles were judged at ss_1v71_n40.
@@ -380,7 +380,7 @@ netlists, the loop bench, the crossings record and the pending list.
      - The pilot starts as its pair does, the placement is not folded, and the pair starts 80 ps
        either side of the placement and is judged from cycle 0. Each run's peak error is printed
        and fails the bench above 100 ps.
-     - CLEANCLONE_R17
+     - Loop bench in the clean-clone run (schematic): 7, 7 and 8 judged cycles and 0 sign and count errors at tt, ss and ff (rows ``transistor_sign``, ``transistor_count``, ``transistor_judged``). First cycles +77.8/−82.4, +79.8/−81.3 and +77.1/−83.2 ps, peaks at most 84.5 ps.
    * - R18
      - The steering switches and their drive chains carried about 8.4 ps of the pump's 9.23 ps
        sigma, and the static phase error goal was 31.9 ps against 30.
@@ -388,7 +388,7 @@ netlists, the loop bench, the crossings record and the pending list.
      - Steering pairs at about twice their gate area, with equal areas on both sides, drive
        stages twice as wide and XMIU3N retuned. Four times the area was tried in 22 recorded
        sizings on the pump bench and broke the linearity row or the share at some corner.
-     - CLEANCLONE_R18
+     - Pump bench in the clean-clone run (schematic): sigma 7.37 ps over 30 samples at tt (9.23 before), extra charge 1.77, 1.54 and 3.23 ps and enable 0.27, 0.36 and 0.23 ns at tt, ss and ff. Goal 5.69 + 3 × 7.37 = 27.8 ps (met). 30 samples at ss outside CI: 13.43 ps. Open item ``pump_sigma`` against the 4.2 ps budget.
    * - R19
      - At ff 1.89 V −40 °C the slowest band reached only 570 MHz at that point's VCAL low, and at
        ss 1.71 V 105 °C the supply TIE read 30.94 ps.
@@ -399,18 +399,18 @@ netlists, the loop bench, the crossings record and the pending list.
        edges from the ripple run's.
      - Ring bench at every crossing (``doc/crossings.md``, schematic, nominal): cover from
        506.84 MHz and overlap 63.84% at ff 1.89 V −40 °C, supply TIE 21.21 ps at ss 1.71 V
-       105 °C. CLEANCLONE_R19
+       105 °C. Ring bench at the CI corners in the clean-clone run: cover 317.6 to 2002 MHz, overlap at least 63.0%, TIE 17.30, 22.37 and 17.53 ps.
    * - m18
      - The DTC's DAC bits were single capacitor instances scaled by ``m``.
      - minor
      - One instance per unit in the DAC. The capacitor model that the runs load scales its
        mismatch by ``mult`` and has no ``mf``, so the ring's banks carry ``mult`` equal to ``m``.
-     - CLEANCLONE_M18
+     - DTC bench over five samples at each CI corner in the clean-clone run (schematic): range 2.10 to 2.45 ns, smallest step 11.0 ps, INL at most 0.84 LSB. The DAC runs that showed the model's ``mult`` are in the note on the DAC's units.
    * - m19
      - The random jitter estimate left out the DTC, the PFD and the divider.
      - minor
      - Edge-time noise from ``.noise`` at each switching point, through N times the closed loop.
-     - CLEANCLONE_M19
+     - Model bench runs after the clean-clone run (schematic, model estimate): DTC, PFD and divider terms 1.62, 0.07 and 0.06 ps at ss and 2.11, 0.09 and 0.06 ps at ff, random jitter 5.18 and 6.21 ps. The DTC's reference loop is bounded by hand (open item ``rj_dtc_reference_loop``).
 
 Second review of the plan
 -------------------------
@@ -428,7 +428,7 @@ Second review of the plan
      - The first levers would not bring CI to 60 minutes, and later parts add 15 to 25.
      - serious
      - A CPU ledger of every bench and every run cut to its figure's length.
-     - CLEANCLONE_P6
+     - The ledger from the clean-clone run (README): 288 CPU minutes in the three loop benches and, with the deck runs' processor time taken from their runs alone, about 540 in all, so 8 cores need at least about 67 minutes; open item ``ci_time``.
    * - P7
      - The ring bench can't be split, because four locked rows read it.
      - minor
@@ -439,14 +439,14 @@ Second review of the plan
      - serious
      - ``dtc_hold`` carries the rows ``dtc_oddeven`` (3 ps), ``dtc_edge127`` (7 ns) and
        ``dtc_start`` (22 cycles), and the operating-point check stays on the sampled sweep.
-     - CLEANCLONE_P8
+     - ``dtc_hold`` bench in the clean-clone run: odd and even difference 0.19, 0.11 and 0.10 ps, edge 3.65, 3.81 and 3.63 ns, start-up 12, 20 and 19 cycles at tt, ss and ff.
    * - P9
      - A start 100 ps away is not a start in lock, and the pair's midpoint sat 18 to 36 ps below
        the settled phase.
      - serious
      - The pilot starts as its pair, the pair starts 80 ps either side of the placement, and each
        run's peak error is printed and failed above 100 ps.
-     - CLEANCLONE_P9
+     - Loop bench in the clean-clone run: midpoints −2.3, −0.7 and −3.0 ps on cycle 0, peaks 77.1 to 84.5 ps.
    * - P10
      - The supply row's miss was not where the first fix looked.
      - serious
