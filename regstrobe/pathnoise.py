@@ -240,13 +240,15 @@ def bias_deck(vdd, dtc_load):
     and a sense capacitor held at the middle of their swing."""
     middle = 2 * vdd / 3
     # alive held high: with the reference running the start-up preset is off, and in a dc solution
-    # it would tie the gate to the sense node
+    # it would tie the gate to the sense node; the leak gives the preset's idle nets a dc level,
+    # without which every sweep point at tt_1v80_27 needed gmin stepping
     body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias",
             f"xtrip hi trip_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
             "vtriprun xtrip.run 0 {vdd}", "vtripalive xtrip.alive 0 {vdd}",
             f"xgate hi gate_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
             "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", "vgatealive xgate.alive 0 {vdd}", f"vgateramp xgate.ramp 0 {vdd / 2:.6f}",
-            f"vsense xgate.sense 0 {middle:.6f}", f"vsc xgate.sc1 0 {middle:.6f} ac 1"]
+            f"vsense xgate.sense 0 {middle:.6f}", f"vsc xgate.sc1 0 {middle:.6f} ac 1",
+            f".options rshunt={LEAK_OHMS:g}"]
     control = ["op", "let reference = v(xgate.vref)", "print reference",
                f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
                f"let sense_cap = abs(imag(i(vsc))) / (2 * pi * {CAPACITANCE_HZ:g})", "print sense_cap",

@@ -244,22 +244,48 @@ records that the model and loop benches write in their run folders.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME (the clean-clone run) took 96 minutes on 8 cores: 86
-minutes in the sign-off run's spec check and 9 in the planted faults, against the 60 aimed at. The
-wall time of each bench in that run, with the machine shared by every bench at once:
+`.ci/run` of commit 815311a on a clean clone with an empty HOME (the clean-clone run) took 82
+minutes on 8 cores: 67 minutes in the sign-off run's spec check and 14 in the planted faults, against
+96 and 86 before and the 60 aimed at. The loop benches now start first and took 42 to 44 minutes of
+wall time each, against 57 to 59.
 
-| bench | runs | wall time of one run (minutes) |
+The ledger below is made by `doc/ledger.py` (`make ledger`) from that run's folder. The loop and
+model benches count their own processor time and that of every simulation they waited for. In that
+run the deck benches printed only ngspice's own analysis time, which is wall-clock, and the DTC's
+samples at tt_1v80_27 ran beside the three loop benches' twelve processes, so their up to 2569 s of wall
+held much less processor time (9.0 to 9.4 minutes each, read from the process table 40 minutes
+into their runs, a few minutes before they ended). Every deck now
+prints its processor time as `deck_cpu_s` (`benches/deck_cpu.sh`), which the ledger prefers.
+
+| part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |
+|---|---|---|---|---|---|---|
+| spec | dtc | 15 | 494 to 2569 | 303.2 | 40.8 | ngspice wall time |
+| spec | loop | 3 | 5596 to 6009 | 287.6 | 38.7 | processor time |
+| faults band_bank | ring | 3 | 805 to 827 | 40.8 | 5.5 | ngspice wall time |
+| spec | ring | 3 | 644 to 661 | 32.6 | 4.4 | ngspice wall time |
+| spec | pump | 33 | 45 to 165 | 32.1 | 4.3 | ngspice wall time |
+| faults pump_trim_mirror | model | 3 | 303 to 342 | 15.9 | 2.1 | processor time |
+| spec | model | 3 | 258 to 311 | 14.0 | 1.9 | processor time |
+| spec | dtc_hold | 3 | 183 to 212 | 10.1 | 1.4 | ngspice wall time |
+| spec | pfd | 3 | 114 to 135 | 6.1 | 0.8 | ngspice wall time |
+
+A DTC sweep run alone takes 347 to 467 s of processor time (dtc bench, nominal, three corners), so
+the fifteen samples hold about 105 of the ledger's 303 minutes, and the whole run about 540
+processor minutes. Eight cores then need at least about 67 minutes, so the 60 aimed at is out of
+reach with the present runs, and the run stays inside 90.
+
+Each loop bench at tt_1v80_27 spent its processor time as follows (loop bench, clean-clone run):
+
+| step | CPU (s) | wall (s) |
 |---|---|---|
-| `ring` | one a corner | 8 to 9 |
-| `model` | one a corner | 6 |
-| `dtc` | five samples at each of three corners | 10 to 18, and 31 and 38 for two samples at ff_1v89_105 while three loop benches ran beside them |
-| `pump` | 30 samples at tt_1v80_27 and one at each other corner | 1 to 10 a run, the longest while the loop benches ran |
-| `pfd` | one a corner | about 4 |
-| `loop` | one a corner | 57 to 59: calibration 8 to 12, transistor pilot 10, then the four parallel runs about 40 (the transistor runs 1550 to 1600 s of CPU each) |
+| shared calibration | 518 | 374 |
+| settling and transistor pilots, in parallel | 60, 222 | 67, 247 |
+| settling run, 1 ns step | 1242 | 1836 |
+| settling run, FB leading | 690 | 1138 |
+| transistor runs, ahead and behind | 1310, 1304 | 1904, 1899 |
 
-The loop benches start 19 to 22 minutes into the run, once the ring, model and first DTC runs have
-freed their cores, and end last.
-
-The loop bench's four runs go as parallel single-thread ngspice processes, each bounded by its
-length and time step. The transistor runs integrate the pump's charge with `chgtol=1e-16` and
-`trtol=3`, and are the longest single runs.
+The four runs go as parallel single-thread ngspice processes, each bounded by its length and time
+step, so the loop bench counts as one run of `signoff run` while it holds four cores. The transistor
+runs integrate the pump's charge with `chgtol=1e-16` and `trtol=3`, and are the longest single runs.
+The step run is not shortened, because its static phase error is still moving at its end (see the
+note on the loop's timing).
