@@ -99,9 +99,10 @@ size gives an overlap of −76 to −60% (band_overlap). The pump trim-mirror fa
 to be judged against in that run, because the model bench stopped without it too; its patch applies
 to the present pump.
 
-The plots in `doc/plots/` are made by `doc/plots.py` from the model and loop records of the
-clean-clone run of commit 7a7921e, on the 57 fF ring and the earlier pump, and were not redrawn
-from this run.
+The plots in `doc/plots/` are made by `doc/plots.py`: the tuning curves of every band at three
+corners and the phase noise by source at ff_1v89_105 (the corner of the largest random jitter) from
+the model runs' records, and the phase step at ff_1v89_105, model against the settling run, from
+the clean-clone run's loop record.
 
 ## Blocks
 
