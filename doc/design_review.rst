@@ -410,7 +410,7 @@ netlists, the loop bench, the crossings record and the pending list.
      - The random jitter estimate left out the DTC, the PFD and the divider.
      - minor
      - Edge-time noise from ``.noise`` at each switching point, through N times the closed loop.
-     - Model bench runs after the clean-clone run (schematic, model estimate): DTC, PFD and divider terms 1.62, 0.07 and 0.06 ps at ss and 2.11, 0.09 and 0.06 ps at ff, random jitter 5.18 and 6.21 ps. The DTC's reference loop is bounded by hand (open item ``rj_dtc_reference_loop``).
+     - Model bench runs after the clean-clone run (schematic, model estimate): DTC, PFD and divider terms 1.76, 0.08 and 0.05 ps at tt, 1.64, 0.07 and 0.06 ps at ss and 2.10, 0.09 and 0.06 ps at ff, random jitter 5.57, 5.18 and 6.21 ps. The DTC's reference loop is bounded by hand (open item ``rj_dtc_reference_loop``).
 
 Second review of the plan
 -------------------------

@@ -44,8 +44,8 @@ runs.
 | TIE of the same run without ripple (ps pp) | 5.36 | 2.58 | 8.75 | | ring bench, clean-clone run |
 | bandwidth over N = 11 to 16, least and greatest (MHz) | 1.84, 1.90 | 1.91, 2.03 | 1.79, 1.89 | 1.4 to 2.8 | model runs |
 | least phase margin (°) | 61.6 | 61.1 | 60.0 | 55 | model runs |
-| random jitter, model estimate (ps rms) | TT_RJ | 5.18 | 6.21 | 15 | model runs |
-| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | TT_REG | 5.56 | 7.69 | 10 | model runs |
+| random jitter, model estimate (ps rms) | 5.57 | 5.18 | 6.21 | 15 | model runs |
+| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model runs |
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, clean-clone run |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, clean-clone run |
 | ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, clean-clone run |
@@ -83,8 +83,9 @@ moves by 0.1 to 0.2 ps a cycle at its end, so it reads about 1.5 ps short of its
 (see the note on the loop's timing); the goal with that added is about 29.3 ps.
 
 The random jitter estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor, DTC,
-PFD, divider) is 0.74, 2.10, 2.43, 0.81, 3.55, 1.62, 0.07 and 0.06 ps at ss_1v71_n40 and 1.31,
-3.30, 1.78, 0.98, 4.16, 2.11, 0.09 and 0.06 ps at ff_1v89_105 (model runs). TT_SOURCES It leaves
+PFD, divider) is 0.96, 2.61, 2.03, 0.88, 3.92, 1.76, 0.08 and 0.05 ps at tt_1v80_27, 0.74, 2.10,
+2.43, 0.81, 3.55, 1.64, 0.07 and 0.06 ps at ss_1v71_n40 and 1.31, 3.30, 1.78, 0.98, 4.16, 2.10,
+0.09 and 0.06 ps at ff_1v89_105 (model runs). It leaves
 out the reference and the DTC's reference loop, whose hold capacitor alone gives an estimated
 0.6 ps an edge.
 

@@ -95,6 +95,16 @@ band below a few MHz. A lower code's ramp is shorter and gives less, since the w
 with the square root of the ramp's length and the flicker part with the length itself. The logic
 edges of the PFD and the divider add less than 0.1 ps at the output.
 
+The table comes from the DTC before its start-up preset. With the preset, and its dc run held as the
+note on the preset in the reference path's dc run describes, the model runs after the clean-clone
+run of commit 815311a (`signoff sim ... model --corner CORNER`, schematic) give:
+
+| figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+|---|---|---|---|
+| rj_dtc_ps, rj_pfd_ps, rj_divider_ps | 1.76, 0.077, 0.053 | 1.64, 0.069, 0.056 | 2.10, 0.093, 0.064 |
+| rj_ps | 5.57 | 5.18 | 6.21 |
+| bench CPU (s) | 481 | 444 | 489 |
+
 Two things stopped earlier runs of this measurement. At ff_1v89_105 junction leakage reverses the
 sense current at the bottom of the gate sweep, so its magnitude fell before it rose and the sweep
 was refused. The sweep now keeps the current's sign. With the PFD that loads FB left free, its input
