@@ -97,8 +97,9 @@ run's own TIE is printed beside it. At ss 1.71 V 105 °C it reads 21.2 ps (cross
 
 The band-bank fault is caught in the clean-clone run: the largest band bank drawn at the next one's
 size gives an overlap of −76 to −60% (band_overlap). The pump trim-mirror fault had no clean figure
-to be judged against in that run, because the model bench stopped without it too; its patch applies
-to the present pump.
+to be judged against in that run, because the model bench stopped without it too. With the mended
+model bench, a model run at tt_1v80_27 on a copy with the patch applied gives a least bandwidth of
+0.99 MHz, so bandwidth_low fails there.
 
 The plots in `doc/plots/` are made by `doc/plots.py`: the tuning curves of every band at three
 corners and the phase noise by source at ff_1v89_105 (the corner of the largest random jitter) from
