@@ -241,6 +241,7 @@ configuration in `signoff/`. CI calls `make test` from `.ci/run`.
 | `make model CORNER=...` | the loop bench at one corner, printing the model's and the transistors' settling times and the model error |
 | `make crossings` | each block's bench at the crossings (`benches/crossings.toml`) and the ring's temperature swap, outside CI; results in `doc/crossings.md` |
 | `make test` | unit tests, then `signoff run` |
+| `make ledger` | the processor time of every run of the last `signoff run`, by bench (`doc/ledger.py`); `.ci/run` prints it after the tests |
 
 `doc/plots.py` draws the tuning curves, the phase noise by source and the phase step from the JSON
 records that the model and loop benches write in their run folders.
