@@ -261,17 +261,18 @@ held much less processor time (9.0 to 9.4 minutes each, read from the process ta
 into their runs, a few minutes before they ended). Every deck now
 prints its processor time as `deck_cpu_s` (`benches/deck_cpu.sh`), which the ledger prefers.
 
-| part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |
+| part | bench | runs | CPU of one run (s) | CPU (min) | share (%) | measured as |
 |---|---|---|---|---|---|---|
 | spec | dtc | 15 | 494 to 2569 | 303.2 | 40.8 | ngspice wall time |
 | spec | loop | 3 | 5596 to 6009 | 287.6 | 38.7 | processor time |
-| faults band_bank | ring | 3 | 805 to 827 | 40.8 | 5.5 | ngspice wall time |
+| faults band_bank run | ring | 3 | 805 to 827 | 40.8 | 5.5 | ngspice wall time |
 | spec | ring | 3 | 644 to 661 | 32.6 | 4.4 | ngspice wall time |
 | spec | pump | 33 | 45 to 165 | 32.1 | 4.3 | ngspice wall time |
-| faults pump_trim_mirror | model | 3 | 303 to 342 | 15.9 | 2.1 | processor time |
+| faults pump_trim_mirror run | model | 3 | 303 to 342 | 15.9 | 2.1 | processor time |
 | spec | model | 3 | 258 to 311 | 14.0 | 1.9 | processor time |
 | spec | dtc_hold | 3 | 183 to 212 | 10.1 | 1.4 | ngspice wall time |
 | spec | pfd | 3 | 114 to 135 | 6.1 | 0.8 | ngspice wall time |
+| all | | 69 | | 742.4 | 100 | |
 
 A DTC sweep run alone takes 347 to 467 s of processor time (dtc bench, nominal, three corners), so
 the fifteen samples hold about 105 of the ledger's 303 minutes, and the whole run about 540
