@@ -74,7 +74,7 @@ def table(groups):
     total = sum(seconds for runs in groups.values() for _, seconds, _ in runs)
     if total <= 0:
         raise ValueError("the runs hold no processor time")
-    lines = ["| part | bench | runs | CPU of one run (s) | CPU (min) | share (%) | measured as |",
+    lines = ["| part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |",
              "|---|---|---|---|---|---|---|"]
     for (section, bench), runs in sorted(groups.items(), key=lambda item: -sum(s for _, s, _ in item[1])):
         seconds = [s for _, s, _ in runs]

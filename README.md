@@ -261,7 +261,7 @@ held much less processor time (9.0 to 9.4 minutes each, read from the process ta
 into their runs, a few minutes before they ended). Every deck now
 prints its processor time as `deck_cpu_s` (`benches/deck_cpu.sh`), which the ledger prefers.
 
-| part | bench | runs | CPU of one run (s) | CPU (min) | share (%) | measured as |
+| part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |
 |---|---|---|---|---|---|---|
 | spec | dtc | 15 | 494 to 2569 | 303.2 | 40.8 | ngspice wall time |
 | spec | loop | 3 | 5596 to 6009 | 287.6 | 38.7 | processor time |
