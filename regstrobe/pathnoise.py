@@ -197,11 +197,16 @@ def _bits(value, width):
     return " ".join("hi" if (value >> index) & 1 else "0" for index in range(width))
 
 
-def _input_held(load, node):
-    """The loading PFD's input stage held at its level before the edge. With its input at mid-rail
-    the PFD behind it has no single dc state, and at ff_1v89_105 every analysis's operating point
-    then fell back on a transient of a minute or more."""
-    return [f"v{load}in {load}.{node} 0 {{vdd}}"]
+def _detector_load(instance, net, wire, refd):
+    """The PFD that a REFD or FB edge drives, with the wire on that net. Its input stage is held
+    at its level before the edge: with its input at mid-rail the PFD behind it has no single dc
+    state, and at ff_1v89_105 every analysis's operating point then fell back on a transient of a
+    minute or more."""
+    inputs, stage = (f"{net} 0", "u_in") if refd else (f"0 {net}", "d_in")
+    load = f"{instance}p"
+    return [f"c{instance}w {net} 0 {wire:.3g}",
+            f"{load} {inputs} {instance}_pu {instance}_pub {instance}_pd {instance}_pdb {instance}_pok vdd 0 pfd",
+            f"v{load}in {load}.{stage} 0 {{vdd}}"]
 
 
 def _instance(block, instance, pump_code, dtc_load, loaded):
@@ -210,9 +215,7 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
     if block == "dtc":
         lines = [f"{instance} hi {instance}_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc"]
         if loaded:
-            lines += [f"c{instance}w {instance}_out 0 {WIRE_REFD:.3g}",
-                      f"{instance}p {instance}_out 0 {instance}_pu {instance}_pub {instance}_pd {instance}_pdb "
-                      f"{instance}_pok vdd 0 pfd", *_input_held(f"{instance}p", "u_in")]
+            lines += _detector_load(instance, f"{instance}_out", WIRE_REFD, refd=True)
         return lines
     if block == "pfd":
         lines = [f"{instance} hi hi {instance}_up {instance}_upb {instance}_dn {instance}_dnb {instance}_ok vdd 0 pfd"]
@@ -227,9 +230,7 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
     if block == "divider":
         lines = [f"{instance} hi 0 0 0 0 hi {instance}_fb hi vdd 0 divider"]
         if loaded:
-            lines += [f"c{instance}w {instance}_fb 0 {WIRE_FB:.3g}",
-                      f"{instance}p 0 {instance}_fb {instance}_pu {instance}_pub {instance}_pd {instance}_pdb "
-                      f"{instance}_pok vdd 0 pfd", *_input_held(f"{instance}p", "d_in")]
+            lines += _detector_load(instance, f"{instance}_fb", WIRE_FB, refd=False)
         return lines
     raise ValueError(f"unknown block {block}")
 
