@@ -89,14 +89,21 @@ def ripple_tie(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS):
     start = t[-1] - periods / ripple_hz
     if start < t[0]:
         raise ValueError(f"record of {t[-1] - t[0]:g} s is shorter than {periods} ripple periods")
-    inside = t >= start
-    level = (np.max(v[inside]) + np.min(v[inside])) / 2
-    edges = crossings(t[inside], v[inside], level, "rise")
+    edges, _ = _window_edges(t, v, start)
     if edges.size < 3 * periods:
         raise ValueError(f"only {edges.size} rising edges in the ripple window")
 
     tie, trend = _detrend(edges, edges - edges[0], ripple_hz)
     return edges, tie, trend
+
+
+def _window_edges(t, v, start, level=None):
+    """Rising edges from start on, at level or else at the middle of the swing there; returns
+    (edges, level)."""
+    inside = t >= start
+    if level is None:
+        level = (np.max(v[inside]) + np.min(v[inside])) / 2
+    return crossings(t[inside], v[inside], level, "rise"), level
 
 
 def _detrend(edges, times, ripple_hz):
@@ -143,11 +150,8 @@ def paired_edges(t, v, t_quiet, v_quiet, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PER
     if abs(t[-1] - t_quiet[-1]) > 1e-3 / ripple_hz:
         raise ValueError("the runs with and without ripple do not end together")
 
-    inside = t >= start
-    level = (np.max(v[inside]) + np.min(v[inside])) / 2
-    edges = crossings(t[inside], v[inside], level, "rise")
-    quiet_inside = t_quiet >= start
-    quiet = crossings(t_quiet[quiet_inside], v_quiet[quiet_inside], level, "rise")
+    edges, level = _window_edges(t, v, start)
+    quiet, _ = _window_edges(t_quiet, v_quiet, start, level)
     if edges.size < 3 * periods or quiet.size < 3 * periods:
         raise ValueError(f"only {edges.size} and {quiet.size} rising edges in the ripple window")
 
