@@ -80,7 +80,12 @@ sides and the drive stages twice as wide; four times the area broke the linearit
 share at some corner in every sizing tried (see the note on the steering switch area). The sigma
 at tt fell from 9.23 to 7.37 ps and the goal is 27.8 ps. The step run's static phase error still
 moves by 0.1 to 0.2 ps a cycle at its end, so it reads about 1.5 ps short of its settled value
-(see the note on the loop's timing); the goal with that added is about 29.3 ps.
+(see the note on the loop's timing); the goal with that added is about 29.3 ps. Read cycle by cycle,
+the runs show two things that no row judges. The two transistor runs drift together by about 20
+to 30 ps over their ten cycles at tt_1v80_27 and ff_1v89_105, so they start near but not exactly at
+the settled state. In the settling runs at ff_1v89_105 REFD's period alternates by about 16 ps
+between odd and even cycles, which the DTC's own bench at code 127 does not show (0.10 ps). Both
+stand in `signoff/pending`.
 
 The random jitter estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor, DTC,
 PFD, divider) is 0.96, 2.61, 2.03, 0.88, 3.92, 1.76, 0.08 and 0.05 ps at tt_1v80_27, 0.74, 2.10,
