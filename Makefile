@@ -4,7 +4,7 @@ CONFIG = signoff/regstrobe.toml
 PYTHON ?= python3
 BLOCK_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
 
-.PHONY: all setup gmid benches loop test unit signoff ledger model crossings dtc-layout bringup datasheet clean
+.PHONY: all setup gmid benches loop test unit signoff ledger model corners crossings dtc-layout bringup datasheet clean
 
 all: test
 
@@ -38,6 +38,13 @@ test: setup unit
 # the loop bench fits the model and runs its phase step beside the transistors
 model: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E "settle_us|model_error_pct|bandwidth|phase_margin"
+
+# the logic bench's plant parameters, from a model bench run at each corner
+corners:
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --out build/corners/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/model/$(corner)/model.json)
 
 dtc-layout bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
