@@ -129,6 +129,7 @@ async def end_band(dut, end):
         loop = await Loop.start(dut, p)
         loop.plant.scale = band_scale(p, 16, end)
         released = loop.reset(1)
+        await loop.run(2)
         loop.write(CTRL, EN | AUTO_CAL)
         verdict.figures["scale"] = loop.plant.scale
         if await lock_and_settle(loop, verdict, released):
@@ -143,6 +144,7 @@ async def outside_every_band(dut):
         # band 0 at VCAL high a tenth short of the N = 16 target
         loop.plant.scale = 0.9 * 16 * p.f_ref_hz / p.band_frequency_hz[0][2]
         released = loop.reset(1)
+        await loop.run(2)
         loop.write(CTRL, EN | AUTO_CAL)
         first = loop.cycle
         failed = await loop.run_until(lambda sample: sample.cal_fail, CALIBRATION_LIMIT)
@@ -168,6 +170,7 @@ async def forced_fb(dut, ratio):
         loop = await Loop.start(dut, parameters(TYPICAL))
         loop.plant.force_ratio = ratio
         loop.reset(1)
+        await loop.run(2)
         loop.write(CTRL, EN | AUTO_CAL)
         trim = await loop.run_until(lambda sample: sample.cal_s0 or sample.cal_s1 or sample.cal_fail, CALIBRATION_LIMIT)
         verdict.expect(trim is not None, "band search did not end")
@@ -181,7 +184,7 @@ async def forced_fb(dut, ratio):
         verdict.expect(all(abs(count - expected) <= 1.5 for count in counts),
                        f"counts {counts} against {expected:.1f} expected")
         end = 15 if ratio > 1 else 0
-        steps = [8, 12, 14, 15] if ratio > 1 else [8, 4, 2, 1, 0]
+        steps = [8, 12, 14, 15] if ratio > 1 else [8, 4, 2, 1]
         verdict.expect(bands == steps, f"bands {bands} in search, {steps} expected")
         verdict.expect(trim is not None and trim.band == end, f"search ended at band {trim.band if trim else None}, {end} expected")
 
@@ -316,5 +319,6 @@ async def reset_in_calibration(dut):
             verdict.expect(not wrong, f"outputs off their reset values in reset: {wrong}")
             verdict.expect(held.rdata == 0, f"COUNT reads {held.rdata} in reset")
             released = loop.reset(1)
+            await loop.run(2)
             loop.write(CTRL, EN | AUTO_CAL)
             await lock_and_settle(loop, verdict, released)

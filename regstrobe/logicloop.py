@@ -165,6 +165,8 @@ async def start_loop(dut, parameters, n=16, control=EN | AUTO_CAL):
     release time in ps."""
     loop = await Loop.start(dut, parameters)
     released = loop.reset(1)
+    # the logic leaves reset on the second REF edge after the release, and a write before it is lost
+    await loop.run(2)
     if n != 16:
         loop.write(DIV, n)
     loop.write(CTRL, control)

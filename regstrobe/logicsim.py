@@ -12,7 +12,8 @@ class LogicSimulationError(RuntimeError):
 
 
 def sources(folder=None):
-    found = sorted(Path(folder or ROOT / "rtl").glob("*.sv"))
+    # packages ahead of the modules that import them
+    found = sorted(Path(folder or ROOT / "rtl").glob("*.sv"), key=lambda path: ("package" not in path.read_text(), path.name))
     if not any(path.stem == TOP for path in found):
         raise FileNotFoundError(f"no {TOP}.sv in {folder or ROOT / 'rtl'}")
     return found
