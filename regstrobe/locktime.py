@@ -9,7 +9,7 @@ DIVIDES = (11, 16)
 def lock_times(values, folder):
     """Reset release to LOCK at N = 11 and 16, in seconds, with the logic's Verilator build in the
     loop around the plant of these parameters; a run that does not lock within 40 us raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     plant = folder / "plant.json"
     plant.write_text(json.dumps(values, indent=1))
@@ -27,3 +27,8 @@ def lock_times(values, folder):
     if sorted(times) != list(DIVIDES):
         raise RuntimeError(f"lock time: results for N = {sorted(times)}, {list(DIVIDES)} expected")
     return times
+
+
+def figures(times):
+    """The model bench's lock-time figures: the worse of the two N and each one, in us."""
+    return {"lock_time_us": max(times.values()) * 1e6, **{f"lock_time_n{n}_us": times[n] * 1e6 for n in DIVIDES}}

@@ -1,4 +1,3 @@
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -40,8 +39,11 @@ def run(simulator, module, test_dir, environment, testcase=None):
     """Run one cocotb module; returns [(test name, passed, message)] from its results file."""
     test_dir = Path(test_dir)
     test_dir.mkdir(parents=True, exist_ok=True)
-    environment = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-                   "COCOTB_RANDOM_SEED": "1", **environment}
+    # the runner hands this process's own path to the simulator's Python, where a relative entry
+    # would name the test folder
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"COCOTB_RANDOM_SEED": "1", **environment}
     log = test_dir / f"{module.rsplit('.', 1)[-1]}.log"
     try:
         results = simulator.test(test_module=module, hdl_toplevel=TOP, test_dir=test_dir, extra_env=environment,

@@ -10,9 +10,10 @@ import numpy as np
 from scipy import optimize
 
 import model
+from model import corners as plant
 from model import noise as loopnoise
 
-from . import calibration, measure, ngspice, pathnoise, waves
+from . import calibration, locktime, measure, ngspice, pathnoise, waves
 
 F_REF = calibration.F_REF
 DIVIDES = range(11, 17)
@@ -695,6 +696,7 @@ def run_model(setup, temperature, record_name="model.json"):
         edge_figures(bench, edges, figures)
         ring = ring_noise(setup, picked[16]["band"], picked[16]["vreg"])
         noise_figures(bench, p16, delays, pump_noise, regulator_noise, ring, edges)
+        bench.report(locktime.figures(locktime.lock_times(plant.plant_values(bench.record), bench.folder / "locktime")))
     finally:
         bench.report({"model_bench_seconds": time.monotonic() - bench.started})
         write_record(bench, record_name)
