@@ -85,6 +85,8 @@ module sequencer (
   logic [7:0] result_count;
   logic       count_near;
   logic [3:0] trial;
+  logic       fast_enough;
+  logic [3:0] kept;
   logic       calibrating;
 
   trim_law law (
@@ -101,6 +103,8 @@ module sequencer (
   assign count_near = count_ok && count_value >= SEARCH_TARGET - 8'd1
                    && count_value <= SEARCH_TARGET + 8'd1;
   assign trial = code | (4'b0001 << bit_index);
+  assign fast_enough = result_ok && count_value >= SEARCH_TARGET;
+  assign kept = fast_enough ? trial : code;
   assign calibrating = state == SEARCH || state == TRIM || state == CLOSED || state == FAILED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -169,15 +173,14 @@ module sequencer (
           end else if (result) begin
             counting <= 1'b0;
             timer <= '0;
-            if (result_ok && count_value >= SEARCH_TARGET) code <= trial;
+            code <= kept;
             if (bit_index == 2'd0) begin
               state <= TRIM;
               stage <= VCAL_LOW;
-              band_calibrated <= result_ok && count_value >= SEARCH_TARGET ? trial : code;
+              band_calibrated <= kept;
             end else begin
               bit_index <= bit_index - 2'd1;
-              band_calibrated <= (result_ok && count_value >= SEARCH_TARGET ? trial : code)
-                               | (4'b0001 << (bit_index - 2'd1));
+              band_calibrated <= kept | (4'b0001 << (bit_index - 2'd1));
             end
           end
         end
