@@ -178,3 +178,11 @@ def test_table_limits_are_those_of_the_law():
     step = calibration.VCAL_RATIOS[-1] - calibration.VCAL_RATIOS[0]
     for limit in limits:
         assert calibration.trim_code(math.sqrt(limit) / step) != calibration.trim_code(math.sqrt(limit + 1) / step)
+
+
+def test_band_search_fault_applies():
+    patch = ROOT / "tests" / "faults" / "band_search.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    result = subprocess.run([tool("patch"), "-p1", "--dry-run", "-i", str(patch)], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode == 0 and "rtl/sequencer.sv" in result.stdout, result.stdout + result.stderr
