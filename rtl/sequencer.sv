@@ -40,14 +40,13 @@ module sequencer (
 );
 
   // waits in REF cycles of 20 ns
-  // bias: the bias bench starts every line within 5% in 72 ns at ss_1v71_n40, so 160 ns
+  // bias: the bias bench starts every line within 5% in 74 ns or less at the three corners
   localparam int BIAS_WAIT = 8;
   // regulator: VCTRL reaches VCAL mid from 0 V in 316 ns at ss_1v71_n40 and the regulator
-  // follows it within 1 mV about 140 ns after a load step, so 500 ns; SETTLE follows before the
-  // first count
+  // follows within 1 mV 140 ns after a load step; the first count waits SETTLE more
   localparam int REGULATOR_WAIT = 25;
   // band change: the bank gates switch in about 1 ns and the regulator takes up the ring's new
-  // current within 1 mV in 139 ns at ss_1v71_n40, so 160 ns
+  // current within 1 mV in 139 ns at ss_1v71_n40
   localparam int SETTLE = 8;
   // VCAL change: the calibration switch settles within 0.3 us after every select change
   localparam int SETTLE_CAL = 15;

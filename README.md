@@ -132,6 +132,93 @@ Calibration select {S1, S0} is 00 for VCAL mid, 01 for low and 10 for high. A se
 connects its bank, so a higher band code is a slower band. The divider gives
 N = 8 + 4·P2 + 2·P1 + P0 with E low and N = 16 with E high and P3..P0 low.
 
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `regstrobe_logic` at
+the top. It runs on two clocks. The REF domain holds the registers, the sequencer, the band search,
+the trim law and the lock detector. FB edges can't be counted by REF flops, so the frequency
+counter and the reference watch are clocked by FB. Every FB flop has an asynchronous reset, because
+FB is absent during reset, and every signal that crosses between the domains passes two flops of
+the receiving clock. rst_n is asserted asynchronously and released on the second edge of each
+domain's own clock, so a write in the first two REF cycles after rst_n rises is lost.
+
+| address | register | bits | reset | access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 EN, 1 AUTO_CAL, 2 RECAL (reads 0), 3 MANUAL | 0x02 | R/W, RECAL self-clearing |
+| 1 | DIV | 4:0 N, 11 to 16 | 16 | R/W, other values refused and N kept |
+| 2 | DTC | 6:0 CODE | 0 | R/W |
+| 3 | DTC_LOAD | 3:0 LOAD | 8 | R/W |
+| 4 | BAND | 3:0 BAND | 0 | R/W, reads the band in use |
+| 5 | ICP | 4:0 TRIM, 5 RANGE | 0 | R/W, reads the code in use |
+| 6 | STATUS | 0 LOCK, 1 LOL, 2 LOR, 3 CAL_DONE, 4 CAL_FAIL, 5 BUSY | 0 | R, LOL and LOR sticky and cleared by writing 1 |
+| 7 | COUNT | 7:0 last frequency count, 0 for a lost count | 0 | R |
+
+Setting EN starts the sequence. The bias is enabled first, then the regulator, the divider and the
+calibration switch at VCAL mid with band 0, so the ring starts at its fastest. Band search then
+tries each bit from B3 down, counts FB edges over 32 REF cycles and keeps the bit when the count is
+32 or more. At the chosen band the trim counts over 64 cycles at VCAL low, high and mid, and the
+trim law of `regstrobe/calibration.py` turns the three counts into TRIM and RANGE. The law is
+computed from its discriminant D = (cH − cL)² − 8 (cH − 2 cM + cL)(cM − 64) against a table of
+limits, `rtl/trim_table.sv`, which `rtl/trim_table.py` generates from the calibration model, so no
+divider or square root is built. CAL_FAIL is raised, and the sequencer parks with the pump off and
+VCTRL held at VCAL mid, unless cL ≤ 64 ≤ cH, cL < cM < cH and D ≥ 0. Otherwise CAL_DONE is set and
+the loop closes: CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
+
+| wait | REF cycles | time (ns) | long enough because |
+|---|---|---|---|
+| BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
+| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic), and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic); the first count waits SETTLE more |
+| SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
+| SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
+
+The regulator's own start from LDO_EN has not been simulated, so REGULATOR_WAIT rests on the
+filter's settling and the regulator's step response alone.
+
+A count takes its window plus about seven cycles for the handshake, so calibration ends 9.6 µs
+after EN and LOCK can assert 1.6 µs later, after two count windows. From rst_n rising, with EN
+written on the third REF edge, that is 11.3 µs, and the loop's own acquisition runs within those
+last two windows. This budget was read from a scratch Icarus run with an ideal oscillator that
+reaches its target as the loop closes, not from the loop model.
+
+LOCK asserts after 32 consecutive REF cycles with PHASE_OK high and two consecutive count windows
+of 32 to within one of 32. The windows run back to back while the loop is closed. While LOCK is
+high, 16 consecutive cycles of PHASE_OK low, a count outside 31 to 33 or a lost count clear LOCK
+and set LOL, and LOCK can assert again. A DTC jump from code 0 to 127 or back moves REFD by under
+a fifth of a REF period, which moves a count by one at most, so only a recovery that holds PHASE_OK
+low for 16 cycles could set LOL.
+
+With MANUAL set, band and trim come from the BAND and ICP registers and the loop closes straight
+after the regulator wait. AUTO_CAL and MANUAL both clear give the same. The mode is read when the
+regulator wait ends and at every restart. RECAL, a write of a new N while EN is set, and the return
+of a lost reference restart calibration from band search with the bias and regulator left on.
+Clearing EN turns everything off and clears LOCK, CAL_DONE and CAL_FAIL.
+
+The frequency counter's window is a REF flop held high for 32 or 64 cycles. Two FB flops
+synchronise it, the FB counter counts every FB edge that sees it high, and at its fall the count is
+held and a done flag toggles. Two REF flops bring the toggle back and the held count is read. A
+count that has not returned 16 REF cycles after the window is lost. A new window opens only when
+the previous one has been acknowledged, because a count left in an FB counter that stopped would
+otherwise run on into the next window.
+
+The reference watch samples a two-bit Gray count of REF cycles in the FB domain and counts FB
+edges since it last changed. Each bit changes only every second REF cycle, so an FB as slow as
+about 17 MHz still sees it move, whereas a single bit toggling every cycle is aliased by FB near
+25 MHz (see the note on the reference watch). After 16 FB edges with no change a lost flag is
+set, which clears LOCK, sets LOR and holds CP_EN low directly, because the REF flops stop with
+their clock. In a scratch Icarus run of the watch alone it was set 92, 361 and 926 ns after REF stopped with
+FB at 182, 50 and 20 MHz. An outage shorter than that is not seen, and it can add up to about 18
+edges to a count. The watch
+is armed from band search on, so the ring's start never reads as a loss. When REF returns, the
+REF domain sees the flag, sets LOR and restarts calibration, and clears the flag through the
+watch's asynchronous reset, which needs no FB edge because the ring may have stopped.
+
+| check | command | figure |
+|---|---|---|
+| lint | `verilator --lint-only -Wall` | no warning |
+| synthesis | Yosys `read_slang`, `synth -top regstrobe_logic` | no latch |
+| trim law | the RTL's law in Icarus against `calibration.predicted_lock` and `trim_code` | every count triple with cL 40 to 64 and cH up to 100, and a coarse grid to 255 |
+| reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | output bits X or Z with rst_n low, REF running and FB low |
+
 ## Model
 
 `model/` is a phase-domain model in NumPy and SciPy. Its open loop is
