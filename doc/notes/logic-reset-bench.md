@@ -16,6 +16,5 @@ flag stayed X, and LOR is the OR of that flag and its sticky register.
 
 The bench leaves rst_n unknown and drives it low at 1 ns, as a power-up reset does, so every flop
 sees the edge. The reset test then reads no unknown output. The RTL is unchanged, because the
-silicon's reset acts on the level. A bench on a two-state simulator such as Verilator does not
-show the X, and one that starts with rst_n low from its declaration does not reset the FB flops
-until FB runs.
+silicon's reset acts on the level. A two-state simulator such as Verilator can't show the X, so
+the reset test stays on Icarus.
