@@ -186,3 +186,4 @@ def test_band_search_fault_applies():
     result = subprocess.run([tool("patch"), "-p1", "--dry-run", "-i", str(patch)], capture_output=True,
                             text=True, cwd=ROOT)
     assert result.returncode == 0 and "rtl/sequencer.sv" in result.stdout, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
