@@ -51,7 +51,7 @@ def render():
         "",
         f"  localparam int D_WIDTH = {D_WIDTH};",
         "",
-        "  // {fail, range, trim}; D = 0 gives the largest current",
+        "  // {fail, range, trim}, with the largest current at D = 0",
         f"  function automatic logic [6:0] trim_lookup(input logic signed [D_WIDTH-1:0] d);",
         "    if (d < 0) return {1'b1, 1'b0, 5'd0};",
     ]

@@ -5,7 +5,7 @@ package trim_table;
 
   localparam int D_WIDTH = 24;
 
-  // {fail, range, trim}; D = 0 gives the largest current
+  // {fail, range, trim}, with the largest current at D = 0
   function automatic logic [6:0] trim_lookup(input logic signed [D_WIDTH-1:0] d);
     if (d < 0) return {1'b1, 1'b0, 5'd0};
     if (d <= 24'sd645) return {1'b0, 1'b0, 5'd31};

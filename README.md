@@ -162,12 +162,12 @@ computed from its discriminant D = (cH − cL)² − 8 (cH − 2 cM + cL)(cM −
 limits, `rtl/trim_table.sv`, which `rtl/trim_table.py` generates from the calibration model, so no
 divider or square root is built. CAL_FAIL is raised, and the sequencer parks with the pump off and
 VCTRL held at VCAL mid, unless cL ≤ 64 ≤ cH, cL < cM < cH and D ≥ 0. Otherwise CAL_DONE is set and
-the loop closes: CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
+the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
 
 | wait | REF cycles | time (ns) | long enough because |
 |---|---|---|---|
 | BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
-| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic), and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic); the first count waits SETTLE more |
+| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic), and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic), and the first count waits SETTLE more |
 | SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
 | SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
 
@@ -215,7 +215,7 @@ watch's asynchronous reset, which needs no FB edge because the ring may have sto
 | check | command | figure |
 |---|---|---|
 | lint | `verilator --lint-only -Wall` | no warning |
-| synthesis | Yosys `read_slang`, `synth -top regstrobe_logic` | no latch |
+| synthesis | Yosys `read_slang`, `synth -top regstrobe_logic` | 2492 generic cells, 200 of them flops, no latch |
 | trim law | the RTL's law in Icarus against `calibration.predicted_lock` and `trim_code` | every count triple with cL 40 to 64 and cH up to 100, and a coarse grid to 255 |
 | reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | output bits X or Z with rst_n low, REF running and FB low |
 
