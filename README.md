@@ -138,8 +138,9 @@ The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `reg
 the top. It runs on two clocks. The REF domain holds the registers, the sequencer, the band search,
 the trim law and the lock detector. FB edges can't be counted by REF flops, so the frequency
 counter and the reference watch are clocked by FB. Every FB flop has an asynchronous reset, because
-FB is absent during reset, and every signal that crosses between the domains passes two flops of
-the receiving clock. rst_n is asserted asynchronously and released on the second edge of each
+FB is absent during reset. Every level that crosses between the domains passes two flops of the
+receiving clock. The held count is read only after its handshake has crossed, and the watch's
+clear acts as a reset (both below). rst_n is asserted asynchronously and released on the second edge of each
 domain's own clock, so a write in the first two REF cycles after rst_n rises is lost.
 
 | address | register | bits | reset | access |
@@ -167,7 +168,7 @@ the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
 | wait | REF cycles | time (ns) | long enough because |
 |---|---|---|---|
 | BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
-| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic), and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic), and the first count waits SETTLE more |
+| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic) and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic). The first count waits SETTLE more |
 | SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
 | SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
 
@@ -176,8 +177,8 @@ filter's settling and the regulator's step response alone.
 
 A count takes its window plus about seven cycles for the handshake, so calibration ends 9.6 µs
 after EN and LOCK can assert 1.6 µs later, after two count windows. From rst_n rising, with EN
-written on the third REF edge, that is 11.3 µs, and the loop's own acquisition runs within those
-last two windows. This budget was read from a scratch Icarus run with an ideal oscillator that
+written on the third REF edge, that is 11.3 µs. The loop's own acquisition adds to this unless it
+fits in those last two windows. This budget was read from a scratch Icarus run with an ideal oscillator that
 reaches its target as the loop closes, not from the loop model.
 
 LOCK asserts after 32 consecutive REF cycles with PHASE_OK high and two consecutive count windows
@@ -198,26 +199,32 @@ synchronise it, the FB counter counts every FB edge that sees it high, and at it
 held and a done flag toggles. Two REF flops bring the toggle back and the held count is read. A
 count that has not returned 16 REF cycles after the window is lost. A new window opens only when
 the previous one has been acknowledged, because a count left in an FB counter that stopped would
-otherwise run on into the next window.
+otherwise run on into the next window. A request that finds no acknowledgement within 16 cycles
+is a lost count, and no window is opened.
 
 The reference watch samples a two-bit Gray count of REF cycles in the FB domain and counts FB
 edges since it last changed. Each bit changes only every second REF cycle, so an FB as slow as
 about 17 MHz still sees it move, whereas a single bit toggling every cycle is aliased by FB near
 25 MHz (see the note on the reference watch). After 16 FB edges with no change a lost flag is
 set, which clears LOCK, sets LOR and holds CP_EN low directly, because the REF flops stop with
-their clock. In a scratch Icarus run of the watch alone it was set 92, 361 and 926 ns after REF stopped with
-FB at 182, 50 and 20 MHz. An outage shorter than that is not seen, and it can add up to about 18
-edges to a count. The watch
-is armed from band search on, so the ring's start never reads as a loss. When REF returns, the
-REF domain sees the flag, sets LOR and restarts calibration, and clears the flag through the
-watch's asynchronous reset, which needs no FB edge because the ring may have stopped.
+their clock. In a scratch Icarus run of the watch alone it was set 92, 361 and 926 ns after REF
+stopped with FB at 182, 50 and 20 MHz. An outage shorter than that is not seen, and it can add up
+to about 18 edges to a count. The watch is armed from band search on, so the ring's start never
+reads as a loss. When REF returns, the REF domain sees the flag, sets LOR and restarts
+calibration, and clears the flag through the watch's asynchronous reset, which needs no FB edge
+because the ring may have stopped.
 
-| check | command | figure |
+Every check below runs with the unit tests (`make unit`) and fails when its tool is missing.
+
+| check | tool | result |
 |---|---|---|
-| lint | `verilator --lint-only -Wall` | no warning |
-| synthesis | Yosys `read_slang`, `synth -top regstrobe_logic` | 2492 generic cells, 200 of them flops, no latch |
-| trim law | the RTL's law in Icarus against `calibration.predicted_lock` and `trim_code` | every count triple with cL 40 to 64 and cH up to 100, and a coarse grid to 255 |
-| reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | output bits X or Z with rst_n low, REF running and FB low |
+| lint | `verilator --lint-only -Wall` (Verilator 5.046) | no warning |
+| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2492 generic cells, 200 of them flops, no latch |
+| trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on all 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255) |
+| reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | no output bit X or Z of 46, with rst_n low, REF running and FB low |
+
+Where D is exactly zero the model's slope is zero up to rounding, and it returns either trim 31 or
+a refusal. The RTL takes trim 31 with RANGE low there, the largest current, in the 15 such triples.
 
 ## Model
 
