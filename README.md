@@ -220,7 +220,7 @@ Every check below runs with the unit tests (`make unit`) and fails when its tool
 |---|---|---|
 | lint | `verilator --lint-only -Wall` (Verilator 5.046) | no warning |
 | synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2492 generic cells, 200 of them flops, no latch |
-| trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on all 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255) |
+| trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on 28,529 of 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255), the rest having D = 0 |
 | reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | no output bit X or Z of 46, with rst_n low, REF running and FB low |
 
 Where D is exactly zero the model's slope is zero up to rounding, and it returns either trim 31 or
