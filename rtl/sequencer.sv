@@ -40,14 +40,13 @@ module sequencer (
 );
 
   // waits in REF cycles of 20 ns
-  // bias: the bias bench starts every line within 5% in 72 ns at ss_1v71_n40, so 160 ns
+  // bias: the bias bench starts every line within 5% in 74 ns or less at the three corners
   localparam int BIAS_WAIT = 8;
   // regulator: VCTRL reaches VCAL mid from 0 V in 316 ns at ss_1v71_n40 and the regulator
-  // follows it within 1 mV about 140 ns after a load step, so 500 ns; SETTLE follows before the
-  // first count
+  // follows within 1 mV 140 ns after a load step; the first count waits SETTLE more
   localparam int REGULATOR_WAIT = 25;
   // band change: the bank gates switch in about 1 ns and the regulator takes up the ring's new
-  // current within 1 mV in 139 ns at ss_1v71_n40, so 160 ns
+  // current within 1 mV in 139 ns at ss_1v71_n40
   localparam int SETTLE = 8;
   // VCAL change: the calibration switch settles within 0.3 us after every select change
   localparam int SETTLE_CAL = 15;
@@ -85,6 +84,8 @@ module sequencer (
   logic [7:0] result_count;
   logic       count_near;
   logic [3:0] trial;
+  logic       fast_enough;
+  logic [3:0] kept;
   logic       calibrating;
 
   trim_law law (
@@ -101,6 +102,8 @@ module sequencer (
   assign count_near = count_ok && count_value >= SEARCH_TARGET - 8'd1
                    && count_value <= SEARCH_TARGET + 8'd1;
   assign trial = code | (4'b0001 << bit_index);
+  assign fast_enough = result_ok && count_value >= SEARCH_TARGET;
+  assign kept = fast_enough ? trial : code;
   assign calibrating = state == SEARCH || state == TRIM || state == CLOSED || state == FAILED;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -169,15 +172,14 @@ module sequencer (
           end else if (result) begin
             counting <= 1'b0;
             timer <= '0;
-            if (result_ok && count_value >= SEARCH_TARGET) code <= trial;
+            code <= kept;
             if (bit_index == 2'd0) begin
               state <= TRIM;
               stage <= VCAL_LOW;
-              band_calibrated <= result_ok && count_value >= SEARCH_TARGET ? trial : code;
+              band_calibrated <= kept;
             end else begin
               bit_index <= bit_index - 2'd1;
-              band_calibrated <= (result_ok && count_value >= SEARCH_TARGET ? trial : code)
-                               | (4'b0001 << (bit_index - 2'd1));
+              band_calibrated <= kept | (4'b0001 << (bit_index - 2'd1));
             end
           end
         end
