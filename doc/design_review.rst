@@ -43,13 +43,18 @@ Serious findings
      - serious
      - FB-domain counter with a synchronised window and a toggle handshake, FB as a second clock
        in the flow.
-     - Not yet built (logic bench cases at 0.7 and 1.3 times the target, flow timing).
+     - Logic bench cases ``forced_fb`` (the plant's ring held at 0.7 and 1.3 times the target):
+       COUNT reads 22 and 23, and 42, and the search steps through bands 8, 4, 2, 1 to band 0
+       and 8, 12, 14, 15 to band 15 (logic bench, RTL in Verilator around the model's plant at tt_1v80_27). Flow timing of the FB domain not yet built.
    * - R4
      - LOCK and STATUS in the REF domain stay high through a reference outage, and an outage in
        band search sends the search the wrong way.
      - serious
      - FB-domain reference watch clears LOCK, sets LOR and gates CP_EN; calibration restarts.
-     - Not yet built (logic bench cases with REF stopping in lock and in band search).
+     - Logic bench cases ``reference_lost_locked`` and ``reference_lost_searching``: with REF
+       stopped for 40 cycles LOR is set, LOCK cleared and CP_EN low while REF is missing, and
+       once REF returns band search restarts and the loop locks again after 10.7 and 10.6 µs
+       (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - R5
      - The end-band test and the cover row judged different voltages, and the search never
        counted the all-zero code.
@@ -58,7 +63,11 @@ Serious findings
        counts, band rows read between each corner's own VCAL low and high.
      - Band search and CAL_FAIL law in ``regstrobe/calibration.py`` with unit tests
        (``tests/test_calibration.py``: all-zero code, end band, target outside the counts); band
-       rows at three corners on the ring bench (schematic). Logic bench not yet built.
+       rows at three corners on the ring bench (schematic). Logic bench cases ``end_band``
+       (every band's curve scaled so that the search must end at band 0, then at band 15) lock
+       at those bands in 11.4 and 12.3 µs, and ``outside_every_band`` (band 0 at VCAL high a
+       tenth short of the target) raises CAL_FAIL after 10.0 µs with CP_EN, LOCK and CAL_DONE
+       low throughout (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - R6
      - 127 steps of 15 ps barely reach 1.9 ns, and a gate-at-VDD discharge spreads the LSB so far
        that code 127 fires after REF falls at ss_1v71_n40.
@@ -132,7 +141,8 @@ Minor findings
      - LOCK checked only frequency.
      - minor
      - PHASE_OK from the PFD and two count windows.
-     - PFD bench (PHASE_OK at ±2 ns). Logic not yet built.
+     - PFD bench (PHASE_OK at ±2 ns). Logic bench: every lock case settles within 100 ps of
+       phase error 64 cycles after LOCK, and ``fast_fb`` never locks on a slipping FB (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - m8
      - res_high_po spread was overstated.
      - minor
@@ -152,12 +162,17 @@ Minor findings
      - A write to N while locked needs more VCTRL than the window holds.
      - minor
      - The write restarts calibration.
-     - Not yet built (logic).
+     - Logic bench case ``divide_ratio_write``: N = 12 written in lock at N = 16 restarts band
+       search with LOCK low, and the loop locks at N = 12 after 10.6 µs in the band that the
+       model bench picks; ``divide_ratio_refused``: 10 and 17 are refused, DIV still reads 12 and
+       calibration does not restart (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - m12
      - A DTC jump of 0 to 127 is up to 3 ns.
      - minor
      - LOL must stay low through it.
-     - Not yet built (logic).
+     - Logic bench case ``dtc_jumps``: DTC code 0 to 127, then 127 to 0, in lock, REFD moved by the
+       3 ns bound: LOL stays low and LOCK high over the 150 cycles after each jump, and the phase
+       error is back within 6 ps (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - m13
      - A cold calibration at ss drifts to about 0.70 V of VCTRL at 105 °C.
      - minor
@@ -187,13 +202,18 @@ Second review
        assert on a slipping clock.
      - serious
      - The PFD samples UP 1 ns after REFD and DN 1 ns after FB, and PHASE_OK needs both low.
-     - PFD bench PHASE_OK with FB leading by 2 ns. Logic bench case with FB 1% fast not yet built.
+     - PFD bench PHASE_OK with FB leading by 2 ns. Logic bench case ``fast_fb``: the plant's
+       ring held 1% fast from the loop's closing, so FB leads and slips, and LOCK never asserts
+       over 20 µs (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - S2
      - After a reference loss in lock, VCTRL floats, the ring can stop, and the reference watch
        then never releases CP_EN.
      - serious
      - Restart calibration from the REF domain after any loss of reference.
-     - Not yet built (logic bench case with FB stopped before REF returns).
+     - Logic bench cases ``reference_lost_locked`` and ``reference_lost_searching``: after the
+       reference watch has acted, VCTRL is discharged and the ring stopped, so no FB edge comes
+       for 50 cycles before REF returns; calibration restarts from band search and the loop locks
+       again (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - S3
      - Pump current follows VCAL mid, which spreads ±16% over corners, and the trim did not
        cancel it.
@@ -209,13 +229,17 @@ Second review
      - serious
      - LOL only after 16 consecutive cycles with PHASE_OK low, or on a failed count; both jump
        directions tested.
-     - Not yet built (logic).
+     - Logic bench case ``dtc_jumps`` (see m12): LOL stays low through both jump directions
+       (logic bench, RTL in Verilator around the model's plant at tt_1v80_27).
    * - S5
      - The pump's range bit had no pin and the trim law was unstated.
      - minor
      - A RANGE pin, and ICP = (8 + TRIM) units, halved by RANGE.
-     - Pump bench ICP at TRIM 0, 13 and 31 with RANGE low and high; the RTL's codes against the
-       pump bench are not yet built.
+     - Pump bench ICP at TRIM 0, 13 and 31 with RANGE low and high. Logic bench cases
+       ``picks_typical``: the logic's band equals the model bench's and its trim lies within one
+       code at N = 11, 12, 13 and 15, while at N = 14 and 16 it picks band 9 and 6 against 8 and
+       5, whose counts at VCAL mid lie within one of the target (logic bench, RTL in Verilator around the model's plant at tt_1v80_27; see the note on the band
+       count).
 
 Review of the first closed loop
 -------------------------------
