@@ -24,9 +24,10 @@ def cpu_seconds():
 
 
 def main():
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or str(folder) == ".":
+    given = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not given:
         raise RuntimeError("no work folder: give one or set SIGNOFF_DIR")
+    folder = Path(given).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     corners = Path(logicsim.ROOT) / "model" / "corners"
     for corner in CORNERS.values():

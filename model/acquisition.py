@@ -5,7 +5,7 @@ from dataclasses import MISSING, dataclass, fields
 from pathlib import Path
 
 import numpy as np
-from scipy import signal
+from scipy import linalg, signal
 
 F_REF = 50e6
 BANDS = 16
@@ -155,7 +155,6 @@ def regulator_state_space(numerator, denominator):
             blocks.append([[pole.real, -pole.imag], [pole.imag, pole.real]])
             inputs.append([1.0, 0.0])
             outputs.append([2 * residue.real, -2 * residue.imag])
-    from scipy import linalg
     return (linalg.block_diag(*[np.array(block) for block in blocks]), np.concatenate(inputs),
             np.concatenate(outputs), float(direct[0].real) if len(direct) else 0.0)
 

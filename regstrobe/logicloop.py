@@ -1,8 +1,6 @@
-import math
 from collections import deque
 from dataclasses import dataclass
 
-import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
