@@ -200,6 +200,8 @@ async def fast_fb(dut):
             first = loop.cycle
             await loop.run(SLIP_CYCLES)
             seen = loop.since(first)
+            # the counts alone pass the LOCK test, so PHASE_OK is what must hold LOCK off
+            verdict.figures["counts"] = sorted({sample.rdata for sample in seen[100:]})
             verdict.expect(not any(sample.lock for sample in seen), f"LOCK asserted within {us(SLIP_CYCLES):.0f} us")
 
 
@@ -209,6 +211,8 @@ async def outage(loop, verdict):
     first = loop.cycle
     await loop.run(OUTAGE_CYCLES)
     missing = loop.since(first)
+    acted = [sample.cycle - first for sample in missing if sample.lor and not sample.cp_en]
+    verdict.figures["watch_cycles"] = acted[0] if acted else None
     verdict.expect(missing[-1].lor == 1, "LOR not set while REF is missing")
     verdict.expect(missing[-1].lock == 0, "LOCK not cleared while REF is missing")
     verdict.expect(missing[-1].cp_en == 0, "CP_EN high while REF is missing")
