@@ -251,6 +251,46 @@ Every parameter comes from a run of the corner's own netlist made by the model b
 current at the chosen codes, the regulator's transfer and noise, `.noise` on the pump and bias, the
 filter as built, the loop's delays and the ring's phase noise.
 
+The logic runs in a large-signal plant of the same loop (`model/acquisition.py`), driven by the
+logic's own outputs one reference period at a time. Each band's ring frequency is the quadratic
+through its three calibration points, zero below the quadratic's root under VCAL low so that a
+ring can stop. The pump gives (8 + TRIM) / (1 + RANGE) units, the unit taken from the pump current
+that the model bench measured at its N = 16 code. The filter is the fitted R, C1 and C2, the
+calibration switch pulls VCTRL and C1 to the selected VCAL through 1 kΩ each, and the regulator is
+the N = 16 fit scaled to unity at DC. The tri-state PFD holds its reset for the measured pump
+on-time, and PHASE_OK is high when UP and DN were both low at the samples 1 ns after REFD and
+after FB. A DTC code is taken on REF's falling edge and delays REFD by 3 ns / 127 a code, the
+design review's bound for a 0 to 127 jump. The ring gives no FB until BIAS_EN and LDO_EN have both
+been high for 71.5 ns, the bias block's start-up at ss_1v71_n40 (bias bench, nominal, schematic).
+`make corners` runs the model bench at the three CI corners and writes each corner's parameters
+to `model/corners/` with `model/corners.py`.
+
+The logic bench (`benches/logic.py`) drives the Verilator build of the RTL through cocotb with the
+loop closed around that plant and prints one line a case, then the failed cases, the cases and
+the reset test's unknown outputs. The model bench runs the same build from reset release to LOCK
+at N = 11 and 16 with its own measured parameters (`regstrobe/locktime.py`) and prints
+`lock_time_us`. From the model bench's records at the three CI corners (nominal, schematic), run
+by hand through the same conversion, the lock time is 11.28 and 11.30 µs at tt_1v80_27, 11.78 and
+11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
+
+| case | checks | result |
+|---|---|---|
+| lock, N = 11 and 16 at each CI corner | CAL_DONE, no CAL_FAIL, LOCK, phase within 100 ps 64 cycles after LOCK | six pass, LOCK after 11.28 to 11.78 µs |
+| picks at tt_1v80_27, N = 11 to 16 | band equal to the model bench's, trim within one code | fail at N = 14 and 16 (band 9 and 6 against 8 and 5) |
+| end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
+| target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
+| FB at 0.7 and 1.3 of target | COUNT near 22 and 41, search toward band 0 and 15 | COUNT 22 and 23, and 42 |
+| FB 1% fast, FB leading | no LOCK over 20 µs | pass, counts 32 and 33 |
+| REF lost in lock and in band search, FB then stopped | LOR, LOCK and CP_EN while REF is missing, restart, lock again | pass, the watch acting after 28 and 17 cycles |
+| DTC 0 to 127 and back in lock | LOL low, LOCK high | pass |
+| N written in lock, N = 10 and 17 | restart and lock at the new N, the others refused | pass |
+| reset in calibration | reset values, then calibration and lock | pass |
+
+The trim is allowed one code because the count window's phase against FB moves a count by one.
+The same effect moves a band whose count at VCAL mid lies within one of 32 (see the note on the
+band count). Every case but the locks at three corners runs with the tt_1v80_27 parameters. The
+whole bench takes about 90 s of processor time, the build included.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges the benches against the
