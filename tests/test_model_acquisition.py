@@ -227,3 +227,44 @@ def test_generator_refuses_an_incomplete_record():
     broken["curves"]["15"]["frequency_hz"] = [1.0, math.nan, 2.0]
     with pytest.raises(ValueError):
         corners.plant_values(broken)
+
+
+def test_small_step_follows_the_phase_domain_model():
+    import model
+    from model.regulator import Regulator
+    from regstrobe import measure
+
+    p = PlantParameters.load(Path(__file__).resolve().parents[1] / "model" / "corners" / "tt_1v80_27.json")
+    band, trim, n = 5, 10, 16
+    frequency = np.logspace(3, 9, 121)
+    transfer = np.polyval(p.regulator_numerator, 2j * np.pi * frequency) / np.polyval(p.regulator_denominator, 2j * np.pi * frequency)
+    regulator = Regulator(frequency, transfer / transfer[0].real)
+
+    # start at the lock voltage with FB on REFD
+    curve = RingCurve(p.vcal_v, p.band_frequency_hz[band])
+    roots = np.roots([curve.a, curve.b, curve.c - n * p.f_ref_hz])
+    vctrl = float(min(roots, key=lambda root: abs(root - p.vcal_v[1])).real)
+    plant = Plant(PlantParameters.from_dict(p.as_dict() | {"start_s": 1e-15}), vctrl=vctrl)
+    controls = running(n, band, cp_en=1, trim=trim)
+    plant.phase = plant.next_fb - (20e-9 - p.divider_delay_s) * n * p.f_ref_hz
+    plant.period(controls, reference=False)
+    for _ in range(100):
+        plant.period(controls)
+    first = len(plant.refd_times) + 1
+    controls.dtc_code = 42
+    for _ in range(61):
+        plant.period(controls)
+    errors = plant.phase_errors()
+    errors = errors[errors[:, 0] >= plant.refd_times[first] - 1e-12]
+    step = 42 * p.dtc_step_s
+
+    # the model's step moves REF earlier, the DTC moves REFD later: the same error with its sign turned
+    gain = float((curve(vctrl + 1e-4) - curve(vctrl - 1e-4)) / 2e-4)
+    loop = model.LoopParameters(icp_a=p.icp_unit_a * (8 + trim), r_ohm=p.r_ohm, c1_f=p.c1_f, c2_f=p.c2_f,
+                                kvco_hz_per_v=gain, n=n, f_ref_hz=p.f_ref_hz,
+                                td_s=p.pump_delay_s + p.divider_delay_s, regulator=regulator)
+    times, expected = model.phase_step(loop, step, cycles=60)
+    assert -errors[0, 1] == pytest.approx(step, abs=2e-12)
+    assert np.max(np.abs(-errors[:60, 1] - expected)) < 15e-12
+    assert measure.settling_time(errors[:60, 0] - errors[0, 0], -errors[:60, 1], 100e-12) == pytest.approx(
+        measure.settling_time(times, expected, 100e-12), rel=0.1)
