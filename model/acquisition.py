@@ -22,7 +22,8 @@ GAUSS_NODES, GAUSS_WEIGHTS = (GAUSS_NODES + 1) / 2, GAUSS_WEIGHTS / 2
 
 @dataclass(frozen=True)
 class PlantParameters:
-    """One corner's loop around the logic, every value from that corner's model bench record."""
+    """One corner's loop around the logic: the model bench's measurements of that corner, the
+    bias block's start time and the constants above."""
 
     corner: str
     vdd: float
