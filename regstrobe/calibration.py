@@ -40,6 +40,29 @@ def band_search(count_at_mid, bits=4, target=SEARCH_CYCLES):
     return code, count_at_mid(code)
 
 
+def band_search_readings(periods_at_mid, bits=4, target=SEARCH_CYCLES):
+    """Every band the search can end at when each window reads the whole number of FB periods just
+    below or just above the periods it spans, as a counter does depending on the window's phase."""
+    finals = set()
+
+    def step(code, bit):
+        if bit < 0:
+            finals.add(code)
+            return
+        trial = code | 1 << bit
+        periods = periods_at_mid(trial)
+        if not math.isfinite(periods) or periods < 0:
+            raise ValueError(f"band {trial}: {periods} FB periods in the window")
+        readings = {math.floor(periods), math.ceil(periods)}
+        if max(readings) >= target:
+            step(trial, bit - 1)
+        if min(readings) < target:
+            step(code, bit - 1)
+
+    step(0, bits - 1)
+    return sorted(finals)
+
+
 def predicted_lock(counts, ratios=VCAL_RATIOS, target=TRIM_CYCLES):
     """Lock point and gain from the counts at VCAL low, mid and high (all over the trim window).
 

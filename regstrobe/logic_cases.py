@@ -6,6 +6,7 @@ from pathlib import Path
 import cocotb
 
 from model.acquisition import PlantParameters
+from regstrobe import calibration
 from regstrobe.logicloop import (AUTO_CAL, CTRL, DIV, DTC, EN, REF_PERIOD_PS, RESET_VALUES, Loop, start_loop)
 
 CORNERS = {"tt": "tt_1v80_27", "ss": "ss_1v71_n40", "ff": "ff_1v89_105"}
@@ -95,22 +96,33 @@ async def lock(dut, corner, n):
 
 
 # the logic's picks against the model bench's
+# A window reads the whole number of FB periods just below or just above the periods it spans,
+# depending on its phase against FB, while the model bench's picks take the lower count. The band
+# must be one that either reading gives, and the trim that of the calibration law at that band.
 @cocotb.test()
 @cocotb.parametrize(n=tuple(range(11, 17)))
 async def picks_typical(dut, n):
     with Verdict(f"picks {TYPICAL} N={n}") as verdict:
-        loop, _ = await start_loop(dut, parameters(TYPICAL), n)
+        p = parameters(TYPICAL)
+        loop, _ = await start_loop(dut, p, n)
         done = await loop.run_until(lambda sample: sample.cal_done or sample.cal_fail, CALIBRATION_LIMIT)
         expected = picks(TYPICAL)[str(n)]
+        target = n * p.f_ref_hz
+        readable = calibration.band_search_readings(
+            lambda band: p.band_frequency_hz[band][1] / target * calibration.SEARCH_CYCLES)
         if verdict.expect(done is not None and done.cal_done, "calibration did not finish with CAL_DONE"):
             await loop.run(2)
             got = loop.samples[-1]
+            counts = [calibration.fb_count(f, n, calibration.TRIM_CYCLES, p.f_ref_hz) for f in p.band_frequency_hz[got.band]]
+            trim, range_bit = calibration.trim_code(calibration.predicted_lock(counts)[1])
             verdict.figures.update(band=got.band, trim=got.trim, range=got.icp_range, model_band=expected["band"],
-                                   model_trim=expected["trim"], model_range=expected["range"])
-            verdict.expect(got.band == expected["band"], f"band {got.band}, model bench {expected['band']}")
-            verdict.expect(got.icp_range == expected["range"], f"range {got.icp_range}, model bench {expected['range']}")
-            # the count window's phase against FB can move a count by one, and so the trim by a code
-            verdict.expect(abs(got.trim - expected["trim"]) <= 1, f"trim {got.trim}, model bench {expected['trim']}")
+                                   model_trim=expected["trim"], model_range=expected["range"],
+                                   readable_bands="/".join(map(str, readable)), law_trim=trim, law_range=range_bit,
+                                   lower_count_pick=int(got.band == expected["band"]))
+            verdict.expect(got.band in readable, f"band {got.band}, search readings give {readable}")
+            verdict.expect(got.icp_range == range_bit, f"range {got.icp_range}, law {range_bit} at band {got.band}")
+            # the trim windows' counts move by one the same way
+            verdict.expect(abs(got.trim - trim) <= 1, f"trim {got.trim}, law {trim} at band {got.band}")
 
 
 def band_scale(p, n, end):

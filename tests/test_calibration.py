@@ -136,3 +136,35 @@ def test_pump_units_law():
     assert calibration.pump_units(13, 0) == 21
     assert calibration.pump_units(13, 1) == 10.5
     assert calibration.pump_units(31, 0) == 39
+
+
+def periods(frequencies, n=16):
+    return lambda code: frequencies[code] / (n * calibration.F_REF) * calibration.SEARCH_CYCLES
+
+
+def test_readings_whole_counts_give_one_band():
+    # every band an exact number of periods away from the target: no reading is in doubt
+    frequencies = [800e6 * (1 + (9 - code) / 32) for code in range(16)]
+    assert calibration.band_search_readings(periods(frequencies)) == [9]
+
+
+def test_readings_band_within_one_count_gives_both():
+    # band 6 spans 31.65 periods, so the window reads 31 or 32 and the search ends at 5 or 6
+    frequencies = bands(800e6 * 31.65 / 32 / 0.93**6)
+    assert 31 < periods(frequencies)(6) < 32
+    assert calibration.band_search_readings(periods(frequencies)) == [5, 6]
+    lower, _ = calibration.band_search(lambda code: math.floor(periods(frequencies)(code)))
+    assert lower == 5
+
+
+def test_readings_follow_slower_codes():
+    # a slower target moves the whole set to higher codes, never the other way
+    fast = calibration.band_search_readings(periods(bands(1000e6)))
+    slow = calibration.band_search_readings(periods(bands(1200e6)))
+    assert min(slow) > max(fast)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.0])
+def test_readings_refuse_garbled_periods(bad):
+    with pytest.raises(ValueError):
+        calibration.band_search_readings(lambda code: bad)

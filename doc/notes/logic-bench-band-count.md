@@ -20,7 +20,17 @@ locked with it in every lock case.
 
 ## Fix
 
-Not made. The model bench can state both picks wherever a band's count at VCAL mid lies within one
-of the target, and judge bandwidth and margin at both, or the search window can be lengthened,
-which narrows the range of frequencies where the pick depends on the window's phase but does not
-close it.
+The first form of the `picks_typical` case compared the logic's band with the lower-count pick
+alone, and failed at N = 14 and 16 for that reason. Its expectation was wrong, not the logic. The
+case now takes every band that the search reaches when each window reads either count
+(`calibration.band_search_readings`), requires the logic's band to be one of them, and requires
+the range and a trim within one code of the calibration law at the logic's own band. It still
+prints the model bench's pick and whether the logic made it (`lower_count_pick`). All six N pass
+at tt_1v80_27 (logic bench, `signoff sim`, plant with that corner's parameters).
+
+The model bench judges bandwidth and phase margin at the lower-count picks only. Estimated from
+the three-point ring curves of the model bench's records at the three CI corners (model, not a
+bench row), the other readable picks give 1.82 to 1.97 MHz and 60.2 to 62.4 degrees, against
+1.79 to 2.03 MHz and 60.0 to 62.1 degrees at the picks the bench judges. The same estimate at the
+bench's own picks lands within 2% of the bench's bandwidth, which uses ring runs at the lock point.
+Judging every readable pick in the model bench is left open.
