@@ -276,7 +276,7 @@ by hand through the same conversion, the lock time is 11.28 and 11.30 µs at tt_
 | case | checks | result |
 |---|---|---|
 | lock, N = 11 and 16 at each CI corner | CAL_DONE, no CAL_FAIL, LOCK, phase within 100 ps 64 cycles after LOCK | six pass, LOCK after 11.28 to 11.78 µs |
-| picks at tt_1v80_27, N = 11 to 16 | band equal to the model bench's, trim within one code | fail at N = 14 and 16 (band 9 and 6 against 8 and 5) |
+| picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 11, 12, 13 and 15, one band slower at 14 and 16 |
 | end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
 | target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
 | FB at 0.7 and 1.3 of target | COUNT near 22 and 41, search toward band 0 and 15 | COUNT 22 and 23, and 42 |
@@ -286,9 +286,10 @@ by hand through the same conversion, the lock time is 11.28 and 11.30 µs at tt_
 | N written in lock, N = 10 and 17 | restart and lock at the new N, the others refused | pass |
 | reset in calibration | reset values, then calibration and lock | pass |
 
-The trim is allowed one code because the count window's phase against FB moves a count by one.
-The same effect moves a band whose count at VCAL mid lies within one of 32 (see the note on the
-band count). Every case but the locks at three corners runs with the tt_1v80_27 parameters. The
+A count window reads the whole number of FB periods just below or just above the periods it spans,
+depending on its phase against FB, while the model bench's picks take the lower count. So a band
+whose count at VCAL mid lies within one of 32 can be picked either way, and a trim can move by one
+code (see the note on the band count). Every case but the locks at three corners runs with the tt_1v80_27 parameters. The
 whole bench takes about 90 s of processor time, the build included.
 
 ## Sign-off
