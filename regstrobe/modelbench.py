@@ -167,12 +167,69 @@ def lock_voltage(volts, frequencies, target):
     return float(min(roots, key=lambda root: abs(root - np.mean(volts))))
 
 
+def band_pick(curve, n):
+    """Trim, range, trim-window counts and lock estimate of one band at N, by the calibration law
+    on the lower count of each trim window."""
+    counts = [calibration.fb_count(f, n, calibration.TRIM_CYCLES) for f in curve["frequency_hz"]]
+    _, slope = calibration.predicted_lock(counts)
+    trim, range_bit = calibration.trim_code(slope)
+    vlock = lock_voltage(curve["volts"], curve["frequency_hz"], n * F_REF)
+    return {"trim": trim, "range": range_bit, "counts": counts, "vreg_estimate": vlock}
+
+
+def other_picks(curves, picked):
+    """Every band that band search can end at for each N when a window reads either count, less
+    the lower-count pick, each with its own trim and range: {"{n}b{band}": entry}."""
+    others = {}
+    for n in sorted(picked):
+        def periods_mid(band):
+            return curves[band]["frequency_hz"][1] / (n * F_REF) * calibration.SEARCH_CYCLES
+
+        bands = calibration.band_search_readings(periods_mid)
+        if picked[n]["band"] not in bands:
+            raise ValueError(f"N = {n}: band {picked[n]['band']} is picked, while the search readings give {bands}")
+        for band in bands:
+            if band != picked[n]["band"]:
+                others[f"{n}b{band}"] = {"n": n, "band": band, **band_pick(curves[band], n)}
+    return others
+
+
+def loop_extremes(bandwidths, margins):
+    """Least and greatest bandwidth and least phase margin over {(n, band): value}, each with the
+    N and band where it falls."""
+    figures = {}
+    for name, values, pick, scale in (("bandwidth_min_mhz", bandwidths, min, 1e-6),
+                                      ("bandwidth_max_mhz", bandwidths, max, 1e-6),
+                                      ("phase_margin_min_deg", margins, min, 1)):
+        if any(not np.isfinite(value) for value in values.values()):
+            raise ValueError(f"{name}: a loop gave no finite value")
+        (n, band), value = worst(values, pick)
+        prefix = name.rsplit("_", 1)[0]
+        figures.update({name: value * scale, f"{prefix}_n": n, f"{prefix}_band": band})
+    return figures
+
+
 def worst(values, pick):
     """Worst entry of {key: value} by min or max, with its key."""
     if not values:
         raise ValueError("no values to pick the worst from")
     key = pick(values, key=values.get)
     return key, values[key]
+
+
+def pump_shared(vctrl):
+    return ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
+            f"vctrl vctrl 0 {vctrl:.6f}"]
+
+
+def pump_instance(side, key, entry, ac=False):
+    """One pump at a pick's code with one side on, its output held at the pick's lock voltage."""
+    code = f"{levels(bits(entry['trim'], 5))} {levels([entry['range']])}"
+    pins = "hi 0 0 hi" if side == "up" else "0 hi hi 0"
+    return [f"xcp{side}{key} {pins} {code} hi ibcp vcalm out{side}{key} vdd 0 chargepump",
+            f"vs{side}{key} out{side}{key} set{side}{key} 0",
+            f"vset{side}{key} set{side}{key} 0 {entry['vreg']:.6f}" + " ac 1" * ac,
+            f"h{side}{key} sense{side}{key} 0 vs{side}{key} 1"]
 
 
 class Bench:
@@ -245,60 +302,52 @@ class Bench:
                 return calibration.fb_count(curves[band]["frequency_hz"][1], n, calibration.SEARCH_CYCLES)
 
             band, _ = calibration.band_search(count_mid)
-            frequencies = curves[band]["frequency_hz"]
-            counts = [calibration.fb_count(f, n, calibration.TRIM_CYCLES) for f in frequencies]
-            _, slope = calibration.predicted_lock(counts)
-            trim, range_bit = calibration.trim_code(slope)
-            vlock = lock_voltage(curves[band]["volts"], curves[band]["frequency_hz"], n * F_REF)
-            picked[n] = {"band": band, "trim": trim, "range": range_bit, "counts": counts, "vreg_estimate": vlock}
+            picked[n] = {"band": band, **band_pick(curves[band], n)}
         return picked
 
-    def lock_points(self, picked):
-        """Ring gain and current at each N's lock point, from a ring either side of the estimate."""
+    def lock_points(self, picked, name="ring_lock"):
+        """Ring gain and current at each pick's lock point, from a ring either side of the estimate.
+        picked is keyed by N, or by any label where each entry holds its own "n"."""
         points = []
-        for n in sorted(picked):
-            v = picked[n]["vreg_estimate"]
-            points += [(picked[n]["band"], v - GAIN_STEP), (picked[n]["band"], v + GAIN_STEP)]
-        results = self.rings("ring_lock", points)
-        for index, n in enumerate(sorted(picked)):
+        for key in sorted(picked):
+            v = picked[key]["vreg_estimate"]
+            points += [(picked[key]["band"], v - GAIN_STEP), (picked[key]["band"], v + GAIN_STEP)]
+        results = self.rings(name, points)
+        for index, key in enumerate(sorted(picked)):
+            entry = picked[key]
+            n = entry.get("n", key)
             (f_low, i_low), (f_high, i_high) = results[2 * index:2 * index + 2]
             gain = (f_high - f_low) / (2 * GAIN_STEP)
             if gain <= 0:
-                raise ValueError(f"N = {n}: the ring's frequency does not rise with VREG")
-            v = picked[n]["vreg_estimate"] + (n * F_REF - (f_low + f_high) / 2) / gain
+                raise ValueError(f"N = {n}, band {entry['band']}: the ring's frequency does not rise with VREG")
+            v = entry["vreg_estimate"] + (n * F_REF - (f_low + f_high) / 2) / gain
             conductance = (i_high - i_low) / (2 * GAIN_STEP)
-            picked[n].update(vreg=v, kvco_hz_per_v=gain, ring_conductance_s=conductance,
-                             ring_current_a=(i_low + i_high) / 2 + conductance * (v - picked[n]["vreg_estimate"]))
+            entry.update(vreg=v, kvco_hz_per_v=gain, ring_conductance_s=conductance,
+                         ring_current_a=(i_low + i_high) / 2 + conductance * (v - entry["vreg_estimate"]))
+
+    def pump_currents(self, picked, vctrl, name="pump"):
+        """Pump current at each pick's code, UP alone and DN alone, VOUT at that pick's lock voltage,
+        the calibration voltages made with VCTRL at vctrl."""
+        body, control = pump_shared(vctrl), ["op"]
+        for key in sorted(picked):
+            for side in ("up", "dn"):
+                body += pump_instance(side, key, picked[key])
+                control += [f"let icp_{side}{key} = i(vs{side}{key})", f"print icp_{side}{key}"]
+        log = self.run(name, deck(self.setup, "pump current at the picked codes", body, control))
+        found = ngspice.printed(log, [f"icp_{side}{key}" for key in sorted(picked) for side in ("up", "dn")])
+        for key in sorted(picked):
+            up, dn = found[f"icp_up{key}"], -found[f"icp_dn{key}"]
+            if up <= 0 or dn <= 0:
+                raise ValueError(f"pick {key}: pump currents {up:.3g} and {dn:.3g} A have the wrong sign")
+            picked[key].update(icp_up_a=up, icp_dn_a=dn, icp_a=(up + dn) / 2)
 
     def pumps(self, picked):
-        """Pump current at each N's code, UP alone and DN alone, VOUT at that N's lock voltage; then
-        the output current noise at N = 16 with each side on."""
-        shared = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "xlf vctrl 0 0 0 vcalm ibldo vdd 0 loopfilter",
-                  f"vctrl vctrl 0 {picked[16]['vreg']:.6f}"]
-
-        def instance(side, n, ac=False):
-            code = f"{levels(bits(picked[n]['trim'], 5))} {levels([picked[n]['range']])}"
-            pins = "hi 0 0 hi" if side == "up" else "0 hi hi 0"
-            return [f"xcp{side}{n} {pins} {code} hi ibcp vcalm out{side}{n} vdd 0 chargepump",
-                    f"vs{side}{n} out{side}{n} set{side}{n} 0",
-                    f"vset{side}{n} set{side}{n} 0 {picked[n]['vreg']:.6f}" + " ac 1" * ac,
-                    f"h{side}{n} sense{side}{n} 0 vs{side}{n} 1"]
-
-        body, control = list(shared), ["op"]
-        for n in sorted(picked):
-            for side in ("up", "dn"):
-                body += instance(side, n)
-                control += [f"let icp_{side}{n} = i(vs{side}{n})", f"print icp_{side}{n}"]
-        log = self.run("pump", deck(self.setup, "pump current at the picked codes", body, control))
-        found = ngspice.printed(log, [f"icp_{side}{n}" for n in sorted(picked) for side in ("up", "dn")])
-        for n in sorted(picked):
-            up, dn = found[f"icp_up{n}"], -found[f"icp_dn{n}"]
-            if up <= 0 or dn <= 0:
-                raise ValueError(f"N = {n}: pump currents {up:.3g} and {dn:.3g} A have the wrong sign")
-            picked[n].update(icp_up_a=up, icp_dn_a=dn, icp_a=(up + dn) / 2)
+        """Pump current at each N's code; then the output current noise at N = 16 with each side on."""
+        self.pump_currents(picked, picked[16]["vreg"])
 
         # each noise run adds two plots, so the second run's densities are in noise3
-        body = shared + instance("up", 16, True) + instance("dn", 16, True)
+        body = (pump_shared(picked[16]["vreg"]) + pump_instance("up", 16, picked[16], True)
+                + pump_instance("dn", 16, picked[16], True))
         control = []
         for side, plot in (("up", "noise1"), ("dn", "noise3")):
             control += [f"noise v(sense{side}16) vset{side}16 dec 10 1e3 1e8 1", f"setplot {plot}",
@@ -313,8 +362,9 @@ class Bench:
             noise[side] = {"frequency_hz": np.real(vectors["frequency"]), "pump": pump, "bias": bias}
         return noise
 
-    def regulators(self, picked):
-        """Regulator transfer at each N's lock point, and output noise at N = 16, with the ring's load."""
+    def regulators(self, picked, name="regulator", with_noise=True):
+        """Regulator transfer at each pick's lock point, and with noise its output noise at N = 16,
+        with the ring's load."""
         body, control = [], []
         for n in sorted(picked):
             v, current, conductance = picked[n]["vreg"], picked[n]["ring_current_a"], picked[n]["ring_conductance_s"]
@@ -325,15 +375,20 @@ class Bench:
                      f"iring{n} vreg{n} 0 {current - conductance * v:.6g}"]
         control += ["op"] + [f"let offset{n} = v(vreg{n}) - v(vctrl{n})" for n in sorted(picked)]
         control += ["print " + " ".join(f"offset{n}" for n in sorted(picked))]
-        control += ["ac dec 20 1e3 1e9", "write model_regulator_ac.raw " + " ".join(f"v(vreg{n})" for n in sorted(picked))]
-        control += ["noise v(vreg16) vctrl16 dec 20 1e3 1e8 1", "setplot noise1", "write model_regulator_noise.raw"]
-        log = self.run("regulator", deck(self.setup, "regulator transfer and noise with the ring's load", body, control))
+        control += ["ac dec 20 1e3 1e9", f"write model_{name}_ac.raw " + " ".join(f"v(vreg{n})" for n in sorted(picked))]
+        title = "regulator transfer with the ring's load"
+        if with_noise:
+            control += ["noise v(vreg16) vctrl16 dec 20 1e3 1e8 1", "setplot noise1", "write model_regulator_noise.raw"]
+            title = "regulator transfer and noise with the ring's load"
+        log = self.run(name, deck(self.setup, title, body, control))
         offsets = ngspice.printed(log, [f"offset{n}" for n in sorted(picked)])
-        vectors = read_raw(self.folder / "model_regulator_ac.raw")
+        vectors = read_raw(self.folder / f"model_{name}_ac.raw")
         frequency = np.real(vectors["frequency"])
         for n in sorted(picked):
             picked[n]["regulator_offset_v"] = offsets[f"offset{n}"]
             picked[n]["regulator"] = model.Regulator(frequency, vectors[f"v(vreg{n})"])
+        if not with_noise:
+            return None
         noise = read_raw(self.folder / "model_regulator_noise.raw")
         groups = noise_groups(noise)
         bias = sum(value for key, value in groups.items() if key.startswith("xbias"))
@@ -532,14 +587,15 @@ def reference_edges(bench, lock):
     return pathnoise.measure(bench, lock, F_REF, loopbench.DTC_LOAD_CODE)
 
 
-def loop_parameters(picked, n, r, c1, c2, td):
-    entry = picked[n]
+def loop_parameters(picked, key, r, c1, c2, td):
+    entry = picked[key]
     return model.LoopParameters(icp_a=entry["icp_a"], r_ohm=r, c1_f=c1, c2_f=c2, kvco_hz_per_v=entry["kvco_hz_per_v"],
-                                n=n, f_ref_hz=F_REF, td_s=td, regulator=entry["regulator"])
+                                n=entry.get("n", key), f_ref_hz=F_REF, td_s=td, regulator=entry["regulator"])
 
 
 def measure_blocks(bench):
-    """Every measurement the model needs at this corner; returns (picked, filter, delays, pump noise, regulator noise, curves)."""
+    """Every measurement the model needs at this corner; returns (picked, other picks, filter,
+    delays, pump noise, regulator noise)."""
     vcal = bench.vcal()
     bench.report({"vcall_v": vcal[0], "vcalm_v": vcal[1], "vcalh_v": vcal[2]})
     curves = bench.sweep(vcal)
@@ -547,6 +603,13 @@ def measure_blocks(bench):
     bench.lock_points(picked)
     pump_noise = bench.pumps(picked)
     regulator_noise = bench.regulators(picked)
+
+    # the bands that the search's other count readings give
+    others = other_picks(curves, picked)
+    if others:
+        bench.lock_points(others, "ring_readings")
+        bench.pump_currents(others, picked[16]["vreg"], "pump_readings")
+        bench.regulators(others, "regulator_readings", with_noise=False)
     r, c1, c2, fit_error, frequency, impedance = bench.filter(picked)
     delays = bench.delays(picked)
     bench.record.update(vcal=vcal, curves={str(band): value for band, value in curves.items()},
@@ -557,10 +620,22 @@ def measure_blocks(bench):
     bench.report({"filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
                   "filter_fit_error_pct": fit_error * 100, "divider_delay_ps": delays["divider_delay_s"] * 1e12,
                   "pump_delay_ps": delays["pump_delay_s"] * 1e12, "pump_on_time_ps": delays["on_time_s"] * 1e12})
-    return picked, (r, c1, c2), delays, pump_noise, regulator_noise
+    return picked, others, (r, c1, c2), delays, pump_noise, regulator_noise
 
 
-def loop_figures(bench, picked, filter_values, delays):
+def pick_figures(prefix, n, entry, fc, margin):
+    return {f"{prefix}_band": entry["band"], f"{prefix}_trim": entry["trim"], f"{prefix}_range": entry["range"],
+            f"{prefix}_vreg_v": entry["vreg"], f"{prefix}_kvco_norm_per_v": entry["kvco_hz_per_v"] / (n * F_REF),
+            f"{prefix}_icp_ua": entry["icp_a"] * 1e6, f"{prefix}_icp_up_ua": entry["icp_up_a"] * 1e6,
+            f"{prefix}_icp_dn_ua": entry["icp_dn_a"] * 1e6,
+            f"{prefix}_regulator_gain_at_bandwidth": float(abs(entry["regulator"](fc))),
+            f"{prefix}_regulator_fit_error_pct": 100 * entry["regulator"].fit_error(),
+            f"{prefix}_bandwidth_mhz": fc / 1e6, f"{prefix}_phase_margin_deg": margin}
+
+
+def loop_figures(bench, picked, others, filter_values, delays):
+    """Bandwidth and phase margin at every N's pick, and at every other band that calibration can
+    pick; the extremes are taken over all of them."""
     r, c1, c2 = filter_values
     td = delays["pump_delay_s"] + delays["divider_delay_s"]
     bandwidths, margins, per_n = {}, {}, {}
@@ -568,24 +643,31 @@ def loop_figures(bench, picked, filter_values, delays):
         p = loop_parameters(picked, n, r, c1, c2, td)
         fc = model.unity_gain(p)
         bandwidths[n], margins[n] = fc, model.phase_margin(p, fc)
-        entry = picked[n]
-        per_n.update({f"n{n}_band": entry["band"], f"n{n}_trim": entry["trim"], f"n{n}_range": entry["range"],
-                      f"n{n}_vreg_v": entry["vreg"], f"n{n}_kvco_norm_per_v": entry["kvco_hz_per_v"] / (n * F_REF),
-                      f"n{n}_icp_ua": entry["icp_a"] * 1e6, f"n{n}_icp_up_ua": entry["icp_up_a"] * 1e6,
-                      f"n{n}_icp_dn_ua": entry["icp_dn_a"] * 1e6,
-                      f"n{n}_regulator_gain_at_bandwidth": float(abs(entry["regulator"](fc))),
-                      f"n{n}_regulator_fit_error_pct": 100 * entry["regulator"].fit_error(),
-                      f"n{n}_bandwidth_mhz": fc / 1e6, f"n{n}_phase_margin_deg": margins[n]})
+        per_n.update(pick_figures(f"n{n}", n, picked[n], fc, margins[n]))
     bench.report(per_n)
-    low_n, low = worst(bandwidths, min)
-    high_n, high = worst(bandwidths, max)
-    margin_n, margin = worst(margins, min)
-    bench.report({"bandwidth_min_mhz": low / 1e6, "bandwidth_min_n": low_n, "bandwidth_max_mhz": high / 1e6,
-                  "bandwidth_max_n": high_n, "phase_margin_min_deg": margin, "phase_margin_min_n": margin_n,
-                  "loop_delay_ps": td * 1e12})
+
+    every_bandwidth = {(n, picked[n]["band"]): value for n, value in bandwidths.items()}
+    every_margin = {(n, picked[n]["band"]): value for n, value in margins.items()}
+    per_pick, entries = {}, {str(n): [] for n in DIVIDES}
+    for key in sorted(others, key=lambda key: (others[key]["n"], others[key]["band"])):
+        entry = others[key]
+        n, band = entry["n"], entry["band"]
+        p = loop_parameters(others, key, r, c1, c2, td)
+        fc = model.unity_gain(p)
+        margin = model.phase_margin(p, fc)
+        every_bandwidth[n, band], every_margin[n, band] = fc, margin
+        per_pick.update(pick_figures(f"n{n}_b{band}", n, entry, fc, margin))
+        entries[str(n)].append(p.as_dict() | {"band": band, "trim": entry["trim"], "range": entry["range"],
+                                              "vreg": entry["vreg"], "bandwidth_hz": fc, "phase_margin_deg": margin})
+    if per_pick:
+        print("other picks below: bands that band search also ends at when a window reads the count above its FB periods")
+        bench.report(per_pick)
+
+    bench.report({**loop_extremes(every_bandwidth, every_margin), "loop_delay_ps": td * 1e12})
     bench.record["loops"] = {str(n): loop_parameters(picked, n, r, c1, c2, td).as_dict() | {
         "band": picked[n]["band"], "trim": picked[n]["trim"], "range": picked[n]["range"], "vreg": picked[n]["vreg"],
         "bandwidth_hz": bandwidths[n], "phase_margin_deg": margins[n]} for n in DIVIDES}
+    bench.record["other_picks"] = entries
     return td
 
 
@@ -688,8 +770,8 @@ def write_record(bench, name):
 def run_model(setup, temperature, record_name="model.json"):
     bench = Bench(setup, temperature)
     try:
-        picked, filter_values, delays, pump_noise, regulator_noise = measure_blocks(bench)
-        td = loop_figures(bench, picked, filter_values, delays)
+        picked, others, filter_values, delays, pump_noise, regulator_noise = measure_blocks(bench)
+        td = loop_figures(bench, picked, others, filter_values, delays)
         p16 = loop_parameters(picked, 16, *filter_values, td)
         step_figures(bench, p16)
         edges, figures = reference_edges(bench, picked[16])
