@@ -372,3 +372,63 @@ def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
     off[12] += 30e-12
     assert modelbench.check_reference_path(bench, setup, off) == pytest.approx(30e-12, rel=1e-6)
     assert "dtc_path_difference_ps = 30" in capsys.readouterr().out
+
+
+# other picks and their extremes
+def band_curves(top, step=0.93, vcalm=0.9):
+    """Three calibration points a band, the frequency rising by 2.5 times the voltage's fraction."""
+    volts = [ratio * vcalm for ratio in (0.84, 1.0, 1.16)]
+    return {band: {"volts": volts, "frequency_hz": [top * step**band * (1 + 2.5 * (ratio - 1)) for ratio in (0.84, 1.0, 1.16)]}
+            for band in range(16)}
+
+
+def test_other_picks_band_within_one_count():
+    from regstrobe import calibration
+
+    # band 6 spans 31.65 FB periods at N = 16, so the search ends at 5 or 6
+    curves = band_curves(800e6 * 31.65 / 32 / 0.93**6)
+    others = modelbench.other_picks(curves, {16: {"band": 5}})
+    assert list(others) == ["16b6"]
+    pick = others["16b6"]
+    assert (pick["n"], pick["band"], pick["counts"]) == (16, 6, [37, 63, 88])
+    assert (pick["trim"], pick["range"]) == calibration.trim_code(calibration.predicted_lock([37, 63, 88])[1])
+    assert pick["vreg_estimate"] == pytest.approx(0.9 * (1 + (32 / 31.65 - 1) / 2.5), rel=1e-6)
+
+
+def test_other_picks_none_where_every_count_is_whole():
+    # every band an exact number of FB periods away from the target at VCAL mid
+    curves = band_curves(800e6)
+    for band, curve in curves.items():
+        scale = (1 + (9 - band) / 32) / 0.93**band
+        curve["frequency_hz"] = [f * scale for f in curve["frequency_hz"]]
+    assert curves[9]["frequency_hz"][1] == pytest.approx(800e6)
+    assert modelbench.other_picks(curves, {16: {"band": 9}}) == {}
+
+
+def test_other_picks_refuse_an_unreadable_pick_or_garbled_curve():
+    curves = band_curves(800e6 * 31.65 / 32 / 0.93**6)
+    with pytest.raises(ValueError):
+        modelbench.other_picks(curves, {16: {"band": 7}})
+    curves[8]["frequency_hz"][1] = float("nan")
+    with pytest.raises(ValueError):
+        modelbench.other_picks(curves, {16: {"band": 5}})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_extremes_in_both_orders(order):
+    bandwidths = dict(list({(14, 8): 1.86e6, (14, 9): 1.95e6, (16, 5): 1.84e6}.items())[::order])
+    margins = dict(list({(14, 8): 61.6, (14, 9): 60.9, (16, 5): 62.0}.items())[::order])
+    figures = modelbench.loop_extremes(bandwidths, margins)
+    assert (figures["bandwidth_min_mhz"], figures["bandwidth_min_n"], figures["bandwidth_min_band"]) == \
+        (pytest.approx(1.84), 16, 5)
+    assert (figures["bandwidth_max_mhz"], figures["bandwidth_max_n"], figures["bandwidth_max_band"]) == \
+        (pytest.approx(1.95), 14, 9)
+    assert (figures["phase_margin_min_deg"], figures["phase_margin_min_n"], figures["phase_margin_min_band"]) == \
+        (pytest.approx(60.9), 14, 9)
+
+
+@pytest.mark.parametrize("bandwidths, margins", [({}, {}), ({(11, 14): float("nan")}, {(11, 14): 61.0}),
+                                                 ({(11, 14): 1.9e6}, {(11, 14): float("inf")})])
+def test_loop_extremes_refuse_empty_or_garbled(bandwidths, margins):
+    with pytest.raises(ValueError):
+        modelbench.loop_extremes(bandwidths, margins)
