@@ -235,10 +235,14 @@ a refusal. The RTL takes trim 31 with RANGE low there, the largest current, in t
 with Z(s) the filter, Hldo(s) the regulator's measured transfer (its doublet included), T/2 for the
 PFD's sampling and td for the PFD, pump and divider delay. Bandwidth is the unity-gain frequency of
 G and the phase margin is read there, for N from 11 to 16, each with the band and trim that
-calibration picks at the corner. Each noise source reaches the output phase through its own
-transfer: the ring's free-running phase noise (from its impulse sensitivity function and `.noise`
-at the cycle's bias points, `regstrobe/ringnoise.py`), the regulator's output noise through KVCO,
-pump and bias current noise through the filter, and the filter resistor. Random jitter is
+calibration picks at the corner. Because a count window can read one FB period more than the lower
+count that the picks take, the bandwidth and margin are also found at every other band that band
+search can then end at, each with its own trim, lock point, pump current and regulator, and the
+bandwidth and margin rows take their extremes over every such pick. Each noise source reaches the
+output phase through its own transfer: the ring's free-running phase noise (from its impulse
+sensitivity function and `.noise` at the cycle's bias points, `regstrobe/ringnoise.py`), the
+regulator's output noise through KVCO, pump and bias current noise through the filter, and the
+filter resistor. Random jitter is
 integrated from 10 kHz to 25 MHz at N = 16. It is always a model estimate from device noise. The
 DTC's ramp and threshold, the PFD's edges and the divider's FB edge enter as edge-time noise from
 `.noise` at each switching point (`regstrobe/pathnoise.py`), through N times the closed loop. It

@@ -28,9 +28,21 @@ the range and a trim within one code of the calibration law at the logic's own b
 prints the model bench's pick and whether the logic made it (`lower_count_pick`). All six N pass
 at tt_1v80_27 (logic bench, `signoff sim`, plant with that corner's parameters).
 
-The model bench judges bandwidth and phase margin at the lower-count picks only. Estimated from
-the three-point ring curves of the model bench's records at the three CI corners (model, not a
-bench row), the other readable picks give 1.82 to 1.97 MHz and 60.2 to 62.4 degrees, against
-1.79 to 2.03 MHz and 60.0 to 62.1 degrees at the picks the bench judges. The same estimate at the
-bench's own picks lands within 2% of the bench's bandwidth, which uses ring runs at the lock point.
-Judging every readable pick in the model bench is left open.
+The model bench first judged bandwidth and phase margin at the lower-count picks only. Estimated
+from the three-point ring curves of the model bench's records at the three CI corners (model, not
+a bench row), the other readable picks give 1.82 to 1.97 MHz and 60.2 to 62.4 degrees, against
+1.79 to 2.03 MHz and 60.0 to 62.1 degrees at the picks the bench judged. The model bench now also
+finds every other band that band search can end at with either reading, each with the trim and
+range of the calibration law on that band's own trim-window counts, its lock point and KVCO from
+ring runs either side of it, the pump current at its code and the regulator at its lock voltage,
+and prints its figures beside the lower-count pick's (`n14_b9_bandwidth_mhz` and the like). The
+bandwidth and phase margin rows take their extremes over every pick, and the lower-count pick
+alone still serves the step, the noise at N = 16 and the plant's parameters.
+
+In the model bench's run at tt_1v80_27 (`signoff sim`, nominal, schematic, model), the other picks
+are band 15 at N = 11, 13 at N = 12, 11 at N = 13, 9 at N = 14 and 6 at N = 16, and they give 1.84
+to 1.97 MHz and 61.4 to 62.0 degrees. Over every pick the bandwidth is 1.84 MHz (N = 14, band 9)
+to 1.97 MHz (N = 13, band 11) and the least phase margin is 61.4 degrees (N = 13, band 11), against
+1.84 to 1.90 MHz and 61.6 degrees at the lower-count picks alone. Every other figure of that run but
+its run time equals the model bench's earlier run at the same corner. ss_1v71_n40 and ff_1v89_105
+have not been run with the other picks.
