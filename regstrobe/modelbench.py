@@ -166,6 +166,18 @@ def lock_voltage(volts, frequencies, target):
     return float(min(roots, key=lambda root: abs(root - np.mean(volts))))
 
 
+def band_groups(points):
+    """Runs of neighbouring (band, VREG) points of one band, each point with its index:
+    [(band, [(index, volts), ...]), ...] in the order given."""
+    groups = []
+    for index, (band, volts) in enumerate(points):
+        if groups and groups[-1][0] == band:
+            groups[-1][1].append((index, volts))
+        else:
+            groups.append((band, [(index, volts)]))
+    return groups
+
+
 def worst(values, pick):
     """Worst entry of {key: value} by min or max, with its key."""
     if not values:
@@ -201,28 +213,35 @@ class Bench:
                                 ["vcall", "vcalm", "vcalh"])
         return found["vcall"], found["vcalm"], found["vcalh"]
 
-    # rings, one deck each
-    # Many rings in one transient run slower here than one deck a ring: every ring's edges hold
-    # the shared time step down, and the header loads in well under a second.
+    # rings, one deck a band
+    # Many rings in one transient run slower here than one ring at a time, because every ring's
+    # edges hold the shared time step down. Each band's supply points run one after the other in
+    # one deck, which loads the header and sets up the devices once and gives the same waveforms
+    # as a deck for each point.
     def rings(self, name, points):
         """Frequency and supply current of each (band, VREG) pair, every ring with its output buffer."""
         stop = RING_SETTLE + RING_WINDOW
         results = []
-        for index, (band, volts) in enumerate(points):
-            run = f"{name}{index}_b{band}"
+        for band, group in band_groups(points):
+            runs = [f"{name}{index}_b{band}" for index, _ in group]
             body = [f"xring vreg {levels(bits(band, 4))} osc 0 ring", "xbuf osc vreg clk vdd 0 outbuf",
-                    f"cload clk 0 {CLOCK_LOAD:.4g}", f"vreg vreg 0 {volts:.6f}", ".ic v(xring.n1)=0",
-                    ".save v(clk) i(vreg)",
-                    f".meas tran iring avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}",
-                    f".tran 10p {stop:.4g} 0 {RING_MAX_STEP:.3g}"]
-            log = self.run(run, deck(self.setup, f"ring band {band} at {volts:.4f} V", body,
-                                     ["run", f"wrdata model_{run}.txt v(clk)"]))
-            t, values = waves.read_wrdata(self.folder / f"model_{run}.txt", ["clk"])
-            edges = measure.crossings(t, values["clk"], self.setup.vdd / 2)
-            edges = edges[edges > RING_SETTLE]
-            if edges.size < 4:
-                raise ngspice.SimulationError(f"{run}: the ring gave {edges.size} edges in the window")
-            results.append((measure.frequency(edges), -ngspice.printed(log, ["iring"])["iring"]))
+                    f"cload clk 0 {CLOCK_LOAD:.4g}", f"vreg vreg 0 {group[0][1]:.6f}", ".ic v(xring.n1)=0",
+                    ".save v(clk) i(vreg)"]
+            control = []
+            for run, (_, volts) in zip(runs, group):
+                control += [f"alter vreg dc = {volts:.6f}", f"tran 10p {stop:.4g} 0 {RING_MAX_STEP:.3g}",
+                            f"meas tran iring_{run} avg i(vreg) from={RING_SETTLE:.4g} to={stop:.4g}",
+                            f"wrdata model_{run}.txt v(clk)"]
+            volts = ", ".join(f"{volts:.4f}" for _, volts in group)
+            log = self.run(runs[0], deck(self.setup, f"ring band {band} at {volts} V", body, control))
+            currents = ngspice.printed(log, [f"iring_{run}" for run in runs])
+            for run in runs:
+                t, values = waves.read_wrdata(self.folder / f"model_{run}.txt", ["clk"])
+                edges = measure.crossings(t, values["clk"], self.setup.vdd / 2)
+                edges = edges[edges > RING_SETTLE]
+                if edges.size < 4:
+                    raise ngspice.SimulationError(f"{run}: the ring gave {edges.size} edges in the window")
+                results.append((measure.frequency(edges), -currents[f"iring_{run}"]))
         return results
 
     def sweep(self, vcal):

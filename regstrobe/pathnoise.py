@@ -235,27 +235,38 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
     raise ValueError(f"unknown block {block}")
 
 
-def bias_deck(vdd, dtc_load):
-    """Body and control of the run that finds the DTC's threshold and the gate that its reference
-    loop settles to: the ramp swept with the run switch on, and the gate swept with the sense node
-    and a sense capacitor held at the middle of their swing."""
+def bias_decks(vdd, dtc_load):
+    """Body and control of the three runs that find the DTC's threshold and the gate that its
+    reference loop settles to, by name: the reference and the sense capacitance, the ramp swept
+    with the run switch on, and the gate swept with the sense node and a sense capacitor held at
+    the middle of their swing."""
     middle = 2 * vdd / 3
     # alive held high: with the reference running the start-up preset is off, and in a dc solution
     # it would tie the gate to the sense node; the leak gives the preset's idle nets a dc level,
     # without which every sweep point at tt_1v80_27 needed gmin stepping
-    body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias",
-            f"xtrip hi trip_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
-            "vtriprun xtrip.run 0 {vdd}", "vtripalive xtrip.alive 0 {vdd}",
-            f"xgate hi gate_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
-            "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", "vgatealive xgate.alive 0 {vdd}", f"vgateramp xgate.ramp 0 {vdd / 2:.6f}",
-            f"vsense xgate.sense 0 {middle:.6f}", f"vsc xgate.sc1 0 {middle:.6f} ac 1",
-            f".options rshunt={LEAK_OHMS:g}"]
-    control = ["op", "let reference = v(xgate.vref)", "print reference",
-               f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
-               f"let sense_cap = abs(imag(i(vsc))) / (2 * pi * {CAPACITANCE_HZ:g})", "print sense_cap",
-               "dc vtrip {:g} {:g} {:g}".format(*TRIP_SWEEP), f"meas dc trip when v(xtrip.fire)={vdd / 2:.6f}",
-               "dc vgate {:g} {:g} {:g}".format(*GATE_SWEEP), "wrdata pathnoise_gate.txt i(vsense)"]
-    return body, control
+    bias = ["xbias hi ibcp ibldo ibdtc vdd 0 bias"]
+    trip = [f"xtrip hi trip_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
+            "vtriprun xtrip.run 0 {vdd}", "vtripalive xtrip.alive 0 {vdd}"]
+    gate = [f"xgate hi gate_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
+            "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", "vgatealive xgate.alive 0 {vdd}",
+            f"vgateramp xgate.ramp 0 {vdd / 2:.6f}", f"vsense xgate.sense 0 {middle:.6f}",
+            f"vsc xgate.sc1 0 {middle:.6f} ac 1"]
+    leak = [f".options rshunt={LEAK_OHMS:g}"]
+
+    # each sweep has a deck with its own instance alone, because with both instances every sweep
+    # point solves both and a sweep takes about three times as long; the gate lines carry no dc
+    # current, so the other instance does not move a swept point
+    return {
+        "pathnoise_bias": ("dtc reference and sense capacitance", bias + trip + gate + leak,
+                           ["op", "let reference = v(xgate.vref)", "print reference",
+                            f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+                            f"let sense_cap = abs(imag(i(vsc))) / (2 * pi * {CAPACITANCE_HZ:g})", "print sense_cap"]),
+        "pathnoise_trip": ("dtc threshold", bias + trip + leak,
+                           ["dc vtrip {:g} {:g} {:g}".format(*TRIP_SWEEP),
+                            f"meas dc trip when v(xtrip.fire)={vdd / 2:.6f}"]),
+        "pathnoise_gate": ("dtc reference gate", bias + gate + leak,
+                           ["dc vgate {:g} {:g} {:g}".format(*GATE_SWEEP), "wrdata pathnoise_gate.txt i(vsense)"]),
+    }
 
 
 class Point:
@@ -348,14 +359,14 @@ def points(vdd, pump_code, dtc_load, trip_v, gate_v):
 
 
 def measure(bench, lock, f_ref, dtc_load):
-    """Every edge of the reference path at this corner, from two runs: the DTC's threshold and
-    reference gate, then .noise at each switching point. lock holds the N = 16 picks."""
+    """Every edge of the reference path at this corner: the DTC's threshold and reference gate
+    first, then .noise at each switching point. lock holds the N = 16 picks."""
     from .modelbench import bits, deck, levels, read_raw
 
     setup, vdd = bench.setup, bench.setup.vdd
-    body, control = bias_deck(vdd, dtc_load)
-    log = bench.run("pathnoise_bias", deck(setup, "dtc threshold and reference gate", body, control))
-    found = ngspice.printed(log, ["reference", "sense_cap", "trip"])
+    logs = {name: bench.run(name, deck(setup, title, body, control))
+            for name, (title, body, control) in bias_decks(vdd, dtc_load).items()}
+    found = ngspice.printed(logs["pathnoise_bias"], ["reference", "sense_cap"]) | ngspice.printed(logs["pathnoise_trip"], ["trip"])
     sweep = np.loadtxt(bench.folder / "pathnoise_gate.txt", ndmin=2)
     if sweep.shape[1] < 2:
         raise ValueError("the gate sweep wrote no current")

@@ -372,3 +372,51 @@ def test_check_reference_path_reads_the_settling_run(tmp_path, capsys):
     off[12] += 30e-12
     assert modelbench.check_reference_path(bench, setup, off) == pytest.approx(30e-12, rel=1e-6)
     assert "dtc_path_difference_ps = 30" in capsys.readouterr().out
+
+
+def test_band_groups_keep_order_and_split_at_each_change_of_band():
+    points = [(3, 0.8), (3, 0.9), (5, 0.8), (3, 1.0)]
+    assert modelbench.band_groups(points) == [(3, [(0, 0.8), (1, 0.9)]), (5, [(2, 0.8)]), (3, [(3, 1.0)])]
+    assert modelbench.band_groups([]) == []
+
+
+def fake_rings(monkeypatch, tmp_path, frequencies, drop=None):
+    """A bench whose ring decks write a square clock of the given frequency for each point and
+    print its current as a millampere a gigahertz."""
+    from types import SimpleNamespace
+
+    setup = SimpleNamespace(folder=tmp_path, vdd=1.8, header="h.spice", netlist="n.spice")
+    bench = modelbench.Bench(setup, 27)
+    decks = []
+
+    def run(name, text):
+        decks.append(text)
+        printed = []
+        runs = [line.split()[2][len("iring_"):] for line in text.splitlines() if line.startswith("meas tran iring_")]
+        for run_name in runs:
+            frequency = frequencies.pop(0)
+            t = np.arange(0, 22e-9, 1 / frequency / 20)
+            clock = np.where((t * frequency) % 1 < 0.5, 1.8, 0.0)
+            (tmp_path / f"model_{run_name}.txt").write_text("".join(f"{a:.15e} {b:.6e}\n" for a, b in zip(t, clock)))
+            if run_name != drop:
+                printed.append(f"iring_{run_name} = {-frequency * 1e-12:.6e}")
+        return "\n".join(printed)
+
+    monkeypatch.setattr(bench, "run", run)
+    return bench, decks
+
+
+def test_rings_run_each_band_in_one_deck_and_read_each_point(monkeypatch, tmp_path):
+    bench, decks = fake_rings(monkeypatch, tmp_path, [0.7e9, 1.1e9, 0.5e9])
+    found = bench.rings("ring_sweep", [(2, 0.79), (2, 1.09), (7, 0.79)])
+    assert len(decks) == 2
+    assert "xring vreg 0 hi 0 0 osc 0 ring" in decks[0] and "xring vreg hi hi hi 0 osc 0 ring" in decks[1]
+    assert decks[0].index("alter vreg dc = 0.790000") < decks[0].index("alter vreg dc = 1.090000")
+    assert [frequency for frequency, _ in found] == pytest.approx([0.7e9, 1.1e9, 0.5e9], rel=1e-3)
+    assert [current for _, current in found] == pytest.approx([0.7e-3, 1.1e-3, 0.5e-3], rel=1e-6)
+
+
+def test_rings_fail_on_a_missing_current(monkeypatch, tmp_path):
+    bench, _ = fake_rings(monkeypatch, tmp_path, [0.7e9, 1.1e9], drop="ring_sweep1_b2")
+    with pytest.raises(Exception, match="iring_ring_sweep1_b2"):
+        bench.rings("ring_sweep", [(2, 0.79), (2, 1.09)])

@@ -158,9 +158,13 @@ class FakeBench:
     def run(self, name, text):
         self.decks.append(name)
         if name == "pathnoise_bias":
+            return "reference = 0.6\nsense_cap = 1.4e-13\n"
+        if name == "pathnoise_trip":
+            return "" if self.drop == "trip" else "trip                =  0.91\n"
+        if name == "pathnoise_gate":
             gate = np.linspace(0.3, 1.4, 221)
             np.savetxt(self.folder / "pathnoise_gate.txt", np.c_[gate, -2e-5 * np.maximum(gate - 0.5, 0) ** 2])
-            return "reference = 0.6\nsense_cap = 1.4e-13\ntrip                =  0.91\n"
+            return ""
         lines = []
         for line in text.splitlines():
             words = line.split()
@@ -207,3 +211,23 @@ def test_measure_fails_on_a_missing_value_or_a_garbled_table(tmp_path):
         pathnoise.measure(FakeBench(tmp_path, garble=True), LOCK, F_REF, 0)
     with pytest.raises(ValueError):
         pathnoise.measure(FakeBench(tmp_path, current=0.0), LOCK, F_REF, 0)
+
+
+def test_a_missing_threshold_fails(tmp_path):
+    with pytest.raises(Exception, match="trip"):
+        pathnoise.measure(FakeBench(tmp_path, drop="trip"), LOCK, F_REF, 0)
+
+
+def test_each_sweep_runs_with_its_own_instance_alone():
+    decks = pathnoise.bias_decks(1.8, 0)
+    assert list(decks) == ["pathnoise_bias", "pathnoise_trip", "pathnoise_gate"]
+
+    def instances(name):
+        return {line.split()[0] for line in decks[name][1] if line.endswith(" dtc")}
+
+    assert instances("pathnoise_bias") == {"xtrip", "xgate"}
+    assert instances("pathnoise_trip") == {"xtrip"}
+    assert instances("pathnoise_gate") == {"xgate"}
+    assert any(line.startswith("dc vtrip") for line in decks["pathnoise_trip"][2])
+    assert any(line.startswith("dc vgate") for line in decks["pathnoise_gate"][2])
+    assert not any(line.startswith("dc ") for line in decks["pathnoise_bias"][2])
