@@ -123,8 +123,10 @@ while k >= 0
   alter vt4 dc = $&v4
 
 * zero phase, then the current from the last ns of a 10 ns UP pulse
+* The run stops where FB rises at 40 ns, which no measure reads. That edge is a breakpoint of a
+* longer run too, so every step up to it is the same.
   alter @vcp_en[pwl] = [ 0 $&vdd_v 1u $&vdd_v ]
-  tran 100p 40.5n
+  tran 100p 40n
   meas tran q integ i(vsense) from=9n to=29n
   meas tran lead trig v(refd) val=$&half rise=2 targ v(fb) val=$&half rise=2
   meas tran iup avg i(vsense) from=38.8n to=39.8n

@@ -48,5 +48,24 @@ The 0.7 ns after the last measure cost a fifth to a quarter of a sample's CPU, 4
 over the 30 samples of a sign-off run, and the figure moves by less than 0.0001 ps. Saving only the vectors
 read made no difference that stands out from the spread of CPU times on the shared machine. The
 30 samples at tt_1v80_27 took 1571 s of CPU and 1170 s of wall time with two cores, the nominal
-run included (`signoff sim signoff/regstrobe.toml pump --corner tt_1v80_27 -j 2`). The bench
-still runs to 40.5 ns.
+run included (`signoff sim signoff/regstrobe.toml pump --corner tt_1v80_27 -j 2`).
+
+## Charge runs stopped at FB's edge
+
+A stop at 39.8 ns moves the current's reading, because the last steps are fitted to the stop. Over
+the 30 samples at tt_1v80_27 `spe_share_ps` moved by up to 0.0002 ps and its sigma from 7.36971 to
+7.36978 ps, and on the nominal run `extra_charge_ps` moved from 1.7687 to 1.7646 ps, since the
+linearity run divides a charge of about 300 ps by that current. FB rises at 40 ns, and a longer run
+steps onto that edge as a breakpoint, so a run stopped there takes the same steps up to it. Sample 1
+printed the same charge, current and `spe_share_ps` (9.3383319451 ps) to the last digit at 40 and
+40.5 ns. The charge runs now stop at 40 ns, and the pump bench at tt_1v80_27 with its 30 samples
+(`signoff sim signoff/regstrobe.toml pump --corner tt_1v80_27 -j 4`) printed every value of the
+nominal run and of each sample exactly as the clean-clone run did (sigma 7.36971 ps, linearity
+1.7687 ps, enable 0.27293 ns).
+
+| sample 1, tt_1v80_27, two runs side by side | CPU at 40.5 ns (s) | CPU at 40 ns (s) |
+|---|---|---|
+| first pair | 46.4 | 39.3 |
+| second pair, started in the other order | 44.4 | 40.5 |
+
+That is about 5 s a sample, or 2.5 minutes of CPU over a sign-off run's 30 samples.
