@@ -299,3 +299,37 @@ step, so the loop bench counts as one run of `signoff run` while it holds four c
 runs integrate the pump's charge with `chgtol=1e-16` and `trtol=3`, and are the longest single runs.
 The step run is not shortened, because its static phase error is still moving at its end (see the
 note on the loop's timing).
+
+### Runs measured since
+
+The benches below were run one at a time with `signoff sim ... --corner X` (schematic, the machine
+about half loaded), before and after each change, and every figure they print was compared.
+
+| bench, corner | CPU before (s) | CPU after (s) | figures |
+|---|---|---|---|
+| model, tt_1v80_27 | 403.0 | 273.3 | all 127 printed values the same |
+| model, ss_1v71_n40 | 341.6 | 231.0 | all 127 printed values the same |
+| pump sample 1, tt_1v80_27, two runs side by side, twice | 46.4, 44.4 | 39.3, 40.5 | the same to the last digit |
+| pump, tt_1v80_27, 30 samples and nominal | | | every printed value as in the clean-clone run |
+| ring, tt_1v80_27 | 570.5 | not changed | every printed value as in the clean-clone run |
+
+The model bench runs each band's ring points in one deck and gives the DTC's threshold and gate
+sweeps a deck each with their own instance (see the note on the model bench's time). The pump's
+charge runs stop at FB's rise at 40 ns (see the note on the pump bench's time). From these runs the
+spec check's processor time falls by about 9 minutes (estimated: 6 in the three model runs, with
+ff_1v89_105 taken as the mean of the other two corners, and 3 in the pump's 33 runs), and each of
+the trim-mirror fault's model runs by about 2. The band-bank fault's ring runs are unchanged, so
+they stay the fault stage's longest runs.
+
+What was measured and not cut:
+
+| runs | CPU at tt_1v80_27 | why not cut |
+|---|---|---|
+| ring bench | 147 s in the three band sweeps, 369 s in the two lock-point runs | two ripple periods in place of four read the supply TIE 0.08 ps low (see the note on the ring bench's time) |
+| loop's shared calibration | 423 s, 12 ring runs of 20 to 36 s and a lock run of 84 s | each run is needed by the next, and loading a deck is a small part of a run |
+| loop's closed-loop runs with KLU | bench 4111 s, against 5596 s in the clean-clone run | the lock error moves by 0.11 ps and the static phase error by 0.009 ps (see the note on the loop bench's solver) |
+
+Reruns of the ring and pump benches printed every figure of the clean-clone run to the last digit,
+so only a change that leaves the figures so is taken. The ring bench's two lock-point runs could run
+beside its sweeps as separate processes, which would bring its wall time to about 270 s at
+tt_1v80_27 (estimated) with the same processor time; the bench is a deck and was not split.

@@ -19,8 +19,9 @@ times:
 
 ## Cause
 
-Each ring run is a deck of its own, and about 1.3 of its 2.1 s went to loading the header and cells
-and setting up the devices, against 22 ns of transient. The DTC's threshold and gate sweeps ran in
+Each ring run is a deck of its own. A deck of one point took 2.0 s of CPU and a deck of a band's
+three points 3.0 s, so about 1.5 s of every run went to loading the header and cells and setting
+up the devices, against 22 ns of transient. The DTC's threshold and gate sweeps ran in
 one deck that held both DTC instances, so every one of the 462 sweep points solved two DTCs. The
 threshold sweep took 57 s and the gate sweep 50 s of CPU there, and 19 s each with its own instance
 alone.
