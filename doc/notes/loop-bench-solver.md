@@ -1,0 +1,51 @@
+# Loop bench: calibration time and the KLU solver
+
+## Calibration
+
+The shared calibration took 423 s of CPU at tt_1v80_27 (its runs called alone through
+`loopbench.shared_calibration`, schematic, the machine about half loaded), against 518 s in the
+clean-clone run:
+
+| runs | count | CPU (s) |
+|---|---|---|
+| band search at VCAL mid | 4 | 91.5 |
+| chosen band at VCAL low and high | 2 | 52.9 |
+| secant steps to the lock voltage | 3 | 78.8 |
+| gain runs 10 mV either side | 2 | 65.8 |
+| lock run, 55 ns at 10 ps | 1 | 84.4 |
+| DTC state, beside the ring runs | 1 | 35.6 |
+| operating points, pump, calibration voltages, stand-in check | 6 | 14.4 |
+
+Each ring run holds the divider and the PFD's load and takes 20 to 36 s, so loading a deck is a
+small part of it, and each of them is needed by the step after it. Nothing was cut. KLU in a ring
+run of the band search (band 8 at VCAL mid) gave the same current to seven digits at the same CPU
+(26.6 against 26.2 s).
+
+## KLU in the closed-loop runs
+
+Each pilot deck of the clean-clone run at tt_1v80_27 was run twice side by side, once as it stands
+and once with `.options klu`:
+
+| deck | CPU, default solver (s) | CPU, KLU (s) | difference |
+|---|---|---|---|
+| settling pilot, 57 ns | 52.2 | 28.1 | FB and REFD edges alike |
+| transistor pilot, 41 ns | 232.6 | 170.7 | CLK_OUT edges up to 0.34 ps apart, pump charge 0.465 against 0.459 fC |
+
+The loop bench with KLU in both pilots and the four closed-loop runs (`signoff sim
+signoff/regstrobe.toml loop --corner tt_1v80_27`, schematic) moved these figures from the
+clean-clone run's, whose bench and netlist it shares:
+
+| figure | clean-clone run | KLU |
+|---|---|---|
+| lock error (ps) | 45.1706 | 45.2775 |
+| static phase error (ps) | 2.38573 | 2.37643 |
+| first cycle ahead and behind (ps) | 77.802, −82.3549 | 77.7906, −82.2442 |
+| last difference of the pair (ps) | −8.95772 | −8.49837 |
+| power (mW) | 8.19159 | 8.1916 |
+| reference spur (dBc) | −51.5548 | −51.5554 |
+| model error (%), judged cycles, count and sign errors | 5.00004, 7, 0, 0 | 5.00004, 7, 0, 0 |
+
+The bench took 4111 s of CPU against 5596 s, but the clean-clone run shared the machine with
+twelve other runs, so that comparison overstates the gain. The ring bench, the model bench and a
+rerun of the ring bench printed every figure exactly as before, so a rerun moves no figure, and
+KLU moves the loop's rows by up to 0.11 ps. The closed-loop runs keep the default solver.
