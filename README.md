@@ -311,6 +311,7 @@ about half loaded), before and after each change, and every figure they print wa
 | model, ss_1v71_n40 | 341.6 | 231.0 | all 127 printed values the same |
 | pump sample 1, tt_1v80_27, two runs side by side, twice | 46.4, 44.4 | 39.3, 40.5 | the same to the last digit |
 | pump, tt_1v80_27, 30 samples and nominal | | | every printed value as in the clean-clone run |
+| pump nominal, ss_1v71_n40, two runs side by side | 135.8 | 128.4 | all 18 printed values the same |
 | ring, tt_1v80_27 | 570.5 | not changed | every printed value as in the clean-clone run |
 
 The model bench runs each band's ring points in one deck and gives the DTC's threshold and gate

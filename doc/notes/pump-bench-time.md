@@ -61,7 +61,8 @@ printed the same charge, current and `spe_share_ps` (9.3383319451 ps) to the las
 40.5 ns. The charge runs now stop at 40 ns, and the pump bench at tt_1v80_27 with its 30 samples
 (`signoff sim signoff/regstrobe.toml pump --corner tt_1v80_27 -j 4`) printed every value of the
 nominal run and of each sample exactly as the clean-clone run did (sigma 7.36971 ps, linearity
-1.7687 ps, enable 0.27293 ns).
+1.7687 ps, enable 0.27293 ns). The nominal run at ss_1v71_n40 (`--samples 0`), run beside the same
+run of the bench as it was, printed the same 18 values and took 128.4 s of CPU against 135.8 s.
 
 | sample 1, tt_1v80_27, two runs side by side | CPU at 40.5 ns (s) | CPU at 40 ns (s) |
 |---|---|---|
