@@ -46,6 +46,15 @@ clean-clone run's, whose bench and netlist it shares:
 | model error (%), judged cycles, count and sign errors | 5.00004, 7, 0, 0 | 5.00004, 7, 0, 0 |
 
 The bench took 4111 s of CPU against 5596 s, but the clean-clone run shared the machine with
-twelve other runs, so that comparison overstates the gain. The ring bench, the model bench and a
+twelve other runs, so that comparison overstates the gain. Two of its decks, run again side by
+side with and without `klu`, give the gain on equal terms:
+
+| deck, tt_1v80_27 | CPU, default solver (s) | CPU, KLU (s) | ratio |
+|---|---|---|---|
+| settling run, FB leading, 1.3 µs | 568.4 | 422.5 | 0.74 |
+| transistor run, REFD ahead | 1076.0 | 822.8 | 0.76 |
+
+With these ratios KLU would save about 18 minutes of CPU a corner, about 55 over the three loop
+benches of a sign-off run (estimated from tt_1v80_27 alone). The ring bench, the model bench and a
 rerun of the ring bench printed every figure exactly as before, so a rerun moves no figure, and
 KLU moves the loop's rows by up to 0.11 ps. The closed-loop runs keep the default solver.
