@@ -255,7 +255,9 @@ def bias_decks(vdd, dtc_load):
 
     # each sweep has a deck with its own instance alone, because with both instances every sweep
     # point solves both and a sweep takes about three times as long; the gate lines carry no dc
-    # current, so the other instance does not move a swept point
+    # current, so the other instance does not move a swept point. The reference deck keeps both
+    # instances on IBDTC, because the sense capacitance reads 0.16% lower with one of them alone
+    # (see the note on the model bench's time).
     return {
         "pathnoise_bias": ("dtc reference and sense capacitance", bias + trip + gate + leak,
                            ["op", "let reference = v(xgate.vref)", "print reference",
