@@ -28,7 +28,7 @@ and once with `.options klu`:
 
 | deck | CPU, default solver (s) | CPU, KLU (s) | difference |
 |---|---|---|---|
-| settling pilot, 57 ns | 52.2 | 28.1 | FB and REFD edges alike |
+| settling pilot, 57 ns | 52.2 | 28.1 | REFD and FB edges within 0.00001 ps, VCTRL the same at the end |
 | transistor pilot, 41 ns | 232.6 | 170.7 | CLK_OUT edges up to 0.34 ps apart, pump charge 0.465 against 0.459 fC |
 
 The loop bench with KLU in both pilots and the four closed-loop runs (`signoff sim
