@@ -328,7 +328,7 @@ What was measured and not cut:
 |---|---|---|
 | ring bench | 147 s in the three band sweeps, 369 s in the two lock-point runs | two ripple periods in place of four read the supply TIE 0.08 ps low (see the note on the ring bench's time) |
 | loop's shared calibration | 423 s, 12 ring runs of 20 to 36 s and a lock run of 84 s | each run is needed by the next, and loading a deck is a small part of a run |
-| loop's closed-loop runs with KLU | 0.74 to 0.76 of the CPU of the same deck side by side, about 55 minutes over three corners (estimated) | the lock error moves by 0.11 ps and the static phase error by 0.009 ps (see the note on the loop bench's solver) |
+| loop's closed-loop runs with KLU | 0.74 to 0.76 of the CPU of the same deck side by side, about 55 minutes over three corners (estimated) | the loop's rows move by up to 0.11 ps at tt_1v80_27 and 0.42 ps at ss_1v71_n40 (see the note on the loop bench's solver) |
 
 Reruns of the ring and pump benches printed every figure of the clean-clone run to the last digit,
 so only a change that leaves the figures so is taken. The ring bench's two lock-point runs could run

@@ -32,8 +32,8 @@ and once with `.options klu`:
 | transistor pilot, 41 ns | 232.6 | 170.7 | CLK_OUT edges up to 0.34 ps apart, pump charge 0.465 against 0.459 fC |
 
 The loop bench with KLU in both pilots and the four closed-loop runs (`signoff sim
-signoff/regstrobe.toml loop --corner tt_1v80_27`, schematic) moved these figures from the
-clean-clone run's, whose bench and netlist it shares:
+signoff/regstrobe.toml loop --corner tt_1v80_27`, schematic) moved these figures from the clean-
+clone run's, whose bench and netlist it shares:
 
 | figure | clean-clone run | KLU |
 |---|---|---|
@@ -45,9 +45,14 @@ clean-clone run's, whose bench and netlist it shares:
 | reference spur (dBc) | −51.5548 | −51.5554 |
 | model error (%), judged cycles, count and sign errors | 5.00004, 7, 0, 0 | 5.00004, 7, 0, 0 |
 
-The bench took 4111 s of CPU against 5596 s, but the clean-clone run shared the machine with
-twelve other runs, so that comparison overstates the gain. Two of its decks, run again side by
-side with and without `klu`, give the gain on equal terms:
+The same run at ss_1v71_n40 moved the static phase error from 1.23359 to 0.812767 ps, the lock error
+from 51.7253 to 51.6994 ps, the step run's lock error from 1.79224 to 1.42787 ps, the first cycle
+behind from −81.2845 to −81.5374 ps and the spur from −55.0355 to −55.1241 dBc. Judged cycles (7),
+count and sign errors (0) and the power (9.547 mW) stayed.
+
+At tt_1v80_27 the bench took 4111 s of CPU against 5596 s (at ss_1v71_n40 4134 against 6009 s), but
+the clean-clone run shared the machine with twelve other runs, so that comparison overstates the
+gain. Two of its decks, run again side by side with and without `klu`, give the gain on equal terms:
 
 | deck, tt_1v80_27 | CPU, default solver (s) | CPU, KLU (s) | ratio |
 |---|---|---|---|
@@ -55,6 +60,8 @@ side with and without `klu`, give the gain on equal terms:
 | transistor run, REFD ahead | 1076.0 | 822.8 | 0.76 |
 
 With these ratios KLU would save about 18 minutes of CPU a corner, about 55 over the three loop
-benches of a sign-off run (estimated from tt_1v80_27 alone). The ring bench, the model bench and a
-rerun of the ring bench printed every figure exactly as before, so a rerun moves no figure, and
-KLU moves the loop's rows by up to 0.11 ps. The closed-loop runs keep the default solver.
+benches of a sign-off run (estimated from tt_1v80_27 alone). Reruns of the ring and pump benches
+printed every figure of the clean-clone run to the last digit, so a rerun moves no figure, while KLU
+moves the loop's rows by up to 0.42 ps. The closed-loop runs keep the default solver. The 0.42 ps
+that the solver alone moves the static phase error at ss_1v71_n40 is a measure of how far that
+figure can be trusted.
