@@ -55,6 +55,9 @@ MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
 JUDGED_MIN = 6
 CHARGE_OPTIONS = "chgtol=1e-16 trtol=3"
+# KLU takes about three quarters of the default solver's CPU in the closed-loop runs and moves the
+# loop's rows by 0.42 ps at most (see the note on the loop bench's solver)
+LOOP_SOLVER = "klu"
 
 # DTC state run: the reference runs long enough for the DTC's reference loop to settle, and each
 # closed-loop run starts with the DTC's nets where that run left them
@@ -708,10 +711,10 @@ def loop_body(calibration, source, stop, transistors, pilot, vctrl=None, release
 def loop_deck(setup, calibration, name, source, stop, transistors, pilot, top_path, release=RELEASE, first=None):
     if transistors:
         save = ["v(refd)", "v(fb)", "v(clk_out)", "v(vctrl)", "i(vdd)", "i(vsense)"]
-        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {MAX_STEP:.3g}", CHARGE_OPTIONS, None
+        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {MAX_STEP:.3g}", f"{LOOP_SOLVER} {CHARGE_OPTIONS}", None
     else:
         save = ["v(refd)", "v(fb)", "v(vctrl)", "v(osc)"]
-        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:.3g}", "", calibration.stand_in
+        analysis, options, stand_ins = f".tran 10p {stop:.9g} 0 {SETTLING_MAX_STEP:.3g}", LOOP_SOLVER, calibration.stand_in
     body = loop_body(calibration, source, stop, transistors, pilot, release=release, first=first)
     return deck(setup, f"{name}, closed loop", body, analysis, save=save, write=(f"{name}.txt", *save),
                 options=options, stand_ins=stand_ins, top_path=top_path)
