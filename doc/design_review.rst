@@ -236,10 +236,12 @@ Second review
      - minor
      - A RANGE pin, and ICP = (8 + TRIM) units, halved by RANGE.
      - Pump bench ICP at TRIM 0, 13 and 31 with RANGE low and high. Logic bench cases
-       ``picks_typical``: the logic's band equals the model bench's and its trim lies within one
-       code at N = 11, 12, 13 and 15, while at N = 14 and 16 it picks band 9 and 6 against 8 and
-       5, whose counts at VCAL mid lie within one of the target (logic bench, RTL in Verilator around the model's plant at tt_1v80_27; see the note on the band
-       count).
+       ``picks_typical``: at N = 11 to 16 the logic's band is one that the search reaches with
+       either count reading of its windows, and its range and trim match the calibration law at
+       that band within one trim code; it is the model bench's lower-count pick at N = 11, 12, 13
+       and 15 and one band slower at 14 and 16 (logic bench, RTL in Verilator around the model's
+       plant at tt_1v80_27). The model bench judges bandwidth and phase margin at every such
+       band (see the note on the band count).
 
 Review of the first closed loop
 -------------------------------
