@@ -26,15 +26,10 @@ holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 1
 ## Results
 
 Every figure names the run that made it. All figures come from the schematic (transistor netlists
-with junction areas and estimated wire loads) or from the model; nothing is extracted yet.
-"Clean-clone run" is the `signoff run` of `.ci/run` on a clean clone with an empty HOME of commit
-815311a, started at 12:46 on 21 December. Its verdict was FAIL: every row of the loop, ring, pump,
-DTC and PFD benches was met, but the model bench stopped at all three corners in its new
-reference-path noise run, because the DTC's start-up preset, merged beside it, tied the gate to the
-sense node in that run's dc sweep, and so the model's rows and the trim-mirror fault had no figures.
-The model bench was mended by holding the preset off in that sweep and run again at each corner
-on its own ("model runs", `signoff sim ... model --corner X`); its figures below come from those
-runs.
+with junction areas and estimated wire loads), from the model, or from the logic's RTL around the
+model; nothing is extracted yet. "Clean-clone run" is the `signoff run` of `.ci/run` on a clean
+clone with an empty HOME of commit 2cf63ef, started at 18:21 on 21 December. Its spec check met
+every row that has a bench and left open only the three flow rows, which have none yet.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
@@ -42,27 +37,30 @@ runs.
 | least band overlap (%) | 71.6 | 79.9 | 63.0 | 5 | ring bench, clean-clone run |
 | supply TIE at 800 MHz, 20 mV at 10 MHz (ps pp) | 17.30 | 22.37 | 17.53 | 30 | ring bench, clean-clone run |
 | TIE of the same run without ripple (ps pp) | 5.36 | 2.58 | 8.75 | | ring bench, clean-clone run |
-| bandwidth over N = 11 to 16, least and greatest (MHz) | 1.84, 1.90 | 1.91, 2.03 | 1.79, 1.89 | 1.4 to 2.8 | model runs |
-| least phase margin (°) | 61.6 | 61.1 | 60.0 | 55 | model runs |
-| random jitter, model estimate (ps rms) | 5.57 | 5.18 | 6.21 | 15 | model runs |
-| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model runs |
+| bandwidth over N = 11 to 16 and every band calibration can pick, least and greatest (MHz) | 1.84, 1.97 | 1.89, 2.03 | 1.79, 1.92 | 1.4 to 2.8 | model bench, clean-clone run |
+| least phase margin (°) | 61.4 | 61.1 | 60.0 | 55 | model bench, clean-clone run |
+| random jitter, model estimate (ps rms) | 5.57 | 5.18 | 6.21 | 15 | model bench, clean-clone run |
+| regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model bench, clean-clone run |
+| lock time from reset release, worse of N = 11 and 16 (µs) | 11.30 | 11.78 | 11.36 | 20 | model bench (logic RTL around the model), clean-clone run |
+| failed cases of the logic bench, of 24 | 0 | | | 0 | logic bench (RTL around the model, every corner's parameters), clean-clone run |
+| output bits X or Z after reset, of 46 | 0 | | | 0 | reset test (Icarus), clean-clone run |
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, clean-clone run |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, clean-clone run |
 | ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, clean-clone run |
-| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 45.2 | 51.7 | 38.0 | 100 | loop bench settling runs, clean-clone run |
-| static phase error, DTC at code 0, end of the step run (ps) | 2.39 | 1.23 | 5.69 | ±30 | loop bench settling run, clean-clone run |
-| static phase error goal, worst closed loop plus three sigma of the pump (ps) | | | | 30 | 5.69 + 3 × 7.37 = 27.8, clean-clone run |
+| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 45.3 | 51.7 | 38.3 | 100 | loop bench settling runs, clean-clone run |
+| static phase error, DTC at code 0, end of the step run (ps) | 2.38 | 0.81 | 5.96 | ±30 | loop bench settling run, clean-clone run |
+| static phase error goal, worst closed loop plus three sigma of the pump (ps) | | | | 30 | 5.96 + 3 × 7.37 = 28.1, clean-clone run |
 | settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.40, 0.42, 5.0% | 0.12, 0.12, 0.0% | 0.48, 0.52, 8.3% | 20% | loop bench, clean-clone run |
 | count errors, sign errors, judged cycles of the transistor runs | 0, 0, 7 | 0, 0, 7 | 0, 0, 8 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
-| first cycle of the runs ahead and behind, their midpoint (ps) | 77.8, −82.4, −2.3 | 79.8, −81.3, −0.7 | 77.1, −83.2, −3.0 | | loop bench transistor runs, clean-clone run |
-| peak phase error of the runs ahead and behind (ps) | 77.8, 82.4 | 79.8, 84.5 | 77.1, 83.2 | 100 | loop bench transistor runs, clean-clone run |
+| first cycle of the runs ahead and behind, their midpoint (ps) | 77.8, −82.2, −2.2 | 79.8, −81.5, −0.9 | 76.9, −83.4, −3.2 | | loop bench transistor runs, clean-clone run |
+| peak phase error of the runs ahead and behind (ps) | 77.8, 82.2 | 79.8, 84.5 | 76.9, 83.4 | 100 | loop bench transistor runs, clean-clone run |
 | power at 800 MHz (mW) | 8.19 | 9.55 | 7.78 | 20 at tt | loop bench transistor runs, clean-clone run |
-| reference spur (dBc) | −51.6 | −55.0 | −50.2 | −35 stretch | loop bench transistor runs, clean-clone run |
+| reference spur (dBc) | −51.6 | −55.1 | −50.2 | −35 stretch | loop bench transistor runs, clean-clone run |
 | PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, clean-clone run |
 | PFD reset width (ps) | 285 | 430 | 212 | | pfd bench, clean-clone run |
 | pump enable, CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.23 | 5 | pump bench, clean-clone run |
 | pump extra charge over ICP at ±50 and ±300 ps, largest (ps) | 1.77 | 1.54 | 3.23 | 5 | pump bench, clean-clone run |
-| pump mismatch share, sigma and mean of 30 samples (ps) | 7.37, 4.23 | 13.43, 4.99 | | 10 at tt | pump bench, clean-clone run at tt; pump bench run outside CI at ss |
+| pump mismatch share, sigma and mean of 30 samples (ps) | 7.37, 4.23 | 13.43, 4.99 | | 10 at tt | pump bench, clean-clone run at tt (sigma; the mean from the run of 815311a, whose values it repeats); pump bench run outside CI at ss |
 | DTC range over five samples (ns) | 2.16 to 2.35 | 2.28 to 2.45 | 2.10 to 2.29 | 1.9 | dtc bench, clean-clone run |
 | DTC smallest step over five samples (ps) | 13.0 | 13.6 | 11.0 | 0 | dtc bench, clean-clone run |
 | DTC best-fit INL, worst of five samples (LSB) | 0.25 | 0.24 | 0.84 | 2 | dtc bench, clean-clone run |
@@ -78,9 +76,9 @@ FB edge, which carried the pilot's frequency error (see the note on the pair's c
 pump's steering pairs are at about twice their first gate area, with equal areas on the UP and DN
 sides and the drive stages twice as wide; four times the area broke the linearity row or the lock
 share at some corner in every sizing tried (see the note on the steering switch area). The sigma
-at tt fell from 9.23 to 7.37 ps and the goal is 27.8 ps. The step run's static phase error still
+at tt fell from 9.23 to 7.37 ps and the goal is 28.1 ps. The step run's static phase error still
 moves by 0.1 to 0.2 ps a cycle at its end, so it reads about 1.5 ps short of its settled value
-(see the note on the loop's timing); the goal with that added is about 29.3 ps. Read cycle by cycle,
+(see the note on the loop's timing); the goal with that added is about 29.6 ps. Read cycle by cycle,
 the runs show two things that no row judges. The two transistor runs drift together by about 20
 to 30 ps over their ten cycles at tt_1v80_27 and ff_1v89_105, so they start near but not exactly at
 the settled state. In the settling runs at ff_1v89_105 REFD's period alternates by about 16 ps
@@ -90,7 +88,7 @@ stand in `signoff/pending`.
 The random jitter estimate by source at N = 16 (ring, regulator, pump, bias, filter resistor, DTC,
 PFD, divider) is 0.96, 2.61, 2.03, 0.88, 3.92, 1.76, 0.08 and 0.05 ps at tt_1v80_27, 0.74, 2.10,
 2.43, 0.81, 3.55, 1.64, 0.07 and 0.06 ps at ss_1v71_n40 and 1.31, 3.30, 1.78, 0.98, 4.16, 2.10,
-0.09 and 0.06 ps at ff_1v89_105 (model runs). It leaves
+0.09 and 0.06 ps at ff_1v89_105 (model bench, clean-clone run). It leaves
 out the reference and the DTC's reference loop, whose hold capacitor alone gives an estimated
 0.6 ps an edge.
 
@@ -108,8 +106,8 @@ model bench, a model run at tt_1v80_27 on a copy with the patch applied gives a 
 
 The plots in `doc/plots/` are made by `doc/plots.py`: the tuning curves of every band at three
 corners and the phase noise by source at ff_1v89_105 (the corner of the largest random jitter) from
-the model runs' records, and the phase step at ff_1v89_105, model against the settling run, from
-the clean-clone run's loop record.
+the model bench's records of the clean-clone run, and the phase step at ff_1v89_105, model against
+the settling run, from its loop bench record.
 
 ## Blocks
 
@@ -273,9 +271,8 @@ The logic bench (`benches/logic.py`) drives the Verilator build of the RTL throu
 loop closed around that plant and prints one line a case, then the failed cases, the cases and
 the reset test's unknown outputs. The model bench runs the same build from reset release to LOCK
 at N = 11 and 16 with its own measured parameters (`regstrobe/locktime.py`) and prints
-`lock_time_us`. From the model bench's records at the three CI corners (nominal, schematic), run
-by hand through the same conversion, the lock time is 11.28 and 11.30 µs at tt_1v80_27, 11.78 and
-11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
+`lock_time_us`. In the clean-clone run the lock time was 11.28 and 11.30 µs at tt_1v80_27, 11.78
+and 11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
 
 | case | checks | result |
 |---|---|---|
@@ -312,8 +309,9 @@ list before the run.
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
 | `dtc` | ngspice deck, post script | the code sweep, five mismatch samples a corner: range, smallest step, best-fit INL, operating point of the reference loop (fails outside the rails) |
 | `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, code-127 edge, odd and even delays, supply sensitivity settled and immediate |
-| `model` | command | the model's bandwidth, phase margin and random jitter over N = 11 to 16, regulator noise |
+| `model` | command | the model's bandwidth and phase margin over N = 11 to 16 and every band calibration can pick, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | the shared calibration, the model's phase step, then the two settling runs and the two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
+| `logic` | command, no corners | the logic's RTL in Verilator through cocotb with the loop closed around the model, 24 cases, count of failed cases; the Icarus reset test's unknown outputs |
 
 | own row | figure | limit |
 |---|---|---|
