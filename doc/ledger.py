@@ -57,9 +57,10 @@ def group_of(log, root):
 
 def ledger(root):
     root = Path(root)
-    # a bench's runs lie below a spec folder; the fault check keeps its own log beside its copy
+    # a run's log lies in spec/<bench>/<run>/; the fault check keeps its own log beside its copy,
+    # and a log deeper inside a run folder belongs to a tool that the run called
     logs = sorted({log for spec in root.rglob("spec") if spec.is_dir()
-                   for log in [*spec.rglob("run.log"), *spec.rglob("command.log")]})
+                   for log in [*spec.glob("*/*/run.log"), *spec.glob("*/*/command.log")]})
     if not logs:
         raise ValueError(f"{root}: no run.log or command.log found")
     groups = defaultdict(list)

@@ -10,7 +10,7 @@ SPEC.loader.exec_module(ledger)
 
 def write(root, path, text, name="run.log"):
     log = root / path / name
-    log.parent.mkdir(parents=True)
+    log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(text)
 
 
@@ -19,7 +19,7 @@ DECK = "x = 1\nTotal analysis time (seconds) = {0}\nNetlist loading time= {1}\n"
 
 def test_deck_and_command_runs(tmp_path):
     write(tmp_path, "spec/pump/tt_1v80_27", DECK.format(100, 12))
-    write(tmp_path, "spec/pump/tt_1v80_27/sample 2", DECK.format(50, 10))
+    write(tmp_path, "spec/pump/tt_1v80_27_sample_2", DECK.format(50, 10))
     write(tmp_path, "spec/loop/ss_1v71_n40", "lock_error_ps = 20\nbench_cpu_s = 3000.5\n", "command.log")
     groups = ledger.ledger(tmp_path)
     assert sorted(s for _, s, _ in groups[("spec", "pump")]) == [60, 112]
@@ -80,3 +80,15 @@ def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError, match="no run.log or command.log"):
         ledger.ledger(tmp_path)
     assert ledger.main(["ledger.py", str(tmp_path)]) == 1
+
+
+def test_log_inside_a_run_folder_is_not_a_run(tmp_path):
+    # the logic bench's reset test keeps an Icarus log of its own inside the bench's run folder
+    write(tmp_path, "spec/logic/tt_1v80_27", "failures = 0\nbench_cpu_s = 92.8\n", "command.log")
+    write(tmp_path, "spec/logic/tt_1v80_27/logic_reset", "VCD info: no time printed\n")
+    write(tmp_path, "faults/band_search/run/spec/logic/tt_1v80_27/logic_reset", "no time either\n")
+    write(tmp_path, "faults/band_search/run/spec/logic/tt_1v80_27", "failures = 22\nbench_cpu_s = 135.5\n",
+          "command.log")
+    groups = ledger.ledger(tmp_path)
+    assert groups[("spec", "logic")] == [("tt_1v80_27", 92.8, False)]
+    assert groups[("faults band_search run", "logic")] == [("tt_1v80_27", 135.5, False)]

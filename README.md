@@ -390,54 +390,44 @@ records that the model and loop benches write in their run folders.
 
 ## CI time
 
-`.ci/run` of commit 815311a on a clean clone with an empty HOME (the clean-clone run) took 82
-minutes on 8 cores: 67 minutes in the sign-off run's spec check and 14 in the planted faults, against
-96 and 86 before and the 60 aimed at. The loop benches now start first and took 42 to 44 minutes of
-wall time each, against 57 to 59.
+`.ci/run` of commit 2cf63ef on a clean clone with an empty HOME (the clean-clone run of the Results)
+took 76 minutes on 8 cores: 53.5 minutes in the sign-off run's spec check and 18.3 in the planted
+faults, against 82 and 95 minutes in the two runs before and the 60 aimed at. It then stopped on
+the ledger, which read the reset test's own Icarus log inside the logic bench's run folder as a
+run and found no processor time in it. The ledger now reads only the logs of the run folders that
+`signoff run` makes, and it tables that run's folder as below.
 
-The ledger below is made by `doc/ledger.py` (`make ledger`) from that run's folder. The loop and
-model benches count their own processor time and that of every simulation they waited for. In that
-run the deck benches printed only ngspice's own analysis time, which is wall-clock, and the DTC's
-samples at tt_1v80_27 ran beside the three loop benches' twelve processes, so their up to 2569 s of wall
-held much less processor time (9.0 to 9.4 minutes each, read from the process table 40 minutes
-into their runs, a few minutes before they ended). Every deck now
-prints its processor time as `deck_cpu_s` (`benches/deck_cpu.sh`), which the ledger prefers.
+The ledger is made by `doc/ledger.py` (`make ledger`). The loop, model and logic benches count their
+own processor time and that of every simulation they waited for, and every deck prints its own as
+`deck_cpu_s` (`benches/deck_cpu.sh`).
 
 | part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |
 |---|---|---|---|---|---|---|
-| spec | dtc | 15 | 494 to 2569 | 303.2 | 40.8 | ngspice wall time |
-| spec | loop | 3 | 5596 to 6009 | 287.6 | 38.7 | processor time |
-| faults band_bank run | ring | 3 | 805 to 827 | 40.8 | 5.5 | ngspice wall time |
-| spec | ring | 3 | 644 to 661 | 32.6 | 4.4 | ngspice wall time |
-| spec | pump | 33 | 45 to 165 | 32.1 | 4.3 | ngspice wall time |
-| faults pump_trim_mirror run | model | 3 | 303 to 342 | 15.9 | 2.1 | processor time |
-| spec | model | 3 | 258 to 311 | 14.0 | 1.9 | processor time |
-| spec | dtc_hold | 3 | 183 to 212 | 10.1 | 1.4 | ngspice wall time |
-| spec | pfd | 3 | 114 to 135 | 6.1 | 0.8 | ngspice wall time |
-| all | | 69 | | 742.4 | 100 | |
+| spec | loop | 3 | 3707 to 3995 | 190.5 | 41.3 | processor time |
+| spec | dtc | 15 | 386 to 596 | 128.9 | 28.0 | processor time |
+| spec | ring | 3 | 643 to 677 | 33.0 | 7.2 | processor time |
+| faults band_bank run | ring | 3 | 526 to 560 | 27.3 | 5.9 | processor time |
+| spec | pump | 33 | 28 to 179 | 26.9 | 5.8 | processor time |
+| spec | model | 3 | 307 to 362 | 16.8 | 3.7 | processor time |
+| faults pump_trim_mirror run | model | 3 | 282 to 360 | 15.5 | 3.4 | processor time |
+| spec | dtc_hold | 3 | 194 to 247 | 11.1 | 2.4 | processor time |
+| spec | pfd | 3 | 132 to 152 | 7.2 | 1.6 | processor time |
+| faults band_search run | logic | 1 | 128 | 2.1 | 0.5 | processor time |
+| spec | logic | 1 | 93 | 1.5 | 0.3 | processor time |
+| all | | 71 | | 461.0 | 100 | |
 
-A DTC sweep run alone takes 347 to 467 s of processor time (dtc bench, nominal, three corners), so
-the fifteen samples hold about 105 of the ledger's 303 minutes, and the whole run about 540
-processor minutes. Eight cores then need at least about 67 minutes, so the 60 aimed at is out of
-reach with the present runs, and the run stays inside 90.
+The spec check holds 416 processor minutes, 52 minutes on eight cores at best, and took 53.5. The
+faults run one after another, each at its three corners side by side, so the fault stage is the sum
+of its longest runs (the band-bank fault's ring bench, the trim-mirror fault's model bench and the
+band-search fault's logic bench) and leaves most cores idle. The loop benches start first, hold
+four ngspice processes each, and took 28 to 38 minutes of wall time.
 
-Each loop bench at tt_1v80_27 spent its processor time as follows (loop bench, clean-clone run):
+The 60 minutes aimed at are not reached. The ring bench's two lock-point runs could run beside its
+sweeps as separate processes, which would bring its wall time to about 270 s at tt_1v80_27
+(estimated from its processor time by run) with the same processor time, and so shorten the fault
+stage by about four minutes; the bench is a deck and was not split.
 
-| step | CPU (s) | wall (s) |
-|---|---|---|
-| shared calibration | 518 | 374 |
-| settling and transistor pilots, in parallel | 60, 222 | 67, 247 |
-| settling run, 1 ns step | 1242 | 1836 |
-| settling run, FB leading | 690 | 1138 |
-| transistor runs, ahead and behind | 1310, 1304 | 1904, 1899 |
-
-The four runs go as parallel single-thread ngspice processes, each bounded by its length and time
-step, so the loop bench counts as one run of `signoff run` while it holds four cores. The transistor
-runs integrate the pump's charge with `chgtol=1e-16` and `trtol=3`, and are the longest single runs.
-The step run is not shortened, because its static phase error is still moving at its end (see the
-note on the loop's timing).
-
-### Runs measured since
+### Changes since the run of 815311a
 
 The benches below were run one at a time with `signoff sim ... --corner X` (schematic, the machine
 about half loaded), before and after each change, and every figure they print was compared.
@@ -447,17 +437,18 @@ about half loaded), before and after each change, and every figure they print wa
 | model, tt_1v80_27 | 403.0 | 273.3 | all 127 printed values the same |
 | model, ss_1v71_n40 | 341.6 | 231.0 | all 127 printed values the same |
 | pump sample 1, tt_1v80_27, two runs side by side, twice | 46.4, 44.4 | 39.3, 40.5 | the same to the last digit |
-| pump, tt_1v80_27, 30 samples and nominal | | | every printed value as in the clean-clone run |
+| pump, tt_1v80_27, 30 samples and nominal | | | every printed value as in the run of 815311a |
 | pump nominal, ss_1v71_n40, two runs side by side | 135.8 | 128.4 | all 18 printed values the same |
-| ring, tt_1v80_27 | 570.5 | not changed | every printed value as in the clean-clone run |
+| ring, tt_1v80_27 | 570.5 | not changed | every printed value as in the run of 815311a |
 
 The model bench runs each band's ring points in one deck and gives the DTC's threshold and gate
 sweeps a deck each with their own instance (see the note on the model bench's time). The pump's
-charge runs stop at FB's rise at 40 ns (see the note on the pump bench's time). From these runs the
-spec check's processor time falls by about 9 minutes (estimated: 6 in the three model runs, with
-ff_1v89_105 taken as the mean of the other two corners, and 3 in the pump's 33 runs), and each of
-the trim-mirror fault's model runs by about 2. The band-bank fault's ring runs are unchanged, so
-they stay the fault stage's longest runs.
+charge runs stop at FB's rise at 40 ns (see the note on the pump bench's time). The loop bench's
+closed-loop runs and pilots use KLU, which takes 0.74 to 0.76 of the default solver's CPU on the
+same decks side by side and moves the loop's rows by up to 0.11 ps at tt_1v80_27 and 0.42 ps at
+ss_1v71_n40, with no judged cycle, count or sign changed (see the note on the loop bench's solver).
+In the clean-clone run the loop benches took 3707 to 3995 s of processor time, against 5596 to
+6009 s in the run of 815311a.
 
 What was measured and not cut:
 
@@ -466,11 +457,5 @@ What was measured and not cut:
 | ring bench | 147 s in the three band sweeps, 369 s in the two lock-point runs | two ripple periods in place of four read the supply TIE 0.08 ps low (see the note on the ring bench's time) |
 | loop's shared calibration | 423 s, 12 ring runs of 20 to 36 s and a lock run of 84 s | each run is needed by the next, and loading a deck is a small part of a run |
 
-Reruns of the ring and pump benches printed every figure of the clean-clone run to the last digit,
-so a change to them was taken only where it left the figures so. The loop bench's closed-loop runs
-and pilots now use KLU, which takes 0.74 to 0.76 of the default solver's CPU on the same decks side
-by side, about 55 minutes over three corners (estimated), and moves the loop's rows by up to
-0.11 ps at tt_1v80_27 and 0.42 ps at ss_1v71_n40 with no judged cycle, count or sign changed (see
-the note on the loop bench's solver). The ring bench's two lock-point runs could run
-beside its sweeps as separate processes, which would bring its wall time to about 270 s at
-tt_1v80_27 (estimated) with the same processor time; the bench is a deck and was not split.
+The step run of the loop bench is not shortened, because its static phase error is still moving at
+its end (see the note on the loop's timing).
