@@ -44,5 +44,7 @@ are band 15 at N = 11, 13 at N = 12, 11 at N = 13, 9 at N = 14 and 6 at N = 16, 
 to 1.97 MHz and 61.4 to 62.0 degrees. Over every pick the bandwidth is 1.84 MHz (N = 14, band 9)
 to 1.97 MHz (N = 13, band 11) and the least phase margin is 61.4 degrees (N = 13, band 11), against
 1.84 to 1.90 MHz and 61.6 degrees at the lower-count picks alone. Every other figure of that run but
-its run time equals the model bench's earlier run at the same corner. ss_1v71_n40 and ff_1v89_105
-have not been run with the other picks.
+its run time equals the model bench's earlier run at the same corner. In the clean-clone run of
+2cf63ef, over every pick, the bandwidth is 1.89 to 2.03 MHz at ss_1v71_n40 and 1.79 to 1.92 MHz at
+ff_1v89_105, and the least phase margin 61.1 degrees (N = 11, band 15) and 60.0 degrees (N = 14,
+band 5).
