@@ -2,51 +2,71 @@ CORNER ?= tt_1v80_27
 CORNERS = tt_1v80_27 ss_1v71_n40 ff_1v89_105
 CONFIG = signoff/regstrobe.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+DTC_GDS = build/gds/dtc.gds
 BLOCK_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
 
-.PHONY: all setup gmid benches loop test unit signoff ledger model corners crossings dtc-layout bringup datasheet clean
+.PHONY: all setup gds gmid benches loop test unit signoff ledger model corners crossings dtc-layout dtc-plot bringup datasheet clean
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-gmid:
+# the drawn DTC, which every configuration simulates as extracted
+gds:
+	$(PYTHON) layout/dtc.py $(DTC_GDS)
+
+dtc-layout: setup gds
+	signoff run signoff/dtc.toml --only drc,lvs,pex
+	signoff extract signoff/dtc.toml dtc
+
+dtc-plot: gds
+	$(PYTHON_EXE) layout/dtc_png.py $(DTC_GDS) doc/plots/dtc_layout.png 900
+
+gmid: gds
 	for corner in $(CORNERS); do signoff sim $(CONFIG) gmid --corner $$corner --schematic || exit 1; done
 
-benches:
+benches: gds
 	signoff sim $(CONFIG) $(BLOCK_BENCHES) --corner $(CORNER)
 
-loop: setup
+loop: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 unit:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	signoff run signoff/dtc.toml
 	signoff run $(CONFIG)
 
 # processor time of each run of the last signoff run
 ledger:
 	$(PYTHON) doc/ledger.py build/signoff/regstrobe
 
-test: setup unit
+# the DTC's own configuration runs beside the main one and its log is printed after it
+test: setup unit gds
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@(signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1; echo $$? > build/signoff-dtc.status) & \
+	status=0; signoff run $(CONFIG) || status=$$?; wait; \
+	cat build/signoff-dtc.log; \
+	dtc=$$(cat build/signoff-dtc.status); \
+	if [ $$status -ne 0 ] || [ $$dtc -ne 0 ]; then echo "signoff: regstrobe exit $$status, dtc exit $$dtc" >&2; exit 1; fi
 
 # the loop bench fits the model and runs its phase step beside the transistors
-model: setup
+model: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E "settle_us|model_error_pct|bandwidth|phase_margin"
 
 # the logic bench's plant parameters, from a model bench run at each corner
-corners:
+corners: gds
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner --out build/corners/$$corner || exit 1; \
 	done
 	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/model/$(corner)/model.json)
 
-dtc-layout bringup datasheet:
+bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -58,7 +78,7 @@ CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
 JOBS ?= 4
 
 # every crossing runs even after a failure, and the target fails at the end if any did
-crossings:
+crossings: gds
 	@failed=0; \
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \

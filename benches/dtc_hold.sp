@@ -38,14 +38,12 @@ XB ibdtc ibdtc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 
 xdtc ref out d0 d1 d2 d3 d4 d5 d6 l0 l1 l2 l3 ibdtc vdd_dtc 0 dtc
 
-* load: the phase detector's REFD input stage as drawn in spice/pfd.spice, and the 8 fF wire
-* estimate that spice/regstrobe.spice puts on refd; the rest of the detector reaches out only
-* through the input stage and costs five times the run time
+* load: the phase detector's REFD input stage as drawn in spice/pfd.spice; the rest of the
+* detector reaches out only through the input stage and costs five times the run time
 XPI1 pfd_in out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNI1 pfd_in out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPI2 pfd_ck pfd_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNI2 pfd_ck pfd_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_refd out 0 8f
 
 .save v(vdd) v(vdd_dtc) v(ref) v(out) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdtc)
 .save v(xdtc.gate) v(xdtc.src_a) v(xdtc.src_b)

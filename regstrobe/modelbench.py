@@ -502,9 +502,9 @@ class Bench:
             cycles = step_cycle + DTC_SETTLE_CYCLES
         period = 1 / F_REF
         stop = start + (cycles - 0.5) * period
-        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "cwcp ibcp 0 15f", "cwldo ibldo 0 25f", "cwdtc ibdtc 0 15f",
+        body = ["xbias hi ibcp ibldo ibdtc vdd 0 bias", "cwcp ibcp 0 15f", "cwldo ibldo 0 25f",
                 f"xdtc ref refd {levels(bits(0, 7))} {levels(bits(loopbench.DTC_LOAD_CODE, 4))} ibdtc vdd 0 dtc",
-                "cwrefd refd 0 8f", "xpfd refd 0 up upb dn dnb ok vdd 0 pfd",
+                "xpfd refd 0 up upb dn dnb ok vdd 0 pfd",
                 loopbench.reference_source(start, [(step_cycle, -step_s)])(stop), "rref refsrc ref 200",
                 *initial, f".options trtol={DTC_TRTOL}", ".save v(refd)", f".tran 10p {stop:.9g} 0 {DTC_MAX_STEP:.3g}"]
         self.run("reference_path", deck(self.setup, "dtc delay through the settling run's step", body,

@@ -13,8 +13,7 @@ xring vreg B0 B1 B2 B3 osc VSS ring
 xbuf osc vreg CLK_OUT VDD VSS outbuf
 xdiv CLK_OUT P0 P1 P2 P3 E FB RESETB VDD VSS divider
 
-* estimated wire loads
-cw_refd refd VSS 8f
+* estimated wire loads, except on the DTC's nets, which come from its extracted layout
 cw_fb FB VSS 12f
 cw_up up VSS 4f
 cw_upb upb VSS 4f
@@ -27,5 +26,4 @@ cw_osc osc VSS 10f
 cw_clk CLK_OUT VSS 30f
 cw_ibcp ibcp VSS 15f
 cw_ibldo ibldo VSS 25f
-cw_ibdtc ibdtc VSS 15f
 .ends regstrobe
