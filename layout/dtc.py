@@ -1,0 +1,475 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "spice" / "dtc.spice"
+OUTPUT = ROOT / "build" / "gds" / "dtc.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "urpm": (79, 20), "polyres": (66, 13),
+}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# row and channel geometry, um
+WIDEST = 4.0
+PITCH = 0.46
+GAP = 0.34
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.37
+STUB = 0.28
+RAIL = (0.0, 0.9)
+TAP = (0.24, 0.66)
+NDIFF = 1.15
+ZONE = 8.0
+
+SUPPLIES = {"VDD", "VSS"}
+PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
+         "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
+ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
+
+# placement order, left to right; the ramp and vcap devices sit next to the array
+ORDER = [
+    r"XMpre$", r"XMpren$", r"XMjoin$", r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$",
+    r"XMrun$", r"XMclrb$", r"XMpark$", r"XMdis$", r"XMbuf1.$", r"XMbuf2.$",
+    r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
+    r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
+    r"XMdrv6.$", r"XMlat6.$",
+    r"XMcon\d$", r"XMcop\d$", r"XMrc.\d$", r"XMsm.\d$", r"XMhold$", r"XMsense$",
+    r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
+    r"XMchgb.$", r"XMrel.$",
+    r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMpk.*", r"XMlt\d+.$", r"XMsmp.$",
+    r"XMbias.?$", r"XMtail.$", r"XMclp.$", "RESISTORS", r"XMin.$", r"XMmir.$",
+    r"XMcgate$", r"XMcref$", r"XMrsb.$", r"XMpb.$", r"XMdg.$", r"XMa..$", r"XMf..$",
+    r"XMhs.$",
+]
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer_number, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def via1(self, x, y):
+        self.square("via", x, y, 0.15)
+        self.rect("met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+
+    def mcon(self, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.rect("met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+
+
+# netlist
+
+def parameters(tokens):
+    values = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            values[key.lower()] = float(value)
+    return values
+
+
+def read_devices(path=NETLIST):
+    lines = path.read_text().splitlines()
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt dtc "))
+    transistors, resistors = [], []
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        line = line.split("$")[0].strip()
+        if not line.startswith("X"):
+            continue
+        tokens = line.split()
+        model = next(token for token in tokens if token.startswith("sky130_fd_pr__"))
+        nets = tokens[1:tokens.index(model)]
+        values = parameters(tokens[tokens.index(model) + 1:])
+        if "fet" in model:
+            drain, gate, source, body = nets
+            transistors.append({
+                "name": tokens[0], "model": model, "type": "p" if "pfet" in model else "n",
+                "drain": drain, "gate": gate, "source": source, "body": body,
+                "w": values["w"], "l": values["l"], "m": int(values.get("m", 1)),
+            })
+        elif "res_" in model:
+            resistors.append({"name": tokens[0], "model": model, "a": nets[0], "b": nets[1],
+                              "body": nets[2], "l": values["l"]})
+    return transistors, resistors
+
+
+def fingers(device):
+    count = math.ceil(device["w"] / WIDEST - 1e-9)
+    width = snap(device["w"] / count)
+    if abs(width * count - device["w"]) > 0.01 * device["w"] or width < 0.42:
+        raise ValueError(f"{device['name']}: no finger split of W={device['w']}")
+    return [dict(device, w=width) for _ in range(count * device["m"])]
+
+
+def ordered(transistors):
+    remaining = list(transistors)
+    sequence = []
+    for pattern in ORDER:
+        if pattern == "RESISTORS":
+            sequence.append("RESISTORS")
+            continue
+        for device in [d for d in remaining if re.match(pattern, d["name"])]:
+            remaining.remove(device)
+            sequence.append(device)
+    return sequence + remaining
+
+
+# placement
+
+def rail_of(device):
+    return "VSS" if device["type"] == "n" else "VDD"
+
+
+def columns_of(device, flip=False):
+    source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
+    rail = rail_of(device)
+    return [None if source == rail else source, device["gate"], None if drain == rail else drain]
+
+
+def compatible(first, second):
+    return all(a is None or b is None or a == b for a, b in zip(first, second))
+
+
+def device_geometry(x0, length):
+    spacing = max(0.055, snap(PITCH - 0.085 - length / 2))
+    source = x0 + 0.145
+    gate_left = source + 0.085 + spacing
+    drain = gate_left + length + spacing + 0.085
+    return {"source": snap(source), "gate_left": snap(gate_left),
+            "gate": snap(gate_left + length / 2), "drain": snap(drain),
+            "right": snap(drain + 0.145)}
+
+
+def place(sequence):
+    slots = []
+    x = ZONE + 1.0
+    slots.append({"kind": "tie", "net": "VSS", "x": x})
+    x += 1.0
+    index = 0
+    while index < len(sequence):
+        item = sequence[index]
+        if item == "RESISTORS":
+            slots.append({"kind": "resistors", "x": x})
+            x += 5.6
+            index += 1
+            continue
+        pair = [item]
+        following = sequence[index + 1] if index + 1 < len(sequence) else None
+        if (isinstance(following, dict) and following["type"] != item["type"]
+                and following["l"] == item["l"]):
+            for flip in (False, True):
+                if compatible(columns_of(item), columns_of(following, flip)):
+                    following = dict(following, flip=flip)
+                    pair.append(following)
+                    break
+        lvt = any("lvt" in d["model"] for d in pair)
+        if lvt:
+            x += 0.4
+        geometry = device_geometry(x, item["l"])
+        slots.append({"kind": "devices", "x": x, "devices": pair, "geometry": geometry})
+        x = geometry["right"] + GAP + (0.4 if lvt else 0.0)
+        index += len(pair)
+    slots.append({"kind": "tie", "net": "VDD", "x": x + 0.5})
+    slots.append({"kind": "tie", "net": "VSS", "x": x + 1.5})
+    return slots, x + 2.5
+
+
+# resistor block: columns of its terminal stubs relative to the slot
+RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
+
+
+def stub_columns(slots):
+    columns = []
+    for slot in slots:
+        if slot["kind"] == "tie":
+            columns.append({"x": slot["x"], "net": slot["net"], "side": "tie"})
+        elif slot["kind"] == "resistors":
+            for key, offset in RESISTOR_COLUMNS.items():
+                net = "VDD" if key == "r1_top" else key
+                columns.append({"x": snap(slot["x"] + offset), "net": net, "side": "res"})
+        else:
+            geometry = slot["geometry"]
+            for device in slot["devices"]:
+                nets = columns_of(device, device.get("flip", False))
+                for net, key in zip(nets, ("source", "gate", "drain")):
+                    if net is not None:
+                        columns.append({"x": geometry[key], "net": net, "side": device["type"],
+                                        "device": device, "terminal": key})
+    return columns
+
+
+def assign_tracks(columns, right_edge):
+    spans = {}
+    for column in columns:
+        low, high = spans.get(column["net"], (column["x"], column["x"]))
+        spans[column["net"]] = (min(low, column["x"]), max(high, column["x"]))
+    for net in ARRAY_NETS:
+        if net in spans:
+            spans[net] = (ZONE - 0.5, spans[net][1])
+    for net in PORTS:
+        if net in spans and net not in SUPPLIES:
+            spans[net] = (spans[net][0], right_edge)
+    tracks = {"VSS": [0, 2], "ramp": [1]}
+    ends = {0: math.inf, 1: math.inf, 2: math.inf}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in tracks:
+            continue
+        track = 3
+        while ends.get(track, -math.inf) > low - 1.0:
+            track += 1
+        tracks[net] = [track]
+        ends[track] = high
+    spans["VSS"] = (ZONE - 0.5, right_edge)
+    return tracks, spans, max(ends) + 1
+
+
+# drawing
+
+def draw_transistor(canvas, device, geometry, rows):
+    kind = device["type"]
+    far, sign, tap = rows[kind]
+    edge = far + sign * device["w"]
+    left, right = geometry["source"] - 0.145, geometry["right"]
+    length = device["l"]
+    canvas.rect("diff", left, far, right, edge)
+
+    # gate with its contact beyond the channel-side edge
+    gate_left = geometry["gate_left"]
+    xg = geometry["gate"]
+    pad = max(0.33, length)
+    canvas.rect("poly", gate_left, far - sign * 0.13, gate_left + length, edge + sign * 0.155)
+    canvas.rect("poly", xg - pad / 2, edge + sign * 0.155, xg + pad / 2, edge + sign * 0.485)
+    contact = edge + sign * 0.32
+    canvas.square("licon", xg, contact, 0.17)
+    canvas.rect("npc", xg - 0.185, edge + sign * 0.135, xg + 0.185, edge + sign * 0.505)
+    canvas.rect("li", xg - 0.165, contact - 0.085, xg + 0.165, contact + 0.085)
+    canvas.mcon(xg, contact)
+    canvas.via1(xg, contact)
+    ends = {"gate": contact}
+
+    # source and drain contacts
+    count = max(1, int((device["w"] - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+    middle = (edge + far) / 2
+    first = snap(middle - (count - 1) / 2 * 0.34)
+    centres = [round(first + i * 0.34, 3) for i in range(count)]
+    nets = columns_of(device, device.get("flip", False))
+    for key, net in (("source", nets[0]), ("drain", nets[2])):
+        x = geometry[key]
+        for y in centres:
+            canvas.square("licon", x, y, 0.17)
+        low, high = min(centres) - 0.165, max(centres) + 0.165
+        low, high = min(low, middle - 0.2), max(high, middle + 0.2)
+        if net is None:
+            canvas.rect("li", x - 0.085, tap, x + 0.085, high if sign > 0 else low)
+        else:
+            canvas.rect("li", x - 0.085, low, x + 0.085, high)
+            y = max(centres) if sign > 0 else min(centres)
+            canvas.mcon(x, y)
+            canvas.via1(x, y)
+            ends[key] = y
+
+    if "lvt" in device["model"]:
+        canvas.rect("lvtn", left - 0.18, far - sign * 0.18, right + 0.18, edge + sign * 0.18)
+    return ends
+
+
+def draw_resistors(canvas, resistors, x0, top):
+    by_name = {r["name"]: r for r in resistors}
+    rows = []
+    high, one, two = by_name["XRD"], by_name["XR1"], by_name["XR2"]
+    for _ in range(4):
+        rows.append((x0, high["l"] / 4, "rpm"))
+    rows.append(None)
+    for _ in range(2):
+        rows.append((x0 + 3.0, one["l"] / 2, "urpm"))
+    rows.append((x0 + 3.0, two["l"], "urpm"))
+    ends = {}
+    centres = []
+    y = top
+    blocks = {}
+    for row in rows:
+        if row is None:
+            y -= 1.5
+            continue
+        start, length, implant = row
+        end = start + 4.16 + length
+        canvas.rect("poly", start, y - 0.175, end, y + 0.175)
+        canvas.rect("polyres", start + 2.08, y - 0.175, end - 2.08, y + 0.175)
+        for head in (start, end - 2.16):
+            canvas.rect("licon", head + 0.08, y - 0.095, head + 2.08, y + 0.095)
+            canvas.rect("li", head, y - 0.175, head + 2.16, y + 0.175)
+        low, high_x, y0, y1 = blocks.get(implant, (start, end, y, y))
+        blocks[implant] = (min(low, start), max(high_x, end), min(y0, y), max(y1, y))
+        centres.append((start, end, y))
+        y -= 1.4
+
+    def jumper(first, second, right):
+        (start, end, y_first), (_, _, y_second) = centres[first], centres[second]
+        head = end - 2.16 if right else start
+        canvas.rect("li", head, y_second - 0.175, head + 2.16, y_first + 0.175)
+
+    for first, right in ((0, True), (1, False), (2, True), (4, True), (5, False)):
+        jumper(first, first + 1, right)
+    for implant, (low, high_x, y0, y1) in blocks.items():
+        canvas.rect(implant, low - 0.2, y0 - 0.635, high_x + 0.2, y1 + 0.635)
+        canvas.rect("psdm", low - 0.11, y0 - 0.285, high_x + 0.11, y1 + 0.285)
+        canvas.rect("npc", low - 0.095, y0 - 0.27, high_x + 0.095, y1 + 0.27)
+
+    def terminal(row, offset):
+        start, _, y_row = centres[row]
+        x = start + offset
+        canvas.mcon(x, y_row)
+        canvas.via1(x, y_row)
+        return x, y_row
+
+    ends[high["a"]] = terminal(0, 0.4)
+    ends[high["b"]] = terminal(3, 1.8)
+    ends["r1_top"] = terminal(4, 0.4)
+    ends[one["b"]] = terminal(5, 1.8)
+    start, end, y_row = centres[6]
+    ends["r2_bottom"] = (end - 1.0, y_row)
+    canvas.mcon(end - 1.0, y_row)
+    canvas.via1(end - 1.0, y_row)
+    return ends
+
+
+def draw_strip(cell, netlist=NETLIST):
+    canvas = Canvas(cell)
+    transistors, resistors = read_devices(netlist)
+    expanded = [finger for device in transistors for finger in fingers(device)]
+    slots, right_edge = place(ordered(expanded))
+    columns = stub_columns(slots)
+    tracks, spans, count = assign_tracks(columns, right_edge)
+
+    # rows and channel, from the VSS rail up
+    channel = NDIFF + WIDEST + 0.44 + 0.75
+    track_y = {t: snap(channel + t * TRACK_PITCH) for t in range(count)}
+    pdiff_top = snap(channel + (count - 1) * TRACK_PITCH + 0.75 + 0.44 + WIDEST)
+    left, right = ZONE - 0.5, right_edge + 0.5
+
+    # rails, taps and wells
+    vss_rail = RAIL
+    vdd_rail = (snap(pdiff_top + NDIFF - RAIL[1]), snap(pdiff_top + NDIFF))
+    ntap = (snap(vdd_rail[1] - TAP[1]), snap(vdd_rail[1] - TAP[0]))
+    for rail, tap, implant in ((vss_rail, TAP, "psdm"), (vdd_rail, ntap, "nsdm")):
+        canvas.rect("met1", left, rail[0], right, rail[1])
+        canvas.rect("tap", left + 0.2, tap[0], right - 0.2, tap[1])
+        canvas.rect("li", left + 0.2, tap[0], right - 0.2, tap[1])
+        canvas.rect(implant, left + 0.075, tap[0] - 0.125, right - 0.075, tap[1] + 0.125)
+        x = left + 0.4
+        while x < right - 0.4:
+            canvas.square("licon", x, sum(tap) / 2, 0.17)
+            canvas.square("mcon", x, sum(tap) / 2, 0.17)
+            x += 0.51
+    canvas.rect("nsdm", left, NDIFF - 0.125, right, NDIFF + WIDEST + 0.125)
+    pieces = []
+    for slot in slots:
+        widths = [d["w"] for d in slot.get("devices", []) if d["type"] == "p"]
+        if widths:
+            pieces.append((slot["x"] - GAP / 2, slot["geometry"]["right"] + GAP / 2, max(widths)))
+    for (x0, x1, width), following in zip(pieces, pieces[1:] + [None]):
+        if following and following[0] - x1 < 1.0:
+            x1 = following[0]
+        canvas.rect("psdm", x0, pdiff_top - width - 0.125, x1, pdiff_top + 0.125)
+    canvas.rect("nwell", left - 0.2, pdiff_top - WIDEST - 0.6, right + 0.2, vdd_rail[1] + 0.2)
+    rows = {"n": (NDIFF, 1, sum(TAP) / 2), "p": (pdiff_top, -1, sum(ntap) / 2)}
+
+    # devices
+    ends = {}
+    resistor_slot = None
+    for slot in slots:
+        if slot["kind"] == "resistors":
+            resistor_slot = slot
+        if slot["kind"] != "devices":
+            continue
+        for device in slot["devices"]:
+            ends[id(device)] = draw_transistor(canvas, device, slot["geometry"], rows)
+
+    # resistors below the VSS rail
+    resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -1.2)
+    r2_x, r2_y = resistor_ends["r2_bottom"]
+    canvas.rect("met2", r2_x - STUB / 2, r2_y - 0.16, r2_x + STUB / 2, sum(vss_rail) / 2 + 0.16)
+    canvas.via1(r2_x, sum(vss_rail) / 2)
+
+    # stubs from terminals to their tracks
+    for column in columns:
+        net, x = column["net"], column["x"]
+        if column["side"] == "tie":
+            start = sum(vss_rail) / 2 if net == "VSS" else sum(vdd_rail) / 2
+            canvas.via1(x, start)
+        elif column["side"] == "res":
+            key = "r1_top" if net == "VDD" else net
+            start = resistor_ends[key][1]
+        else:
+            start = ends[id(column["device"])][column["terminal"]]
+        levels = [track_y[t] for t in tracks[net]]
+        low, high = min(levels + [start]), max(levels + [start])
+        canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
+                    x + STUB / 2, high + 0.16 if start == high else high + 0.185)
+        for level in levels:
+            canvas.via2(x, level)
+
+    # tracks
+    for net, numbers in tracks.items():
+        low, high = spans[net]
+        for t in numbers:
+            canvas.rect("met3", low - 0.3, track_y[t] - TRACK_WIDTH / 2, high + 0.3,
+                        track_y[t] + TRACK_WIDTH / 2)
+
+    # port labels
+    for net in PORTS:
+        if net == "VSS":
+            canvas.label("met1", net, right - 1.0, sum(vss_rail) / 2)
+        elif net == "VDD":
+            canvas.label("met1", net, right - 1.0, sum(vdd_rail) / 2)
+        else:
+            canvas.label("met3", net, spans[net][1], track_y[tracks[net][0]])
+    return {"tracks": tracks, "track_y": track_y, "spans": spans, "right": right,
+            "top": vdd_rail[1] + 0.2, "bottom": None}
+
+
+def main(argv):
+    output = Path(argv[1]) if len(argv) > 1 else OUTPUT
+    netlist = Path(argv[2]) if len(argv) > 2 else NETLIST
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell("dtc")
+    info = draw_strip(cell, netlist)
+    for net in ARRAY_NETS:
+        if net in info["tracks"]:
+            Canvas(cell).label("met3", net, info["spans"][net][0], info["track_y"][info["tracks"][net][0]])
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(output)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
