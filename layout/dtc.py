@@ -57,12 +57,13 @@ def snap(value):
 
 
 class Canvas:
-    def __init__(self, cell):
+    def __init__(self, cell, rise=0.0):
         self.cell = cell
+        self.rise = rise
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        y0, y1 = sorted((snap(y0 + self.rise), snap(y1 + self.rise)))
         layer_number, datatype = LAYERS[layer]
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
 
@@ -71,7 +72,7 @@ class Canvas:
 
     def label(self, layer, text, x, y):
         number, texttype = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y + self.rise)), layer=number, texttype=texttype))
 
     def via1(self, x, y):
         self.square("via", x, y, 0.15)
@@ -228,14 +229,14 @@ def stub_columns(slots):
     return columns
 
 
-def assign_tracks(columns, right_edge):
+def assign_tracks(columns, right_edge, left_ends):
     spans = {}
     for column in columns:
         low, high = spans.get(column["net"], (column["x"], column["x"]))
         spans[column["net"]] = (min(low, column["x"]), max(high, column["x"]))
     for net in ARRAY_NETS:
         if net in spans:
-            spans[net] = (ZONE - 0.5, spans[net][1])
+            spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
     for net in PORTS:
         if net in spans and net not in SUPPLIES:
             spans[net] = (spans[net][0], right_edge)
@@ -249,7 +250,7 @@ def assign_tracks(columns, right_edge):
             track += 1
         tracks[net] = [track]
         ends[track] = high
-    spans["VSS"] = (ZONE - 0.5, right_edge)
+    spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
     return tracks, spans, max(ends) + 1
 
 
@@ -363,17 +364,26 @@ def draw_resistors(canvas, resistors, x0, top):
     return ends
 
 
-def draw_strip(cell, netlist=NETLIST):
-    canvas = Canvas(cell)
+def draw_strip(cell, netlist=NETLIST, pins=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
     slots, right_edge = place(ordered(expanded))
     columns = stub_columns(slots)
-    tracks, spans, count = assign_tracks(columns, right_edge)
 
-    # rows and channel, from the VSS rail up
+    # array nets in the channel's height take the columns nearest the array
+    left_ends, drops = {}, {}
+    if pins:
+        nets = sorted((net for net in pins if net not in ("ramp", "VSS")),
+                      key=lambda net: (not net.startswith("sc"), net != "vcap", net))
+        drops = {net: snap(0.8 + 0.6 * i) for i, net in enumerate(nets)}
+        left_ends = dict(drops, ramp=0.3, VSS=0.65)
+    tracks, spans, count = assign_tracks(columns, right_edge, left_ends)
+
+    # rows and channel, from the VSS rail up; the ramp track lines up with the ramp pin
     channel = NDIFF + WIDEST + 0.44 + 0.75
     track_y = {t: snap(channel + t * TRACK_PITCH) for t in range(count)}
+    rise = snap(sum(pins["ramp"][1::2]) / 2 - track_y[1]) if pins else 0.0
+    canvas = Canvas(cell, rise)
     pdiff_top = snap(channel + (count - 1) * TRACK_PITCH + 0.75 + 0.44 + WIDEST)
     left, right = ZONE - 0.5, right_edge + 0.5
 
@@ -454,19 +464,41 @@ def draw_strip(cell, netlist=NETLIST):
             canvas.label("met1", net, right - 1.0, sum(vdd_rail) / 2)
         else:
             canvas.label("met3", net, spans[net][1], track_y[tracks[net][0]])
-    return {"tracks": tracks, "track_y": track_y, "spans": spans, "right": right,
-            "top": vdd_rail[1] + 0.2, "bottom": None}
+    if not pins:
+        for net in ARRAY_NETS:
+            canvas.label("met3", net, spans[net][0], track_y[tracks[net][0]])
+        return
+
+    # array pins: met3 out to a column of their own, met2 to the track
+    top = Canvas(cell)
+    absolute = {net: track_y[numbers[0]] + rise for net, numbers in tracks.items()}
+    for net, x in drops.items():
+        x0, y0, x1, y1 = pins[net]
+        middle = (y0 + y1) / 2
+        for other, column in drops.items():
+            if other != net and column < x and abs(absolute[other] - middle) < (y1 - y0) / 2 + 0.5:
+                raise ValueError(f"{net} pin crosses the {other} track")
+        top.rect("met3", x1 - 0.2, y0, x + 0.3, y1)
+        top.via2(x, middle)
+        low, high = sorted((middle, absolute[net]))
+        top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
+        top.via2(x, absolute[net])
+
+    # array ground joins the lower VSS track
+    x0, y0, x1, y1 = pins["VSS"]
+    top.rect("met3", x1, y0, 0.95, track_y[0] + rise)
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else OUTPUT
-    netlist = Path(argv[2]) if len(argv) > 2 else NETLIST
+    paths = [arg for arg in argv[1:] if not arg.startswith("--")]
+    output = Path(paths[0]) if paths else OUTPUT
+    netlist = Path(paths[1]) if len(paths) > 1 else NETLIST
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     cell = library.new_cell("dtc")
-    info = draw_strip(cell, netlist)
-    for net in ARRAY_NETS:
-        if net in info["tracks"]:
-            Canvas(cell).label("met3", net, info["spans"][net][0], info["track_y"][info["tracks"][net][0]])
+    pins = None
+    if "--strip" not in argv:
+        pins = draw_array(cell)
+    draw_strip(cell, netlist, pins)
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
 
