@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 import sys
@@ -28,6 +29,7 @@ STUB = 0.28
 RAIL = (0.0, 0.9)
 TAP = (0.24, 0.66)
 NDIFF = 1.15
+BELOW = -0.25
 ZONE = 8.0
 
 SUPPLIES = {"VDD", "VSS"}
@@ -171,17 +173,91 @@ def device_geometry(x0, length):
             "right": snap(drain + 0.145)}
 
 
+def bands(transistors):
+    # 0: the shielded ramp and its ground, 1: nmos side only, 2: both sides, 3: pmos side only
+    sides = {}
+    for device in transistors:
+        for net in columns_of(device):
+            if net is not None:
+                sides.setdefault(net, set()).add(device["type"])
+    for key in RESISTOR_COLUMNS:
+        sides.setdefault("VDD" if key == "r1_top" else key, set()).add("n")
+    sides.setdefault("VDD", set()).add("p")
+    band = {net: {frozenset("n"): 1, frozenset("np"): 2, frozenset("p"): 3}[frozenset(found)]
+            for net, found in sides.items()}
+    band.update(VSS=0, ramp=0)
+    return band
+
+
+def unit_columns(devices, geometry):
+    columns = []
+    for device in devices:
+        nets = columns_of(device, device.get("flip", False))
+        for net, key in zip(nets, ("source", "gate", "drain")):
+            if net is not None:
+                columns.append((geometry[key], net, device["type"]))
+    return columns
+
+
 def place(sequence):
+    # the two rows advance apart. an nmos stub and a pmos stub may share an x only where their
+    # tracks keep them apart in height, which the bands of the channel settle
+    band = bands([d for d in sequence if isinstance(d, dict)])
+
+    def crossing(net, row, other_net):
+        nmos, pmos = (net, other_net) if row == "n" else (other_net, net)
+        return band[pmos] == 0 or band[nmos] == band[pmos] == 2
+
     slots = []
+    cursor = {"n": ZONE + 1.0, "p": ZONE + 1.0}
+    used = {"n": [], "p": []}
+
+    # gate-only capacitors go in a row of their own below the VSS rail
+    below = [d for d in sequence if isinstance(d, dict) and d["type"] == "n"
+             and d["source"] == d["drain"] == "VSS"]
+    sequence = [d for d in sequence if not any(d is b for b in below)]
+    blocked = []
     x = ZONE + 1.0
+    for device in below:
+        geometry = device_geometry(x, device["l"])
+        slots.append({"kind": "devices", "x": x, "devices": [dict(device, row="b")], "geometry": geometry})
+        used["n"].append((geometry["gate"], device["gate"]))
+        blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
+        x = snap(geometry["right"] + GAP)
+    below_end = x
+
+    def settle(rows, start, width, relative):
+        x = max([start] + [cursor[row] for row in rows])
+        while True:
+            clash = 0.0
+            if "n" in rows:
+                for low, high in blocked:
+                    if x < high and x + width > low:
+                        clash = max(clash, high - x)
+            for offset, net, row in relative:
+                other = "p" if row == "n" else "n"
+                for column, other_net in used[other]:
+                    if (abs(column - (x + offset)) < PITCH and crossing(net, row, other_net)
+                            and not (other_net == net and column == snap(x + offset))):
+                        clash = max(clash, column + PITCH - (x + offset))
+            if clash == 0.0:
+                break
+            x = snap(x + clash + 0.005)
+        for offset, net, row in relative:
+            used[row].append((snap(x + offset), net))
+        for row in rows:
+            cursor[row] = snap(x + width + GAP)
+        return snap(x)
+
+    x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
     slots.append({"kind": "tie", "net": "VSS", "x": x})
-    x += 1.0
     index = 0
     while index < len(sequence):
         item = sequence[index]
         if item == "RESISTORS":
-            slots.append({"kind": "resistors", "x": x})
-            x += 5.6
+            relative = [(offset, "VDD" if key == "r1_top" else key, "n")
+                        for key, offset in RESISTOR_COLUMNS.items()]
+            slots.append({"kind": "resistors", "x": settle(["n"], below_end + 1.0, 5.3, relative)})
             index += 1
             continue
         pair = [item]
@@ -190,19 +266,22 @@ def place(sequence):
                 and following["l"] == item["l"]):
             for flip in (False, True):
                 if compatible(columns_of(item), columns_of(following, flip)):
-                    following = dict(following, flip=flip)
-                    pair.append(following)
+                    pair.append(dict(following, flip=flip))
                     break
         lvt = any("lvt" in d["model"] for d in pair)
-        if lvt:
-            x += 0.4
-        geometry = device_geometry(x, item["l"])
-        slots.append({"kind": "devices", "x": x, "devices": pair, "geometry": geometry})
-        x = geometry["right"] + GAP + (0.4 if lvt else 0.0)
+        margin = 0.4 if lvt else 0.0
+        relative = unit_columns(pair, device_geometry(0.0, item["l"]))
+        rows = sorted({d["type"] for d in pair})
+        width = device_geometry(0.0, item["l"])["right"]
+        x = settle(rows, 0.0, width + 2 * margin, [(o + margin, n, r) for o, n, r in relative])
+        geometry = device_geometry(x + margin, item["l"])
+        slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
-    slots.append({"kind": "tie", "net": "VDD", "x": x + 0.5})
-    slots.append({"kind": "tie", "net": "VSS", "x": x + 1.5})
-    return slots, x + 2.5
+    x = settle(["p"], 0.0, 0.6, [(0.0, "VDD", "p")])
+    slots.append({"kind": "tie", "net": "VDD", "x": x})
+    x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
+    slots.append({"kind": "tie", "net": "VSS", "x": x})
+    return slots, max(cursor.values()) + 1.0, band
 
 
 # resistor block: columns of its terminal stubs relative to the slot
@@ -229,7 +308,7 @@ def stub_columns(slots):
     return columns
 
 
-def assign_tracks(columns, right_edge, left_ends):
+def assign_tracks(columns, right_edge, left_ends, band):
     spans = {}
     for column in columns:
         low, high = spans.get(column["net"], (column["x"], column["x"]))
@@ -242,14 +321,17 @@ def assign_tracks(columns, right_edge, left_ends):
             spans[net] = (spans[net][0], right_edge)
     tracks = {"VSS": [0, 2], "ramp": [1]}
     ends = {0: math.inf, 1: math.inf, 2: math.inf}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        if net in tracks:
-            continue
-        track = 3
-        while ends.get(track, -math.inf) > low - 1.0:
-            track += 1
-        tracks[net] = [track]
-        ends[track] = high
+    first = 3
+    for level in (1, 2, 3):
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+            if net in tracks or band[net] != level:
+                continue
+            track = first
+            while ends.get(track, -math.inf) > low - 1.0:
+                track += 1
+            tracks[net] = [track]
+            ends[track] = high
+        first = max(ends) + 1
     spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
     return tracks, spans, max(ends) + 1
 
@@ -258,7 +340,7 @@ def assign_tracks(columns, right_edge, left_ends):
 
 def draw_transistor(canvas, device, geometry, rows):
     kind = device["type"]
-    far, sign, tap = rows[kind]
+    far, sign, tap = rows[device.get("row", kind)]
     edge = far + sign * device["w"]
     left, right = geometry["source"] - 0.145, geometry["right"]
     length = device["l"]
@@ -364,23 +446,42 @@ def draw_resistors(canvas, resistors, x0, top):
     return ends
 
 
+def drop_columns(pins, columns, right_edge, band, channel):
+    # the array's pins inside the channel's height take the columns nearest the array, in an
+    # order where no pin's met3 runs into another net's track
+    inside = sorted(net for net in pins if net.startswith("sc"))
+    rest = sorted((net for net in pins if net not in inside + ["ramp", "VSS"]),
+                  key=lambda net: (net != "vcap", net))
+    for first in itertools.permutations(inside):
+        drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
+        left_ends = {net: x + 0.115 for net, x in drops.items()}
+        left_ends.update(ramp=0.3, VSS=0.65)
+        tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
+        rise = sum(pins["ramp"][1::2]) / 2 - (channel + TRACK_PITCH)
+        level = {net: channel + tracks[net][0] * TRACK_PITCH + rise for net in drops}
+        crossed = False
+        for net, x in drops.items():
+            y0, y1 = pins[net][1], pins[net][3]
+            for other, column in drops.items():
+                near = y0 - 0.5 - TRACK_WIDTH / 2 < level[other] < y1 + 0.5 + TRACK_WIDTH / 2
+                crossed |= other != net and column < x + 0.7 and near
+        if not crossed:
+            return tracks, spans, count, drops
+    raise ValueError("every order of the array pins crosses a track")
+
+
 def draw_strip(cell, netlist=NETLIST, pins=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
-    slots, right_edge = place(ordered(expanded))
+    slots, right_edge, band = place(ordered(expanded))
     columns = stub_columns(slots)
-
-    # array nets in the channel's height take the columns nearest the array
-    left_ends, drops = {}, {}
-    if pins:
-        nets = sorted((net for net in pins if net not in ("ramp", "VSS")),
-                      key=lambda net: (not net.startswith("sc"), net != "vcap", net))
-        drops = {net: snap(0.8 + 0.6 * i) for i, net in enumerate(nets)}
-        left_ends = dict(drops, ramp=0.3, VSS=0.65)
-    tracks, spans, count = assign_tracks(columns, right_edge, left_ends)
 
     # rows and channel, from the VSS rail up; the ramp track lines up with the ramp pin
     channel = NDIFF + WIDEST + 0.44 + 0.75
+    if pins:
+        tracks, spans, count, drops = drop_columns(pins, columns, right_edge, band, channel)
+    else:
+        tracks, spans, count = assign_tracks(columns, right_edge, {}, band)
     track_y = {t: snap(channel + t * TRACK_PITCH) for t in range(count)}
     rise = snap(sum(pins["ramp"][1::2]) / 2 - track_y[1]) if pins else 0.0
     canvas = Canvas(cell, rise)
@@ -412,7 +513,13 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
             x1 = following[0]
         canvas.rect("psdm", x0, pdiff_top - width - 0.125, x1, pdiff_top + 0.125)
     canvas.rect("nwell", left - 0.2, pdiff_top - WIDEST - 0.6, right + 0.2, vdd_rail[1] + 0.2)
-    rows = {"n": (NDIFF, 1, sum(TAP) / 2), "p": (pdiff_top, -1, sum(ntap) / 2)}
+    rows = {"n": (NDIFF, 1, sum(TAP) / 2), "p": (pdiff_top, -1, sum(ntap) / 2),
+            "b": (BELOW, -1, sum(TAP) / 2)}
+    below = [slot for slot in slots if slot["kind"] == "devices" and slot["devices"][0].get("row") == "b"]
+    if below:
+        deepest = max(slot["devices"][0]["w"] for slot in below)
+        canvas.rect("nsdm", below[0]["x"] - 0.125, BELOW + 0.125,
+                    below[-1]["geometry"]["right"] + 0.125, BELOW - deepest - 0.125)
 
     # devices
     ends = {}
@@ -475,10 +582,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
     for net, x in drops.items():
         x0, y0, x1, y1 = pins[net]
         middle = (y0 + y1) / 2
-        for other, column in drops.items():
-            if other != net and column < x and abs(absolute[other] - middle) < (y1 - y0) / 2 + 0.5:
-                raise ValueError(f"{net} pin crosses the {other} track")
-        top.rect("met3", x1 - 0.2, y0, x + 0.3, y1)
+        top.rect("met3", x1 - 0.2, y0, x + 0.185, y1)
         top.via2(x, middle)
         low, high = sorted((middle, absolute[net]))
         top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
