@@ -183,6 +183,8 @@ def bands(transistors):
     for key in RESISTOR_COLUMNS:
         sides.setdefault("VDD" if key == "r1_top" else key, set()).add("n")
     sides.setdefault("VDD", set()).add("p")
+    for net in set(PORTS) - SUPPLIES:
+        sides.setdefault(net, set()).add("p")
     band = {net: {frozenset("n"): 1, frozenset("np"): 2, frozenset("p"): 3}[frozenset(found)]
             for net, found in sides.items()}
     band.update(VSS=0, ramp=0)
@@ -251,6 +253,7 @@ def place(sequence):
 
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
     slots.append({"kind": "tie", "net": "VSS", "x": x})
+    exits = set()
     index = 0
     while index < len(sequence):
         item = sequence[index]
@@ -277,6 +280,12 @@ def place(sequence):
         geometry = device_geometry(x + margin, item["l"])
         slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
+
+        # a signal port leaves through the top edge next to its first device
+        for _, net, _ in relative:
+            if net in PORTS and net not in SUPPLIES and net not in exits:
+                exits.add(net)
+                slots.append({"kind": "exit", "net": net, "x": settle(["p"], 0.0, 0.6, [(0.0, net, "p")])})
     x = settle(["p"], 0.0, 0.6, [(0.0, "VDD", "p")])
     slots.append({"kind": "tie", "net": "VDD", "x": x})
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
@@ -291,8 +300,8 @@ RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
 def stub_columns(slots):
     columns = []
     for slot in slots:
-        if slot["kind"] == "tie":
-            columns.append({"x": slot["x"], "net": slot["net"], "side": "tie"})
+        if slot["kind"] in ("tie", "exit"):
+            columns.append({"x": slot["x"], "net": slot["net"], "side": slot["kind"]})
         elif slot["kind"] == "resistors":
             for key, offset in RESISTOR_COLUMNS.items():
                 net = "VDD" if key == "r1_top" else key
@@ -316,9 +325,6 @@ def assign_tracks(columns, right_edge, left_ends, band):
     for net in ARRAY_NETS:
         if net in spans:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
-    for net in PORTS:
-        if net in spans and net not in SUPPLIES:
-            spans[net] = (spans[net][0], right_edge)
     tracks = {"VSS": [0, 2], "ramp": [1]}
     ends = {0: math.inf, 1: math.inf, 2: math.inf}
     first = 3
@@ -491,6 +497,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
     # rails, taps and wells
     vss_rail = RAIL
     vdd_rail = (snap(pdiff_top + NDIFF - RAIL[1]), snap(pdiff_top + NDIFF))
+    edge = snap(vdd_rail[1] + 0.5)
     ntap = (snap(vdd_rail[1] - TAP[1]), snap(vdd_rail[1] - TAP[0]))
     for rail, tap, implant in ((vss_rail, TAP, "psdm"), (vdd_rail, ntap, "nsdm")):
         canvas.rect("met1", left, rail[0], right, rail[1])
@@ -544,6 +551,9 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
         if column["side"] == "tie":
             start = sum(vss_rail) / 2 if net == "VSS" else sum(vdd_rail) / 2
             canvas.via1(x, start)
+        elif column["side"] == "exit":
+            start = edge
+            canvas.label("met2", net, x, edge - 0.2)
         elif column["side"] == "res":
             key = "r1_top" if net == "VDD" else net
             start = resistor_ends[key][1]
@@ -552,7 +562,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
         levels = [track_y[t] for t in tracks[net]]
         low, high = min(levels + [start]), max(levels + [start])
         canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
-                    x + STUB / 2, high + 0.16 if start == high else high + 0.185)
+                    x + STUB / 2, high + (0.16 if start == high else 0.185) * (start != edge))
         for level in levels:
             canvas.via2(x, level)
 
@@ -569,8 +579,6 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
             canvas.label("met1", net, right - 1.0, sum(vss_rail) / 2)
         elif net == "VDD":
             canvas.label("met1", net, right - 1.0, sum(vdd_rail) / 2)
-        else:
-            canvas.label("met3", net, spans[net][1], track_y[tracks[net][0]])
     if not pins:
         for net in ARRAY_NETS:
             canvas.label("met3", net, spans[net][0], track_y[tracks[net][0]])
