@@ -59,11 +59,14 @@ def snap(value):
 
 
 class Canvas:
-    def __init__(self, cell, rise=0.0):
+    def __init__(self, cell, rise=0.0, mirror=None):
         self.cell = cell
         self.rise = rise
+        self.mirror = mirror
 
     def rect(self, layer, x0, y0, x1, y1):
+        if self.mirror is not None:
+            x0, x1 = 2 * self.mirror - x0, 2 * self.mirror - x1
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0 + self.rise), snap(y1 + self.rise)))
         layer_number, datatype = LAYERS[layer]
@@ -294,7 +297,8 @@ def place(sequence):
 
 
 # resistor block: columns of its terminal stubs relative to the slot
-RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
+# the block is drawn mirrored, reaching left from its slot under the nmos row
+RESISTOR_COLUMNS = {"src_a": 4.8, "src_b": 3.4, "r1_top": 1.8, "vref": 0.4}
 
 
 def stub_columns(slots):
@@ -540,8 +544,10 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
             ends[id(device)] = draw_transistor(canvas, device, slot["geometry"], rows)
 
     # resistors below the VSS rail
-    resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -1.2)
+    axis = resistor_slot["x"] + 2.6
+    resistor_ends = draw_resistors(Canvas(cell, rise, axis), resistors, resistor_slot["x"], -1.2)
     r2_x, r2_y = resistor_ends["r2_bottom"]
+    r2_x = 2 * axis - r2_x
     canvas.rect("met2", r2_x - STUB / 2, r2_y - 0.16, r2_x + STUB / 2, sum(vss_rail) / 2 + 0.16)
     canvas.via1(r2_x, sum(vss_rail) / 2)
 
