@@ -607,6 +607,256 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
     top.rect("met3", x1, y0, 0.95, track_y[0] + rise)
 
 
+# capacitor array
+
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+GRID = 0.005
+
+# unit capacitor and its met3 island
+UNIT = 2.09
+UNIT_SIDE = 0.175
+UNIT_TOP = 0.14
+UNIT_TAB = 0.42
+# met3 that is not a capacitor's own plate keeps 1.34 from capm (Magic), so the pitch is
+# the capm, its own island margin and that gap
+PITCH_X = 3.61
+PITCH_Y = 3.85
+INNER_COLUMNS = 16
+INNER_ROWS = 8
+BITS = 7
+
+# bit lines under each column
+SLOT_FIRST = 0.17
+SLOT_PITCH = 0.35
+LINE_WIDTH = 0.14
+VIA = 0.2
+CUT_TO_CAPM = 0.14
+# Magic counts met4 over a capm as met4 to met3 capacitance, although the top plate lies
+# between them, so met4 covers no more of a capm than its vias need
+TOP_CUTS = (0.3, 0.8)
+
+# block plan, right edge at x = 0
+BUS_PITCH = 0.8
+PIN_PITCH = 1.5
+BUS_HEIGHT = 0.5
+ARRAY_BOTTOM = 6.7
+SMALL_BOTTOM = 10.9
+SMALL_RIGHT = -1.94
+SMALL_GAP = 1.2
+PIN_WIDTH = 0.5
+C0_SIDE = 33.0
+CF_SIDE = 6.8
+CS_SIDE = 8.1
+
+
+def dac_plan():
+    # common centroid: every unit pairs with its point mirror about the array centre. the msb
+    # takes one colour of the checkerboard, which the mirror keeps. the other colour's pairs are
+    # ranked by distance from the centre and dealt out in ruler order, so each bit spreads over
+    # every radius. the lsb sits next to the centre and its mirror is the spare dummy
+    centre_x = (INNER_COLUMNS - 1) / 2
+    centre_y = (INNER_ROWS - 1) / 2
+
+    def mirror(p):
+        return (INNER_COLUMNS - 1 - p[0], INNER_ROWS - 1 - p[1])
+
+    plan = {}
+    for column in range(INNER_COLUMNS):
+        for row in range(INNER_ROWS):
+            if (column + row) % 2 == 0:
+                plan[(column, row)] = BITS - 1
+    half = [(column, row) for column in range(INNER_COLUMNS // 2) for row in range(INNER_ROWS)
+            if (column + row) % 2 == 1]
+    half.sort(key=lambda p: ((p[0] - centre_x) ** 2 + (p[1] - centre_y) ** 2, -p[1], -p[0]))
+    plan[half[0]] = 0
+    plan[mirror(half[0])] = "spare"
+    for rank, position in enumerate(half[1:], start=1):
+        trailing = (rank & -rank).bit_length() - 1
+        bit = BITS - 2 - trailing
+        plan[position] = bit
+        plan[mirror(position)] = bit
+    return plan
+
+
+def draw_array(cell):
+    def snap(value):
+        return round(round(value / GRID) * GRID, 3)
+
+    def box(layer, x0, y0, x1, y1):
+        cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                 layer=layer[0], datatype=layer[1]))
+
+    def cut(layer, x, y):
+        box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    plan = dac_plan()
+    columns = INNER_COLUMNS + 2
+    rows = INNER_ROWS + 2
+
+    small_left = SMALL_RIGHT - CS_SIDE
+    origin_x = small_left - SMALL_GAP - (PITCH_X * (columns - 1) + UNIT)
+    top = ARRAY_BOTTOM + PITCH_Y * (rows - 1) + UNIT
+
+    def capm_of(column, row):
+        x0 = origin_x + PITCH_X * column
+        y0 = ARRAY_BOTTOM + PITCH_Y * row
+        return x0, y0, x0 + UNIT, y0 + UNIT
+
+    def role(column, row):
+        if column in (0, columns - 1) or row in (0, rows - 1):
+            return "dummy"
+        return plan[(column - 1, row - 1)]
+
+    # bit line slots, one per net present in a column
+    slots = {}
+    for column in range(1, columns - 1):
+        present = {role(column, row) for row in range(1, rows - 1)}
+        nets = sorted(n for n in present if n != "spare") + (["spare"] if "spare" in present else [])
+        if len(nets) > BITS:
+            raise ValueError(f"column {column} needs {len(nets)} bit lines")
+        island_x0 = capm_of(column, 0)[0] - UNIT_SIDE
+        # lines kept to the middle of the column, away from the vcap straps in the gaps
+        first = (BITS - len(nets)) // 2
+        for index, net in enumerate(nets, start=first):
+            slots[(column, net)] = island_x0 + SLOT_FIRST + SLOT_PITCH * index
+
+    # bus heights, bottom0 lowest
+    bus_y = {bit: BUS_PITCH * bit for bit in range(BITS)}
+    line_top = {}
+
+    # units and dummies
+    for column in range(columns):
+        for row in range(rows):
+            x0, y0, x1, y1 = capm_of(column, row)
+            net = role(column, row)
+            box(CAPM, x0, y0, x1, y1)
+            box(MET3, x0 - UNIT_SIDE, y0 - UNIT_TAB, x1 + UNIT_SIDE, y1 + UNIT_TOP)
+            middle = (y0 + y1) / 2
+            for offset in TOP_CUTS:
+                cut(VIA3, x0 + offset, middle)
+            if net not in ("dummy", "spare"):
+                stub_end = x0 + TOP_CUTS[-1] + VIA / 2 + 0.065
+                box(MET4, x0 - (PITCH_X - UNIT) / 2, middle - 0.2, stub_end, middle + 0.2)
+            tab_y = y0 - CUT_TO_CAPM - VIA / 2
+
+            via2_x = []
+            if net != "dummy":
+                slot_x = slots[(column, net)]
+                via2_x.append(slot_x)
+                line_top[(column, net)] = max(line_top.get((column, net), 0), y0 - 0.055)
+            if net in ("dummy", "spare"):
+                # shorted dummy: the top plate comes down to the island's own tab
+                box(MET4, x0 + 0.1, y0 - 0.405, x1 - 0.2, middle + 0.2)
+                if row == 0 and (column, "spare") in slots:
+                    via2_x.append(slots[(column, "spare")])
+                # clear of the spare line's via2, never stacked on it
+                for candidate in ((x0 + x1) / 2, x0 + 0.52, x1 - 0.52):
+                    if all(abs(candidate - x) >= 0.3 for x in via2_x):
+                        cut(VIA3, candidate, tab_y)
+                        break
+            for x in via2_x:
+                cut(VIA2, x, tab_y)
+                box(MET2, x - 0.14, tab_y - 0.185, x + 0.14, tab_y + 0.185)
+
+    # ring of dummies joined in met3 to one VSS plate
+    for column in range(columns - 1):
+        for row in (0, rows - 1):
+            left = capm_of(column, row)
+            right = capm_of(column + 1, row)
+            box(MET3, left[2] + UNIT_SIDE, left[1] - UNIT_TAB, right[0] - UNIT_SIDE, left[3] + UNIT_TOP)
+    for column in (0, columns - 1):
+        for row in range(rows - 1):
+            lower = capm_of(column, row)
+            upper = capm_of(column, row + 1)
+            box(MET3, lower[0] - UNIT_SIDE, lower[3] + UNIT_TOP, lower[2] + UNIT_SIDE, upper[1] - UNIT_TAB)
+
+    # bit lines down to the buses, spare line down to the bottom dummy
+    bus_left = {}
+    for (column, net), x in slots.items():
+        upper = line_top[(column, net)]
+        if net == "spare":
+            lower = capm_of(column, 0)[1] - CUT_TO_CAPM - VIA / 2 - 0.185
+        else:
+            centre = bus_y[net] + BUS_HEIGHT / 2
+            lower = centre - 0.185
+            cut(VIA2, x, centre)
+            box(MET2, x - 0.14, lower, x + 0.14, centre + 0.185)
+            bus_left[net] = min(bus_left.get(net, 0), x - 0.2)
+        box(MET2, x - LINE_WIDTH / 2, lower, x + LINE_WIDTH / 2, upper)
+
+    pins = {}
+    # buses fan out to the pin pitch at the right edge, the top bus turning first
+    for bit in range(BITS):
+        pin_y = PIN_PITCH * bit
+        turn = -1.25 - 0.9 * (bit - 1)
+        if bit == 0:
+            box(MET3, bus_left[bit], 0, 0, BUS_HEIGHT)
+        else:
+            box(MET3, bus_left[bit], bus_y[bit], turn + 0.25, bus_y[bit] + BUS_HEIGHT)
+            box(MET3, turn - 0.25, bus_y[bit], turn + 0.25, pin_y + BUS_HEIGHT)
+            box(MET3, turn - 0.25, pin_y, 0, pin_y + BUS_HEIGHT)
+        pins[f"bottom{bit}"] = (-PIN_WIDTH, pin_y, 0.0, pin_y + BUS_HEIGHT)
+
+    # vcap: a met4 strap in every column gap, each unit tied to the strap on its left
+    gap = PITCH_X - UNIT
+    straps = [capm_of(column, 0)[2] + gap / 2 for column in range(columns - 1)]
+    vcap_bus_y0 = top + 0.3
+    vcap_bus_y1 = top + 1.3
+    strap_bottom = (capm_of(0, 1)[1] + capm_of(0, 1)[3]) / 2 - 0.2
+    for x in straps:
+        box(MET4, x - 0.2, strap_bottom, x + 0.2, vcap_bus_y1)
+
+    # C0 left of the array, top plate to the vcap bus
+    c0_x1 = origin_x - SMALL_GAP
+    c0_x0 = c0_x1 - C0_SIDE
+    c0_y0 = top - C0_SIDE
+    box(CAPM, c0_x0, c0_y0, c0_x1, top)
+    box(MET3, c0_x0 - 0.14, c0_y0 - 0.14, c0_x1 + 0.14, top + 0.14)
+    box(MET3, c0_x1 + 0.14, c0_y0 - 0.14, origin_x - UNIT_SIDE, top + 0.14)
+    row_y = top - CUT_TO_CAPM - 0.1 - VIA / 2
+    for index in range(int(C0_SIDE - 1.0)):
+        cut(VIA3, c0_x0 + 1.0 + index, row_y)
+    for index in range(1, int(C0_SIDE / 2) - 1):
+        cut(VIA3, (c0_x0 + c0_x1) / 2, row_y - 2.0 * index)
+    box(MET4, c0_x0 + 0.8, row_y - 0.2, c0_x1 - 0.8, vcap_bus_y1)
+    box(MET4, (c0_x0 + c0_x1) / 2 - 0.2, row_y - 2.0 * (int(C0_SIDE / 2) - 2) - 0.2,
+         (c0_x0 + c0_x1) / 2 + 0.2, row_y)
+    box(MET4, c0_x0 + 0.2, vcap_bus_y0, 0, vcap_bus_y1)
+    box(MET3, -PIN_WIDTH, vcap_bus_y0, 0, vcap_bus_y0 + 0.6)
+    cut(VIA3, -PIN_WIDTH / 2, vcap_bus_y0 + 0.3)
+    pins["vcap"] = (-PIN_WIDTH, vcap_bus_y0, 0.0, vcap_bus_y0 + 0.6)
+
+    # ramp and sense capacitors at the right edge on one VSS plate
+    cf = (SMALL_RIGHT - CF_SIDE, SMALL_BOTTOM, SMALL_RIGHT, SMALL_BOTTOM + CF_SIDE)
+    cs2 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
+    cs1 = (small_left, cs2[3] + SMALL_GAP, SMALL_RIGHT, cs2[3] + SMALL_GAP + CS_SIDE)
+    plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs1[3] + 0.14)
+    box(MET3, *plate)
+    box(MET3, capm_of(columns - 1, 0)[2] + UNIT_SIDE, plate[1], plate[0], plate[3])
+
+    # VSS pin below the ramp pin, and a VSS finger above it as a shield
+    ramp_y0 = plate[1] + 1.5
+    box(MET3, plate[2], plate[1], 0, ramp_y0 - 0.4)
+    box(MET3, plate[2], ramp_y0 + 0.6 + 0.4, 0, ramp_y0 + 0.6 + 0.9)
+    pins["VSS"] = (-PIN_WIDTH, plate[1], 0.0, plate[1] + 0.5)
+
+    for net, capm, pin_y0 in (("ramp", cf, ramp_y0), ("sc2", cs2, cs2[1] + 0.6), ("sc1", cs1, cs1[1] + 0.6)):
+        box(CAPM, *capm)
+        for index in range(3):
+            cut(VIA3, capm[2] - 0.4 - 0.5 * index, pin_y0 + 0.3)
+        box(MET4, capm[2] - 1.565, pin_y0 + 0.1, 0, pin_y0 + 0.5)
+        box(MET3, -PIN_WIDTH, pin_y0, 0, pin_y0 + 0.6)
+        cut(VIA3, -PIN_WIDTH / 2, pin_y0 + 0.3)
+        pins[net] = (-PIN_WIDTH, pin_y0, 0.0, pin_y0 + 0.6)
+
+    return {net: tuple(snap(v) for v in box) for net, box in pins.items()}
+
+
 def main(argv):
     paths = [arg for arg in argv[1:] if not arg.startswith("--")]
     output = Path(paths[0]) if paths else OUTPUT
