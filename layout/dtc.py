@@ -24,6 +24,7 @@ WIDEST = 4.0
 PITCH = 0.46
 GAP = 0.34
 TRACK_PITCH = 0.7
+SHIELD = 0.3
 TRACK_WIDTH = 0.37
 STUB = 0.28
 RAIL = (0.0, 0.9)
@@ -37,10 +38,10 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 
-# placement order, left to right; the ramp and vcap devices sit next to the array
+# placement order, left to right; the ramp's devices sit next to the array, then vcap's
 ORDER = [
-    r"XMpre$", r"XMpren$", r"XMjoin$", r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$",
-    r"XMrun$", r"XMclrb$", r"XMpark$", r"XMdis$", r"XMbuf1.$", r"XMbuf2.$",
+    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$", r"XMjoin$", r"XMpren$",
+    r"XMpre$", r"XMclrb$", r"XMpark$", r"XMdis$", r"XMbuf1.$", r"XMbuf2.$",
     r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
     r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
     r"XMdrv6.$", r"XMlat6.$",
@@ -134,7 +135,7 @@ def fingers(device):
     width = snap(device["w"] / count)
     if abs(width * count - device["w"]) > 0.01 * device["w"] or width < 0.42:
         raise ValueError(f"{device['name']}: no finger split of W={device['w']}")
-    return [dict(device, w=width) for _ in range(count * device["m"])]
+    return [dict(device, w=width, finger=i) for i in range(count * device["m"])]
 
 
 def ordered(transistors):
@@ -156,10 +157,18 @@ def rail_of(device):
     return "VSS" if device["type"] == "n" else "VDD"
 
 
+def tied(device):
+    return device["source"] == device["drain"] != rail_of(device)
+
+
 def columns_of(device, flip=False):
+    # a source tied to its own drain joins it under the device and needs no stub, and the
+    # later fingers of such a device join the first in li1
+    if tied(device) and device.get("finger", 0) > 0:
+        return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
-    return [None if source == rail else source, device["gate"], None if drain == rail else drain]
+    return [None if source in (rail, drain) else source, device["gate"], None if drain == rail else drain]
 
 
 def compatible(first, second):
@@ -366,9 +375,10 @@ def draw_transistor(canvas, device, geometry, rows):
     canvas.square("licon", xg, contact, 0.17)
     canvas.rect("npc", xg - 0.185, edge + sign * 0.135, xg + 0.185, edge + sign * 0.505)
     canvas.rect("li", xg - 0.165, contact - 0.085, xg + 0.165, contact + 0.085)
-    canvas.mcon(xg, contact)
-    canvas.via1(xg, contact)
     ends = {"gate": contact}
+    if columns_of(device)[1] is not None:
+        canvas.mcon(xg, contact)
+        canvas.via1(xg, contact)
 
     # source and drain contacts
     count = max(1, int((device["w"] - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
@@ -376,21 +386,27 @@ def draw_transistor(canvas, device, geometry, rows):
     first = snap(middle - (count - 1) / 2 * 0.34)
     centres = [round(first + i * 0.34, 3) for i in range(count)]
     nets = columns_of(device, device.get("flip", False))
+    joined = tied(device)
     for key, net in (("source", nets[0]), ("drain", nets[2])):
         x = geometry[key]
         for y in centres:
             canvas.square("licon", x, y, 0.17)
         low, high = min(centres) - 0.165, max(centres) + 0.165
         low, high = min(low, middle - 0.2), max(high, middle + 0.2)
-        if net is None:
+        if joined:
+            canvas.rect("li", x - 0.085, far - sign * 0.3, x + 0.085, high if sign > 0 else low)
+        if net is None and not joined:
             canvas.rect("li", x - 0.085, tap, x + 0.085, high if sign > 0 else low)
-        else:
+        elif net is not None:
             canvas.rect("li", x - 0.085, low, x + 0.085, high)
             y = max(centres) if sign > 0 else min(centres)
             canvas.mcon(x, y)
             canvas.via1(x, y)
             ends[key] = y
 
+    if joined:
+        canvas.rect("li", geometry["source"] - 0.085, far - sign * 0.3, geometry["drain"] + 0.085,
+                    far - sign * 0.13)
     if "lvt" in device["model"]:
         canvas.rect("lvtn", left - 0.18, far - sign * 0.18, right + 0.18, edge + sign * 0.18)
     return ends
@@ -456,6 +472,11 @@ def draw_resistors(canvas, resistors, x0, top):
     return ends
 
 
+def track_level(channel, track):
+    # the ramp keeps an extra gap to the VSS tracks either side of it
+    return snap(channel + track * TRACK_PITCH + SHIELD * (min(track, 2)))
+
+
 def drop_columns(pins, columns, right_edge, band, channel):
     # the array's pins inside the channel's height take the columns nearest the array, in an
     # order where no pin's met3 runs into another net's track
@@ -467,8 +488,8 @@ def drop_columns(pins, columns, right_edge, band, channel):
         left_ends = {net: x + 0.115 for net, x in drops.items()}
         left_ends.update(ramp=0.3, VSS=0.65)
         tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
-        rise = sum(pins["ramp"][1::2]) / 2 - (channel + TRACK_PITCH)
-        level = {net: channel + tracks[net][0] * TRACK_PITCH + rise for net in drops}
+        rise = sum(pins["ramp"][1::2]) / 2 - track_level(channel, 1)
+        level = {net: track_level(channel, tracks[net][0]) + rise for net in drops}
         crossed = False
         for net, x in drops.items():
             y0, y1 = pins[net][1], pins[net][3]
@@ -492,10 +513,10 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
         tracks, spans, count, drops = drop_columns(pins, columns, right_edge, band, channel)
     else:
         tracks, spans, count = assign_tracks(columns, right_edge, {}, band)
-    track_y = {t: snap(channel + t * TRACK_PITCH) for t in range(count)}
+    track_y = {t: track_level(channel, t) for t in range(count)}
     rise = snap(sum(pins["ramp"][1::2]) / 2 - track_y[1]) if pins else 0.0
     canvas = Canvas(cell, rise)
-    pdiff_top = snap(channel + (count - 1) * TRACK_PITCH + 0.75 + 0.44 + WIDEST)
+    pdiff_top = snap(track_y[count - 1] + 0.75 + 0.44 + WIDEST)
     left, right = ZONE - 0.5, right_edge + 0.5
 
     # rails, taps and wells
@@ -534,6 +555,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
 
     # devices
     ends = {}
+    previous = {}
     resistor_slot = None
     for slot in slots:
         if slot["kind"] == "resistors":
@@ -542,6 +564,14 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
             continue
         for device in slot["devices"]:
             ends[id(device)] = draw_transistor(canvas, device, slot["geometry"], rows)
+            if tied(device) and device["finger"] > 0:
+                before = previous[device["name"]]
+                far, sign, _ = rows[device["type"]]
+                gate = far + sign * (device["w"] + 0.32)
+                canvas.rect("li", before["gate"], gate - 0.085, slot["geometry"]["gate"], gate + 0.085)
+                canvas.rect("li", before["drain"], far - sign * 0.3, slot["geometry"]["source"],
+                            far - sign * 0.13)
+            previous[device["name"]] = slot["geometry"]
 
     # resistors below the VSS rail
     axis = resistor_slot["x"] + 2.6
