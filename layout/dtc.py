@@ -251,9 +251,11 @@ def place(sequence):
             for offset, net, row in relative:
                 other = "p" if row == "n" else "n"
                 for column, other_net in used[other]:
-                    if (abs(column - (x + offset)) < PITCH and crossing(net, row, other_net)
+                    # stubs that run beside the ramp's keep an empty column between
+                    clear = 2 * PITCH if "ramp" in (net, other_net) and net != other_net else PITCH
+                    if (abs(column - (x + offset)) < clear and crossing(net, row, other_net)
                             and not (other_net == net and column == snap(x + offset))):
-                        clash = max(clash, column + PITCH - (x + offset))
+                        clash = max(clash, column + clear - (x + offset))
             if clash == 0.0:
                 break
             x = snap(x + clash + 0.005)
