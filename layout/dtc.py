@@ -49,9 +49,9 @@ ORDER = [
     r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
     r"XMchgb.$", r"XMrel.$",
     r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMpk.*", r"XMlt\d+.$", r"XMsmp.$",
-    r"XMbias.?$", r"XMtail.$", r"XMclp.$", "RESISTORS", r"XMin.$", r"XMmir.$",
-    r"XMcgate$", r"XMcref$", r"XMrsb.$", r"XMpb.$", r"XMdg.$", r"XMa..$", r"XMf..$",
-    r"XMhs.$",
+    r"XMrsb.$", r"XMpb.$", r"XMdg.$", r"XMa..$", r"XMf..$", r"XMhs.$",
+    r"XMbias.?$", r"XMtail.$", r"XMclp.$", r"XMin.$", r"XMmir.$", r"XMcgate$", r"XMcref$",
+    "RESISTORS",
 ]
 
 
@@ -213,7 +213,7 @@ def unit_columns(devices, geometry):
     return columns
 
 
-def place(sequence):
+def place(sequence, resistors):
     # the two rows advance apart. an nmos stub and a pmos stub may share an x only where their
     # tracks keep them apart in height, which the bands of the channel settle
     band = bands([d for d in sequence if isinstance(d, dict)])
@@ -274,7 +274,8 @@ def place(sequence):
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
-            slots.append({"kind": "resistors", "x": settle(["n"], below_end + 1.0, 5.3, relative)})
+            start = below_end + resistor_length(resistors) + 1.0
+            slots.append({"kind": "resistors", "x": settle(["n"], start, 5.3, relative)})
             index += 1
             continue
         pair = [item]
@@ -414,63 +415,71 @@ def draw_transistor(canvas, device, geometry, rows):
     return ends
 
 
-def draw_resistors(canvas, resistors, x0, top):
+def resistor_rows(resistors):
     by_name = {r["name"]: r for r in resistors}
-    rows = []
-    high, one, two = by_name["XRD"], by_name["XR1"], by_name["XR2"]
-    for _ in range(4):
-        rows.append((x0, high["l"] / 4, "rpm"))
-    rows.append(None)
-    for _ in range(2):
-        rows.append((x0 + 3.0, one["l"] / 2, "urpm"))
-    rows.append((x0 + 3.0, two["l"], "urpm"))
-    ends = {}
-    centres = []
-    y = top
+    return by_name["XRD"], by_name["XR1"], by_name["XR2"]
+
+
+def resistor_length(resistors):
+    high, one, two = resistor_rows(resistors)
+    return max(high["l"] / 2 + 4.16, 3.0 + one["l"] + two["l"] + 6.32)
+
+
+def draw_resistors(canvas, resistors, x0, top):
+    # XRD in two rows joined at the far end, XR1 and XR2 in one row on a shared vref head
+    high, one, two = resistor_rows(resistors)
+    rows = [(x0, [high["l"] / 2], "rpm", top), (x0, [high["l"] / 2], "rpm", top - 1.4),
+            (x0 + 3.0, [one["l"], two["l"]], "urpm", top - 3.6)]
+    heads = []
     blocks = {}
-    for row in rows:
-        if row is None:
-            y -= 1.5
-            continue
-        start, length, implant = row
-        end = start + 4.16 + length
-        canvas.rect("poly", start, y - 0.175, end, y + 0.175)
-        canvas.rect("polyres", start + 2.08, y - 0.175, end - 2.08, y + 0.175)
-        for head in (start, end - 2.16):
-            canvas.rect("licon", head + 0.08, y - 0.095, head + 2.08, y + 0.095)
-            canvas.rect("li", head, y - 0.175, head + 2.16, y + 0.175)
-        low, high_x, y0, y1 = blocks.get(implant, (start, end, y, y))
-        blocks[implant] = (min(low, start), max(high_x, end), min(y0, y), max(y1, y))
-        centres.append((start, end, y))
-        y -= 1.4
+    for start, lengths, implant, y in rows:
+        x = start
+        canvas.rect("licon", x + 0.08, y - 0.095, x + 2.08, y + 0.095)
+        canvas.rect("li", x, y - 0.175, x + 2.16, y + 0.175)
+        starts = [x]
+        x += 2.08
+        for index, length in enumerate(lengths):
+            canvas.rect("polyres", x, y - 0.175, x + length, y + 0.175)
+            x += length
+            starts.append(x)
+            if index == len(lengths) - 1:
+                canvas.rect("licon", x, y - 0.095, x + 2.0, y + 0.095)
+                canvas.rect("li", x - 0.08, y - 0.175, x + 2.08, y + 0.175)
+                x += 2.08
+            else:
+                canvas.rect("licon", x + 0.08, y - 0.095, x + 2.08, y + 0.095)
+                canvas.rect("li", x - 0.08, y - 0.175, x + 2.24, y + 0.175)
+                x += 2.16
+        canvas.rect("poly", start, y - 0.175, x, y + 0.175)
+        low, high_x, bottom, upper = blocks.get(implant, (start, x, y, y))
+        blocks[implant] = (min(low, start), max(high_x, x), min(bottom, y), max(upper, y))
+        canvas.rect("psdm", start - 0.11, y - 0.285, x + 0.11, y + 0.285)
+        canvas.rect("npc", start - 0.095, y - 0.27, x + 0.095, y + 0.27)
+        heads.append((starts, y))
 
-    def jumper(first, second, right):
-        (start, end, y_first), (_, _, y_second) = centres[first], centres[second]
-        head = end - 2.16 if right else start
-        canvas.rect("li", head, y_second - 0.175, head + 2.16, y_first + 0.175)
+    for implant, (low, high_x, bottom, upper) in blocks.items():
+        canvas.rect(implant, low - 0.2, bottom - 0.635, high_x + 0.2, upper + 0.635)
 
-    for first, right in ((0, True), (1, False), (2, True), (4, True), (5, False)):
-        jumper(first, first + 1, right)
-    for implant, (low, high_x, y0, y1) in blocks.items():
-        canvas.rect(implant, low - 0.2, y0 - 0.635, high_x + 0.2, y1 + 0.635)
-        canvas.rect("psdm", low - 0.11, y0 - 0.285, high_x + 0.11, y1 + 0.285)
-        canvas.rect("npc", low - 0.095, y0 - 0.27, high_x + 0.095, y1 + 0.27)
+    # far ends of XRD joined in li1
+    far = heads[0][0][-1]
+    canvas.rect("li", far - 0.08, heads[1][1] - 0.175, far + 2.08, heads[0][1] + 0.175)
 
-    def terminal(row, offset):
-        start, _, y_row = centres[row]
-        x = start + offset
-        canvas.mcon(x, y_row)
-        canvas.via1(x, y_row)
-        return x, y_row
+    def terminal(row, index, offset):
+        x, y = heads[row][0][index] + offset, heads[row][1]
+        canvas.mcon(x, y)
+        canvas.via1(x, y)
+        return x, y
 
-    ends[high["a"]] = terminal(0, 0.4)
-    ends[high["b"]] = terminal(3, 1.8)
-    ends["r1_top"] = terminal(4, 0.4)
-    ends[one["b"]] = terminal(5, 1.8)
-    start, end, y_row = centres[6]
-    ends["r2_bottom"] = (end - 1.0, y_row)
-    canvas.mcon(end - 1.0, y_row)
-    canvas.via1(end - 1.0, y_row)
+    ends = {high["a"]: terminal(0, 0, 0.4), high["b"]: terminal(1, 0, 1.8),
+            "r1_top": terminal(2, 0, 0.4), "r2_bottom": terminal(2, 2, 1.0)}
+
+    # vref comes back along its row in met1 to a column beside the VDD head, with no contact there
+    x_vref, y_row = heads[2][0][1] + 1.08, heads[2][1]
+    canvas.mcon(x_vref, y_row)
+    column = x0 + 3.0 + 1.8
+    canvas.rect("met1", column - 0.145, y_row - 0.145, x_vref, y_row + 0.145)
+    canvas.via1(column, y_row)
+    ends[one["b"]] = (column, y_row)
     return ends
 
 
@@ -506,7 +515,7 @@ def drop_columns(pins, columns, right_edge, band, channel):
 def draw_strip(cell, netlist=NETLIST, pins=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
-    slots, right_edge, band = place(ordered(expanded))
+    slots, right_edge, band = place(ordered(expanded), resistors)
     columns = stub_columns(slots)
 
     # rows and channel, from the VSS rail up; the ramp track lines up with the ramp pin
@@ -577,7 +586,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
 
     # resistors below the VSS rail
     axis = resistor_slot["x"] + 2.6
-    resistor_ends = draw_resistors(Canvas(cell, rise, axis), resistors, resistor_slot["x"], -1.2)
+    resistor_ends = draw_resistors(Canvas(cell, rise, axis), resistors, resistor_slot["x"], -0.9)
     r2_x, r2_y = resistor_ends["r2_bottom"]
     r2_x = 2 * axis - r2_x
     canvas.rect("met2", r2_x - STUB / 2, r2_y - 0.16, r2_x + STUB / 2, sum(vss_rail) / 2 + 0.16)
