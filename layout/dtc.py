@@ -512,7 +512,7 @@ def drop_columns(pins, columns, right_edge, band, channel):
     raise ValueError("every order of the array pins crosses a track")
 
 
-def draw_strip(cell, netlist=NETLIST, pins=None):
+def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
     slots, right_edge, band = place(ordered(expanded), resistors)
@@ -534,6 +534,8 @@ def draw_strip(cell, netlist=NETLIST, pins=None):
     vss_rail = RAIL
     vdd_rail = (snap(pdiff_top + NDIFF - RAIL[1]), snap(pdiff_top + NDIFF))
     edge = snap(vdd_rail[1] + 0.5)
+    if ceiling is not None:
+        edge = max(edge, snap(ceiling - rise))
     ntap = (snap(vdd_rail[1] - TAP[1]), snap(vdd_rail[1] - TAP[0]))
     for rail, tap, implant in ((vss_rail, TAP, "psdm"), (vdd_rail, ntap, "nsdm")):
         canvas.rect("met1", left, rail[0], right, rail[1])
@@ -907,7 +909,8 @@ def main(argv):
     pins = None
     if "--strip" not in argv:
         pins = draw_array(cell)
-    draw_strip(cell, netlist, pins)
+    # signal ports leave at the block's top edge, which the array sets
+    draw_strip(cell, netlist, pins, cell.bounding_box()[1][1] if pins else None)
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(output)
 
