@@ -38,17 +38,20 @@ bank's source and drain are joined under each device in li1, and the fingers of 
 joined in li1 at their gates and diffusions, so each group has one ramp stub and one L stub.
 
 Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um, XMcref
-3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices. The gate
-capacitors whose source and drain are both VSS (XMcgate, XMcref, XMalvc, XMhold) sit in a row of
-their own below the VSS rail at the left, and their gate stubs pass through columns left free in
-the nmos row.
+3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices. The nmos row is the longer of the two, so the gate capacitors whose source and drain are both
+VSS (XMcgate, XMcref, XMalvc, XMhold, 58 um of row between them) sit in a row of their own below
+the VSS rail at the left, and their gate stubs pass through columns left free in the nmos row.
 
 The poly resistors lie below the VSS rail further right. XRD (res_high_po_0p35, rpm) is two 200 um
 segments joined in li1 at the far end. XR1 (66 um) and XR2 (33 um, res_xhigh_po_0p35, urpm) are
 one poly strip with a shared vref head between them. Each segment has the 2 um poly contact head
 of the kit's cell at each end, the poly-resistor marker (66/13) over its body only, and psdm and
-npc over all of it. Magic extracts the two XRD segments as 200 um each and netgen merges them in
-series.
+npc over all of it. Magic reads poly under rpm, the marker, psdm and npc (and no urpm) as xhrpoly,
+and poly under urpm, the marker and npc (and no rpm) as uhrpoly. Poly inside rpm or urpm but
+outside the marker becomes the contact head, grown 0.08 um into the body, and the extracted
+length is the body plus 0.16 um, so the marker is drawn exactly as long as the netlist's L. The
+extracted netlist names sky130_fd_pr__res_high_po_0p35 and sky130_fd_pr__res_xhigh_po_0p35, and
+netgen merges the two XRD segments of 200 um in series.
 
 The array's pins meet the strip in an 8 um zone at x = 0 to 8. The strip is placed in height so
 that the ramp track lies at the ramp pin's height and runs straight into it. The array's VSS pin
@@ -57,6 +60,10 @@ which runs to the net's track. sc1 and sc2 enter within the channel's height, so
 columns nearest the array.
 
 ## Ports
+
+The signal ports leave through the top edge, each beside the first device on its net. Ports run
+out to the right edge would each have held a track over the rest of the strip, twelve more
+tracks in all.
 
 | port | layer | place |
 |---|---|---|
