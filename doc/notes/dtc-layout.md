@@ -37,10 +37,11 @@ phase logic, the toggle and sample logic, the start-up preset and the error ampl
 bank's source and drain are joined under each device in li1, and the fingers of each group are
 joined in li1 at their gates and diffusions, so each group has one ramp stub and one L stub.
 
-Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um, XMcref
-3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices. The nmos row is the longer of the two, so the gate capacitors whose source and drain are both
-VSS (XMcgate, XMcref, XMalvc, XMhold, 58 um of row between them) sit in a row of their own below
-the VSS rail at the left, and their gate stubs pass through columns left free in the nmos row.
+Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um, XMcref 3
+× 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices. The nmos row is
+the longer of the two, so the gate capacitors whose source and drain are both VSS (XMcgate, XMcref,
+XMalvc, XMhold, 58 um of row between them) sit in a row of their own below the VSS rail at the
+left, and their gate stubs pass through columns left free in the nmos row.
 
 The poly resistors lie below the VSS rail further right. XRD (res_high_po_0p35, rpm) is two 200 um
 segments joined in li1 at the far end. XR1 (66 um) and XR2 (33 um, res_xhigh_po_0p35, urpm) are
