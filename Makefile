@@ -22,7 +22,7 @@ dtc-layout: setup gds
 	signoff extract signoff/dtc.toml dtc
 
 dtc-plot: gds
-	$(PYTHON_EXE) layout/dtc_png.py $(DTC_GDS) doc/plots/dtc_layout.png 900
+	$(PYTHON_EXE) layout/dtc_png.py $(DTC_GDS) doc/plots/dtc_layout.png 1400
 
 gmid: gds
 	for corner in $(CORNERS); do signoff sim $(CONFIG) gmid --corner $$corner --schematic || exit 1; done

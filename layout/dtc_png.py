@@ -10,7 +10,7 @@ width = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 layout = db.Layout()
 layout.read(gds)
 box = layout.top_cell().dbbox()
-height = max(200, round(width * box.height() / box.width()))
+height = round(1.1 * width * box.height() / box.width())
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
