@@ -23,6 +23,7 @@ XNDTC mirror_dtc ibdtc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 
 
 .options method=trap
 .control
+set num_threads=1
 tran 1n 4u 0 2n
 
 * off state

@@ -33,6 +33,7 @@ xln fbl fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 
 .options method=trap
 .control
+set num_threads=1
 let ratios = vector(3)
 let ratios[0] = 11
 let ratios[1] = 13

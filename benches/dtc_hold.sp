@@ -52,6 +52,7 @@ XNI2 pfd_ck pfd_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 * a tight truncation limit rather than a fixed count per cycle
 .options klu method=trap trtol=0.1
 .control
+set num_threads=1
 tran 20p 1.329u 0 200p
 set wr_singlescale
 set wr_vecnames

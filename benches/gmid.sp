@@ -32,6 +32,7 @@ XPL3 dp gp top top sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XPL4 dp gp top top sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

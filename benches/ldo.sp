@@ -35,6 +35,7 @@ iring vreg 0 dc {iring} pulse(0 {ipeak} 0 50p 50p {period/4-50p} {period})
 istep vreg 0 dc 0 pulse(0 0 20n 1n 1n 40n 200n)
 
 .control
+set num_threads=1
 let vlist = vector(3)
 let vlist[0] = 0.7
 let vlist[1] = 1.0

@@ -31,6 +31,7 @@ iprobe_c1 0 xlf.vc1 pwl(0 0 11u 0 11.01u 20u 11.5u 20u 11.51u 0)
 
 .options method=trap
 .control
+set num_threads=1
 tran 2n 12u 0 2n
 
 * reference levels with calibration off

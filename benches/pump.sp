@@ -65,6 +65,7 @@ rhold vctrl hold 1k
 .csparam mismatch_run = {MC_MM_SWITCH}
 
 .control
+set num_threads=1
 * every kept vector lives in the const plot, which each tran leaves visible
 op
 let vdd_now = v(vdd)
