@@ -8,5 +8,6 @@ time on two threads, and 52.8 s of wall and 52.4 s of processor time with `set n
 the top of its control block. So the second thread bought no wall time and doubled the processor
 time of every such run, which the sign-off run's eight cores had to carry beside the loop benches.
 
-Every deck now sets `num_threads=1` first in its control block. The figures are unchanged, since
-the thread count does not change the numerics.
+Every deck now sets `num_threads=1` first in its control block. The second thread only shares
+the device evaluation, so no figure should move by more than rounding; the two short runs above
+were not compared figure by figure.
