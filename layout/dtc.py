@@ -38,20 +38,23 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 
-# placement order, left to right; the ramp's devices sit next to the array, then vcap's
+# placement order, left to right. the ramp's devices sit next to the array, then vcap's. the
+# reference pair, its selects and the whole reference loop follow as one cluster, so the
+# loop's nets stay short, and the bit drivers and the phase logic come after it
 ORDER = [
-    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$", r"XMjoin$", r"XMpren$",
-    r"XMpre$", r"XMclrb$", r"XMpark$", r"XMdis$", r"XMbuf1.$", r"XMbuf2.$",
+    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$", r"XMbuf1.$", r"XMbuf2.$",
+    r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$",
+    r"XMpk1.$", r"XMpk2.$",
+    r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$",
+    r"XMhold$", r"XMcgate$", r"XMcref$", r"XMalvc$", r"XMhs.$", r"XMin.$", r"XMsense$",
+    r"XMdg.$", r"XMpbw$", r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
+    "RESISTORS", r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
     r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
     r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
     r"XMdrv6.$", r"XMlat6.$",
-    r"XMcon\d$", r"XMcop\d$", r"XMrc.\d$", r"XMsm.\d$", r"XMhold$", r"XMsense$",
     r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
     r"XMchgb.$", r"XMrel.$",
-    r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMpk.*", r"XMlt\d+.$", r"XMsmp.$",
-    r"XMrsb.$", r"XMpb.$", r"XMdg.$", r"XMa..$", r"XMf..$", r"XMhs.$",
-    r"XMbias.?$", r"XMtail.$", r"XMclp.$", r"XMin.$", r"XMmir.$", r"XMcgate$", r"XMcref$",
-    "RESISTORS",
+    r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$",
 ]
 
 
@@ -223,22 +226,9 @@ def place(sequence, resistors):
         return band[pmos] == 0 or band[nmos] == band[pmos] == 2
 
     slots = []
-    cursor = {"n": ZONE + 1.0, "p": ZONE + 1.0}
+    cursor = {"n": ZONE + 1.0, "p": ZONE + 1.0, "b": ZONE + 1.0}
     used = {"n": [], "p": []}
-
-    # gate-only capacitors go in a row of their own below the VSS rail
-    below = [d for d in sequence if isinstance(d, dict) and d["type"] == "n"
-             and d["source"] == d["drain"] == "VSS"]
-    sequence = [d for d in sequence if not any(d is b for b in below)]
     blocked = []
-    x = ZONE + 1.0
-    for device in below:
-        geometry = device_geometry(x, device["l"])
-        slots.append({"kind": "devices", "x": x, "devices": [dict(device, row="b")], "geometry": geometry})
-        used["n"].append((geometry["gate"], device["gate"]))
-        blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
-        x = snap(geometry["right"] + GAP)
-    below_end = x
 
     def settle(rows, start, width, relative):
         x = max([start] + [cursor[row] for row in rows])
@@ -274,10 +264,23 @@ def place(sequence, resistors):
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
-            start = below_end + resistor_length(resistors) + 1.0
-            slots.append({"kind": "resistors", "x": settle(["n"], start, 5.3, relative)})
+            x = settle(["n"], cursor["b"] + 1.0, 5.3, relative)
+            slots.append({"kind": "resistors", "x": x})
+            cursor["b"] = snap(x + resistor_length(resistors) + 1.0)
             index += 1
             continue
+
+        # gate-only capacitors go in a row of their own below the VSS rail, under the devices
+        # they serve, and their gate stubs pass through columns left free in the nmos row
+        if item["type"] == "n" and item["source"] == item["drain"] == "VSS":
+            geometry = device_geometry(0.0, item["l"])
+            x = settle(["b"], cursor["n"], geometry["right"], [(geometry["gate"], item["gate"], "n")])
+            geometry = device_geometry(x, item["l"])
+            slots.append({"kind": "devices", "x": x, "devices": [dict(item, row="b")], "geometry": geometry})
+            blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
+            index += 1
+            continue
+
         pair = [item]
         following = sequence[index + 1] if index + 1 < len(sequence) else None
         if (isinstance(following, dict) and following["type"] != item["type"]
@@ -308,9 +311,9 @@ def place(sequence, resistors):
     return slots, max(cursor.values()) + 1.0, band
 
 
-# resistor block: columns of its terminal stubs relative to the slot
-# the block is drawn mirrored, reaching left from its slot under the nmos row
-RESISTOR_COLUMNS = {"src_a": 4.8, "src_b": 3.4, "r1_top": 1.8, "vref": 0.4}
+# resistor block: columns of its terminal stubs relative to the slot, from which the block
+# reaches right under the nmos row
+RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
 
 
 def stub_columns(slots):
@@ -341,6 +344,12 @@ def assign_tracks(columns, right_edge, left_ends, band):
     for net in ARRAY_NETS:
         if net in spans:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
+
+    # the two reference capacitors' tracks span the same x, so every stub that crosses one
+    # crosses the other
+    if "sc1" in spans and "sc2" in spans:
+        joint = (min(spans["sc1"][0], spans["sc2"][0]), max(spans["sc1"][1], spans["sc2"][1]))
+        spans["sc1"] = spans["sc2"] = joint
     tracks = {"VSS": [0, 2], "ramp": [1]}
     ends = {0: math.inf, 1: math.inf, 2: math.inf}
     first = 3
@@ -561,10 +570,15 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     rows = {"n": (NDIFF, 1, sum(TAP) / 2), "p": (pdiff_top, -1, sum(ntap) / 2),
             "b": (BELOW, -1, sum(TAP) / 2)}
     below = [slot for slot in slots if slot["kind"] == "devices" and slot["devices"][0].get("row") == "b"]
-    if below:
-        deepest = max(slot["devices"][0]["w"] for slot in below)
-        canvas.rect("nsdm", below[0]["x"] - 0.125, BELOW + 0.125,
-                    below[-1]["geometry"]["right"] + 0.125, BELOW - deepest - 0.125)
+    groups = []
+    for slot in sorted(below, key=lambda slot: slot["x"]):
+        x0, x1, width = slot["x"] - 0.125, slot["geometry"]["right"] + 0.125, slot["devices"][0]["w"]
+        if groups and x0 - groups[-1][1] < 1.0:
+            groups[-1] = [groups[-1][0], x1, max(groups[-1][2], width)]
+        else:
+            groups.append([x0, x1, width])
+    for x0, x1, width in groups:
+        canvas.rect("nsdm", x0, BELOW + 0.125, x1, BELOW - width - 0.125)
 
     # devices
     ends = {}
@@ -587,10 +601,8 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
             previous[device["name"]] = slot["geometry"]
 
     # resistors below the VSS rail
-    axis = resistor_slot["x"] + 2.6
-    resistor_ends = draw_resistors(Canvas(cell, rise, axis), resistors, resistor_slot["x"], -0.9)
+    resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -0.9)
     r2_x, r2_y = resistor_ends["r2_bottom"]
-    r2_x = 2 * axis - r2_x
     canvas.rect("met2", r2_x - STUB / 2, r2_y - 0.16, r2_x + STUB / 2, sum(vss_rail) / 2 + 0.16)
     canvas.via1(r2_x, sum(vss_rail) / 2)
 
