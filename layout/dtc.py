@@ -42,18 +42,18 @@ ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7
 # reference pair, its selects and the whole reference loop follow as one cluster, so the
 # loop's nets stay short, and the bit drivers and the phase logic come after it
 ORDER = [
-    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$", r"XMbuf1.$", r"XMbuf2.$",
-    r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$",
+    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$",
+    r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$",
     r"XMpk1.$", r"XMpk2.$",
     r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$",
     r"XMhold$", r"XMcgate$", r"XMcref$", r"XMalvc$", r"XMhs.$", r"XMin.$", r"XMsense$",
     r"XMdg.$", r"XMpbw$", r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
     "RESISTORS", r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
+    r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
+    r"XMchgb.$", r"XMrel.$",
     r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
     r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
     r"XMdrv6.$", r"XMlat6.$",
-    r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
-    r"XMchgb.$", r"XMrel.$",
     r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$",
 ]
 
@@ -354,7 +354,9 @@ def assign_tracks(columns, right_edge, left_ends, band):
     ends = {0: math.inf, 1: math.inf, 2: math.inf}
     first = 3
     for level in (1, 2, 3):
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        # vcap takes the top track of its band, next to the pmos row that holds most of its
+        # stubs, so those stubs stay short beside XMpre's gate stubs
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] == "vcap", item[1][0])):
             if net in tracks or band[net] != level:
                 continue
             track = first
