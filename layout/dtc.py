@@ -38,24 +38,22 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 
-# placement order, left to right. the ramp's devices sit next to the array, then vcap's. the
-# reference pair, its selects and the whole reference loop follow as one cluster, so the
-# loop's nets stay short, and the bit drivers and the phase logic come after it
-ORDER = [
-    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$",
-    r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$",
-    r"XMpk1.$", r"XMpk2.$",
-    r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$",
+# placement groups
+RAMP = [r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$"]
+VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
+SELECTS = [r"XMpk1.$", r"XMpk2.$"]
+PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$"]
+LOOP = [
     r"XMhold$", r"XMcgate$", r"XMcref$", r"XMalvc$", r"XMhs.$", r"XMin.$", r"XMsense$",
     r"XMdg.$", r"XMpbw$", r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
     "RESISTORS", r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
-    r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
-    r"XMchgb.$", r"XMrel.$",
-    r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
-    r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
-    r"XMdrv6.$", r"XMlat6.$",
-    r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$",
 ]
+PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
+DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMlat{bit}.$")]
+LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
+
+# placement order, left to right
+ORDER = RAMP + VCAP + PHASES + DRIVERS + SELECTS + PAIR + LOOP + LOGIC
 
 
 def snap(value):
