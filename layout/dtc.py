@@ -37,23 +37,27 @@ SUPPLIES = {"VDD", "VSS"}
 PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
+# nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
+LOW = ["sc1", "sc2", "held", "sense", "gate"]
 
-# placement groups
+# placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
+# the reference cluster, so that row is free for the resistors from the cluster on
+CAPACITORS = [r"XMcref$", r"XMcgate$"]
 RAMP = [r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 SELECTS = [r"XMpk1.$", r"XMpk2.$"]
 PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$"]
 LOOP = [
-    r"XMhold$", r"XMcgate$", r"XMcref$", r"XMalvc$", r"XMhs.$", r"XMin.$", r"XMsense$",
-    r"XMdg.$", r"XMpbw$", r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
-    "RESISTORS", r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
+    r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
+    r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
+    r"XMpb.$", r"XMrsb.$",
 ]
 PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
 DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMlat{bit}.$")]
 LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
-ORDER = RAMP + VCAP + PHASES + DRIVERS + SELECTS + PAIR + LOOP + LOGIC
+ORDER = RAMP + CAPACITORS + VCAP + SELECTS + PAIR + LOOP + PHASES + DRIVERS + LOGIC
 
 
 def snap(value):
@@ -187,7 +191,8 @@ def device_geometry(x0, length):
 
 
 def bands(transistors):
-    # 0: the shielded ramp and its ground, 1: nmos side only, 2: both sides, 3: pmos side only
+    # 0: the shielded ramp, sc1, sc2 and their ground, 1: nmos side only, 2: both sides,
+    # 3: pmos side only
     sides = {}
     for device in transistors:
         for net in columns_of(device):
@@ -200,7 +205,7 @@ def bands(transistors):
         sides.setdefault(net, set()).add("p")
     band = {net: {frozenset("n"): 1, frozenset("np"): 2, frozenset("p"): 3}[frozenset(found)]
             for net, found in sides.items()}
-    band.update(VSS=0, ramp=0)
+    band.update({net: 0 for net in ["VSS", "ramp"] + LOW})
     return band
 
 
@@ -343,15 +348,18 @@ def assign_tracks(columns, right_edge, left_ends, band):
         if net in spans:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
 
-    # the two reference capacitors' tracks span the same x, so every stub that crosses one
-    # crosses the other
-    if "sc1" in spans and "sc2" in spans:
-        joint = (min(spans["sc1"][0], spans["sc2"][0]), max(spans["sc1"][1], spans["sc2"][1]))
-        spans["sc1"] = spans["sc2"] = joint
-    tracks = {"VSS": [0, 2], "ramp": [1]}
+    # the reference capacitors' tracks lie between VSS shields above the ramp's and end at the
+    # same x, so every stub that crosses one crosses the other. the shields start clear of
+    # the two pin columns
+    end = max(spans["sc1"][1], spans["sc2"][1])
+    spans["sc1"] = (spans["sc1"][0], end)
+    spans["sc2"] = (spans["sc2"][0], end)
+    spans["shield"] = (max(spans["sc1"][0], spans["sc2"][0]) + 0.5, end)
+    tracks = {"VSS": [0, 2], "ramp": [1], "sc1": [3], "sc2": [5], "shield": [4, 6]}
     ends = {0: math.inf, 1: math.inf, 2: math.inf}
+    ends.update({track: end + 0.3 for track in range(3, 7)})
     first = 3
-    for level in (1, 2, 3):
+    for level in (0, 1, 2, 3):
         # vcap takes the top track of its band, next to the pmos row that holds most of its
         # stubs, so those stubs stay short beside XMpre's gate stubs
         for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] == "vcap", item[1][0])):
@@ -620,7 +628,10 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
             start = resistor_ends[key][1]
         else:
             start = ends[id(column["device"])][column["terminal"]]
-        levels = [track_y[t] for t in tracks[net]]
+        numbers = tracks[net]
+        if net == "VSS" and spans["shield"][0] <= x <= spans["shield"][1]:
+            numbers = numbers + tracks["shield"]
+        levels = [track_y[t] for t in numbers]
         low, high = min(levels + [start]), max(levels + [start])
         canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
                     x + STUB / 2, high + (0.16 if start == high else 0.185) * (start != edge))
@@ -707,6 +718,7 @@ PIN_WIDTH = 0.5
 C0_SIDE = 33.0
 CF_SIDE = 6.8
 CS_SIDE = 8.1
+SC_PIN_OFFSET = 0.7
 
 
 def dac_plan():
@@ -888,9 +900,9 @@ def draw_array(cell):
 
     # ramp and sense capacitors at the right edge on one VSS plate
     cf = (SMALL_RIGHT - CF_SIDE, SMALL_BOTTOM, SMALL_RIGHT, SMALL_BOTTOM + CF_SIDE)
-    cs2 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
-    cs1 = (small_left, cs2[3] + SMALL_GAP, SMALL_RIGHT, cs2[3] + SMALL_GAP + CS_SIDE)
-    plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs1[3] + 0.14)
+    cs1 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
+    cs2 = (small_left, cs1[3] + SMALL_GAP, SMALL_RIGHT, cs1[3] + SMALL_GAP + CS_SIDE)
+    plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs2[3] + 0.14)
     box(MET3, *plate)
     box(MET3, capm_of(columns - 1, 0)[2] + UNIT_SIDE, plate[1], plate[0], plate[3])
 
@@ -900,14 +912,28 @@ def draw_array(cell):
     box(MET3, plate[2], ramp_y0 + 0.6 + 0.4, 0, ramp_y0 + 0.6 + 0.9)
     pins["VSS"] = (-PIN_WIDTH, plate[1], 0.0, plate[1] + 0.5)
 
-    for net, capm, pin_y0 in (("ramp", cf, ramp_y0), ("sc2", cs2, cs2[1] + 0.6), ("sc1", cs1, cs1[1] + 0.6)):
+    box(CAPM, *cf)
+    for index in range(3):
+        cut(VIA3, cf[2] - 0.4 - 0.5 * index, ramp_y0 + 0.3)
+    box(MET4, cf[2] - 1.565, ramp_y0 + 0.1, 0, ramp_y0 + 0.5)
+    box(MET3, -PIN_WIDTH, ramp_y0, 0, ramp_y0 + 0.6)
+    cut(VIA3, -PIN_WIDTH / 2, ramp_y0 + 0.3)
+    pins["ramp"] = (-PIN_WIDTH, ramp_y0, 0.0, ramp_y0 + 0.6)
+
+    # Cs1 and Cs2 mirror each other about the gap between them, with their pins beside it
+    # and as far apart as their tracks in the strip, so both drops are equally long
+    axis = (cs1[3] + cs2[1]) / 2
+    for net, capm, sign in (("sc1", cs1, -1), ("sc2", cs2, 1)):
         box(CAPM, *capm)
+        cut_y = axis + sign * (SMALL_GAP / 2 + 0.9)
+        pin_y = axis + sign * SC_PIN_OFFSET
         for index in range(3):
-            cut(VIA3, capm[2] - 0.4 - 0.5 * index, pin_y0 + 0.3)
-        box(MET4, capm[2] - 1.565, pin_y0 + 0.1, 0, pin_y0 + 0.5)
-        box(MET3, -PIN_WIDTH, pin_y0, 0, pin_y0 + 0.6)
-        cut(VIA3, -PIN_WIDTH / 2, pin_y0 + 0.3)
-        pins[net] = (-PIN_WIDTH, pin_y0, 0.0, pin_y0 + 0.6)
+            cut(VIA3, capm[2] - 0.4 - 0.5 * index, cut_y)
+        box(MET4, capm[2] - 1.565, cut_y - 0.2, 0, cut_y + 0.2)
+        box(MET4, -PIN_WIDTH, min(cut_y, pin_y) - 0.2, 0, max(cut_y, pin_y) + 0.2)
+        box(MET3, -PIN_WIDTH, pin_y - 0.3, 0, pin_y + 0.3)
+        cut(VIA3, -PIN_WIDTH / 2, pin_y)
+        pins[net] = (-PIN_WIDTH, pin_y - 0.3, 0.0, pin_y + 0.3)
 
     return {net: tuple(snap(v) for v in box) for net, box in pins.items()}
 
