@@ -43,7 +43,7 @@ LOW = ["sc1", "sc2", "held", "sense", "gate"]
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
-RAMP = [r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$"]
+RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 SELECTS = [r"XMpk1.$", r"XMpk2.$"]
 PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$"]
@@ -356,23 +356,30 @@ def assign_tracks(columns, right_edge, left_ends, band):
     spans["sc2"] = (spans["sc2"][0], end)
     spans["shield"] = (max(spans["sc1"][0], spans["sc2"][0]) + 0.5, end)
     tracks = {"VSS": [0, 2], "ramp": [1], "sc1": [3], "sc2": [5], "shield": [4, 6]}
-    ends = {0: math.inf, 1: math.inf, 2: math.inf}
-    ends.update({track: end + 0.3 for track in range(3, 7)})
-    first = 3
-    for level in (0, 1, 2, 3):
-        # vcap takes the top track of its band, next to the pmos row that holds most of its
-        # stubs, so those stubs stay short beside XMpre's gate stubs
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] == "vcap", item[1][0])):
-            if net in tracks or band[net] != level:
-                continue
-            track = first
-            while ends.get(track, -math.inf) > low - 1.0:
-                track += 1
-            tracks[net] = [track]
-            ends[track] = high
-        first = max(ends) + 1
+    taken = {0: [(-math.inf, math.inf)], 1: [(-math.inf, math.inf)], 2: [(-math.inf, math.inf)]}
+    for track, net in ((3, "sc1"), (4, "shield"), (5, "sc2"), (6, "shield")):
+        taken[track] = [spans[net]]
+
+    # a net lies above every net of a lower band whose span it overlaps, since only those can
+    # have stubs at a common x. vcap goes above every net of its own band it meets, next to the
+    # pmos row that holds most of its stubs, so those stubs stay short beside XMpre's gate stubs
+    def overlaps(first_span, second_span):
+        return first_span[0] - 1.0 < second_span[1] and second_span[0] - 1.0 < first_span[1]
+
+    order = sorted((net for net in spans if net not in tracks),
+                   key=lambda net: (band[net], net == "vcap", spans[net][0]))
+    for net in order:
+        low, high = spans[net]
+        below = [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
+                 and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
+                 and overlaps(spans[other], spans[net])]
+        track = max(below + [2]) + 1
+        while any(overlaps(span, (low, high)) for span in taken.get(track, [])):
+            track += 1
+        tracks[net] = [track]
+        taken.setdefault(track, []).append((low, high))
     spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
-    return tracks, spans, max(ends) + 1
+    return tracks, spans, max(taken) + 1
 
 
 # drawing
