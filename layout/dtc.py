@@ -166,10 +166,14 @@ def tied(device):
     return device["source"] == device["drain"] != rail_of(device)
 
 
+def gate_only(device):
+    return device["source"] == device["drain"] == rail_of(device)
+
+
 def columns_of(device, flip=False):
     # a source tied to its own drain joins it under the device and needs no stub, and the
     # later fingers of such a device join the first in li1
-    if tied(device) and device.get("finger", 0) > 0:
+    if (tied(device) or gate_only(device)) and device.get("finger", 0) > 0:
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
@@ -273,14 +277,17 @@ def place(sequence, resistors):
             index += 1
             continue
 
-        # gate-only capacitors go in a row of their own below the VSS rail, under the devices
-        # they serve, and their gate stubs pass through columns left free in the nmos row
-        if item["type"] == "n" and item["source"] == item["drain"] == "VSS":
+        # gate-only capacitors go in a row of their own below the VSS rail. only the first finger
+        # has a gate stub, through a column left free in the nmos row, and the later fingers
+        # join its gate in li1
+        if item["type"] == "n" and gate_only(item):
             geometry = device_geometry(0.0, item["l"])
-            x = settle(["b"], cursor["n"], geometry["right"], [(geometry["gate"], item["gate"], "n")])
+            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == 0 else []
+            x = settle(["b"], cursor["n"], geometry["right"], relative)
             geometry = device_geometry(x, item["l"])
             slots.append({"kind": "devices", "x": x, "devices": [dict(item, row="b")], "geometry": geometry})
-            blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
+            if relative:
+                blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
             index += 1
             continue
 
@@ -613,6 +620,11 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
                 canvas.rect("li", before["gate"], gate - 0.085, slot["geometry"]["gate"], gate + 0.085)
                 canvas.rect("li", before["drain"], far - sign * 0.3, slot["geometry"]["source"],
                             far - sign * 0.13)
+            if gate_only(device) and device["finger"] > 0:
+                far, sign, _ = rows[device.get("row", device["type"])]
+                gate = far + sign * (device["w"] + 0.32)
+                canvas.rect("li", previous[device["name"]]["gate"], gate - 0.085, slot["geometry"]["gate"],
+                            gate + 0.085)
             previous[device["name"]] = slot["geometry"]
 
     # resistors below the VSS rail
