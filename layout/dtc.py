@@ -46,7 +46,7 @@ CAPACITORS = [r"XMcref$", r"XMcgate$"]
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 SELECTS = [r"XMpk1.$", r"XMpk2.$"]
-PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", r"XMcon2$", r"XMcop2$", r"XMrc.2$", r"XMsm.2$"]
+PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
     r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
@@ -150,6 +150,16 @@ def ordered(transistors):
         if pattern == "RESISTORS":
             sequence.append("RESISTORS")
             continue
+        if pattern == "MIRROR":
+            # the second reference pair, each device after its partner in the first
+            partners = []
+            for device in sequence:
+                if isinstance(device, dict) and re.match(r"XM(con|cop|rc.|sm.)1$", device["name"]):
+                    partner = next(d for d in remaining if d["name"] == device["name"][:-1] + "2")
+                    remaining.remove(partner)
+                    partners.append((device, partner))
+            sequence.append(("MIRROR", partners))
+            continue
         for device in [d for d in remaining if re.match(pattern, d["name"])]:
             remaining.remove(device)
             sequence.append(device)
@@ -226,7 +236,8 @@ def unit_columns(devices, geometry):
 def place(sequence, resistors):
     # the two rows advance apart. an nmos stub and a pmos stub may share an x only where their
     # tracks keep them apart in height, which the bands of the channel settle
-    band = bands([d for d in sequence if isinstance(d, dict)])
+    band = bands([d for d in sequence if isinstance(d, dict)]
+                 + [second for d in sequence if isinstance(d, tuple) for _, second in d[1]])
 
     def crossing(net, row, other_net):
         nmos, pmos = (net, other_net) if row == "n" else (other_net, net)
@@ -264,10 +275,47 @@ def place(sequence, resistors):
 
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
     slots.append({"kind": "tie", "net": "VSS", "x": x})
+    def mirror(partners):
+        # the second pair is the first one's mirror image, on the first free axis to its right
+        firsts = {first["name"]: second for first, second in partners}
+        originals = [slot for slot in slots if slot["kind"] == "devices"
+                     and slot["devices"][0]["name"] in firsts]
+        edge = max(slot["geometry"]["right"] for slot in originals)
+        axis = snap(edge + GAP / 2)
+        while True:
+            placed = []
+            for slot in originals:
+                device = slot["devices"][0]
+                x = snap(2 * axis - slot["geometry"]["right"])
+                partner = dict(firsts[device["name"]], flip=not device.get("flip", False))
+                placed.append((x, partner, device_geometry(x, partner["l"])))
+            fits = True
+            for x, partner, geometry in placed:
+                row = partner["type"]
+                fits &= x >= cursor[row]
+                if row == "n":
+                    fits &= not any(x < high and geometry["right"] > low for low, high in blocked)
+                for offset, net, _ in unit_columns([partner], geometry):
+                    other = "p" if row == "n" else "n"
+                    for column, other_net in used[other]:
+                        fits &= not (abs(column - offset) < PITCH and crossing(net, row, other_net))
+            if fits:
+                break
+            axis = snap(axis + 0.005)
+        for x, partner, geometry in placed:
+            row = partner["type"]
+            slots.append({"kind": "devices", "x": x, "devices": [partner], "geometry": geometry})
+            used[row].extend((offset, net) for offset, net, _ in unit_columns([partner], geometry))
+            cursor[row] = max(cursor[row], snap(geometry["right"] + GAP))
+
     exits = set()
     index = 0
     while index < len(sequence):
         item = sequence[index]
+        if isinstance(item, tuple):
+            mirror(item[1])
+            index += 1
+            continue
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
@@ -584,6 +632,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         widths = [d["w"] for d in slot.get("devices", []) if d["type"] == "p"]
         if widths:
             pieces.append((slot["x"] - GAP / 2, slot["geometry"]["right"] + GAP / 2, max(widths)))
+    pieces.sort()
     for (x0, x1, width), following in zip(pieces, pieces[1:] + [None]):
         if following and following[0] - x1 < 1.0:
             x1 = following[0]
