@@ -45,8 +45,7 @@ LOW = ["sc1", "sc2", "held", "sense", "gate"]
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
-SELECTS = [r"XMpk1.$", r"XMpk2.$"]
-PAIR = [r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
+PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
     r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
@@ -57,7 +56,7 @@ DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMla
 LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
-ORDER = RAMP + CAPACITORS + VCAP + SELECTS + PAIR + LOOP + PHASES + DRIVERS + LOGIC
+ORDER = RAMP + CAPACITORS + VCAP + PAIR + LOOP + PHASES + DRIVERS + LOGIC
 
 
 def snap(value):
@@ -151,11 +150,12 @@ def ordered(transistors):
             sequence.append("RESISTORS")
             continue
         if pattern == "MIRROR":
-            # the second reference pair, each device after its partner in the first
+            # the second reference pair and its select, each device after its partner in the first
             partners = []
             for device in sequence:
-                if isinstance(device, dict) and re.match(r"XM(con|cop|rc.|sm.)1$", device["name"]):
-                    partner = next(d for d in remaining if d["name"] == device["name"][:-1] + "2")
+                if isinstance(device, dict) and re.match(r"XM(pk1.|con1|cop1|rc.1|sm.1)$", device["name"]):
+                    name = device["name"].replace("pk1", "pk2") if "pk1" in device["name"] else device["name"][:-1] + "2"
+                    partner = next(d for d in remaining if d["name"] == name)
                     remaining.remove(partner)
                     partners.append((device, partner))
             sequence.append(("MIRROR", partners))
@@ -276,37 +276,38 @@ def place(sequence, resistors):
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
     slots.append({"kind": "tie", "net": "VSS", "x": x})
     def mirror(partners):
-        # the second pair is the first one's mirror image, on the first free axis to its right
+        # the second half is the first one's mirror image, on the first free axis to its right
         firsts = {first["name"]: second for first, second in partners}
         originals = [slot for slot in slots if slot["kind"] == "devices"
-                     and slot["devices"][0]["name"] in firsts]
+                     and all(device["name"] in firsts for device in slot["devices"])]
         edge = max(slot["geometry"]["right"] for slot in originals)
         axis = snap(edge + GAP / 2)
         while True:
             placed = []
             for slot in originals:
-                device = slot["devices"][0]
                 x = snap(2 * axis - slot["geometry"]["right"])
-                partner = dict(firsts[device["name"]], flip=not device.get("flip", False))
-                placed.append((x, partner, device_geometry(x, partner["l"])))
+                mirrored = [dict(firsts[device["name"]], flip=not device.get("flip", False))
+                            for device in slot["devices"]]
+                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"])))
             fits = True
-            for x, partner, geometry in placed:
-                row = partner["type"]
-                fits &= x >= cursor[row]
-                if row == "n":
+            for x, mirrored, geometry in placed:
+                for row in {device["type"] for device in mirrored}:
+                    fits &= x >= cursor[row]
+                if any(device["type"] == "n" for device in mirrored):
                     fits &= not any(x < high and geometry["right"] > low for low, high in blocked)
-                for offset, net, _ in unit_columns([partner], geometry):
+                for offset, net, row in unit_columns(mirrored, geometry):
                     other = "p" if row == "n" else "n"
                     for column, other_net in used[other]:
                         fits &= not (abs(column - offset) < PITCH and crossing(net, row, other_net))
             if fits:
                 break
             axis = snap(axis + 0.005)
-        for x, partner, geometry in placed:
-            row = partner["type"]
-            slots.append({"kind": "devices", "x": x, "devices": [partner], "geometry": geometry})
-            used[row].extend((offset, net) for offset, net, _ in unit_columns([partner], geometry))
-            cursor[row] = max(cursor[row], snap(geometry["right"] + GAP))
+        for x, mirrored, geometry in placed:
+            slots.append({"kind": "devices", "x": x, "devices": mirrored, "geometry": geometry})
+            for offset, net, row in unit_columns(mirrored, geometry):
+                used[row].append((offset, net))
+            for device in mirrored:
+                cursor[device["type"]] = max(cursor[device["type"]], snap(geometry["right"] + GAP))
 
     exits = set()
     index = 0
