@@ -7,8 +7,9 @@ two sense capacitors Cs1 and Cs2 (W = L = 8.1), each as one device, exactly as i
 
 ## Floorplan
 
-C0 stands at the left. The DAC array fills the middle, and Cf, Cs2 and Cs1 are stacked at the right
-edge on one VSS plate, Cf lowest so that the ramp pin is close to the transistors. Seven met3 bit
+C0 stands at the left. The DAC array fills the middle, and Cf, Cs1 and Cs2 are stacked at the right
+edge on one VSS plate, Cf lowest so that the ramp pin is close to the transistors. Cs1 and Cs2 are
+mirror images about the middle of the 1.2 um gap between them, with their pins beside that gap. Seven met3 bit
 buses run in a channel under the array and fan out to the pin pitch at the right edge. The vcap
 bus runs in met4 along the top.
 
@@ -46,7 +47,8 @@ right-hand capacitors' plates.
 |---|---|---|
 | bottom0 .. bottom6 | met2, met3 | one met2 line per bit present in a column, under the islands, down to the bit's met3 bus |
 | vcap | met4 | a strap in every column gap, each unit joined to the strap on its left, straps to the top bus |
-| ramp, sc1, sc2 | met4, met3 | a met4 strip from the capacitor straight to its pin |
+| ramp | met4, met3 | a met4 strip from the capacitor straight to its pin |
+| sc1, sc2 | met4, met3 | a met4 strip along the capacitor's edge next to the gap, then a short met4 jog to the pin |
 | VSS | met3 | dummy ring, C0 plate and the right-hand plate, one piece |
 
 A column holds at most 4 bit lines, kept to the middle of the island so that they stay away from
@@ -67,12 +69,14 @@ All pins are met3 rectangles touching x = 0, 0.5 um wide in x.
 | bottom0 .. bottom6 | 1.5 k to 1.5 k + 0.5 for bit k |
 | VSS | 10.76 to 11.26 |
 | ramp | 12.26 to 12.86 |
-| sc2 | 19.5 to 20.1 |
-| sc1 | 28.8 to 29.4 |
+| sc1 | 26.6 to 27.2 |
+| sc2 | 28.0 to 28.6 |
 | vcap | 43.74 to 44.34 |
 
 The ramp pin has VSS met3 0.4 um below and above it, the lower piece being the VSS pin's own
-finger.
+finger. The sc1 and sc2 pins are 1.4 um apart, as far as their tracks in the strip, so the two met2
+drops from pin to track are equally long. Each has its three via3 0.9 um inside its capacitor's
+edge next to the gap, the two rows mirrored about the gap's middle.
 
 ## DRC and LVS failures
 
@@ -85,10 +89,14 @@ top of the fan-out.
 
 ## Extraction
 
-Drawn as above, drc, lvs and pex pass in a configuration of kind analog holding this cell alone
+The figures of this section were taken before Cs1 and Cs2 were swapped and mirrored, with Cs2 below
+Cs1 and each pin 0.6 um above its capacitor's lower edge. The present array has been checked only
+as part of the whole DTC (DTC: layout, Size and checks).
+
+Drawn that way, drc, lvs and pex passed in a configuration of kind analog holding this cell alone
 (corners tt_1v80_27, ss_1v71_n40 and ff_1v89_105, 6.7 s wall for the run, extraction at no
-corner). LVS matches 131 devices and 12 ports. `signoff extract` (2.1 s) keeps one device per unit, none merged and no
-multiplier, and lists the 53 dummies as VSS to VSS capacitors. The wiring figure is 413.3 fF, most
+corner). LVS matched 131 devices and 12 ports. `signoff extract` (2.1 s) kept one device per unit, none merged and no
+multiplier, and listed the 53 dummies as VSS to VSS capacitors. The wiring figure was 413.3 fF, most
 of it between bit nets and from bit nets to the substrate.
 
 Wiring capacitance on vcap and ramp from the extracted layout (Magic, capacitance only):

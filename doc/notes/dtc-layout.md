@@ -12,53 +12,81 @@ The array stands at the left with its right edge at x = 0 and the transistor str
 right of it. The strip is one row of nmos devices above a VSS rail, a wiring channel, and one row
 of pmos devices in a single nwell under a VDD rail. Both rails are met1 over a continuous tap strip
 (ptap under VSS, ntap under VDD). Every nmos body is the substrate and every pmos body the nwell.
+A row below the VSS rail holds the gate capacitors and the poly resistors.
 
 Every device terminal has a met2 stub at its own x that runs to its net's met3 track in the
 channel, with a via2 where they meet. A source or drain on its own row's supply goes straight to
-the rail in li1 and has no stub. The two rows are placed side by side in the order of function,
-each at its own pace, and an nmos stub and a pmos stub may share an x only where their tracks keep
-them apart in height. The channel is therefore stacked in bands, bottom first:
+the rail in li1 and has no stub. The two rows are placed side by side in groups, each row at its
+own pace, and an nmos stub and a pmos stub may share an x only where their tracks keep them apart
+in height. The groups, left to right:
 
-| band | tracks | nets |
-|---|---|---|
-| 0 | 0 to 2 | VSS, ramp, VSS |
-| 1 | 3 to 4 | nets with stubs from the nmos row only |
-| 2 | 5 to 31 | nets with stubs from both rows |
-| 3 | 32 to 33 | nets with stubs from the pmos row only |
+| group | devices |
+|---|---|
+| ramp | load bank, XMclra, XMthn, XMthp, XMrun |
+| gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
+| vcap | XMjoin, XMpren, XMpre, XMclrb, XMpark, XMbuf1n/p, XMbuf2n/p |
+| reference pair | XMpk1a to XMpk1h, XMcon1, XMcop1, XMrca1 to XMrcc1, XMsma1, XMsmb1, then their mirror image for pair 2 |
+| reference loop | XMhold and XMalvc (below the rail), the resistors, XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMdis, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
+| phases | input buffer, delay chain, join, run, park, charge and release gates |
+| bit drivers | XMdrv and XMlat of bits 0 to 6 |
+| logic | toggle, sample window, armed and first |
 
-Tracks within a band are packed left edge first. The ramp keeps 0.63 um to the VSS tracks either
-side of it (0.33 um between other tracks), so no clock-like net runs beside it, and a stub of the
-other row keeps an empty column from any ramp stub. An nfet and a pfet that follow each other with
-the same gate and compatible terminals (an inverter) share their columns.
+The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short and the
+loop's nets stay within about 70 um. The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
+to XMrcc2, XMsma2, XMsmb2) is the exact mirror image of the pair-1 half about one vertical axis.
+Each device is reflected with its source and drain columns swapped, so every net of pair 1 has
+its pair-2 partner at the mirrored x. The axis is the first one to the right of pair 1 at which
+the mirrored devices clear every stub and row already placed.
 
-The ramp's devices come first at the left end (the load bank, XMthn, XMthp, XMclra, XMrun), then
-XMjoin, XMpren and XMpre, then the bit drivers and latches, the switched-capacitor reference, the
-phase logic, the toggle and sample logic, the start-up preset and the error amplifier. The load
-bank's source and drain are joined under each device in li1, and the fingers of each group are
-joined in li1 at their gates and diffusions, so each group has one ramp stub and one L stub.
+The channel is stacked bottom first. A net lies above every net of a lower band whose x span it
+overlaps, since only those can have stubs at one x. Elsewhere tracks are reused.
 
-Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um, XMcref 3
-× 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices. The nmos row is
-the longer of the two, so the gate capacitors whose source and drain are both VSS (XMcgate, XMcref,
-XMalvc, XMhold, 58 um of row between them) sit in a row of their own below the VSS rail at the
-left, and their gate stubs pass through columns left free in the nmos row.
+| tracks | nets |
+|---|---|
+| 0 to 2 | VSS, ramp, VSS, over the whole strip |
+| 3 to 6 | sc1, VSS, sc2, VSS, from the array pins to the end of the pair block |
+| 7 to 9 | sense, held, gate (band 0, above the pair block's tracks where they overlap) |
+| 3 to 11 | nets with stubs from the nmos row only (band 1), where free |
+| 3 to 40 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
+| 29 to 42 | nets with stubs from the pmos row only (band 3) |
 
-The poly resistors lie below the VSS rail further right. XRD (res_high_po_0p35, rpm) is two 200 um
-segments joined in li1 at the far end. XR1 (66 um) and XR2 (33 um, res_xhigh_po_0p35, urpm) are
-one poly strip with a shared vref head between them. Each segment has the 2 um poly contact head
-of the kit's cell at each end, the poly-resistor marker (66/13) over its body only, and psdm and
-npc over all of it. Magic reads poly under rpm, the marker, psdm and npc (and no urpm) as xhrpoly,
-and poly under urpm, the marker and npc (and no rpm) as uhrpoly. Poly inside rpm or urpm but
-outside the marker becomes the contact head, grown 0.08 um into the body, and the extracted
-length is the body plus 0.16 um, so the marker is drawn exactly as long as the netlist's L. The
-extracted netlist names sky130_fd_pr__res_high_po_0p35 and sky130_fd_pr__res_xhigh_po_0p35, and
-netgen merges the two XRD segments of 200 um in series.
+The drawing uses 43 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
+between other tracks), so no clock-like net runs beside it, and a stub of the other row keeps an
+empty column from any ramp stub. The pmos stubs of sc1, sc2, sense, held and gate run down
+across the channel, so the placement keeps every nmos stub a column away from them. An nfet and a
+pfet that follow each other with the same gate and compatible terminals (an inverter) share
+their columns.
+
+The load bank's source and drain are joined under each device in li1, and the fingers of each
+group are joined in li1 at their gates and diffusions, so each group has one ramp stub and one L
+stub. Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um,
+XMcref 3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices.
+
+The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMhold, XMalvc) sit in
+the row below the VSS rail. Only the first finger of each has a gate stub, through a column left
+free in the nmos row, and the later fingers join its gate contact in li1 below the row. XMcref
+and XMcgate come right after the ramp's devices (x = 37.8 to 91.0), under the vcap devices and
+the pair block, and XMhold and XMalvc follow them under the start of the loop, so the rest of the
+row is free for the resistors.
+
+The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. XRD
+(res_high_po_0p35, rpm) is two 200 um segments joined in li1 at the far end. XR1 (66 um) and XR2
+(33 um, res_xhigh_po_0p35, urpm) are one poly strip with a shared vref head between them. Each
+segment has the 2 um poly contact head of the kit's cell at each end, the poly-resistor marker
+(66/13) over its body only, and psdm and npc over all of it. Magic reads poly under rpm, the
+marker, psdm and npc (and no urpm) as xhrpoly, and poly under urpm, the marker and npc (and no
+rpm) as uhrpoly. Poly inside rpm or urpm but outside the marker becomes the contact head, grown
+0.08 um into the body, and the extracted length is the body plus 0.16 um, so the marker is drawn
+exactly as long as the netlist's L. The extracted netlist names sky130_fd_pr__res_high_po_0p35
+and sky130_fd_pr__res_xhigh_po_0p35, and netgen merges the two XRD segments of 200 um in series.
 
 The array's pins meet the strip in an 8 um zone at x = 0 to 8. The strip is placed in height so
 that the ramp track lies at the ramp pin's height and runs straight into it. The array's VSS pin
 joins the lower VSS track in met3. Every other pin goes out in met3 to a met2 column of its own,
-which runs to the net's track. sc1 and sc2 enter within the channel's height, so they take the
-columns nearest the array.
+which runs to the net's track. sc1 and sc2 take the two columns nearest the array. Their pins are
+as far apart in height as their tracks (1.4 um), so both drops are 12.64 um long. The sc2 track
+starts right of the sc1 column and the VSS shields right of the sc2 column, so neither drop
+crosses the other net's track or a shield.
 
 ## Ports
 
@@ -74,40 +102,78 @@ tracks in all.
 
 ## Size and checks
 
-The block is 415.46 um by 44.74 um, 18587 um², of which the array takes 109.04 um of the width.
-The strip drawn without the array, checked against the netlist with the capacitors taken out and
-their nets made ports, covers 12572 um².
+The block is 414.04 um by 48.40 um, 20040 um², of which the array takes 109.04 um of the width.
+The strip is 3.66 um taller than the array because of the channel's 43 tracks. The strip drawn
+without the array (`--strip`) covers 14388 um².
 
-Drawn from the script as committed with this note, a `signoff run` of a configuration of kind
-analog holding the DTC alone (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high,
-ff 1.89 V 105 °C with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in
-10.1 s wall and 16.5 s user CPU. LVS matched 262 devices and 138 nets after merging. The extracted
-netlist holds 446 devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8,
-7 pfet_01v8_lvt, 2 res_high_po_0p35 and 2 res_xhigh_po_0p35. The wiring figure is 2152 fF.
+Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
+drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
+with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.6 s wall and 13.5 s
+user CPU. LVS matched 262 devices and 138 nets after merging. The extracted netlist holds 446
+devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 pfet_01v8_lvt,
+2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
 
-## Wiring capacitance on ramp and vcap
+## Wiring capacitance
 
-From the same layout, `signoff extract` (Magic, capacitance only, no corner), summed over every
-wiring capacitor on the net:
+From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
+2.7 s wall), each figure the sum of every wiring capacitor touching the net. The earlier drawing
+is the one before the reference cluster (loop devices spread along the strip, Cs2 below Cs1).
+
+| net | earlier drawing (fF) | this drawing (fF) |
+|---|---|---|
+| sc1 | 45.6 | 33.54 |
+| sc2 | 49.0 | 33.54 |
+| held | 85.4 | 29.2 |
+| sense | 55.5 | 36.8 |
+| gate | 105.5 | 47.5 |
+| vref | 81.3 | 42.7 |
+| alive | 58.0 | 26.0 |
+| ramp | 29.7 | 29.4 |
+| vcap | 135.6 | 126.9 |
+| bottom6 | 213.6 | 238.1 |
+| bottom5 | 172.0 | 200.2 |
+| late | 106.5 | 77.4 |
+| release | 90.7 | 79.3 |
+| all wiring | 2152 in 2062 capacitors | 2372 in 2234 capacitors |
+
+The matched nets of the two halves of the pair block, same run:
+
+| nets | fF | difference (fF) |
+|---|---|---|
+| sc1, sc2 | 33.543, 33.544 | 0.001 |
+| sm1, sm2 | 6.198, 5.942 | 0.256 |
+| pick1_d, pick2_d | 26.578, 27.244 | 0.666 |
+| pick1_b, pick2_b | 21.553, 21.460 | 0.093 |
+
+sc1 and sc2 are equal only because their remaining differences cancel. sc1 has 0.37 fF more to
+VSS and 0.42 fF more to gate, whose stub from XMcgate stands under pair 1's half. sc2 has more to
+the select nets and to held and sense, whose tracks start inside pair 1 and cover all of pair 2. The pair-specific nets other than sc1 and sc2 lie on tracks of their own
+height, so their stubs differ in length and in neighbours. held, sense and gate are still above
+the 10, 20 and 40 fF they should carry. Each crosses a channel of 43 tracks, and every one of its
+pmos stubs runs most of that height beside other stubs.
+
+The bottom nets are longer than before, since the bit drivers now stand beyond the reference
+cluster and the phase logic, and they account for most of the rise in the total.
+
+Wiring on ramp and vcap, same run:
 
 | net | to | fF |
 |---|---|---|
-| ramp | VSS (substrate included) | 13.8 |
-| ramp | fire | 3.1 |
-| ramp | L0 to L3 | 5.7 |
-| ramp | join_b | 1.3 |
-| ramp | total | 29.7 |
-| vcap | VSS (substrate included) | 53.9 |
-| vcap | bottom0 to bottom6 | 59.0 |
-| vcap | charge_b | 7.0 |
-| vcap | total | 135.6 |
+| ramp | VSS (substrate included) | 13.9 |
+| ramp | fire | 4.2 |
+| ramp | L0 to L3 | 5.4 |
+| ramp | join_b | 1.9 |
+| ramp | total | 29.4 |
+| vcap | VSS (substrate included) | 54.5 |
+| vcap | bottom0 to bottom6 | 52.9 |
+| vcap | charge_b | 10.6 |
+| vcap | total | 126.9 |
 
-The array alone accounts for 0.75 fF of ramp's total and 101.2 fF of vcap's (DTC: capacitor array
-layout, Extraction), so the strip and its connection add about 29 fF to ramp and 34 fF to vcap.
 Against Cf (95 fF) the ramp's wiring is a large fixed part of the ramp capacitance and must be
 carried into the DTC's extracted runs. Most of the ramp's share is its track and the stubs that
-run beside it. The same run on the drawing before these measures (vcap's devices first, two
-stubs on every load finger, 0.33 um to the VSS tracks) gave 50.5 fF.
+run beside it. vcap lies on the highest track it needs, next to the pmos row that holds XMpre and
+XMjoin, which keeps those stubs short beside XMpre's gate stubs. An intermediate drawing gave
+137.6 fF with vcap on a low track and 116.0 fF once it was moved up (extraction as above).
 
 ## DRC and LVS failures
 
@@ -130,3 +196,11 @@ stubs on every load finger, 0.33 um to the VSS tracks) gave 50.5 fF.
 - rpm spacing (rpm.2) between the two XRD rows, each drawn with its own rpm 0.13 um from the other.
   One rpm now covers both rows. A via1 with no met2 on the vref head (Magic met2.5, KLayout
   m2.4_a) was left from the terminal helper. That head now has its mcon only.
+- Met2 spacing (KLayout m2.2, Magic met2.2) at the third finger of XMcgate when the gate
+  capacitors were first placed under the loop. The placement left out the gate stubs of the later
+  fingers while the drawing still gave each finger one, so an nmos stub landed next to it. The
+  later fingers now join the first in li1 and have no stub.
+- When pair 2 was first drawn as the mirror of pair 1, LVS split sense, sc1 and sc2. The mirrored
+  devices were added from right to left, and the pmos psdm pieces, joined to the next piece in the
+  order they were listed, ran backwards and left some pfets without psdm. The pieces are now
+  sorted by x before they are joined.
