@@ -320,8 +320,11 @@ def place(sequence, resistors):
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
-            x = settle(["n"], cursor["b"] + 1.0, 5.3, relative)
+            # the block lies in the row below the VSS rail, and its stubs pass through columns
+            # left free in the nmos row like the gate capacitors'
+            x = settle(["b"], cursor["b"] + 1.0, 5.3, relative)
             slots.append({"kind": "resistors", "x": x})
+            blocked.extend((x + offset - 0.6, x + offset + 0.6) for offset, _, _ in relative)
             cursor["b"] = snap(x + resistor_length(resistors) + 1.0)
             index += 1
             continue
