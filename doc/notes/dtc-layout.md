@@ -26,13 +26,13 @@ in height. The groups, left to right:
 | gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
 | vcap | XMjoin, XMpren, XMpre, XMclrb, XMpark, XMbuf1n/p, XMbuf2n/p |
 | reference pair | XMpk1a to XMpk1h, XMcon1, XMcop1, XMrca1 to XMrcc1, XMsma1, XMsmb1, then their mirror image for pair 2 |
-| reference loop | XMhold and XMalvc (below the rail), the resistors, XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMdis, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
+| reference loop | XMhold and XMalvc (below the rail), the resistors (below the rail), XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMdis, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
 | phases | input buffer, delay chain, join, run, park, charge and release gates |
 | bit drivers | XMdrv and XMlat of bits 0 to 6 |
 | logic | toggle, sample window, armed and first |
 
-The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short and the
-loop's nets stay within about 70 um. The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
+The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short and held,
+sense and gate stay within 33, 33 and 53 um. The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
 to XMrcc2, XMsma2, XMsmb2) is the exact mirror image of the pair-1 half about one vertical axis.
 Each device is reflected with its source and drain columns swapped, so every net of pair 1 has
 its pair-2 partner at the mirrored x. The axis is the first one to the right of pair 1 at which
@@ -69,7 +69,9 @@ and XMcgate come right after the ramp's devices (x = 37.8 to 91.0), under the vc
 the pair block, and XMhold and XMalvc follow them under the start of the loop, so the rest of the
 row is free for the resistors.
 
-The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. XRD
+The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. Their
+four stubs, like the gate capacitors', pass through columns reserved in the nmos row, so the loop's
+devices are placed around them and not after them. XRD
 (res_high_po_0p35, rpm) is two 200 um segments joined in li1 at the far end. XR1 (66 um) and XR2
 (33 um, res_xhigh_po_0p35, urpm) are one poly strip with a shared vref head between them. Each
 segment has the 2 um poly contact head of the kit's cell at each end, the poly-resistor marker
@@ -102,13 +104,13 @@ tracks in all.
 
 ## Size and checks
 
-The block is 414.04 um by 48.40 um, 20040 um², of which the array takes 109.04 um of the width.
+The block is 413.52 um by 48.40 um, 20014 um², of which the array takes 109.04 um of the width.
 The strip is 3.66 um taller than the array because of the channel's 43 tracks. The strip drawn
-without the array (`--strip`) covers 14388 um².
+without the array (`--strip`) covers 14363 um².
 
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
 drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
-with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.6 s wall and 13.5 s
+with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.8 s wall and 13.6 s
 user CPU. LVS matched 262 devices and 138 nets after merging. The extracted netlist holds 446
 devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 pfet_01v8_lvt,
 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
@@ -116,25 +118,25 @@ devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 
 ## Wiring capacitance
 
 From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
-2.7 s wall), each figure the sum of every wiring capacitor touching the net. The earlier drawing
+2.8 s wall), each figure the sum of every wiring capacitor touching the net. The earlier drawing
 is the one before the reference cluster (loop devices spread along the strip, Cs2 below Cs1).
 
 | net | earlier drawing (fF) | this drawing (fF) |
 |---|---|---|
 | sc1 | 45.6 | 33.54 |
 | sc2 | 49.0 | 33.54 |
-| held | 85.4 | 29.2 |
-| sense | 55.5 | 36.8 |
-| gate | 105.5 | 47.5 |
-| vref | 81.3 | 42.7 |
-| alive | 58.0 | 26.0 |
+| held | 85.4 | 25.7 |
+| sense | 55.5 | 33.7 |
+| gate | 105.5 | 45.2 |
+| vref | 81.3 | 43.5 |
+| alive | 58.0 | 23.5 |
 | ramp | 29.7 | 29.4 |
 | vcap | 135.6 | 126.9 |
-| bottom6 | 213.6 | 238.1 |
-| bottom5 | 172.0 | 200.2 |
-| late | 106.5 | 77.4 |
-| release | 90.7 | 79.3 |
-| all wiring | 2152 in 2062 capacitors | 2372 in 2234 capacitors |
+| bottom6 | 213.6 | 235.4 |
+| bottom5 | 172.0 | 197.5 |
+| late | 106.5 | 77.8 |
+| release | 90.7 | 79.2 |
+| all wiring | 2152 in 2062 capacitors | 2344 in 2222 capacitors |
 
 The matched nets of the two halves of the pair block, same run:
 
