@@ -37,22 +37,26 @@ SUPPLIES = {"VDD", "VSS"}
 PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
+# nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
+LOW = ["sc1", "sc2", "held", "sense", "gate"]
 
-# placement order, left to right; the ramp's devices sit next to the array, then vcap's
-ORDER = [
-    r"XMload\d$", r"XMthn$", r"XMthp$", r"XMclra$", r"XMrun$", r"XMjoin$", r"XMpren$",
-    r"XMpre$", r"XMclrb$", r"XMpark$", r"XMdis$", r"XMbuf1.$", r"XMbuf2.$",
-    r"XMdrv0.$", r"XMlat0.$", r"XMdrv1.$", r"XMlat1.$", r"XMdrv2.$", r"XMlat2.$",
-    r"XMdrv3.$", r"XMlat3.$", r"XMdrv4.$", r"XMlat4.$", r"XMdrv5.$", r"XMlat5.$",
-    r"XMdrv6.$", r"XMlat6.$",
-    r"XMcon\d$", r"XMcop\d$", r"XMrc.\d$", r"XMsm.\d$", r"XMhold$", r"XMsense$",
-    r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$",
-    r"XMchgb.$", r"XMrel.$",
-    r"XMtgl.*", r"XMalv.$", r"XMrst.$", r"XMpk.*", r"XMlt\d+.$", r"XMsmp.$",
-    r"XMrsb.$", r"XMpb.$", r"XMdg.$", r"XMa..$", r"XMf..$", r"XMhs.$",
-    r"XMbias.?$", r"XMtail.$", r"XMclp.$", r"XMin.$", r"XMmir.$", r"XMcgate$", r"XMcref$",
-    "RESISTORS",
+# placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
+# the reference cluster, so that row is free for the resistors from the cluster on
+CAPACITORS = [r"XMcref$", r"XMcgate$"]
+RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
+VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
+PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
+LOOP = [
+    r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
+    r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
+    r"XMpb.$", r"XMrsb.$",
 ]
+PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
+DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMlat{bit}.$")]
+LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
+
+# placement order, left to right
+ORDER = RAMP + CAPACITORS + VCAP + PAIR + LOOP + PHASES + DRIVERS + LOGIC
 
 
 def snap(value):
@@ -145,6 +149,17 @@ def ordered(transistors):
         if pattern == "RESISTORS":
             sequence.append("RESISTORS")
             continue
+        if pattern == "MIRROR":
+            # the second reference pair and its select, each device after its partner in the first
+            partners = []
+            for device in sequence:
+                if isinstance(device, dict) and re.match(r"XM(pk1.|con1|cop1|rc.1|sm.1)$", device["name"]):
+                    name = device["name"].replace("pk1", "pk2") if "pk1" in device["name"] else device["name"][:-1] + "2"
+                    partner = next(d for d in remaining if d["name"] == name)
+                    remaining.remove(partner)
+                    partners.append((device, partner))
+            sequence.append(("MIRROR", partners))
+            continue
         for device in [d for d in remaining if re.match(pattern, d["name"])]:
             remaining.remove(device)
             sequence.append(device)
@@ -161,10 +176,14 @@ def tied(device):
     return device["source"] == device["drain"] != rail_of(device)
 
 
+def gate_only(device):
+    return device["source"] == device["drain"] == rail_of(device)
+
+
 def columns_of(device, flip=False):
     # a source tied to its own drain joins it under the device and needs no stub, and the
     # later fingers of such a device join the first in li1
-    if tied(device) and device.get("finger", 0) > 0:
+    if (tied(device) or gate_only(device)) and device.get("finger", 0) > 0:
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
@@ -186,7 +205,8 @@ def device_geometry(x0, length):
 
 
 def bands(transistors):
-    # 0: the shielded ramp and its ground, 1: nmos side only, 2: both sides, 3: pmos side only
+    # 0: the shielded ramp, sc1, sc2 and their ground, 1: nmos side only, 2: both sides,
+    # 3: pmos side only
     sides = {}
     for device in transistors:
         for net in columns_of(device):
@@ -199,7 +219,7 @@ def bands(transistors):
         sides.setdefault(net, set()).add("p")
     band = {net: {frozenset("n"): 1, frozenset("np"): 2, frozenset("p"): 3}[frozenset(found)]
             for net, found in sides.items()}
-    band.update(VSS=0, ramp=0)
+    band.update({net: 0 for net in ["VSS", "ramp"] + LOW})
     return band
 
 
@@ -216,29 +236,17 @@ def unit_columns(devices, geometry):
 def place(sequence, resistors):
     # the two rows advance apart. an nmos stub and a pmos stub may share an x only where their
     # tracks keep them apart in height, which the bands of the channel settle
-    band = bands([d for d in sequence if isinstance(d, dict)])
+    band = bands([d for d in sequence if isinstance(d, dict)]
+                 + [second for d in sequence if isinstance(d, tuple) for _, second in d[1]])
 
     def crossing(net, row, other_net):
         nmos, pmos = (net, other_net) if row == "n" else (other_net, net)
         return band[pmos] == 0 or band[nmos] == band[pmos] == 2
 
     slots = []
-    cursor = {"n": ZONE + 1.0, "p": ZONE + 1.0}
+    cursor = {"n": ZONE + 1.0, "p": ZONE + 1.0, "b": ZONE + 1.0}
     used = {"n": [], "p": []}
-
-    # gate-only capacitors go in a row of their own below the VSS rail
-    below = [d for d in sequence if isinstance(d, dict) and d["type"] == "n"
-             and d["source"] == d["drain"] == "VSS"]
-    sequence = [d for d in sequence if not any(d is b for b in below)]
     blocked = []
-    x = ZONE + 1.0
-    for device in below:
-        geometry = device_geometry(x, device["l"])
-        slots.append({"kind": "devices", "x": x, "devices": [dict(device, row="b")], "geometry": geometry})
-        used["n"].append((geometry["gate"], device["gate"]))
-        blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
-        x = snap(geometry["right"] + GAP)
-    below_end = x
 
     def settle(rows, start, width, relative):
         x = max([start] + [cursor[row] for row in rows])
@@ -267,17 +275,74 @@ def place(sequence, resistors):
 
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
     slots.append({"kind": "tie", "net": "VSS", "x": x})
+    def mirror(partners):
+        # the second half is the first one's mirror image, on the first free axis to its right
+        firsts = {first["name"]: second for first, second in partners}
+        originals = [slot for slot in slots if slot["kind"] == "devices"
+                     and all(device["name"] in firsts for device in slot["devices"])]
+        edge = max(slot["geometry"]["right"] for slot in originals)
+        axis = snap(edge + GAP / 2)
+        while True:
+            placed = []
+            for slot in originals:
+                x = snap(2 * axis - slot["geometry"]["right"])
+                mirrored = [dict(firsts[device["name"]], flip=not device.get("flip", False))
+                            for device in slot["devices"]]
+                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"])))
+            fits = True
+            for x, mirrored, geometry in placed:
+                for row in {device["type"] for device in mirrored}:
+                    fits &= x >= cursor[row]
+                if any(device["type"] == "n" for device in mirrored):
+                    fits &= not any(x < high and geometry["right"] > low for low, high in blocked)
+                for offset, net, row in unit_columns(mirrored, geometry):
+                    other = "p" if row == "n" else "n"
+                    for column, other_net in used[other]:
+                        fits &= not (abs(column - offset) < PITCH and crossing(net, row, other_net))
+            if fits:
+                break
+            axis = snap(axis + 0.005)
+        for x, mirrored, geometry in placed:
+            slots.append({"kind": "devices", "x": x, "devices": mirrored, "geometry": geometry})
+            for offset, net, row in unit_columns(mirrored, geometry):
+                used[row].append((offset, net))
+            for device in mirrored:
+                cursor[device["type"]] = max(cursor[device["type"]], snap(geometry["right"] + GAP))
+
     exits = set()
     index = 0
     while index < len(sequence):
         item = sequence[index]
+        if isinstance(item, tuple):
+            mirror(item[1])
+            index += 1
+            continue
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
-            start = below_end + resistor_length(resistors) + 1.0
-            slots.append({"kind": "resistors", "x": settle(["n"], start, 5.3, relative)})
+            # the block lies in the row below the VSS rail, and its stubs pass through columns
+            # left free in the nmos row like the gate capacitors'
+            x = settle(["b"], cursor["b"] + 1.0, 5.3, relative)
+            slots.append({"kind": "resistors", "x": x})
+            blocked.extend((x + offset - 0.6, x + offset + 0.6) for offset, _, _ in relative)
+            cursor["b"] = snap(x + resistor_length(resistors) + 1.0)
             index += 1
             continue
+
+        # gate-only capacitors go in a row of their own below the VSS rail. only the first finger
+        # has a gate stub, through a column left free in the nmos row, and the later fingers
+        # join its gate in li1
+        if item["type"] == "n" and gate_only(item):
+            geometry = device_geometry(0.0, item["l"])
+            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == 0 else []
+            x = settle(["b"], cursor["n"], geometry["right"], relative)
+            geometry = device_geometry(x, item["l"])
+            slots.append({"kind": "devices", "x": x, "devices": [dict(item, row="b")], "geometry": geometry})
+            if relative:
+                blocked.append((geometry["gate"] - 0.6, geometry["gate"] + 0.6))
+            index += 1
+            continue
+
         pair = [item]
         following = sequence[index + 1] if index + 1 < len(sequence) else None
         if (isinstance(following, dict) and following["type"] != item["type"]
@@ -308,9 +373,9 @@ def place(sequence, resistors):
     return slots, max(cursor.values()) + 1.0, band
 
 
-# resistor block: columns of its terminal stubs relative to the slot
-# the block is drawn mirrored, reaching left from its slot under the nmos row
-RESISTOR_COLUMNS = {"src_a": 4.8, "src_b": 3.4, "r1_top": 1.8, "vref": 0.4}
+# resistor block: columns of its terminal stubs relative to the slot, from which the block
+# reaches right under the nmos row
+RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
 
 
 def stub_columns(slots):
@@ -341,21 +406,39 @@ def assign_tracks(columns, right_edge, left_ends, band):
     for net in ARRAY_NETS:
         if net in spans:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
-    tracks = {"VSS": [0, 2], "ramp": [1]}
-    ends = {0: math.inf, 1: math.inf, 2: math.inf}
-    first = 3
-    for level in (1, 2, 3):
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-            if net in tracks or band[net] != level:
-                continue
-            track = first
-            while ends.get(track, -math.inf) > low - 1.0:
-                track += 1
-            tracks[net] = [track]
-            ends[track] = high
-        first = max(ends) + 1
+
+    # the reference capacitors' tracks lie between VSS shields above the ramp's and end at the
+    # same x, so every stub that crosses one crosses the other. the shields start clear of
+    # the two pin columns
+    end = max(spans["sc1"][1], spans["sc2"][1])
+    spans["sc1"] = (spans["sc1"][0], end)
+    spans["sc2"] = (spans["sc2"][0], end)
+    spans["shield"] = (max(spans["sc1"][0], spans["sc2"][0]) + 0.5, end)
+    tracks = {"VSS": [0, 2], "ramp": [1], "sc1": [3], "sc2": [5], "shield": [4, 6]}
+    taken = {0: [(-math.inf, math.inf)], 1: [(-math.inf, math.inf)], 2: [(-math.inf, math.inf)]}
+    for track, net in ((3, "sc1"), (4, "shield"), (5, "sc2"), (6, "shield")):
+        taken[track] = [spans[net]]
+
+    # a net lies above every net of a lower band whose span it overlaps, since only those can
+    # have stubs at a common x. vcap goes above every net of its own band it meets, next to the
+    # pmos row that holds most of its stubs, so those stubs stay short beside XMpre's gate stubs
+    def overlaps(first_span, second_span):
+        return first_span[0] - 1.0 < second_span[1] and second_span[0] - 1.0 < first_span[1]
+
+    order = sorted((net for net in spans if net not in tracks),
+                   key=lambda net: (band[net], net == "vcap", spans[net][0]))
+    for net in order:
+        low, high = spans[net]
+        below = [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
+                 and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
+                 and overlaps(spans[other], spans[net])]
+        track = max(below + [2]) + 1
+        while any(overlaps(span, (low, high)) for span in taken.get(track, [])):
+            track += 1
+        tracks[net] = [track]
+        taken.setdefault(track, []).append((low, high))
     spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
-    return tracks, spans, max(ends) + 1
+    return tracks, spans, max(taken) + 1
 
 
 # drawing
@@ -553,6 +636,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         widths = [d["w"] for d in slot.get("devices", []) if d["type"] == "p"]
         if widths:
             pieces.append((slot["x"] - GAP / 2, slot["geometry"]["right"] + GAP / 2, max(widths)))
+    pieces.sort()
     for (x0, x1, width), following in zip(pieces, pieces[1:] + [None]):
         if following and following[0] - x1 < 1.0:
             x1 = following[0]
@@ -561,10 +645,15 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     rows = {"n": (NDIFF, 1, sum(TAP) / 2), "p": (pdiff_top, -1, sum(ntap) / 2),
             "b": (BELOW, -1, sum(TAP) / 2)}
     below = [slot for slot in slots if slot["kind"] == "devices" and slot["devices"][0].get("row") == "b"]
-    if below:
-        deepest = max(slot["devices"][0]["w"] for slot in below)
-        canvas.rect("nsdm", below[0]["x"] - 0.125, BELOW + 0.125,
-                    below[-1]["geometry"]["right"] + 0.125, BELOW - deepest - 0.125)
+    groups = []
+    for slot in sorted(below, key=lambda slot: slot["x"]):
+        x0, x1, width = slot["x"] - 0.125, slot["geometry"]["right"] + 0.125, slot["devices"][0]["w"]
+        if groups and x0 - groups[-1][1] < 1.0:
+            groups[-1] = [groups[-1][0], x1, max(groups[-1][2], width)]
+        else:
+            groups.append([x0, x1, width])
+    for x0, x1, width in groups:
+        canvas.rect("nsdm", x0, BELOW + 0.125, x1, BELOW - width - 0.125)
 
     # devices
     ends = {}
@@ -584,13 +673,16 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
                 canvas.rect("li", before["gate"], gate - 0.085, slot["geometry"]["gate"], gate + 0.085)
                 canvas.rect("li", before["drain"], far - sign * 0.3, slot["geometry"]["source"],
                             far - sign * 0.13)
+            if gate_only(device) and device["finger"] > 0:
+                far, sign, _ = rows[device.get("row", device["type"])]
+                gate = far + sign * (device["w"] + 0.32)
+                canvas.rect("li", previous[device["name"]]["gate"], gate - 0.085, slot["geometry"]["gate"],
+                            gate + 0.085)
             previous[device["name"]] = slot["geometry"]
 
     # resistors below the VSS rail
-    axis = resistor_slot["x"] + 2.6
-    resistor_ends = draw_resistors(Canvas(cell, rise, axis), resistors, resistor_slot["x"], -0.9)
+    resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -0.9)
     r2_x, r2_y = resistor_ends["r2_bottom"]
-    r2_x = 2 * axis - r2_x
     canvas.rect("met2", r2_x - STUB / 2, r2_y - 0.16, r2_x + STUB / 2, sum(vss_rail) / 2 + 0.16)
     canvas.via1(r2_x, sum(vss_rail) / 2)
 
@@ -608,7 +700,10 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
             start = resistor_ends[key][1]
         else:
             start = ends[id(column["device"])][column["terminal"]]
-        levels = [track_y[t] for t in tracks[net]]
+        numbers = tracks[net]
+        if net == "VSS" and spans["shield"][0] <= x <= spans["shield"][1]:
+            numbers = numbers + tracks["shield"]
+        levels = [track_y[t] for t in numbers]
         low, high = min(levels + [start]), max(levels + [start])
         canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
                     x + STUB / 2, high + (0.16 if start == high else 0.185) * (start != edge))
@@ -695,6 +790,7 @@ PIN_WIDTH = 0.5
 C0_SIDE = 33.0
 CF_SIDE = 6.8
 CS_SIDE = 8.1
+SC_PIN_OFFSET = 0.7
 
 
 def dac_plan():
@@ -876,9 +972,9 @@ def draw_array(cell):
 
     # ramp and sense capacitors at the right edge on one VSS plate
     cf = (SMALL_RIGHT - CF_SIDE, SMALL_BOTTOM, SMALL_RIGHT, SMALL_BOTTOM + CF_SIDE)
-    cs2 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
-    cs1 = (small_left, cs2[3] + SMALL_GAP, SMALL_RIGHT, cs2[3] + SMALL_GAP + CS_SIDE)
-    plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs1[3] + 0.14)
+    cs1 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
+    cs2 = (small_left, cs1[3] + SMALL_GAP, SMALL_RIGHT, cs1[3] + SMALL_GAP + CS_SIDE)
+    plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs2[3] + 0.14)
     box(MET3, *plate)
     box(MET3, capm_of(columns - 1, 0)[2] + UNIT_SIDE, plate[1], plate[0], plate[3])
 
@@ -888,14 +984,28 @@ def draw_array(cell):
     box(MET3, plate[2], ramp_y0 + 0.6 + 0.4, 0, ramp_y0 + 0.6 + 0.9)
     pins["VSS"] = (-PIN_WIDTH, plate[1], 0.0, plate[1] + 0.5)
 
-    for net, capm, pin_y0 in (("ramp", cf, ramp_y0), ("sc2", cs2, cs2[1] + 0.6), ("sc1", cs1, cs1[1] + 0.6)):
+    box(CAPM, *cf)
+    for index in range(3):
+        cut(VIA3, cf[2] - 0.4 - 0.5 * index, ramp_y0 + 0.3)
+    box(MET4, cf[2] - 1.565, ramp_y0 + 0.1, 0, ramp_y0 + 0.5)
+    box(MET3, -PIN_WIDTH, ramp_y0, 0, ramp_y0 + 0.6)
+    cut(VIA3, -PIN_WIDTH / 2, ramp_y0 + 0.3)
+    pins["ramp"] = (-PIN_WIDTH, ramp_y0, 0.0, ramp_y0 + 0.6)
+
+    # Cs1 and Cs2 mirror each other about the gap between them, with their pins beside it
+    # and as far apart as their tracks in the strip, so both drops are equally long
+    axis = (cs1[3] + cs2[1]) / 2
+    for net, capm, sign in (("sc1", cs1, -1), ("sc2", cs2, 1)):
         box(CAPM, *capm)
+        cut_y = axis + sign * (SMALL_GAP / 2 + 0.9)
+        pin_y = axis + sign * SC_PIN_OFFSET
         for index in range(3):
-            cut(VIA3, capm[2] - 0.4 - 0.5 * index, pin_y0 + 0.3)
-        box(MET4, capm[2] - 1.565, pin_y0 + 0.1, 0, pin_y0 + 0.5)
-        box(MET3, -PIN_WIDTH, pin_y0, 0, pin_y0 + 0.6)
-        cut(VIA3, -PIN_WIDTH / 2, pin_y0 + 0.3)
-        pins[net] = (-PIN_WIDTH, pin_y0, 0.0, pin_y0 + 0.6)
+            cut(VIA3, capm[2] - 0.4 - 0.5 * index, cut_y)
+        box(MET4, capm[2] - 1.565, cut_y - 0.2, 0, cut_y + 0.2)
+        box(MET4, -PIN_WIDTH, min(cut_y, pin_y) - 0.2, 0, max(cut_y, pin_y) + 0.2)
+        box(MET3, -PIN_WIDTH, pin_y - 0.3, 0, pin_y + 0.3)
+        cut(VIA3, -PIN_WIDTH / 2, pin_y)
+        pins[net] = (-PIN_WIDTH, pin_y - 0.3, 0.0, pin_y + 0.3)
 
     return {net: tuple(snap(v) for v in box) for net, box in pins.items()}
 
