@@ -43,17 +43,20 @@ signoff: gds
 # processor time of each run of the last signoff run
 ledger:
 	$(PYTHON) doc/ledger.py build/signoff/regstrobe
+	$(PYTHON) doc/ledger.py build/signoff/dtc
 
-# the DTC's own configuration runs beside the main one and its log is printed after it
+# the DTC's own configuration starts once the main run has reached its planted faults, which
+# leave most cores idle, or once the main run has ended
 test: setup unit gds
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@mkdir -p build
-	@(signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1; echo $$? > build/signoff-dtc.status) & \
-	status=0; signoff run $(CONFIG) || status=$$?; wait; \
-	cat build/signoff-dtc.log; \
-	dtc=$$(cat build/signoff-dtc.status); \
-	if [ $$status -ne 0 ] || [ $$dtc -ne 0 ]; then echo "signoff: regstrobe exit $$status, dtc exit $$dtc" >&2; exit 1; fi
+	@rm -rf build/signoff/regstrobe build/signoff-regstrobe.status
+	@(signoff run $(CONFIG); echo $$? > build/signoff-regstrobe.status) & main=$$!; \
+	while [ ! -d build/signoff/regstrobe/faults ] && kill -0 $$main 2>/dev/null; do sleep 20; done; \
+	signoff run signoff/dtc.toml > build/signoff-dtc.log 2>&1; dtc=$$?; \
+	wait $$main; status=$$(cat build/signoff-regstrobe.status); \
+	echo "signoff run signoff/dtc.toml:"; cat build/signoff-dtc.log; \
+	if [ "$$status" != 0 ] || [ $$dtc -ne 0 ]; then echo "signoff: regstrobe exit $$status, dtc exit $$dtc" >&2; exit 1; fi
 
 # the loop bench fits the model and runs its phase step beside the transistors
 model: setup gds
