@@ -43,8 +43,13 @@ LOW = ["sc1", "sc2", "held", "sense", "gate"]
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
+# XMcgate lies under the reference pair, so its gate comes up from its last finger, beyond the pair
+LAST_STUB = {"XMcgate"}
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
+PAIR_DEVICES = r"XM(pk[12].|con[12]|cop[12]|rc.[12]|sm.[12])$"
+PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_d": "pick2_d", "pick1_x": "pick2_x",
+            "sm1": "sm2", "rc_a1": "rc_a2", "rc_b1": "rc_b2", "toggle": "toggle_b"}
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -139,7 +144,9 @@ def fingers(device):
     width = snap(device["w"] / count)
     if abs(width * count - device["w"]) > 0.01 * device["w"] or width < 0.42:
         raise ValueError(f"{device['name']}: no finger split of W={device['w']}")
-    return [dict(device, w=width, finger=i) for i in range(count * device["m"])]
+    total = count * device["m"]
+    stub = total - 1 if device["name"] in LAST_STUB else 0
+    return [dict(device, w=width, finger=i, stub=stub) for i in range(total)]
 
 
 def ordered(transistors):
@@ -183,7 +190,7 @@ def gate_only(device):
 def columns_of(device, flip=False):
     # a source tied to its own drain joins it under the device and needs no stub, and the
     # later fingers of such a device join the first in li1
-    if (tied(device) or gate_only(device)) and device.get("finger", 0) > 0:
+    if (tied(device) or gate_only(device)) and device.get("finger", 0) != device.get("stub", 0):
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
@@ -329,12 +336,11 @@ def place(sequence, resistors):
             index += 1
             continue
 
-        # gate-only capacitors go in a row of their own below the VSS rail. only the first finger
-        # has a gate stub, through a column left free in the nmos row, and the later fingers
-        # join its gate in li1
+        # gate-only capacitors go in a row of their own below the VSS rail. one finger has a gate
+        # stub, through a column left free in the nmos row, and the others join its gate in li1
         if item["type"] == "n" and gate_only(item):
             geometry = device_geometry(0.0, item["l"])
-            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == 0 else []
+            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == item["stub"] else []
             x = settle(["b"], cursor["n"], geometry["right"], relative)
             geometry = device_geometry(x, item["l"])
             slots.append({"kind": "devices", "x": x, "devices": [dict(item, row="b")], "geometry": geometry})
@@ -425,18 +431,41 @@ def assign_tracks(columns, right_edge, left_ends, band):
     def overlaps(first_span, second_span):
         return first_span[0] - 1.0 < second_span[1] and second_span[0] - 1.0 < first_span[1]
 
+    # over the reference pair every shared net runs as far left of the axis as right of it, so
+    # both halves meet the same tracks
+    pair = [column["x"] for column in columns
+            if re.match(PAIR_DEVICES, column.get("device", {}).get("name", ""))]
+    left, right = min(pair), max(pair)
+    axis = (left + right) / 2
+    for net, (low, high) in list(spans.items()):
+        if net not in PARTNERS and net not in PARTNERS.values() and low < right and high > left:
+            spans[net] = (min(low, 2 * axis - min(high, right)), max(high, 2 * axis - max(low, left)))
+
+    def below(net):
+        return [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
+                and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
+                and overlaps(spans[other], spans[net])]
+
+    def free(track, net):
+        return not any(overlaps(span, spans[net]) for span in taken.get(track, []))
+
+    # a pair-1 net and its pair-2 partner share a track. the cross-coupled nets, whose spans
+    # overlap, take two tracks next to each other
     order = sorted((net for net in spans if net not in tracks),
                    key=lambda net: (band[net], net == "vcap", spans[net][0]))
     for net in order:
-        low, high = spans[net]
-        below = [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
-                 and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
-                 and overlaps(spans[other], spans[net])]
-        track = max(below + [2]) + 1
-        while any(overlaps(span, (low, high)) for span in taken.get(track, [])):
+        if net in tracks:
+            continue
+        group = [net]
+        if net in PARTNERS or net in PARTNERS.values():
+            group = [net, PARTNERS.get(net) or next(k for k, v in PARTNERS.items() if v == net)]
+        step = 1 if len(group) == 2 and overlaps(spans[group[0]], spans[group[1]]) else 0
+        track = max(sum((below(member) for member in group), []) + [2]) + 1
+        while not all(free(track + step * i, member) for i, member in enumerate(group)):
             track += 1
-        tracks[net] = [track]
-        taken.setdefault(track, []).append((low, high))
+        for i, member in enumerate(group):
+            tracks[member] = [track + step * i]
+            taken.setdefault(track + step * i, []).append(spans[member])
     spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
     return tracks, spans, max(taken) + 1
 
