@@ -48,8 +48,11 @@ LAST_STUB = {"XMcgate"}
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 PAIR_DEVICES = r"XM(pk[12].|con[12]|cop[12]|rc.[12]|sm.[12])$"
-PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_d": "pick2_d", "pick1_x": "pick2_x",
-            "sm1": "sm2", "rc_a1": "rc_a2", "rc_b1": "rc_b2", "toggle": "toggle_b"}
+PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_x": "pick2_x", "sm1": "sm2",
+            "rc_a1": "rc_a2", "rc_b1": "rc_b2"}
+# the cross-coupled selects overlap, so they take adjacent tracks with the toggle of the other
+# half beside each, and every net of the pair meets toggle where its partner meets toggle_b
+CROSSED = ["toggle", "pick2_d", "pick1_d", "toggle_b"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -438,7 +441,8 @@ def assign_tracks(columns, right_edge, left_ends, band):
     left, right = min(pair), max(pair)
     axis = (left + right) / 2
     for net, (low, high) in list(spans.items()):
-        if net not in PARTNERS and net not in PARTNERS.values() and low < right and high > left:
+        pair_net = net in PARTNERS or net in PARTNERS.values() or net in CROSSED[1:3]
+        if not pair_net and low < right and high > left:
             spans[net] = (min(low, 2 * axis - min(high, right)), max(high, 2 * axis - max(low, left)))
 
     def below(net):
@@ -449,17 +453,17 @@ def assign_tracks(columns, right_edge, left_ends, band):
     def free(track, net):
         return not any(overlaps(span, spans[net]) for span in taken.get(track, []))
 
-    # a pair-1 net and its pair-2 partner share a track. the cross-coupled nets, whose spans
-    # overlap, take two tracks next to each other
+    # a pair-1 net and its pair-2 partner share a track
     order = sorted((net for net in spans if net not in tracks),
                    key=lambda net: (band[net], net == "vcap", spans[net][0]))
     for net in order:
         if net in tracks:
             continue
-        group = [net]
+        group, step = [net], 0
         if net in PARTNERS or net in PARTNERS.values():
             group = [net, PARTNERS.get(net) or next(k for k, v in PARTNERS.items() if v == net)]
-        step = 1 if len(group) == 2 and overlaps(spans[group[0]], spans[group[1]]) else 0
+        elif net in CROSSED:
+            group, step = CROSSED, 1
         track = max(sum((below(member) for member in group), []) + [2]) + 1
         while not all(free(track + step * i, member) for i, member in enumerate(group)):
             track += 1
