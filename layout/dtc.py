@@ -53,6 +53,7 @@ PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_x": "pick2_x", "sm1":
 # the cross-coupled selects overlap, so they take adjacent tracks with the toggle of the other
 # half beside each, and every net of the pair meets toggle where its partner meets toggle_b
 CROSSED = ["toggle", "pick2_d", "pick1_d", "toggle_b"]
+STACKED = [["sc1", "sc2"], CROSSED]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -737,7 +738,10 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         if net == "VSS" and spans["shield"][0] <= x <= spans["shield"][1]:
             numbers = numbers + tracks["shield"]
         levels = [track_y[t] for t in numbers]
-        low, high = min(levels + [start]), max(levels + [start])
+        # a stub of a net on stacked partner tracks crosses its partners' tracks as well, so
+        # both halves' stubs are equally long
+        reach = [track_y[tracks[member][0]] for group in STACKED if net in group for member in group]
+        low, high = min(levels + reach + [start]), max(levels + reach + [start])
         canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
                     x + STUB / 2, high + (0.16 if start == high else 0.185) * (start != edge))
         for level in levels:
