@@ -612,7 +612,8 @@ def drop_columns(pins, columns, right_edge, band, channel):
     rest = sorted((net for net in pins if net not in inside + ["ramp", "VSS"]),
                   key=lambda net: (net != "vcap", net))
     for first in itertools.permutations(inside):
-        drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
+        # one column after the reference capacitors' is a grounded shield
+        drops = {net: snap(0.8 + 0.7 * (i + (i >= len(first)))) for i, net in enumerate(list(first) + rest)}
         left_ends = {net: x + 0.115 for net, x in drops.items()}
         left_ends.update(ramp=0.3, VSS=0.65)
         tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
@@ -776,6 +777,18 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         low, high = sorted((middle, absolute[net]))
         top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
         top.via2(x, absolute[net])
+
+    # ground columns either side of the two reference capacitor drops, from the VSS track above
+    # the ramp's so that they stay off the ramp
+    ground = track_y[tracks["VSS"][-1]] + rise
+    for x in (0.1, snap(0.8 + 0.7 * 2)):
+        top.rect("met2", x - STUB / 2, ground - 0.185, x + STUB / 2, max(pins["sc2"][1::2]) + 0.185)
+        top.via2(x, ground)
+        if x < spans["VSS"][0] - 0.3:
+            top.rect("met3", x - 0.185, ground - TRACK_WIDTH / 2, spans["VSS"][0], ground + TRACK_WIDTH / 2)
+        else:
+            for t in tracks["shield"]:
+                top.via2(x, track_y[t] + rise)
 
     # array ground joins the lower VSS track
     x0, y0, x1, y1 = pins["VSS"]
