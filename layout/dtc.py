@@ -54,6 +54,7 @@ PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_x": "pick2_x", "sm1":
 # half beside each, and every net of the pair meets toggle where its partner meets toggle_b
 CROSSED = ["toggle", "pick2_d", "pick1_d", "toggle_b"]
 STACKED = [["sc1", "sc2"], CROSSED]
+JOG = 0.2
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -205,14 +206,17 @@ def compatible(first, second):
     return all(a is None or b is None or a == b for a, b in zip(first, second))
 
 
-def device_geometry(x0, length):
+def device_geometry(x0, length, name=""):
+    # the pair's source and drain stubs stand off from the gate's, joined to the contacts in met1
+    offset = JOG if re.match(PAIR_DEVICES, name) else 0.0
     spacing = max(0.055, snap(PITCH - 0.085 - length / 2))
-    source = x0 + 0.145
+    source = x0 + 0.145 + offset
     gate_left = source + 0.085 + spacing
     drain = gate_left + length + spacing + 0.085
-    return {"source": snap(source), "gate_left": snap(gate_left),
-            "gate": snap(gate_left + length / 2), "drain": snap(drain),
-            "right": snap(drain + 0.145)}
+    gate = snap(gate_left + length / 2)
+    return {"source": snap(source), "gate_left": snap(gate_left), "gate": gate, "drain": snap(drain),
+            "right": snap(drain + 0.145 + offset), "columns": {
+                "source": snap(source - offset), "gate": gate, "drain": snap(drain + offset)}}
 
 
 def bands(transistors):
@@ -240,7 +244,7 @@ def unit_columns(devices, geometry):
         nets = columns_of(device, device.get("flip", False))
         for net, key in zip(nets, ("source", "gate", "drain")):
             if net is not None:
-                columns.append((geometry[key], net, device["type"]))
+                columns.append((geometry["columns"][key], net, device["type"]))
     return columns
 
 
@@ -299,7 +303,7 @@ def place(sequence, resistors):
                 x = snap(2 * axis - slot["geometry"]["right"])
                 mirrored = [dict(firsts[device["name"]], flip=not device.get("flip", False))
                             for device in slot["devices"]]
-                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"])))
+                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"], mirrored[0]["name"])))
             fits = True
             for x, mirrored, geometry in placed:
                 for row in {device["type"] for device in mirrored}:
@@ -363,11 +367,11 @@ def place(sequence, resistors):
                     break
         lvt = any("lvt" in d["model"] for d in pair)
         margin = 0.4 if lvt else 0.0
-        relative = unit_columns(pair, device_geometry(0.0, item["l"]))
+        relative = unit_columns(pair, device_geometry(0.0, item["l"], item["name"]))
         rows = sorted({d["type"] for d in pair})
-        width = device_geometry(0.0, item["l"])["right"]
+        width = device_geometry(0.0, item["l"], item["name"])["right"]
         x = settle(rows, 0.0, width + 2 * margin, [(o + margin, n, r) for o, n, r in relative])
-        geometry = device_geometry(x + margin, item["l"])
+        geometry = device_geometry(x + margin, item["l"], item["name"])
         slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
 
@@ -403,7 +407,7 @@ def stub_columns(slots):
                 nets = columns_of(device, device.get("flip", False))
                 for net, key in zip(nets, ("source", "gate", "drain")):
                     if net is not None:
-                        columns.append({"x": geometry[key], "net": net, "side": device["type"],
+                        columns.append({"x": geometry["columns"][key], "net": net, "side": device["type"],
                                         "device": device, "terminal": key})
     return columns
 
@@ -481,7 +485,7 @@ def draw_transistor(canvas, device, geometry, rows):
     kind = device["type"]
     far, sign, tap = rows[device.get("row", kind)]
     edge = far + sign * device["w"]
-    left, right = geometry["source"] - 0.145, geometry["right"]
+    left, right = geometry["source"] - 0.145, geometry["drain"] + 0.145
     length = device["l"]
     canvas.rect("diff", left, far, right, edge)
 
@@ -521,7 +525,9 @@ def draw_transistor(canvas, device, geometry, rows):
             canvas.rect("li", x - 0.085, low, x + 0.085, high)
             y = max(centres) if sign > 0 else min(centres)
             canvas.mcon(x, y)
-            canvas.via1(x, y)
+            column = geometry["columns"][key]
+            canvas.rect("met1", min(x, column) - 0.145, y - 0.175, max(x, column) + 0.145, y + 0.175)
+            canvas.via1(column, y)
             ends[key] = y
 
     if joined:
