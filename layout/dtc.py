@@ -54,7 +54,8 @@ PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_x": "pick2_x", "sm1":
 # half beside each, and every net of the pair meets toggle where its partner meets toggle_b
 CROSSED = ["toggle", "pick2_d", "pick1_d", "toggle_b"]
 STACKED = [["sc1", "sc2"], CROSSED]
-JOG = 0.2
+JOG = 0.4
+JOGGED = r"XM(con|cop|rcc|sma|smb)[12]$"
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -207,8 +208,9 @@ def compatible(first, second):
 
 
 def device_geometry(x0, length, name=""):
-    # the pair's source and drain stubs stand off from the gate's, joined to the contacts in met1
-    offset = JOG if re.match(PAIR_DEVICES, name) else 0.0
+    # the switches on the quiet nets of the pair have their source and drain stubs stood off from
+    # the gate stub, joined to the contacts in met1
+    offset = JOG if re.match(JOGGED, name) else 0.0
     spacing = max(0.055, snap(PITCH - 0.085 - length / 2))
     source = x0 + 0.145 + offset
     gate_left = source + 0.085 + spacing
