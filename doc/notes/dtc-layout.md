@@ -32,7 +32,7 @@ in height. The groups, left to right:
 | logic | toggle, sample window, armed and first |
 
 The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short. The
-tracks of held, sense and gate are 44, 51 and 35 um long. The pair block is described in its own
+tracks of held, sense and gate are 44, 45 and 35 um long. The pair block is described in its own
 section below.
 
 The channel is stacked bottom first. A net lies above every net of a lower band whose x span it
@@ -65,8 +65,8 @@ the row below the VSS rail. One finger of each has a gate stub, through a column
 nmos row, and the other fingers join its gate contact in li1 below the row. XMcref and XMcgate
 come right after the ramp's devices (x = 37.8 to 91.0), under the vcap devices and the pair block,
 and XMhold and XMalvc follow them under the start of the loop, so the rest of the row is free for
-the resistors. XMcgate's stub is on its last finger (x = 85.2), just right of the pair block,
-which ends at x = 84.1. On its first finger it stood among pair 1's stubs and gave sc1 0.42 fF
+the resistors. XMcgate's stub is on its last finger (x = 85.2), right of the pair block,
+which ends at x = 81.3. On its first finger it stood among pair 1's stubs and gave sc1 0.42 fF
 and sm1 0.55 fF more to gate than their pair-2 partners.
 
 The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. Their
@@ -98,7 +98,7 @@ piece, since the track starts right of it. Neither column crosses the ramp track
 ## Reference pair
 
 The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2 to XMrcc2, XMsma2, XMsmb2) is the exact
-mirror image of the pair-1 half about one vertical axis (x = 65.77). Each device is reflected with
+mirror image of the pair-1 half about one vertical axis (x = 64.39). Each device is reflected with
 its source and drain columns swapped, so every net of pair 1 has its pair-2 partner at the
 mirrored x. The axis is the first one to the right of pair 1 at which the mirrored devices clear
 every stub and row already placed. The halves take turns on opposite edges of toggle, so the
@@ -107,7 +107,7 @@ pair 2. The tracks over the block are drawn to that symmetry.
 
 - A pair-1 net and its partner share one track (pick, pick_b, pick_x, sm, rc_a, rc_b).
 - Every other net whose track passes over the block runs as far left of the axis as right of
-  it, so both halves meet the same tracks. sense and held start at x = 48.2 for this reason.
+  it, so both halves meet the same tracks. sense and held start at x = 48.0 for this reason.
 - pick1_d and pick2_d each have stubs in both halves, and toggle and toggle_b both run over the
   whole block on to the toggle logic, so neither pair can share a track. The four lie on adjacent tracks in the order toggle,
   pick2_d, pick1_d, toggle_b (tracks 27 to 30), so each select runs beside the toggle of the other
@@ -116,12 +116,14 @@ pair 2. The tracks over the block are drawn to that symmetry.
   via2 only at its own. Stubs of both halves are then equally long. Before this, the sc2 stubs
   from the nmos row ran 1.4 um further up beside the pair-2 select stubs than sc1's did.
 
-The source and drain stubs of the pair's devices stand 0.2 um further from the gate stub than
-elsewhere, joined to their contacts by a met1 jog, so the stubs of sc1, sc2, sense and sm, which
-run beside a select gate stub in every switch, are 0.66 um from it in place of 0.46 um. The
-diffusions are unchanged. A jog of 0.3 um widened the block until the mirrored half reached
-XMcgate's stub column, so the axis search slid pair 2 over it and gate coupled 1.0 fF more to pick2
-than to pick1.
+In the switches on the quiet nets (XMcon, XMcop, XMrcc, XMsma and XMsmb of both halves) the source
+and drain stubs stand 0.4 um further from the gate stub than elsewhere, joined to their contacts
+by a met1 jog. The stubs of sc1, sc2, sense and sm, which run beside a select gate stub in each of
+these switches, are then 0.86 um from it in place of 0.46 um. The diffusions are unchanged. The
+jogs widen the block by 4.8 um. Jogging every device of the block by 0.2 um gave less (sense to
+pick_b 0.93 fF, sc to pick_b 1.86 fF) and moved the loop further right. A jog of 0.3 um on every
+device widened the block until the mirrored half reached XMcgate's stub column, so the axis search
+slid pair 2 over it and gate coupled 1.0 fF more to pick2 than to pick1.
 
 Moving the pick_b and pick_d tracks above the other band-2 nets of the block, to shorten their
 pmos stubs beside the quiet nets' stubs, raised sense to pick_d from 3.24 to 3.47 fF, because
@@ -152,7 +154,7 @@ without the array (`--strip`) covers 14155 um².
 
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
 drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
-with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 9.1 s wall and 14.9 s
+with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.9 s wall and 13.7 s
 user CPU. LVS matched 262 devices and 138 nets after merging. The extracted netlist holds 446
 devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 pfet_01v8_lvt,
 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
@@ -160,68 +162,69 @@ devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 
 ## Wiring capacitance
 
 From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
-3.0 s wall, 3.6 s user CPU), each figure the sum of every wiring capacitor touching the net. The
+3.5 s wall, 3.6 s user CPU), each figure the sum of every wiring capacitor touching the net. The
 previous drawing is the one before the pair's tracks were made symmetric (pair 2 mirrored, sc1 and
 sc2 equal, XMcgate's stub on its first finger).
 
 | net | previous drawing (fF) | this drawing (fF) |
 |---|---|---|
-| sc1 | 33.54 | 36.51 |
-| sc2 | 33.54 | 36.43 |
-| held | 25.7 | 29.8 |
-| sense | 33.7 | 37.7 |
-| gate | 45.2 | 39.4 |
-| vref | 43.5 | 44.3 |
-| alive | 23.5 | 26.6 |
+| sc1 | 33.54 | 35.72 |
+| sc2 | 33.54 | 35.64 |
+| held | 25.7 | 27.9 |
+| sense | 33.7 | 34.4 |
+| gate | 45.2 | 37.8 |
+| vref | 43.5 | 43.2 |
+| alive | 23.5 | 24.5 |
 | ramp | 29.4 | 29.3 |
 | vcap | 126.9 | 126.9 |
-| bottom6 | 235.4 | 237.2 |
-| bottom5 | 197.5 | 199.2 |
+| bottom6 | 235.4 | 237.1 |
+| bottom5 | 197.5 | 199.1 |
 | late | 77.8 | 78.9 |
-| release | 79.2 | 79.9 |
-| all wiring | 2344 in 2222 capacitors | 2347 in 2229 capacitors |
+| release | 79.2 | 79.7 |
+| all wiring | 2344 in 2222 capacitors | 2367 in 2236 capacitors |
 
 sc1, sc2, held and sense are longer because their tracks now cover the whole pair block on both
-sides of the axis. The met1 jogs of the pair (see Reference pair) widen the block by 7.2 um, and
-the loop devices after it then meet the reserved columns of the gate capacitors and resistors at
-other places. Against the same drawing without the jogs, that adds 2.0 fF to sense (3.3 fF more
-to src_a and src_b) and 3.5 fF to gate (2.5 fF more to alive).
+sides of the axis. gate is shorter because its stub no longer comes up inside the block. Against
+the same drawing without the jogs, the jogs take 1.3 fF from sense and 0.9 fF from held and add
+1.9 fF to gate (to hold_rst), since the loop devices after the wider block meet the reserved
+columns of the gate capacitors and resistors at other places.
 
 The matched nets of the two halves, same run, each the sum of its wiring capacitors:
 
 | nets | fF |
 |---|---|
-| sc1, sc2 | 36.511, 36.426 |
-| sm1, sm2 | 5.188, 5.187 |
-| pick1, pick2 | 13.441, 13.447 |
-| pick1_b, pick2_b | 18.659, 18.658 |
-| pick1_d, pick2_d | 25.151, 25.153 |
-| pick1_x, pick2_x | 2.288, 2.290 |
-| rc_a1, rc_a2 | 2.121, 2.121 |
-| rc_b1, rc_b2 | 2.292, 2.292 |
+| sc1, sc2 | 35.719, 35.640 |
+| sm1, sm2 | 5.333, 5.333 |
+| pick1, pick2 | 15.199, 15.201 |
+| pick1_b, pick2_b | 19.972, 19.971 |
+| pick1_d, pick2_d | 26.745, 26.746 |
+| pick1_x, pick2_x | 2.779, 2.768 |
+| rc_a1, rc_a2 | 2.557, 2.557 |
+| rc_b1, rc_b2 | 2.422, 2.422 |
 
 Each coupling of a pair-1 net, less that of its partner with pair 1 and 2 and toggle and toggle_b
 exchanged in the other net, is under 0.09 fF. The largest is sc1 to VSS (+0.088 fF). In the
 previous drawing they reached 2.14 fF (pick_d to OUT), 1.75 fF (pick_d to in_b) and 0.78 fF
 (pick_b to sample). Without the exchange of toggle and
-toggle_b, pick1 has 0.92 fF more to toggle than pick2 (XMpk1a's drain beside its gate), pick1_x
-0.70 fF more, and pick1_d 2.86 fF less, since each select runs beside the other half's toggle.
+toggle_b, pick1 has 1.30 fF more to toggle than pick2 (XMpk1a's drain beside its gate), pick1_x
+0.99 fF more, and pick1_d 3.03 fF less, since each select runs beside the other half's toggle.
 
 Couplings between the quiet nets of the pair and the selects, same run:
 
 | nets | previous drawing (fF) | this drawing (fF) |
 |---|---|---|
-| sense, pick1_d / pick2_d | 3.27, 3.21 | 2.75, 2.75 |
-| sense, pick1_b / pick2_b | 1.52, 1.32 | 0.93, 0.93 |
-| sc1, pick1_b / sc2, pick2_b | 2.75, 2.58 | 1.86, 1.86 |
-| sc1, pick1_d / sc2, pick2_d | 2.20, 2.43 | 1.83, 1.83 |
-| sm1, pick1_b / sm2, pick2_b | 1.41, 1.41 | 0.96, 0.96 |
-| held, any select | under 0.3 | 0.20 |
+| sense, pick1_d / pick2_d | 3.27, 3.21 | 2.43, 2.43 |
+| sense, pick1_b / pick2_b | 1.52, 1.32 | 0.76, 0.76 |
+| sc1, pick1_b / sc2, pick2_b | 2.75, 2.58 | 1.58, 1.58 |
+| sc1, pick1_d / sc2, pick2_d | 2.20, 2.43 | 1.46, 1.46 |
+| sm1, pick1_b / sm2, pick2_b | 1.41, 1.41 | 0.76, 0.76 |
+| held, any select | under 0.3 | 0.18 |
 | gate, any select | under 0.3 | under 0.05 |
 
 The rest of sense, sc1 and sc2 to the selects comes from the switches themselves. In XMcon1,
 XMcop1, XMrcc1 and XMsma1 a quiet source or drain stub runs beside a select gate stub over the
-length of the shorter one, and XMcon1's sense stub also stands between two pick1_d stubs. Getting
+length of the shorter one, and XMcon1's sense stub also stands 0.63 um from the pick1_d stub of
+XMpk1g and XMpk1h, which crosses the whole channel. Getting
 each under 1 fF will need the stubs further apart or a grounded stub between them.
 
 Wiring on ramp and vcap, same run:
