@@ -195,7 +195,7 @@ def gate_only(device):
 
 def columns_of(device, flip=False):
     # a source tied to its own drain joins it under the device and needs no stub, and the
-    # later fingers of such a device join the first in li1
+    # other fingers of such a device join the one with the stub in li1
     if (tied(device) or gate_only(device)) and device.get("finger", 0) != device.get("stub", 0):
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
