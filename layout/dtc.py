@@ -43,19 +43,8 @@ LOW = ["sc1", "sc2", "held", "sense", "gate"]
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
-# XMcgate lies under the reference pair, so its gate comes up from its last finger, beyond the pair
-LAST_STUB = {"XMcgate"}
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
-PAIR_DEVICES = r"XM(pk[12].|con[12]|cop[12]|rc.[12]|sm.[12])$"
-PARTNERS = {"pick1": "pick2", "pick1_b": "pick2_b", "pick1_x": "pick2_x", "sm1": "sm2",
-            "rc_a1": "rc_a2", "rc_b1": "rc_b2"}
-# the cross-coupled selects overlap, so they take adjacent tracks with the toggle of the other
-# half beside each, and every net of the pair meets toggle where its partner meets toggle_b
-CROSSED = ["toggle", "pick2_d", "pick1_d", "toggle_b"]
-STACKED = [["sc1", "sc2"], CROSSED]
-JOG = 0.4
-JOGGED = r"XM(con|cop|rcc|sma|smb)[12]$"
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
@@ -150,9 +139,7 @@ def fingers(device):
     width = snap(device["w"] / count)
     if abs(width * count - device["w"]) > 0.01 * device["w"] or width < 0.42:
         raise ValueError(f"{device['name']}: no finger split of W={device['w']}")
-    total = count * device["m"]
-    stub = total - 1 if device["name"] in LAST_STUB else 0
-    return [dict(device, w=width, finger=i, stub=stub) for i in range(total)]
+    return [dict(device, w=width, finger=i) for i in range(count * device["m"])]
 
 
 def ordered(transistors):
@@ -195,8 +182,8 @@ def gate_only(device):
 
 def columns_of(device, flip=False):
     # a source tied to its own drain joins it under the device and needs no stub, and the
-    # other fingers of such a device join the one with the stub in li1
-    if (tied(device) or gate_only(device)) and device.get("finger", 0) != device.get("stub", 0):
+    # later fingers of such a device join the first in li1
+    if (tied(device) or gate_only(device)) and device.get("finger", 0) > 0:
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
@@ -207,18 +194,14 @@ def compatible(first, second):
     return all(a is None or b is None or a == b for a, b in zip(first, second))
 
 
-def device_geometry(x0, length, name=""):
-    # the switches on the quiet nets of the pair have their source and drain stubs stood off from
-    # the gate stub, joined to the contacts in met1
-    offset = JOG if re.match(JOGGED, name) else 0.0
+def device_geometry(x0, length):
     spacing = max(0.055, snap(PITCH - 0.085 - length / 2))
-    source = x0 + 0.145 + offset
+    source = x0 + 0.145
     gate_left = source + 0.085 + spacing
     drain = gate_left + length + spacing + 0.085
-    gate = snap(gate_left + length / 2)
-    return {"source": snap(source), "gate_left": snap(gate_left), "gate": gate, "drain": snap(drain),
-            "right": snap(drain + 0.145 + offset), "columns": {
-                "source": snap(source - offset), "gate": gate, "drain": snap(drain + offset)}}
+    return {"source": snap(source), "gate_left": snap(gate_left),
+            "gate": snap(gate_left + length / 2), "drain": snap(drain),
+            "right": snap(drain + 0.145)}
 
 
 def bands(transistors):
@@ -246,7 +229,7 @@ def unit_columns(devices, geometry):
         nets = columns_of(device, device.get("flip", False))
         for net, key in zip(nets, ("source", "gate", "drain")):
             if net is not None:
-                columns.append((geometry["columns"][key], net, device["type"]))
+                columns.append((geometry[key], net, device["type"]))
     return columns
 
 
@@ -305,7 +288,7 @@ def place(sequence, resistors):
                 x = snap(2 * axis - slot["geometry"]["right"])
                 mirrored = [dict(firsts[device["name"]], flip=not device.get("flip", False))
                             for device in slot["devices"]]
-                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"], mirrored[0]["name"])))
+                placed.append((x, mirrored, device_geometry(x, mirrored[0]["l"])))
             fits = True
             for x, mirrored, geometry in placed:
                 for row in {device["type"] for device in mirrored}:
@@ -346,11 +329,12 @@ def place(sequence, resistors):
             index += 1
             continue
 
-        # gate-only capacitors go in a row of their own below the VSS rail. one finger has a gate
-        # stub, through a column left free in the nmos row, and the others join its gate in li1
+        # gate-only capacitors go in a row of their own below the VSS rail. only the first finger
+        # has a gate stub, through a column left free in the nmos row, and the later fingers
+        # join its gate in li1
         if item["type"] == "n" and gate_only(item):
             geometry = device_geometry(0.0, item["l"])
-            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == item["stub"] else []
+            relative = [(geometry["gate"], item["gate"], "n")] if item["finger"] == 0 else []
             x = settle(["b"], cursor["n"], geometry["right"], relative)
             geometry = device_geometry(x, item["l"])
             slots.append({"kind": "devices", "x": x, "devices": [dict(item, row="b")], "geometry": geometry})
@@ -369,11 +353,11 @@ def place(sequence, resistors):
                     break
         lvt = any("lvt" in d["model"] for d in pair)
         margin = 0.4 if lvt else 0.0
-        relative = unit_columns(pair, device_geometry(0.0, item["l"], item["name"]))
+        relative = unit_columns(pair, device_geometry(0.0, item["l"]))
         rows = sorted({d["type"] for d in pair})
-        width = device_geometry(0.0, item["l"], item["name"])["right"]
+        width = device_geometry(0.0, item["l"])["right"]
         x = settle(rows, 0.0, width + 2 * margin, [(o + margin, n, r) for o, n, r in relative])
-        geometry = device_geometry(x + margin, item["l"], item["name"])
+        geometry = device_geometry(x + margin, item["l"])
         slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
 
@@ -409,7 +393,7 @@ def stub_columns(slots):
                 nets = columns_of(device, device.get("flip", False))
                 for net, key in zip(nets, ("source", "gate", "drain")):
                     if net is not None:
-                        columns.append({"x": geometry["columns"][key], "net": net, "side": device["type"],
+                        columns.append({"x": geometry[key], "net": net, "side": device["type"],
                                         "device": device, "terminal": key})
     return columns
 
@@ -441,42 +425,18 @@ def assign_tracks(columns, right_edge, left_ends, band):
     def overlaps(first_span, second_span):
         return first_span[0] - 1.0 < second_span[1] and second_span[0] - 1.0 < first_span[1]
 
-    # over the reference pair every shared net runs as far left of the axis as right of it, so
-    # both halves meet the same tracks
-    pair = [column["x"] for column in columns
-            if re.match(PAIR_DEVICES, column.get("device", {}).get("name", ""))]
-    left, right = min(pair), max(pair)
-    axis = (left + right) / 2
-    for net, (low, high) in list(spans.items()):
-        pair_net = net in PARTNERS or net in PARTNERS.values() or net in CROSSED[1:3]
-        if not pair_net and low < right and high > left:
-            spans[net] = (min(low, 2 * axis - min(high, right)), max(high, 2 * axis - max(low, left)))
-
-    def below(net):
-        return [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
-                and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
-                and overlaps(spans[other], spans[net])]
-
-    def free(track, net):
-        return not any(overlaps(span, spans[net]) for span in taken.get(track, []))
-
-    # a pair-1 net and its pair-2 partner share a track
     order = sorted((net for net in spans if net not in tracks),
                    key=lambda net: (band[net], net == "vcap", spans[net][0]))
     for net in order:
-        if net in tracks:
-            continue
-        group, step = [net], 0
-        if net in PARTNERS or net in PARTNERS.values():
-            group = [net, PARTNERS.get(net) or next(k for k, v in PARTNERS.items() if v == net)]
-        elif net in CROSSED:
-            group, step = CROSSED, 1
-        track = max(sum((below(member) for member in group), []) + [2]) + 1
-        while not all(free(track + step * i, member) for i, member in enumerate(group)):
+        low, high = spans[net]
+        below = [tracks[other][0] for other in tracks if other not in ("VSS", "shield")
+                 and (band[other] < band[net] or net == "vcap" and band[other] == band[net])
+                 and overlaps(spans[other], spans[net])]
+        track = max(below + [2]) + 1
+        while any(overlaps(span, (low, high)) for span in taken.get(track, [])):
             track += 1
-        for i, member in enumerate(group):
-            tracks[member] = [track + step * i]
-            taken.setdefault(track + step * i, []).append(spans[member])
+        tracks[net] = [track]
+        taken.setdefault(track, []).append((low, high))
     spans["VSS"] = (left_ends.get("VSS", ZONE - 0.5), right_edge)
     return tracks, spans, max(taken) + 1
 
@@ -487,7 +447,7 @@ def draw_transistor(canvas, device, geometry, rows):
     kind = device["type"]
     far, sign, tap = rows[device.get("row", kind)]
     edge = far + sign * device["w"]
-    left, right = geometry["source"] - 0.145, geometry["drain"] + 0.145
+    left, right = geometry["source"] - 0.145, geometry["right"]
     length = device["l"]
     canvas.rect("diff", left, far, right, edge)
 
@@ -527,9 +487,7 @@ def draw_transistor(canvas, device, geometry, rows):
             canvas.rect("li", x - 0.085, low, x + 0.085, high)
             y = max(centres) if sign > 0 else min(centres)
             canvas.mcon(x, y)
-            column = geometry["columns"][key]
-            canvas.rect("met1", min(x, column) - 0.145, y - 0.175, max(x, column) + 0.145, y + 0.175)
-            canvas.via1(column, y)
+            canvas.via1(x, y)
             ends[key] = y
 
     if joined:
@@ -620,8 +578,7 @@ def drop_columns(pins, columns, right_edge, band, channel):
     rest = sorted((net for net in pins if net not in inside + ["ramp", "VSS"]),
                   key=lambda net: (net != "vcap", net))
     for first in itertools.permutations(inside):
-        # one column after the reference capacitors' is a grounded shield
-        drops = {net: snap(0.8 + 0.7 * (i + (i >= len(first)))) for i, net in enumerate(list(first) + rest)}
+        drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
         left_ends = {net: x + 0.115 for net, x in drops.items()}
         left_ends.update(ramp=0.3, VSS=0.65)
         tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
@@ -747,10 +704,7 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         if net == "VSS" and spans["shield"][0] <= x <= spans["shield"][1]:
             numbers = numbers + tracks["shield"]
         levels = [track_y[t] for t in numbers]
-        # a stub of a net on stacked partner tracks crosses its partners' tracks as well, so
-        # both halves' stubs are equally long
-        reach = [track_y[tracks[member][0]] for group in STACKED if net in group for member in group]
-        low, high = min(levels + reach + [start]), max(levels + reach + [start])
+        low, high = min(levels + [start]), max(levels + [start])
         canvas.rect("met2", x - STUB / 2, low - 0.16 if start == low else low - 0.185,
                     x + STUB / 2, high + (0.16 if start == high else 0.185) * (start != edge))
         for level in levels:
@@ -785,18 +739,6 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         low, high = sorted((middle, absolute[net]))
         top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
         top.via2(x, absolute[net])
-
-    # ground columns either side of the two reference capacitor drops, from the VSS track above
-    # the ramp's so that they stay off the ramp
-    ground = track_y[tracks["VSS"][-1]] + rise
-    for x in (0.1, snap(0.8 + 0.7 * 2)):
-        top.rect("met2", x - STUB / 2, ground - 0.185, x + STUB / 2, max(pins["sc2"][1::2]) + 0.185)
-        top.via2(x, ground)
-        if x < spans["VSS"][0] - 0.3:
-            top.rect("met3", x - 0.185, ground - TRACK_WIDTH / 2, spans["VSS"][0], ground + TRACK_WIDTH / 2)
-        else:
-            for t in tracks["shield"]:
-                top.via2(x, track_y[t] + rise)
 
     # array ground joins the lower VSS track
     x0, y0, x1, y1 = pins["VSS"]

@@ -31,9 +31,12 @@ in height. The groups, left to right:
 | bit drivers | XMdrv and XMlat of bits 0 to 6 |
 | logic | toggle, sample window, armed and first |
 
-The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short. The
-tracks of held, sense and gate are 44, 45 and 35 um long. The pair block is described in its own
-section below.
+The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short and held,
+sense and gate stay within 33, 33 and 53 um. The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
+to XMrcc2, XMsma2, XMsmb2) is the exact mirror image of the pair-1 half about one vertical axis.
+Each device is reflected with its source and drain columns swapped, so every net of pair 1 has
+its pair-2 partner at the mirrored x. The axis is the first one to the right of pair 1 at which
+the mirrored devices clear every stub and row already placed.
 
 The channel is stacked bottom first. A net lies above every net of a lower band whose x span it
 overlaps, since only those can have stubs at one x. Elsewhere tracks are reused.
@@ -42,13 +45,12 @@ overlaps, since only those can have stubs at one x. Elsewhere tracks are reused.
 |---|---|
 | 0 to 2 | VSS, ramp, VSS, over the whole strip |
 | 3 to 6 | sc1, VSS, sc2, VSS, from the array pins to the end of the pair block |
-| 7, 8 | sense, held (band 0, above the pair block's shielded tracks) |
-| 3 | gate (band 0), right of the pair block |
-| 3 to 10 | nets with stubs from the nmos row only (band 1), where free |
-| 3 to 39 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
-| 29 to 41 | nets with stubs from the pmos row only (band 3) |
+| 7 to 9 | sense, held, gate (band 0, above the pair block's tracks where they overlap) |
+| 3 to 11 | nets with stubs from the nmos row only (band 1), where free |
+| 3 to 40 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
+| 29 to 42 | nets with stubs from the pmos row only (band 3) |
 
-The drawing uses 42 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
+The drawing uses 43 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
 between other tracks), so no clock-like net runs beside it, and a stub of the other row keeps an
 empty column from any ramp stub. The pmos stubs of sc1, sc2, sense, held and gate run down
 across the channel, so the placement keeps every nmos stub a column away from them. An nfet and a
@@ -61,13 +63,11 @@ stub. Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcga
 XMcref 3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices.
 
 The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMhold, XMalvc) sit in
-the row below the VSS rail. One finger of each has a gate stub, through a column left free in the
-nmos row, and the other fingers join its gate contact in li1 below the row. XMcref and XMcgate
-come right after the ramp's devices (x = 37.8 to 91.0), under the vcap devices and the pair block,
-and XMhold and XMalvc follow them under the start of the loop, so the rest of the row is free for
-the resistors. XMcgate's stub is on its last finger (x = 85.2), right of the pair block,
-which ends at x = 81.3. On its first finger it stood among pair 1's stubs and gave sc1 0.42 fF
-and sm1 0.55 fF more to gate than their pair-2 partners.
+the row below the VSS rail. Only the first finger of each has a gate stub, through a column left
+free in the nmos row, and the later fingers join its gate contact in li1 below the row. XMcref
+and XMcgate come right after the ramp's devices (x = 37.8 to 91.0), under the vcap devices and
+the pair block, and XMhold and XMalvc follow them under the start of the loop, so the rest of the
+row is free for the resistors.
 
 The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. Their
 four stubs, like the gate capacitors', pass through columns reserved in the nmos row, so the loop's
@@ -85,54 +85,10 @@ and sky130_fd_pr__res_xhigh_po_0p35, and netgen merges the two XRD segments of 2
 The array's pins meet the strip in an 8 um zone at x = 0 to 8. The strip is placed in height so
 that the ramp track lies at the ramp pin's height and runs straight into it. The array's VSS pin
 joins the lower VSS track in met3. Every other pin goes out in met3 to a met2 column of its own,
-which runs to the net's track. sc1 and sc2 take the two columns nearest the array (x = 0.8 and
-1.5). Their pins are as far apart in height as their tracks (1.4 um), so both drops are 12.64 um
-long. The sc2 track starts right of the sc1 column and the VSS shields right of the sc2 column, so
-neither drop crosses the other net's track or a shield. A grounded met2 column stands 0.7 um
-outside each drop (x = 0.1 and 2.2), from the VSS track above the ramp's up to the top of the sc2
-pin, and the vcap and bottom columns follow from x = 2.9. Without them the sc2 drop, nearer the
-bottom and vcap drops, had 0.13 fF more to bottom0 and 0.08 fF more to vcap than sc1, and sc1,
-nearer the array, 0.36 fF more to VSS. The left column is joined to that VSS track by a short met3
-piece, since the track starts right of it. Neither column crosses the ramp track.
-
-## Reference pair
-
-The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2 to XMrcc2, XMsma2, XMsmb2) is the exact
-mirror image of the pair-1 half about one vertical axis (x = 64.39). Each device is reflected with
-its source and drain columns swapped, so every net of pair 1 has its pair-2 partner at the
-mirrored x. The axis is the first one to the right of pair 1 at which the mirrored devices clear
-every stub and row already placed. The halves take turns on opposite edges of toggle, so the
-symmetry that the odd and even cycles see exchanges toggle and toggle_b along with pair 1 and
-pair 2. The tracks over the block are drawn to that symmetry.
-
-- A pair-1 net and its partner share one track (pick, pick_b, pick_x, sm, rc_a, rc_b).
-- Every other net whose track passes over the block runs as far left of the axis as right of
-  it, so both halves meet the same tracks. sense and held start at x = 48.0 for this reason.
-- pick1_d and pick2_d each have stubs in both halves, and toggle and toggle_b both run over the
-  whole block on to the toggle logic, so neither pair can share a track. The four lie on adjacent tracks in the order toggle,
-  pick2_d, pick1_d, toggle_b (tracks 27 to 30), so each select runs beside the toggle of the other
-  half.
-- Every stub of sc1 and sc2, and of those four nets, crosses all of its group's tracks and has its
-  via2 only at its own. Stubs of both halves are then equally long. Before this, the sc2 stubs
-  from the nmos row ran 1.4 um further up beside the pair-2 select stubs than sc1's did.
-
-In the switches on the quiet nets (XMcon, XMcop, XMrcc, XMsma and XMsmb of both halves) the source
-and drain stubs stand 0.4 um further from the gate stub than elsewhere, joined to their contacts
-by a met1 jog. The stubs of sc1, sc2, sense and sm, which run beside a select gate stub in each of
-these switches, are then 0.86 um from it in place of 0.46 um. The diffusions are unchanged. The
-jogs widen the block by 4.8 um. Jogging every device of the block by 0.2 um gave less (sense to
-pick_b 0.93 fF, sc to pick_b 1.86 fF) and moved the loop further right. A jog of 0.3 um on every
-device widened the block until the mirrored half reached XMcgate's stub column, so the axis search
-slid pair 2 over it and gate coupled 1.0 fF more to pick2 than to pick1.
-
-Moving the pick_b and pick_d tracks above the other band-2 nets of the block, to shorten their
-pmos stubs beside the quiet nets' stubs, raised sense to pick_d from 3.24 to 3.47 fF, because
-XMcon1's pick1_d gate stub from the nmos row then ran further beside the sense stub from the
-pmos row. It also grew the channel and raised ramp to 29.72 fF and vcap to 128.2 fF, so it was
-not kept. Empty tracks either side of the pick_d pair, in place of the toggles, left pick2_d with
-sample and pick1_d with pick_b as second neighbours, so pick1_d had 1.15 fF less to sample than
-pick2_d, and were not kept either. Figures of drawings that were not kept, here and in the
-floorplan, come from those intermediate drawings, extracted as in Wiring capacitance.
+which runs to the net's track. sc1 and sc2 take the two columns nearest the array. Their pins are
+as far apart in height as their tracks (1.4 um), so both drops are 12.64 um long. The sc2 track
+starts right of the sc1 column and the VSS shields right of the sc2 column, so neither drop
+crosses the other net's track or a shield.
 
 ## Ports
 
@@ -148,13 +104,13 @@ tracks in all.
 
 ## Size and checks
 
-The block is 413.52 um by 47.70 um, 19725 um², of which the array takes 109.04 um of the width.
-The strip is 2.96 um taller than the array because of the channel's 42 tracks. The strip drawn
-without the array (`--strip`) covers 14155 um².
+The block is 413.52 um by 48.40 um, 20014 um², of which the array takes 109.04 um of the width.
+The strip is 3.66 um taller than the array because of the channel's 43 tracks. The strip drawn
+without the array (`--strip`) covers 14363 um².
 
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
 drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
-with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.9 s wall and 13.7 s
+with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.8 s wall and 13.6 s
 user CPU. LVS matched 262 devices and 138 nets after merging. The extracted netlist holds 446
 devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 pfet_01v8_lvt,
 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
@@ -162,81 +118,55 @@ devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 
 ## Wiring capacitance
 
 From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
-3.5 s wall, 3.6 s user CPU), each figure the sum of every wiring capacitor touching the net. The
-previous drawing is the one before the pair's tracks were made symmetric (pair 2 mirrored, sc1 and
-sc2 equal, XMcgate's stub on its first finger).
+2.8 s wall), each figure the sum of every wiring capacitor touching the net. The earlier drawing
+is the one before the reference cluster (loop devices spread along the strip, Cs2 below Cs1).
 
-| net | previous drawing (fF) | this drawing (fF) |
+| net | earlier drawing (fF) | this drawing (fF) |
 |---|---|---|
-| sc1 | 33.54 | 35.72 |
-| sc2 | 33.54 | 35.64 |
-| held | 25.7 | 27.9 |
-| sense | 33.7 | 34.4 |
-| gate | 45.2 | 37.8 |
-| vref | 43.5 | 43.2 |
-| alive | 23.5 | 24.5 |
-| ramp | 29.4 | 29.3 |
-| vcap | 126.9 | 126.9 |
-| bottom6 | 235.4 | 237.1 |
-| bottom5 | 197.5 | 199.1 |
-| late | 77.8 | 78.9 |
-| release | 79.2 | 79.7 |
-| all wiring | 2344 in 2222 capacitors | 2367 in 2236 capacitors |
+| sc1 | 45.6 | 33.54 |
+| sc2 | 49.0 | 33.54 |
+| held | 85.4 | 25.7 |
+| sense | 55.5 | 33.7 |
+| gate | 105.5 | 45.2 |
+| vref | 81.3 | 43.5 |
+| alive | 58.0 | 23.5 |
+| ramp | 29.7 | 29.4 |
+| vcap | 135.6 | 126.9 |
+| bottom6 | 213.6 | 235.4 |
+| bottom5 | 172.0 | 197.5 |
+| late | 106.5 | 77.8 |
+| release | 90.7 | 79.2 |
+| all wiring | 2152 in 2062 capacitors | 2344 in 2222 capacitors |
 
-sc1, sc2, held and sense are longer because their tracks now cover the whole pair block on both
-sides of the axis. gate is shorter because its stub no longer comes up inside the block. Against
-the same drawing without the jogs, the jogs take 1.3 fF from sense and 0.9 fF from held and add
-1.9 fF to gate (to hold_rst), since the loop devices after the wider block meet the reserved
-columns of the gate capacitors and resistors at other places.
+The matched nets of the two halves of the pair block, same run:
 
-The matched nets of the two halves, same run, each the sum of its wiring capacitors:
-
-| nets | fF |
-|---|---|
-| sc1, sc2 | 35.719, 35.640 |
-| sm1, sm2 | 5.333, 5.333 |
-| pick1, pick2 | 15.199, 15.201 |
-| pick1_b, pick2_b | 19.972, 19.971 |
-| pick1_d, pick2_d | 26.745, 26.746 |
-| pick1_x, pick2_x | 2.779, 2.768 |
-| rc_a1, rc_a2 | 2.557, 2.557 |
-| rc_b1, rc_b2 | 2.422, 2.422 |
-
-Each coupling of a pair-1 net, less that of its partner with pair 1 and 2 and toggle and toggle_b
-exchanged in the other net, is under 0.09 fF. The largest is sc1 to VSS (+0.088 fF). In the
-previous drawing they reached 2.14 fF (pick_d to OUT), 1.75 fF (pick_d to in_b) and 0.78 fF
-(pick_b to sample). Without the exchange of toggle and
-toggle_b, pick1 has 1.30 fF more to toggle than pick2 (XMpk1a's drain beside its gate), pick1_x
-0.99 fF more, and pick1_d 3.03 fF less, since each select runs beside the other half's toggle.
-
-Couplings between the quiet nets of the pair and the selects, same run:
-
-| nets | previous drawing (fF) | this drawing (fF) |
+| nets | fF | difference (fF) |
 |---|---|---|
-| sense, pick1_d / pick2_d | 3.27, 3.21 | 2.43, 2.43 |
-| sense, pick1_b / pick2_b | 1.52, 1.32 | 0.76, 0.76 |
-| sc1, pick1_b / sc2, pick2_b | 2.75, 2.58 | 1.58, 1.58 |
-| sc1, pick1_d / sc2, pick2_d | 2.20, 2.43 | 1.46, 1.46 |
-| sm1, pick1_b / sm2, pick2_b | 1.41, 1.41 | 0.76, 0.76 |
-| held, any select | under 0.3 | 0.18 |
-| gate, any select | under 0.3 | under 0.05 |
+| sc1, sc2 | 33.543, 33.544 | 0.001 |
+| sm1, sm2 | 6.198, 5.942 | 0.256 |
+| pick1_d, pick2_d | 26.578, 27.244 | 0.666 |
+| pick1_b, pick2_b | 21.553, 21.460 | 0.093 |
 
-The rest of sense, sc1 and sc2 to the selects comes from the switches themselves. In XMcon1,
-XMcop1, XMrcc1 and XMsma1 a quiet source or drain stub runs beside a select gate stub over the
-length of the shorter one, and XMcon1's sense stub also stands 0.63 um from the pick1_d stub of
-XMpk1g and XMpk1h, which crosses the whole channel. Getting
-each under 1 fF will need the stubs further apart or a grounded stub between them.
+sc1 and sc2 are equal only because their remaining differences cancel. sc1 has 0.37 fF more to
+VSS and 0.42 fF more to gate, whose stub from XMcgate stands under pair 1's half. sc2 has more to
+the select nets and to held and sense, whose tracks start inside pair 1 and cover all of pair 2. The pair-specific nets other than sc1 and sc2 lie on tracks of their own
+height, so their stubs differ in length and in neighbours. held, sense and gate are still above
+the 10, 20 and 40 fF they should carry. Each crosses a channel of 43 tracks, and every one of its
+pmos stubs runs most of that height beside other stubs.
+
+The bottom nets are longer than before, since the bit drivers now stand beyond the reference
+cluster and the phase logic, and they account for most of the rise in the total.
 
 Wiring on ramp and vcap, same run:
 
 | net | to | fF |
 |---|---|---|
-| ramp | VSS (substrate included) | 13.8 |
+| ramp | VSS (substrate included) | 13.9 |
 | ramp | fire | 4.2 |
 | ramp | L0 to L3 | 5.4 |
 | ramp | join_b | 1.9 |
-| ramp | total | 29.3 |
-| vcap | VSS (substrate included) | 54.6 |
+| ramp | total | 29.4 |
+| vcap | VSS (substrate included) | 54.5 |
 | vcap | bottom0 to bottom6 | 52.9 |
 | vcap | charge_b | 10.6 |
 | vcap | total | 126.9 |
@@ -271,11 +201,8 @@ XMjoin, which keeps those stubs short beside XMpre's gate stubs. An intermediate
 - Met2 spacing (KLayout m2.2, Magic met2.2) at the third finger of XMcgate when the gate
   capacitors were first placed under the loop. The placement left out the gate stubs of the later
   fingers while the drawing still gave each finger one, so an nmos stub landed next to it. The
-  other fingers now join the one with the stub in li1 and have none.
+  later fingers now join the first in li1 and have no stub.
 - When pair 2 was first drawn as the mirror of pair 1, LVS split sense, sc1 and sc2. The mirrored
   devices were added from right to left, and the pmos psdm pieces, joined to the next piece in the
   order they were listed, ran backwards and left some pfets without psdm. The pieces are now
   sorted by x before they are joined.
-- A grounded column left of the sc1 drop was first given a via2 at each VSS track (KLayout
-  m3.4_a, Magic met3.2 and met3.4), but those tracks start right of it. It now has one via2, at
-  the VSS track above the ramp's, which is drawn out to it in met3.
