@@ -44,11 +44,19 @@ XMchgbd charge_b late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.97
 XMreln release mid VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fans out to seven drivers
 XMrelp release mid VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
 
-* code latches, transparent while late is high, and bottom-plate drivers
+* code latches, transparent while late is high and held by a clocked keeper while it is low, and
+* bottom-plate drivers; without the keeper the shut latch left code_b floating beside the bottom
+* plate and clock lines
 XMlat0a lat_p0 D0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked inverter, minimum size
 XMlat0b code_b0 late_b lat_p0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat0c code_b0 late lat_n0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat0d lat_n0 D0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat0e code_k0 code_b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper inverter, minimum size
+XMlat0f code_k0 code_b0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMlat0g lat_kp0 code_k0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, holds code_b against the wiring's kicks while the latch is shut
+XMlat0h code_b0 late lat_kp0 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback on only while late is low
+XMlat0i code_b0 late_b lat_kn0 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback on only while late is low
+XMlat0j lat_kn0 code_k0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback, minimum size
 XMdrv0a bottom0 release drv0_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ width grows by root 2 per bit, settles 2^0 units well inside 8 ns
 XMdrv0b drv0_stack code_b0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as its pair
 XMdrv0c bottom0 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ parallel pull-up
@@ -57,6 +65,12 @@ XMlat1a lat_p1 D1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat1b code_b1 late_b lat_p1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat1c code_b1 late lat_n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat1d lat_n1 D1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat1e code_k1 code_b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat1f code_k1 code_b1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat1g lat_kp1 code_k1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat1h code_b1 late lat_kp1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat1i code_b1 late_b lat_kn1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat1j lat_kn1 code_k1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv1a bottom1 release drv1_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ width grows by root 2 per bit, settles 2^1 units well inside 8 ns
 XMdrv1b drv1_stack code_b1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ as its pair
 XMdrv1c bottom1 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.59 nf=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 $ parallel pull-up
@@ -65,6 +79,12 @@ XMlat2a lat_p2 D2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat2b code_b2 late_b lat_p2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat2c code_b2 late lat_n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat2d lat_n2 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat2e code_k2 code_b2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat2f code_k2 code_b2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat2g lat_kp2 code_k2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat2h code_b2 late lat_kp2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat2i code_b2 late_b lat_kn2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat2j lat_kn2 code_k2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv2a bottom2 release drv2_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ width grows by root 2 per bit, settles 2^2 units well inside 8 ns
 XMdrv2b drv2_stack code_b2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
 XMdrv2c bottom2 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ parallel pull-up
@@ -73,6 +93,12 @@ XMlat3a lat_p3 D3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat3b code_b3 late_b lat_p3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat3c code_b3 late lat_n3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat3d lat_n3 D3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat3e code_k3 code_b3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat3f code_k3 code_b3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat3g lat_kp3 code_k3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat3h code_b3 late lat_kp3 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat3i code_b3 late_b lat_kn3 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat3j lat_kn3 code_k3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv3a bottom3 release drv3_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ width grows by root 2 per bit, settles 2^3 units well inside 8 ns
 XMdrv3b drv3_stack code_b3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ as its pair
 XMdrv3c bottom3 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.19 nf=1 ad=0.3451 as=0.3451 pd=2.96 ps=2.96 $ parallel pull-up
@@ -81,6 +107,12 @@ XMlat4a lat_p4 D4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat4b code_b4 late_b lat_p4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat4c code_b4 late lat_n4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat4d lat_n4 D4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat4e code_k4 code_b4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat4f code_k4 code_b4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat4g lat_kp4 code_k4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat4h code_b4 late lat_kp4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat4i code_b4 late_b lat_kn4 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat4j lat_kn4 code_k4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv4a bottom4 release drv4_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ width grows by root 2 per bit, settles 2^4 units well inside 8 ns
 XMdrv4b drv4_stack code_b4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as its pair
 XMdrv4c bottom4 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ parallel pull-up
@@ -89,6 +121,12 @@ XMlat5a lat_p5 D5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat5b code_b5 late_b lat_p5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat5c code_b5 late lat_n5 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat5d lat_n5 D5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat5e code_k5 code_b5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat5f code_k5 code_b5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat5g lat_kp5 code_k5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat5h code_b5 late lat_kp5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat5i code_b5 late_b lat_kn5 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat5j lat_kn5 code_k5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv5a bottom5 release drv5_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.76 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ width grows by root 2 per bit, settles 2^5 units well inside 8 ns
 XMdrv5b drv5_stack code_b5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.76 nf=1 ad=1.3804 as=1.3804 pd=10.1 ps=10.1 $ as its pair
 XMdrv5c bottom5 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.38 nf=1 ad=0.6902 as=0.6902 pd=5.34 ps=5.34 $ parallel pull-up
@@ -97,6 +135,12 @@ XMlat6a lat_p6 D6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 a
 XMlat6b code_b6 late_b lat_p6 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat6c code_b6 late lat_n6 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 XMlat6d lat_n6 D6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+XMlat6e code_k6 code_b6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat6f code_k6 code_b6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as bit 0
+XMlat6g lat_kp6 code_k6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat6h code_b6 late lat_kp6 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat6i code_b6 late_b lat_kn6 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
+XMlat6j lat_kn6 code_k6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as bit 0
 XMdrv6a bottom6 release drv6_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ width grows by root 2 per bit, settles 2^6 units well inside 8 ns
 XMdrv6b drv6_stack code_b6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02 $ as its pair
 XMdrv6c bottom6 release VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ parallel pull-up
