@@ -11,6 +11,7 @@ NETLIST = ROOT / "spice" / "dtc.spice"
 OUTPUT = ROOT / "build" / "gds" / "dtc.gds"
 
 LAYERS = {
+    "via3": (70, 44), "met4": (71, 20),
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
@@ -38,17 +39,21 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 # nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
-LOW = ["sc1", "sc2", "held", "sense", "gate"]
+LOW = ["sc1", "sc2", "held", "sense", "gate", "tail"]
+
+# nets that set the delay, kept clear of the bit drivers' stubs
+QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "gate", "vref", "mirror",
+         "src_a", "src_b"]
 
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
-RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
+RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$", r"XMdis$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
-    r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
+    r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
     r"XMpb.$", r"XMrsb.$",
 ]
 PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
@@ -56,7 +61,7 @@ DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMla
 LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
-ORDER = RAMP + CAPACITORS + VCAP + PAIR + LOOP + PHASES + DRIVERS + LOGIC
+ORDER = RAMP + VCAP + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
 
 
 def snap(value):
@@ -142,6 +147,50 @@ def fingers(device):
     return [dict(device, w=width, finger=i) for i in range(count * device["m"])]
 
 
+def mark_local(expanded):
+    # the inner node of a two-device stack is joined in met2 inside the row and never reaches
+    # the channel, so no quiet track meets a stub of it
+    terminals = {}
+    for device in expanded:
+        for key in ("source", "drain", "gate"):
+            terminals.setdefault(device[key], []).append((device, key))
+    groups = {}
+    for net, found in terminals.items():
+        if net in PORTS or net in ARRAY_NETS or net in LOW:
+            continue
+        names = sorted({device["name"] for device, _ in found})
+        if len(names) != 2 or any(key == "gate" for _, key in found):
+            continue
+        first = [d for d, _ in found if d["name"] == names[0]]
+        second = [d for d, _ in found if d["name"] == names[1]]
+        if (len(first) != len(second) or first[0]["type"] != second[0]["type"]
+                or first[0]["l"] != second[0]["l"]
+                or any(d["source"] == d["drain"] or "local" in d for d in first + second)):
+            continue
+        for device in first + second:
+            device["local"] = net
+        groups[net] = (first, second)
+    return groups
+
+
+def stacked(sequence, groups):
+    # each stack's fingers go side by side, the local node of one next to its partner's
+    for net, (first, second) in groups.items():
+        members = {id(d) for d in first + second}
+        places = [i for i, item in enumerate(sequence) if isinstance(item, dict) and id(item) in members]
+        if len(places) != len(members):
+            continue
+        chain = []
+        for index, (one, two) in enumerate(zip(first, second)):
+            left, right = (one, two) if index % 2 == 0 else (two, one)
+            chain.append(dict(left, flip=left["source"] == net))
+            chain.append(dict(right, flip=right["drain"] == net))
+        start = places[0]
+        sequence = [item for i, item in enumerate(sequence) if i not in places]
+        sequence[start:start] = chain
+    return sequence
+
+
 def ordered(transistors):
     remaining = list(transistors)
     sequence = []
@@ -187,6 +236,8 @@ def columns_of(device, flip=False):
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
+    local = device.get("local")
+    source, drain = (None if net == local else net for net in (source, drain))
     return [None if source in (rail, drain) else source, device["gate"], None if drain == rail else drain]
 
 
@@ -310,6 +361,7 @@ def place(sequence, resistors):
                 cursor[device["type"]] = max(cursor[device["type"]], snap(geometry["right"] + GAP))
 
     exits = set()
+    pending = []
     index = 0
     while index < len(sequence):
         item = sequence[index]
@@ -346,7 +398,7 @@ def place(sequence, resistors):
         pair = [item]
         following = sequence[index + 1] if index + 1 < len(sequence) else None
         if (isinstance(following, dict) and following["type"] != item["type"]
-                and following["l"] == item["l"]):
+                and following["l"] == item["l"] and "local" not in item and "local" not in following):
             for flip in (False, True):
                 if compatible(columns_of(item), columns_of(following, flip)):
                     pair.append(dict(following, flip=flip))
@@ -361,11 +413,17 @@ def place(sequence, resistors):
         slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
 
-        # a signal port leaves through the top edge next to its first device
-        for _, net, _ in relative:
+        # a signal port leaves through the top edge next to its first device, after the stack
+        # the device belongs to, whose met2 joint the port's column would cross
+        pending.extend(net for _, net, _ in relative)
+        following = sequence[index] if index < len(sequence) else None
+        if isinstance(following, dict) and following.get("local") and following.get("local") == item.get("local"):
+            continue
+        for net in pending:
             if net in PORTS and net not in SUPPLIES and net not in exits:
                 exits.add(net)
                 slots.append({"kind": "exit", "net": net, "x": settle(["p"], 0.0, 0.6, [(0.0, net, "p")])})
+        pending = []
     x = settle(["p"], 0.0, 0.6, [(0.0, "VDD", "p")])
     slots.append({"kind": "tie", "net": "VDD", "x": x})
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
@@ -473,12 +531,21 @@ def draw_transistor(canvas, device, geometry, rows):
     centres = [round(first + i * 0.34, 3) for i in range(count)]
     nets = columns_of(device, device.get("flip", False))
     joined = tied(device)
+    flip = device.get("flip", False)
     for key, net in (("source", nets[0]), ("drain", nets[2])):
         x = geometry[key]
         for y in centres:
             canvas.square("licon", x, y, 0.17)
         low, high = min(centres) - 0.165, max(centres) + 0.165
         low, high = min(low, middle - 0.2), max(high, middle + 0.2)
+        if device[{"source": "drain", "drain": "source"}[key] if flip else key] == device.get("local"):
+            # the rail-side contact, clear of the channel-side stubs of the other terminals
+            canvas.rect("li", x - 0.085, low, x + 0.085, high)
+            y = min(centres) if sign > 0 else max(centres)
+            canvas.mcon(x, y)
+            canvas.via1(x, y)
+            ends["local"] = (device["local"], x, y)
+            continue
         if joined:
             canvas.rect("li", x - 0.085, far - sign * 0.3, x + 0.085, high if sign > 0 else low)
         if net is None and not joined:
@@ -598,7 +665,8 @@ def drop_columns(pins, columns, right_edge, band, channel):
 def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
-    slots, right_edge, band = place(ordered(expanded), resistors)
+    groups = mark_local(expanded)
+    slots, right_edge, band = place(stacked(ordered(expanded), groups), resistors)
     columns = stub_columns(slots)
 
     # rows and channel, from the VSS rail up; the ramp track lines up with the ramp pin
@@ -680,6 +748,15 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
                             gate + 0.085)
             previous[device["name"]] = slot["geometry"]
 
+    # stack nodes joined in met2 inside the row
+    straps = {}
+    for device_ends in ends.values():
+        if "local" in device_ends:
+            net, x, y = device_ends["local"]
+            straps.setdefault((net, y), []).append(x)
+    for (net, y), xs in straps.items():
+        canvas.rect("met2", min(xs) - 0.14, y - 0.16, max(xs) + 0.14, y + 0.16)
+
     # resistors below the VSS rail
     resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -0.9)
     r2_x, r2_y = resistor_ends["r2_bottom"]
@@ -710,12 +787,43 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         for level in levels:
             canvas.via2(x, level)
 
+    # a quiet track that passes the bit drivers goes up to met4 there, over a met3 VSS plate
+    # that fills the channel's lower tracks and screens it from the drivers' met2 stubs
+    drivers = [slot for slot in slots if slot["kind"] == "devices" and any(
+        re.match(pattern, device["name"]) for device in slot["devices"] for pattern in DRIVERS)]
+    region = (min(slot["x"] for slot in drivers) - 0.6,
+              max(slot["geometry"]["right"] for slot in drivers) + 0.6)
+    bridged = [net for net in QUIET if net in tracks
+               and spans[net][0] < region[0] - 1.0 and spans[net][1] > region[1] + 1.0]
+    for net in bridged:
+        if any(region[0] - 1.0 < column["x"] < region[1] + 1.0 for column in columns if column["net"] == net):
+            raise ValueError(f"{net} has a stub among the bit drivers")
+    plate_top = max([tracks[net][0] for net in bridged] + [2])
+    for net in spans:
+        if (net not in bridged + ["VSS", "shield"] and tracks[net][0] <= plate_top
+                and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]):
+            raise ValueError(f"{net} lies under the met4 bridge")
+    if bridged:
+        # the plate is wide metal, so it keeps 0.4 um to the track ends and the track above
+        canvas.rect("met3", region[0] + 0.45, track_y[0] - TRACK_WIDTH / 2, region[1] - 0.45,
+                    track_y[plate_top + 1] - TRACK_WIDTH / 2 - 0.4)
+    for net in bridged:
+        y = track_y[tracks[net][0]]
+        canvas.rect("met4", region[0] - 0.4, y - TRACK_WIDTH / 2, region[1] + 0.4, y + TRACK_WIDTH / 2)
+        for x in (region[0] - 0.2, region[1] + 0.2):
+            canvas.square("via3", x, y, 0.2)
+
     # tracks
     for net, numbers in tracks.items():
         low, high = spans[net]
+        # a track with a single stub still meets the met3 minimum area
+        reach = 0.35 if high - low < 0.1 else 0.3
+        pieces = [(low - reach, high + reach)]
+        if net in bridged:
+            pieces = [(low - reach, region[0]), (region[1], high + reach)]
         for t in numbers:
-            canvas.rect("met3", low - 0.3, track_y[t] - TRACK_WIDTH / 2, high + 0.3,
-                        track_y[t] + TRACK_WIDTH / 2)
+            for start, end in pieces:
+                canvas.rect("met3", start, track_y[t] - TRACK_WIDTH / 2, end, track_y[t] + TRACK_WIDTH / 2)
 
     # port labels
     for net in PORTS:
