@@ -61,7 +61,7 @@ DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMla
 LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
-ORDER = RAMP + VCAP + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
+ORDER = RAMP + VCAP + ["LANES"] + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
 
 
 def snap(value):
@@ -195,8 +195,8 @@ def ordered(transistors):
     remaining = list(transistors)
     sequence = []
     for pattern in ORDER:
-        if pattern == "RESISTORS":
-            sequence.append("RESISTORS")
+        if pattern in ("RESISTORS", "LANES"):
+            sequence.append(pattern)
             continue
         if pattern == "MIRROR":
             # the second reference pair and its select, each device after its partner in the first
@@ -265,6 +265,8 @@ def bands(transistors):
                 sides.setdefault(net, set()).add(device["type"])
     for key in RESISTOR_COLUMNS:
         sides.setdefault("VDD" if key == "r1_top" else key, set()).add("n")
+    for net in LANE_NETS:
+        sides.setdefault(net, set()).add("n")
     sides.setdefault("VDD", set()).add("p")
     for net in set(PORTS) - SUPPLIES:
         sides.setdefault(net, set()).add("p")
@@ -369,6 +371,13 @@ def place(sequence, resistors):
             mirror(item[1])
             index += 1
             continue
+        if item == "LANES":
+            relative = [(LANE_PITCH * index, net, "n") for index, net in enumerate(LANE_NETS)]
+            x = settle(["b"], cursor["n"], LANE_PITCH * len(LANE_NETS), relative)
+            slots.append({"kind": "lanes", "x": x})
+            blocked.extend((x + offset - 0.6, x + offset + 0.6) for offset, _, _ in relative)
+            index += 1
+            continue
         if item == "RESISTORS":
             relative = [(offset, "VDD" if key == "r1_top" else key, "n")
                         for key, offset in RESISTOR_COLUMNS.items()]
@@ -435,12 +444,21 @@ def place(sequence, resistors):
 # reaches right under the nmos row
 RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
 
+# the bottom nets come from the array in met3 lanes below the block and rise to their tracks
+# in columns ahead of the bit drivers, so no quiet stub meets them on the way
+LANE_NETS = [f"bottom{bit}" for bit in range(7)]
+LANE_PITCH = 0.7
+LANE_TOP = -0.6
+
 
 def stub_columns(slots):
     columns = []
     for slot in slots:
         if slot["kind"] in ("tie", "exit"):
             columns.append({"x": slot["x"], "net": slot["net"], "side": slot["kind"]})
+        elif slot["kind"] == "lanes":
+            for index, net in enumerate(LANE_NETS):
+                columns.append({"x": snap(slot["x"] + LANE_PITCH * index), "net": net, "side": "lane"})
         elif slot["kind"] == "resistors":
             for key, offset in RESISTOR_COLUMNS.items():
                 net = "VDD" if key == "r1_top" else key
@@ -462,7 +480,7 @@ def assign_tracks(columns, right_edge, left_ends, band):
         low, high = spans.get(column["net"], (column["x"], column["x"]))
         spans[column["net"]] = (min(low, column["x"]), max(high, column["x"]))
     for net in ARRAY_NETS:
-        if net in spans:
+        if net in spans and net not in LANE_NETS:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
 
     # the reference capacitors' tracks lie between VSS shields above the ramp's and end at the
@@ -633,6 +651,11 @@ def draw_resistors(canvas, resistors, x0, top):
     return ends
 
 
+def lane_level(index, rise):
+    # strip coordinates of a lane, which lies below the array's lowest pin
+    return snap(min(LANE_TOP, -rise - 0.6) - LANE_PITCH * index)
+
+
 def track_level(channel, track):
     # the ramp keeps an extra gap to the VSS tracks either side of it
     return snap(channel + track * TRACK_PITCH + SHIELD * (min(track, 2)))
@@ -642,7 +665,7 @@ def drop_columns(pins, columns, right_edge, band, channel):
     # the array's pins inside the channel's height take the columns nearest the array, in an
     # order where no pin's met3 runs into another net's track
     inside = sorted(net for net in pins if net.startswith("sc"))
-    rest = sorted((net for net in pins if net not in inside + ["ramp", "VSS"]),
+    rest = sorted((net for net in pins if net not in inside + LANE_NETS + ["ramp", "VSS"]),
                   key=lambda net: (net != "vcap", net))
     for first in itertools.permutations(inside):
         drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
@@ -772,6 +795,11 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         elif column["side"] == "exit":
             start = edge
             canvas.label("met2", net, x, edge - 0.2)
+        elif column["side"] == "lane":
+            start = lane_level(LANE_NETS.index(net), rise)
+            canvas.via2(x, start)
+            canvas.rect("met3", x - 0.3, start - 0.185, x + 0.235, start + 0.185)
+            canvas.rect("met2", x - STUB / 2, start - 0.185, x + STUB / 2, start)
         elif column["side"] == "res":
             key = "r1_top" if net == "VDD" else net
             start = resistor_ends[key][1]
@@ -791,12 +819,12 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     # that fills the channel's lower tracks and screens it from the drivers' met2 stubs
     drivers = [slot for slot in slots if slot["kind"] == "devices" and any(
         re.match(pattern, device["name"]) for device in slot["devices"] for pattern in DRIVERS)]
-    region = (min(slot["x"] for slot in drivers) - 0.6,
-              max(slot["geometry"]["right"] for slot in drivers) + 0.6)
+    starts = [slot["x"] for slot in drivers]
+    region = (min(starts) - 0.6, max(slot["geometry"]["right"] for slot in drivers) + 0.45)
     bridged = [net for net in QUIET if net in tracks
-               and spans[net][0] < region[0] - 1.0 and spans[net][1] > region[1] + 1.0]
+               and spans[net][0] < region[0] - 0.6 and spans[net][1] > region[1] + 0.2]
     for net in bridged:
-        if any(region[0] - 1.0 < column["x"] < region[1] + 1.0 for column in columns if column["net"] == net):
+        if any(region[0] - 0.2 < column["x"] < region[1] + 0.2 for column in columns if column["net"] == net):
             raise ValueError(f"{net} has a stub among the bit drivers")
     plate_top = max([tracks[net][0] for net in bridged] + [2])
     for net in spans:
@@ -847,6 +875,21 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         low, high = sorted((middle, absolute[net]))
         top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
         top.via2(x, absolute[net])
+
+    # bottom pins: met3 to a column of their own, met2 down to the lane, met3 lane to the column
+    # that rises to the track
+    lanes = {column["net"]: column["x"] for column in columns if column["side"] == "lane"}
+    first = max(drops.values()) + 0.7
+    for index, net in enumerate(LANE_NETS):
+        x = snap(first + 0.7 * index)
+        x0, y0, x1, y1 = pins[net]
+        middle = (y0 + y1) / 2
+        lane = lane_level(index, rise) + rise
+        top.rect("met3", x1 - 0.2, y0, x + 0.185, y1)
+        top.via2(x, middle)
+        top.rect("met2", x - STUB / 2, lane - 0.185, x + STUB / 2, middle + 0.185)
+        top.via2(x, lane)
+        top.rect("met3", x - 0.185, lane - 0.185, lanes[net], lane + 0.185)
 
     # array ground joins the lower VSS track
     x0, y0, x1, y1 = pins["VSS"]
