@@ -819,14 +819,24 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     # that fills the channel's lower tracks and screens it from the drivers' met2 stubs
     drivers = [slot for slot in slots if slot["kind"] == "devices" and any(
         re.match(pattern, device["name"]) for device in slot["devices"] for pattern in DRIVERS)]
-    starts = [slot["x"] for slot in drivers]
+    starts = [slot["x"] for slot in drivers + [slot for slot in slots if slot["kind"] == "lanes"]]
     region = (min(starts) - 0.6, max(slot["geometry"]["right"] for slot in drivers) + 0.45)
     bridged = [net for net in QUIET if net in tracks
                and spans[net][0] < region[0] - 0.6 and spans[net][1] > region[1] + 0.2]
     for net in bridged:
         if any(region[0] - 0.2 < column["x"] < region[1] + 0.2 for column in columns if column["net"] == net):
             raise ValueError(f"{net} has a stub among the bit drivers")
-    plate_top = max([tracks[net][0] for net in bridged] + [2])
+    # sc1 and sc2 keep their own heights over the plate, and any other net drops to the free
+    # height between the lower VSS tracks, so none runs beside a driver track at the plate edge
+    levels = {net: tracks[net][0] for net in bridged if net in ("sc1", "sc2")}
+    spare = [1]
+    for net in bridged:
+        if net not in levels:
+            if not spare:
+                raise ValueError(f"no height over the plate for {net}")
+            levels[net] = spare.pop()
+    plate_top = max(list(levels.values()) + [2]
+                    + [number for number in tracks["shield"] if spans["shield"][1] > region[1]])
     for net in spans:
         if (net not in bridged + ["VSS", "shield"] and tracks[net][0] <= plate_top
                 and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]):
@@ -836,10 +846,14 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         canvas.rect("met3", region[0] + 0.45, track_y[0] - TRACK_WIDTH / 2, region[1] - 0.45,
                     track_y[plate_top + 1] - TRACK_WIDTH / 2 - 0.4)
     for net in bridged:
-        y = track_y[tracks[net][0]]
-        canvas.rect("met4", region[0] - 0.4, y - TRACK_WIDTH / 2, region[1] + 0.4, y + TRACK_WIDTH / 2)
-        for x in (region[0] - 0.2, region[1] + 0.2):
-            canvas.square("via3", x, y, 0.2)
+        own, y = track_y[tracks[net][0]], track_y[levels[net]]
+        reach = 0.2 if own == y else 0.9
+        canvas.rect("met4", region[0] - reach - 0.2, y - TRACK_WIDTH / 2, region[1] + reach + 0.2,
+                    y + TRACK_WIDTH / 2)
+        for x in (region[0] - reach, region[1] + reach):
+            canvas.square("via3", x, own, 0.2)
+            canvas.rect("met4", x - TRACK_WIDTH / 2, min(own, y) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
+                        max(own, y) + TRACK_WIDTH / 2)
 
     # tracks
     for net, numbers in tracks.items():
