@@ -837,6 +837,13 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
             levels[net] = spare.pop()
     plate_top = max(list(levels.values()) + [2]
                     + [number for number in tracks["shield"] if spans["shield"][1] > region[1]])
+    # the plate reaches up to three tracks past the highest line where those tracks are free
+    def free(track):
+        return not any(track in tracks[net] and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]
+                       for net in spans if net not in bridged + ["VSS", "shield"])
+    ceiling = plate_top + 3
+    while plate_top < ceiling and free(plate_top + 1) and free(plate_top + 2):
+        plate_top += 1
     for net in spans:
         if (net not in bridged + ["VSS", "shield"] and tracks[net][0] <= plate_top
                 and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]):
