@@ -852,6 +852,13 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         # the plate is wide metal, so it keeps 0.4 um to the track ends and the track above
         canvas.rect("met3", region[0] + 0.45, track_y[0] - TRACK_WIDTH / 2, region[1] - 0.45,
                     track_y[plate_top + 1] - TRACK_WIDTH / 2 - 0.4)
+    # met4 VSS lines between the quiet lines, tied down to the plate at both ends
+    if bridged:
+        for track in range(0, plate_top + 1, 2):
+            y = track_y[track]
+            canvas.rect("met4", region[0] + 0.55, y - TRACK_WIDTH / 2, region[1] - 0.55, y + TRACK_WIDTH / 2)
+            for x in (region[0] + 0.75, region[1] - 0.75):
+                canvas.square("via3", x, y, 0.2)
     for net in bridged:
         own, y = track_y[tracks[net][0]], track_y[levels[net]]
         reach = 0.2 if own == y else 0.9
