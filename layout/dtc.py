@@ -668,7 +668,9 @@ def drop_columns(pins, columns, right_edge, band, channel):
     rest = sorted((net for net in pins if net not in inside + LANE_NETS + ["ramp", "VSS"]),
                   key=lambda net: (net != "vcap", net))
     for first in itertools.permutations(inside):
-        drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
+        # vcap keeps an empty column from the sc drops, which would otherwise differ by its
+        # coupling to the nearer one
+        drops = {net: snap(0.8 + 0.7 * (i + (i >= len(first)))) for i, net in enumerate(list(first) + rest)}
         left_ends = {net: x + 0.115 for net, x in drops.items()}
         left_ends.update(ramp=0.3, VSS=0.65)
         tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
