@@ -22,35 +22,67 @@ in height. The groups, left to right:
 
 | group | devices |
 |---|---|
-| ramp | load bank, XMclra, XMthn, XMthp, XMrun |
-| gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
+| ramp | load bank, XMclra, XMthn, XMthp, XMrun, XMdis |
 | vcap | XMjoin, XMpren, XMpre, XMclrb, XMpark, XMbuf1n/p, XMbuf2n/p |
-| reference pair | XMpk1a to XMpk1h, XMcon1, XMcop1, XMrca1 to XMrcc1, XMsma1, XMsmb1, then their mirror image for pair 2 |
-| reference loop | XMhold and XMalvc (below the rail), the resistors (below the rail), XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMdis, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
-| phases | input buffer, delay chain, join, run, park, charge and release gates |
+| bottom columns | the seven columns where the bottom nets rise from their lanes |
 | bit drivers | XMdrv and XMlat of bits 0 to 6 |
+| gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
+| reference pair | XMpk1a to XMpk1h, XMcon1, XMcop1, XMrca1 to XMrcc1, XMsma1, XMsmb1, then their mirror image for pair 2 |
+| reference loop | XMhold and XMalvc (below the rail), the resistors (below the rail), XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
+| phases | input buffer, delay chain, join, run, park, charge and release gates |
 | logic | toggle, sample window, armed and first |
 
-The reference pair and its loop sit next to the vcap devices, so sc1 and sc2 stay short and held,
-sense and gate stay within 33, 33 and 53 um. The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
+The bit drivers stand between the vcap devices and the reference pair, so no bottom net runs past
+a stub of the ramp, tail or vcap devices or of the reference cluster. XMdis is placed with the
+ramp devices, so tail stays within them, and gate, sc1 and sc2 are the only quiet nets that pass
+the drivers (x = 62.5 to 122.7). They do so in met4 over a VSS plate (see below).
+
+The pair-2 half (XMpk2a to XMpk2h, XMcon2, XMcop2, XMrca2
 to XMrcc2, XMsma2, XMsmb2) is the exact mirror image of the pair-1 half about one vertical axis.
 Each device is reflected with its source and drain columns swapped, so every net of pair 1 has
 its pair-2 partner at the mirrored x. The axis is the first one to the right of pair 1 at which
 the mirrored devices clear every stub and row already placed.
+
+Every code-dependent net apart from the bottom nets stays inside the driver group. The inner
+node of each two-device series stack (drvK_stack, lat_pK, lat_nK, join_stack, chgb_stack,
+charge_x, run_x, alive_x, tgl_x, pick1_x, pick2_x, sample_x, armed_x, first_x, rc_a1, rc_a2, sm1,
+sm2 and clr) has no stub. The two devices stand side by side in their row, each turned so that
+the shared node faces its partner, and the node is joined by a met2 strap at the rail-side
+contact, below the channel-side contacts where the other terminals' stubs start. The fingers of
+XMdrv5 and XMdrv6 alternate (a, b, b, a), so one strap joins all four. A device with two such
+nodes (XMsmpf, XMacc) keeps a stub on its second one, so sample_y and armed_y still reach the
+channel. A signal port on a stack leaves the top edge after the whole stack, since its column
+would cross the strap.
+
+The bottom nets leave the array's pins in met3. bottom0 to bottom6 each run right in a lane of
+its own below the block (0.6 to 4.8 um under the array's lowest pin, 0.7 um pitch), each pin going
+down to its lane through a met2 column in the pin zone, and each lane rises through the lower row
+and the nmos row to its track in a column reserved just ahead of the bit drivers. Those columns
+are kept free in the nmos row like the gate capacitors'. The lanes pass under no device, so no
+quiet stub meets them.
+
+Over the driver group the channel's lower tracks are one met3 VSS plate from track 0 to as
+many as three tracks above the highest quiet line, where those tracks are free. gate, sc1 and sc2 leave met3 through a via3 just before the
+group and come back just after it. sc1 and sc2 cross in met4 at the height of their own tracks,
+and gate at the height of the ramp's track, which ends before the group, with a met4 jog at each
+end. Met4 VSS lines at the even tracks lie between them and are tied to the plate at both ends.
+The plate is wide metal, so it keeps 0.4 um to the ends of the met3 pieces and to the track above
+it. The script stops with an error if a quiet net has a stub inside the group or another net's
+track runs under the plate.
 
 The channel is stacked bottom first. A net lies above every net of a lower band whose x span it
 overlaps, since only those can have stubs at one x. Elsewhere tracks are reused.
 
 | tracks | nets |
 |---|---|
-| 0 to 2 | VSS, ramp, VSS, over the whole strip |
+| 0 to 2 | VSS, ramp, VSS (VSS over the whole strip, ramp up to its last stub) |
 | 3 to 6 | sc1, VSS, sc2, VSS, from the array pins to the end of the pair block |
-| 7 to 9 | sense, held, gate (band 0, above the pair block's tracks where they overlap) |
-| 3 to 11 | nets with stubs from the nmos row only (band 1), where free |
-| 3 to 40 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
-| 29 to 42 | nets with stubs from the pmos row only (band 3) |
+| 7 to 9 | sense, held, gate, tail (band 0, above the pair block's tracks where they overlap) |
+| 3 | nets with stubs from the nmos row only (band 1), where free |
+| 3 to 34 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
+| 27 to 35 | nets with stubs from the pmos row only (band 3) |
 
-The drawing uses 43 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
+The drawing uses 36 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
 between other tracks), so no clock-like net runs beside it, and a stub of the other row keeps an
 empty column from any ramp stub. The pmos stubs of sc1, sc2, sense, held and gate run down
 across the channel, so the placement keeps every nmos stub a column away from them. An nfet and a
@@ -65,11 +97,11 @@ XMcref 3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as sepa
 The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMhold, XMalvc) sit in
 the row below the VSS rail. Only the first finger of each has a gate stub, through a column left
 free in the nmos row, and the later fingers join its gate contact in li1 below the row. XMcref
-and XMcgate come right after the ramp's devices (x = 37.8 to 91.0), under the vcap devices and
-the pair block, and XMhold and XMalvc follow them under the start of the loop, so the rest of the
-row is free for the resistors.
+and XMcgate come right after the bit drivers (x = 123.0 to 164.6), under the pair block, and
+XMhold and XMalvc follow them under the start of the loop, so the rest of the row is free for
+the resistors.
 
-The poly resistors reach right from their slot in the loop (x = 97.6) under the nmos row. Their
+The poly resistors reach right from their slot in the loop (x = 182.8) under the nmos row. Their
 four stubs, like the gate capacitors', pass through columns reserved in the nmos row, so the loop's
 devices are placed around them and not after them. XRD
 (res_high_po_0p35, rpm) is two 200 um segments joined in li1 at the far end. XR1 (66 um) and XR2
@@ -88,7 +120,8 @@ joins the lower VSS track in met3. Every other pin goes out in met3 to a met2 co
 which runs to the net's track. sc1 and sc2 take the two columns nearest the array. Their pins are
 as far apart in height as their tracks (1.4 um), so both drops are 12.64 um long. The sc2 track
 starts right of the sc1 column and the VSS shields right of the sc2 column, so neither drop
-crosses the other net's track or a shield.
+crosses the other net's track or a shield. The vcap column keeps one empty column from the sc2
+column, so vcap does not couple to sc2 more than to sc1. The bottom pins' columns follow.
 
 ## Ports
 
@@ -104,78 +137,91 @@ tracks in all.
 
 ## Size and checks
 
-The block is 413.52 um by 48.40 um, 20014 um², of which the array takes 109.04 um of the width.
-The strip is 3.66 um taller than the array because of the channel's 43 tracks. The strip drawn
-without the array (`--strip`) covers 14363 um².
+The block is 498.70 um by 49.73 um, 24798 um², of which the array takes 109.04 um of the width.
+The bottom lanes add 4.99 um below the array's lowest pin. The strip is longer than before
+because the gate capacitors now start after the bit drivers, which pushes the resistor block
+and the loop to the right.
 
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
 drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
-with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 7.8 s wall and 13.6 s
-user CPU. LVS matched 262 devices and 138 nets after merging. The extracted netlist holds 446
-devices: 184 cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 110 pfet_01v8, 7 pfet_01v8_lvt,
+with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 8.8 s wall and 14.3 s
+user CPU. LVS matched 366 devices and 16 ports. The extracted netlist holds 451 devices: 184
+cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 115 pfet_01v8, 7 pfet_01v8_lvt,
 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
+
+## Coupling of the code-dependent nets
+
+From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
+4.4 s wall), the coupling capacitance from the code-dependent nets (bottom0 to bottom6, code_b0 to
+code_b6, D0 to D6, lat_p0 to lat_p6, lat_n0 to lat_n6, drv0_stack to drv6_stack) into each quiet
+net, summed. Every quiet net must stay under 0.2 fF, since the bottom plates at 0 switch during
+the ramp and every femtocoulomb injected into a quiet net then moves the delay by about 20 ps.
+The earlier drawing is the one with the bit drivers beyond the reference cluster.
+
+| quiet net | earlier drawing (fF) | this drawing (fF) | largest part |
+|---|---|---|---|
+| tail | 0.93 | 0.00 | bottom0 0.004 |
+| ramp | 0.98 | 0.03 | bottom0 0.022 |
+| sense | 1.21 | 0 | |
+| sc1 | 0.88 | 0.01 | bottom0 0.003 |
+| sc2 | 1.10 | 0.01 | bottom0 0.004 |
+| sm1, sm2 | 0.32 | 0 | |
+| held | 0.65 | 0 | |
+| gate | 0.60 | 0.06 | bottom0 0.041 |
+| vref | 0.97 | 0.01 | D6 0.008 |
+| mirror | 0.99 | 0 | |
+| src_a, src_b | 0.66 | 0 | |
 
 ## Wiring capacitance
 
-From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
-2.8 s wall), each figure the sum of every wiring capacitor touching the net. The earlier drawing
-is the one before the reference cluster (loop devices spread along the strip, Cs2 below Cs1).
+Same run, each figure the sum of every wiring capacitor touching the net.
 
 | net | earlier drawing (fF) | this drawing (fF) |
 |---|---|---|
-| sc1 | 45.6 | 33.54 |
-| sc2 | 49.0 | 33.54 |
-| held | 85.4 | 25.7 |
-| sense | 55.5 | 33.7 |
-| gate | 105.5 | 45.2 |
-| vref | 81.3 | 43.5 |
-| alive | 58.0 | 23.5 |
-| ramp | 29.7 | 29.4 |
-| vcap | 135.6 | 126.9 |
-| bottom6 | 213.6 | 235.4 |
-| bottom5 | 172.0 | 197.5 |
-| late | 106.5 | 77.8 |
-| release | 90.7 | 79.2 |
-| all wiring | 2152 in 2062 capacitors | 2344 in 2222 capacitors |
+| sc1 | 33.54 | 53.34 |
+| sc2 | 33.54 | 53.41 |
+| held | 25.7 | 25.9 |
+| sense | 33.7 | 33.6 |
+| gate | 45.2 | 69.6 |
+| vref | 43.5 | 41.6 |
+| alive | 23.5 | 18.9 |
+| ramp | 29.4 | 28.0 |
+| tail | 27.2 | 14.2 |
+| vcap | 126.9 | 129.3 |
+| bottom6 | 235.4 | 212.2 |
+| bottom5 | 197.5 | 173.5 |
+| late | 77.8 | 109.0 |
+| release | 79.2 | 104.9 |
+| all wiring | 2344 in 2222 capacitors | 2256 in 1841 capacitors |
 
-The matched nets of the two halves of the pair block, same run:
+sc1, sc2 and gate carry more than before because they cross the bit drivers in met4 over the VSS
+plate and between met4 VSS lines. sc1 and sc2 differ by 0.07 fF. Their mutual capacitance is
+1.35 fF, almost all of it where their met3 tracks share the channel outside the driver group.
+The pair-specific nets of the two halves:
 
-| nets | fF | difference (fF) |
-|---|---|---|
-| sc1, sc2 | 33.543, 33.544 | 0.001 |
-| sm1, sm2 | 6.198, 5.942 | 0.256 |
-| pick1_d, pick2_d | 26.578, 27.244 | 0.666 |
-| pick1_b, pick2_b | 21.553, 21.460 | 0.093 |
-
-sc1 and sc2 are equal only because their remaining differences cancel. sc1 has 0.37 fF more to
-VSS and 0.42 fF more to gate, whose stub from XMcgate stands under pair 1's half. sc2 has more to
-the select nets and to held and sense, whose tracks start inside pair 1 and cover all of pair 2. The pair-specific nets other than sc1 and sc2 lie on tracks of their own
-height, so their stubs differ in length and in neighbours. held, sense and gate are still above
-the 10, 20 and 40 fF they should carry. Each crosses a channel of 43 tracks, and every one of its
-pmos stubs runs most of that height beside other stubs.
-
-The bottom nets are longer than before, since the bit drivers now stand beyond the reference
-cluster and the phase logic, and they account for most of the rise in the total.
+| nets | fF |
+|---|---|
+| sm1, sm2 | 0.34, 0.34 |
+| pick1_d, pick2_d | 26.73, 26.58 |
+| pick1_b, pick2_b | 18.75, 18.31 |
 
 Wiring on ramp and vcap, same run:
 
 | net | to | fF |
 |---|---|---|
 | ramp | VSS (substrate included) | 13.9 |
-| ramp | fire | 4.2 |
 | ramp | L0 to L3 | 5.4 |
-| ramp | join_b | 1.9 |
-| ramp | total | 29.4 |
-| vcap | VSS (substrate included) | 54.5 |
-| vcap | bottom0 to bottom6 | 52.9 |
-| vcap | charge_b | 10.6 |
-| vcap | total | 126.9 |
+| ramp | fire | 3.7 |
+| ramp | join_b | 2.1 |
+| ramp | total | 28.0 |
+| vcap | VSS (substrate included) | 55.4 |
+| vcap | bottom0 to bottom6 | 52.4 |
+| vcap | charge_b | 11.6 |
+| vcap | total | 129.3 |
 
 Against Cf (95 fF) the ramp's wiring is a large fixed part of the ramp capacitance and must be
-carried into the DTC's extracted runs. Most of the ramp's share is its track and the stubs that
-run beside it. vcap lies on the highest track it needs, next to the pmos row that holds XMpre and
-XMjoin, which keeps those stubs short beside XMpre's gate stubs. An intermediate drawing gave
-137.6 fF with vcap on a low track and 116.0 fF once it was moved up (extraction as above).
+carried into the DTC's extracted runs. vcap is within 1 fF of its 130 fF budget, so a change that
+lengthens its track needs this table redone.
 
 ## DRC and LVS failures
 
@@ -206,3 +252,17 @@ XMjoin, which keeps those stubs short beside XMpre's gate stubs. An intermediate
   devices were added from right to left, and the pmos psdm pieces, joined to the next piece in the
   order they were listed, ran backwards and left some pfets without psdm. The pieces are now
   sorted by x before they are joined.
+- LVS shorted the D ports to lat_p nodes when the stack nodes were first strapped in met2. The
+  port's exit column was placed right after the first device of the latch stack and crossed the
+  strap. The exit now follows the whole stack.
+- LVS split sample_x, sample_y, armed_x and armed_y. XMsmpf and XMacc each sit between two stack
+  nodes, and the second node overwrote the first on the device. A device now takes one stack
+  node only, and the other keeps its stub.
+- Met3 minimum area (KLayout m3.6, Magic met3.6) on tracks with a single stub left after the
+  stacks lost theirs. Such a track now runs 0.35 um past its stub on both sides.
+- Wide-metal met3 spacing (KLayout m3.3cd, Magic met3.3c and met3.3d) around the VSS plate, which
+  is over 3 um tall and stood 0.33 um from the track above and 0.35 um from the ends of the
+  quiet tracks. It now keeps 0.4 um to both.
+- Via2 enclosure (KLayout via2.5, Magic via2.4a) where the bottom columns meet their lanes. The
+  met2 column stopped 0.16 um past the via and the met3 pad 0.085 um. The column now runs 0.185 um
+  past it and the pad 0.135 um.
