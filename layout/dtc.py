@@ -11,6 +11,7 @@ NETLIST = ROOT / "spice" / "dtc.spice"
 OUTPUT = ROOT / "build" / "gds" / "dtc.gds"
 
 LAYERS = {
+    "via3": (70, 44), "met4": (71, 20),
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
@@ -38,17 +39,21 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 # nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
-LOW = ["sc1", "sc2", "held", "sense", "gate"]
+LOW = ["sc1", "sc2", "held", "sense", "gate", "tail"]
+
+# nets that set the delay, kept clear of the bit drivers' stubs
+QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "gate", "vref", "mirror",
+         "src_a", "src_b"]
 
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
-RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$"]
+RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$", r"XMdis$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
-    r"XMdis$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
+    r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
     r"XMpb.$", r"XMrsb.$",
 ]
 PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
@@ -56,7 +61,7 @@ DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMla
 LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
-ORDER = RAMP + CAPACITORS + VCAP + PAIR + LOOP + PHASES + DRIVERS + LOGIC
+ORDER = RAMP + VCAP + ["LANES"] + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
 
 
 def snap(value):
@@ -142,12 +147,56 @@ def fingers(device):
     return [dict(device, w=width, finger=i) for i in range(count * device["m"])]
 
 
+def mark_local(expanded):
+    # the inner node of a two-device stack is joined in met2 inside the row and never reaches
+    # the channel, so no quiet track meets a stub of it
+    terminals = {}
+    for device in expanded:
+        for key in ("source", "drain", "gate"):
+            terminals.setdefault(device[key], []).append((device, key))
+    groups = {}
+    for net, found in terminals.items():
+        if net in PORTS or net in ARRAY_NETS or net in LOW:
+            continue
+        names = sorted({device["name"] for device, _ in found})
+        if len(names) != 2 or any(key == "gate" for _, key in found):
+            continue
+        first = [d for d, _ in found if d["name"] == names[0]]
+        second = [d for d, _ in found if d["name"] == names[1]]
+        if (len(first) != len(second) or first[0]["type"] != second[0]["type"]
+                or first[0]["l"] != second[0]["l"]
+                or any(d["source"] == d["drain"] or "local" in d for d in first + second)):
+            continue
+        for device in first + second:
+            device["local"] = net
+        groups[net] = (first, second)
+    return groups
+
+
+def stacked(sequence, groups):
+    # each stack's fingers go side by side, the local node of one next to its partner's
+    for net, (first, second) in groups.items():
+        members = {id(d) for d in first + second}
+        places = [i for i, item in enumerate(sequence) if isinstance(item, dict) and id(item) in members]
+        if len(places) != len(members):
+            continue
+        chain = []
+        for index, (one, two) in enumerate(zip(first, second)):
+            left, right = (one, two) if index % 2 == 0 else (two, one)
+            chain.append(dict(left, flip=left["source"] == net))
+            chain.append(dict(right, flip=right["drain"] == net))
+        start = places[0]
+        sequence = [item for i, item in enumerate(sequence) if i not in places]
+        sequence[start:start] = chain
+    return sequence
+
+
 def ordered(transistors):
     remaining = list(transistors)
     sequence = []
     for pattern in ORDER:
-        if pattern == "RESISTORS":
-            sequence.append("RESISTORS")
+        if pattern in ("RESISTORS", "LANES"):
+            sequence.append(pattern)
             continue
         if pattern == "MIRROR":
             # the second reference pair and its select, each device after its partner in the first
@@ -187,6 +236,8 @@ def columns_of(device, flip=False):
         return [None, None, None]
     source, drain = (device["drain"], device["source"]) if flip else (device["source"], device["drain"])
     rail = rail_of(device)
+    local = device.get("local")
+    source, drain = (None if net == local else net for net in (source, drain))
     return [None if source in (rail, drain) else source, device["gate"], None if drain == rail else drain]
 
 
@@ -214,6 +265,8 @@ def bands(transistors):
                 sides.setdefault(net, set()).add(device["type"])
     for key in RESISTOR_COLUMNS:
         sides.setdefault("VDD" if key == "r1_top" else key, set()).add("n")
+    for net in LANE_NETS:
+        sides.setdefault(net, set()).add("n")
     sides.setdefault("VDD", set()).add("p")
     for net in set(PORTS) - SUPPLIES:
         sides.setdefault(net, set()).add("p")
@@ -310,11 +363,19 @@ def place(sequence, resistors):
                 cursor[device["type"]] = max(cursor[device["type"]], snap(geometry["right"] + GAP))
 
     exits = set()
+    pending = []
     index = 0
     while index < len(sequence):
         item = sequence[index]
         if isinstance(item, tuple):
             mirror(item[1])
+            index += 1
+            continue
+        if item == "LANES":
+            relative = [(LANE_PITCH * index, net, "n") for index, net in enumerate(LANE_NETS)]
+            x = settle(["b"], cursor["n"], LANE_PITCH * len(LANE_NETS), relative)
+            slots.append({"kind": "lanes", "x": x})
+            blocked.extend((x + offset - 0.6, x + offset + 0.6) for offset, _, _ in relative)
             index += 1
             continue
         if item == "RESISTORS":
@@ -346,7 +407,7 @@ def place(sequence, resistors):
         pair = [item]
         following = sequence[index + 1] if index + 1 < len(sequence) else None
         if (isinstance(following, dict) and following["type"] != item["type"]
-                and following["l"] == item["l"]):
+                and following["l"] == item["l"] and "local" not in item and "local" not in following):
             for flip in (False, True):
                 if compatible(columns_of(item), columns_of(following, flip)):
                     pair.append(dict(following, flip=flip))
@@ -361,11 +422,17 @@ def place(sequence, resistors):
         slots.append({"kind": "devices", "x": snap(x + margin), "devices": pair, "geometry": geometry})
         index += len(pair)
 
-        # a signal port leaves through the top edge next to its first device
-        for _, net, _ in relative:
+        # a signal port leaves through the top edge next to its first device, after the stack
+        # the device belongs to, whose met2 joint the port's column would cross
+        pending.extend(net for _, net, _ in relative)
+        following = sequence[index] if index < len(sequence) else None
+        if isinstance(following, dict) and following.get("local") and following.get("local") == item.get("local"):
+            continue
+        for net in pending:
             if net in PORTS and net not in SUPPLIES and net not in exits:
                 exits.add(net)
                 slots.append({"kind": "exit", "net": net, "x": settle(["p"], 0.0, 0.6, [(0.0, net, "p")])})
+        pending = []
     x = settle(["p"], 0.0, 0.6, [(0.0, "VDD", "p")])
     slots.append({"kind": "tie", "net": "VDD", "x": x})
     x = settle(["n"], 0.0, 0.6, [(0.0, "VSS", "n")])
@@ -377,12 +444,21 @@ def place(sequence, resistors):
 # reaches right under the nmos row
 RESISTOR_COLUMNS = {"src_a": 0.4, "src_b": 1.8, "r1_top": 3.4, "vref": 4.8}
 
+# the bottom nets come from the array in met3 lanes below the block and rise to their tracks
+# in columns ahead of the bit drivers, so no quiet stub meets them on the way
+LANE_NETS = [f"bottom{bit}" for bit in range(7)]
+LANE_PITCH = 0.7
+LANE_TOP = -0.6
+
 
 def stub_columns(slots):
     columns = []
     for slot in slots:
         if slot["kind"] in ("tie", "exit"):
             columns.append({"x": slot["x"], "net": slot["net"], "side": slot["kind"]})
+        elif slot["kind"] == "lanes":
+            for index, net in enumerate(LANE_NETS):
+                columns.append({"x": snap(slot["x"] + LANE_PITCH * index), "net": net, "side": "lane"})
         elif slot["kind"] == "resistors":
             for key, offset in RESISTOR_COLUMNS.items():
                 net = "VDD" if key == "r1_top" else key
@@ -404,7 +480,7 @@ def assign_tracks(columns, right_edge, left_ends, band):
         low, high = spans.get(column["net"], (column["x"], column["x"]))
         spans[column["net"]] = (min(low, column["x"]), max(high, column["x"]))
     for net in ARRAY_NETS:
-        if net in spans:
+        if net in spans and net not in LANE_NETS:
             spans[net] = (left_ends.get(net, ZONE - 0.5), spans[net][1])
 
     # the reference capacitors' tracks lie between VSS shields above the ramp's and end at the
@@ -473,12 +549,21 @@ def draw_transistor(canvas, device, geometry, rows):
     centres = [round(first + i * 0.34, 3) for i in range(count)]
     nets = columns_of(device, device.get("flip", False))
     joined = tied(device)
+    flip = device.get("flip", False)
     for key, net in (("source", nets[0]), ("drain", nets[2])):
         x = geometry[key]
         for y in centres:
             canvas.square("licon", x, y, 0.17)
         low, high = min(centres) - 0.165, max(centres) + 0.165
         low, high = min(low, middle - 0.2), max(high, middle + 0.2)
+        if device[{"source": "drain", "drain": "source"}[key] if flip else key] == device.get("local"):
+            # the rail-side contact, clear of the channel-side stubs of the other terminals
+            canvas.rect("li", x - 0.085, low, x + 0.085, high)
+            y = min(centres) if sign > 0 else max(centres)
+            canvas.mcon(x, y)
+            canvas.via1(x, y)
+            ends["local"] = (device["local"], x, y)
+            continue
         if joined:
             canvas.rect("li", x - 0.085, far - sign * 0.3, x + 0.085, high if sign > 0 else low)
         if net is None and not joined:
@@ -566,6 +651,11 @@ def draw_resistors(canvas, resistors, x0, top):
     return ends
 
 
+def lane_level(index, rise):
+    # strip coordinates of a lane, which lies below the array's lowest pin
+    return snap(min(LANE_TOP, -rise - 0.6) - LANE_PITCH * index)
+
+
 def track_level(channel, track):
     # the ramp keeps an extra gap to the VSS tracks either side of it
     return snap(channel + track * TRACK_PITCH + SHIELD * (min(track, 2)))
@@ -575,10 +665,12 @@ def drop_columns(pins, columns, right_edge, band, channel):
     # the array's pins inside the channel's height take the columns nearest the array, in an
     # order where no pin's met3 runs into another net's track
     inside = sorted(net for net in pins if net.startswith("sc"))
-    rest = sorted((net for net in pins if net not in inside + ["ramp", "VSS"]),
+    rest = sorted((net for net in pins if net not in inside + LANE_NETS + ["ramp", "VSS"]),
                   key=lambda net: (net != "vcap", net))
     for first in itertools.permutations(inside):
-        drops = {net: snap(0.8 + 0.7 * i) for i, net in enumerate(list(first) + rest)}
+        # vcap keeps an empty column from the sc drops, which would otherwise differ by its
+        # coupling to the nearer one
+        drops = {net: snap(0.8 + 0.7 * (i + (i >= len(first)))) for i, net in enumerate(list(first) + rest)}
         left_ends = {net: x + 0.115 for net, x in drops.items()}
         left_ends.update(ramp=0.3, VSS=0.65)
         tracks, spans, count = assign_tracks(columns, right_edge, left_ends, band)
@@ -598,7 +690,8 @@ def drop_columns(pins, columns, right_edge, band, channel):
 def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
     transistors, resistors = read_devices(netlist)
     expanded = [finger for device in transistors for finger in fingers(device)]
-    slots, right_edge, band = place(ordered(expanded), resistors)
+    groups = mark_local(expanded)
+    slots, right_edge, band = place(stacked(ordered(expanded), groups), resistors)
     columns = stub_columns(slots)
 
     # rows and channel, from the VSS rail up; the ramp track lines up with the ramp pin
@@ -680,6 +773,15 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
                             gate + 0.085)
             previous[device["name"]] = slot["geometry"]
 
+    # stack nodes joined in met2 inside the row
+    straps = {}
+    for device_ends in ends.values():
+        if "local" in device_ends:
+            net, x, y = device_ends["local"]
+            straps.setdefault((net, y), []).append(x)
+    for (net, y), xs in straps.items():
+        canvas.rect("met2", min(xs) - 0.14, y - 0.16, max(xs) + 0.14, y + 0.16)
+
     # resistors below the VSS rail
     resistor_ends = draw_resistors(canvas, resistors, resistor_slot["x"], -0.9)
     r2_x, r2_y = resistor_ends["r2_bottom"]
@@ -695,6 +797,11 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         elif column["side"] == "exit":
             start = edge
             canvas.label("met2", net, x, edge - 0.2)
+        elif column["side"] == "lane":
+            start = lane_level(LANE_NETS.index(net), rise)
+            canvas.via2(x, start)
+            canvas.rect("met3", x - 0.3, start - 0.185, x + 0.235, start + 0.185)
+            canvas.rect("met2", x - STUB / 2, start - 0.185, x + STUB / 2, start)
         elif column["side"] == "res":
             key = "r1_top" if net == "VDD" else net
             start = resistor_ends[key][1]
@@ -710,12 +817,71 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         for level in levels:
             canvas.via2(x, level)
 
+    # a quiet track that passes the bit drivers goes up to met4 there, over a met3 VSS plate
+    # that fills the channel's lower tracks and screens it from the drivers' met2 stubs
+    drivers = [slot for slot in slots if slot["kind"] == "devices" and any(
+        re.match(pattern, device["name"]) for device in slot["devices"] for pattern in DRIVERS)]
+    starts = [slot["x"] for slot in drivers + [slot for slot in slots if slot["kind"] == "lanes"]]
+    region = (min(starts) - 0.6, max(slot["geometry"]["right"] for slot in drivers) + 0.45)
+    bridged = [net for net in QUIET if net in tracks
+               and spans[net][0] < region[0] - 0.6 and spans[net][1] > region[1] + 0.2]
+    for net in bridged:
+        if any(region[0] - 0.2 < column["x"] < region[1] + 0.2 for column in columns if column["net"] == net):
+            raise ValueError(f"{net} has a stub among the bit drivers")
+    # sc1 and sc2 keep their own heights over the plate, and any other net drops to the free
+    # height between the lower VSS tracks, so none runs beside a driver track at the plate edge
+    levels = {net: tracks[net][0] for net in bridged if net in ("sc1", "sc2")}
+    spare = [1]
+    for net in bridged:
+        if net not in levels:
+            if not spare:
+                raise ValueError(f"no height over the plate for {net}")
+            levels[net] = spare.pop()
+    plate_top = max(list(levels.values()) + [2]
+                    + [number for number in tracks["shield"] if spans["shield"][1] > region[1]])
+    # the plate reaches up to three tracks past the highest line where those tracks are free
+    def free(track):
+        return not any(track in tracks[net] and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]
+                       for net in spans if net not in bridged + ["VSS", "shield"])
+    ceiling = plate_top + 3
+    while plate_top < ceiling and free(plate_top + 1) and free(plate_top + 2):
+        plate_top += 1
+    for net in spans:
+        if (net not in bridged + ["VSS", "shield"] and tracks[net][0] <= plate_top
+                and spans[net][0] - 1.0 < region[1] and spans[net][1] + 1.0 > region[0]):
+            raise ValueError(f"{net} lies under the met4 bridge")
+    if bridged:
+        # the plate is wide metal, so it keeps 0.4 um to the track ends and the track above
+        canvas.rect("met3", region[0] + 0.45, track_y[0] - TRACK_WIDTH / 2, region[1] - 0.45,
+                    track_y[plate_top + 1] - TRACK_WIDTH / 2 - 0.4)
+    # met4 VSS lines between the quiet lines, tied down to the plate at both ends
+    if bridged:
+        for track in range(0, plate_top + 1, 2):
+            y = track_y[track]
+            canvas.rect("met4", region[0] + 0.55, y - TRACK_WIDTH / 2, region[1] - 0.55, y + TRACK_WIDTH / 2)
+            for x in (region[0] + 0.75, region[1] - 0.75):
+                canvas.square("via3", x, y, 0.2)
+    for net in bridged:
+        own, y = track_y[tracks[net][0]], track_y[levels[net]]
+        reach = 0.2 if own == y else 0.9
+        canvas.rect("met4", region[0] - reach - 0.2, y - TRACK_WIDTH / 2, region[1] + reach + 0.2,
+                    y + TRACK_WIDTH / 2)
+        for x in (region[0] - reach, region[1] + reach):
+            canvas.square("via3", x, own, 0.2)
+            canvas.rect("met4", x - TRACK_WIDTH / 2, min(own, y) - TRACK_WIDTH / 2, x + TRACK_WIDTH / 2,
+                        max(own, y) + TRACK_WIDTH / 2)
+
     # tracks
     for net, numbers in tracks.items():
         low, high = spans[net]
+        # a track with a single stub still meets the met3 minimum area
+        reach = 0.35 if high - low < 0.1 else 0.3
+        pieces = [(low - reach, high + reach)]
+        if net in bridged:
+            pieces = [(low - reach, region[0]), (region[1], high + reach)]
         for t in numbers:
-            canvas.rect("met3", low - 0.3, track_y[t] - TRACK_WIDTH / 2, high + 0.3,
-                        track_y[t] + TRACK_WIDTH / 2)
+            for start, end in pieces:
+                canvas.rect("met3", start, track_y[t] - TRACK_WIDTH / 2, end, track_y[t] + TRACK_WIDTH / 2)
 
     # port labels
     for net in PORTS:
@@ -739,6 +905,21 @@ def draw_strip(cell, netlist=NETLIST, pins=None, ceiling=None):
         low, high = sorted((middle, absolute[net]))
         top.rect("met2", x - STUB / 2, low - 0.185, x + STUB / 2, high + 0.185)
         top.via2(x, absolute[net])
+
+    # bottom pins: met3 to a column of their own, met2 down to the lane, met3 lane to the column
+    # that rises to the track
+    lanes = {column["net"]: column["x"] for column in columns if column["side"] == "lane"}
+    first = max(drops.values()) + 0.7
+    for index, net in enumerate(LANE_NETS):
+        x = snap(first + 0.7 * index)
+        x0, y0, x1, y1 = pins[net]
+        middle = (y0 + y1) / 2
+        lane = lane_level(index, rise) + rise
+        top.rect("met3", x1 - 0.2, y0, x + 0.185, y1)
+        top.via2(x, middle)
+        top.rect("met2", x - STUB / 2, lane - 0.185, x + STUB / 2, middle + 0.185)
+        top.via2(x, lane)
+        top.rect("met3", x - 0.185, lane - 0.185, lanes[net], lane + 0.185)
 
     # array ground joins the lower VSS track
     x0, y0, x1, y1 = pins["VSS"]
