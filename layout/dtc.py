@@ -39,7 +39,7 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 # nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
-LOW = ["sc1", "sc2", "held", "sense", "gate", "tail"]
+LOW = ["sc1", "sc2", "held", "sense", "gate", "tail", "vref", "src_a", "src_b", "mirror"]
 
 # nets that set the delay, kept clear of the bit drivers' stubs
 QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "gate", "vref", "mirror",
@@ -970,7 +970,9 @@ SMALL_GAP = 1.2
 PIN_WIDTH = 0.5
 C0_SIDE = 33.0
 CF_SIDE = 6.8
-CS_SIDE = 8.1
+CS_SIDE = 7.1
+# the sense capacitors keep the slot of their first size, so the plate and pins stay put
+CS_SLOT = 8.1
 SC_PIN_OFFSET = 0.7
 
 
@@ -1018,7 +1020,7 @@ def draw_array(cell):
     columns = INNER_COLUMNS + 2
     rows = INNER_ROWS + 2
 
-    small_left = SMALL_RIGHT - CS_SIDE
+    small_left = SMALL_RIGHT - CS_SLOT
     origin_x = small_left - SMALL_GAP - (PITCH_X * (columns - 1) + UNIT)
     top = ARRAY_BOTTOM + PITCH_Y * (rows - 1) + UNIT
 
@@ -1153,8 +1155,8 @@ def draw_array(cell):
 
     # ramp and sense capacitors at the right edge on one VSS plate
     cf = (SMALL_RIGHT - CF_SIDE, SMALL_BOTTOM, SMALL_RIGHT, SMALL_BOTTOM + CF_SIDE)
-    cs1 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SIDE)
-    cs2 = (small_left, cs1[3] + SMALL_GAP, SMALL_RIGHT, cs1[3] + SMALL_GAP + CS_SIDE)
+    cs1 = (small_left, cf[3] + SMALL_GAP, SMALL_RIGHT, cf[3] + SMALL_GAP + CS_SLOT)
+    cs2 = (small_left, cs1[3] + SMALL_GAP, SMALL_RIGHT, cs1[3] + SMALL_GAP + CS_SLOT)
     plate = (small_left - 0.14, SMALL_BOTTOM - 0.14, SMALL_RIGHT + 0.14, cs2[3] + 0.14)
     box(MET3, *plate)
     box(MET3, capm_of(columns - 1, 0)[2] + UNIT_SIDE, plate[1], plate[0], plate[3])
@@ -1176,7 +1178,9 @@ def draw_array(cell):
     # Cs1 and Cs2 mirror each other about the gap between them, with their pins beside it
     # and as far apart as their tracks in the strip, so both drops are equally long
     axis = (cs1[3] + cs2[1]) / 2
-    for net, capm, sign in (("sc1", cs1, -1), ("sc2", cs2, 1)):
+    # each capacitor sits at the gap side of its slot, so the pair stays a mirror image
+    for net, capm, sign in (("sc1", (SMALL_RIGHT - CS_SIDE, cs1[3] - CS_SIDE, SMALL_RIGHT, cs1[3]), -1),
+                            ("sc2", (SMALL_RIGHT - CS_SIDE, cs2[1], SMALL_RIGHT, cs2[1] + CS_SIDE), 1)):
         box(CAPM, *capm)
         cut_y = axis + sign * (SMALL_GAP / 2 + 0.9)
         pin_y = axis + sign * SC_PIN_OFFSET

@@ -383,7 +383,7 @@ XMsmpf sample_y first sample_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.04 nf=1 ad
 XMsmpd sample late14 sample_y VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.04 nf=1 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ as above
 
 * switched-capacitor reference, two capacitors take turns on the sense node
-XCs1 sc1 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
+XCs1 sc1 VSS sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ 106 fF, with the 65 fF of its drawn wiring sets the current with the divider ratio
 XMcon1 sc1 pick1_d sense VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects to the sense node for one period
 XMcop1 sc1 pick1_b sense VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pmos half for the top of the sawtooth
 XMrca1 rc_a1 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge while the reference is high
@@ -391,7 +391,7 @@ XMrcb1 rc_b1 late13 rc_a1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as
 XMrcc1 sc1 pick1_d rc_b1 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
 XMsma1 sc1 pick1_b sm1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
 XMsmb1 sm1 sample held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ after the swap, shut before the recharge starts
-XCs2 sc2 VSS sky130_fd_pr__cap_mim_m3_1 W=8.1 L=8.1 $ 138 fF, sets the current with the divider ratio
+XCs2 sc2 VSS sky130_fd_pr__cap_mim_m3_1 W=7.1 L=7.1 $ as XCs1
 XMcon2 sc2 pick2_d sense VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ connects to the sense node for one period
 XMcop2 sc2 pick2_b sense VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pmos half for the top of the sawtooth
 XMrca2 rc_a2 in_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharge while the reference is high
