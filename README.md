@@ -112,7 +112,9 @@ the settling run, from its loop bench record.
 ## Blocks
 
 One hand-written subcircuit a file in `spice/`, with the reason for each size beside the device;
-`spice/regstrobe.spice` joins them with estimated wire loads.
+`spice/regstrobe.spice` joins them with estimated wire loads. The DTC is drawn (see Layout), so
+its nets carry the wiring of its extracted layout instead, and every bench that holds the DTC
+simulates that netlist.
 
 | block | function | ports |
 |---|---|---|
@@ -129,6 +131,58 @@ One hand-written subcircuit a file in `spice/`, with the reason for each size be
 Calibration select {S1, S0} is 00 for VCAL mid, 01 for low and 10 for high. A set band bit
 connects its bank, so a higher band code is a slower band. The divider gives
 N = 8 + 4·P2 + 2·P1 + P0 with E low and N = 16 with E high and P3..P0 low.
+
+## Layout
+
+The DTC is the one block drawn. `layout/dtc.py` is a gdstk script for this block alone: it reads
+the `dtc` subcircuit of `spice/dtc.spice`, places every device of it as the kit's nfet_01v8,
+pfet_01v8, pfet_01v8_lvt, res_high_po_0p35, res_xhigh_po_0p35 and cap_mim_m3_1, and draws the
+wires between them into `build/gds/dtc.gds` (top cell `dtc`, 538.7 × 49.7 µm, 26,785 µm²). GDS and
+extraction output are build products and are not committed.
+
+![DTC layout](doc/plots/dtc_layout.png)
+
+The capacitor array stands at the left. The seven-bit DAC is an inner grid of 16 × 8 unit
+capacitors (2.09 µm, one device each, so each takes its own mismatch draw) in a full ring of
+dummies whose plates are both on VSS. Every bit's units are placed in point-symmetric pairs about
+the array centre, bit 6 on one colour of the checkerboard, so each bit's centroid is the centre.
+Each bottom plate drops by via2 to its bit's met2 line under the array, the top plates join `vcap`
+through met4 straps in the column gaps, and C0 stands beside the DAC. Cf, Cs1 and Cs2 sit on one
+VSS plate at the array's right edge, next to the ramp's devices, with Cs1 and Cs2 mirror images of
+each other. The transistor strip runs to the right: an nmos row over a VSS rail, a met3 wiring
+channel, and a pmos row in one nwell under a VDD rail, with a row below the rail for the gate
+capacitors and the poly resistors. Every terminal reaches its net's track through a met2 stub of
+its own. The ramp's devices come first, then the vcap devices, the bit drivers and latches, the
+gate capacitors, the reference pair (pair 2 the mirror image of pair 1), the reference loop, the
+phase logic and the toggle and window logic. The ramp track lies between two VSS tracks, Cs1's and
+Cs2's between VSS shields, the bottom nets run in lanes under the block to the drivers, the inner
+node of every series stack is strapped inside its row, and the quiet nets that pass the drivers
+cross them in met4 over a met3 VSS plate. `doc/notes/dtc-layout.md` and
+`doc/notes/dtc-layout-array.md` give the floorplan and each DRC and LVS failure met.
+
+`signoff/dtc.toml`, of kind analog, holds the DTC alone: zero errors in the kit's KLayout deck and
+in Magic's full rules, an LVS match in netgen after Magic's extraction, capacitance-only
+extraction, the DTC's range at three corners from the `dtc` bench (at least 1.9 ns, in
+`signoff/dtc.limits.toml`), and the planted fault `tests/faults/dtc_via.patch`, a via2 left out
+of a bit driver's drain, which LVS must catch. `signoff/regstrobe.toml` gives the DTC its layout
+key, so the DTC rows with their five mismatch samples, the held-code bench, the model bench and
+the loop bench all simulate the extracted DTC.
+
+| figure | value | run |
+|---|---|---|
+| area | 26,785 µm² | `signoff run signoff/dtc.toml --only drc,lvs,pex` of commit 3ada5eb |
+| DRC, KLayout deck and Magic | 0 errors | the same |
+| LVS | match | the same |
+| extracted devices | 184 cap_mim_m3_1 (53 dummies), 162 nfet_01v8, 136 pfet_01v8, 7 pfet_01v8_lvt, 4 poly resistors (two XRD segments in series, XR1, XR2) | `signoff extract`, the same commit |
+| wiring capacitance, all nets | 2,475 fF in 2,020 capacitors | the same |
+| wiring on ramp, vcap, sc1, sc2 | 27.3, 126.7, 64.4, 64.2 fF | the same |
+
+The first drawing ran the DTC's internal sequence about five times slower than the schematic and
+left the shut code latches floating beside the bottom-plate and clock lines. The delay chains and
+the drivers of the long nets are now sized for their wiring, each code latch has a clocked keeper,
+the sense capacitors are 7.1 µm for the 65 fF of wiring that the layout adds to each, and the
+layout keeps the code lines and the toggle lines off the reference loop's nets (see the note on
+the DTC from schematic to extracted layout).
 
 ## Logic
 
@@ -296,9 +350,10 @@ whole bench takes about 90 s of processor time, the build included.
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges the benches against the
-specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. The
+specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. The main
 configuration is `signoff/regstrobe.toml`, of kind models, which includes the locked limits in
-`signoff/regstrobe.limits.toml` and adds rows of the project's own. Rows, cells and faults that are
+`signoff/regstrobe.limits.toml` and adds rows of the project's own; the drawn DTC has its own,
+`signoff/dtc.toml` (see Layout). Rows, cells and faults that are
 not yet built or not yet met stand in `signoff/pending`, each with its reason, and CI prints that
 list before the run.
 
@@ -372,18 +427,23 @@ static phase error and the power. The tests:
 
     make test
 
-run the unit tests of the measurement, calibration and model code and then `signoff run` on the
-configuration in `signoff/`. CI calls `make test` from `.ci/run`.
+draw the DTC, run the unit tests of the measurement, calibration and model code and then
+`signoff run` on both configurations in `signoff/`: `signoff/regstrobe.toml`, and
+`signoff/dtc.toml` once the first has reached its planted faults, which leave most cores idle.
+CI calls `make test` from `.ci/run`.
 
 | target | does |
 |---|---|
+| `make gds` | draws the DTC (`layout/dtc.py`) into `build/gds/dtc.gds`; every target that simulates the DTC calls it |
+| `make dtc-layout` | draws the DTC, runs its DRC, LVS and extraction (`signoff/dtc.toml`) and writes `build/extracted/dtc.spice` |
+| `make dtc-plot` | the layout plot `doc/plots/dtc_layout.png`, by KLayout (`layout/dtc_png.py`, run with `$PYTHON_EXE`, which has the klayout module) |
 | `make gmid` | gm/ID tables of the four core devices at three corners, in `build/gmid/` |
 | `make benches CORNER=...` | the block benches at one corner |
 | `make loop CORNER=...` | the loop bench at one corner |
 | `make model CORNER=...` | the loop bench at one corner, printing the model's and the transistors' settling times and the model error |
 | `make crossings` | each block's bench at the crossings (`benches/crossings.toml`) and the ring's temperature swap, outside CI; results in `doc/crossings.md` |
-| `make test` | unit tests, then `signoff run` |
-| `make ledger` | the processor time of every run of the last `signoff run`, by bench (`doc/ledger.py`); `.ci/run` prints it after the tests |
+| `make test` | the DTC drawn, unit tests, then `signoff run` on both configurations |
+| `make ledger` | the processor time of every run of the last `signoff run` of each configuration, by bench (`doc/ledger.py`); `.ci/run` prints it after the tests |
 
 `doc/plots.py` draws the tuning curves, the phase noise by source and the phase step from the JSON
 records that the model and loop benches write in their run folders.

@@ -3,7 +3,8 @@
 The DTC's capacitors are drawn by `draw_array` in its own section of the layout script. The block is
 109.04 um wide and 44.74 um tall (4878 um²), with its right edge at x = 0 and its bottom at y = 0.
 It holds the 127 DAC units (cap_mim_m3_1, W = L = 2.09), C0 (W = L = 33), Cf (W = L = 6.8) and the
-two sense capacitors Cs1 and Cs2 (W = L = 8.1), each as one device, exactly as in the DTC netlist.
+two sense capacitors Cs1 and Cs2 (W = L = 7.1, each at the gap side of an 8.1 um slot kept from
+their first size), each as one device, exactly as in the DTC netlist.
 
 ## Floorplan
 

@@ -77,12 +77,12 @@ overlaps, since only those can have stubs at one x. Elsewhere tracks are reused.
 |---|---|
 | 0 to 2 | VSS, ramp, VSS (VSS over the whole strip, ramp up to its last stub) |
 | 3 to 6 | sc1, VSS, sc2, VSS, from the array pins to the end of the pair block |
-| 7 to 9 | sense, held, gate, tail (band 0, above the pair block's tracks where they overlap) |
+| 7 and up | sense, held, gate, tail, vref, src_a, src_b, mirror (band 0, above the pair block's tracks where they overlap) |
 | 3 | nets with stubs from the nmos row only (band 1), where free |
 | 3 to 34 | nets with stubs from both rows (band 2); vcap lies above every band-2 net it meets |
 | 27 to 35 | nets with stubs from the pmos row only (band 3) |
 
-The drawing uses 36 tracks. The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
+The ramp keeps 0.63 um to the VSS tracks either side of it (0.33 um
 between other tracks), so no clock-like net runs beside it, and a stub of the other row keeps an
 empty column from any ramp stub. The pmos stubs of sc1, sc2, sense, held and gate run down
 across the channel, so the placement keeps every nmos stub a column away from them. An nfet and a
@@ -266,3 +266,11 @@ lengthens its track needs this table redone.
 - Via2 enclosure (KLayout via2.5, Magic via2.4a) where the bottom columns meet their lanes. The
   met2 column stopped 0.16 um past the via and the met3 pad 0.085 um. The column now runs 0.185 um
   past it and the pad 0.135 um.
+
+## The amplifier's nets
+
+vref, src_a, src_b and mirror were first left to the ordinary bands. The toggle line then ran
+beside vref for 6.5 fF and toggle_b beside src_a for 3.2 fF, and the held code's delay alternated
+by 38 ps between odd and even cycles (dtc_hold bench at tt, extracted). They now take the low
+tracks with the other quiet nets, where vref meets toggle_b for 0.95 fF and src_a no toggle line,
+and the alternation is 4.28 ps (see the note on the DTC from schematic to extracted layout).
