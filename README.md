@@ -176,6 +176,7 @@ the loop bench all simulate the extracted DTC.
 | extracted devices | 184 cap_mim_m3_1 (53 dummies), 162 nfet_01v8, 136 pfet_01v8, 7 pfet_01v8_lvt, 4 poly resistors (two XRD segments in series, XR1, XR2) | `signoff extract`, the same commit |
 | wiring capacitance, all nets | 2,475 fF in 2,020 capacitors | the same |
 | wiring on ramp, vcap, sc1, sc2 | 27.3, 126.7, 64.4, 64.2 fF | the same |
+| LSB and range at tt_1v80_27, ramp wiring as drawn and taken out | 17.83 and 14.90 ps, 2.264 and 1.892 ns | held codes 0 and 127, extracted, by hand (layout note) |
 
 The first drawing ran the DTC's internal sequence about five times slower than the schematic and
 left the shut code latches floating beside the bottom-plate and clock lines. The delay chains and

@@ -137,38 +137,37 @@ tracks in all.
 
 ## Size and checks
 
-The block is 498.70 um by 49.73 um, 24798 um², of which the array takes 109.04 um of the width.
-The bottom lanes add 4.99 um below the array's lowest pin. The strip is longer than before
-because the gate capacitors now start after the bit drivers, which pushes the resistor block
-and the loop to the right.
+The block is 538.67 um by 49.73 um, 26785 um², of which the array takes 109.04 um of the width.
+The bottom lanes add 4.99 um below the array's lowest pin. The gate capacitors start after the bit
+drivers, which pushes the resistor block and the loop to the right, and each code latch carries
+six keeper devices.
 
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
-drc,lvs,pex` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V 105 °C
-with res and cap low) passed drc (KLayout deck and Magic), lvs and pex in 8.8 s wall and 14.3 s
-user CPU. LVS matched 366 devices and 16 ports. The extracted netlist holds 451 devices: 184
-cap_mim_m3_1 (53 of them dummies), 141 nfet_01v8, 115 pfet_01v8, 7 pfet_01v8_lvt,
-2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
+drc,lvs,pex,faults` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V
+105 °C with res and cap low) passed drc (KLayout deck and Magic), lvs, pex and the via fault. The
+extracted netlist holds 493 devices: 184 cap_mim_m3_1 (53 of them dummies), 162 nfet_01v8,
+136 pfet_01v8, 7 pfet_01v8_lvt, 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
 
 ## Coupling of the code-dependent nets
 
-From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner,
-4.4 s wall), the coupling capacitance from the code-dependent nets (bottom0 to bottom6, code_b0 to
-code_b6, D0 to D6, lat_p0 to lat_p6, lat_n0 to lat_n6, drv0_stack to drv6_stack) into each quiet
-net, summed. Every quiet net must stay under 0.2 fF, since the bottom plates at 0 switch during
-the ramp and every femtocoulomb injected into a quiet net then moves the delay by about 20 ps.
-The earlier drawing is the one with the bit drivers beyond the reference cluster.
+From the same layout, `signoff extract signoff/dtc.toml dtc` (Magic, capacitance only, no corner),
+the coupling capacitance from the code-dependent nets (bottom0 to bottom6, code_b0 to code_b6,
+D0 to D6, lat_p0 to lat_p6, lat_n0 to lat_n6, drv0_stack to drv6_stack) into each quiet net,
+summed. Every quiet net must stay under 0.2 fF, since the bottom plates at 0 switch during the
+ramp and every femtocoulomb injected into a quiet net then moves the delay by about 20 ps. The
+earlier drawing is the one with the bit drivers beyond the reference cluster.
 
 | quiet net | earlier drawing (fF) | this drawing (fF) | largest part |
 |---|---|---|---|
 | tail | 0.93 | 0.00 | bottom0 0.004 |
 | ramp | 0.98 | 0.03 | bottom0 0.022 |
 | sense | 1.21 | 0 | |
-| sc1 | 0.88 | 0.01 | bottom0 0.003 |
-| sc2 | 1.10 | 0.01 | bottom0 0.004 |
+| sc1 | 0.88 | 0.00 | bottom0 0.003 |
+| sc2 | 1.10 | 0.00 | bottom0 0.004 |
 | sm1, sm2 | 0.32 | 0 | |
 | held | 0.65 | 0 | |
-| gate | 0.60 | 0.06 | bottom0 0.041 |
-| vref | 0.97 | 0.01 | D6 0.008 |
+| gate | 0.60 | 0.05 | bottom0 0.041 |
+| vref | 0.97 | 0 | |
 | mirror | 0.99 | 0 | |
 | src_a, src_b | 0.66 | 0 | |
 
@@ -178,32 +177,32 @@ Same run, each figure the sum of every wiring capacitor touching the net.
 
 | net | earlier drawing (fF) | this drawing (fF) |
 |---|---|---|
-| sc1 | 33.54 | 53.34 |
-| sc2 | 33.54 | 53.41 |
-| held | 25.7 | 25.9 |
-| sense | 33.7 | 33.6 |
-| gate | 45.2 | 69.6 |
-| vref | 43.5 | 41.6 |
-| alive | 23.5 | 18.9 |
-| ramp | 29.4 | 28.0 |
+| sc1 | 33.54 | 64.37 |
+| sc2 | 33.54 | 64.15 |
+| held | 25.7 | 27.6 |
+| sense | 33.7 | 34.2 |
+| gate | 45.2 | 82.5 |
+| vref | 43.5 | 39.0 |
+| alive | 23.5 | 17.5 |
+| ramp | 29.4 | 27.3 |
 | tail | 27.2 | 14.2 |
-| vcap | 126.9 | 129.3 |
-| bottom6 | 235.4 | 212.2 |
-| bottom5 | 197.5 | 173.5 |
-| late | 77.8 | 109.0 |
-| release | 79.2 | 104.9 |
-| all wiring | 2344 in 2222 capacitors | 2256 in 1841 capacitors |
+| vcap | 126.9 | 126.7 |
+| bottom6 | 235.4 | 219.3 |
+| bottom5 | 197.5 | 179.3 |
+| late | 77.8 | 128.2 |
+| release | 79.2 | 109.2 |
+| all wiring | 2344 in 2222 capacitors | 2475 in 2020 capacitors |
 
 sc1, sc2 and gate carry more than before because they cross the bit drivers in met4 over the VSS
-plate and between met4 VSS lines. sc1 and sc2 differ by 0.07 fF. Their mutual capacitance is
-1.35 fF, almost all of it where their met3 tracks share the channel outside the driver group.
-The pair-specific nets of the two halves:
+plate and between met4 VSS lines. sc1 and sc2 differ by 0.22 fF, and their mutual capacitance is
+1.35 fF. Cs1 and Cs2 are drawn at 7.1 um for this wiring (see the note on the DTC from schematic
+to extracted layout). The pair-specific nets of the two halves:
 
 | nets | fF |
 |---|---|
 | sm1, sm2 | 0.34, 0.34 |
-| pick1_d, pick2_d | 26.73, 26.58 |
-| pick1_b, pick2_b | 18.75, 18.31 |
+| pick1_d, pick2_d | 25.48, 25.23 |
+| pick1_b, pick2_b | 18.50, 17.38 |
 
 Wiring on ramp and vcap, same run:
 
@@ -211,17 +210,13 @@ Wiring on ramp and vcap, same run:
 |---|---|---|
 | ramp | VSS (substrate included) | 13.9 |
 | ramp | L0 to L3 | 5.4 |
-| ramp | fire | 3.7 |
-| ramp | join_b | 2.1 |
-| ramp | total | 28.0 |
-| vcap | VSS (substrate included) | 55.4 |
+| ramp | fire | 3.5 |
+| ramp | join_b | 1.8 |
+| ramp | total | 27.3 |
+| vcap | VSS (substrate included) | 55.1 |
 | vcap | bottom0 to bottom6 | 52.4 |
-| vcap | charge_b | 11.6 |
-| vcap | total | 129.3 |
-
-Against Cf (95 fF) the ramp's wiring is a large fixed part of the ramp capacitance and must be
-carried into the DTC's extracted runs. vcap is within 1 fF of its 130 fF budget, so a change that
-lengthens its track needs this table redone.
+| vcap | charge_b | 9.6 |
+| vcap | total | 126.7 |
 
 ## DRC and LVS failures
 
@@ -274,3 +269,22 @@ beside vref for 6.5 fF and toggle_b beside src_a for 3.2 fF, and the held code's
 by 38 ps between odd and even cycles (dtc_hold bench at tt, extracted). They now take the low
 tracks with the other quiet nets, where vref meets toggle_b for 0.95 fF and src_a no toggle line,
 and the alternation is 4.28 ps (see the note on the DTC from schematic to extracted layout).
+
+## What the ramp's wiring does to the LSB and the range
+
+Extraction adds 27.3 fF of wiring to the ramp node (13.8 fF of it to the VSS tracks either side,
+the rest to fire, the load bank's lines, join_b and the stubs it crosses), against 95 fF of Cf,
+the load bank and the threshold inverter's gates. Since the ramp discharges at a fixed current
+from a start voltage set by the DAC, the LSB and the range scale with the ramp's whole
+capacitance. Two runs of the extracted DTC at tt_1v80_27, each holding code 0 and then code 127
+for several cycles (the `dtc` bench's deck with its code sources changed, run by hand, nominal),
+one as drawn and one with every wiring capacitor on the ramp taken out, give:
+
+| ramp wiring | code 0 (ps) | code 127 (ps) | range (ns) | LSB (ps) |
+|---|---|---|---|---|
+| taken out | 2294 | 4187 | 1.892 | 14.90 |
+| as drawn, 27.3 fF | 2655 | 4920 | 2.264 | 17.83 |
+
+The ramp's wiring therefore raises the LSB and the range by 19.7% and moves code 0 by 361 ps. It
+is a fixed part of the ramp capacitance, but metal, not MIM, so it spreads the LSB with the
+corner's wiring capacitance rather than with the MIM's.
