@@ -25,11 +25,16 @@ holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 1
 
 ## Results
 
-Every figure names the run that made it. All figures come from the schematic (transistor netlists
-with junction areas and estimated wire loads), from the model, or from the logic's RTL around the
-model; nothing is extracted yet. "Clean-clone run" is the `signoff run` of `.ci/run` on a clean
-clone with an empty HOME of commit 2cf63ef, started at 18:21 on 21 December. Its spec check met
-every row that has a bench and left open only the three flow rows, which have none yet.
+Every figure names the run that made it. The DTC's figures and those of every run that holds
+the DTC (the dtc, dtc_hold, model and loop benches) come from the DTC's extracted layout (Magic,
+capacitance only) with the other blocks as schematics; the rest come from the schematic
+(transistor netlists with junction areas and estimated wire loads), from the model, or from the
+logic's RTL around the model. "Run of 3ada5eb" is the `signoff run` of `.ci/run` on a clean
+clone with an empty HOME of commit 3ada5eb, started at 01:09 on 22 December, the first with the
+extracted DTC. "Clean-clone run" is the same of commit 2cf63ef, started at 18:21 on 21 December,
+with every block as a schematic. The run of 3ada5eb missed the model agreement row, the DTC's
+monotonic and INL rows at ss_1v71_n40 and the static phase error goal, and gave no figure for the
+held-code rows at ss_1v71_n40; all stand in `signoff/pending` with their reasons.
 
 | figure | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | limit | run |
 |---|---|---|---|---|---|
@@ -44,29 +49,38 @@ every row that has a bench and left open only the three flow rows, which have no
 | lock time from reset release, worse of N = 11 and 16 (µs) | 11.30 | 11.78 | 11.36 | 20 | model bench (logic RTL around the model), clean-clone run |
 | failed cases of the logic bench, of 24 | 0 | | | 0 | logic bench (RTL around the model, every corner's parameters), clean-clone run |
 | output bits X or Z after reset, of 46 | 0 | | | 0 | reset test (Icarus), clean-clone run |
-| band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, clean-clone run |
-| KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, clean-clone run |
-| ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, clean-clone run |
-| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 45.3 | 51.7 | 38.3 | 100 | loop bench settling runs, clean-clone run |
-| static phase error, DTC at code 0, end of the step run (ps) | 2.38 | 0.81 | 5.96 | ±30 | loop bench settling run, clean-clone run |
-| static phase error goal, worst closed loop plus three sigma of the pump (ps) | | | | 30 | 5.96 + 3 × 7.37 = 28.1, clean-clone run |
-| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.40, 0.42, 5.0% | 0.12, 0.12, 0.0% | 0.48, 0.52, 8.3% | 20% | loop bench, clean-clone run |
-| count errors, sign errors, judged cycles of the transistor runs | 0, 0, 7 | 0, 0, 7 | 0, 0, 8 | 0, 0, 6 | loop bench transistor runs, clean-clone run |
-| first cycle of the runs ahead and behind, their midpoint (ps) | 77.8, −82.2, −2.2 | 79.8, −81.5, −0.9 | 76.9, −83.4, −3.2 | | loop bench transistor runs, clean-clone run |
-| peak phase error of the runs ahead and behind (ps) | 77.8, 82.2 | 79.8, 84.5 | 76.9, 83.4 | 100 | loop bench transistor runs, clean-clone run |
-| power at 800 MHz (mW) | 8.19 | 9.55 | 7.78 | 20 at tt | loop bench transistor runs, clean-clone run |
-| reference spur (dBc) | −51.6 | −55.1 | −50.2 | −35 stretch | loop bench transistor runs, clean-clone run |
+| band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, run of 3ada5eb |
+| KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, run of 3ada5eb |
+| ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, run of 3ada5eb |
+| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 58.2 | 78.7 | 38.3 | 100 | loop bench settling runs, run of 3ada5eb (extracted DTC) |
+| static phase error, DTC at code 0, end of the step run (ps) | 14.07 | 28.58 | 9.36 | ±30 | loop bench settling run, run of 3ada5eb (extracted DTC) |
+| static phase error goal, worst closed loop plus three sigma of the pump (ps) | | | | 30 | 28.58 + 3 × 7.37 = 50.7, missed, run of 3ada5eb (extracted DTC) |
+| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.14, 0.42, 200% | 0.14, 0.32, 129% | 0.50, 0.46, 8.0% | 20% | loop bench, run of 3ada5eb (extracted DTC); missed at tt and ss, see below |
+| count errors, sign errors, judged cycles of the transistor runs | 0, 0, 7 | 0, 0, 7 | 0, 0, 8 | 0, 0, 6 | loop bench transistor runs, run of 3ada5eb (extracted DTC) |
+| first cycle of the runs ahead and behind, their midpoint (ps) | 77.9, −82.3, −2.2 | 79.6, −81.6, −1.0 | 77.1, −83.1, −3.0 | | loop bench transistor runs, run of 3ada5eb (extracted DTC) |
+| peak phase error of the runs ahead and behind (ps) | 77.9, 82.3 | 79.6, 94.8 | 77.1, 83.1 | 100 | loop bench transistor runs, run of 3ada5eb (extracted DTC) |
+| power at 800 MHz (mW) | 8.57 | 9.88 | 8.22 | 20 at tt | loop bench transistor runs, run of 3ada5eb (extracted DTC) |
+| reference spur (dBc) | −50.7 | −51.0 | −50.1 | −35 stretch | loop bench transistor runs, run of 3ada5eb (extracted DTC) |
 | PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, clean-clone run |
 | PFD reset width (ps) | 285 | 430 | 212 | | pfd bench, clean-clone run |
 | pump enable, CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.23 | 5 | pump bench, clean-clone run |
 | pump extra charge over ICP at ±50 and ±300 ps, largest (ps) | 1.77 | 1.54 | 3.23 | 5 | pump bench, clean-clone run |
 | pump mismatch share, sigma and mean of 30 samples (ps) | 7.37, 4.23 | 13.43, 4.99 | | 10 at tt | pump bench, clean-clone run at tt (sigma; the mean from the run of 815311a, whose values it repeats); pump bench run outside CI at ss |
-| DTC range over five samples (ns) | 2.16 to 2.35 | 2.28 to 2.45 | 2.10 to 2.29 | 1.9 | dtc bench, clean-clone run |
-| DTC smallest step over five samples (ps) | 13.0 | 13.6 | 11.0 | 0 | dtc bench, clean-clone run |
-| DTC best-fit INL, worst of five samples (LSB) | 0.25 | 0.24 | 0.84 | 2 | dtc bench, clean-clone run |
-| DTC odd and even delay difference at code 127 (ps) | 0.19 | 0.11 | 0.10 | 3 | dtc_hold bench, clean-clone run |
-| DTC code-127 edge after REF (ns) | 3.65 | 3.81 | 3.63 | 7 | dtc_hold bench, clean-clone run |
-| DTC start-up, cycles to 1 ps at code 127 | 12 | 20 | 19 | 22 | dtc_hold bench, clean-clone run |
+| DTC range over five samples (ns) | 2.22 to 2.38 | 2.35 to 2.56 | 2.12 to 2.26 | 1.9 | dtc bench, run of 3ada5eb (extracted) |
+| DTC smallest step over five samples (ps) | 9.25 | −2.24 | 7.75 | 0 | dtc bench, run of 3ada5eb (extracted); missed at ss |
+| DTC best-fit INL, worst of five samples (LSB) | 1.16 | 3.19 | 0.85 | 2 | dtc bench, run of 3ada5eb (extracted); missed at ss |
+| DTC odd and even delay difference at code 127 (ps) | 4.28 | no figure | 5.46 | 3 | dtc_hold bench, run of 3ada5eb (extracted); missed |
+| DTC code-127 edge after REF (ns) | 4.92 | about 5.7, read by hand | 4.58 | 7 | dtc_hold bench, run of 3ada5eb (extracted) |
+| DTC start-up, cycles to 1 ps at code 127 | 23 | not settled | 21 | 22 | dtc_hold bench, run of 3ada5eb (extracted); missed |
+
+With the extracted DTC the transistor loop's step response undershoots to −98.5 ps at
+tt_1v80_27, just inside the 100 ps band that defines settling, so it counts as settled after
+0.14 µs, while the model undershoots to −114.5 ps and settles at 0.42 µs; at ss_1v71_n40 the
+same happens against 0.32 µs. With the schematic DTC both had undershot past the band and agreed
+within 5 to 8%. The static phase error at the end of the step run rose from 0.8 to 6.0 ps to 9.4
+to 28.6 ps, which the extracted DTC's slower, at ss ringing, reference loop carries into the
+step run's end. Both are open in `signoff/pending`, as are the DTC's monotonic and INL rows at
+ss_1v71_n40, where four of the five samples have a step just below zero (down to −2.24 ps).
 
 The transistor pair now starts about 80 ps either side of the phase it really starts from, and
 judges seven or eight cycles at every corner with no wrong sign and no miscounted cycle. The pair's
