@@ -78,8 +78,8 @@ tt_1v80_27, just inside the 100 ps band that defines settling, so it counts as s
 0.14 µs, while the model undershoots to −114.5 ps and settles at 0.42 µs; at ss_1v71_n40 the
 same happens against 0.32 µs. With the schematic DTC both had undershot past the band and agreed
 within 5 to 8%. The static phase error at the end of the step run rose from 0.8 to 6.0 ps to 9.4
-to 28.6 ps, which the extracted DTC's slower, at ss ringing, reference loop carries into the
-step run's end. Both are open in `signoff/pending`, as are the DTC's monotonic and INL rows at
+to 28.6 ps. Its cause is not yet found; the extracted DTC's reference loop, slower at tt and
+ringing at ss, is the first suspect. Both are open in `signoff/pending`, as are the DTC's monotonic and INL rows at
 ss_1v71_n40, where four of the five samples have a step just below zero (down to −2.24 ps).
 
 The transistor pair now starts about 80 ps either side of the phase it really starts from, and
