@@ -465,6 +465,32 @@ records that the model and loop benches write in their run folders.
 
 ## CI time
 
+`.ci/run` of commit 3ada5eb on a clean clone with an empty HOME, the first with the extracted DTC,
+took 103.6 minutes on 8 cores (spec check 86 minutes, planted faults 16.5, `signoff/dtc.toml`
+beside the faults), over the 90 allowed; `ci_time` in `signoff/pending` says what is done and
+what is not. Its ledger:
+
+| part | bench | runs | time of one run (s) | total (min) | share (%) | measured as |
+|---|---|---|---|---|---|---|
+| spec | dtc | 15 | 992 to 1248 | 284.9 | 41.0 | processor time |
+| spec | loop | 3 | 4900 to 5403 | 253.9 | 36.6 | processor time |
+| spec | ring | 3 | 572 to 593 | 29.0 | 4.2 | processor time |
+| faults band_bank run | ring | 3 | 448 to 548 | 25.5 | 3.7 | processor time |
+| spec | model | 3 | 314 to 830 | 24.5 | 3.5 | processor time |
+| spec | pump | 33 | 28 to 142 | 24.0 | 3.5 | processor time |
+| faults pump_trim_mirror run | model | 3 | 318 to 631 | 21.6 | 3.1 | processor time |
+| spec | dtc_hold | 3 | 370 to 447 | 20.7 | 3.0 | processor time |
+| spec | pfd | 3 | 112 to 126 | 5.9 | 0.9 | processor time |
+| faults band_search run | logic | 1 | 137 | 2.3 | 0.3 | processor time |
+| spec | logic | 1 | 96 | 1.6 | 0.2 | processor time |
+| all | | 71 | | 694.0 | 100 | |
+| `signoff/dtc.toml` spec | dtc | 3 | 808 to 875 | 42.3 | | processor time |
+
+The extracted DTC's sweep costs about twice the schematic's processor time with only about 14%
+more time points; a run with every coupling capacitor moved to ground cost the same, so the
+wiring capacitors are not the cause. The earlier runs below are kept for comparison.
+
+
 `.ci/run` of commit 2cf63ef on a clean clone with an empty HOME (the clean-clone run of the Results)
 took 76 minutes on 8 cores: 53.5 minutes in the sign-off run's spec check and 18.3 in the planted
 faults, against 82 and 95 minutes in the two runs before and the 60 aimed at. It then stopped on
