@@ -25,11 +25,11 @@ holds the bandwidth free of VCAL mid and N. The filter is 5 kΩ in series with 1
 
 ## Results
 
-Every figure names the run that made it. The DTC's figures and those of every run that holds
-the DTC (the dtc, dtc_hold, model and loop benches) come from the DTC's extracted layout (Magic,
-capacitance only) with the other blocks as schematics; the rest come from the schematic
-(transistor netlists with junction areas and estimated wire loads), from the model, or from the
-logic's RTL around the model. "Run of 3ada5eb" is the `signoff run` of `.ci/run` on a clean
+Every figure names the run that made it. Rows marked "run of 3ada5eb" come from the DTC's
+extracted layout (Magic, capacitance only) with the other blocks as schematics. Rows marked
+"clean-clone run" come from the schematic (transistor netlists with junction areas and estimated
+wire loads, the DTC included), from the model, or from the logic's RTL around the model; their
+figures in the run of 3ada5eb were not copied here. "Run of 3ada5eb" is the `signoff run` of `.ci/run` on a clean
 clone with an empty HOME of commit 3ada5eb, started at 01:09 on 22 December, the first with the
 extracted DTC. "Clean-clone run" is the same of commit 2cf63ef, started at 18:21 on 21 December,
 with every block as a schematic. The run of 3ada5eb missed the model agreement row, the DTC's
