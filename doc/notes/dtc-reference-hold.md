@@ -30,7 +30,8 @@ first_b. Its own wiring to VSS is 3.96 fF. The hold device XMhold sits near 0.6 
 threshold, so it is in depletion and adds far less than the 19 fF of its comment. A 1.8 V edge
 on join_b through 4.25 fF therefore moves held by some hundreds of millivolts. These kicks reach
 the integrator on every cycle. Those on the sense node and in the swap differ between the two
-capacitors' paths, so they set part of the odd and even difference.
+capacitors' paths, so they are the likely source of part of the odd and even difference; no run
+has yet shown it by removing them.
 
 ## Attempts
 1. Held tied to vref whenever the sample window is shut, through the existing hold switches
