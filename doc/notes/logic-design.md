@@ -1,0 +1,126 @@
+# Logic design
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, with `regstrobe_logic` at
+the top. It runs on two clocks. The REF domain holds the registers, the sequencer, the band search,
+the trim law and the lock detector. FB edges can't be counted by REF flops, so the frequency
+counter and the reference watch are clocked by FB. Every FB flop has an asynchronous reset, because
+FB is absent during reset. Every level that crosses between the domains passes two flops of the
+receiving clock. The held count is read only after its handshake has crossed, and the watch's
+clear acts as a reset (both below). rst_n is asserted asynchronously and released on the second
+edge of each domain's own clock, so a write in the first two REF cycles after rst_n rises is lost.
+
+Setting EN starts the sequence. The bias is enabled first, then the regulator, the divider and the
+calibration switch at VCAL mid with band 0, so the ring starts at its fastest. Band search then
+tries each bit from B3 down, counts FB edges over 32 REF cycles and keeps the bit when the count is
+32 or more. At the chosen band the trim counts over 64 cycles at VCAL low, high and mid, and the
+trim law of `regstrobe/calibration.py` turns the three counts into TRIM and RANGE. The law is
+computed from its discriminant D = (cH − cL)² − 8 (cH − 2 cM + cL)(cM − 64) against a table of
+limits, `rtl/trim_table.sv`, which `rtl/trim_table.py` generates from the calibration model, so no
+divider or square root is built. CAL_FAIL is raised, and the sequencer parks with the pump off and
+VCTRL held at VCAL mid, unless cL ≤ 64 ≤ cH, cL < cM < cH and D ≥ 0. Otherwise CAL_DONE is set and
+the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
+
+| wait | REF cycles | time (ns) | long enough because |
+|---|---|---|---|
+| BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
+| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic) and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic). The first count waits SETTLE more |
+| SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
+| SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
+
+The regulator's own start from LDO_EN has not been simulated, so REGULATOR_WAIT rests on the
+filter's settling and the regulator's step response alone.
+
+A count takes its window plus about seven cycles for the handshake, so calibration ends 9.6 µs
+after EN and LOCK can assert 1.6 µs later, after two count windows. From rst_n rising, with EN
+written on the third REF edge, that is 11.3 µs. The loop's own acquisition adds to this unless it
+fits in those last two windows. This budget was read from a scratch Icarus run with an ideal oscillator that
+reaches its target as the loop closes, not from the loop model.
+
+LOCK asserts after 32 consecutive REF cycles with PHASE_OK high and two consecutive count windows
+of 32 to within one of 32. The windows run back to back while the loop is closed. While LOCK is
+high, 16 consecutive cycles of PHASE_OK low, a count outside 31 to 33 or a lost count clear LOCK
+and set LOL, and LOCK can assert again. A DTC jump from code 0 to 127 or back moves REFD by under
+a fifth of a REF period, which moves a count by one at most, so only a recovery that holds PHASE_OK
+low for 16 cycles could set LOL.
+
+With MANUAL set, band and trim come from the BAND and ICP registers and the loop closes straight
+after the regulator wait. AUTO_CAL and MANUAL both clear give the same. The mode is read when the
+regulator wait ends and at every restart. RECAL, a write of a new N while EN is set, and the return
+of a lost reference restart calibration from band search with the bias and regulator left on.
+Clearing EN turns everything off and clears LOCK, CAL_DONE and CAL_FAIL.
+
+The frequency counter's window is a REF flop held high for 32 or 64 cycles. Two FB flops
+synchronise it, the FB counter counts every FB edge that sees it high, and at its fall the count is
+held and a done flag toggles. Two REF flops bring the toggle back and the held count is read. A
+count that has not returned 16 REF cycles after the window is lost. A new window opens only when
+the previous one has been acknowledged, because a count left in an FB counter that stopped would
+otherwise run on into the next window. A request that finds no acknowledgement within 16 cycles
+is a lost count, and no window is opened.
+
+The reference watch samples a two-bit Gray count of REF cycles in the FB domain and counts FB
+edges since it last changed. Each bit changes only every second REF cycle, so an FB as slow as
+about 17 MHz still sees it move, whereas a single bit toggling every cycle is aliased by FB near
+25 MHz (see the note on the reference watch). After 16 FB edges with no change a lost flag is
+set, which clears LOCK, sets LOR and holds CP_EN low directly, because the REF flops stop with
+their clock. In a scratch Icarus run of the watch alone it was set 92, 361 and 926 ns after REF
+stopped with FB at 182, 50 and 20 MHz. An outage shorter than that is not seen, and it can add up
+to about 18 edges to a count. The watch is armed from band search on, so the ring's start never
+reads as a loss. When REF returns, the REF domain sees the flag, sets LOR and restarts
+calibration, and clears the flag through the watch's asynchronous reset, which needs no FB edge
+because the ring may have stopped.
+
+Every check below runs with the unit tests (`make unit`) and fails when its tool is missing.
+
+| check | tool | result |
+|---|---|---|
+| lint | `verilator --lint-only -Wall` (Verilator 5.046) | no warning |
+| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2492 generic cells, 200 of them flops, no latch |
+| trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on 28,529 of 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255), the rest having D = 0 |
+| reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | no output bit X or Z of 46, with rst_n low, REF running and FB low |
+
+Where D is exactly zero the model's slope is zero up to rounding, and it returns either trim 31 or
+a refusal. The RTL takes trim 31 with RANGE low there, the largest current, in the 15 such triples.
+
+## Logic bench
+
+The logic runs in a large-signal plant of the same loop (`model/acquisition.py`), driven by the
+logic's own outputs one reference period at a time. Each band's ring frequency is the quadratic
+through its three calibration points, zero below the quadratic's root under VCAL low so that a
+ring can stop. The pump gives (8 + TRIM) / (1 + RANGE) units, the unit taken from the pump current
+that the model bench measured at its N = 16 code. The filter is the fitted R, C1 and C2, the
+calibration switch pulls VCTRL and C1 to the selected VCAL through 1 kΩ each, and the regulator is
+the N = 16 fit scaled to unity at DC. The tri-state PFD holds its reset for the measured pump
+on-time, and PHASE_OK is high when UP and DN were both low at the samples 1 ns after REFD and
+after FB. A DTC code is taken on REF's falling edge and delays REFD by 3 ns / 127 a code, the
+design review's bound for a 0 to 127 jump. The ring gives no FB until BIAS_EN and LDO_EN have both
+been high for 71.5 ns, the bias block's start-up at ss_1v71_n40 (bias bench, nominal, schematic).
+`make corners` runs the model bench at the three CI corners and writes each corner's parameters
+to `model/corners/` with `model/corners.py`.
+
+The logic bench (`benches/logic.py`) drives the Verilator build of the RTL through cocotb with the
+loop closed around that plant and prints one line a case, then the failed cases, the cases and
+the reset test's unknown outputs. The model bench runs the same build from reset release to LOCK
+at N = 11 and 16 with its own measured parameters (`regstrobe/locktime.py`) and prints
+`lock_time_us`. In the clean-clone run the lock time was 11.28 and 11.30 µs at tt_1v80_27, 11.78
+and 11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
+
+In the clean-clone run the bench failed none of its 24 cases.
+
+| case | checks | result |
+|---|---|---|
+| lock, N = 11 and 16 at each CI corner | CAL_DONE, no CAL_FAIL, LOCK, phase within 100 ps 64 cycles after LOCK | six pass, LOCK after 11.28 to 11.78 µs |
+| picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 11, 12, 13 and 15, one band slower at 14 and 16 |
+| end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
+| target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
+| FB at 0.7 and 1.3 of target | COUNT near 22 and 41, search toward band 0 and 15 | COUNT 22 and 23, and 42 |
+| FB 1% fast, FB leading | no LOCK over 20 µs | pass, counts 32 and 33 |
+| REF lost in lock and in band search, FB then stopped | LOR, LOCK and CP_EN while REF is missing, restart, lock again | pass, the watch acting after 28 and 17 cycles |
+| DTC 0 to 127 and back in lock | LOL low, LOCK high | pass |
+| N written in lock, N = 10 and 17 | restart and lock at the new N, the others refused | pass |
+| reset in calibration | reset values, then calibration and lock | pass |
+
+A count window reads the whole number of FB periods just below or just above the periods it spans,
+depending on its phase against FB, while the model bench's picks take the lower count. So a band
+whose count at VCAL mid lies within one of 32 can be picked either way, and a trim can move by one
+code (see the note on the band count). Every case but the locks at three corners runs with the
+tt_1v80_27 parameters. The whole bench takes about 90 s of processor time, the build included.
