@@ -152,8 +152,8 @@ bench. The note on the phase-domain model gives the equations and parameters.
 
 ## Results
 
-Every figure names its run and what it was simulated from. Two runs stand behind the table, both
-`.ci/run` on a clean clone with an empty HOME.
+Every figure names its run and what it was simulated from. Most come from two runs, both
+`.ci/run` on a clean clone with an empty HOME, and the others name their own.
 
 | run | commit | started | DTC simulated from |
 |---|---|---|---|
