@@ -428,9 +428,11 @@ netlists, the loop bench, the crossings record and the pending list.
        105 °C. Ring bench at the CI corners in the clean-clone run: cover 317.6 to 2002 MHz, overlap at least 63.0%, TIE 17.30, 22.37 and 17.53 ps.
    * - m18
      - The DTC's DAC bits were single capacitor instances scaled by ``m``.
-     - minor
-     - One instance per unit in the DAC. The capacitor model that the runs load scales its
-       mismatch by ``mult`` and has no ``mf``, so the ring's banks carry ``mult`` equal to ``m``.
+     - minor, withdrawn
+     - Withdrawn. The sign-off loads the kit's combined models, whose cap_mim_m3_1 takes ``mult``
+       and divides its mismatch sigma by the square root of the units, so ``m`` with ``mult``
+       equal to it was right. The DAC keeps one instance per unit, as drawn, and the ring's banks
+       carry ``mult`` equal to ``m``.
      - DTC bench over five samples at each CI corner in the clean-clone run (schematic): range 2.10 to 2.45 ns, smallest step 11.0 ps, INL at most 0.84 LSB. The DAC runs that showed the model's ``mult`` are in the note on the DAC's units.
    * - m19
      - The random jitter estimate left out the DTC, the PFD and the divider.
@@ -480,3 +482,155 @@ Second review of the plan
      - Ring bench at ss 1.71 V 105 °C (crossings run, schematic): VREG 0.883 V with 0.300 mV pp
        of ripple (42.5 dB), KVCO/f 2.79 per volt, 13.8 ps pp of TIE at OSC from the ripple, about
        10.9 ps pp from the output buffer and 8.6 ps pp of the run's start.
+
+Review of the drawn DTC
+-----------------------
+
+Held when the DTC's layout, the logic and the sign-off time cuts landed, from the clean-clone run
+of 7e3301a (93 minutes, SIGNOFF OPEN, the DTC's own configuration SIGNOFF PASS, every planted
+fault caught), read cycle by cycle from the ``dtc`` bench's edges and the loop bench's figures.
+The findings below are R20 to R23 and R26 of its serious section and m20 and m21 of its minor
+section (Design review of the architecture plan, Review of the drawn DTC). Each is covered by the
+clean-clone run of this release, whose figures are entered when it has run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The DTC's reference loop rings on the extracted layout. Over the sweep's 16-cycle lead-in
+       at code 0 the delay swings from +392 to −96 ps about its last value at tt_1v80_27, and at
+       ss_1v71_n40 it still moves 20 to 27 ps at cycle 14 in three of five samples, with a period
+       of about nine cycles (clean-clone run of 7e3301a, extracted). A first-order loop at 0.3 a
+       cycle would decay without changing sign, so a second pole sits near the reference rate,
+       in the hold node (19 fF against the sampled 106 fF, with 28 and 65 fF of wiring) or the
+       amplifier's degenerated source nodes.
+     - serious
+     - The reference loop is first order on the extracted layout, with a fast start and a slower
+       tracking gain (P14), and settles the code-127 delay to 1 ps within 20 cycles of its
+       release at every corner.
+     - ``dtc_hold`` bench, row ``dtc_start`` (settling cycles at code 127) at three corners, with
+       the loop's gain a cycle printed beside it. Clean-clone run of this release.
+   * - R21
+     - Cs1 and Cs2 take turns, so any difference between their paths alternates the discharge
+       current, and the sweep's even codes fall on one capacitor and its odd codes on the other.
+       The worst samples' mean even-to-odd and odd-to-even steps are 12.6 and 22.9 ps at
+       tt_1v80_27 and 4.6 and 33.8 ps at ss_1v71_n40, where every step from code 112 to 126 of
+       one sample is below zero (clean-clone run of 7e3301a, extracted). The nominal held-code
+       bench sees only the systematic part (4.28 ps at tt_1v80_27), and the loop sees REFD
+       alternate by about 16 ps at ff_1v89_105.
+     - serious
+     - The two paths' devices and timing are matched (P12), and less of their difference reaches
+       the gate through the lower tracking gain (P14), to 3 ps or less at code 127 over the
+       samples.
+     - ``dtc`` bench, odd and even delay difference at code 127 read from the lead-in of every
+       sample, with a row of 3 ps over the five samples at three corners; ``dtc_hold`` bench,
+       row ``dtc_oddeven``. Clean-clone run of this release.
+   * - R22
+     - At ss_1v71_n40 the steps below zero and the largest steps (35 to 55 ps) of four samples,
+       and the worst INL of every sample, fall at codes 0 to 6, so the monotonic and INL misses
+       there come from the reference loop's start as much as from the DAC (clean-clone run of
+       7e3301a, extracted).
+     - serious
+     - The sweep's lead-in covers the settled loop's start and no more, and the sweep begins at
+       code 127 (P12), so its first codes are read on a settled loop.
+     - ``dtc`` bench, rows ``dtc_monotonic``, ``dtc_inl`` and ``dtc_range`` over five samples at
+       three corners. Clean-clone run of this release.
+   * - R23
+     - The clean-clone runs of the drawn DTC took 104 and 93 minutes, past the 90 that leave CI
+       room to 120 on a slower machine. An extracted sweep takes about 700 time points a cycle
+       at 11 ms a point, and each loop bench 74 to 80 minutes of CPU.
+     - serious
+     - The sweep's lead-in cut to the settled loop's length, the DTC configuration's range read
+       from held codes, the sweep's time per point traced to its nodes and devices, and the fault
+       stage and contention cut as in P13.
+     - Wall time of the clean-clone run of this release within 90 minutes, with its ledger by
+       stage in the manual's Run time section. Open item ``ci_time`` until then.
+   * - R26
+     - REFD rises from 10 to 90% in 272, 326 and 246 ps at tt_1v80_27, ss_1v71_n40 and
+       ff_1v89_105 against 60, 76 and 53 ps for FB, so the phase error read at 30, 50 and 70% of
+       VDD is +51, +14 and −30 ps at tt_1v80_27 and +74, +29 and −28 ps at ss_1v71_n40 (step
+       runs' last ten cycles, clean-clone run of 7e3301a, extracted DTC). The PFD switches low on
+       REFD while the static phase error is read at half the supply, so most of the drawn DTC's
+       settled offset is this edge.
+     - serious
+     - The DTC's output stage sized for its extracted load, or placed at the PFD's side, so that
+       REFD's edge comes within about 20% of FB's and the three readings agree within 5 ps.
+     - Loop and ``dtc`` benches print the 10 to 90% times of both edges and the loop's phase
+       error at the three levels; rows ``static_phase_error_loop_tt``, ``_ss`` and ``_ff`` on the
+       loop bench. Clean-clone run of this release.
+   * - m20
+     - The loop bench's ``transistor_start_frequency_error_ppm`` is read from the pilot before its
+       preset correction, so it equals that correction times KVCO/f (958, 406 and 1466 ppm) and
+       says nothing of the pair's own start.
+     - minor
+     - The figure is read from the pair's own first FB edges.
+     - Loop bench figure ``transistor_start_frequency_error_ppm`` at three corners (printed, no
+       row) and the loop bench's unit tests. Clean-clone run of this release.
+   * - m21
+     - ``regstrobe/modelbench.py`` and ``regstrobe/pathnoise.py`` import each other for their deck
+       helpers.
+     - minor
+     - The deck helpers that both use live in one module that imports neither.
+     - Unit tests of the model bench and the path noise (``tests/test_modelbench.py``,
+       ``tests/test_pathnoise.py``). Clean-clone run of this release.
+
+Third review of the plan
+------------------------
+
+The plan as revised after the review of the drawn DTC, with the locked limits, was read again from
+the records of the clean-clone run of 7e3301a, with nothing simulated. Its findings P12 to P14 are
+listed below (Design review of the architecture plan, Third review of the plan).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P12
+     - Over codes 96 to 127 the odd less even delay is −0.6, −1.0, +6.0, −6.3 and −2.8 ps over
+       the samples at tt_1v80_27 and −6.3, −11.8, +7.6, −19.3 and −11.8 ps at ss_1v71_n40
+       (clean-clone run of 7e3301a, extracted), changing sign from sample to sample, while the
+       kit's MIM mismatch on a 7.1 µm square gives about 0.5 ps σ through the loop. The
+       alternation is device mismatch between the two paths, which the nominal held-code bench
+       can't judge.
+     - serious
+     - The sweep holds code 127 through its lead-in and then steps down, so the odd and even
+       delays at code 127 are read in every sample at no extra cycles. The devices that the two
+       paths don't share (connect, sample and recharge switches, select timing) are matched
+       pairs, and the sampled runs at ss_1v71_n40 print both capacitors' voltages at the sampling
+       instant and the held node.
+     - ``dtc`` bench, the row of 3 ps on the odd and even difference at code 127 over the five
+       samples at three corners (R21), and ``dtc_monotonic``. Clean-clone run of this release.
+   * - P13
+     - Sampling the pump at ss_1v71_n40 and ff_1v89_105 adds about 28 CPU minutes to the spec
+       stage and the flow and bring-up tests about 20, against about 8 saved by a shorter
+       lead-in. The DTC configuration runs beside the fault stage, so reading its range from
+       held codes saves CPU there but no wall time.
+     - serious
+     - A shorter fault stage (the band-bank fault aimed at a row on a short deck, the trim-mirror
+       fault at a model row at one corner), contention met with ``signoff run -j`` (a sweep takes
+       577 to 911 s of CPU alone and 992 to 1248 s beside the loop benches' 12 ngspice
+       processes), and the ledger counted by stage.
+     - The ledger by stage of the clean-clone run of this release in the manual's Run time
+       section, and the planted faults' rows in the same run. Open item ``ci_time`` until then.
+   * - P14
+     - A first-order loop leaves (1 − g)^n of its first error. The preset leaves about 220 ps to
+       1.1 ns at code 127, so 1 ps within 12 cycles needs g of 0.36 to 0.44, which passes
+       g/(2 − g) = 0.22 to 0.28 of the two paths' difference, against 0.18 at 0.3. One gain
+       can't serve the start and the alternation.
+     - serious
+     - A fast start of 0.45 a cycle or more for a counted number of cycles after release, then a
+       tracking gain of 0.15 or less (8% passed), settled within 20 cycles at every corner, with
+       the held-code row and the sweep's lead-in set from that count.
+     - ``dtc_hold`` bench, row ``dtc_start``, and the ``dtc`` bench's odd and even row over its
+       samples, at three corners. Clean-clone run of this release.
