@@ -54,7 +54,7 @@ in `rtl/`.
 | REF | in | `ref_clk` | 50 MHz reference |
 | CLK_OUT | out | | 550 to 800 MHz clock |
 | FB | out | `fb` | divided clock, high for one CLK period |
-| PHASE_OK | out | `phase_ok` | no pump pulse at the PFD's samples after REFD and after FB |
+| PHASE_OK | out | `phase_ok` | high when UP was low 1 ns after REFD and DN low 1 ns after FB |
 | D0..D6 | in | `dtc_code` | DTC code, retimed on REF's falling edge |
 | L0..L3 | in | `dtc_load` | DTC ramp load code |
 | B0..B3 | in | `band` | ring band, a set bit connects its bank |
@@ -88,8 +88,8 @@ Setting EN starts the bias, then the regulator, the divider and the calibration 
 with band 0. Band search then keeps each band bit from B3 down when FB gives 32 or more edges in
 32 REF cycles. At the chosen band the trim counts over 64 cycles at VCAL low, high and mid give
 TRIM and RANGE by the trim law of `regstrobe/calibration.py`. CAL_FAIL is raised, with the pump off
-and VCTRL held at VCAL mid, when the target lies outside the band's counts. Otherwise CAL_DONE is
-set, CAL_EN falls and CP_EN rises.
+and VCTRL held at VCAL mid, when the target lies outside the band's counts or the trim law has no
+solution. Otherwise CAL_DONE is set, CAL_EN falls and CP_EN rises.
 
 LOCK asserts after 32 consecutive REF cycles with PHASE_OK high and two consecutive count windows
 within one of 32. While LOCK is high, 16 consecutive cycles of PHASE_OK low, a count outside 31 to
@@ -97,7 +97,7 @@ within one of 32. While LOCK is high, 16 consecutive cycles of PHASE_OK low, a c
 lost reference, seen by a watch in the FB domain, clears LOCK, sets LOR and holds CP_EN low, and
 calibration restarts once REF returns. With MANUAL set, band and trim come from the BAND and ICP
 registers. RECAL and a write of a new N while EN is set restart calibration from band search.
-Clearing EN turns everything off. The clock domains, waits and checks are described in the note
+Clearing EN turns everything off and clears LOCK, CAL_DONE and CAL_FAIL. The clock domains, waits and checks are described in the note
 on the logic's design.
 
 ## Layout
@@ -122,8 +122,8 @@ floorplan is given in the notes on the DTC's layout and its capacitor array.
 Magic's full rules, LVS in netgen after Magic's extraction, capacitance-only extraction, the
 range row from the `dtc` bench, and the planted fault `tests/faults/dtc_via.patch` (a via2 left
 out of a bit driver's drain), which LVS must catch. `signoff/regstrobe.toml` gives the DTC its
-layout key, so every DTC, model and loop figure of the main configuration comes from the extracted
-DTC.
+layout key, so from commit 3ada5eb on every DTC, model and loop figure of the main configuration
+comes from the extracted DTC.
 
 | figure | value | run |
 |---|---|---|
@@ -201,9 +201,11 @@ schematics, and "model" means the phase-domain model with parameters from the sc
 | DTC code-127 edge after REF (ns) | 4.92 | about 5.7, read from the edges | 4.58 | 7 | dtc_hold bench, 3ada5eb, extracted DTC |
 | DTC start-up, cycles to 1 ps at code 127 | 23 | not settled | 21 | 22 | dtc_hold bench, 3ada5eb, extracted DTC |
 
-The lock error is the worse of the two settling runs. The static phase error is read at the end
-of the step run. The goal at each corner adds three times that corner's pump sigma to the
-magnitude of its loop figure, and the pump has not been sampled at ff_1v89_105.
+The supply TIE is the ripple run less the same run without ripple, edge by edge, because the ring's
+start leaves slow wander in the ripple window that the ripple does not cause. The lock error is the
+worse of the two settling runs. The static phase error is read at the end of the step run. The goal
+at each corner adds three times that corner's pump sigma to the magnitude of its loop figure, and
+the pump has not been sampled at ff_1v89_105.
 
 | random jitter term at N = 16 (ps rms) | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
@@ -223,8 +225,8 @@ reference loop is left out, and its hold capacitor alone gives an estimated 0.6 
 |---|---|---|---|
 | `tests/faults/band_bank.patch`, largest band bank at the next one's size | `band_overlap` | overlap −76 to −60% | ring bench, 2cf63ef, schematic |
 | `tests/faults/pump_trim_mirror.patch`, trim mirror at twice its ratio | `bandwidth_low` | least bandwidth 0.99 MHz at tt_1v80_27 | model bench run by hand on a patched copy, model |
-| `tests/faults/band_search.patch`, band search comparing the wrong way | `logic_bench` | not recorded here | logic bench |
-| `tests/faults/dtc_via.patch`, a via2 missing in a bit driver | LVS of `signoff/dtc.toml` | not recorded here | `signoff/dtc.toml` |
+| `tests/faults/band_search.patch`, band search comparing the wrong way | `logic_bench` | caught | logic bench, clean-clone run of 7e3301a |
+| `tests/faults/dtc_via.patch`, a via2 missing in a bit driver | LVS of `signoff/dtc.toml` | caught | `signoff/dtc.toml`, clean-clone run of 7e3301a |
 
 The plots in `doc/plots/` are drawn by `doc/plots.py` from the JSON records of the clean-clone
 run of 2cf63ef. They show the tuning curves of every band at three corners, the phase noise by
@@ -259,8 +261,8 @@ in `signoff/regstrobe.limits.toml` and adds the project's own rows.
 | `pump_enable` | `pump.enable_ns` | 5 ns |
 | `regulator_noise` | `model.regulator_noise_nv` | 10 nV/√Hz |
 
-The whole transistor deck is too slow to run for the lock, so the loop bench runs the two-run form
-that the specification allows, as four parallel single-thread ngspice processes after its shared
+The whole transistor deck takes about 211 s of CPU for 100 ns, so the loop bench runs the two-run
+form that the specification allows, as four parallel single-thread ngspice processes after its shared
 calibration. The note on the loop bench gives their starts and how they are judged.
 
 | run | blocks as transistors | start | figures |
@@ -363,7 +365,7 @@ they waited for, and every deck prints its own as `deck_cpu_s` (`benches/deck_cp
 ## Open items
 
 Rows, cells and faults that are not yet built or not yet met stand in `signoff/pending`, each with
-its reason, and `make test` prints that list before the run. Keys with a colon are sign-off items,
+its reason, and CI prints that list before the run (`make test`). Keys with a colon are sign-off items,
 the others the project's own. They fall into these groups:
 
 | group | items |
@@ -376,4 +378,5 @@ the others the project's own. They fall into these groups:
 | run time | `ci_time`, `dtc_bench_time` |
 | parts not built | `bringup`, `datasheet`, and `gain_calibration`, the specification's later work |
 
-The review findings, each with its fix and the run that covers it, are in `doc/design_review.rst`.
+The review findings, each with its fix and the run that covers it, are listed in the project's
+Design review.
