@@ -83,11 +83,13 @@ least bandwidth of 0.99 MHz, so `bandwidth_low` fails there (run by hand outside
 | 815311a | 82 | 67 | 14 |
 | 2cf63ef (clean-clone run) | 76 | 53.5 | 18.3 |
 | 3ada5eb, first with the extracted DTC | 103.6 | 86 | 16.5 |
+| 7e3301a, the same circuits and layout | 93 | 77 | 15 |
 
-Two clean-clone runs before that of 815311a took 96 and 86 minutes (Design review, Review of the repairs, R16).
-The clean-clone run of 2cf63ef then stopped on the ledger, which read the reset test's own Icarus
-log inside the logic bench's run folder as a run and found no processor time in it. The ledger now
-reads only the logs of the run folders that `signoff run` makes. Its table of that run:
+Two clean-clone runs before that of 815311a took 96 and 86 minutes (Design review, Review of the
+repairs, R16), and the figures of 7e3301a are those of the Review of the drawn DTC (R23). The 60 minutes aimed at were not reached in any of them. The clean-clone run of
+2cf63ef then stopped on the ledger, which read the reset test's own Icarus log inside the logic
+bench's run folder as a run and found no processor time in it. The ledger now reads only the logs of
+the run folders that `signoff run` makes. Its table of that run:
 
 | part | bench | runs | time of one run (s) | total (min) | share (%) |
 |---|---|---|---|---|---|
