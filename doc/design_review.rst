@@ -398,7 +398,7 @@ netlists, the loop bench, the crossings record and the pending list.
        the held code moves to the nominal ``dtc_hold`` bench. The DTC's reference loop starts
        from a preset. Every loop run is cut to the length its figure needs. Every run prints its
        processor time, and ``doc/ledger.py`` tables it.
-     - Clean-clone run of commit 815311a: 82 minutes for the whole ``.ci/run`` on 8 cores (spec check 67, planted faults 14), against 96 and 86 before. The loop benches took 93 to 100 minutes of CPU each, of which the two transistor runs 44 to 46. The ledger is in the README, and the time stays open as ``ci_time``.
+     - Clean-clone run of commit 815311a: 82 minutes for the whole ``.ci/run`` on 8 cores (spec check 67, planted faults 14), against 96 and 86 before. The loop benches took 93 to 100 minutes of CPU each, of which the two transistor runs 44 to 46. The run's time is in the note on the results history, and the time stays open as ``ci_time``.
    * - R17
      - At 50 ps either side the transistor pair's difference decayed below the 10 ps band on the
        sixth cycle, so only five cycles were judged at ss_1v71_n40.
@@ -456,7 +456,7 @@ Second review of the plan
      - The first levers would not bring CI to 60 minutes, and later parts add 15 to 25.
      - serious
      - A CPU ledger of every bench and every run cut to its figure's length.
-     - The ledger from the clean-clone run (README): 288 CPU minutes in the three loop benches and, with the deck runs' processor time taken from their runs alone, about 540 in all, so 8 cores need at least about 67 minutes; open item ``ci_time``.
+     - The ledger from the clean-clone run (note on the results history): 288 CPU minutes in the three loop benches and, with the deck runs' processor time taken from their runs alone, about 540 in all, so 8 cores need at least about 67 minutes; open item ``ci_time``.
    * - P7
      - The ring bench can't be split, because four locked rows read it.
      - minor

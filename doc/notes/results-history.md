@@ -1,6 +1,7 @@
 # Results history
 
-The README gives the figures of the latest clean-clone runs. This note keeps how they got there.
+The regstrobe manual gives the figures of the latest clean-clone runs, and this note keeps how they
+got there.
 Two runs are named throughout. The run of 3ada5eb is `.ci/run` on a clean clone with an empty HOME
 of commit 3ada5eb, started at 01:09 on 22 December, the first with the extracted DTC. The
 clean-clone run is the same of commit 2cf63ef, started at 18:21 on 21 December, with every block
