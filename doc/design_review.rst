@@ -456,7 +456,7 @@ Second review of the plan
      - The first levers would not bring CI to 60 minutes, and later parts add 15 to 25.
      - serious
      - A CPU ledger of every bench and every run cut to its figure's length.
-     - The ledger from the clean-clone run (note on the results history): 288 CPU minutes in the three loop benches and, with the deck runs' processor time taken from their runs alone, about 540 in all, so 8 cores need at least about 67 minutes; open item ``ci_time``.
+     - The ledger of the clean-clone run of 815311a: 288 CPU minutes in the three loop benches and, with the deck runs' processor time taken from their runs alone, about 540 in all, so 8 cores need at least about 67 minutes; open item ``ci_time``.
    * - P7
      - The ring bench can't be split, because four locked rows read it.
      - minor
