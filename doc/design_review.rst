@@ -542,9 +542,9 @@ clean-clone run of this release, whose figures are entered when it has run.
      - ``dtc`` bench, rows ``dtc_monotonic``, ``dtc_inl`` and ``dtc_range`` over five samples at
        three corners. Clean-clone run of this release.
    * - R23
-     - The clean-clone runs of the drawn DTC took 104 and 93 minutes, past the 90 that leave CI
-       room to 120 on a slower machine. An extracted sweep takes about 700 time points a cycle
-       at 11 ms a point, and each loop bench 74 to 80 minutes of CPU.
+     - The clean-clone runs of 3ada5eb and 7e3301a took 104 and 93 minutes, past the 90 that
+       leave CI room to 120 on a slower machine. In the later run an extracted sweep takes about
+       700 time points a cycle at 11 ms a point, and each loop bench 74 to 80 minutes of CPU.
      - serious
      - The sweep's lead-in cut to the settled loop's length, the DTC configuration's range read
        from held codes, the sweep's time per point traced to its nodes and devices, and the fault
