@@ -13,16 +13,19 @@ XRP1 ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=
 XRN2 ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* code: 16 cycles at 0 from the operating point, then one step a cycle to 127, each set 15 ns
-* after a reference rise; bit k is a pulse train of period 2^(k+1) cycles, and the run ends
-* with the first ramp at code 127
-vc0 d0s 0 pulse(0 {vdd} 316n 100p 100p 19.9n 40n 64)
-vc1 d1s 0 pulse(0 {vdd} 336n 100p 100p 39.9n 80n 32)
-vc2 d2s 0 pulse(0 {vdd} 376n 100p 100p 79.9n 160n 16)
-vc3 d3s 0 pulse(0 {vdd} 456n 100p 100p 159.9n 320n 8)
-vc4 d4s 0 pulse(0 {vdd} 616n 100p 100p 319.9n 640n 4)
-vc5 d5s 0 pulse(0 {vdd} 936n 100p 100p 639.9n 1280n 2)
-vc6 d6s 0 pulse(0 {vdd} 1.576u 100p 100p 1279.9n 2560n 1)
+* code: 127 from the operating point for a lead-in of lead cycles, in which the reference loop
+* settles, then one step down a cycle to 0, each set 15 ns after a reference rise; bit k
+* falls for 2^k cycles in every 2^(k+1), and the run ends with the first ramp at code 0
+.param lead=22
+.csparam lead={lead}
+.param first_step={(lead-2)*20n+16n}
+vc0 d0s 0 pulse({vdd} 0 {first_step} 100p 100p 19.9n 40n 64)
+vc1 d1s 0 pulse({vdd} 0 {first_step+1*20n} 100p 100p 39.9n 80n 32)
+vc2 d2s 0 pulse({vdd} 0 {first_step+3*20n} 100p 100p 79.9n 160n 16)
+vc3 d3s 0 pulse({vdd} 0 {first_step+7*20n} 100p 100p 159.9n 320n 8)
+vc4 d4s 0 pulse({vdd} 0 {first_step+15*20n} 100p 100p 319.9n 640n 4)
+vc5 d5s 0 pulse({vdd} 0 {first_step+31*20n} 100p 100p 639.9n 1280n 2)
+vc6 d6s 0 pulse({vdd} 0 {first_step+63*20n} 100p 100p 1279.9n 2560n 1)
 rc0 d0s d0 1k
 rc1 d1s d1 1k
 rc2 d2s d2 1k
@@ -60,9 +63,12 @@ XNI2 pfd_ck pfd_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 .options klu method=trap trtol=0.1
 .control
 set num_threads=1
-tran 20p 2.869u 0 200p
-meas tran supply_current avg i(vdtc) from=320n to=2.82u
-meas tran supply_level avg v(vdd_dtc) from=320n to=2.82u
+let from = (lead - 1) * 20n
+let stop = (lead + 126) * 20n + 9n
+let to = stop - 49n
+tran 20p $&stop 0 200p
+meas tran supply_current avg i(vdtc) from=$&from to=$&to
+meas tran supply_level avg v(vdd_dtc) from=$&from to=$&to
 let power_uw = -supply_current * supply_level * 1e6
 print power_uw
 set wr_singlescale

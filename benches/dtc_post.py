@@ -27,6 +27,17 @@ RAIL_TOLERANCE = 0.01
 HELD_CYCLES = 20
 SETTLE_TOLERANCE = 1e-12
 
+# the sweep's lead-in and the held code-0 segment are read over their last cycles
+LEAD_CYCLES = 8
+CODE0_CYCLES = 8
+
+# the reference loop's gain a cycle is read where the error is clear of the noise
+GAIN_FLOOR = 1e-12
+FAST_CYCLES = 8
+
+EDGE_LEVELS = (0.1, 0.9)
+EDGE_CYCLES = 10
+
 Edges = namedtuple("Edges", "delay code supply cycle")
 
 
@@ -120,21 +131,29 @@ def held_run(edges, code):
     return held[:gaps[0] + 1] if gaps.size else held
 
 
-def odd_even(edges, code=CODES - 1, cycles=HELD_CYCLES):
-    """Difference of the mean delay of odd and even cycles, last cycles held at one code."""
+def odd_even_signed(edges, code=CODES - 1, cycles=HELD_CYCLES):
+    """Mean delay of odd cycles less that of even cycles, last cycles held at one code.
+
+    Cycles are odd or even by their number from the first reference rise.
+    """
     held = held_run(edges, code)
     if held.size < cycles:
         raise ValueError(f"code {code} held for {held.size} cycles at the nominal supply, {cycles} needed")
-    values = edges.delay[held[-cycles:]]
-    return abs(float(np.mean(values[1::2]) - np.mean(values[0::2])))
+    last = held[-cycles:]
+    odd = edges.cycle[last] % 2 == 1
+    return float(np.mean(edges.delay[last][odd]) - np.mean(edges.delay[last][~odd]))
 
 
-def settling(edges, code=CODES - 1, cycles=HELD_CYCLES, tolerance=SETTLE_TOLERANCE):
-    """First cycle from which every delay at one code stays within tolerance of its settled value.
+def odd_even(edges, code=CODES - 1, cycles=HELD_CYCLES):
+    """Difference of the mean delay of odd and even cycles, last cycles held at one code."""
+    return abs(odd_even_signed(edges, code, cycles))
 
-    The settled value is the mean of the last cycles of the run held at the nominal
-    supply from the start, taken over odd and even cycles apart so that the swap of the
-    reference capacitors does not count; the cycle is counted from the first reference rise.
+
+def held_error(edges, code=CODES - 1, cycles=HELD_CYCLES):
+    """Indices of the run held from the start at one code, and each delay less its settled value.
+
+    The settled value is the mean of the run's last cycles, taken over odd and even
+    cycles apart so that the swap of the reference capacitors does not count.
     """
     held = held_run(edges, code)
     if held.size < cycles + 1:
@@ -145,11 +164,84 @@ def settling(edges, code=CODES - 1, cycles=HELD_CYCLES, tolerance=SETTLE_TOLERAN
     parity = edges.cycle[held] % 2
     settled = np.where(parity == edges.cycle[last[0]] % 2,
                        np.mean(edges.delay[last[0::2]]), np.mean(edges.delay[last[1::2]]))
-    outside = np.flatnonzero(np.abs(edges.delay[held] - settled) > tolerance)
+    return held, edges.delay[held] - settled
+
+
+def loop_gain(edges, code=CODES - 1, cycles=HELD_CYCLES, floor=GAIN_FLOOR):
+    """Cycle number, error and gain of each cycle of the run held from the start.
+
+    The gain of cycle n is 1 - e[n+1] / e[n], with e the delay less its settled
+    value; it is NaN where |e[n]| is under floor or the run has no next cycle.
+    """
+    held, error = held_error(edges, code, cycles)
+    gain = np.full(error.size, np.nan)
+    clear = np.abs(error[:-1]) >= floor
+    gain[:-1][clear] = 1 - error[1:][clear] / error[:-1][clear]
+    return edges.cycle[held], error, gain
+
+
+def gain_median(cycle, gain, first, last=None):
+    """Median gain over cycles first to last, both included, where it was read."""
+    chosen = np.isfinite(gain) & (cycle >= first)
+    if last is not None:
+        chosen &= cycle <= last
+    if not chosen.any():
+        span = f"{first} to {last}" if last is not None else f"{first} on"
+        raise ValueError(f"no cycle from {span} has an error of {GAIN_FLOOR * 1e12:g} ps or more")
+    return float(np.median(gain[chosen]))
+
+
+def settling(edges, code=CODES - 1, cycles=HELD_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """First cycle from which every delay at one code stays within tolerance of its settled value.
+
+    The settled value is the mean of the last cycles of the run held at the nominal
+    supply from the start, taken over odd and even cycles apart so that the swap of the
+    reference capacitors does not count; the cycle is counted from the first reference rise.
+    """
+    held, error = held_error(edges, code, cycles)
+    outside = np.flatnonzero(np.abs(error) > tolerance)
     if outside.size and outside[-1] >= held.size - cycles:
         raise ValueError(f"code {code} does not settle within {tolerance * 1e12:g} ps")
     first = held[outside[-1] + 1] if outside.size else held[0]
     return int(edges.cycle[first])
+
+
+def lead_in(edges, cycles=LEAD_CYCLES):
+    """Indices of the sweep's lead-in at code 127, checked to start the run and to step down after.
+
+    From the end of the lead-in every cycle at the nominal supply must be one
+    code below the one before, down to code 0.
+    """
+    held = held_run(edges, CODES - 1)
+    if edges.cycle[held[0]] != edges.cycle[0]:
+        raise ValueError("code 127 is not held from the first measured cycle")
+    if held.size < cycles:
+        raise ValueError(f"lead-in holds {held.size} measured cycles, {cycles} needed")
+    rest = np.flatnonzero(nominal(edges))
+    rest = rest[rest > held[-1]]
+    expected = np.arange(CODES - 2, -1, -1)
+    if rest.size != expected.size or np.any(edges.code[rest] != expected):
+        raise ValueError("codes after the lead-in do not step down one a cycle from 126 to 0")
+    if np.any(np.diff(edges.cycle[rest]) != 1) or edges.cycle[rest[0]] != edges.cycle[held[-1]] + 1:
+        raise ValueError("a cycle is missing from the step down")
+    return held
+
+
+def lead_in_figures(edges, cycles=LEAD_CYCLES):
+    """Odd and even difference over the lead-in's last cycles, signed and in size, in ps."""
+    lead_in(edges, cycles)
+    signed = odd_even_signed(edges, CODES - 1, cycles)
+    return {"oddeven_ps": abs(signed) * 1e12, "oddeven_signed_ps": signed * 1e12}
+
+
+def output_edges(t, vdd, out, count=EDGE_CYCLES):
+    """OUT's 10-90% rise and fall in ps, mean of the last edges, levels at the supply of the moment."""
+    low, high = EDGE_LEVELS
+    level = out / vdd
+    return {
+        "out_rise_ps": measure.transition_mean(t, level, low, high, "rise", count) * 1e12,
+        "out_fall_ps": measure.transition_mean(t, level, low, high, "fall", count) * 1e12,
+    }
 
 
 def operating_point(vdd, nodes):
@@ -181,10 +273,50 @@ def hold_figures(edges):
         "settle_cycles": settling(edges),
         "supply_ps_per_mv": supply_sensitivity(edges) * 1e12 * 1e-3,
         "supply_now_ps_per_mv": supply_immediate(edges) * 1e12 * 1e-3,
+        "oddeven_code0_ps": odd_even(edges, 0, CODE0_CYCLES) * 1e12,
     }
 
 
-def main(folder, kind="sweep"):
+def gain_figures(edges, fast_cycles=FAST_CYCLES):
+    """Median gain a cycle of the reference loop, fast and tracking, where each can be read.
+
+    Returns the figures and a line for each part that has no cycle clear of the floor.
+    """
+    cycle, _, gain = loop_gain(edges)
+    figures, unread = {}, []
+    for name, first, last in (("gain_fast", 1, fast_cycles), ("gain_track", fast_cycles + 1, None)):
+        try:
+            figures[name] = gain_median(cycle, gain, first, last)
+        except ValueError as reason:
+            unread.append(f"{name} not read: {reason}")
+    return figures, unread
+
+
+def hold_table(edges):
+    """Lines for reading the held run's settling and the code-0 segment cycle by cycle."""
+    cycle, error, gain = loop_gain(edges)
+    lines = ["cycle  code 127 error ps  gain"]
+    for number, value, step in zip(cycle, error, gain):
+        lines.append(f"{number:5d}  {value * 1e12:17.3f}  {step:6.3f}")
+    segment = held_run(edges, 0)
+    last = edges.delay[segment[-1]]
+    lines.append("cycle  code 0 delay ns  less last ps")
+    for index in segment:
+        lines.append(f"{edges.cycle[index]:5d}  {edges.delay[index] * 1e9:15.6f}  {(edges.delay[index] - last) * 1e12:12.3f}")
+    return lines
+
+
+def lead_in_table(edges):
+    """Lines for reading the sweep's lead-in cycle by cycle, error about its last cycle."""
+    held = held_run(edges, CODES - 1)
+    last = edges.delay[held[-1]]
+    lines = ["cycle  lead-in delay ns  less last ps"]
+    for index in held:
+        lines.append(f"{edges.cycle[index]:5d}  {edges.delay[index] * 1e9:16.6f}  {(edges.delay[index] - last) * 1e12:12.3f}")
+    return lines
+
+
+def main(folder, kind="sweep", fast_cycles=FAST_CYCLES):
     t, data = waves.read_wrdata(Path(folder) / FILES[kind], VECTORS)
 
     names = {"v(xdtc.gate)": "op_gate_v", "v(xdtc.src_a)": "op_src_a_v", "v(xdtc.src_b)": "op_src_b_v"}
@@ -196,7 +328,18 @@ def main(folder, kind="sweep"):
 
     bits = [data[f"v(d{bit})"] for bit in range(7)]
     edges = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
-    result = sweep_figures(sweep(edges)) if kind == "sweep" else hold_figures(edges)
+    if kind == "sweep":
+        result = sweep_figures(sweep(edges)) | lead_in_figures(edges)
+        lines = lead_in_table(edges)
+    else:
+        result, lines = hold_figures(edges), hold_table(edges)
+        gains, unread = gain_figures(edges, fast_cycles)
+        result |= gains
+        lines += unread
+    result |= output_edges(t, data["v(vdd)"], data["v(out)"])
+
+    for line in lines:
+        print(line)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

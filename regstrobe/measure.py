@@ -53,6 +53,43 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def transitions(t, v, low, high, edge="rise"):
+    """Start time and duration of every whole edge between two levels.
+
+    A rise runs from the last upward crossing of low to the upward crossing of
+    high after it, a fall from high down to low. A second crossing of the far
+    level without a new start (ringing) is not counted again.
+    """
+    t, v = _waveform(t, v)
+    if not (np.isfinite(low) and np.isfinite(high)) or low >= high:
+        raise ValueError(f"levels must be finite with low under high, got {low} and {high}")
+    if edge == "rise":
+        starts, ends = crossings(t, v, low), crossings(t, v, high)
+    elif edge == "fall":
+        starts, ends = crossings(t, v, high, "fall"), crossings(t, v, low, "fall")
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+
+    begun, taken = [], []
+    previous = -np.inf
+    for end in ends:
+        before = starts[starts <= end]
+        if before.size and before[-1] > previous:
+            begun.append(before[-1])
+            taken.append(end - before[-1])
+        previous = end
+    return np.array(begun), np.array(taken)
+
+
+def transition_mean(t, v, low, high, edge="rise", count=10):
+    """Mean duration of the last count whole edges between two levels."""
+    count = _count(count)
+    _, durations = transitions(t, v, low, high, edge)
+    if durations.size < count:
+        raise ValueError(f"{durations.size} whole {edge} edges found, {count} needed")
+    return float(np.mean(durations[-count:]))
+
+
 def frequency(edges):
     """Mean frequency, the least-squares slope of edge index against time."""
     edges = _increasing(edges, "edges", 2)

@@ -72,23 +72,24 @@ def bench_waves(codes, delays, supplies=None, vdd=1.8):
     return (t[keep], *arrays)
 
 
-def sweep_schedule(delay_of_code, lead=3):
-    """Codes 0 for lead cycles, then 0 to 127, at the nominal supply."""
-    codes = [0] * lead + list(range(128))
+def sweep_schedule(delay_of_code, lead=10):
+    """Code 127 for lead cycles, then 126 down to 0, at the nominal supply."""
+    codes = [127] * lead + list(range(126, -1, -1))
     delays = np.array([delay_of_code(c) for c in codes])
     return codes, delays, np.full(len(codes), 1.8)
 
 
-def hold_schedule(delay, lead=6, sensitivity=0.0, held=21, stepped=3, start=None):
-    """Code 127 from the start, then the supply 10 mV up and down.
+def hold_schedule(delay, lead=6, sensitivity=0.0, held=21, stepped=3, start=None, tail=10, delay0=1.2e-9):
+    """Code 127 from the start, then the supply 10 mV up and down, then code 0 at nominal.
 
     start, if given, is added to the delays of the first cycles (the settling).
     """
-    codes = [127] * (lead + held + 2 * stepped)
+    codes = [127] * (lead + held + 2 * stepped) + [0] * tail
     supplies = np.full(len(codes), 1.8)
     supplies[lead + held:lead + held + stepped] = 1.81
-    supplies[lead + held + stepped:] = 1.79
+    supplies[lead + held + stepped:lead + held + 2 * stepped] = 1.79
     delays = np.full(len(codes), delay) + sensitivity * (supplies - 1.8)
+    delays[len(codes) - tail:] = delay0
     if start is not None:
         delays[:len(start)] += start
     return codes, delays, supplies
@@ -129,9 +130,9 @@ def test_known_inl():
 
 
 def test_lead_in_is_not_the_sweep():
-    # the lead-in's unsettled code-0 cycles must not stand for code 0
-    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=5)
-    delays[:5] += 300e-12
+    # the lead-in's unsettled code-127 cycles must not stand for code 127
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=10)
+    delays[:9] += 300e-12
     result = run_sweep(codes, delays, supplies)
     assert result["range_ns"] == pytest.approx(127 * 0.018, abs=1e-5)
     assert result["step_min_ps"] == pytest.approx(18.0, abs=1e-3)
@@ -187,11 +188,12 @@ def test_least_step_found_anywhere(small):
 @pytest.mark.parametrize("first", ["up", "down"])
 def test_supply_step_order(first):
     codes, delays, supplies = hold_schedule(3e-9)
+    up, down = slice(27, 30), slice(30, 33)
     if first == "down":
-        supplies[-6:-3], supplies[-3:] = 1.79, 1.81
+        supplies[up], supplies[down] = 1.79, 1.81
     else:
-        supplies[-6:-3], supplies[-3:] = 1.81, 1.79
-    delays = 3e-9 + 3e-11 * (supplies - 1.8)
+        supplies[up], supplies[down] = 1.81, 1.79
+    delays[:33] = 3e-9 + 3e-11 * (supplies[:33] - 1.8)
     result = run_hold(codes, delays, supplies)
     assert result["supply_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
     assert result["supply_now_ps_per_mv"] == pytest.approx(0.03, abs=1e-5)
@@ -200,7 +202,7 @@ def test_supply_step_order(first):
 def test_immediate_and_settled_differ():
     # the first cycle after the step from high to low moves 1.8 ps/mV, later cycles 0.2
     codes, delays, supplies = hold_schedule(3e-9, sensitivity=2e-10)
-    delays[-3] += (1.8e-9 - 2e-10) * -0.02
+    delays[30] += (1.8e-9 - 2e-10) * -0.02
     result = run_hold(codes, delays, supplies)
     assert result["supply_ps_per_mv"] == pytest.approx(0.2, abs=1e-5)
     assert result["supply_now_ps_per_mv"] == pytest.approx(1.8, abs=1e-5)
@@ -209,7 +211,7 @@ def test_immediate_and_settled_differ():
 @pytest.mark.parametrize("larger", ["odd", "even"])
 def test_odd_even_either_order(larger):
     codes, delays, supplies = hold_schedule(3e-9)
-    held = [j for j, c in enumerate(codes) if supplies[j] == 1.8][-20:]
+    held = [j for j, c in enumerate(codes) if supplies[j] == 1.8 and c == 127][-20:]
     for n, j in enumerate(held):
         if (n % 2 == 1) == (larger == "odd"):
             delays[j] += 3e-12
@@ -305,6 +307,10 @@ def test_no_supply_step_fails():
         run_hold(codes, delays, supplies)
 
 
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
 def write_wrdata(path, columns, nodes=(0.9, 1.2, 1.2)):
     header = "time " + " ".join(dtc_post.VECTORS)
     t = columns[0]
@@ -316,9 +322,11 @@ def test_main_reads_a_written_file(tmp_path, capsys):
     t, vdd, ref, out, *bits = bench_waves(*sweep_schedule(lambda c: 1e-9 + 18e-12 * c))
     write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits], nodes=(0.85, 1.25, 1.3))
     dtc_post.main(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = figures(capsys.readouterr().out)
     assert float(printed["lsb_ps"]) == pytest.approx(18.0, abs=1e-3)
     assert "supply_ps_per_mv" not in printed
+    assert float(printed["oddeven_ps"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["out_fall_ps"]) == pytest.approx(40.0, abs=1e-3)
     assert float(printed["op_gate_v"]) == pytest.approx(0.85)
     assert float(printed["op_src_a_v"]) == pytest.approx(1.25)
     assert float(printed["op_src_b_v"]) == pytest.approx(1.3)
@@ -328,10 +336,15 @@ def test_main_reads_the_hold_file(tmp_path, capsys):
     t, vdd, ref, out, *bits = bench_waves(*hold_schedule(3.5e-9, sensitivity=1e-11, start=[0, 9e-12, 3e-12]))
     write_wrdata(tmp_path / "dtc_hold.dat", [t, vdd, ref, out, *bits])
     dtc_post.main(tmp_path, "hold")
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = figures(capsys.readouterr().out)
     assert float(printed["edge127_ns"]) == pytest.approx(3.5, abs=1e-5)
     assert float(printed["supply_ps_per_mv"]) == pytest.approx(0.01, abs=1e-5)
     assert int(printed["settle_cycles"]) == 4
+    # g is 2/3 at cycle 2 and 1 at cycle 3
+    assert float(printed["gain_fast"]) == pytest.approx(5 / 6, abs=1e-3)
+    assert float(printed["oddeven_code0_ps"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(printed["out_rise_ps"]) == pytest.approx(40.0, abs=1e-3)
+    assert "gain_track" not in printed
     assert "lsb_ps" not in printed
 
 
@@ -394,3 +407,166 @@ def test_short_file_exits_nonzero(tmp_path):
     write_wrdata(tmp_path / "dtc.dat", [t] + [np.zeros_like(t)] * len(dtc_post.VECTORS))
     result = run_script(tmp_path)
     assert result.returncode != 0
+
+
+# the sweep's lead-in at code 127
+
+@pytest.mark.parametrize("larger", ["odd", "even"])
+def test_lead_in_odd_even_known(larger):
+    # 2 ps between odd and even cycles over the last 8 lead-in cycles, 10 ps before them
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=16)
+    for j in range(16):
+        cycle = j + 1
+        if (cycle % 2 == 1) == (larger == "odd"):
+            delays[j] += 2e-12 if j >= 8 else 10e-12
+    result = dtc_post.lead_in_figures(found_edges(codes, delays, supplies))
+    sign = 1 if larger == "odd" else -1
+    assert result["oddeven_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert result["oddeven_signed_ps"] == pytest.approx(sign * 2.0, abs=1e-3)
+
+
+def test_lead_in_table_reads_error_about_the_last_cycle():
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=10)
+    delays[1] += 7e-12
+    lines = dtc_post.lead_in_table(found_edges(codes, delays, supplies))
+    assert len(lines) == 1 + 9
+    assert lines[1].split() == ["2", "3.793000", "7.000"]
+    assert lines[-1].split() == ["10", "3.786000", "0.000"]
+
+
+def test_ascending_sweep_fails():
+    codes = [127] * 10 + list(range(127))
+    delays = np.full(len(codes), 2e-9)
+    with pytest.raises(ValueError, match="step down"):
+        dtc_post.lead_in(found_edges(codes, delays, np.full(len(codes), 1.8)))
+
+
+def test_skipped_code_in_the_step_down_fails():
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c)
+    codes = [c for c in codes if c != 40]
+    with pytest.raises(ValueError, match="step down"):
+        dtc_post.lead_in(found_edges(codes, delays[:len(codes)], supplies[:len(codes)]))
+
+
+def test_short_lead_in_fails():
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=6)
+    with pytest.raises(ValueError, match="lead-in holds 5"):
+        dtc_post.lead_in(found_edges(codes, delays, supplies))
+
+
+def test_lead_in_not_from_the_start_fails():
+    codes, delays, supplies = sweep_schedule(lambda c: 1.5e-9 + 18e-12 * c, lead=12)
+    codes[:3] = [0] * 3
+    with pytest.raises(ValueError, match="not held from the first"):
+        dtc_post.lead_in(found_edges(codes, delays, supplies))
+
+
+# gain a cycle of the reference loop
+
+def decay(first, ratios):
+    """Errors from first on, each the one before times its ratio."""
+    values = [first]
+    for ratio in ratios:
+        values.append(values[-1] * ratio)
+    return np.array(values)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_gain_of_a_geometric_decay(sign):
+    # cycle 2 on: ratio 0.5 up to cycle 8, then 0.8, so g is 0.5 fast and 0.2 after
+    errors = decay(sign * 2000e-12, [0.5] * 7 + [0.8] * 60)
+    codes, delays, supplies = hold_schedule(3e-9, lead=60)
+    delays[1:1 + errors.size] += errors
+    figures, unread = dtc_post.gain_figures(found_edges(codes, delays, supplies))
+    assert unread == []
+    assert figures["gain_fast"] == pytest.approx(0.5, abs=1e-2)
+    assert figures["gain_track"] == pytest.approx(0.2, abs=1e-2)
+
+
+def test_gain_of_a_ringing_loop():
+    # e alternates in sign and halves, so every g is 1.5
+    errors = decay(300e-12, [-0.5] * 20)
+    codes, delays, supplies = hold_schedule(3e-9, lead=30)
+    delays[1:1 + errors.size] += errors
+    cycle, error, gain = dtc_post.loop_gain(found_edges(codes, delays, supplies))
+    assert cycle[0] == 2
+    assert error[0] == pytest.approx(300e-12, abs=1e-15)
+    read = np.isfinite(gain)
+    assert np.allclose(gain[read], 1.5, atol=1e-3)
+    assert np.count_nonzero(read) == np.count_nonzero(np.abs(errors) >= 1e-12)
+
+
+def test_gain_fast_cycles_split():
+    errors = decay(1000e-12, [0.5] * 3 + [0.9] * 40)
+    codes, delays, supplies = hold_schedule(3e-9, lead=50)
+    delays[1:1 + errors.size] += errors
+    figures, _ = dtc_post.gain_figures(found_edges(codes, delays, supplies), fast_cycles=4)
+    assert figures["gain_fast"] == pytest.approx(0.5, abs=1e-2)
+    assert figures["gain_track"] == pytest.approx(0.1, abs=1e-2)
+
+
+def test_gain_under_the_floor_is_not_read():
+    codes, delays, supplies = hold_schedule(3e-9, lead=10)
+    delays[1:4] += [20e-12, 5e-12, 0.5e-12]
+    figures, unread = dtc_post.gain_figures(found_edges(codes, delays, supplies))
+    # g is 0.75 at cycle 2 and 0.9 at cycle 3; cycle 4 is under the floor
+    assert figures["gain_fast"] == pytest.approx(0.825, abs=1e-3)
+    assert "gain_track" not in figures
+    assert unread and unread[0].startswith("gain_track not read")
+    cycle, _, gain = dtc_post.loop_gain(found_edges(codes, delays, supplies))
+    with pytest.raises(ValueError, match="no cycle"):
+        dtc_post.gain_median(cycle, gain, 9)
+
+
+# the code-0 segment after the supply steps
+
+@pytest.mark.parametrize("larger", ["odd", "even"])
+def test_code0_odd_even_known(larger):
+    codes, delays, supplies = hold_schedule(3e-9, tail=14)
+    start = len(codes) - 14
+    for j in range(start, len(codes)):
+        if ((j + 1) % 2 == 1) == (larger == "odd"):
+            delays[j] += 2.5e-12 if j >= start + 6 else 9e-12
+    result = run_hold(codes, delays, supplies)
+    assert result["oddeven_code0_ps"] == pytest.approx(2.5, abs=1e-3)
+    assert result["oddeven_ps"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_short_code0_segment_fails():
+    with pytest.raises(ValueError, match="code 0 held for 6"):
+        run_hold(*hold_schedule(3e-9, tail=6))
+
+
+def test_hold_table_lists_every_cycle():
+    codes, delays, supplies = hold_schedule(3e-9, tail=12)
+    delays[-12] += 4e-12
+    lines = dtc_post.hold_table(found_edges(codes, delays, supplies))
+    code0 = lines[lines.index("cycle  code 0 delay ns  less last ps") + 1:]
+    assert len(code0) == 12
+    assert code0[0].split()[2] == "4.000"
+    assert code0[-1].split()[2] == "0.000"
+
+
+# output edges
+
+def edge_wave(rise, fall, cycles=12, vdd=1.8):
+    t, v = [0.0], [0.0]
+    for n in range(cycles):
+        start = 1e-9 + n * PERIOD
+        t += [start, start + rise, start + 10e-9, start + 10e-9 + fall]
+        v += [0.0, vdd, vdd, 0.0]
+    return np.array(t), np.full(len(t), vdd), np.array(v)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 250e-12), (250e-12, 100e-12)])
+def test_output_edges_known(rise, fall):
+    t, vdd, out = edge_wave(rise, fall)
+    result = dtc_post.output_edges(t, vdd, out)
+    assert result["out_rise_ps"] == pytest.approx(0.8 * rise * 1e12, rel=1e-6)
+    assert result["out_fall_ps"] == pytest.approx(0.8 * fall * 1e12, rel=1e-6)
+
+
+def test_output_edges_too_few_fail():
+    t, vdd, out = edge_wave(100e-12, 100e-12, cycles=9)
+    with pytest.raises(ValueError, match="9 whole rise edges"):
+        dtc_post.output_edges(t, vdd, out)

@@ -49,6 +49,72 @@ def test_crossings_bad_edge():
 
 # frequency
 
+# edge transitions
+
+def trapezoid(rise, fall, cycles=4, period=10e-9, high=1.0):
+    t, v = [0.0], [0.0]
+    for n in range(cycles):
+        start = 1e-9 + n * period
+        t += [start, start + rise, start + period / 2, start + period / 2 + fall]
+        v += [0.0, high, high, 0.0]
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-12, 300e-12), (300e-12, 100e-12)])
+def test_transitions_known_ramps(rise, fall):
+    t, v = trapezoid(rise, fall)
+    starts, durations = measure.transitions(t, v, 0.1, 0.9)
+    assert np.allclose(durations, 0.8 * rise, rtol=1e-9)
+    assert starts[0] == pytest.approx(1e-9 + 0.1 * rise, rel=1e-9)
+    _, durations = measure.transitions(t, v, 0.1, 0.9, "fall")
+    assert np.allclose(durations, 0.8 * fall, rtol=1e-9)
+    assert measure.transition_mean(t, v, 0.3, 0.7, "rise", 4) == pytest.approx(0.4 * rise, rel=1e-9)
+
+
+def test_transitions_ringing_counted_once():
+    # overshoot back under 0.9 and up again is one rise, not two
+    t = np.array([0, 1, 2, 2.5, 3, 6, 7]) * 1e-9
+    v = np.array([0, 1, 0.8, 1.0, 1.0, 1.0, 0.0])
+    starts, durations = measure.transitions(t, v, 0.1, 0.9)
+    assert durations.size == 1
+    assert durations[0] == pytest.approx(0.8e-9)
+
+
+def test_transitions_half_edge_not_counted():
+    # records that begin and end halfway through an edge
+    t = np.array([0, 1, 4, 5, 8, 8.5]) * 1e-9
+    v = np.array([0.5, 0, 0, 1, 1, 0.5])
+    _, rises = measure.transitions(t, v, 0.1, 0.9)
+    _, falls = measure.transitions(t, v, 0.1, 0.9, "fall")
+    assert rises.size == 1 and falls.size == 0
+    v = np.array([0.5, 1, 1, 0, 0, 0.5])
+    _, rises = measure.transitions(t, v, 0.1, 0.9)
+    _, falls = measure.transitions(t, v, 0.1, 0.9, "fall")
+    assert rises.size == 0 and falls.size == 1
+
+
+def test_transition_mean_too_few_edges():
+    t, v = trapezoid(100e-12, 100e-12, cycles=3)
+    with pytest.raises(ValueError, match="3 whole rise edges found, 10 needed"):
+        measure.transition_mean(t, v, 0.1, 0.9)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 0.1), (0.5, 0.5), (np.nan, 0.9)])
+def test_transitions_bad_levels(low, high):
+    t, v = trapezoid(100e-12, 100e-12)
+    with pytest.raises(ValueError, match="levels"):
+        measure.transitions(t, v, low, high)
+
+
+def test_transitions_garbled():
+    t, v = trapezoid(100e-12, 100e-12)
+    v[5] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.transitions(t, v, 0.1, 0.9)
+    with pytest.raises(ValueError, match="edge"):
+        measure.transitions(t, np.nan_to_num(v), 0.1, 0.9, "both")
+
+
 def test_frequency_of_sine():
     t, v = sine(frequency=7.3e6, stop=2e-6, points=20001)
     assert measure.frequency(measure.crossings(t, v, 0.0)) == pytest.approx(7.3e6, rel=1e-6)
