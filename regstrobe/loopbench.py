@@ -54,6 +54,10 @@ TRANSISTOR_TAIL = 2e-9
 MAX_STEP = 25e-12
 JUDGE_BAND = 10e-12
 JUDGED_MIN = 6
+START_EDGES = 2
+END_CYCLES = 10
+EDGE_LEVELS = (0.1, 0.9)
+PHASE_LEVELS = (0.3, 0.5, 0.7)
 CHARGE_OPTIONS = "chgtol=1e-16 trtol=3"
 # KLU takes about three quarters of the default solver's CPU in the closed-loop runs and moves the
 # loop's rows by 0.42 ps at most (see the note on the loop bench's solver)
@@ -921,6 +925,7 @@ def settling_figures(setup, t, values, first_refd, failures):
         "vctrl_lock_v": float(np.interp(times[-1], t, values["vctrl"])),
         "f_end_mhz": float(np.interp(times[-1], t, values["osc"])) * 1e3,
     }
+    figures.update(end_edges(setup, t, values))
     try:
         figures["settle_us"] = measure.settling_time(after_times, after, TOLERANCE) * 1e6
     except ValueError as problem:
@@ -931,6 +936,27 @@ def settling_figures(setup, t, values, first_refd, failures):
         failures.append(f"step run: the phase error went {figures['excursion_ps']:.1f} ps from its settled value, "
                         f"past the {figures['step_ps']:.1f} ps step")
     return figures, (after_times, after)
+
+
+def end_edges(setup, t, values, cycles=END_CYCLES):
+    """REFD's and FB's 10-90% rise and the phase error read at 30, 50 and 70% of VDD, over the
+    run's last cycles. The phase error differs between levels when the two edges differ."""
+    low, high = EDGE_LEVELS
+    figures = {f"step_end_{name}_rise_ps": measure.transition_mean(t, values[name] / setup.vdd, low, high,
+                                                                    "rise", cycles) * 1e12
+               for name in ("refd", "fb")}
+    for fraction in PHASE_LEVELS:
+        level = fraction * setup.vdd
+        _, errors = measure.phase_errors(measure.crossings(t, values["refd"], level),
+                                         measure.crossings(t, values["fb"], level))
+        figures[f"step_end_phase_at_{round(fraction * 100)}pct_ps"] = measure.static_phase_error(errors, cycles) * 1e12
+    return figures
+
+
+def own_start_frequency_error(fb, first_center):
+    """Frequency error in ppm of a run's first FB edges, from its first cycle's window on."""
+    fb = np.asarray(fb, dtype=float)
+    return (start_frequency_ratio(fb[fb >= first_center - T_REF / 2][:START_EDGES]) - 1) * 1e6
 
 
 def lead_figures_of(setup, t, values, failures):
@@ -962,8 +988,8 @@ def transistor_figures(setup, ahead, behind, centers_ahead, centers_behind, fail
         power = measure.average_power(t, -values["idd"], setup.vdd, *window)
         clock = edges["clk_out"][(edges["clk_out"] >= window[0]) & (edges["clk_out"] <= window[1])]
         spur = measure.spur_dbc(clock, F_REF) if clock.size > 3 else float("inf")
-        records.append((errors, good, charge, power, spur))
-    (errors_a, good_a, charge_a, power_a, spur_a), (errors_b, good_b, charge_b, power_b, spur_b) = records
+        records.append((errors, good, charge, power, spur, edges["fb"]))
+    (errors_a, good_a, charge_a, power_a, spur_a, fb_a), (errors_b, good_b, charge_b, power_b, spur_b, fb_b) = records
     wrong, judged = measure.sign_judgement(np.where(good_a, errors_a, np.nan), charge_a,
                                            np.where(good_b, errors_b, np.nan), charge_b, JUDGE_BAND)
     figures = {
@@ -979,6 +1005,12 @@ def transistor_figures(setup, ahead, behind, centers_ahead, centers_behind, fail
     }
     if judged < JUDGED_MIN:
         failures.append(f"transistor runs: {judged} judged cycles, {JUDGED_MIN} needed")
+    # the pilot's start frequency error stands for both runs, and each run's own is printed beside it
+    for name, fb, centers in (("ahead", fb_a, centers_ahead), ("behind", fb_b, centers_behind)):
+        try:
+            figures[f"transistor_{name}_own_start_frequency_error_ppm"] = own_start_frequency_error(fb, centers[0])
+        except ValueError as problem:
+            failures.append(f"transistor {name} run: no start frequency, {problem}")
     for name, errors in (("ahead", errors_a), ("behind", errors_b)):
         try:
             peak = measure.peak_error(errors)

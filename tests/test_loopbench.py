@@ -133,6 +133,45 @@ def test_settling_figures_flag_a_run_that_never_settles():
     assert any("settle" in failure for failure in failures)
 
 
+@pytest.mark.parametrize("refd_rise, fb_rise", [(200e-12, 100e-12), (100e-12, 250e-12)])
+def test_step_end_edges_and_phase_by_level(refd_rise, fb_rise):
+    # linear edges: at level x the error is e + (x - 0.5) (fb rise - refd rise), and 10-90% is 0.8 of a rise
+    error, first, cycles = 15e-12, 0.3 * PERIOD, 14
+    t = np.arange(0, (cycles + 1) * PERIOD, 5e-12)
+    refd = first + np.arange(cycles) * PERIOD
+    values = {"refd": square(t, refd, 7e-9, rise=refd_rise), "fb": square(t, refd + error, 1.25e-9, rise=fb_rise)}
+    figures = loopbench.end_edges(SETUP, t, values)
+    assert figures["step_end_refd_rise_ps"] == pytest.approx(0.8 * refd_rise * 1e12, abs=0.05)
+    assert figures["step_end_fb_rise_ps"] == pytest.approx(0.8 * fb_rise * 1e12, abs=0.05)
+    for fraction in (30, 50, 70):
+        expected = error + (fraction / 100 - 0.5) * (fb_rise - refd_rise)
+        assert figures[f"step_end_phase_at_{fraction}pct_ps"] == pytest.approx(expected * 1e12, abs=0.05)
+
+
+def test_step_end_reads_the_last_cycles():
+    # the first cycles' slow REFD edges must not count
+    t = np.arange(0, 15 * PERIOD, 5e-12)
+    refd = 0.3 * PERIOD + np.arange(14) * PERIOD
+    slow = square(t, refd[:4], 7e-9, rise=400e-12)
+    fast = square(t, refd[4:], 7e-9, rise=100e-12)
+    values = {"refd": np.maximum(slow, fast), "fb": square(t, refd, 1.25e-9)}
+    figures = loopbench.end_edges(SETUP, t, values)
+    assert figures["step_end_refd_rise_ps"] == pytest.approx(80, abs=0.05)
+
+
+def test_step_end_needs_ten_cycles():
+    t, values, _ = record(np.full(9, 10e-12))
+    with pytest.raises(ValueError, match="9 whole rise edges"):
+        loopbench.end_edges(SETUP, t, values)
+
+
+def test_step_end_garbled_record_fails():
+    t, values, _ = record(np.full(12, 10e-12))
+    values["fb"][100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        loopbench.end_edges(SETUP, t, values)
+
+
 def test_lead_run_locks():
     errors = -2e-9 * np.exp(-np.arange(40) / 5) + 5e-12
     t, values, _ = record(errors)
@@ -188,6 +227,27 @@ def test_transistor_runs_in_lock():
     assert figures["transistor_judged_cycles"] == 10
     assert figures["power_mw"] == pytest.approx(7.2, rel=1e-3)
     assert figures["transistor_ahead_first_ps"] == pytest.approx(50, abs=0.5)
+
+
+@pytest.mark.parametrize("ahead_second, behind_second", [(40e-12, -30e-12), (-30e-12, 40e-12)])
+def test_transistor_own_start_frequency_of_each_run(ahead_second, behind_second):
+    # the second FB edge comes that much less 50 ps sooner or later than one period after the first
+    ahead = 50e-12 * DECAY
+    behind = -50e-12 * DECAY
+    ahead[1], behind[1] = ahead_second, behind_second
+    figures, failures = transistor_pair(ahead, behind)
+    for name, first, second in (("ahead", 50e-12, ahead_second), ("behind", -50e-12, behind_second)):
+        expected = (PERIOD / (PERIOD + second - first) - 1) * 1e6
+        assert figures[f"transistor_{name}_own_start_frequency_error_ppm"] == pytest.approx(expected, abs=0.01)
+    assert abs(figures["transistor_ahead_own_start_frequency_error_ppm"]
+               - figures["transistor_behind_own_start_frequency_error_ppm"]) > 1000
+
+
+def test_own_start_frequency_skips_edges_before_the_first_cycle():
+    fb = np.array([2e-9, 30e-9, 30e-9 + PERIOD / 1.001, 30e-9 + 2 * PERIOD])
+    assert loopbench.own_start_frequency_error(fb, 31e-9) == pytest.approx(1000, abs=0.01)
+    with pytest.raises(ValueError, match="at least 2 needed"):
+        loopbench.own_start_frequency_error(fb[:2], 31e-9)
 
 
 def test_transistor_runs_swapped_sign():
