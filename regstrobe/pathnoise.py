@@ -6,6 +6,7 @@ import numpy as np
 from scipy import constants, special
 
 from . import ngspice
+from .decks import bits, deck, levels, read_raw
 
 NOISE_POINTS = "dec 5 1e3 1e10"
 CAPACITANCE_HZ = 1e6
@@ -193,10 +194,6 @@ def _net(instance, block, node):
     return f"{instance}_{port}" if port else f"{instance}.{node}"
 
 
-def _bits(value, width):
-    return " ".join("hi" if (value >> index) & 1 else "0" for index in range(width))
-
-
 def _detector_load(instance, net, wire, refd):
     """The PFD that a REFD or FB edge drives, with the wire on that net. Its input stage is held
     at its level before the edge: with its input at mid-rail the PFD behind it has no single dc
@@ -213,7 +210,7 @@ def _instance(block, instance, pump_code, dtc_load, loaded):
     """The block with its inputs just after the edge; with loaded, its real neighbours' load on its
     output, which only a held output needs."""
     if block == "dtc":
-        lines = [f"{instance} hi {instance}_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc"]
+        lines = [f"{instance} hi {instance}_out {levels(bits(0, 7))} {levels(bits(dtc_load, 4))} ibdtc vdd 0 dtc"]
         if loaded:
             lines += _detector_load(instance, f"{instance}_out", WIRE_REFD, refd=True)
         return lines
@@ -245,9 +242,9 @@ def bias_decks(vdd, dtc_load):
     # it would tie the gate to the sense node; the leak gives the preset's idle nets a dc level,
     # without which every sweep point at tt_1v80_27 needed gmin stepping
     bias = ["xbias hi ibcp ibldo ibdtc vdd 0 bias"]
-    trip = [f"xtrip hi trip_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
+    trip = [f"xtrip hi trip_out {levels(bits(0, 7))} {levels(bits(dtc_load, 4))} ibdtc vdd 0 dtc", "vtrip xtrip.ramp 0 0.9",
             "vtriprun xtrip.run 0 {vdd}", "vtripalive xtrip.alive 0 {vdd}"]
-    gate = [f"xgate hi gate_out {_bits(0, 7)} {_bits(dtc_load, 4)} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
+    gate = [f"xgate hi gate_out {levels(bits(0, 7))} {levels(bits(dtc_load, 4))} ibdtc vdd 0 dtc", f"vgate xgate.gate 0 {middle:.6f}",
             "vgaterun xgate.run 0 {vdd}", "vgatefire xgate.fire 0 0", "vgatealive xgate.alive 0 {vdd}",
             f"vgateramp xgate.ramp 0 {vdd / 2:.6f}", f"vsense xgate.sense 0 {middle:.6f}",
             f"vsc xgate.sc1 0 {middle:.6f} ac 1"]
@@ -363,8 +360,6 @@ def points(vdd, pump_code, dtc_load, trip_v, gate_v):
 def measure(bench, lock, f_ref, dtc_load):
     """Every edge of the reference path at this corner: the DTC's threshold and reference gate
     first, then .noise at each switching point. lock holds the N = 16 picks."""
-    from .modelbench import bits, deck, levels, read_raw
-
     setup, vdd = bench.setup, bench.setup.vdd
     logs = {name: bench.run(name, deck(setup, title, body, control))
             for name, (title, body, control) in bias_decks(vdd, dtc_load).items()}

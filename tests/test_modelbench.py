@@ -9,24 +9,7 @@ import numpy as np
 import pytest
 
 import model
-from regstrobe import modelbench
-
-RAW_AC = """Title: t
-Date: d
-Plotname: AC Analysis
-Flags: complex
-No. Variables: 2
-No. Points: 2
-Variables:
-\t0\tfrequency\tfrequency grid=3
-\t1\tv(a)\tvoltage
-Values:
- 0\t1.0e+03,0.0e+00
-\t3.0e-01,-1.0e-03
-
- 1\t1.0e+04,0.0e+00
-\t2.0e-01,-2.0e-02
-"""
+from regstrobe import decks, modelbench
 
 RAW_NOISE = """Title: t
 Date: d
@@ -53,27 +36,9 @@ Values:
 """
 
 
-def test_raw_reader_keeps_complex_values(tmp_path):
-    (tmp_path / "a.raw").write_text(RAW_AC)
-    vectors = modelbench.read_raw(tmp_path / "a.raw")
-    assert vectors["v(a)"][1] == pytest.approx(0.2 - 0.02j)
-    assert np.real(vectors["frequency"][1]) == 1e4
-
-
-def test_raw_reader_fails_on_missing_or_short_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        modelbench.read_raw(tmp_path / "none.raw")
-    (tmp_path / "short.raw").write_text(RAW_AC.rsplit("\n", 3)[0])
-    with pytest.raises(ValueError):
-        modelbench.read_raw(tmp_path / "short.raw")
-    (tmp_path / "junk.raw").write_text("not a raw file\n")
-    with pytest.raises(ValueError):
-        modelbench.read_raw(tmp_path / "junk.raw")
-
-
 def test_noise_groups_by_instance_without_parts(tmp_path):
     (tmp_path / "n.raw").write_text(RAW_NOISE)
-    groups = modelbench.noise_groups(modelbench.read_raw(tmp_path / "n.raw"))
+    groups = modelbench.noise_groups(decks.read_raw(tmp_path / "n.raw"))
     assert groups["xcp"][0] == pytest.approx(3e-20)
     assert groups["xbias"][0] == pytest.approx(1e-20)
     assert groups["xlf"][0] == pytest.approx(5e-21)
@@ -82,7 +47,7 @@ def test_noise_groups_by_instance_without_parts(tmp_path):
 def test_noise_groups_fail_when_parts_do_not_add_up(tmp_path):
     (tmp_path / "n.raw").write_text(RAW_NOISE.replace("\t4.5e-20\n", "\t9.0e-20\n"))
     with pytest.raises(ValueError):
-        modelbench.noise_groups(modelbench.read_raw(tmp_path / "n.raw"))
+        modelbench.noise_groups(decks.read_raw(tmp_path / "n.raw"))
 
 
 @pytest.mark.parametrize("r, c1, c2", [(5e3, 114e-12, 2.3e-12), (10e3, 57e-12, 1.4e-12)])
