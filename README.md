@@ -377,8 +377,8 @@ list before the run.
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
 | `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; extra charge over ICP at four phase errors; enable time; 30 mismatch samples at typical |
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
-| `dtc` | ngspice deck, post script | the code sweep, five mismatch samples a corner: range, smallest step, best-fit INL, operating point of the reference loop (fails outside the rails) |
-| `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, code-127 edge, odd and even delays, supply sensitivity settled and immediate |
+| `dtc` | ngspice deck, post script | code 127 through a 22-cycle lead-in, then the code sweep down to 0, five mismatch samples a corner: range, smallest step, best-fit INL, odd and even delays over the lead-in's last 8 cycles, OUT's rise and fall, operating point of the reference loop (fails outside the rails) |
+| `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, the reference loop's gain a cycle, code-127 edge, odd and even delays, supply sensitivity settled and immediate; then code 0 at load code 0: odd and even delays, OUT's rise and fall |
 | `model` | command | the model's bandwidth and phase margin over N = 11 to 16 and every band calibration can pick, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | the shared calibration, the model's phase step, then the two settling runs and the two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
 | `logic` | command, no corners | the logic's RTL in Verilator through cocotb with the loop closed around the model, 24 cases, count of failed cases; the Icarus reset test's unknown outputs |
@@ -388,6 +388,7 @@ list before the run.
 | `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
 | `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
 | `dtc_oddeven` | `dtc_hold.oddeven_ps` | 3 ps |
+| `dtc_oddeven_samples` | `dtc.oddeven_ps` | 3 ps, each of five samples |
 | `dtc_edge127` | `dtc_hold.edge127_ns` | 7 ns |
 | `dtc_start` | `dtc_hold.settle_cycles` | 22 cycles |
 | `pump_linearity` | `pump.extra_charge_ps` | 5 ps |

@@ -84,10 +84,12 @@ not swept over the load codes with the final netlist.
 
 Testbenches dtc and dtc_hold (schematic): REF at 50 MHz, 50% duty, through a kit inverter pair, D
 and L through 1 kΩ, OUT loaded by a copy of the phase detector's REFD input stage, IBDTC from a
-W 4 L 2 diode at 10 µA. On dtc, after 16 cycles at code 0 the code steps by one each cycle from 0
-to 127, changed 15 ns after a REF rise. On dtc_hold, code 127 is held from the operating point for
-43 cycles, and the supply then steps 10 mV up and 10 mV down, 12 cycles each, 6 ns after a REF
-rise (see the note on the bench split). The post script reads each delay from REF's 50%
+W 4 L 2 diode at 10 µA. On dtc, code 127 is held from the operating point through a lead-in of 22
+cycles, and the code then steps down by one each cycle from 127 to 0, changed 15 ns after a REF
+rise. On dtc_hold, code 127 is held from the operating point for 43 cycles, and the supply then
+steps 10 mV up and 10 mV down, 12 cycles each, 6 ns after a REF rise (see the note on the bench
+split). It then returns to nominal, and code 0 with load code 0, the loop's codes, is held for the
+last 14 cycles. The post script reads each delay from REF's 50%
 rise to OUT's 50% rise and pairs it with the code latched at the fall before. It also prints the
 integrator gate and both amplifier sources at the operating point, and fails the run when one of
 them is more than 10 mV outside the rails.
@@ -100,6 +102,10 @@ them is more than 10 mV outside the rails.
 | lsb_ps, least-squares slope | ps |
 | edge127_ns, code-127 edge after REF rises (dtc_hold) | ns |
 | oddeven_ps, odd-cycle less even-cycle mean delay over the last 20 cycles at code 127 (dtc_hold) | ps |
+| oddeven_ps, oddeven_signed_ps, the same over the lead-in's last 8 cycles (dtc), in size and signed | ps |
+| oddeven_code0_ps, the same over the last 8 cycles at code 0 and load code 0 (dtc_hold) | ps |
+| gain_fast, gain_track, median of 1 − e[n+1]/e[n] over cycles 1 to 8 and after, where the code-127 error e is 1 ps or more (dtc_hold) | |
+| out_rise_ps, out_fall_ps, OUT's 10–90% edges, mean of the last ten cycles | ps |
 | settle_cycles, first cycle from the operating point within 1 ps at code 127 (dtc_hold) | |
 | supply_ps_per_mv, code 127, last cycle at +10 mV against last at −10 mV (dtc_hold) | ps/mV |
 | supply_now_ps_per_mv, code 127, first cycle after the step to −10 mV against the cycle before (dtc_hold) | ps/mV |
