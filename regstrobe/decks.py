@@ -1,4 +1,4 @@
-"""Deck text and raw files shared by the model bench and the reference-path noise."""
+"""Deck text and raw files shared by the model bench, the loop bench and the reference-path noise."""
 
 from pathlib import Path
 

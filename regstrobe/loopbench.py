@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from . import calibration, measure, ngspice, waves
+from .decks import bits, levels
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -157,14 +158,6 @@ class Calibration:
 class LoopResult:
     figures: dict
     step: tuple
-
-
-def bits(value, width):
-    return [(value >> index) & 1 for index in range(width)]
-
-
-def levels(values):
-    return " ".join("hi" if value else "0" for value in values)
 
 
 def divider_pins(n=N):
