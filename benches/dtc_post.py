@@ -328,18 +328,20 @@ def main(folder, kind="sweep", fast_cycles=FAST_CYCLES):
 
     bits = [data[f"v(d{bit})"] for bit in range(7)]
     edges = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
+
+    # the cycle list goes out first, so that a run whose figures fail can still be read
+    for line in lead_in_table(edges) if kind == "sweep" else hold_table(edges):
+        print(line, flush=True)
+
     if kind == "sweep":
         result = sweep_figures(sweep(edges)) | lead_in_figures(edges)
-        lines = lead_in_table(edges)
     else:
-        result, lines = hold_figures(edges), hold_table(edges)
+        result = hold_figures(edges)
         gains, unread = gain_figures(edges, fast_cycles)
         result |= gains
-        lines += unread
+        for line in unread:
+            print(line)
     result |= output_edges(t, data["v(vdd)"], data["v(out)"])
-
-    for line in lines:
-        print(line)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

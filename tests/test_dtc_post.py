@@ -570,3 +570,17 @@ def test_output_edges_too_few_fail():
     t, vdd, out = edge_wave(100e-12, 100e-12, cycles=9)
     with pytest.raises(ValueError, match="9 whole rise edges"):
         dtc_post.output_edges(t, vdd, out)
+
+
+def test_unsettled_hold_prints_its_cycles_and_fails(tmp_path):
+    codes, delays, supplies = hold_schedule(3e-9, lead=2)
+    delays[:12] += np.linspace(30e-12, 3e-12, 12)
+    t, vdd, ref, out, *bits = bench_waves(codes, delays, supplies)
+    write_wrdata(tmp_path / "dtc_hold.dat", [t, vdd, ref, out, *bits])
+    result = run_script(tmp_path, "hold")
+    assert result.returncode != 0
+    assert "does not settle" in result.stderr
+    rows = result.stdout.splitlines()
+    first = rows.index("cycle  code 127 error ps  gain") + 1
+    assert rows[first].split()[0] == "2"
+    assert "edge127_ns" not in result.stdout
