@@ -353,4 +353,7 @@ if __name__ == "__main__":
     kind = sys.argv[1] if len(sys.argv) > 1 else "sweep"
     if kind not in FILES:
         sys.exit(f"unknown bench kind {kind!r}, expected one of {', '.join(FILES)}")
-    main(folder, kind)
+    fast_cycles = sys.argv[2] if len(sys.argv) > 2 else str(FAST_CYCLES)
+    if not fast_cycles.isdigit() or int(fast_cycles) < 1:
+        sys.exit(f"fast cycles must be a positive whole number, got {fast_cycles!r}")
+    main(folder, kind, int(fast_cycles))

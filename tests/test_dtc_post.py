@@ -584,3 +584,23 @@ def test_unsettled_hold_prints_its_cycles_and_fails(tmp_path):
     first = rows.index("cycle  code 127 error ps  gain") + 1
     assert rows[first].split()[0] == "2"
     assert "edge127_ns" not in result.stdout
+
+
+@pytest.mark.parametrize("fast, expected", [("2", 1 - 5 / 20), ("4", np.median([0.75, 0.5, 1 - 1.5 / 2.5]))])
+def test_fast_cycles_from_the_command_line(tmp_path, fast, expected):
+    codes, delays, supplies = hold_schedule(3e-9, lead=8)
+    delays[1:5] += [20e-12, 5e-12, 2.5e-12, 1.5e-12]
+    t, vdd, ref, out, *bits = bench_waves(codes, delays, supplies)
+    write_wrdata(tmp_path / "dtc_hold.dat", [t, vdd, ref, out, *bits])
+    result = run_script(tmp_path, "hold", fast)
+    assert result.returncode == 0, result.stderr
+    assert float(figures(result.stdout)["gain_fast"]) == pytest.approx(expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("fast", ["0", "x", "-3"])
+def test_bad_fast_cycles_exit_nonzero(tmp_path, fast):
+    t, vdd, ref, out, *bits = bench_waves(*hold_schedule(3e-9))
+    write_wrdata(tmp_path / "dtc_hold.dat", [t, vdd, ref, out, *bits])
+    result = run_script(tmp_path, "hold", fast)
+    assert result.returncode != 0
+    assert "edge127_ns" not in result.stdout
