@@ -50,3 +50,18 @@ after the rise of REF by 29 ps, while its rise stays within 0.6 ps of 269.6 ps. 
 to nominal and the change to code 0 the delay departs from its steady odd or even value by up to
 2.5 ps in the first cycles and stays within 0.5 ps of it from cycle 75, the first of the 8 that
 are read.
+
+## The time grid
+The new `dtc_hold` deck drives the code and load inputs from sources of their own, whose
+voltages equal the earlier ones until cycle 67, so its first 43 cycles see the same stimulus as
+the deck before. At
+ff_1v89_105 (nominal, extracted DTC of 8188dab) the two still differ by up to 1.14 ps a cycle
+(0.41 ps rms over cycles 2 to 43), because the added sources move the solver's time points. The
+code-127 delay creeps by about 2 ps over cycles 20 to 43 at that corner, so the earlier deck
+settles within 1 ps from cycle 21 (odd and even 5.46 ps, code-127 edge 4.5833 ns) and the new
+one does not settle, and its post script stops there. The settled code-127 delay agrees to 0.1 ps (4.58624 against 4.58633 ns, mean of cycles
+24 to 43). A bench figure read to 1 ps from single cycles is within the reach of this scatter at
+trtol=0.1.
+
+At ff_1v89_105 the new deck reads −5.41 ps odd less even at code 127 (last 20 cycles, not
+settled) and −1.44 ps at code 0 and load code 0, with OUT's rise 243.7 ps and fall 174.1 ps.
