@@ -65,3 +65,9 @@ trtol=0.1.
 
 At ff_1v89_105 the new deck reads −5.41 ps odd less even at code 127 (last 20 cycles, not
 settled) and −1.44 ps at code 0 and load code 0, with OUT's rise 243.7 ps and fall 174.1 ps.
+
+At ss_1v71_n40 (new deck, nominal) the post script stops for the same reason, but the cycle list
+is printed first. The code-127 error starts at 1155 ps and rings with a period of about eight
+cycles, each half swing 0.5 to 0.7 of the one before (−300 ps at cycle 8, 153 at 12, −31 at 23,
+−3.9 at 39, 2.7 at 42). The code-0 delay at load code 0 still moves by up to 3.4 ps over the last
+8 cycles, so no odd and even figure can be read there at this length.
