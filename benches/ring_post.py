@@ -12,6 +12,9 @@ RIPPLE_PERIODS = 4
 RIPPLE_HARMONICS = 3
 TREND_DEGREE = 3
 
+# the largest bank's code and the code below it
+BANK_BANDS = (7, 8)
+
 
 def read_table(path, columns, minimum_rows):
     """Numeric columns of an ngspice wrdata file, with or without its header line."""
@@ -46,6 +49,16 @@ def read_bands(path):
     if np.any(frequencies <= 0):
         raise ValueError(f"{path} holds a frequency that is not positive")
     return frequencies[:, 0], frequencies[:, 1], frequencies[:, 2]
+
+
+def read_bank(path, bands=BANK_BANDS):
+    """Frequencies of the two bands of the bank bench at VCAL low and high."""
+    table = read_table(path, 3, len(bands))
+    if table.shape[0] != len(bands) or not np.array_equal(table[:, 0], bands):
+        raise ValueError(f"{path} does not list bands {bands[0]} and {bands[1]} in order")
+    if np.any(table[:, 1:] <= 0):
+        raise ValueError(f"{path} holds a frequency that is not positive")
+    return table[:, 1], table[:, 2]
 
 
 def cover(f_low, f_high):
@@ -207,9 +220,17 @@ def ripple_pp(t, v, ripple_hz=RIPPLE_HZ, periods=RIPPLE_PERIODS, step=1e-12):
 
 
 def main(arguments):
+    bank = arguments[1:2] == ["bank"]
+    if bank:
+        arguments = arguments[1:]
     directory = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
     if not directory:
         raise SystemExit("give the run folder or set SIGNOFF_DIR")
+
+    if bank:
+        f_low, f_high = read_bank(os.path.join(directory, "ring_bank.txt"))
+        print(f"overlap_pct = {overlaps(f_low, f_high)[0]:.2f}")
+        return
 
     f_low, f_mid, f_high = read_bands(os.path.join(directory, "ring_bands.txt"))
     low, high = cover(f_low, f_high)

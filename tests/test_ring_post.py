@@ -430,3 +430,68 @@ def test_garbled_ripple_file_fails(tmp_path):
     (tmp_path / "ring_ripple.txt").write_text("\n".join(rows) + "\n")
     with pytest.raises(ValueError):
         ring_post.main(["ring_post.py", str(tmp_path)])
+
+
+# bank bench
+
+def write_bank(path, f_low, f_high, bands=(7, 8), header=True):
+    lines = [" band f_low f_high"] if header else []
+    for band, low, high in zip(bands, f_low, f_high):
+        lines.append(f" {band:.7e} {low:.7e} {high:.7e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def bank_overlap(tmp_path, capsys, f_low, f_high):
+    write_bank(tmp_path / "ring_bank.txt", f_low, f_high)
+    ring_post.main(["ring_post.py", "bank", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["overlap_pct"]
+    return float(printed["overlap_pct"])
+
+
+def test_bank_overlap_known_answer(tmp_path, capsys):
+    # bands 7 and 8 share 500 to 900 MHz, 57.14% of its middle
+    assert bank_overlap(tmp_path, capsys, [500e6, 450e6], [1000e6, 900e6]) == pytest.approx(57.14, abs=0.01)
+
+
+def test_bank_faster_upper_code_is_negative(tmp_path, capsys):
+    # the same span with band 8 running faster than band 7, as with its bank drawn too small
+    assert bank_overlap(tmp_path, capsys, [450e6, 500e6], [900e6, 1000e6]) == pytest.approx(-57.14, abs=0.01)
+
+
+def test_bank_gap_is_negative(tmp_path, capsys):
+    # band 8 tops out at 400 MHz below band 7's 500: a gap of 22.2% of 450 MHz
+    assert bank_overlap(tmp_path, capsys, [500e6, 300e6], [900e6, 400e6]) == pytest.approx(-22.22, abs=0.01)
+
+
+def test_bank_file_read_without_header(tmp_path):
+    write_bank(tmp_path / "ring_bank.txt", [450e6, 420e6], [1065e6, 1005e6], header=False)
+    f_low, f_high = ring_post.read_bank(tmp_path / "ring_bank.txt")
+    assert list(f_low) == [450e6, 420e6]
+    assert list(f_high) == [1065e6, 1005e6]
+
+
+@pytest.mark.parametrize("damage", ["other bands", "one band", "garbled", "nan", "zero", "extra column"])
+def test_garbled_bank_file_fails(tmp_path, damage):
+    path = tmp_path / "ring_bank.txt"
+    low, high = [450e6, 420e6], [1065e6, 1005e6]
+    if damage == "other bands":
+        write_bank(path, low, high, bands=(8, 7))
+    elif damage == "one band":
+        write_bank(path, low[:1], high[:1])
+    elif damage == "garbled":
+        write_bank(path, low, high)
+        path.write_text(path.read_text().replace("1.0650000e+09", "1.06x"))
+    elif damage == "nan":
+        write_bank(path, [450e6, float("nan")], high)
+    elif damage == "zero":
+        write_bank(path, [450e6, 0.0], high)
+    else:
+        path.write_text(" 7 4.5e8 1.0e9 3\n 8 4.2e8 1.0e9 3\n")
+    with pytest.raises(ValueError):
+        ring_post.read_bank(path)
+
+
+def test_missing_bank_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        ring_post.main(["ring_post.py", "bank", str(tmp_path)])
