@@ -1,4 +1,5 @@
 import importlib.util
+import os
 from pathlib import Path
 
 import pytest
@@ -92,3 +93,76 @@ def test_log_inside_a_run_folder_is_not_a_run(tmp_path):
     groups = ledger.ledger(tmp_path)
     assert groups[("spec", "logic")] == [("tt_1v80_27", 92.8, False)]
     assert groups[("faults band_search run", "logic")] == [("tt_1v80_27", 135.5, False)]
+
+
+# stages
+
+def timed(root, path, text, start, end, name="run.log"):
+    """A run folder whose deck was written at start and whose log was last written at end."""
+    write(root, path, text, name)
+    folder = root / path
+    (folder / "run.sp").write_text("* deck\n")
+    os.utime(folder / "run.sp", (start, start))
+    os.utime(folder / name, (end, end))
+
+
+def test_stage_cpu_and_wall(tmp_path):
+    base = 1_800_000_000
+    timed(tmp_path, "spec/ring/tt_1v80_27", "deck_cpu_s = 400\n", base, base + 410)
+    timed(tmp_path, "spec/ring/ss_1v71_n40", "deck_cpu_s = 500\n", base + 5, base + 600)
+    timed(tmp_path, "spec/loop/tt_1v80_27", "bench_cpu_s = 3000\n", base + 1, base + 1200, "command.log")
+    timed(tmp_path, "faults/band_bank/run/spec/ring_bank/tt_1v80_27", "deck_cpu_s = 16\n", base + 1500, base + 1520)
+    timed(tmp_path, "faults/band_bank/run/spec/ring_bank/ss_1v71_n40", "deck_cpu_s = 14\n", base + 1510, base + 1530)
+    timed(tmp_path, "faults/pump_trim_mirror/run/spec/model/tt_1v80_27", "bench_cpu_s = 300\n",
+          base + 1500, base + 1800, "command.log")
+    found = ledger.stages(tmp_path)
+    assert list(found) == ["spec", "fault band_bank", "fault pump_trim_mirror"]
+    assert found["spec"] == (3900, base, base + 1200, 3)
+    assert found["fault band_bank"] == (30, base + 1500, base + 1530, 2)
+    rows = ledger.stage_table(found, "regstrobe").splitlines()
+    assert rows[0].startswith("| stage of regstrobe |")
+    assert rows[2] == "| spec | 3 | 65.0 | 20.0 | 3.2 |"
+    assert rows[3] == "| fault band_bank | 2 | 0.5 | 0.5 | 1.0 |"
+    assert rows[4] == "| fault pump_trim_mirror | 1 | 5.0 | 5.0 | 1.0 |"
+    assert rows[5] == "| all | 6 | 70.5 | 30.0 | 2.4 |"
+
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_stage_wall_takes_the_earliest_start_and_latest_end(tmp_path, order):
+    base = 1_800_000_000
+    early, late = (base, base + 100), (base + 50, base + 700)
+    if order == "last":
+        early, late = late, early
+    timed(tmp_path, "spec/pump/tt_1v80_27", "deck_cpu_s = 60\n", *early)
+    timed(tmp_path, "spec/pump/ss_1v71_n40", "deck_cpu_s = 60\n", *late)
+    assert ledger.stages(tmp_path)["spec"][1:3] == (base, base + 700)
+
+
+def test_stages_of_the_dtc_configuration(tmp_path):
+    base = 1_800_000_000
+    timed(tmp_path, "spec/dtc_range/ff_1v89_105", "deck_cpu_s = 120\n", base + 10, base + 130)
+    timed(tmp_path, "spec/dtc_range/tt_1v80_27", "deck_cpu_s = 130\n", base, base + 140)
+    found = ledger.stages(tmp_path)
+    assert found == {"spec": (250, base, base + 140, 2)}
+
+
+def test_stage_of_an_unknown_section_fails():
+    with pytest.raises(ValueError):
+        ledger.stage_of("extra")
+    assert ledger.stage_of("faults dtc_via run") == "fault dtc_via"
+
+
+def test_main_prints_both_tables(tmp_path, capsys):
+    base = 1_800_000_000
+    timed(tmp_path, "spec/pfd/tt_1v80_27", "deck_cpu_s = 90\n", base, base + 120)
+    assert ledger.main(["ledger.py", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "| spec | pfd | 1 | 90 | 1.5 | 100.0 | processor time |" in printed
+    assert "| spec | 1 | 1.5 | 2.0 | 0.8 |" in printed
+
+
+def test_main_fails_on_a_missing_time(tmp_path, capsys):
+    base = 1_800_000_000
+    timed(tmp_path, "spec/pfd/tt_1v80_27", "wrong_sign_count = 0\n", base, base + 120)
+    assert ledger.main(["ledger.py", str(tmp_path)]) == 1
+    assert "| spec |" not in capsys.readouterr().out
