@@ -1,7 +1,8 @@
 """Figures of the dtc benches from the reference and output edges.
 
-The code sweep (dtc.sp) writes dtc.dat and the held code with its supply steps
-(dtc_hold.sp) writes dtc_hold.dat; the argument "hold" selects the second.
+The code sweep (dtc.sp) writes dtc.dat, the held code with its supply steps
+(dtc_hold.sp) writes dtc_hold.dat and the held codes 0 and 127 (dtc_range.sp) write
+dtc_range.dat; the argument "hold" or "range" selects one of the last two.
 """
 
 import os
@@ -16,7 +17,7 @@ from regstrobe import measure, waves
 CODES = 128
 NODES = ["v(xdtc.gate)", "v(xdtc.src_a)", "v(xdtc.src_b)"]
 VECTORS = ["v(vdd)", "v(ref)", "v(out)"] + [f"v(d{bit})" for bit in range(7)] + NODES
-FILES = {"sweep": "dtc.dat", "hold": "dtc_hold.dat"}
+FILES = {"sweep": "dtc.dat", "hold": "dtc_hold.dat", "range": "dtc_range.dat"}
 
 # supply steps are 10 mV; a cycle counts as stepped when it is off nominal by half that
 STEP_TOLERANCE = 0.005
@@ -26,6 +27,11 @@ RAIL_TOLERANCE = 0.01
 
 HELD_CYCLES = 20
 SETTLE_TOLERANCE = 1e-12
+
+# the reference loop settles in about 20 to 23 cycles from the operating point, and the settled
+# delay is the mean of an even count of last cycles, so the odd and even cycles weigh alike
+RANGE_CYCLES = 24
+RANGE_LAST = 8
 
 Edges = namedtuple("Edges", "delay code supply cycle")
 
@@ -152,6 +158,26 @@ def settling(edges, code=CODES - 1, cycles=HELD_CYCLES, tolerance=SETTLE_TOLERAN
     return int(edges.cycle[first])
 
 
+def held_range(edges, cycles=RANGE_CYCLES, last=RANGE_LAST):
+    """Settled delays of code 0 held from the first cycle and of code 127 held right after it.
+
+    Each is the mean of the last cycles of its run. Returns (delay at code 0, delay at 127).
+    """
+    others = sorted(set(edges.code.tolist()) - {0, CODES - 1})
+    if others:
+        raise ValueError(f"codes other than 0 and {CODES - 1} are held, first {others[0]}")
+    low = held_run(edges, 0)
+    high = held_run(edges, CODES - 1)
+    for code, run in ((0, low), (CODES - 1, high)):
+        if run.size < cycles:
+            raise ValueError(f"code {code} held for {run.size} cycles at the nominal supply, {cycles} needed")
+    if edges.cycle[low[0]] != edges.cycle[0]:
+        raise ValueError("code 0 is not held from the first measured cycle")
+    if edges.cycle[high[0]] != edges.cycle[low[-1]] + 1:
+        raise ValueError(f"code {CODES - 1} does not follow code 0 at the next cycle")
+    return float(np.mean(edges.delay[low[-last:]])), float(np.mean(edges.delay[high[-last:]]))
+
+
 def operating_point(vdd, nodes):
     """Node voltages of the transient's first point, checked against the rails."""
     supply = float(vdd[0])
@@ -184,6 +210,12 @@ def hold_figures(edges):
     }
 
 
+def range_figures(edges):
+    """Named figures of the held codes 0 and 127, in bench units."""
+    low, high = held_range(edges)
+    return {"code0_ns": low * 1e9, "code127_ns": high * 1e9, "range_ns": (high - low) * 1e9}
+
+
 def main(folder, kind="sweep"):
     t, data = waves.read_wrdata(Path(folder) / FILES[kind], VECTORS)
 
@@ -196,7 +228,12 @@ def main(folder, kind="sweep"):
 
     bits = [data[f"v(d{bit})"] for bit in range(7)]
     edges = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
-    result = sweep_figures(sweep(edges)) if kind == "sweep" else hold_figures(edges)
+    if kind == "sweep":
+        result = sweep_figures(sweep(edges))
+    elif kind == "hold":
+        result = hold_figures(edges)
+    else:
+        result = range_figures(edges)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 

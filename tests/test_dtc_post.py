@@ -394,3 +394,88 @@ def test_short_file_exits_nonzero(tmp_path):
     write_wrdata(tmp_path / "dtc.dat", [t] + [np.zeros_like(t)] * len(dtc_post.VECTORS))
     result = run_script(tmp_path)
     assert result.returncode != 0
+
+
+# range from held codes 0 and 127
+
+def range_schedule(low=1.5e-9, high=3.8e-9, cycles=28):
+    codes = [0] * cycles + [127] * cycles
+    delays = np.array([low] * cycles + [high] * cycles)
+    return codes, delays, np.full(len(codes), 1.8)
+
+
+def run_range(codes, delays, supplies):
+    return dtc_post.range_figures(found_edges(codes, delays, supplies))
+
+
+def test_range_known_answer():
+    result = run_range(*range_schedule(1.5e-9, 3.8e-9))
+    assert result["range_ns"] == pytest.approx(2.3, abs=1e-5)
+    assert result["code0_ns"] == pytest.approx(1.5, abs=1e-5)
+    assert result["code127_ns"] == pytest.approx(3.8, abs=1e-5)
+
+
+def test_range_descending_is_negative():
+    result = run_range(*range_schedule(3.8e-9, 1.5e-9))
+    assert result["range_ns"] == pytest.approx(-2.3, abs=1e-5)
+
+
+def test_range_reads_the_settled_cycles():
+    # the first cycles of each run settle from 60 ps off, and an alternation of 4 ps between
+    # odd and even cycles averages to its middle over the last eight
+    codes, delays, supplies = range_schedule(1.5e-9, 3.8e-9)
+    delays[:10] += np.linspace(60e-12, 6e-12, 10)
+    delays[28:38] -= np.linspace(60e-12, 6e-12, 10)
+    delays[::2] += 4e-12
+    result = run_range(codes, delays, supplies)
+    assert result["range_ns"] == pytest.approx(2.3, abs=1e-5)
+    assert result["code0_ns"] == pytest.approx(1.502, abs=1e-5)
+
+
+def test_range_short_run_fails():
+    codes, delays, supplies = range_schedule(cycles=20)
+    with pytest.raises(ValueError, match="held for"):
+        run_range(codes, delays, supplies)
+
+
+def test_range_other_code_fails():
+    # a bit that does not follow the others
+    codes, delays, supplies = range_schedule()
+    codes[28:] = [63] * 28
+    with pytest.raises(ValueError, match="other than 0 and 127"):
+        run_range(codes, delays, supplies)
+
+
+@pytest.mark.parametrize("order", ["swapped", "gap"])
+def test_range_out_of_order_fails(order):
+    codes, delays, supplies = range_schedule()
+    if order == "swapped":
+        codes = codes[28:] + codes[:28]
+    else:
+        codes[40] = 0
+    with pytest.raises(ValueError):
+        run_range(codes, delays, supplies)
+
+
+def test_main_reads_the_range_file(tmp_path, capsys):
+    t, vdd, ref, out, *bits = bench_waves(*range_schedule(1.2e-9, 3.4e-9))
+    write_wrdata(tmp_path / "dtc_range.dat", [t, vdd, ref, out, *bits])
+    dtc_post.main(tmp_path, "range")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["range_ns"]) == pytest.approx(2.2, abs=1e-5)
+    assert "lsb_ps" not in printed
+
+
+def test_range_kind_needs_its_own_file(tmp_path):
+    t, vdd, ref, out, *bits = bench_waves(*range_schedule())
+    write_wrdata(tmp_path / "dtc.dat", [t, vdd, ref, out, *bits])
+    result = run_script(tmp_path, "range")
+    assert result.returncode != 0
+    assert "range_ns" not in result.stdout
+
+
+def test_garbled_range_file_exits_nonzero(tmp_path):
+    (tmp_path / "dtc_range.dat").write_text("time v(ref)\n0 0.1\n1e-9 garbage\n")
+    result = run_script(tmp_path, "range")
+    assert result.returncode != 0
+    assert "range_ns" not in result.stdout
