@@ -112,11 +112,12 @@ without ripple, edge by edge, because the ring's start left up to 8.6 ps pp of s
 ripple window that the ripple did not cause (see the note on the ripple run's start); the second
 run's own TIE is printed beside it. At ss 1.71 V 105 °C it reads 21.2 ps (crossings run).
 
-The band-bank fault is caught in the clean-clone run: the largest band bank drawn at the next one's
-size gives an overlap of −76 to −60% (band_overlap). The pump trim-mirror fault had no clean figure
-to be judged against in that run, because the model bench stopped without it too. With the mended
-model bench, a model run at tt_1v80_27 on a copy with the patch applied gives a least bandwidth of
-0.99 MHz, so bandwidth_low fails there.
+The planted faults are judged on short benches. The largest band bank drawn at the next one's size
+gives bands 7 and 8 an overlap of −76.6 to −59.5% on the `ring_bank` bench (band_overlap_bank),
+and the trim DAC's reference drawn at twice its ratio gives a least bandwidth of 0.988 MHz at
+tt_1v80_27 (bandwidth_low_tt), both from `signoff run --only faults` on a copy of commit 1bf1b6b.
+The full ring bench keeps band_overlap and the model bench keeps bandwidth_low at every corner (see
+the note on the faults' and the DTC configuration's benches).
 
 The plots in `doc/plots/` are made by `doc/plots.py`: the tuning curves of every band at three
 corners and the phase noise by source at ff_1v89_105 (the corner of the largest random jitter) from
@@ -176,8 +177,8 @@ cross them in met4 over a met3 VSS plate. `doc/notes/dtc-layout.md` and
 
 `signoff/dtc.toml`, of kind analog, holds the DTC alone: zero errors in the kit's KLayout deck and
 in Magic's full rules, an LVS match in netgen after Magic's extraction, capacitance-only
-extraction, the DTC's range at three corners from the `dtc` bench (at least 1.9 ns, in
-`signoff/dtc.limits.toml`), and the planted fault `tests/faults/dtc_via.patch`, a via2 left out
+extraction, the DTC's range at three corners from codes 0 and 127 held on the `dtc_range` bench
+(at least 1.9 ns, in `signoff/dtc.limits.toml`), and the planted fault `tests/faults/dtc_via.patch`, a via2 left out
 of a bit driver's drain, which LVS must catch. `signoff/regstrobe.toml` gives the DTC its layout
 key, so the DTC rows with their five mismatch samples, the held-code bench, the model bench and
 the loop bench all simulate the extracted DTC.
@@ -375,9 +376,11 @@ list before the run.
 | bench | kind | figures |
 |---|---|---|
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
+| `ring_bank` | ngspice deck, post script | bands 7 and 8 at VCAL low and high, their overlap, for the band-bank fault |
 | `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks; extra charge over ICP at four phase errors; enable time; 30 mismatch samples at typical |
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs; reset width, PHASE_OK |
 | `dtc` | ngspice deck, post script | the code sweep, five mismatch samples a corner: range, smallest step, best-fit INL, operating point of the reference loop (fails outside the rails) |
+| `dtc_range` | ngspice deck, post script | codes 0 and 127 held from the operating point for 28 cycles each, nominal: range from the mean delay of each code's last eight cycles (`signoff/dtc.toml`) |
 | `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, code-127 edge, odd and even delays, supply sensitivity settled and immediate |
 | `model` | command | the model's bandwidth and phase margin over N = 11 to 16 and every band calibration can pick, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | the shared calibration, the model's phase step, then the two settling runs and the two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
@@ -393,6 +396,8 @@ list before the run.
 | `pump_linearity` | `pump.extra_charge_ps` | 5 ps |
 | `pump_enable` | `pump.enable_ns` | 5 ns |
 | `regulator_noise` | `model.regulator_noise_nv` | 10 nV/√Hz |
+| `band_overlap_bank` | `ring_bank.overlap_pct` | at least 5% |
+| `bandwidth_low_tt` | `model.bandwidth_min_mhz` at tt_1v80_27 | at least 1.4 MHz |
 
 The whole transistor deck needs about 211 s of CPU for 100 ns, so the closed loop is run in the
 two-run form that the specification allows. After the shared calibration (band search and trim as
