@@ -495,6 +495,50 @@ The extracted DTC's sweep costs about twice the schematic's processor time with 
 more time points; a run with every coupling capacitor moved to ground cost the same, so the
 wiring capacitors are not the cause. The earlier runs below are kept for comparison.
 
+### Stages, faults and cores
+
+`doc/ledger.py` also tables each stage of a run (the spec check and each planted fault) with its
+processor time and its wall time, taken from the first to the last file written in its run
+folders, and the cores it kept busy on average.
+
+Since that run the faults and the DTC configuration read short benches (see the note on the
+faults' and the DTC configuration's benches). The table gives the expected change, from the runs
+named there and in the ledger above; no clean-clone run of these commits has been made.
+
+| part | processor time before (min) | after (min) | after, from |
+|---|---|---|---|
+| band-bank fault | 25.5 | 0.7 to 0.8 | `ring_bank`, three corners, 12.6 to 16.1 s a run |
+| trim-mirror fault | 21.6 | 3.0 to 10.5 | `model` at tt_1v80_27, 181.5 s alone with the fault, 318 to 631 s a corner in that run |
+| `signoff/dtc.toml` range | 42.3 | 6.9 | `dtc_range`, three corners, 133.9 to 143.2 s a run |
+
+That is about 70 to 80 processor minutes, a tenth of the whole. The fault stage's wall time was
+16.5 minutes, set by the reruns of the ring and model benches at three corners. It should now be
+set by one model run at tt_1v80_27 and the logic bench's run (137 s of processor time), about 3 to
+6 minutes, with the DTC configuration's three range runs of about 2.4 minutes beside it. The spec check, 86 minutes in that run, is not changed.
+
+`signoff run` counts one core for each run, and `-j` sets only the number of runs. The loop bench
+holds up to WORKERS ngspice processes for its own runs (`regstrobe/loopbench.py`) and one more for
+the model's runs, which go beside them. A loop bench at tt_1v80_27 with WORKERS at 2 held one to
+three processes over its first 4.7 minutes (counted every 10 s, the run stopped there). With
+WORKERS at 4, three loop benches and five other runs can hold 20 processes on the 8 cores that
+`signoff run` counts as 8 runs. A smaller `-j` does not help, because each loop bench still counts
+as one core, so the loop benches stay oversubscribed while the other benches lose cores, and once
+the loop benches end the run uses fewer cores than it has. A core shared costs processor time, as
+the runs below show (`dtc_range` at tt_1v80_27, extracted, nominal, commit 9985412, with other work
+on the machine at a load of 4.4 to 6.5).
+
+| placement | processor time a run (s) |
+|---|---|
+| one run pinned to one core | 144.3 |
+| two runs pinned to two cores | 144.5, 141.0 |
+| two runs pinned to one core | 182.7, 183.0 |
+
+So time sharing adds about 27% of processor time to each run that shares a core, which matches
+the sampled DTC sweeps' 992 to 1248 s in the sign-off run against 577 to 911 s alone. The make
+target keeps `signoff run` at its default cores and WORKERS stays at 4. WORKERS at 2 would bring
+the peak to 14 processes but run the loop bench's four closing runs in two waves, and neither
+effect could be measured in a full run.
+
 
 `.ci/run` of commit 2cf63ef on a clean clone with an empty HOME (the clean-clone run of the Results)
 took 76 minutes on 8 cores: 53.5 minutes in the sign-off run's spec check and 18.3 in the planted
