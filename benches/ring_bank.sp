@@ -68,8 +68,9 @@ save v(osc) i(vring)
 
 * runs: 0 at VCAL low, 1 at VCAL high
 * Each run holds code 7 from the operating point for 15 ns and one segment, then code 8 for one
-* segment, and reads two periods from 1.3 ns after the end of the 15 ns and after the change. The segments, steps and bit order are those of
-* the ring bench's sweeps, so code 8 is reached through codes 6, 4 and 0 as there.
+* segment. Two periods are read from 1.3 ns after the first 15 ns and from 1.3 ns after the
+* change. Segments, steps and bit order are the ring bench's, so code 8 is reached through codes
+* 6, 4 and 0 as there.
 let settle = 15e-9
 let band7 = vector(2) * 0
 let band8 = vector(2) * 0
