@@ -509,7 +509,7 @@ named there and in the ledger above; no clean-clone run of these commits has bee
 |---|---|---|---|
 | band-bank fault | 25.5 | 0.7 to 0.8 | `ring_bank`, three corners, 12.6 to 16.1 s a run |
 | trim-mirror fault | 21.6 | 3.0 to 10.5 | `model` at tt_1v80_27, 181.5 s alone with the fault, 318 to 631 s a corner in that run |
-| `signoff/dtc.toml` range | 42.3 | 6.9 | `dtc_range`, three corners, 133.9 to 143.2 s a run |
+| `signoff/dtc.toml` range | 42.3 | 7.1 | `signoff run signoff/dtc.toml -j 2` of commit d6d982e, 135 to 154 s a run, 4.6 minutes of wall time, SIGNOFF PASS |
 
 That is about 70 to 80 processor minutes, a tenth of the whole. The fault stage's wall time was
 16.5 minutes, set by the reruns of the ring and model benches at three corners. It should now be
