@@ -27,7 +27,8 @@ bit order, and prints the overlap of the two bands. The ring bench keeps `band_o
 | ff_1v89_105 | 64.89 | -59.49 | 14.2 |
 
 The design's figures come from `signoff sim` of commit 1bf1b6b (schematic, nominal). The fault's
-come from `signoff run --only faults` on a copy of the same commit. At tt_1v80_27 the full ring
+come from `signoff run --only faults -j 1` on a copy of commit 9985412, which holds the same bench,
+with the loop bench's WORKERS at 1 so that the model bench ran at most two simulations at once. At tt_1v80_27 the full ring
 bench reads 449.9 and 421.4 MHz at VCAL low and 1065.0 and 999.8 MHz at VCAL high for bands 7 and
 8, an overlap of 75.86%, and the short bench 449.5, 420.7, 1065.6 and 1005.7 MHz. The difference
 comes from the regulator's state, which the ring bench reaches through codes 0 to 6.
