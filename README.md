@@ -115,10 +115,10 @@ run's own TIE is printed beside it. At ss 1.71 V 105 °C it reads 21.2 ps (cross
 The planted faults are judged on short benches. The largest band bank drawn at the next one's size
 gives bands 7 and 8 an overlap of −76.6 to −59.5% on the `ring_bank` bench (band_overlap_bank),
 and the trim DAC's reference drawn at twice its ratio gives a least bandwidth of 0.988 MHz at
-tt_1v80_27 (bandwidth_low_tt), both from `signoff run --only faults -j 1` on a copy of commit 9985412 with the loop bench's
-WORKERS at 1.
-The full ring bench keeps band_overlap and the model bench keeps bandwidth_low at every corner (see
-the note on the faults' and the DTC configuration's benches).
+tt_1v80_27 (bandwidth_low_tt), both from `signoff run --only faults -j 1` on a copy of commit
+9985412 with the loop bench's WORKERS at 1. The full ring bench keeps band_overlap and the model
+bench keeps bandwidth_low at every corner (see the note on the faults' and the DTC configuration's
+benches).
 
 The plots in `doc/plots/` are made by `doc/plots.py`: the tuning curves of every band at three
 corners and the phase noise by source at ff_1v89_105 (the corner of the largest random jitter) from
