@@ -1,7 +1,8 @@
 """Figures of the dtc benches from the reference and output edges.
 
-The code sweep (dtc.sp) writes dtc.dat and the held code with its supply steps
-(dtc_hold.sp) writes dtc_hold.dat; the argument "hold" selects the second.
+The code sweep (dtc.sp) writes dtc.dat, the held code with its supply steps
+(dtc_hold.sp) writes dtc_hold.dat and the held codes 0 and 127 (dtc_range.sp) write
+dtc_range.dat; the argument "hold" or "range" selects one of the last two.
 """
 
 import os
@@ -16,7 +17,7 @@ from regstrobe import measure, waves
 CODES = 128
 NODES = ["v(xdtc.gate)", "v(xdtc.src_a)", "v(xdtc.src_b)"]
 VECTORS = ["v(vdd)", "v(ref)", "v(out)"] + [f"v(d{bit})" for bit in range(7)] + NODES
-FILES = {"sweep": "dtc.dat", "hold": "dtc_hold.dat"}
+FILES = {"sweep": "dtc.dat", "hold": "dtc_hold.dat", "range": "dtc_range.dat"}
 
 # supply steps are 10 mV; a cycle counts as stepped when it is off nominal by half that
 STEP_TOLERANCE = 0.005
@@ -37,6 +38,11 @@ FAST_CYCLES = 8
 
 EDGE_LEVELS = (0.1, 0.9)
 EDGE_CYCLES = 10
+
+# the reference loop settles in about 20 to 23 cycles from the operating point, and the settled
+# delay is the mean of an even count of last cycles, so the odd and even cycles weigh alike
+RANGE_CYCLES = 24
+RANGE_LAST = 8
 
 Edges = namedtuple("Edges", "delay code supply cycle")
 
@@ -244,6 +250,26 @@ def output_edges(t, vdd, out, count=EDGE_CYCLES):
     }
 
 
+def held_range(edges, cycles=RANGE_CYCLES, last=RANGE_LAST):
+    """Settled delays of code 0 held from the first cycle and of code 127 held right after it.
+
+    Each is the mean of the last cycles of its run. Returns (delay at code 0, delay at 127).
+    """
+    others = sorted(set(edges.code.tolist()) - {0, CODES - 1})
+    if others:
+        raise ValueError(f"codes other than 0 and {CODES - 1} are held, first {others[0]}")
+    low = held_run(edges, 0)
+    high = held_run(edges, CODES - 1)
+    for code, run in ((0, low), (CODES - 1, high)):
+        if run.size < cycles:
+            raise ValueError(f"code {code} held for {run.size} cycles at the nominal supply, {cycles} needed")
+    if edges.cycle[low[0]] != edges.cycle[0]:
+        raise ValueError("code 0 is not held from the first measured cycle")
+    if edges.cycle[high[0]] != edges.cycle[low[-1]] + 1:
+        raise ValueError(f"code {CODES - 1} does not follow code 0 at the next cycle")
+    return float(np.mean(edges.delay[low[-last:]])), float(np.mean(edges.delay[high[-last:]]))
+
+
 def operating_point(vdd, nodes):
     """Node voltages of the transient's first point, checked against the rails."""
     supply = float(vdd[0])
@@ -275,6 +301,13 @@ def hold_figures(edges):
         "supply_now_ps_per_mv": supply_immediate(edges) * 1e12 * 1e-3,
         "oddeven_code0_ps": odd_even(edges, 0, CODE0_CYCLES) * 1e12,
     }
+
+
+def range_figures(edges):
+    """Named figures of the held codes 0 and 127, in bench units."""
+    low, high = held_range(edges)
+    return {"code0_ns": low * 1e9, "code127_ns": high * 1e9, "range_ns": (high - low) * 1e9}
+
 
 
 def gain_figures(edges, fast_cycles=FAST_CYCLES):
@@ -330,17 +363,20 @@ def main(folder, kind="sweep", fast_cycles=FAST_CYCLES):
     edges = edge_delays(t, data["v(vdd)"], data["v(ref)"], data["v(out)"], bits)
 
     # the cycle list goes out first, so that a run whose figures fail can still be read
-    for line in lead_in_table(edges) if kind == "sweep" else hold_table(edges):
+    table = {"sweep": lead_in_table, "hold": hold_table}.get(kind)
+    for line in table(edges) if table else []:
         print(line, flush=True)
 
     if kind == "sweep":
         result = sweep_figures(sweep(edges)) | lead_in_figures(edges)
-    else:
+    elif kind == "hold":
         result = hold_figures(edges)
         gains, unread = gain_figures(edges, fast_cycles)
         result |= gains
         for line in unread:
             print(line)
+    else:
+        result = range_figures(edges)
     result |= output_edges(t, data["v(vdd)"], data["v(out)"])
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

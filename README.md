@@ -120,7 +120,8 @@ floorplan is given in the notes on the DTC's layout and its capacitor array.
 
 `signoff/dtc.toml`, of kind analog, holds the DTC alone: DRC in the kit's KLayout deck and in
 Magic's full rules, LVS in netgen after Magic's extraction, capacitance-only extraction, the
-range row from the `dtc` bench, and the planted fault `tests/faults/dtc_via.patch` (a via2 left
+range row from the `dtc_range` bench (codes 0 and 127 held from the operating point, 28 cycles
+each, the range from the mean of each code's last 8 cycles), and the planted fault `tests/faults/dtc_via.patch` (a via2 left
 out of a bit driver's drain), which LVS must catch. `signoff/regstrobe.toml` gives the DTC its
 layout key, so from commit 3ada5eb on every DTC, model and loop figure of the main configuration
 comes from the extracted DTC.
@@ -223,8 +224,8 @@ reference loop is left out, and its hold capacitor alone gives an estimated 0.6 
 
 | planted fault | row it must fail | figure with the fault | run |
 |---|---|---|---|
-| `tests/faults/band_bank.patch`, largest band bank at the next one's size | `band_overlap` | overlap −76 to −60% | ring bench, 2cf63ef, schematic |
-| `tests/faults/pump_trim_mirror.patch`, trim mirror at twice its ratio | `bandwidth_low` | least bandwidth 0.99 MHz at tt_1v80_27 | model bench run by hand on a patched copy, model |
+| `tests/faults/band_bank.patch`, largest band bank at the next one's size | `band_overlap_bank` (bands 7 and 8 at VCAL low and high, `ring_bank` bench) | overlap −76.6 to −59.5% | `signoff run --only faults` on a copy of 9985412, schematic |
+| `tests/faults/pump_trim_mirror.patch`, trim mirror at twice its ratio | `bandwidth_low_tt` (model bench at tt_1v80_27 alone) | least bandwidth 0.988 MHz | `signoff run --only faults` on a copy of 9985412, model |
 | `tests/faults/band_search.patch`, band search comparing the wrong way | `logic_bench` | caught | logic bench, clean-clone run of 7e3301a |
 | `tests/faults/dtc_via.patch`, a via2 missing in a bit driver | LVS of `signoff/dtc.toml` | caught | `signoff/dtc.toml`, clean-clone run of 7e3301a |
 
