@@ -49,7 +49,7 @@ QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "gate", "v
 # the reference cluster, so that row is free for the resistors from the cluster on
 CAPACITORS = [r"XMcref$", r"XMcgate$"]
 RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$", r"XMdis$"]
-VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
+VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf\d.$", r"XMcopy.$"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
     r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
