@@ -332,7 +332,7 @@ def points(vdd, pump_code, dtc_load, trip_v, gate_v):
 
     logic = Point("xdtclogic", "dtc", vdd)
     logic.body += _instance("dtc", logic.name, pump_code, dtc_load, False)
-    logic.force({"in_b": "lo", "OUT": "lo", "fire": "hi", "alive": "hi"})
+    logic.force({"in_b": "lo", "fired": "lo", "fire": "hi", "alive": "hi"})
     found += [ramp, comp, logic]
     shared = {point.name: point for point in found}
     for _, name, node, instance in DTC_POINTS:

@@ -231,3 +231,14 @@ def test_each_sweep_runs_with_its_own_instance_alone():
     assert any(line.startswith("dc vtrip") for line in decks["pathnoise_trip"][2])
     assert any(line.startswith("dc vgate") for line in decks["pathnoise_gate"][2])
     assert not any(line.startswith("dc ") for line in decks["pathnoise_bias"][2])
+
+
+def test_run_point_holds_the_run_stack_open():
+    points = pathnoise.points(1.8, "0 hi 0 hi 0 0", 0, 0.91, 0.96)
+    logic = next(point for point in points if point.name == "xdtclogic")
+    forced = {line.split()[1]: float(line.split()[3]) for line in logic.body if line.startswith("vf")}
+    # the run stack's gates are in_b and fired, the copy of OUT
+    assert forced["xdtclogic.in_b"] == 0.0
+    assert forced["xdtclogic.fired"] == 0.0
+    assert forced["xdtclogic.fire"] == pytest.approx(1.8)
+    assert "xdtclogic_out" not in forced

@@ -11,7 +11,7 @@ capacitor then sets the start voltage, about 0.61 VDD at code 0 and 0.97 VDD at 
 next rise of REF the join switch opens and a switch connects the ramp to the discharge device, so
 the ramp falls at a constant slope from its start voltage. The two switches move within a gate of
 each other, and any overlap only removes a fixed charge, the same for every code. The threshold inverter fires as the
-ramp crosses about 0.9 V, and two inverters give OUT a clean 1.8 V edge. Code 0 is the shortest
+ramp crosses about 0.9 V, and four inverters give OUT a clean 1.8 V edge. Code 0 is the shortest
 delay.
 
 The code is held by seven clocked-inverter latches, transparent while a delayed copy of REF is high

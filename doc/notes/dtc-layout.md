@@ -23,7 +23,7 @@ in height. The groups, left to right:
 | group | devices |
 |---|---|
 | ramp | load bank, XMclra, XMthn, XMthp, XMrun, XMdis |
-| vcap | XMjoin, XMpren, XMpre, XMclrb, XMpark, XMbuf1n/p, XMbuf2n/p |
+| vcap | XMjoin, XMpren, XMpre, XMclrb, XMpark, XMbuf1n/p to XMbuf4n/p, XMcopyn/p |
 | bottom columns | the seven columns where the bottom nets rise from their lanes |
 | bit drivers | XMdrv and XMlat of bits 0 to 6 |
 | gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
@@ -137,7 +137,7 @@ tracks in all.
 
 ## Size and checks
 
-The block is 538.67 um by 49.73 um, 26785 um², of which the array takes 109.04 um of the width.
+The block is 545.35 um by 49.73 um, 27117 um², of which the array takes 109.04 um of the width.
 The bottom lanes add 4.99 um below the array's lowest pin. The gate capacitors start after the bit
 drivers, which pushes the resistor block and the loop to the right, and each code latch carries
 six keeper devices.
@@ -145,8 +145,8 @@ six keeper devices.
 Drawn from the script as committed with this note, `signoff run signoff/dtc.toml --only
 drc,lvs,pex,faults` (corners tt 1.8 V 27 °C, ss 1.71 V −40 °C with res and cap high, ff 1.89 V
 105 °C with res and cap low) passed drc (KLayout deck and Magic), lvs, pex and the via fault. The
-extracted netlist holds 493 devices: 184 cap_mim_m3_1 (53 of them dummies), 162 nfet_01v8,
-136 pfet_01v8, 7 pfet_01v8_lvt, 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
+extracted netlist holds 500 devices: 184 cap_mim_m3_1 (53 of them dummies), 165 nfet_01v8,
+140 pfet_01v8, 7 pfet_01v8_lvt, 2 res_high_po_0p35 and 2 res_xhigh_po_0p35.
 
 ## Coupling of the code-dependent nets
 

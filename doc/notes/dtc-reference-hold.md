@@ -50,5 +50,4 @@ has yet shown it by removing them.
 The held node has to be screened from join_b, sense and sample in the drawing before any change
 to the loop's order or gain can be judged. The tie to vref also needs a reference that the
 kicks cannot move, for example a buffered vref. After that come the counted fast start and the
-tracking gain. The output stage needs one more stage of taper, or its last stage at the OUT
-port, to come within 20% of FB's edge.
+tracking gain. The output edge is treated in the note on the DTC output edge.

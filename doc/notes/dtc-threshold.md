@@ -18,5 +18,5 @@ pmos nearly off with 1.04 V across it.
 The threshold inverter is a small nfet W 1 L 0.3 against a pfet_01v8_lvt W 1 L 0.35. Its DC
 threshold stays within 0.86 to 0.96 V over tt, ss cold, ff hot and ff cold, and the step is the
 same at every corner within 2%. The join switch is a pfet_01v8_lvt W 4 L 0.35. The ramp switch is
-now driven off by OUT rather than by the inverter output, so the inverter itself carries no load
-but a minimum inverter and the clear device.
+now driven off from the output buffer (by fired, a copy of OUT) rather than by the inverter output,
+so the inverter itself carries no load but the first buffer stage and the clear device.

@@ -40,7 +40,9 @@ switching points did not reach an operating point within ten minutes.
 The reset node of the PFD is left out, because it ends UP and DN together and its noise cancels in
 the net charge. The complementary outputs UPB and DNB are left out too. The divider's earlier cells
 are retimed by cell 0 on CLK, and CLK's own jitter is the ring's. The reference clock is not the
-IP's and is left out.
+IP's and is left out. The DTC's output buffer has two stages between fire_b and OUT (drive and
+drive_b) that have no switching point of their own, and the run switch point holds fired, the
+run stack's copy of OUT, low.
 
 Each logic stage is held with its input at the level after the edge, so the driving device is at
 full gate drive. This overstates a logic stage's noise current against a real edge, where the input
