@@ -63,3 +63,8 @@ changed copy of commit a49f215, show it. With every coupling from fire_b, drive,
 fired to the reference loop's nets taken out of the extracted netlist, oddeven read 4.66 ps and
 settle 23 cycles. With the copy drawn at W 1 and 2, 3 and 6, and 4 and 8, they read 4.81, 4.58
 and 4.51 ps, and 20, 23 and 23 cycles.
+
+The model bench's path noise still finds the run stack open at its run switch point, which now
+holds fired low (218 µA before and after). At tt_1v80_27 (nominal, extracted DTC) its DTC edge
+noise reads 2.995 ps after (commit 3810e32) against 3.013 ps before (commit 8188dab), and the
+OUT rise's share falls from 79 to 26 fs. drive and drive_b have no switching point of their own.
