@@ -92,7 +92,7 @@ their columns.
 The load bank's source and drain are joined under each device in li1, and the fingers of each
 group are joined in li1 at their gates and diffusions, so each group has one ramp stub and one L
 stub. Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um,
-XMcref 3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices.
+XMcref 3 × 3.335 um, XMdrv5a/b, XMdrv6a/b and XMbuf4p two fingers). `m` is drawn as separate devices.
 
 The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMhold, XMalvc) sit in
 the row below the VSS rail. Only the first finger of each has a gate stub, through a column left
