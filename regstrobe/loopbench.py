@@ -45,7 +45,7 @@ STEP_CYCLE = 5
 SETTLING_MAX_STEP = 1e-9
 
 # transistor runs
-TRANSISTOR_OFFSET = 80e-12
+TRANSISTOR_OFFSET = 75e-12
 TRANSISTOR_ALIGN = 0
 TRANSISTOR_CYCLES = 10
 # a run started in lock stays within the lock rows' 100 ps

@@ -271,8 +271,8 @@ calibration. The note on the loop bench gives their starts and how they are judg
 |---|---|---|---|
 | settling, 1 ns step | bias, DTC, PFD, pump, filter, regulator | steady state with the pump on, REF moved 1 ns after five cycles, 2.5 µs after the step | lock error, static phase error, settling to 100 ps, largest excursion |
 | settling, FB leading | the same | FB 2 ns ahead of REFD, one cycle and 1.3 µs | lock error |
-| transistor, REFD 80 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count, sign and peak error of each of ten cycles |
-| transistor, REFD 80 ps behind | all | the same | the same, power, reference spur |
+| transistor, REFD 75 ps ahead | all | in lock, CP_EN high, the ring's running current on VREG | count, sign and peak error of each of ten cycles |
+| transistor, REFD 75 ps behind | all | the same | the same, power, reference spur |
 
 The other decks in `benches/` (`gmid`, `bias`, `ldo`, `loopfilter`, `divider`, `outbuf`) are design
 benches without rows.

@@ -4,7 +4,7 @@ The whole transistor deck needs about 211 s of CPU for 100 ns, so the closed loo
 two-run form that the specification allows. After the shared calibration (band search and trim as
 the logic does them, from the corner's own ring and pump runs), four runs go as parallel
 single-thread ngspice processes, each bounded by its length and time step: the step run, the run
-with FB leading and the transistor pair 80 ps either side of the settled phase.
+with FB leading and the transistor pair 75 ps either side of the settled phase.
 
 Every run starts its DTC and PFD from a state run of the DTC with its bias, the PFD and the wire
 loads on REFD (24 reference cycles from the operating point, FB a copy of REFD), taken so that the
@@ -17,7 +17,7 @@ so the transistor runs start with REF high.
 
 The transistor pilot starts exactly as its pair does, with the reference already running, and places
 REFD's first edge on the divider's first FB edge, corrected by its own FB period. The pair then
-starts 80 ps either side of that placement and is judged from its first cycle. Either run peaking
+starts 75 ps either side of that placement and is judged from its first cycle. Either run peaking
 past 100 ps fails the bench, because such a run did not start in lock.
 
 The settling runs use stand-ins for the ring, output buffer and divider

@@ -1,6 +1,6 @@
 # Centring of the transistor pair
 
-The loop bench's two transistor runs start with REFD 80 ps ahead of and 80 ps behind the phase at
+The loop bench's two transistor runs start with REFD 75 ps ahead of and 75 ps behind the phase at
 which the transistor pilot puts FB, and are judged on ten reference cycles from their first REFD
 edge (cycle 0). Each run must keep its phase error within the 100 ps that the lock rows call lock,
 so the bench prints each run's peak error (`transistor_ahead_peak_ps`, `transistor_behind_peak_ps`)
