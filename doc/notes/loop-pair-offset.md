@@ -22,5 +22,6 @@ stays open (`pair_common_drift`).
 
 The offset is 75 ps. At ss_1v71_n40 the behind run now peaks at 96.5 ps and the pair still judges
 7 cycles, with 8 at ff_1v89_105, against the 6 needed (loop bench at ss and ff, 75 ps, extracted
-DTC, same commit with the offset changed). A start 70 ps away would leave the pair's difference
-near the 10 ps band by cycle 6 at ss_1v71_n40.
+DTC, same commit with the offset changed).
+The typical corner was not rerun at 75 ps; at 80 ps its runs peaked at 77.9 and 82.1 ps with 7
+judged cycles.
