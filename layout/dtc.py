@@ -39,11 +39,11 @@ PORTS = ["IN", "OUT", "D0", "D1", "D2", "D3", "D4", "D5", "D6",
          "L0", "L1", "L2", "L3", "IBDTC", "VDD", "VSS"]
 ARRAY_NETS = ["vcap", "ramp", "sc1", "sc2"] + [f"bottom{bit}" for bit in range(7)]
 # nets kept on the lowest tracks, above the ramp's, so their stubs from the nmos row are short
-LOW = ["sc1", "sc2", "held", "sense", "gate", "tail", "vref", "src_a", "src_b", "mirror"]
+LOW = ["sc1", "sc2", "held", "amp_in", "sense", "gate", "tail", "vref", "src_a", "src_b", "mirror"]
 
 # nets that set the delay, kept clear of the bit drivers' stubs
-QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "gate", "vref", "mirror",
-         "src_a", "src_b"]
+QUIET = ["tail", "ramp", "sense", "sc1", "sc2", "sm1", "sm2", "held", "amp_in", "gate", "vref",
+         "mirror", "src_a", "src_b"]
 
 # placement groups. the two large gate capacitors go in the row below the VSS rail ahead of
 # the reference cluster, so that row is free for the resistors from the cluster on
@@ -52,13 +52,13 @@ RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$", r"XMdis$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
-    r"XMhold$", r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMin.$", r"XMsense$", r"XMdg.$", r"XMpbw$",
-    r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$", r"XMalv.$", r"XMrst.$",
-    r"XMpb.$", r"XMrsb.$",
+    r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMha.$", r"XMva.$", r"XMsb.$", r"XMin.$", r"XMsh$",
+    r"XMsense$", r"XMdg.$", r"XMpbw$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
+    r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
 ]
 PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
 DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMlat{bit}.$")]
-LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
+LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$", r"XMk.+$", r"XMg[nc].+$"]
 
 # placement order, left to right
 ORDER = RAMP + VCAP + ["LANES"] + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
