@@ -31,9 +31,10 @@ Its gate comes from a switched-capacitor reference clocked by REF. Two 138 fF ca
 turns on a sense node, each for one period. The one coming on has been recharged to VDD, and the
 sense device, a single unit of the discharge device, drains it during the period. A toggle flop
 swaps them after each fall of REF through break-before-make selects, and once the swap has
-settled the departing capacitor is sampled onto a 19 fF hold node until the next rise of REF. An
-error amplifier compares the held voltage with VDD/3 from a res_xhigh_po divider and integrates
-the difference into a 1 pF gate capacitor. The loop therefore sets the sense current to
+settled the departing capacitor is joined to the held node until the next rise of REF. An
+error amplifier compares the held voltage with VDD/3 from a res_xhigh_po divider during that
+window only, and sees VDD/3 on both inputs outside it, so it integrates the difference into a
+1.5 pF gate capacitor once a cycle. The loop therefore sets the sense current to
 (2/3) VDD Csc fREF and the discharge current to four times that, so with the ramp capacitance
 Cramp the step is
 
@@ -41,10 +42,11 @@ LSB = (Cu / Ctot) (Cramp / (k Csc)) TREF, with k = 8/3.
 
 Supply, temperature and drive drop out. Most of Cramp is a 95 fF MIM capacitor, so the remaining
 spread comes from the 30% of the ramp capacitance that is gate and junction. The amplifier is a
-pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which keeps its gain per
-cycle near 0.3 at every corner while its 4 µA tails slew the gate quickly at start-up. An off
-nfet clamps each tail node to ground, which removes a false operating point (see the operating
-point note). The loop settles in ten cycles after a supply step.
+pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which sets a tracking gain
+of about 0.07 to 0.12 a cycle on the extracted layout. For a counted start after a parked
+reference a pmos across the degeneration raises the gain (see the note on the windowed reference
+loop). An off nfet clamps each tail node to ground, which removes a false operating point (see
+the operating point note).
 
 While REF is parked and in the operating point the sense device is diode-connected and carries a
 mirror of IBDTC, so the gate starts near its running value. The held node is tied to vref until

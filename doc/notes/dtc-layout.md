@@ -28,9 +28,9 @@ in height. The groups, left to right:
 | bit drivers | XMdrv and XMlat of bits 0 to 6 |
 | gate capacitors | XMcref, XMcgate, in the row below the VSS rail |
 | reference pair | XMpk1a to XMpk1h, XMcon1, XMcop1, XMrca1 to XMrcc1, XMsma1, XMsmb1, then their mirror image for pair 2 |
-| reference loop | XMhold and XMalvc (below the rail), the resistors (below the rail), XMhsn/p, XMina/b, XMsense, XMdgn/p, XMpbw, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
+| reference loop | XMalvc (below the rail), the resistors (below the rail), XMhsn/p, the input switches XMhan/p, XMvan/p and XMsbn/p, XMina/b, XMsh, XMsense, XMdgn/p, XMpbw, XMmira/b, XMtaila/b, XMbias, XMbiasd, XMclpa/b, the alive logic, the preset |
 | phases | input buffer, delay chain, join, run, park, charge and release gates |
-| logic | toggle, sample window, armed and first |
+| logic | toggle, sample window, armed and first, the fast-start counter and latch |
 
 The bit drivers stand between the vcap devices and the reference pair, so no bottom net runs past
 a stub of the ramp, tail or vcap devices or of the reference cluster. XMdis is placed with the
@@ -94,12 +94,11 @@ group are joined in li1 at their gates and diffusions, so each group has one ram
 stub. Devices wider than 4 um are drawn as equal fingers (XMpre 5 × 4 um, XMcgate 3 × 3.665 um,
 XMcref 3 × 3.335 um, XMdrv5a/b and XMdrv6a/b two fingers). `m` is drawn as separate devices.
 
-The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMhold, XMalvc) sit in
+The gate capacitors whose source and drain are both VSS (XMcgate, XMcref, XMalvc) sit in
 the row below the VSS rail. Only the first finger of each has a gate stub, through a column left
 free in the nmos row, and the later fingers join its gate contact in li1 below the row. XMcref
-and XMcgate come right after the bit drivers (x = 123.0 to 164.6), under the pair block, and
-XMhold and XMalvc follow them under the start of the loop, so the rest of the row is free for
-the resistors.
+and XMcgate come right after the bit drivers, under the pair block, and XMalvc follows them
+under the start of the loop, so the rest of the row is free for the resistors.
 
 The poly resistors reach right from their slot in the loop (x = 182.8) under the nmos row. Their
 four stubs, like the gate capacitors', pass through columns reserved in the nmos row, so the loop's

@@ -47,8 +47,7 @@ has yet shown it by removing them.
    followed a coupling.
 
 ## Still to do
-The held node has to be screened from join_b, sense and sample in the drawing before any change
-to the loop's order or gain can be judged. The tie to vref also needs a reference that the
-kicks cannot move, for example a buffered vref. After that come the counted fast start and the
-tracking gain. The output stage needs one more stage of taper, or its last stage at the OUT
+The amplifier now sees held only while the sample window is open, so the kicks on held while it
+floats no longer reach the gate, and the hold device is gone (see the note on the windowed
+reference loop). The output stage needs one more stage of taper, or its last stage at the OUT
 port, to come within 20% of FB's edge.
