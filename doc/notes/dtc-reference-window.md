@@ -42,10 +42,12 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
 
 ## Open
 1. The two paths differ by about 26 mV in the end voltage of their capacitors (644 and 669 mV
-   at tt_1v80_27, held while the window shuts, c230f32). sc1 stays on the sense node 0.56 ns
+   at tt_1v80_27, held while the window shuts, c230f32). sc1 stays on the sense node 0.54 ns
    longer than sc2, because pick1 leaves on toggle, which lags toggle_b by one inverter and
    rises 0.18 ns later than it falls. This is the likely source of the odd and even difference.
-   The selects need both departures timed from one edge.
+   The selects need both departures timed from one edge. In the same run the sample window
+   opens 2.88 ns after the fall of REF, with pick2_d still rising (3.05 ns), so the window no
+   longer waits for the swap in that direction.
 2. After the change-over the delay stands 20 to 30 ps off and the tracking gain needs about 20
    cycles to remove it. At tt_1v80_27 the gate settles 2.3 mV lower in tracking than at the end
    of the fast start. The likely cause is the pair's systematic offset current, which flows
