@@ -15,19 +15,25 @@ after the toggle, held by first, count the toggle's flips once first has cleared
 clears on the eleventh flip once late is high, so the shunt opens while the pair sees vref on
 both inputs. The start is fast for eleven sample windows.
 
-| extracted, nominal, `dtc_hold`, commit c230f32 | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+pick1 leaves on toggle and pick2 on toggle_d, an inverter after toggle, so both capacitors
+leave the sense node one inverter after the edge that releases them.
+
+| extracted, nominal, `dtc_hold`, commit dcc4d5d | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
-| fast gain, cycles 2 to 9 | 0.27, 0.33, 0.41, 0.38, 0.52, 0.42, 0.88, 0.94 | 0.13, 0.16, 0.18, 0.21, 0.24, 0.28, 0.35, 0.40 | 0.33, 0.34, 0.41, 0.33, 0.53, 0.33, 0.92, 0.86 |
-| tracking gain, fitted from cycle 16 | 0.12 | 0.07 | 0.10 |
+| fast gain, cycles 2 to 9 | 0.26, 0.33, 0.39, 0.41, 0.46, 0.53, 0.67, 1.43 | 0.13, 0.16, 0.18, 0.20, 0.24, 0.27, 0.34, 0.39 | 0.31, 0.35, 0.37, 0.38, 0.44, 0.49, 0.68, 1.33 |
+| tracking gain, fitted from cycle 16 | 0.12 | 0.08 | 0.10 |
 | settle_cycles | none within 43 | none within 43 | none within 43 |
-| odd less even, last 20 cycles (ps) | −8.1 | −4.2 | −8.3 |
-| code-127 delay, last cycle (ns) | 4.909 | 5.753 | 4.586 |
-| processor time (s) | 240 | 260 | 229 |
+| odd less even, last 20 cycles (ps) | 0.56 | 1.32 | −1.53 |
+| code-127 delay, last cycle (ns) | 4.910 | 5.748 | 4.584 |
+| processor time (s) | 220 | 229 | 195 |
+
+With the selects as in c230f32 (pick2 on toggle_b) odd less even was −8.1, −4.2 and −8.3 ps.
 
 The gains are 1 − e[n+1]/e[n] of the code-127 delay's error about a constant plus one
 exponential fitted to the mean of each odd and even pair from cycle 16 on. The loop no longer
-rings: the error keeps its sign through the fast start at every corner. The bench prints no
-figure, because the delay is still 1 to 6 ps off at cycle 43.
+rings: the error keeps its sign through the fast start at every corner, until it crosses the
+final value near cycle 10 because the fast start settles about 20 to 27 ps short of it (item 1
+under Open). The bench prints no figure, because the delay is still 1 to 4 ps off at cycle 43.
 
 ## Seen
 On the committed drawing before this change (extracted, tt_1v80_27, 8188dab) the code-127 delay
@@ -41,20 +47,14 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
 589, 431, 322, 229 ps with no change of sign.
 
 ## Open
-1. The two paths differ by about 26 mV in the end voltage of their capacitors (644 and 669 mV
-   at tt_1v80_27, held while the window shuts, c230f32). sc1 stays on the sense node 0.54 ns
-   longer than sc2, because pick1 leaves on toggle, which lags toggle_b by one inverter and
-   rises 0.18 ns later than it falls. This is the likely source of the odd and even difference.
-   The selects need both departures timed from one edge. In the same run the sample window
-   opens 2.88 ns after the fall of REF, with pick2_d still rising (3.05 ns), so the window no
-   longer waits for the swap in that direction.
-2. After the change-over the delay stands 20 to 30 ps off and the tracking gain needs about 20
+1. After the change-over the delay stands 20 to 27 ps off and the tracking gain needs about 20
    cycles to remove it. At tt_1v80_27 the gate settles 2.3 mV lower in tracking than at the end
-   of the fast start. The likely cause is the pair's systematic offset current, which flows
-   over the whole cycle while the error is seen only in the window, so the settled held level
-   depends on the pair's transconductance and differs between the two gains.
-3. At ss_1v71_n40 the fast start is slew limited: the 4 µA tails cannot carry the first
-   corrections, so the gain is 0.13 to 0.28 over the first six cycles.
+   of the fast start (c230f32). The likely cause is the pair's systematic offset current, which
+   flows over the whole cycle while the error is seen only in the window, so the settled held
+   level depends on the pair's transconductance and differs between the two gains (attempts 7
+   and 10).
+2. At ss_1v71_n40 the fast start is slew limited: the 4 µA tails cannot carry the first
+   corrections, so the gain is 0.13 to 0.27 over the first six cycles.
 
 ## Attempts
 All on the held-code bench at tt_1v80_27, extracted, nominal, unless stated. The probes were
@@ -80,9 +80,20 @@ run on the extraction of 8188dab with devices added by hand, for 36 cycles.
    edit of c230f32). With 8 µA more in each tail the gains were 0.51 and 0.76, and the delay
    then stood about 90 ps off its tracking value until the change-over; with 2 and 4 µA more it
    stood about 45 and 65 ps off. The level reached in the fast start follows the tail current,
-   which fits item 2 under Open.
+   which fits item 1 under Open.
 8. The shunt's gate driven by an inverter from fast, and the wiring from fast_b to the
    amplifier's nodes taken out of the extraction of c230f32 by hand (fast_b couples 7.5 fF to mid
    and 7.1 fF to join_b and rises 0.4 V above VDD at their edges): the delay after the
-   change-over stood 23 to 28 ps off as before, so fast_b's coupling is not the cause of item 2
+   change-over stood 23 to 28 ps off as before, so fast_b's coupling is not the cause of item 1
    under Open.
+9. The selects of c230f32 kept sc1 on the sense node 0.54 ns longer than sc2 (644 against
+   669 mV at the end of their periods, tt_1v80_27), because pick1 left on toggle, one inverter
+   after the toggle_b that released pick2. With pick2 on toggle_d, odd less even fell to the
+   figures of the table (dcc4d5d). In c230f32 the sample window also opened 2.88 ns after the
+   fall of REF with pick2_d still rising (3.05 ns).
+10. A second pair of 1.6 µA tails switched on by fast going low, so the tracking pair carries
+    more tail current than the fast one (hand edit of dcc4d5d, all three corners). The fast
+    start then ends within 2 ps of the final value (0.4, 2.4 and 1.8 ps at tt, ss and ff), but
+    switching the tails kicks the delay by 16 to 20 ps, which the tracking gain again takes
+    about 15 cycles to remove. The change-over needs a switch that moves no charge into the
+    gate, or the offset current removed from the pair.
