@@ -55,6 +55,13 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
    and 10).
 2. At ss_1v71_n40 the fast start is slew limited: the 4 µA tails cannot carry the first
    corrections, so the gain is 0.13 to 0.27 over the first six cycles.
+3. In the sampled sweep at ss_1v71_n40 (`dtc` bench, two mismatch samples, extracted,
+   dcc4d5d) sample 2 settles (gate 1019.7 mV from 1.5 µs on, range 2.37 ns, smallest step
+   8.2 ps, INL 2.06 LSB, steps at codes 120 to 127 alternating 17.2 to 17.9 and 21.4 to
+   21.7 ps). In sample 1 the fast start runs as in the nominal runs, but after the change-over
+   the gate falls steadily from 1004 mV at 0.3 µs to 941 mV at 2.9 µs, codes 120 to 126 fire
+   7.59 to 7.84 ns after REF with steps alternating about +85 and −7 ps, and code 127 fires
+   after the run's end, so the bench gives no figure. The cause is not yet found.
 
 ## Attempts
 All on the held-code bench at tt_1v80_27, extracted, nominal, unless stated. The probes were
