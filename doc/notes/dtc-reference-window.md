@@ -59,7 +59,8 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
    dcc4d5d) sample 2 settles (gate 1019.7 mV from 1.5 µs on, range 2.37 ns, smallest step
    8.2 ps, INL 2.06 LSB, steps at codes 120 to 127 alternating 17.2 to 17.9 and 21.4 to
    21.7 ps). In sample 1 the fast start runs as in the nominal runs, but after the change-over
-   the gate falls steadily from 1004 mV at 0.3 µs to 941 mV at 2.9 µs, codes 120 to 126 fire
+   the gate falls steadily from 1019.7 mV at cycle 20 to 999 mV at 0.5 µs and 941 mV at 2.9 µs
+   (read from the run and a 20-cycle copy of its deck), codes 120 to 126 fire
    7.59 to 7.84 ns after REF with steps alternating about +85 and −7 ps, and code 127 fires
    after the run's end, so the bench gives no figure. The cause is not yet found.
 
