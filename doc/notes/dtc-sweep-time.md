@@ -24,12 +24,15 @@ points a cycle, so the chain costs 146 points a cycle, 21% of the run.
 | 0 to 1.5 ns after the fall | 138 |
 | rest | 71 |
 
-## Proposed fix
+## Fix
 One long inverter (nmos W 0.42 L 0.5, pmos W 1.5 L 0.5) on a 32 fF MOS capacitor and a squaring
-inverter can stand in for late1 to late12, keeping about 1 ns from late to late13. On the
-extracted netlist with these devices added by hand, the held-code bench at tt_1v80_27 takes
-138.7 s. The code-127 edge is 4.9174 ns against 4.9188 ns, odd and even 3.52 against 4.28 ps, and
-settling 23 cycles in both. The stage is not drawn yet, so the schematic keeps the chain.
+inverter stand in for late1 to late12 and keep about 1 ns from late to late13. On the extracted
+netlist of 852a2e3 with these devices added by hand, the held-code bench at tt_1v80_27 took
+138.7 s against 174.3 s, with the code-127 edge at 4.9174 against 4.9188 ns. The stage is now
+drawn (a91d2a9). With the windowed reference loop the held-code bench takes 207, 178 and 158 s
+at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 against 220, 229 and 195 s with the chain (dcc4d5d),
+extracted, nominal. The window then opens later at ss_1v71_n40 and the fast start there is
+slower (see the note on the windowed reference loop).
 
 reltol=2e-3 saves a further fifth of the points but moves the code-127 edge by 2.6 ps and odd and
 even to 6.23 ps, more than a tenth of an LSB, so the bench keeps the default.
