@@ -28,7 +28,7 @@ leave the sense node one inverter after the edge that releases them.
 | processor time (s) | 220 | 229 | 195 |
 
 With the selects as in c230f32 (pick2 on toggle_b) odd less even was −8.1, −4.2 and −8.3 ps.
-With the window chain replaced by one slow stage (a91d2a9) odd less even is 0.09, 0.76 and
+With the window chain replaced by one slow stage (a91d2a9) odd less even is −0.09, −0.76 and
 −1.74 ps, the code-127 delay 4.931, 5.799 and 4.607 ns, and the processor time 207, 178 and
 158 s. The window opens later at ss_1v71_n40, where the fast gain over cycles 2 to 9 falls to
 0.11 to 0.28; at tt_1v80_27 and ff_1v89_105 it is 0.23 to 0.70 and 0.28 to 0.76.
