@@ -66,7 +66,12 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
    the gate falls steadily from 1019.7 mV at cycle 20 to 999 mV at 0.5 µs and 941 mV at 2.9 µs
    (read from the run and a 20-cycle copy of its deck), codes 120 to 126 fire
    7.59 to 7.84 ns after REF with steps alternating about +85 and −7 ps, and code 127 fires
-   after the run's end, so the bench gives no figure. The cause is not yet found.
+   after the run's end, so the bench gives no figure. A copy of sample 1's deck stopped at
+   0.7 µs, with more nodes saved, differs from the run from the first cycles (gate 972.9
+   against 975.9 mV at 21 ns, 1014.7 against 1004.1 mV at 0.3 µs) and settles at 1022.3 mV.
+   Two decks that differ only in their stop time and saved nodes should agree, so either the
+   time step reaches a race in the counter or the latch, or the loop has a slow mode that the
+   step sets off. The cause is not yet found.
 
 ## Attempts
 All on the held-code bench at tt_1v80_27, extracted, nominal, unless stated. The probes were
