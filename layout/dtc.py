@@ -52,13 +52,13 @@ RAMP = [r"XMload\d$", r"XMclra$", r"XMthn$", r"XMthp$", r"XMrun$", r"XMdis$"]
 VCAP = [r"XMjoin$", r"XMpren$", r"XMpre$", r"XMclrb$", r"XMpark$", r"XMbuf1.$", r"XMbuf2.$"]
 PAIR = [r"XMpk1.$", r"XMcon1$", r"XMcop1$", r"XMrc.1$", r"XMsm.1$", "MIRROR"]
 LOOP = [
-    r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMha.$", r"XMva.$", r"XMsb.$", r"XMin.$", r"XMsh$",
+    r"XMalvc$", "RESISTORS", r"XMhs.$", r"XMha.$", r"XMva.$", r"XMsb.$", r"XMin.$",
     r"XMsense$", r"XMdg.$", r"XMpbw$", r"XMmir.$", r"XMtail.$", r"XMbias.?$", r"XMclp.$",
     r"XMalv.$", r"XMrst.$", r"XMpb.$", r"XMrsb.$",
 ]
 PHASES = [r"XMin\d.$", r"XMdl\d.$", r"XMjoin.$", r"XMrun.$", r"XMpark.$", r"XMchg.$", r"XMchgb.$", r"XMrel.$"]
 DRIVERS = [pattern for bit in range(7) for pattern in (rf"XMdrv{bit}.$", rf"XMlat{bit}.$")]
-LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$", r"XMk.+$", r"XMg[nc].+$"]
+LOGIC = [r"XMtgl.*", r"XMlt\d+.$", r"XMsmp.$", r"XMa..$", r"XMf..$"]
 
 # placement order, left to right
 ORDER = RAMP + VCAP + ["LANES"] + DRIVERS + CAPACITORS + PAIR + LOOP + PHASES + LOGIC
