@@ -391,17 +391,19 @@ XMsense sense gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 
 * once a cycle, early in the period of the capacitor on the sense node, and the kicks on held
 * while it floats never reach it. integrating over the whole cycle spread each step across the
 * next sample and made the loop second order
+* the gain is fixed for the whole start. the pair's offset current flows all cycle while the
+* error is seen only in the window, so every change of gain moved the settled level
 XMbias tail_bias IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ mirrors IBDTC at 0.4 for 4 uA, gm/ID 9 at L 2, tt table
 XMbiasd tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 2, tt table
-XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
-XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
+XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, twice the bias diode, doubles the slew at ss
+XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, twice the bias diode, doubles the slew at ss
 * each source sees only its tail and the resistor, whose kit model is a polynomial in its voltage,
 * so the operating point could leave a source at kilovolts. the clamps conduct below ground and
 * rule that out
 XMclpa src_a VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp, long so it leaks little at ff hot
 XMclpb src_b VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its pair
-XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=100 $ 100 kOhm with the 1.5 pF gate sets a single gain near 0.3 a cycle
-XMina mirror amp_in src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9 at L 1, tt table, lvt for headroom at 0.6 V input
+XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=120 $ 120 kOhm with the 1.5 pF gate and 8 uA tails, about 0.35 a cycle once out of slew
+XMina mirror amp_in src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries its 8 uA tail, lvt for headroom at 0.6 V input
 XMsbn sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
 XMsbp sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
 XMhan held sample amp_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held to the pair in the window, minimum size on the sampled capacitor

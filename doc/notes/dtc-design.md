@@ -42,18 +42,16 @@ LSB = (Cu / Ctot) (Cramp / (k Csc)) TREF, with k = 8/3.
 
 Supply, temperature and drive drop out. Most of Cramp is a 95 fF MIM capacitor, so the remaining
 spread comes from the 30% of the ramp capacitance that is gate and junction. The amplifier is a
-pmos lvt pair with its two tails joined by 400 kOhm of res_high_po, which sets a tracking gain
-of about 0.07 to 0.12 a cycle on the extracted layout. For a counted start after a parked
-reference a pmos across the degeneration raises the gain (see the note on the windowed reference
-loop). An off nfet clamps each tail node to ground, which removes a false operating point (see
+pmos lvt pair with 8 µA tails joined by 120 kOhm of res_high_po, which sets one gain of about
+0.35 a cycle on the extracted layout, from the start through tracking (see the note on the
+windowed reference loop). An off nfet clamps each tail node to ground, which removes a false operating point (see
 the operating point note).
 
 While REF is parked and in the operating point the sense device is diode-connected and carries a
 mirror of IBDTC, so the gate starts near its running value. The held node is tied to vref until
 the first sample that follows a whole period at that gate, and the sample of the capacitor that
-sat on the diode is blocked. From the operating point the code-0 delay stays within 1 ps from
-cycle 9 to 15 and the code-127 delay from cycle 12 to 20 over tt, ss and ff (see the start-up
-note).
+sat on the diode is blocked. From the operating point the code-127 delay stays within 1 ps from
+cycle 16 to 19 over tt, ss and ff (see the note on the windowed reference loop).
 
 The toggle is a dynamic master-slave flop, so it is held while REF is parked. Every rise of REF
 tops up an alive node for six gate delays through a pmos pair, and a 0.26 µA mirror of IBDTC

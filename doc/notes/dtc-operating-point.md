@@ -22,8 +22,8 @@ Each source node carries an off nfet_01v8 (W 0.42 L 1, gate, source and body at 
 Its drain junction and channel conduct as soon as the node falls a few tenths of a volt below
 ground, so any solution with a source below ground has a current that nothing can supply, and
 no such point converges. A source node cannot go above VDD either, because the tail and input
-pmos junctions already conduct there. In operation the source nodes sit at 1.4 to 1.6 V, so the
-clamps are reverse biased and leak far less than the 4 µA tails, equally on both sides.
+pmos junctions already conduct there. In operation the source nodes sit at 1.35 to 1.55 V, so
+the clamps are reverse biased and leak far less than the 8 µA tails, equally on both sides.
 
 The testbench prints the integrator gate and both source nodes at the first point of the
 transient, which is the operating point the run starts from, and the post script exits non-zero
