@@ -1,4 +1,4 @@
-# DTC reference loop: windowed amplifier input and counted fast start
+# DTC reference loop: windowed amplifier input and one fixed gain
 
 ## Design
 The error amplifier's held input (amp_in) is joined to held while the sample window is open, in
@@ -9,14 +9,40 @@ hold device is gone, since held no longer has to keep the sample through the hig
 gate capacitor is 1.5 pF, and the vref divider runs at 4.8 µA, which holds vref within about
 11 mV of its divider value against the charge of amp_in (27 to 46 mV at 1.2 µA).
 
-For a counted start, a pmos (XMsh, W 0.42, L 1.5) across the 400 kΩ degeneration raises the
-gain while fast_b is low. A latch sets fast while hold_rst is asserted. Three ripple stages
-after the toggle, held by first, count the toggle's flips once first has cleared, and the latch
-clears on the eleventh flip once late is high, so the shunt opens while the pair sees vref on
-both inputs. The start is fast for eleven sample windows.
+The loop has one gain from the release of the preset to the end. The pair's tails carry 8 µA
+each and are joined by 120 kΩ of res_high_po, which gives about 0.35 a cycle at tt_1v80_27 and
+ff_1v89_105 once the error is small. The pair's systematic offset current flows over the whole
+cycle while the error is seen only in the window, so the settled level depends on the pair's
+transconductance. A start that changed the gain part way therefore ended off the final level
+(see the section on the counted fast start), and a fixed gain avoids that.
 
 pick1 leaves on toggle and pick2 on toggle_d, an inverter after toggle, so both capacitors
 leave the sense node one inverter after the edge that releases them.
+
+| extracted, nominal, `dtc_hold`, commit 02ae715 | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
+|---|---|---|---|
+| gain, cycles 3 to 10 | 0.27, 0.34, 0.40, 0.40, 0.43, 0.41, 0.41, 0.43 | 0.15, 0.18, 0.21, 0.23, 0.29, 0.33, 0.42, 0.48 | 0.32, 0.35, 0.36, 0.34, 0.34, 0.33, 0.34, 0.34 |
+| settle_cycles | 16 | 19 | 17 |
+| odd less even, last 20 cycles (ps) | 2.51 | 2.26 | −0.40 |
+| code-127 delay, last cycle (ns) | 4.843 | 5.695 | 4.496 |
+| source nodes at the operating point (V) | 1.452, 1.453 | 1.525, 1.526 | 1.362, 1.365 |
+| processor time (s) | 200 | 211 | 183 |
+
+Each gain is 1 − e[n]/e[n−1], where e is the code-127 delay less the mean of the last 20 cycles
+of the same parity. At tt_1v80_27 the error falls 866, 632, 418, 253, 151, 86, 51 ps over cycles
+2 to 8 and stays within 1 ps from cycle 16, with no change of sign. At ff_1v89_105 it falls from
+651 ps at the same rate and crosses zero once, by 0.4 ps at most. At ss_1v71_n40 the 8 µA tails
+slew for the first cycles (1162, 983, 809, 637 ps), the gain rises to 0.72 as the error falls, and
+the delay passes its final value at cycle 13, reaching −3.5 ps at cycle 14 before it stays
+within 1 ps from cycle 19. The processor times come from a loaded machine; the same decks in a
+scratch copy took 140, 148 and 148 s.
+
+## Counted fast start
+The previous design kept 4 µA tails on 400 kΩ, a tracking gain near 0.1 a cycle, and raised the
+gain for the first eleven sample windows with a pmos (W 0.42, L 1.5) across the degeneration,
+cleared by a three-stage ripple counter on the toggle and a latch. The fast start settled 20 to
+27 ps off the tracking level, which the tracking gain took about 20 cycles to remove, so the
+bench gave no figure within 43 cycles. The counter, the latch and the shunt are removed.
 
 | extracted, nominal, `dtc_hold`, commit dcc4d5d | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
@@ -25,19 +51,9 @@ leave the sense node one inverter after the edge that releases them.
 | settle_cycles | none within 43 | none within 43 | none within 43 |
 | odd less even, last 20 cycles (ps) | 0.56 | 1.32 | −1.53 |
 | code-127 delay, last cycle (ns) | 4.910 | 5.748 | 4.584 |
-| processor time (s) | 220 | 229 | 195 |
 
-With the selects as in c230f32 (pick2 on toggle_b) odd less even was −8.1, −4.2 and −8.3 ps.
-With the window chain replaced by one slow stage (a91d2a9) odd less even is −0.09, −0.76 and
-−1.74 ps, the code-127 delay 4.931, 5.799 and 4.607 ns, and the processor time 207, 178 and
-158 s. The window opens later at ss_1v71_n40, where the fast gain over cycles 2 to 9 falls to
-0.11 to 0.28; at tt_1v80_27 and ff_1v89_105 it is 0.23 to 0.70 and 0.28 to 0.76.
-
-The gains are 1 − e[n+1]/e[n] of the code-127 delay's error about a constant plus one
-exponential fitted to the mean of each odd and even pair from cycle 16 on. The loop no longer
-rings: the error keeps its sign through the fast start at every corner, until it crosses the
-final value near cycle 10 because the fast start settles about 20 to 27 ps short of it (item 1
-under Open). The bench prints no figure, because the delay is still 1 to 4 ps off at cycle 43.
+With the window chain replaced by one slow stage (a91d2a9) odd less even was −0.09, −0.76 and
+−1.74 ps at the tracking gain.
 
 ## Seen
 On the committed drawing before this change (extracted, tt_1v80_27, 8188dab) the code-127 delay
@@ -51,27 +67,16 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
 589, 431, 322, 229 ps with no change of sign.
 
 ## Open
-1. After the change-over the delay stands 20 to 27 ps off and the tracking gain needs about 20
-   cycles to remove it. At tt_1v80_27 the gate settles 2.3 mV lower in tracking than at the end
-   of the fast start (c230f32). The likely cause is the pair's systematic offset current, which
-   flows over the whole cycle while the error is seen only in the window, so the settled held
-   level depends on the pair's transconductance and differs between the two gains (attempts 7
-   and 10).
-2. At ss_1v71_n40 the fast start is slew limited: the 4 µA tails cannot carry the first
-   corrections, so the gain is 0.13 to 0.27 over the first six cycles.
-3. In the sampled sweep at ss_1v71_n40 (`dtc` bench, two mismatch samples, extracted,
-   dcc4d5d) sample 2 settles (gate 1019.7 mV from 1.5 µs on, range 2.37 ns, smallest step
-   8.2 ps, INL 2.06 LSB, steps at codes 120 to 127 alternating 17.2 to 17.9 and 21.4 to
-   21.7 ps). In sample 1 the fast start runs as in the nominal runs, but after the change-over
-   the gate falls steadily from 1019.7 mV at cycle 20 to 999 mV at 0.5 µs and 941 mV at 2.9 µs
-   (read from the run and a 20-cycle copy of its deck), codes 120 to 126 fire
-   7.59 to 7.84 ns after REF with steps alternating about +85 and −7 ps, and code 127 fires
-   after the run's end, so the bench gives no figure. A copy of sample 1's deck stopped at
-   0.7 µs, with more nodes saved, differs from the run from the first cycles (gate 972.9
-   against 975.9 mV at 21 ns, 1014.7 against 1004.1 mV at 0.3 µs) and settles at 1022.3 mV.
-   Two decks that differ only in their stop time and saved nodes should agree, so either the
-   time step reaches a race in the counter or the latch, or the loop has a slow mode that the
-   step sets off. The cause is not yet found.
+1. Odd less even at tt_1v80_27 grows with the gain: 1.87, 2.39, 2.51 and 3.40 ps in attempts
+   13, 11, the committed design and attempt 12, against about 0.1 ps at a gain of 0.1. A fixed
+   difference between the two capacitors' samples is passed to the gate in proportion to the
+   gain. On the extraction of 02ae715 pick1_b couples 3.03 fF to sc1 and pick2_b 2.07 fF to
+   sc2, and sc2 couples 0.96 fF to sense against 0.33 fF for sc1, which is a likely source. It
+   is not shown, and the committed design keeps 0.5 ps of margin at tt_1v80_27.
+2. The sampled sweep at ss_1v71_n40 on dcc4d5d, where one mismatch sample's gate walked from
+   1019.7 to 941 mV after the change-over and code 127 fired after the run's end, has not
+   been repeated on a design without the counter. A copy of that sample's deck with more saved
+   nodes settled at 1022.3 mV, so a race in the counter or the latch was suspected.
 
 ## Attempts
 All on the held-code bench at tt_1v80_27, extracted, nominal, unless stated. The probes were
@@ -114,3 +119,12 @@ run on the extraction of 8188dab with devices added by hand, for 36 cycles.
     switching the tails kicks the delay by 16 to 20 ps, which the tracking gain again takes
     about 15 cycles to remove. The change-over needs a switch that moves no charge into the
     gate, or the offset current removed from the pair.
+11. Counter, latch and shunt removed, one gain from 100 kΩ with the 4 µA tails (e23ef06, all
+    three corners). settle_cycles 20, 24 and 18 at tt, ss and ff, odd less even 2.39, −0.98
+    and −1.21 ps. At ss_1v71_n40 the tails slewed, with gains of 0.11 to 0.23 over cycles 3 to
+    10, so the start there missed 22 cycles. The tails were doubled for the committed design.
+12. 60 kΩ with the 4 µA tails (scratch copy of e23ef06): settle_cycles 13, 18 and 18, but odd
+    less even 3.40 ps at tt_1v80_27, over its 3 ps limit, against −0.16 and −0.41 ps.
+13. 150 kΩ with the 8 µA tails (scratch copy of 02ae715): settle_cycles 19 and odd less even
+    1.87 ps at tt_1v80_27, but ss_1v71_n40 and ff_1v89_105 gave no figure, because single
+    cycles late in the run stood 1.2 ps off the settled value (cycle 43 at ss, cycle 26 at ff).
