@@ -34,8 +34,8 @@ of the same parity. At tt_1v80_27 the error falls 866, 632, 418, 253, 151, 86, 5
 651 ps at the same rate and crosses zero once, by 0.4 ps at most. At ss_1v71_n40 the 8 µA tails
 slew for the first cycles (1162, 983, 809, 637 ps), the gain rises to 0.72 as the error falls, and
 the delay passes its final value at cycle 13, reaching −3.5 ps at cycle 14 before it stays
-within 1 ps from cycle 19. The processor times come from a loaded machine; the same decks in a
-scratch copy took 140, 148 and 148 s.
+within 1 ps from cycle 19. The processor times were read on a loaded machine. The same decks in
+a scratch copy took 140, 148 and 148 s.
 
 ## Counted fast start
 The previous design kept 4 µA tails on 400 kΩ, a tracking gain near 0.1 a cycle, and raised the
@@ -56,7 +56,7 @@ With the window chain replaced by one slow stage (a91d2a9) odd less even was −
 −1.74 ps at the tracking gain.
 
 ## Seen
-On the committed drawing before this change (extracted, tt_1v80_27, 8188dab) the code-127 delay
+Before the input was windowed (extracted, tt_1v80_27, 8188dab) the code-127 delay
 rang 803, 694, 349, 22, −151, −182, −129, −66 ps about its final value over cycles 2 to 9.
 
 ## Cause
@@ -73,10 +73,22 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
    gain. On the extraction of 02ae715 pick1_b couples 3.03 fF to sc1 and pick2_b 2.07 fF to
    sc2, and sc2 couples 0.96 fF to sense against 0.33 fF for sc1, which is a likely source. It
    is not shown, and the committed design keeps 0.5 ps of margin at tt_1v80_27.
-2. The sampled sweep at ss_1v71_n40 on dcc4d5d, where one mismatch sample's gate walked from
-   1019.7 to 941 mV after the change-over and code 127 fired after the run's end, has not
-   been repeated on a design without the counter. A copy of that sample's deck with more saved
-   nodes settled at 1022.3 mV, so a race in the counter or the latch was suspected.
+2. The sampled sweep at ss_1v71_n40 (`dtc` bench, two mismatch samples, extracted, 02ae715)
+   gives figures for both samples. Their gates settle by 0.3 µs and hold within about 1 mV to
+   the end of the run (1020.2 to 1021.5 mV and 1048.6 to 1049.8 mV).
+
+   | sample | range (ns) | smallest step (ps) | INL (LSB) | LSB (ps) |
+   |---|---|---|---|---|
+   | 1 | 2.526 | 14.41 | 0.87 | 19.87 |
+   | 2 | 2.196 | 10.62 | 0.79 | 17.29 |
+
+   Each sample took 345 to 358 s of processor time.
+
+   On dcc4d5d, with the counter in place, sample 1's gate walked from 1019.7 to 941 mV after the
+   change-over and code 127 fired after the run's end, while a copy of its deck with more saved
+   nodes settled at 1022.3 mV. The draws of 02ae715 are not those of dcc4d5d, because the device
+   list changed, so this shows the walk is gone for these draws and not that its cause was the
+   counter.
 
 ## Attempts
 All on the held-code bench at tt_1v80_27, extracted, nominal, unless stated. The probes were
@@ -102,16 +114,16 @@ run on the extraction of 8188dab with devices added by hand, for 36 cycles.
    edit of c230f32). With 8 µA more in each tail the gains were 0.51 and 0.76, and the delay
    then stood about 90 ps off its tracking value until the change-over; with 2 and 4 µA more it
    stood about 45 and 65 ps off. The level reached in the fast start follows the tail current,
-   which fits item 1 under Open.
+   which fits the offset current as the cause of the fast start's error.
 8. The shunt's gate driven by an inverter from fast, and the wiring from fast_b to the
    amplifier's nodes taken out of the extraction of c230f32 by hand (fast_b couples 7.5 fF to mid
    and 7.1 fF to join_b and rises 0.4 V above VDD at their edges): the delay after the
-   change-over stood 23 to 28 ps off as before, so fast_b's coupling is not the cause of item 1
-   under Open.
+   change-over stood 23 to 28 ps off as before, so fast_b's coupling is not the cause of the
+   fast start's error.
 9. The selects of c230f32 kept sc1 on the sense node 0.54 ns longer than sc2 (644 against
    669 mV at the end of their periods, tt_1v80_27), because pick1 left on toggle, one inverter
    after the toggle_b that released pick2. With pick2 on toggle_d, odd less even fell to the
-   figures of the table (dcc4d5d). In c230f32 the sample window also opened 2.88 ns after the
+   figures of the fast start's table (dcc4d5d). In c230f32 the sample window also opened 2.88 ns after the
    fall of REF with pick2_d still rising (3.05 ns).
 10. A second pair of 1.6 µA tails switched on by fast going low, so the tracking pair carries
     more tail current than the fast one (hand edit of dcc4d5d, all three corners). The fast
