@@ -69,10 +69,15 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
 ## Open
 1. Odd less even at tt_1v80_27 grows with the gain: 1.87, 2.39, 2.51 and 3.40 ps in attempts
    13, 11, the committed design and attempt 12, against about 0.1 ps at a gain of 0.1. A fixed
-   difference between the two capacitors' samples is passed to the gate in proportion to the
-   gain. On the extraction of 02ae715 pick1_b couples 3.03 fF to sc1 and pick2_b 2.07 fF to
-   sc2, and sc2 couples 0.96 fF to sense against 0.33 fF for sc1, which is a likely source. It
-   is not shown, and the committed design keeps 0.5 ps of margin at tt_1v80_27.
+   difference between the two capacitors' samples reaches the gate in proportion to the gain,
+   and the difference comes from the drawn wiring of the selects. On the extraction of 02ae715
+   pick1_b couples 3.03 fF to sc1 and pick2_b 2.07 fF to sc2, and sc2 couples 0.96 fF to sense
+   against 0.33 fF for sc1. With 0.96 fF added from pick2_b to sc2 and 0.63 fF from sc1 to
+   sense in a copy of the tt_1v80_27 deck, odd less even fell from 2.51 to 0.31 ps, with
+   settle_cycles still 16. Adding 1.61 fF from pick2_b to sense as well, to match pick1_b's
+   2.48 fF, gave 1.19 ps, and that capacitor alone gave 3.59 ps. The selects' wiring to sc1,
+   sc2 and sense must therefore be drawn alike on both sides. Until then the committed design
+   keeps 0.5 ps of margin at tt_1v80_27.
 2. The sampled sweep at ss_1v71_n40 (`dtc` bench, two mismatch samples, extracted, 02ae715)
    gives figures for both samples. Their gates settle by 0.3 µs and hold within about 1 mV to
    the end of the run (1020.2 to 1021.5 mV and 1048.6 to 1049.8 mV).
