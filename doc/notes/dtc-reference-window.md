@@ -75,9 +75,10 @@ second order. With the input windowed, a hand-edited extraction at tt_1v80_27 fe
    against 0.33 fF for sc1. With 0.96 fF added from pick2_b to sc2 and 0.63 fF from sc1 to
    sense in a copy of the tt_1v80_27 deck, odd less even fell from 2.51 to 0.31 ps, with
    settle_cycles still 16. Adding 1.61 fF from pick2_b to sense as well, to match pick1_b's
-   2.48 fF, gave 1.19 ps, and that capacitor alone gave 3.59 ps. The selects' wiring to sc1,
-   sc2 and sense must therefore be drawn alike on both sides. Until then the committed design
-   keeps 0.5 ps of margin at tt_1v80_27.
+   2.48 fF, gave 1.19 ps, and that capacitor alone gave 3.59 ps. The coupling from each select
+   to its own capacitor and from each capacitor to sense must therefore match between the two
+   sides. Until they are drawn alike the committed design keeps 0.5 ps of margin at
+   tt_1v80_27.
 2. The sampled sweep at ss_1v71_n40 (`dtc` bench, two mismatch samples, extracted, 02ae715)
    gives figures for both samples. Their gates settle by 0.3 µs and hold within about 1 mV to
    the end of the run (1020.2 to 1021.5 mV and 1048.6 to 1049.8 mV).
