@@ -325,6 +325,8 @@ XMtgl2p tgl_x tog_s VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744
 XMtgl2q toggle_b hold_rst tgl_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ as its pair
 XMtgl3n toggle toggle_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives toggle's wire to both selects
 XMtgl3p toggle toggle_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
+XMtgl4n toggle_d toggle VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pick2's copy of toggle_b, one inverter after toggle as pick1's input is
+XMtgl4p toggle_d toggle VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
 
 * toggle reset while the reference is parked
 * every rise of IN tops up the alive node for six gates and a 0.26 uA mirror drains it, so
@@ -346,9 +348,9 @@ XMpk1e pick1_b pick1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.243
 XMpk1f pick1_b pick1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
 XMpk1g pick1_d pick1_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the selector nmos and its wire, last to move
 XMpk1h pick1_d pick1_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
-XMpk2a pick2 toggle_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, minimum size
+XMpk2a pick2 toggle_d VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor, minimum size
 XMpk2b pick2 pick1_d VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
-XMpk2c pick2_x toggle_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the inverter pmos
+XMpk2c pick2_x toggle_d VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair at twice the inverter pmos
 XMpk2d pick2 pick1_d pick2_x VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as its pair
 XMpk2e pick2_b pick2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the selector pmos and its wire
 XMpk2f pick2_b pick2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
@@ -356,30 +358,13 @@ XMpk2g pick2_d pick2_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2
 XMpk2h pick2_d pick2_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
 
 * sample window, opens about six gates after the swap has settled and shuts before the recharge
-XMlt1n late1 late VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ window delay, four times minimum so the wiring of each stage adds little
-XMlt1p late1 late VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt2n late2 late1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt2p late2 late1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt3n late3 late2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt3p late3 late2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt4n late4 late3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt4p late4 late3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt5n late5 late4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt5p late5 late4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt6n late6 late5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt6p late6 late5 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt7n late7 late6 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt7p late7 late6 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt8n late8 late7 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt8p late8 late7 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt9n late9 late8 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt9p late9 late8 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt10n late10 late9 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt10p late10 late9 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt11n late11 late10 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt11p late11 late10 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
-XMlt12n late12 late11 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
-XMlt12p late12 late11 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
+* one slow stage stands in for a chain of twelve inverters, whose ripple after every edge of late
+* cost a fifth of the run's time points
+XMlt1n late1 late VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow stage, long and weak on its capacitor for about 1 ns
+XMlt1p late1 late VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the nmos edge
+XMlt1c VSS late1 VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 fF
+XMlt2n late12 late1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ squares the slow edge
+XMlt2p late12 late1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nmos for a symmetric edge
 XMlt13n late13 late12 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives late13's wire to both recharge stacks
 XMlt13p late13 late12 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ twice the nmos for a symmetric edge
 XMlt14n late14 late13 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ as the first stage
@@ -408,28 +393,39 @@ XMrcb2 rc_b2 late13 rc_a2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as
 XMrcc2 sc2 pick2_d rc_b2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only while off the sense node
 XMsma2 sc2 pick2_b sm2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ samples the capacitor it has just left
 XMsmb2 sm2 sample held VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ after the swap, shut before the recharge starts
-XMhold VSS held VSS VSS sky130_fd_pr__nfet_01v8 L=1.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 19 fF hold, a sixth of the sampled capacitor
 XMsense sense gate VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 6 at L 2, tt table, same unit as the discharge device
 
 * error amplifier, degenerated pmos pair, integrates into the gate capacitor
+* the pair sees held only while the sample window is open and vref otherwise, so the gate moves
+* once a cycle, early in the period of the capacitor on the sense node, and the kicks on held
+* while it floats never reach it. integrating over the whole cycle spread each step across the
+* next sample and made the loop second order
+* the gain is fixed for the whole start. the pair's offset current flows all cycle while the
+* error is seen only in the window, so every change of gain moved the settled level
 XMbias tail_bias IBDTC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ mirrors IBDTC at 0.4 for 4 uA, gm/ID 9 at L 2, tt table
 XMbiasd tail_bias tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 5 at L 2, tt table
-XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
-XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA, gm/ID 5 at L 2, tt table
+XMtaila src_a tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, twice the bias diode, doubles the slew at ss
+XMtailb src_b tail_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA, twice the bias diode, doubles the slew at ss
 * each source sees only its tail and the resistor, whose kit model is a polynomial in its voltage,
 * so the operating point could leave a source at kilovolts. the clamps conduct below ground and
 * rule that out
 XMclpa src_a VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off clamp, long so it leaks little at ff hot
 XMclpb src_b VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as its pair
-XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=400 $ 400 kOhm holds the loop gain near 0.3 a cycle at every corner
-XMina mirror held src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9 at L 1, tt table, lvt for headroom at 0.6 V input
+XRD src_a src_b VSS sky130_fd_pr__res_high_po_0p35 L=120 $ 120 kOhm with the 1.5 pF gate and 8 uA tails, about 0.35 a cycle once out of slew
+XMina mirror amp_in src_a VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries its 8 uA tail, lvt for headroom at 0.6 V input
+XMsbn sample_b sample VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic, minimum size
+XMsbp sample_b sample VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nmos for a symmetric edge
+XMhan held sample amp_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held to the pair in the window, minimum size on the sampled capacitor
+XMhap held sample_b amp_in VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge
+XMvan vref sample_b amp_in VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vref to the pair outside the window, minimum size
+XMvap vref sample amp_in VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pmos half cancels the nmos charge
 XMinb gate vref src_b VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as its pair
 XMmira mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/ID 10 at L 2, tt table
 XMmirb gate mirror VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as its pair
-XMcgate VSS gate VSS VSS sky130_fd_pr__nfet_01v8 L=11 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 1 pF, holds the gate through each ramp
+XMcgate VSS gate VSS VSS sky130_fd_pr__nfet_01v8 L=11 W=16.5 nf=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 1.5 pF, sets the tracking gain of the windowed pair
 XMcref VSS vref VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, keeps the divider still
-XR1 VDD vref VSS sky130_fd_pr__res_xhigh_po_0p35 L=66 $ two thirds of the divider, 1.2 uA
-XR2 vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=33 $ one third, vref = vdd/3
+XR1 VDD vref VSS sky130_fd_pr__res_xhigh_po_0p35 L=16.5 $ two thirds of the divider, 4.8 uA, so the charge of amp_in moves vref by about 10 mV
+XR2 vref VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=8.25 $ one third, vref = vdd/3
 
 * start-up preset of the reference loop
 * while hold_rst is asserted the sense device is diode-connected and carries the expected sense
