@@ -13,10 +13,11 @@ XRP1 ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=
 XRN2 ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* code: 127 from the operating point for a lead-in of lead cycles, in which the reference loop
-* settles, then one step down a cycle to 0, each set 15 ns after a reference rise; bit k
-* falls for 2^k cycles in every 2^(k+1), and the run ends with the first ramp at code 0
-.param lead=22
+* code: 127 from the operating point for a lead-in of lead cycles, then one step down a cycle
+* to 0, each set 15 ns after a reference rise; bit k falls for 2^k cycles in every 2^(k+1), and the run ends with the first ramp at code 0
+* the reference loop settles to 1 ps in 16 to 19 cycles (dtc_hold, nominal), and the odd and
+* even delays are read over the lead-in's last 8 cycles, so those must come after it
+.param lead=28
 .csparam lead={lead}
 .param first_step={(lead-2)*20n+16n}
 vc0 d0s 0 pulse({vdd} 0 {first_step} 100p 100p 19.9n 40n 64)

@@ -245,7 +245,7 @@ in `signoff/regstrobe.limits.toml` and adds the project's own rows.
 | `ring` | ngspice deck | band cover and overlap between the corner's own VCAL low and high, supply-ripple TIE, KVCO/f at the lock point |
 | `pump` | ngspice deck | net charge at zero phase over the pump current at the two trims that bracket calibration's picks, extra charge over ICP at four phase errors, enable time, 30 mismatch samples at each corner |
 | `pfd` | ngspice deck | net pump charge at 16 phases over ±TREF/2 with FB high for one CLK period, count of wrong signs, reset width, PHASE_OK |
-| `dtc` | ngspice deck, post script | code 127 through a 22-cycle lead-in, then the code sweep down to 0, five mismatch samples a corner: range, smallest step, best-fit INL, odd and even delays over the lead-in's last 8 cycles, OUT's rise and fall, operating point of the reference loop (fails outside the rails) |
+| `dtc` | ngspice deck, post script | code 127 through a 28-cycle lead-in, then the code sweep down to 0, five mismatch samples a corner: range, smallest step, best-fit INL, odd and even delays over the lead-in's last 8 cycles, OUT's rise and fall, operating point of the reference loop (fails outside the rails) |
 | `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, the reference loop's gain a cycle, code-127 edge, odd and even delays, supply sensitivity settled and immediate; then code 0 at load code 0: odd and even delays, OUT's rise and fall |
 | `model` | command | bandwidth and phase margin, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | shared calibration, the model's phase step, two settling runs and two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
