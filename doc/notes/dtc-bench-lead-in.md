@@ -71,3 +71,13 @@ is printed first. The code-127 error starts at 1155 ps and rings with a period o
 cycles, each half swing 0.5 to 0.7 of the one before (−300 ps at cycle 8, 153 at 12, −31 at 23,
 −3.9 at 39, 2.7 at 42). The code-0 delay at load code 0 still moves by up to 3.4 ps over the last
 8 cycles, so no odd and even figure can be read there at this length.
+
+## Lead-in of 28 cycles
+With the windowed reference loop at one fixed gain the code-127 delay settles to 1 ps in 17, 18
+and 17 cycles at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (`dtc_hold`, extracted, nominal,
+`signoff sim` of merge 4ff6820). The sweep's odd and even difference is read
+over the lead-in's last 8 cycles, so the lead-in is 28 cycles and those cycles follow the
+settling at every corner with two cycles to spare. The five mismatch samples at ss_1v71_n40 then
+read odd less even of +1.10, +10.45, −4.49, +10.03 and +0.61 ps (`dtc` bench, commit 5e47079), so
+the alternation left is mismatch between the two paths, while the nominal held-code bench reads
+2.64 ps there.
