@@ -511,9 +511,12 @@ clean-clone run of this release, whose figures are entered when it has run.
        in the hold node (19 fF against the sampled 106 fF, with 28 and 65 fF of wiring) or the
        amplifier's degenerated source nodes.
      - serious
-     - The reference loop is first order on the extracted layout, with a fast start and a slower
-       tracking gain (P14), and settles the code-127 delay to 1 ps within 20 cycles of its
-       release at every corner.
+     - The error amplifier sees the held sample only while the sample window is open and vref
+       otherwise, so the gate moves once a cycle and the loop is first order; the hold device is
+       gone. One fixed gain of about 0.35 a cycle (8 µA tails, 120 kΩ degeneration) settles the
+       code-127 delay to 1 ps in 17, 18 and 17 cycles at tt_1v80_27, ss_1v71_n40 and ff_1v89_105
+       (extracted, nominal, merge 4ff6820). The counted fast start of P14 was built and taken out
+       (open item ``dtc_reference_gain``).
      - ``dtc_hold`` bench, row ``dtc_start`` (settling cycles at code 127) at three corners, with
        the loop's gain a cycle printed beside it. Clean-clone run of this release.
    * - R21
@@ -525,9 +528,10 @@ clean-clone run of this release, whose figures are entered when it has run.
        bench sees only the systematic part (4.28 ps at tt_1v80_27), and the loop sees REFD
        alternate by about 16 ps at ff_1v89_105.
      - serious
-     - The two paths' devices and timing are matched (P12), and less of their difference reaches
-       the gate through the lower tracking gain (P14), to 3 ps or less at code 127 over the
-       samples.
+     - Both selects now leave the sense node one inverter after the toggle, so the two
+       capacitors spend equal time on it; the nominal difference is 2.64, 2.64 and 0.58 ps. With
+       mismatch it is still up to 10.5 ps at ss_1v71_n40 and 4.9 ps at tt_1v80_27, so the sampled
+       row stays open (``dtc_oddeven_samples``).
      - ``dtc`` bench, odd and even delay difference at code 127 read from the lead-in of every
        sample, with a row of 3 ps over the five samples at three corners; ``dtc_hold`` bench,
        row ``dtc_oddeven``. Clean-clone run of this release.
@@ -537,8 +541,9 @@ clean-clone run of this release, whose figures are entered when it has run.
        there come from the reference loop's start as much as from the DAC (clean-clone run of
        7e3301a, extracted).
      - serious
-     - The sweep's lead-in covers the settled loop's start and no more, and the sweep begins at
-       code 127 (P12), so its first codes are read on a settled loop.
+     - The sweep holds code 127 for a lead-in of 28 cycles (settling plus the 8 cycles read for
+       the odd and even difference) and then steps down to code 0, so every code is read on a
+       settled loop.
      - ``dtc`` bench, rows ``dtc_monotonic``, ``dtc_inl`` and ``dtc_range`` over five samples at
        three corners. Clean-clone run of this release.
    * - R23
@@ -546,9 +551,9 @@ clean-clone run of this release, whose figures are entered when it has run.
        leave CI room to 120 on a slower machine. In the later run an extracted sweep takes about
        700 time points a cycle at 11 ms a point, and each loop bench 74 to 80 minutes of CPU.
      - serious
-     - The sweep's lead-in cut to the settled loop's length, the DTC configuration's range read
-       from held codes, the sweep's time per point traced to its nodes and devices, and the fault
-       stage and contention cut as in P13.
+     - The DTC configuration reads its range from codes 0 and 127 held, the sample window chain
+       is one slow stage, the output stage no longer drives the strip's long wire, the planted
+       faults run on short benches (P13), and the sweep's lead-in follows the loop's settling.
      - Wall time of the clean-clone run of this release within 90 minutes, with its ledger by
        stage in the manual's Run time section. Open item ``ci_time`` until then.
    * - R26
@@ -559,8 +564,11 @@ clean-clone run of this release, whose figures are entered when it has run.
        REFD while the static phase error is read at half the supply, so most of the drawn DTC's
        settled offset is this edge.
      - serious
-     - The DTC's output stage sized for its extracted load, or placed at the PFD's side, so that
-       REFD's edge comes within about 20% of FB's and the three readings agree within 5 ps.
+     - Four skewed inverters between the threshold inverter and OUT, the last drawn at the OUT
+       port, and the run stack fed from a copy of the output, so OUT carries 11 fF of wiring
+       instead of 62 fF. REFD rises in 55.9, 64.0 and 53.4 ps against FB's 59.9, 76.3 and 52.7 ps
+       (loop bench, extracted). The three readings still span 5.4 to 11.4 ps (open item
+       ``refd_phase_levels``).
      - Loop and ``dtc`` benches print the 10 to 90% times of both edges and the loop's phase
        error at the three levels; rows ``static_phase_error_loop_tt``, ``_ss`` and ``_ff`` on the
        loop bench. Clean-clone run of this release.
@@ -569,14 +577,15 @@ clean-clone run of this release, whose figures are entered when it has run.
        preset correction, so it equals that correction times KVCO/f (958, 406 and 1466 ppm) and
        says nothing of the pair's own start.
      - minor
-     - The figure is read from the pair's own first FB edges.
-     - Loop bench figure ``transistor_start_frequency_error_ppm`` at three corners (printed, no
-       row) and the loop bench's unit tests. Clean-clone run of this release.
+     - Each transistor run's own start frequency is read from its first FB edges and printed as
+       ``transistor_ahead_own_start_frequency_error_ppm`` and ``transistor_behind_...``; they show
+       about +700 and −600 ppm (open item ``pair_common_drift``).
+     - Loop bench figures at three corners (printed, no row) and the loop bench's unit tests. Clean-clone run of this release.
    * - m21
      - ``regstrobe/modelbench.py`` and ``regstrobe/pathnoise.py`` import each other for their deck
        helpers.
      - minor
-     - The deck helpers that both use live in one module that imports neither.
+     - The deck helpers that both use live in ``regstrobe/decks.py``, which imports neither.
      - Unit tests of the model bench and the path noise (``tests/test_modelbench.py``,
        ``tests/test_pathnoise.py``). Clean-clone run of this release.
 
@@ -607,8 +616,10 @@ listed below (Design review of the architecture plan, Third review of the plan).
      - The sweep holds code 127 through its lead-in and then steps down, so the odd and even
        delays at code 127 are read in every sample at no extra cycles. The devices that the two
        paths don't share (connect, sample and recharge switches, select timing) are matched
-       pairs, and the sampled runs at ss_1v71_n40 print both capacitors' voltages at the sampling
-       instant and the held node.
+       where the timing differed (the selects' departures). Both capacitors' voltages at the
+       sampling instant were read in scratch runs at tt_1v80_27 and ss_1v71_n40 (26 mV apart
+       before the selects were matched, see the note on the windowed reference loop); the
+       committed benches do not print them.
      - ``dtc`` bench, the row of 3 ps on the odd and even difference at code 127 over the five
        samples at three corners (R21), and ``dtc_monotonic``. Clean-clone run of this release.
    * - P13
@@ -617,10 +628,11 @@ listed below (Design review of the architecture plan, Third review of the plan).
        lead-in. The DTC configuration runs beside the fault stage, so reading its range from
        held codes saves CPU there but no wall time.
      - serious
-     - A shorter fault stage (the band-bank fault aimed at a row on a short deck, the trim-mirror
-       fault at a model row at one corner), contention met with ``signoff run -j`` (a sweep takes
-       577 to 911 s of CPU alone and 992 to 1248 s beside the loop benches' 12 ngspice
-       processes), and the ledger counted by stage.
+     - The band-bank fault fails ``band_overlap_bank`` on the ``ring_bank`` bench (bands 7 and 8
+       at VCAL low and high, 14 to 16 s a run), the trim-mirror fault fails ``bandwidth_low_tt`` on
+       the model bench at tt_1v80_27 alone, and the ledger is counted by stage. ``signoff run -j``
+       was measured and not used: it counts a loop bench as one core whatever it starts, so a
+       smaller count leaves the loop benches as crowded and idles cores once they end.
      - The ledger by stage of the clean-clone run of this release in the manual's Run time
        section, and the planted faults' rows in the same run. Open item ``ci_time`` until then.
    * - P14
@@ -629,8 +641,9 @@ listed below (Design review of the architecture plan, Third review of the plan).
        g/(2 − g) = 0.22 to 0.28 of the two paths' difference, against 0.18 at 0.3. One gain
        can't serve the start and the alternation.
      - serious
-     - A fast start of 0.45 a cycle or more for a counted number of cycles after release, then a
-       tracking gain of 0.15 or less (8% passed), settled within 20 cycles at every corner, with
-       the held-code row and the sweep's lead-in set from that count.
+     - Not built as planned. A counted fast start with tracking at about 0.1 was built, but the
+       pair's systematic offset current left the delay 20 to 27 ps off at the change-over. One
+       gain of about 0.35 settles within 20 cycles at every corner and passes about 0.21 of the
+       paths' difference (open item ``dtc_reference_gain``).
      - ``dtc_hold`` bench, row ``dtc_start``, and the ``dtc`` bench's odd and even row over its
        samples, at three corners. Clean-clone run of this release.
