@@ -153,13 +153,14 @@ bench. The note on the phase-domain model gives the equations and parameters.
 
 ## Results
 
-Every figure names its run and what it was simulated from. Most come from two runs, both
+Every figure names its run and what it was simulated from. Most come from three runs, each
 `.ci/run` on a clean clone with an empty HOME, and the others name their own.
 
 | run | commit | started | DTC simulated from |
 |---|---|---|---|
 | clean-clone run of 2cf63ef | 2cf63ef | 18:21, 21 December | schematic |
 | clean-clone run of 3ada5eb | 3ada5eb | 01:09, 22 December | extracted layout (Magic, capacitance only) |
+| clean-clone run of 7b37827 | 7b37827 | 17:55, 22 December | extracted layout, windowed reference loop, four-stage output buffer |
 
 In the run column "schematic" means transistor netlists with junction areas and estimated wire
 loads, "extracted DTC" means the DTC from its extracted layout with the other blocks as
@@ -181,32 +182,39 @@ schematics, and "model" means the phase-domain model with parameters from the sc
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, 3ada5eb, schematic |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, 3ada5eb, schematic |
 | ICP at the chosen code (µA) | 17.77 | 16.72 | 19.64 | | loop bench, 3ada5eb, schematic |
-| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 58.2 | 78.7 | 38.3 | 100 | loop bench settling runs, 3ada5eb, extracted DTC |
-| static phase error, DTC at code 0, end of the step run (ps) | 14.07 | 28.58 | 9.36 | ±30 | loop bench step run, 3ada5eb, extracted DTC |
-| static phase error goal, loop plus three sigma of the corner's pump samples (ps) | 36.2 | 68.9 | no figure | 30 | loop rows above with the pump rows below |
-| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.14, 0.42, 200% | 0.14, 0.32, 129% | 0.50, 0.46, 8.0% | 20% | loop bench, 3ada5eb, extracted DTC and model |
-| count errors, sign errors, judged cycles of the transistor runs | 0, 0, 7 | 0, 0, 7 | 0, 0, 8 | 0, 0, 6 | loop bench transistor runs, 3ada5eb, extracted DTC |
-| first cycle of the runs ahead and behind, their midpoint (ps) | 77.9, −82.3, −2.2 | 79.6, −81.6, −1.0 | 77.1, −83.1, −3.0 | | loop bench transistor runs, 3ada5eb, extracted DTC |
-| peak phase error of the runs ahead and behind (ps) | 77.9, 82.3 | 79.6, 94.8 | 77.1, 83.1 | 100 | loop bench transistor runs, 3ada5eb, extracted DTC |
-| power at 800 MHz (mW) | 8.57 | 9.88 | 8.22 | 20 at tt | loop bench transistor runs, 3ada5eb, extracted DTC |
-| reference spur (dBc) | −50.7 | −51.0 | −50.1 | −35 stretch | loop bench transistor runs, 3ada5eb, extracted DTC |
+| lock error, peak over the last ten cycles, worse of the two settling runs (ps) | 41.5 | 49.2 | 31.6 | 100 | loop bench settling runs, 7b37827, extracted DTC |
+| static phase error, DTC at code 0, end of the step run (ps) | −1.92 | −4.48 | 3.50 | ±30 | loop bench step run, 7b37827, extracted DTC |
+| phase error at 30, 50 and 70% of VDD, end of the step run (ps) | −6.5, −1.9, +1.7 | −11.3, −4.5, +0.8 | +0.4, +3.5, +6.2 | | loop bench step run, 7b37827, extracted DTC |
+| REFD and FB 10 to 90% rise, end of the step run (ps) | 54.9, 59.9 | 62.8, 76.3 | 52.2, 52.7 | | loop bench step run, 7b37827, extracted DTC |
+| static phase error goal, loop plus three sigma of the corner's pump samples (ps) | 24.0 | 44.8 | 18.9 | 30 | loop and pump rows, 7b37827; missed at ss |
+| settling of the 1 ns step to 100 ps, transistors and model (µs), model error | 0.44, 0.42, 4.5% | 0.32, 0.12, 62.5% | 0.52, 0.52, 0.0% | 20% | loop bench, 7b37827, extracted DTC and model; missed at ss |
+| undershoot of the step, transistors and model (ps) | 117.4, 115.8 | 102.1, 99.7 | 156.5, 158.4 | | loop bench, 7b37827, extracted DTC and model |
+| count errors, sign errors, judged cycles of the transistor runs | 0, 0, 7 | 0, 0, 7 | 0, 0, 8 | 0, 0, 6 | loop bench transistor runs, 7b37827, extracted DTC |
+| own start frequency error of the runs ahead and behind (ppm) | +701, −607 | +693, −560 | +704, −629 | | loop bench transistor runs, 7b37827, extracted DTC |
+| peak phase error of the runs ahead and behind, started 75 ps either side (ps) | 72.6, 77.1 | 74.5, 76.5 | 71.7, 77.8 | 100 | loop bench transistor runs, 7b37827, extracted DTC |
+| power at 800 MHz (mW) | 8.58 | 9.89 | 8.24 | 20 at tt | loop bench transistor runs, 7b37827, extracted DTC |
+| reference spur (dBc) | −52.6 | −54.9 | −51.4 | −35 stretch | loop bench transistor runs, 7b37827, extracted DTC |
 | PFD phases of wrong net charge, of 16 | 0 | 0 | 0 | 0 | pfd bench, 2cf63ef, schematic |
 | PFD reset width (ps) | 285 | 430 | 212 | | pfd bench, 2cf63ef, schematic |
 | pump enable, CP_EN to 90% of ICP (ns) | 0.27 | 0.36 | 0.23 | 5 | pump bench, 2cf63ef, schematic |
 | pump extra charge over ICP at ±50 and ±300 ps, largest (ps) | 1.77 | 1.54 | 3.23 | 5 | pump bench, 2cf63ef, schematic |
-| pump mismatch share, sigma and mean of 30 samples (ps) | 7.37, 4.23 | 13.43, 4.99 | not sampled | 10 | pump bench, schematic: tt in 2cf63ef (the mean from the run of 815311a, whose values it repeats), ss in a run outside CI |
-| DTC range over five samples (ns) | 2.22 to 2.38 | 2.35 to 2.56 | 2.12 to 2.26 | 1.9 | dtc bench, 3ada5eb, extracted DTC |
-| DTC smallest step over five samples (ps) | 9.25 | −2.24 | 7.75 | 0 | dtc bench, 3ada5eb, extracted DTC |
-| DTC best-fit INL, worst of five samples (LSB) | 1.16 | 3.19 | 0.85 | 2 | dtc bench, 3ada5eb, extracted DTC |
-| DTC odd and even delay difference at code 127 (ps) | 4.28 | no figure | 5.46 | 3 | dtc_hold bench, 3ada5eb, extracted DTC |
-| DTC code-127 edge after REF (ns) | 4.92 | about 5.7, read from the edges | 4.58 | 7 | dtc_hold bench, 3ada5eb, extracted DTC |
-| DTC start-up, cycles to 1 ps at code 127 | 23 | not settled | 21 | 22 | dtc_hold bench, 3ada5eb, extracted DTC |
+| pump mismatch share, sigma of 30 samples (ps) | 7.37 | 13.43 | 5.13 | 10 | pump bench, 7b37827, schematic; missed at ss |
+| DTC range over five samples, worst (ns) | | | 1.92 | 1.9 | dtc bench, 7b37827, extracted DTC (15 values 1.92 to 2.51) |
+| DTC smallest step over five samples, worst (ps) | | 6.03 | | 0 | dtc bench, 7b37827, extracted DTC (15 values 6.03 to 15.46) |
+| DTC best-fit INL, worst of five samples (LSB) | | 0.93 | | 2 | dtc bench, 7b37827, extracted DTC (15 values 0.53 to 0.93) |
+| DTC odd and even delay difference at code 127, nominal (ps) | 2.64 | 2.64 | 0.58 | 3 | dtc_hold bench, 7b37827, extracted DTC |
+| DTC odd less even at code 127 over five samples (ps) | up to 4.94 | +1.10, +10.45, −4.49, +10.03, +0.61 | at most 1.79 | 3 | dtc bench lead-in, 7b37827, extracted DTC; missed at tt and ss |
+| DTC odd and even difference at code 0, load code 0, nominal (ps) | 0.18 | 1.09 | 0.34 | | dtc_hold bench, 7b37827, extracted DTC |
+| DTC OUT 10 to 90% rise and fall, nominal (ps) | 53.9, 62.1 | 61.9, 71.8 | 51.4, 62.5 | | dtc_hold bench, 7b37827, extracted DTC |
+| DTC code-127 edge after REF (ns) | 4.78 | 5.63 | 4.44 | 7 | dtc_hold bench, 7b37827, extracted DTC |
+| DTC start-up, cycles to 1 ps at code 127 | 17 | 18 | 17 | 22 | dtc_hold bench, 7b37827, extracted DTC |
+| DTC reference loop gain a cycle, first eight cycles and after (median) | 0.40, 0.38 | 0.22, 0.48 | 0.34, 0.35 | | dtc_hold bench, 7b37827, extracted DTC |
+| DTC range from held codes 0 and 127 (ns) | 2.20 | 2.43 | 2.07 | 1.9 | dtc_range bench of `signoff/dtc.toml`, 7b37827, extracted DTC |
 
 The supply TIE is the ripple run less the same run without ripple, edge by edge, because the ring's
 start leaves slow wander in the ripple window that the ripple does not cause. The lock error is the
 worse of the two settling runs. The static phase error is read at the end of the step run. The goal
-at each corner adds three times that corner's pump sigma to the magnitude of its loop figure, and
-the pump has not been sampled at ff_1v89_105.
+at each corner adds three times that corner's pump sigma to the magnitude of its loop figure.
 
 | random jitter term at N = 16 (ps rms) | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 |
 |---|---|---|---|
@@ -333,36 +341,45 @@ CI runs `.ci/run`. It installs make, patch, rsync and git and the Python package
 
 ## Run time
 
-The clean-clone run of 3ada5eb took 103.6 minutes on 8 cores, over the 90 allowed (open item
-`ci_time`).
+The clean-clone run of 7b37827 (`.ci/run`, empty HOME, 8 cores) took 37.2 minutes from its
+first command to its last, with 266.6 processor minutes in the main configuration's ledger and
+5.7 in the DTC's own. Its verdict was SIGNOFF FAIL, because the model agreement row missed at
+ss_1v71_n40 and stood in no pending row; that row has been added to `signoff/pending` since.
 
-| stage | wall time (min) | processor time (min) | largest runs |
-|---|---|---|---|
-| spec stage of `signoff/regstrobe.toml` | 86 | 644.5 | 15 DTC sweeps, three loop benches |
-| planted faults of `signoff/regstrobe.toml` | 16.5 | 49.4 | band-bank fault's ring benches |
-| `signoff/dtc.toml` | beside the faults | 42.3 | three DTC sweeps |
-| whole `.ci/run` | 103.6 | 736 | |
+| stage | runs | processor time (min) | wall time (min) | cores busy |
+|---|---|---|---|---|
+| spec stage of `signoff/regstrobe.toml` | 127 | 262.5 | 34.0 | 7.7 |
+| fault band_search (logic bench) | 1 | 0.9 | 0.9 | 1.0 |
+| fault band_bank (`ring_bank` bench, three corners) | 3 | 0.7 | 0.4 | 1.5 |
+| fault pump_trim_mirror (model bench at tt_1v80_27) | 1 | 2.6 | 2.6 | 1.0 |
+| `signoff/dtc.toml`, beside the faults | 3 | 5.7 | 2.0 | 2.8 |
+| whole `.ci/run` | | | 37.2 | |
 
 The ledger of the same run, from `doc/ledger.py`, in processor time:
 
 | stage | bench | runs | time of one run (s) | total (min) | share (%) |
 |---|---|---|---|---|---|
-| spec | dtc | 15 | 992 to 1248 | 284.9 | 41.0 |
-| spec | loop | 3 | 4900 to 5403 | 253.9 | 36.6 |
-| spec | ring | 3 | 572 to 593 | 29.0 | 4.2 |
-| faults, band_bank | ring | 3 | 448 to 548 | 25.5 | 3.7 |
-| spec | model | 3 | 314 to 830 | 24.5 | 3.5 |
-| spec | pump | 33 | 28 to 142 | 24.0 | 3.5 |
-| faults, pump_trim_mirror | model | 3 | 318 to 631 | 21.6 | 3.1 |
-| spec | dtc_hold | 3 | 370 to 447 | 20.7 | 3.0 |
-| spec | pfd | 3 | 112 to 126 | 5.9 | 0.9 |
-| faults, band_search | logic | 1 | 137 | 2.3 | 0.3 |
-| spec | logic | 1 | 96 | 1.6 | 0.2 |
-| all of `signoff/regstrobe.toml` | | 71 | | 694.0 | 100 |
-| spec of `signoff/dtc.toml` | dtc | 3 | 808 to 875 | 42.3 | |
+| spec | loop | 3 | 2079 to 2182 | 106.2 | 39.8 |
+| spec | dtc | 15 | 356 to 429 | 98.4 | 36.9 |
+| spec | pump | 93 | 11 to 51 | 22.0 | 8.3 |
+| spec | ring | 3 | 246 to 250 | 12.4 | 4.6 |
+| spec | model | 3 | 159 to 335 | 11.0 | 4.1 |
+| spec | dtc_hold | 3 | 171 to 188 | 9.0 | 3.4 |
+| faults, pump_trim_mirror | model | 1 | 154 | 2.6 | 1.0 |
+| spec | pfd | 3 | 40 to 44 | 2.1 | 0.8 |
+| faults, band_search | logic | 1 | 52 | 0.9 | 0.3 |
+| spec | logic | 1 | 43 | 0.7 | 0.3 |
+| faults, band_bank | ring_bank | 3 | 12 to 14 | 0.7 | 0.3 |
+| spec | ring_bank | 3 | 13 to 14 | 0.7 | 0.2 |
+| all of `signoff/regstrobe.toml` | | 132 | | 266.6 | 100 |
+| spec of `signoff/dtc.toml` | dtc_range | 3 | 106 to 119 | 5.7 | |
 
 The loop, model and logic benches count their own processor time and that of every simulation
-they waited for, and every deck prints its own as `deck_cpu_s` (`benches/deck_cpu.sh`).
+they waited for, and every deck prints its own as `deck_cpu_s` (`benches/deck_cpu.sh`). The loop
+benches start up to four simulations each, which `signoff run` counts as one core, so the machine
+carries up to about 17 simulations while they run; `signoff run -j` was tried and not used,
+because a smaller count leaves the loop benches as crowded and idles cores once they end (see the
+note on the fault stage's time). Earlier runs' times are kept in the note on the results history.
 
 ## Open items
 
@@ -373,11 +390,11 @@ the others the project's own. They fall into these groups:
 | group | items |
 |---|---|
 | logic flow | `flow_setup_slack`, `flow_hold_slack`, `flow_route` and `flow`, because the logic has not been through the kit's OpenROAD flow |
-| extracted DTC | `dtc_oddeven`, `dtc_start`, `dtc_edge127` at ss_1v71_n40, `dtc_monotonic` and `dtc_inl` at ss_1v71_n40, `dtc_supply`, `loop_dtc_start` |
-| closed loop | `model_agreement`, the static phase error goals and pump rows at each corner, `pump_sigma`, `spe_settling`, `dtc_oddeven_loop`, `pair_common_drift`, `rj_dtc_reference_loop` |
+| extracted DTC | `dtc_oddeven_samples` (odd and even delays with mismatch), `dtc_supply`, `loop_dtc_start`, `dtc_reference_gain` |
+| closed loop | `model_agreement` at ss_1v71_n40, the static phase error goal and pump row at ss_1v71_n40, `refd_phase_levels`, `pump_sigma`, `spe_settling`, `dtc_oddeven_loop`, `pair_common_drift`, `rj_dtc_reference_loop` |
 | block budgets | `kvco_window`, `ldo_psrr`, `ldo_power`, `ldo_heavy_load`, `outbuf_stopped`, `outbuf_ripple`, `pfd_reset`, `loopfilter_first_enable` |
 | crossings | `crossings` (the ring's temperature swap), `crossing_ldo_bandwidth` |
-| run time | `ci_time`, `dtc_bench_time` |
+| run time | `dtc_bench_time` |
 | parts not built | `bringup`, `datasheet`, and `gain_calibration`, the specification's later work |
 
 The review findings, each with its fix and the run that covers it, are listed in the project's
