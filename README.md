@@ -228,7 +228,7 @@ at each corner adds three times that corner's pump sigma to the magnitude of its
 | divider | 0.05 | 0.06 | 0.06 |
 
 The terms are model estimates from the model bench of the clean-clone run of 2cf63ef. The DTC's
-reference loop is left out, and its hold capacitor alone gives an estimated 0.6 ps an edge.
+reference loop is left out, and a hand estimate from its former 19 fF hold device gave 0.6 ps an edge.
 
 | planted fault | row it must fail | figure with the fault | run |
 |---|---|---|---|
