@@ -344,7 +344,9 @@ CI runs `.ci/run`. It installs make, patch, rsync and git and the Python package
 The clean-clone run of 7b37827 (`.ci/run`, empty HOME, 8 cores) took 37.2 minutes from its
 first command to its last, with 266.6 processor minutes in the main configuration's ledger and
 5.7 in the DTC's own. Its verdict was SIGNOFF FAIL, because the model agreement row missed at
-ss_1v71_n40 and stood in no pending row; that row has been added to `signoff/pending` since.
+ss_1v71_n40 and stood in no pending row. With that row added, the clean-clone run of 275c156 gave
+the same figures for every row, SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the
+DTC's, in 37.2 minutes (spec stage 33.6, faults 4.4, 264.3 processor minutes).
 
 | stage | runs | processor time (min) | wall time (min) | cores busy |
 |---|---|---|---|---|
