@@ -14,7 +14,8 @@ XRN2 ref ref_mid 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=
 XRP2 ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * code: 127 from the operating point for a lead-in of lead cycles, then one step down a cycle
-* to 0, each set 15 ns after a reference rise; bit k falls for 2^k cycles in every 2^(k+1), and the run ends with the first ramp at code 0
+* to 0, each set 15 ns after a reference rise; bit k falls for 2^k cycles in every 2^(k+1),
+* and the run ends with the first ramp at code 0
 * the reference loop settles to 1 ps in 16 to 19 cycles (dtc_hold, nominal), and the odd and
 * even delays are read over the lead-in's last 8 cycles, so those must come after it
 .param lead=28

@@ -39,8 +39,8 @@ FAST_CYCLES = 8
 EDGE_LEVELS = (0.1, 0.9)
 EDGE_CYCLES = 10
 
-# the reference loop settles in about 20 to 23 cycles from the operating point, and the settled
-# delay is the mean of an even count of last cycles, so the odd and even cycles weigh alike
+# the reference loop settles in 17 or 18 cycles from the operating point, and the settled delay
+# is the mean of an even count of last cycles, so the odd and even cycles weigh alike
 RANGE_CYCLES = 24
 RANGE_LAST = 8
 
@@ -307,7 +307,6 @@ def range_figures(edges):
     """Named figures of the held codes 0 and 127, in bench units."""
     low, high = held_range(edges)
     return {"code0_ns": low * 1e9, "code127_ns": high * 1e9, "range_ns": (high - low) * 1e9}
-
 
 
 def gain_figures(edges, fast_cycles=FAST_CYCLES):
