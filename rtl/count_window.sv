@@ -10,13 +10,14 @@ module count_window #(
   input  logic       done_fb,
   input  logic [7:0] count_fb,
   output logic       gate,
+  output logic       clear,
   output logic       idle,
   output logic       finish,
   output logic       finish_ok,
   output logic [7:0] count
 );
 
-  typedef enum logic [1:0] {IDLE, STALE, WINDOW, WAIT} state_t;
+  typedef enum logic [1:0] {IDLE, WINDOW, WAIT, CLEAR} state_t;
 
   state_t     state;
   logic [6:0] timer;
@@ -29,13 +30,14 @@ module count_window #(
   assign acked = done_ref == expected;
   assign idle = state == IDLE;
 
-  // a window opens only once the previous one is acknowledged, because a count left over from
-  // a stopped FB would otherwise run on into the next window
+  // every way into IDLE leaves done_ref equal to expected and the FB counter's running count at
+  // zero, so a request opens its window at once
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= IDLE;
       timer <= '0;
       gate <= 1'b0;
+      clear <= 1'b0;
       expected <= 1'b0;
       finish <= 1'b0;
       finish_ok <= 1'b0;
@@ -48,20 +50,8 @@ module count_window #(
         IDLE: begin
           timer <= '0;
           if (start) begin
-            if (acked) state <= WINDOW;
-            else state <= STALE;
-            gate <= acked;
-          end
-        end
-
-        STALE: begin
-          if (acked) begin
             state <= WINDOW;
             gate <= 1'b1;
-            timer <= '0;
-          end else if (timer == 7'(TIMEOUT - 1)) begin
-            state <= IDLE;
-            finish <= 1'b1;
           end
         end
 
@@ -74,6 +64,8 @@ module count_window #(
           end
         end
 
+        // a count that does not return is lost, and the FB counter is cleared, because a count
+        // left in it by a stopped FB would otherwise run on into the next window
         WAIT: begin
           if (acked) begin
             state <= IDLE;
@@ -81,8 +73,20 @@ module count_window #(
             finish_ok <= 1'b1;
             count <= count_fb;
           end else if (timer == 7'(TIMEOUT - 1)) begin
-            state <= IDLE;
+            state <= CLEAR;
+            clear <= 1'b1;
             finish <= 1'b1;
+            timer <= '0;
+          end
+        end
+
+        // the clear resets the FB counter without an FB edge and its done flag takes two REF edges
+        // to come back, and the gate is low at the release, so every FB flop's D is its reset value
+        CLEAR: begin
+          if (timer >= 7'd2 && !done_ref) begin
+            state <= IDLE;
+            clear <= 1'b0;
+            expected <= 1'b0;
           end
         end
       endcase

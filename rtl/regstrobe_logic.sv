@@ -51,6 +51,7 @@ module regstrobe_logic (
   logic       count_ok;
   logic [7:0] count_value;
   logic       gate;
+  logic       count_clear;
   logic       done_fb;
   logic [7:0] count_fb;
 
@@ -101,11 +102,13 @@ module regstrobe_logic (
   count_window window (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .start(count_start), .long_window(count_long), .done_fb(done_fb), .count_fb(count_fb),
-    .gate(gate), .idle(count_idle), .finish(count_finish), .finish_ok(count_ok),
+    .gate(gate), .clear(count_clear), .idle(count_idle), .finish(count_finish), .finish_ok(count_ok),
     .count(count_value)
   );
 
-  fb_count counter (.fb(fb), .rst_n(rst_fb_n), .gate(gate), .count(count_fb), .done(done_fb));
+  fb_count counter (
+    .fb(fb), .rst_n(rst_fb_n), .clear(count_clear), .gate(gate), .count(count_fb), .done(done_fb)
+  );
 
   // reference watch
   ref_beacon beacon_source (

@@ -187,3 +187,61 @@ def test_band_search_fault_applies():
                             text=True, cwd=ROOT)
     assert result.returncode == 0 and "rtl/sequencer.sv" in result.stdout, result.stdout + result.stderr
     assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+
+
+HANDSHAKE_BENCH = ROOT / "benches" / "count_handshake.sv"
+HANDSHAKE_LINE = re.compile(r"^(phase (\w+) (\d+)|window (\d+)|count (\d+) ([01]) (\d+)|end|timeout \d+)$")
+WINDOW_COUNT = 40
+
+
+def handshake_run(folder):
+    """Phases of the handshake bench, each with its windows' openings and its counts as (ok, value)."""
+    tool("iverilog")
+    image = folder / "count_handshake.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(HANDSHAKE_BENCH), *sources()],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr
+    phases, ended = {}, False
+    current = None
+    for line in run.stdout.splitlines():
+        match = HANDSHAKE_LINE.match(line.strip())
+        assert match, f"unreadable line from the handshake bench: {line!r}"
+        if match[2]:
+            current = phases.setdefault(match[2], {"windows": 0, "counts": []})
+        elif match[4]:
+            assert current is not None, "a window opened before the bench's first phase"
+            current["windows"] += 1
+        elif match[5]:
+            assert current is not None, "a count finished before the bench's first phase"
+            current["counts"].append((int(match[6]), int(match[7])))
+        ended = ended or line.strip() == "end"
+    return phases, ended
+
+
+def test_count_handshake_after_a_lost_count(tmp_path):
+    phases, ended = handshake_run(tmp_path)
+    assert list(phases)[:1] == ["absent"], f"phases {list(phases)}"
+
+    # the window with no FB is a lost count
+    absent = phases["absent"]
+    assert absent["windows"] == 1 and [ok for ok, _ in absent["counts"]] == [0], absent
+
+    # the next request opens a window on a clean counter
+    running = phases.get("running", {"windows": 0, "counts": []})
+    assert running["windows"] >= 1, "no window opened after FB started"
+    counts = running["counts"]
+    assert len(counts) == 3 and all(ok and abs(value - WINDOW_COUNT) <= 1 for ok, value in counts), \
+        f"counts {counts} after FB started, {WINDOW_COUNT} expected"
+
+    # FB stopped in a window: the window and the next are lost
+    stopped = phases.get("stopped", {"counts": []})["counts"]
+    assert [ok for ok, _ in stopped] == [0, 0], f"counts {stopped} with FB stopped"
+
+    # the count frozen at the stop must not add to the window FB returns in
+    back = phases.get("back", {"counts": []})["counts"]
+    assert len(back) == 3, f"counts {back} after FB returned"
+    assert all(ok and value <= WINDOW_COUNT + 1 for ok, value in back), f"counts {back} after FB returned"
+    assert all(abs(value - WINDOW_COUNT) <= 1 for _, value in back[1:]), f"counts {back} after FB returned"
+    assert ended, "the handshake bench timed out"
