@@ -29,9 +29,11 @@ def main():
         raise RuntimeError("no work folder: give one or set SIGNOFF_DIR")
     folder = Path(given).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    corners = Path(logicsim.ROOT) / "model" / "corners"
+    # the cases read their plant files from LOGIC_CORNERS, so the files checked here are the same
+    corners = Path(os.environ.get("LOGIC_CORNERS") or Path(logicsim.ROOT) / "model" / "corners").resolve()
     for corner in CORNERS.values():
         PlantParameters.load(corners / f"{corner}.json")
+    print(f"plant parameters from {corners}", flush=True)
 
     simulator = logicsim.runner(folder / "logic_build")
     report = folder / "logic_report.jsonl"

@@ -19,6 +19,7 @@ SETTLED_ERROR = 100e-12
 SLIP_CYCLES = 1000
 OUTAGE_CYCLES = 40
 STOPPED_CYCLES = 50
+OFF_CYCLES = 25
 
 
 def folder():
@@ -85,14 +86,97 @@ async def lock_and_settle(loop, verdict, released_ps, label=""):
     return hit
 
 
-# lock at every CI corner
+def search_readings(p, n):
+    """Every band that the search rule can end at on the settled curves at VCAL mid."""
+    target = n * p.f_ref_hz
+    return calibration.band_search_readings(
+        lambda band: p.band_frequency_hz[band][1] / target * calibration.SEARCH_CYCLES)
+
+
+def search_bands(samples):
+    """The bands tried in band search, from band 8 on, in order."""
+    search = [sample for sample in samples if searching(sample)]
+    bands = [sample.band for index, sample in enumerate(search) if index == 0 or sample.band != search[index - 1].band]
+    return bands[bands.index(8):] if 8 in bands else bands
+
+
+def ring_start(loop, verdict, since, label=""):
+    """Checks that FB stays absent for start_s after BIAS_EN and LDO_EN rise; returns the first FB edge
+    after that rise, in seconds from it, or None."""
+    enabled = next((sample for sample in loop.since(since) if sample.bias_en and sample.ldo_en), None)
+    if not verdict.expect(enabled is not None, f"{label}BIAS_EN and LDO_EN never both high"):
+        return None
+    rise = (enabled.time_ps - loop.origin_ps) * 1e-12
+    later = [time for time in loop.plant.fb_times if time >= rise]
+    if not verdict.expect(bool(later), f"{label}no FB after LDO_EN rose"):
+        return None
+    first = later[0] - rise
+    verdict.figures[f"{label}first_fb_us"] = first * 1e6
+    verdict.expect(first >= loop.plant.p.start_s, f"{label}FB {first * 1e6:.3f} us after LDO_EN, before the ring's "
+                   f"start of {loop.plant.p.start_s * 1e6:.3f} us")
+    return first
+
+
+def picked_band(loop, verdict, n, since, label=""):
+    """The band in use against the search rule's readings, and the calibration flags since a cycle."""
+    p = loop.plant.p
+    readable = search_readings(p, n)
+    band = loop.samples[-1].band
+    seen = loop.since(since)
+    verdict.figures.update({f"{label}band": band, f"{label}trim": loop.samples[-1].trim,
+                            f"{label}range": loop.samples[-1].icp_range,
+                            f"{label}readable_bands": "/".join(map(str, readable)),
+                            f"{label}search_bands": search_bands(seen)})
+    verdict.expect(not any(sample.cal_fail for sample in seen), f"{label}CAL_FAIL went high")
+    verdict.expect(band in readable, f"{label}band {band}, search readings give {readable}")
+
+
+# cold start at every CI corner: plant at 0 V with the ring off, reset released, EN written, and
+# the ring's start taken from the corner's own file
 @cocotb.test()
 @cocotb.parametrize(corner=tuple(CORNERS), n=(11, 16))
-async def lock(dut, corner, n):
-    with Verdict(f"lock {CORNERS[corner]} N={n}") as verdict:
-        loop, released = await start_loop(dut, parameters(CORNERS[corner]), n)
+async def cold_start(dut, corner, n):
+    with Verdict(f"cold start {CORNERS[corner]} N={n}") as verdict:
+        p = parameters(CORNERS[corner])
+        loop, released = await start_loop(dut, p, n)
+        verdict.figures["start_us"] = p.start_s * 1e6
+        verdict.expect(loop.plant.vctrl == 0.0 and not loop.plant.fb_times, "the plant did not start cold")
         await lock_and_settle(loop, verdict, released)
-        verdict.figures.update(band=loop.samples[-1].band, trim=loop.samples[-1].trim, range=loop.samples[-1].icp_range)
+        ring_start(loop, verdict, 0)
+        picked_band(loop, verdict, n, 0)
+
+
+def filter_charge(plant):
+    return plant.p.c1_f * plant.x[0] + plant.p.c2_f * plant.x[1]
+
+
+# EN cleared in lock stops the ring, which starts again after start_s once EN is set, from the
+# VCTRL that it was left at
+@cocotb.test()
+async def enable_cycle(dut):
+    with Verdict(f"EN cleared for {us(OFF_CYCLES):.1f} us in lock") as verdict:
+        p = parameters(TYPICAL)
+        loop, released = await start_loop(dut, p, 16)
+        if await lock_and_settle(loop, verdict, released, "first "):
+            loop.write(CTRL, AUTO_CAL)
+            first = loop.cycle
+            # the write and the sequencer's output flops take four cycles
+            await loop.run(4)
+            left, held = loop.plant.vctrl, filter_charge(loop.plant)
+            await loop.run(OFF_CYCLES - 4)
+            off = loop.since(first + 4)
+            verdict.expect(all(not sample.bias_en and not sample.ldo_en and not sample.lock and not sample.cal_done
+                               for sample in off), "BIAS_EN, LDO_EN, LOCK or CAL_DONE high with EN clear")
+            verdict.expect(not loop.plant.ring_running(), "the ring runs with EN clear")
+            verdict.figures.update(vctrl_left_v=left, vctrl_before_en_v=loop.plant.vctrl)
+            # C2 still shares its last pump pulse with C1 through R, so the charge is what must hold
+            verdict.expect(abs(filter_charge(loop.plant) - held) < 1e-9 * held,
+                           f"the filter's charge moved from {held:.4e} to {filter_charge(loop.plant):.4e} C with EN clear")
+            loop.write(CTRL, EN | AUTO_CAL)
+            again = loop.cycle
+            await lock_and_settle(loop, verdict, loop.now_ps, "again ")
+            ring_start(loop, verdict, again, "again ")
+            picked_band(loop, verdict, 16, again, "again ")
 
 
 # the logic's picks against the model bench's
