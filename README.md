@@ -257,7 +257,7 @@ in `signoff/regstrobe.limits.toml` and adds the project's own rows.
 | `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, the reference loop's gain a cycle, code-127 edge, odd and even delays, supply sensitivity settled and immediate; then code 0 at load code 0: odd and even delays, OUT's rise and fall |
 | `model` | command | bandwidth and phase margin, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | shared calibration, the model's phase step, two settling runs and two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
-| `logic` | command, no corners | the logic's RTL in Verilator through cocotb around the model, 24 cases, and the Icarus reset test's unknown outputs |
+| `logic` | command, no corners | the logic's RTL in Verilator through cocotb around the model, 25 cases, and the Icarus reset test's unknown outputs |
 
 | own row | figure | limit |
 |---|---|---|

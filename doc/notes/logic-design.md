@@ -27,8 +27,10 @@ the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
 | SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
 | SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
 
-The regulator's own start from LDO_EN has not been simulated, so REGULATOR_WAIT rests on the
-filter's settling and the regulator's step response alone.
+REGULATOR_WAIT rests on the filter's settling and the regulator's step response alone, not on the
+regulator's own start from LDO_EN. The first band-search window is open from 660 to 1300 ns after
+LDO_EN rises, so a regulator start longer than 660 ns leaves that window, and possibly the next,
+without FB (see the note on a count window without FB).
 
 A count takes its window plus about seven cycles for the handshake, so calibration ends 9.6 µs
 after EN and LOCK can assert 1.6 µs later, after two count windows. From rst_n rising, with EN
@@ -51,11 +53,23 @@ Clearing EN turns everything off and clears LOCK, CAL_DONE and CAL_FAIL.
 
 The frequency counter's window is a REF flop held high for 32 or 64 cycles. Two FB flops
 synchronise it, the FB counter counts every FB edge that sees it high, and at its fall the count is
-held and a done flag toggles. Two REF flops bring the toggle back and the held count is read. A
-count that has not returned 16 REF cycles after the window is lost. A new window opens only when
-the previous one has been acknowledged, because a count left in an FB counter that stopped would
-otherwise run on into the next window. A request that finds no acknowledgement within 16 cycles
-is a lost count, and no window is opened.
+held and a done flag toggles. The REF side toggles its expected value at the window's end, and two
+REF flops bring the done flag back. The held count is read once the flag equals the expected
+value. A count that has not returned 16 REF cycles after the window is lost. The sequencer takes
+it as a count of zero, so band search drops the bit, a lost count at VCAL mid or high fails the
+trim law, and in lock it clears LOCK.
+
+A lost count leaves the FB counter in an unknown state. Its FB may have stopped inside the window,
+leaving a partial count and the synchronised gate high, or never run, leaving the done flag one
+toggle behind. Either would spoil the next window, the first by running on into it and the second
+by never matching the expected value again. So after a lost count a REF flop clears the FB counter
+through its asynchronous reset, which needs no FB edge, and holds the clear until the cleared done
+flag has crossed the two REF flops. The expected value is then set to match, and the next request
+opens its window at once. The gate has been low since the window's end, so at the clear's release
+every FB flop (the gate synchroniser, the counter, the held count and the done flag) already holds
+the value its next edge would give it, and an FB edge near the release can't change any of them.
+The clear takes three REF cycles, which band search and the trim counts spend in their SETTLE
+and SETTLE_CAL waits anyway, while in lock it delays the next window by three cycles.
 
 The reference watch samples a two-bit Gray count of REF cycles in the FB domain and counts FB
 edges since it last changed. Each bit changes only every second REF cycle, so an FB as slow as
@@ -74,7 +88,8 @@ Every check below runs with the unit tests (`make unit`) and fails when its tool
 | check | tool | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall` (Verilator 5.046) | no warning |
-| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2492 generic cells, 200 of them flops, no latch |
+| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2497 generic cells, 201 of them flops, no latch (commit 530d26e) |
+| count handshake | `benches/count_handshake.sv` in Icarus, read by `tests/test_logic_rtl.py` | every count 40 once FB runs after a window without FB, 34 in the window that FB returns to after stopping mid-window, with nothing of the stopped count carried over (commit 530d26e) |
 | trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on 28,529 of 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255), the rest having D = 0 |
 | reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | no output bit X or Z of 46, with rst_n low, REF running and FB low |
 
@@ -93,9 +108,13 @@ the N = 16 fit scaled to unity at DC. The tri-state PFD holds its reset for the 
 on-time, and PHASE_OK is high when UP and DN were both low at the samples 1 ns after REFD and
 after FB. A DTC code is taken on REF's falling edge and delays REFD by 3 ns / 127 a code, the
 design review's bound for a 0 to 127 jump. The ring gives no FB until BIAS_EN and LDO_EN have both
-been high for 71.5 ns, the bias block's start-up at ss_1v71_n40 (bias bench, nominal, schematic).
-`make corners` runs the model bench at the three CI corners and writes each corner's parameters
-to `model/corners/` with `model/corners.py`.
+been high for the corner file's `start_s`, and then runs on its settled curve. In the present files
+`start_s` is 71.5 ns at every corner, the bias block's start-up at ss_1v71_n40 (bias bench,
+nominal, schematic). It stands for the regulator's start from LDO_EN until the ring runs at its
+settled frequency, which each corner's file will carry once it is measured. `make corners` runs
+the model bench at the three CI corners and writes each corner's parameters to `model/corners/`
+with `model/corners.py`. The logic bench reads the files from the folder in `LOGIC_CORNERS`, or
+from `model/corners/` when that is not set, and prints the folder it used.
 
 The logic bench (`benches/logic.py`) drives the Verilator build of the RTL through cocotb with the
 loop closed around that plant and prints one line a case, then the failed cases, the cases and
@@ -104,11 +123,14 @@ at N = 11 and 16 with its own measured parameters (`regstrobe/locktime.py`) and 
 `lock_time_us`. In the clean-clone run the lock time was 11.28 and 11.30 µs at tt_1v80_27, 11.78
 and 11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
 
-In the clean-clone run the bench failed none of its 24 cases.
+In the clean-clone run the bench failed none of its 24 cases. The logic bench run of commit
+530d26e, which added the cold start checks and the EN cycle, failed none of its 25 cases on the
+present corner files.
 
 | case | checks | result |
 |---|---|---|
-| lock, N = 11 and 16 at each CI corner | CAL_DONE, no CAL_FAIL, LOCK, phase within 100 ps 64 cycles after LOCK | six pass, LOCK after 11.28 to 11.78 µs |
+| cold start, N = 11 and 16 at each CI corner | the plant at 0 V with the ring off, reset released and EN written, no FB for the corner's `start_s` after BIAS_EN and LDO_EN, CAL_DONE, no CAL_FAIL at any time, LOCK, phase within 100 ps 64 cycles after LOCK, a band that the search rule gives on the settled curves | six pass, LOCK after 11.28 to 11.78 µs, bands 14, 6, 15, 9, 12 and 3 (logic bench run of 530d26e) |
+| EN cleared for 0.5 µs in lock, tt_1v80_27, N = 16 | BIAS_EN, LDO_EN, LOCK and CAL_DONE low and the ring stopped while EN is clear, the filter's charge held, then the cold start's checks from EN set again | pass, LOCK 11.26 µs after EN was set again, band 5 (logic bench run of 530d26e) |
 | picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 11, 12, 13 and 15, one band slower at 14 and 16 |
 | end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
 | target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
@@ -122,5 +144,5 @@ In the clean-clone run the bench failed none of its 24 cases.
 A count window reads the whole number of FB periods just below or just above the periods it spans,
 depending on its phase against FB, while the model bench's picks take the lower count. So a band
 whose count at VCAL mid lies within one of 32 can be picked either way, and a trim can move by one
-code (see the note on the band count). Every case but the locks at three corners runs with the
-tt_1v80_27 parameters. The whole bench takes about 90 s of processor time, the build included.
+code (see the note on the band count). Every case but the cold starts at three corners runs with
+the tt_1v80_27 parameters. The whole bench takes about 90 s of processor time, the build included.
