@@ -20,6 +20,8 @@ SLIP_CYCLES = 1000
 OUTAGE_CYCLES = 40
 STOPPED_CYCLES = 50
 OFF_CYCLES = 25
+FAILED_CYCLES = 1000
+TRIM_SELECTS = {"low": "cal_s0", "high": "cal_s1"}
 
 
 def folder():
@@ -252,6 +254,42 @@ async def outside_every_band(dut):
         verdict.expect(not any(sample.lock for sample in seen), "LOCK went high")
         verdict.expect(not any(sample.cal_done for sample in seen), "CAL_DONE went high")
         verdict.expect(loop.samples[-1].cal_fail == 1, "CAL_FAIL did not hold")
+
+
+# the ring stopped through one trim count's stage, so that count is lost and must fail the law
+# before the next stage
+@cocotb.test()
+@cocotb.parametrize(vcal=("low", "high"))
+async def lost_trim_count(dut, vcal):
+    with Verdict(f"trim count lost at VCAL {vcal}") as verdict:
+        p = parameters(TYPICAL)
+        select = TRIM_SELECTS[vcal]
+        loop, _ = await start_loop(dut, p, 16)
+        stage = await loop.run_until(lambda sample: sample.values[select] or sample.cal_fail, CALIBRATION_LIMIT)
+        if not verdict.expect(stage is not None and not stage.cal_fail, f"calibration never reached VCAL {vcal}"):
+            return
+
+        # the select's first cycle has already run, but its window opens SETTLE_CAL cycles later
+        loop.plant.force_ratio = 0.0
+        ended = await loop.run_until(lambda sample: not sample.values[select], CALIBRATION_LIMIT)
+        loop.plant.force_ratio = None
+        if not verdict.expect(ended is not None, f"the VCAL {vcal} stage never ended"):
+            return
+        await loop.run(FAILED_CYCLES)
+
+        seen, after = loop.since(stage.cycle), loop.since(ended.cycle)
+        failed = next((sample for sample in seen if sample.cal_fail), None)
+        verdict.figures.update(band=stage.band, stopped_cycles=ended.cycle - stage.cycle, trim=loop.samples[-1].trim,
+                               cal_fail_us=(failed.time_ps - stage.time_ps) * 1e-6 if failed else None,
+                               vctrl_v=loop.plant.vctrl)
+        verdict.expect(all(sample.cal_fail for sample in after), "CAL_FAIL low after the stage with the lost count")
+        verdict.expect(not any(sample.cal_done for sample in seen), "CAL_DONE went high")
+        verdict.expect(not any(sample.cp_en for sample in seen), "CP_EN went high")
+        verdict.expect(not any(sample.lock for sample in seen), f"LOCK went high within {us(FAILED_CYCLES):.0f} us")
+        verdict.expect(all(sample.cal_en and not sample.cal_s0 and not sample.cal_s1 for sample in after),
+                       "VCTRL not held at VCAL mid after the lost count")
+        verdict.expect(abs(loop.plant.vctrl - p.vcal_v[1]) < 1e-3,
+                       f"VCTRL at {loop.plant.vctrl:.4f} V, VCAL mid {p.vcal_v[1]:.4f} V")
 
 
 def searching(sample):
