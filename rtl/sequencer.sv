@@ -213,13 +213,15 @@ module sequencer (
               default: begin
                 count_mid <= result_count;
                 stage <= EVALUATE;
-                // a lost count can't be bracketed by zero, so it fails the law
-                if (!result_ok) begin
-                  state <= FAILED;
-                  cal_fail <= 1'b1;
-                end
               end
             endcase
+
+            // a lost count reads as zero, which still passes the law's bracket check at VCAL low,
+            // so a lost count at any stage fails calibration at once
+            if (!result_ok) begin
+              state <= FAILED;
+              cal_fail <= 1'b1;
+            end
           end
         end
 
