@@ -17,8 +17,10 @@ trim law of `regstrobe/calibration.py` turns the three counts into TRIM and RANG
 computed from its discriminant D = (cH − cL)² − 8 (cH − 2 cM + cL)(cM − 64) against a table of
 limits, `rtl/trim_table.sv`, which `rtl/trim_table.py` generates from the calibration model, so no
 divider or square root is built. CAL_FAIL is raised, and the sequencer parks with the pump off and
-VCTRL held at VCAL mid, unless cL ≤ 64 ≤ cH, cL < cM < cH and D ≥ 0. Otherwise CAL_DONE is set and
-the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
+VCTRL held at VCAL mid, unless cL ≤ 64 ≤ cH, cL < cM < cH and D ≥ 0. A trim count that is lost
+raises CAL_FAIL in the same way as soon as it is reported, at any of the three stages, because a
+lost count at VCAL low would read as zero and still pass the bracket check. Otherwise CAL_DONE is
+set and the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rises.
 
 | wait | REF cycles | time (ns) | long enough because |
 |---|---|---|---|
@@ -56,8 +58,8 @@ synchronise it, the FB counter counts every FB edge that sees it high, and at it
 held and a done flag toggles. The REF side toggles its expected value at the window's end, and two
 REF flops bring the done flag back. The held count is read once the flag equals the expected
 value. A count that has not returned 16 REF cycles after the window is lost. The sequencer takes
-it as a count of zero, so band search drops the bit, a lost count at VCAL mid or high fails the
-trim law, and in lock it clears LOCK.
+it as a count of zero, so band search drops the bit, and in lock it clears LOCK. A lost trim count
+fails calibration (above).
 
 A lost count leaves the FB counter in an unknown state. Its FB may have stopped inside the window,
 leaving a partial count and the synchronised gate high, or never run, leaving the done flag one
@@ -88,7 +90,7 @@ Every check below runs with the unit tests (`make unit`) and fails when its tool
 | check | tool | result |
 |---|---|---|
 | lint | `verilator --lint-only -Wall` (Verilator 5.046) | no warning |
-| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2497 generic cells, 201 of them flops, no latch (commit 530d26e) |
+| synthesis | Yosys 0.69 `read_slang`, `synth -top regstrobe_logic`, `stat` | 2499 generic cells, 201 of them flops, no latch (commit 37da368) |
 | count handshake | `benches/count_handshake.sv` in Icarus, read by `tests/test_logic_rtl.py` | every count 40 once FB runs after a window without FB, 34 in the window that FB returns to after stopping mid-window, with nothing of the stopped count carried over (commit 530d26e) |
 | trim law | the RTL's `trim_law` in Icarus against `calibration.predicted_lock` and `trim_code` | equal on 28,529 of 28,544 count triples (cL 40 to 64, cM and cH up to 100, and a coarse grid to 255), the rest having D = 0 |
 | reset | `benches/logic_reset.sv` in Icarus, read by `regstrobe/logicreset.py` | no output bit X or Z of 46, with rst_n low, REF running and FB low |
@@ -125,7 +127,8 @@ and 11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 
 
 In the clean-clone run the bench failed none of its 24 cases. The logic bench run of commit
 530d26e, which added the cold start checks and the EN cycle, failed none of its 25 cases on the
-present corner files.
+present corner files. The logic bench run of commit 37da368, which added the lost trim count
+cases, failed none of its 27 cases.
 
 | case | checks | result |
 |---|---|---|
@@ -134,6 +137,7 @@ present corner files.
 | picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 11, 12, 13 and 15, one band slower at 14 and 16 |
 | end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
 | target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
+| trim count lost at VCAL low and high, tt_1v80_27, N = 16 | the ring stopped while CAL_S0 (or CAL_S1) is high and given back afterwards, CAL_FAIL high from the stage's end, CAL_DONE, CP_EN and LOCK low over 20 µs, VCTRL held at VCAL mid | both pass, CAL_FAIL 1.92 µs after the select rose (logic bench run of 37da368). On the RTL of ef58036 both fail, the VCAL low case with trim 3, CAL_DONE and LOCK, the VCAL high case with CAL_FAIL only after the VCAL mid count, 3.66 µs after CAL_S1 rose |
 | FB at 0.7 and 1.3 of target | COUNT near 22 and 41, search toward band 0 and 15 | COUNT 22 and 23, and 42 |
 | FB 1% fast, FB leading | no LOCK over 20 µs | pass, counts 32 and 33 |
 | REF lost in lock and in band search, FB then stopped | LOR, LOCK and CP_EN while REF is missing, restart, lock again | pass, the watch acting after 28 and 17 cycles |

@@ -36,6 +36,13 @@ window opens, so the guard is kept.
 The clear adds one flop and five generic cells (2497 cells, 201 flops, no latch, Yosys 0.69 on
 commit 530d26e). Lint is clean and the reset test reads no unknown output.
 
+A lost count reaches the sequencer as a count of zero, which at VCAL low still passed the trim
+law's bracket check cL ≤ 64 ≤ cH, so the RTL of commit ef58036 gave a wrong trim with CAL_DONE
+(counts of 0, 64 and 90 at VCAL low, mid and high give trim 3 where 40, 64 and 90 give trim 12,
+`trim_law` in Icarus) and failed a lost VCAL high count only after the VCAL mid count. Since
+commit 37da368 the sequencer fails calibration on a lost count at each of the three trim stages as
+soon as it is reported, which the logic bench's lost trim count cases check.
+
 ## Runs
 
 The handshake test (`test_count_handshake_after_a_lost_count`, Icarus, `benches/count_handshake.sv`)
