@@ -62,12 +62,12 @@ test: setup unit gds
 model: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E "settle_us|model_error_pct|bandwidth|phase_margin"
 
-# the logic bench's plant parameters, from a model bench run at each corner
+# the logic bench's plant parameters, from a model bench and a coldstart bench run at each corner
 corners: gds
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) model --corner $$corner --out build/corners/$$corner || exit 1; \
+		signoff sim $(CONFIG) model coldstart --corner $$corner --out build/corners/$$corner || exit 1; \
 	done
-	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/model/$(corner)/model.json)
+	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/model/$(corner)/model.json build/corners/$(corner)/spec/coldstart/$(corner)/post.log)
 
 bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -18,6 +18,10 @@ SETTLED_GAP = 2 * REF_PERIOD
 # a 10 mV step of VREG moves the ring by about 3%, a little under one of a band count of 32
 START_BAND = 10e-3
 START_HOLD = 100e-9
+# VREG is read through a centred 10 ns mean, a few ring periods, so that the ring's own ripple
+# on it does not count as unsettled
+AVERAGE = 10e-9
+AVERAGE_STEP = 50e-12
 
 
 def window_edges(t, v, level, start, stop):
@@ -47,6 +51,17 @@ def settle_time(t, v, target, band, hold, start, stop):
         if until - times[index] >= hold and times[index] + hold <= stop:
             return float(times[index])
     return None
+
+
+def running_mean(t, v, span, step):
+    """v on a uniform grid of step, averaged over the span centred on each grid time: (grid, mean)."""
+    grid = np.arange(t[0], t[-1], step)
+    values = np.interp(grid, t, v)
+    half = max(1, int(round(span / step / 2)))
+    total = np.concatenate([[0.0], np.cumsum(values)])
+    index = np.arange(grid.size)
+    start, stop = np.maximum(index - half, 0), np.minimum(index + half + 1, grid.size)
+    return grid, (total[stop] - total[start]) / (stop - start)
 
 
 def at(t, v, time):
@@ -83,6 +98,7 @@ def figures(t, waves, vdd):
     if settled_count == 0 or settled_hz == 0:
         raise ValueError("the ring does not run in the settled window")
 
+    grid, smooth = running_mean(t, vreg, AVERAGE, AVERAGE_STEP)
     values = {"settled_count": settled_count, "settled_mhz": settled_hz * 1e-6, "settled_vreg_v": settled_vreg}
     errors, starts_us = [], []
     for label, enable, band, stop in (("cold", starts[0], bands[0], settled_start), ("restart", starts[1], bands[1], t[-1])):
@@ -91,7 +107,7 @@ def figures(t, waves, vdd):
         count = window_edges(t, fb, level, opens, closes).size
         hz = mean_frequency(window_edges(t, clock, level, opens, closes))
         # a regulator that has not settled by the run's end reads as starting there
-        settled = settle_time(t, vreg, settled_vreg, START_BAND, START_HOLD, enable, stop)
+        settled = settle_time(grid, smooth, settled_vreg, START_BAND, START_HOLD, enable, stop)
         start = (settled if settled is not None else stop) - enable
         values[f"{label}_start_seen"] = int(settled is not None)
         values[f"{label}_count"] = count

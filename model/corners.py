@@ -5,14 +5,47 @@ from pathlib import Path
 
 from .acquisition import BANDS, PlantParameters
 
-# the bias block's start-up at ss_1v71_n40 (bias bench, nominal, schematic: startup_ns = 71.5),
-# the slowest of its starts; the regulator follows VCTRL within its own bandwidth and adds no
-# start of its own to the plant
-START_S = 71.5e-9
 COMMAND = "make corners"
+FOLDER = Path(__file__).parent / "corners"
 
 
-def plant_values(record, start_s=START_S):
+def printed_figures(path):
+    """Every "name = number" line of a run log."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip().isidentifier():
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise ValueError(f"{path}: {line!r} is not a number") from None
+    return values
+
+
+def ring_start(log):
+    """The ring's start after LDO_EN from a coldstart bench log, in seconds: the later of the power-up
+    and the restart, each the time from which VREG stays within 10 mV of its settled value."""
+    figures = printed_figures(log)
+    missing = [name for name in ("start_us", "cold_start_seen", "restart_start_seen") if name not in figures]
+    if missing:
+        raise ValueError(f"{log} lacks {missing}")
+    if not (figures["cold_start_seen"] and figures["restart_start_seen"]):
+        raise ValueError(f"{log}: the regulator did not settle within the run")
+    start = figures["start_us"] * 1e-6
+    if not 0 < start < 20e-6:
+        raise ValueError(f"{log}: ring start of {start:g} s")
+    return start
+
+
+def committed_start(corner, folder=FOLDER):
+    """The ring's start of a corner's committed plant file, which the model bench's lock time takes."""
+    path = Path(folder) / f"{corner}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no plant file for {corner!r} in {folder}: run {COMMAND}")
+    return PlantParameters.load(path).start_s
+
+
+def plant_values(record, start_s):
     """The plant's parameters from a model bench record: the ring's three points a band, the pump's
     unit from its current at the N = 16 codes, the fitted filter, the N = 16 regulator and the delays."""
     try:
@@ -47,16 +80,17 @@ def picks(record):
     return {n: {name: int(figures[f"n{n}_{name}"]) for name in ("band", "trim", "range")} for n in range(11, 17)}
 
 
-def generate(record_path, folder):
+def generate(record_path, start_log, folder):
     record_path = Path(record_path)
     record = json.loads(record_path.read_text())
-    values = plant_values(record)
+    values = plant_values(record, ring_start(start_log))
     values["picks"] = {str(n): entry for n, entry in picks(record).items()}
     values["generated"] = {
         "by": "model/corners.py",
         "command": COMMAND,
         "record": str(record_path),
-        "run": f"signoff sim signoff/regstrobe.toml model --corner {record['corner']} (nominal, schematic)",
+        "start": str(start_log),
+        "run": f"signoff sim signoff/regstrobe.toml model coldstart --corner {record['corner']} (nominal, schematic)",
         "note": "generated, do not edit",
     }
     path = Path(folder) / f"{record['corner']}.json"
@@ -66,12 +100,14 @@ def generate(record_path, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="plant parameter files from model bench records")
-    parser.add_argument("records", nargs="+", help="model.json of each corner's model bench run")
-    parser.add_argument("--out", default=str(Path(__file__).parent / "corners"))
+    parser.add_argument("runs", nargs="+", help="each corner's model.json of the model bench and post.log of the coldstart bench, in pairs")
+    parser.add_argument("--out", default=str(FOLDER))
     args = parser.parse_args(arguments)
+    if len(args.runs) % 2:
+        parser.error("the runs come in pairs of a model record and a coldstart post log")
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    for record in args.records:
-        print(generate(record, args.out))
+    for record, log in zip(args.runs[0::2], args.runs[1::2]):
+        print(generate(record, log, args.out))
 
 
 if __name__ == "__main__":

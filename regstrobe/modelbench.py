@@ -735,7 +735,10 @@ def run_model(setup, temperature, record_name="model.json"):
         edge_figures(bench, edges, figures)
         ring = ring_noise(setup, picked[16]["band"], picked[16]["vreg"])
         noise_figures(bench, p16, delays, pump_noise, regulator_noise, ring, edges)
-        bench.report(locktime.figures(locktime.lock_times(plant.plant_values(bench.record), bench.folder / "locktime")))
+        # the ring's start comes from the coldstart bench through the corner's plant file
+        start = plant.committed_start(bench.record["corner"])
+        bench.report({"ring_start_us": start * 1e6})
+        bench.report(locktime.figures(locktime.lock_times(plant.plant_values(bench.record, start), bench.folder / "locktime")))
     finally:
         bench.report({"model_bench_seconds": time.monotonic() - bench.started})
         write_record(bench, record_name)

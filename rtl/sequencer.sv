@@ -42,9 +42,9 @@ module sequencer (
   // waits in REF cycles of 20 ns
   // bias: the bias bench starts every line within 5% in 74 ns or less at the three corners
   localparam int BIAS_WAIT = 8;
-  // regulator: VCTRL reaches VCAL mid from 0 V in 316 ns at ss_1v71_n40 and the regulator
-  // follows within 1 mV 140 ns after a load step; the first count waits SETTLE more
-  localparam int REGULATOR_WAIT = 25;
+  // regulator: from LDO_EN, VREG settles within 10 mV of VCTRL at VCAL mid in about 0.5 us at
+  // ss_1v71_n40, the slowest start of the coldstart bench; the first count waits SETTLE more
+  localparam int REGULATOR_WAIT = 30;
   // band change: the bank gates switch in about 1 ns and the regulator takes up the ring's new
   // current within 1 mV in 139 ns at ss_1v71_n40
   localparam int SETTLE = 8;

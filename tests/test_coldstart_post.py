@@ -5,10 +5,10 @@ from benches import coldstart_post as post
 
 VDD = 1.8
 STEP = 0.1e-9
-END = 5020e-9
+END = 5120e-9
 ENABLES = (180e-9, 3700e-9)
 CLEAR = 3040e-9
-BANDS = (680e-9, 4200e-9)
+BANDS = (780e-9, 4300e-9)
 CLOCK_HZ = 700e6
 N = 16
 VREG = 0.95
@@ -60,10 +60,11 @@ def test_settled_run_counts_the_band():
     assert values["count_error"] == 0
     assert values["cold_count"] == 28
     assert abs(values["cold_frequency_error_pct"]) < 0.1
-    assert values["cold_start_us"] == pytest.approx(0.4, abs=1e-3)
-    assert values["restart_start_us"] == pytest.approx(0.4, abs=1e-3)
-    assert values["cold_window_after_enable_us"] == pytest.approx(0.66, abs=1e-3)
-    assert values["start_us"] == pytest.approx(0.4, abs=1e-3)
+    # an ideal step reads up to half the mean's span late
+    assert values["cold_start_us"] == pytest.approx(0.405, abs=1e-3)
+    assert values["restart_start_us"] == pytest.approx(0.405, abs=1e-3)
+    assert values["cold_window_after_enable_us"] == pytest.approx(0.76, abs=1e-3)
+    assert values["start_us"] == pytest.approx(0.405, abs=1e-3)
 
 
 def test_ring_off_through_the_first_window():
@@ -72,7 +73,7 @@ def test_ring_off_through_the_first_window():
     assert values["count_error"] == 28
     assert values["cold_frequency_error_pct"] == pytest.approx(-100)
     assert values["cold_vreg_error_mv"] == pytest.approx(-VREG * 1e3)
-    assert values["start_us"] == pytest.approx(1.5, abs=1e-3)
+    assert values["start_us"] == pytest.approx(1.505, abs=1e-3)
 
 
 @pytest.mark.parametrize("cold, restart", [(0.5, 0.9), (0.9, 0.5)])
@@ -87,8 +88,8 @@ def test_worst_of_the_two_starts(cold, restart):
 @pytest.mark.parametrize("cold, restart", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6)])
 def test_start_is_the_later_of_the_two(cold, restart):
     values = post.figures(*run(cold_ring=cold, restart_ring=restart), VDD)
-    assert values["start_us"] == pytest.approx(0.6, abs=1e-3)
-    assert values["cold_start_us"] == pytest.approx(cold * 1e6, abs=1e-3)
+    assert values["start_us"] == pytest.approx(0.605, abs=1e-3)
+    assert values["cold_start_us"] == pytest.approx(cold * 1e6 + 0.005, abs=1e-3)
 
 
 def test_restart_without_fb_is_the_worst_count():
@@ -100,6 +101,35 @@ def test_restart_without_fb_is_the_worst_count():
     assert values["cold_start_seen"] == 1
     # not settled by the run's end, so the start reads as the span to the end
     assert values["restart_start_us"] == pytest.approx((END - ENABLES[1]) * 1e6, abs=1e-3)
+
+
+def test_ring_ripple_on_vreg_is_averaged():
+    t, waves = run()
+    ripple = 0.015 * np.sin(2 * np.pi * 1e9 * t)
+    waves["v(vreg)"] = np.where(waves["v(vreg)"] > 0, waves["v(vreg)"] + ripple, 0.0)
+    values = post.figures(t, waves, VDD)
+    assert values["cold_start_us"] == pytest.approx(0.4, abs=0.02)
+    assert values["restart_start_us"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_slow_approach_is_not_averaged_away():
+    t, waves = run()
+    # 50 mV short at the ring's start, decaying with 100 ns, within 10 mV after 161 ns
+    tail = np.zeros_like(t)
+    for enable in ENABLES:
+        start = enable + 400e-9
+        tail += np.where(t >= start, -0.05 * np.exp(-(t - start) / 100e-9), 0.0)
+    waves["v(vreg)"] = np.where(waves["v(vreg)"] > 0, waves["v(vreg)"] + tail, 0.0)
+    values = post.figures(t, waves, VDD)
+    assert values["cold_start_us"] == pytest.approx(0.4 + 0.161, abs=0.003)
+
+
+def test_running_mean_of_a_step():
+    t = np.linspace(0, 100e-9, 1001)
+    grid, mean = post.running_mean(t, np.where(t >= 50e-9, 1.0, 0.0), 10e-9, 0.1e-9)
+    assert np.interp(44e-9, grid, mean) == pytest.approx(0.0)
+    assert np.interp(50e-9, grid, mean) == pytest.approx(0.5, abs=0.02)
+    assert np.interp(56e-9, grid, mean) == pytest.approx(1.0)
 
 
 def test_settle_time_needs_the_hold():
@@ -127,7 +157,7 @@ def test_missing_restart_fails():
 
 def test_run_cut_short_fails():
     t, waves = run()
-    keep = t < 4.9e-6
+    keep = t < 5.0e-6
     with pytest.raises(ValueError):
         post.figures(t[keep], {name: v[keep] for name, v in waves.items()}, VDD)
 

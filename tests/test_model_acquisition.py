@@ -203,30 +203,62 @@ def record():
                         for name, value in (("band", 17 - n), ("trim", n - 4), ("range", 0))}}
 
 
+def start_log(tmp_path, cold=0.42, restart=0.47, seen=(1, 1), name="run.log"):
+    path = tmp_path / name
+    path.write_text("Circuit: cold start\ncold_start_seen = %d\ncold_start_us = %g\nrestart_start_seen = %d\n"
+                    "restart_start_us = %g\nstart_us = %g\ndeck_cpu_s = 700.1\n"
+                    % (seen[0], cold, seen[1], restart, max(cold, restart)))
+    return path
+
+
 def test_generator_converts_a_record(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(record()))
-    written = corners.generate(path, tmp_path)
+    written = corners.generate(path, start_log(tmp_path), tmp_path)
     values = json.loads(written.read_text())
     assert written.name == "tt_test.json"
     assert values["icp_unit_a"] == pytest.approx(1e-6)
+    assert values["start_s"] == pytest.approx(0.47e-6)
+    assert corners.committed_start("tt_test", tmp_path) == pytest.approx(0.47e-6)
     assert values["generated"]["record"] == str(path)
     assert values["picks"]["11"] == {"band": 6, "trim": 7, "range": 0}
     assert PlantParameters.load(written).band_frequency_hz[3] == pytest.approx(band_points(3))
     halved = record()
     halved["loops"]["16"]["range"] = 1
-    assert corners.plant_values(halved)["icp_unit_a"] == pytest.approx(2e-6)
+    assert corners.plant_values(halved, 1e-7)["icp_unit_a"] == pytest.approx(2e-6)
+
+
+@pytest.mark.parametrize("cold, restart", [(0.3, 0.9), (0.9, 0.3)])
+def test_ring_start_is_the_later_of_the_two(tmp_path, cold, restart):
+    assert corners.ring_start(start_log(tmp_path, cold, restart)) == pytest.approx(0.9e-6)
+
+
+def test_ring_start_refuses_a_bad_log(tmp_path):
+    with pytest.raises(ValueError):
+        corners.ring_start(start_log(tmp_path, seen=(1, 0)))
+    cut = tmp_path / "cut.log"
+    cut.write_text("cold_start_seen = 1\nstart_us = 0.4\n")
+    with pytest.raises(ValueError):
+        corners.ring_start(cut)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(start_log(tmp_path).read_text().replace("start_us = 0.47", "start_us = 0.4.7"))
+    with pytest.raises(ValueError):
+        corners.ring_start(garbled)
+    with pytest.raises(FileNotFoundError):
+        corners.ring_start(tmp_path / "absent.log")
+    with pytest.raises(FileNotFoundError):
+        corners.committed_start("absent_corner", tmp_path)
 
 
 def test_generator_refuses_an_incomplete_record():
     broken = record()
     del broken["delays"]["on_time_s"]
     with pytest.raises(ValueError):
-        corners.plant_values(broken)
+        corners.plant_values(broken, 1e-7)
     broken = record()
     broken["curves"]["15"]["frequency_hz"] = [1.0, math.nan, 2.0]
     with pytest.raises(ValueError):
-        corners.plant_values(broken)
+        corners.plant_values(broken, 1e-7)
 
 
 def test_small_step_follows_the_phase_domain_model():

@@ -30,7 +30,20 @@ large as the pass's load range allows: the regulator holds VREG up to 8 mA at ss
 1.3 V, above the ring's 6.3 mA at VCAL high in its fastest band (the load range note).
 
 IBLDO is used through a 250 kΩ and 1.8 pF low-pass, because the pass mirror multiplies any ripple
-on the floor current by up to 32.
+on the floor current by up to 32. With the mirror gates the low-pass holds about 4 pF, which
+through 250 kΩ would take some 5 µs to charge from 0 V. At start a switch (XMSB) shorts the
+resistor while a copy of the filtered current (XMC1, 0.75 of the line) is below a copy of the line
+itself (XMC4, 0.5 of it), so the filter charges at the line's own 10 µA from BIAS_EN on and the
+switch opens at about two thirds of the settled current. The comparator is not gated by LDO_EN,
+because the filter must already be charged when the regulator is enabled, and it draws 10 µA
+while the bias runs. Once the filter has settled XMC1 holds the switch's gate near 0.1 V, so the
+switch is off with its gate about 0.6 V below its source at every CI corner.
+
+From LDO_EN the first stage's output starts at VDD and the tail must pull it, and the lag-lead
+capacitor with it, about 0.6 V down before XM5 and the pass device conduct. XMS adds a pull-down
+from that node into VREG while VREG is more than a threshold below VCTRL, which happens only at
+start, so it is off in regulation with its gate and source a few millivolts apart. XMSS opens its
+path while the regulator is disabled and VREG is held low.
 
 | port | use |
 |---|---|
