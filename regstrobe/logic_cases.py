@@ -387,8 +387,7 @@ async def reference_lost_searching(dut):
         if verdict.expect(search is not None, "band search never reached its second step"):
             back = await outage(loop, verdict)
             await lock_and_settle(loop, verdict, loop.samples[back].time_ps, "again ")
-            verdict.expect(loop.samples[-1].band == picks(TYPICAL)["16"]["band"],
-                           f"band {loop.samples[-1].band} after the restart")
+            picked_band(loop, verdict, 16, back, "again ")
 
 
 # S4, m12: DTC jumps in lock
