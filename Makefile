@@ -77,7 +77,7 @@ clean:
 	rm -rf build
 
 CROSSINGS = ss_1v71_105 ff_1v71_105 ff_1v89_n40 ss_1v71_n40_rclow ff_1v89_105_rchigh
-CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc
+CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc coldstart
 JOBS ?= 4
 
 # every crossing runs even after a failure, and the target fails at the end if any did

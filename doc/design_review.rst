@@ -647,3 +647,22 @@ listed below (Design review of the architecture plan, Third review of the plan).
        paths' difference (open item ``dtc_reference_gain``).
      - ``dtc_hold`` bench, row ``dtc_start``, and the ``dtc`` bench's odd and even row over its
        samples, at three corners. Clean-clone run of this release.
+
+Cold start
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - From power-up VREG was not up at band search's first count, and the lost count stalled the
+       counter.
+     - serious
+     - Bias-filter bypass and start pull-down, a 30-cycle wait, a lost count clears the FB counter.
+     - ``coldstart`` rows, logic bench cold starts.

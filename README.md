@@ -37,7 +37,7 @@ simulates that netlist.
 | `pfd` | TSPC tri-state phase-frequency detector whose UP and DN hold until reset whatever the inputs' duty, with matched output paths, and PHASE_OK sampling UP after REFD and DN after FB | REFD FB UP UPB DN DNB PHASE_OK VDD VSS |
 | `chargepump` | current steering with a unity-gain replica buffer, ICP = (8 + TRIM) units, halved by RANGE, with its mirrors biased while CP_EN is low and only the switch drive gated | UP UPB DN DNB T0..T4 RANGE CP_EN IBCP VCALM VOUT VDD VSS |
 | `loopfilter` | R (5 kΩ), C1 (114 pF) and C2 (2.15 pF) of res_high_po and cap_mim_m3_1, the VCAL generator and the calibration switch | VCTRL CAL_EN S0 S1 VCALM IBLDO VDD VSS |
-| `ldo` | PMOS regulator with a two-stage error amplifier sized for output noise, VREG follows VCTRL | VCTRL VREG IBLDO LDO_EN VDD VSS |
+| `ldo` | PMOS regulator with a two-stage error amplifier sized for output noise, VREG follows VCTRL, its bias filter bypassed while it lags the line and its first stage pulled down while VREG starts | VCTRL VREG IBLDO LDO_EN VDD VSS |
 | `ring` | three-stage lvt inverter ring on VREG with four bits of switched MIM bands | VREG B0..B3 OSC VSS |
 | `outbuf` | level restoration from VREG to 1.8 V, drives CLK_OUT and the divider | IN VREG OUT VDD VSS |
 | `divider` | four TSPC 2/3 cells with range extension, FB high for one CLK period | CLK P0..P3 E FB RESETB VDD VSS |
@@ -149,7 +149,9 @@ calibration can pick. Random jitter is integrated from 10 kHz to 25 MHz at N = 1
 a model estimate from device noise. It leaves out the reference and the DTC's reference loop. An
 event-driven part gives the settling of a 1 ns phase step, and a large-signal plant
 (`model/acquisition.py`) closes the loop around the logic's RTL for the lock time and the logic
-bench. The note on the phase-domain model gives the equations and parameters.
+bench. The plant holds the ring off after LDO_EN for its corner's start, which the coldstart bench
+measures on transistors and `make corners` writes into the corner's plant file. The note on the
+phase-domain model gives the equations and parameters.
 
 ## Results
 
@@ -176,8 +178,10 @@ schematics, and "model" means the phase-domain model with parameters from the sc
 | least phase margin (°) | 61.4 | 61.1 | 60.0 | 55 | model bench, 2cf63ef, model |
 | random jitter, model estimate (ps rms) | 5.57 | 5.18 | 6.21 | 15 (12 stretch) | model bench, 2cf63ef, model |
 | regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model bench, 2cf63ef, schematic |
-| lock time from reset release, worse of N = 11 and 16 (µs) | 11.30 | 11.78 | 11.36 | 20 | model bench, 2cf63ef, logic RTL around the model |
-| failed cases of the logic bench, of 24 | 0 | | | 0 | logic bench, 2cf63ef, RTL around the model with every corner's parameters |
+| lock time from reset release, worse of N = 11 and 16 (µs) | 11.40 | 11.88 | 11.42 | 20 | model bench records of 18cfa3c with the ring starts of the plant files of 1e77cae, logic RTL around the model |
+| failed cases of the logic bench, of 27 | 0 | | | 0 | logic bench, 98f5e74, RTL around the model with every corner's parameters |
+| FB count of band search's first window from power-up, after EN is cleared and set again, and settled | 29, 29, 29 | 32, 33, 33 | 26, 26, 26 | within 1 of settled | coldstart bench, 18cfa3c, schematic |
+| regulator start, LDO_EN to VREG within 10 mV of settled, power-up and restart (µs) | 0.31, 0.21 | 0.52, 0.32 | 0.21, 0.16 | 0.76 | coldstart bench, 18cfa3c, schematic |
 | output bits X or Z after reset, of 46 | 0 | | | 0 | reset test, 2cf63ef, RTL in Icarus |
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, 3ada5eb, schematic |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, 3ada5eb, schematic |
@@ -257,10 +261,13 @@ in `signoff/regstrobe.limits.toml` and adds the project's own rows.
 | `dtc_hold` | ngspice deck, post script | code 127 held, nominal: start-up cycles, the reference loop's gain a cycle, code-127 edge, odd and even delays, supply sensitivity settled and immediate; then code 0 at load code 0: odd and even delays, OUT's rise and fall |
 | `model` | command | bandwidth and phase margin, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | shared calibration, the model's phase step, two settling runs and two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
-| `logic` | command, no corners | the logic's RTL in Verilator through cocotb around the model, 25 cases, and the Icarus reset test's unknown outputs |
+| `logic` | command, no corners | the logic's RTL in Verilator through cocotb around the model, 27 cases, and the Icarus reset test's unknown outputs |
+| `coldstart` | ngspice deck, post script | bias, pump, filter, regulator, ring, output buffer, divider and PFD from VDD at 0 V with every node at 0 V in the sequencer's order and waits, then EN cleared for 0.5 µs and set again: FB count of band search's first window of each start against a settled window of the same run, time from LDO_EN to VREG within 10 mV of its settled value |
 
 | own row | figure | limit |
 |---|---|---|
+| `coldstart_count` | `coldstart.count_error` | 1 |
+| `coldstart_start` | `coldstart.start_us` | 0.76 µs, when band search's first window opens |
 | `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
 | `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
 | `dtc_oddeven` | `dtc_hold.oddeven_ps` | 3 ps |
@@ -325,7 +332,7 @@ configuration fails.
 | `make benches CORNER=...` | the block benches at one corner |
 | `make loop CORNER=...` | the loop bench at one corner |
 | `make model CORNER=...` | the loop bench at one corner, printing the model's and the transistors' settling and the model error |
-| `make corners` | the model bench at the three CI corners, writing the logic bench's plant parameters to `model/corners/` |
+| `make corners` | the model and coldstart benches at the three CI corners, writing the logic bench's plant parameters to `model/corners/` |
 | `make crossings` | every block bench at the crossings of `benches/crossings.toml` and the ring's temperature swap, outside CI, results in `doc/crossings.md` |
 | `make unit` | the unit tests |
 | `make signoff` | `signoff run` on both configurations, one after the other |

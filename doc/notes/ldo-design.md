@@ -110,6 +110,21 @@ A second doublet near 146 kHz, from the filter at the gate of XMX, is about 0.1%
 The first design gave 1.2 / 1.1 MHz (8%) at tt, 1.0 / 0.94 MHz (6%) at ss and 1.5 / 1.3 MHz (10%)
 at ff with 350 Ω.
 
-Not run: the real ring as the load, mismatch, the crossings of the specification's ranges, and a
-start-up transient from LDO_EN. Disable was checked only at the operating point in a scratch run
+The start is read on the `coldstart` bench with the real ring, pump, filter, output buffer and
+divider, from VDD at 0 V with every node at 0 V in the sequencer's order, and again after EN is
+cleared for 0.5 µs. VREG stays within 10 mV of its settled value from the times below after
+LDO_EN (commit 18cfa3c, schematic, nominal).
+
+| start | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ss −40 °C, rc low | ff 105 °C, rc high |
+|---|---|---|---|---|---|---|---|
+| from power-up (µs) | 0.31 | 0.52 | 0.21 | 0.46 | 0.23 | 0.32 | 0.36 |
+| after EN cleared for 0.5 µs (µs) | 0.21 | 0.32 | 0.16 | 0.29 | 0.17 | 0.23 | 0.24 |
+
+The ldo bench at ss_1v71_n40 with the bypass and pull-down reads the offset, bandwidth, PSRR and
+phase margin of the table above to within 0.1 dB and 0.1 mV, and 7 to 8 µA more supply current
+(commit 18cfa3c, 1.30 mW at 1.0 V). The other corners' rows of that table are from the regulator
+without them.
+
+Not run: the real ring as the load on the ldo bench, mismatch, the ldo bench at the crossings with
+the bypass and pull-down, and the start with mismatch. Disable was checked only at the operating point in a scratch run
 of the first design (pass gate within 4 mV of VDD at ff_1v89_105).

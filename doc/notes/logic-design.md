@@ -25,20 +25,14 @@ set and the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rise
 | wait | REF cycles | time (ns) | long enough because |
 |---|---|---|---|
 | BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
-| REGULATOR_WAIT | 25 | 500 | VCTRL settles from 0 V to VCAL mid in 316 ns at ss_1v71_n40 (loopfilter bench, schematic) and the regulator follows within 1 mV 139 ns after a load step (ldo bench, schematic). The first count waits SETTLE more |
+| REGULATOR_WAIT | 30 | 600 | from LDO_EN, VREG settles within 10 mV of its settled value in 0.31, 0.52 and 0.21 µs at tt_1v80_27, ss_1v71_n40 and ff_1v89_105, from power-up and after EN is cleared and set again, and in at most 0.46 µs at the crossings (coldstart bench, schematic). The first count waits SETTLE more, so it opens 0.76 µs after LDO_EN |
 | SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
 | SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
 
-REGULATOR_WAIT rests on the filter's settling and the regulator's step response alone, not on the
-regulator's own start from LDO_EN. The first band-search window is open from 660 to 1300 ns after
-LDO_EN rises, so a regulator start longer than 660 ns leaves that window, and possibly the next,
-without FB (see the note on a count window without FB).
-
-A count takes its window plus about seven cycles for the handshake, so calibration ends 9.6 µs
-after EN and LOCK can assert 1.6 µs later, after two count windows. From rst_n rising, with EN
-written on the third REF edge, that is 11.3 µs. The loop's own acquisition adds to this unless it
-fits in those last two windows. This budget was read from a scratch Icarus run with an ideal oscillator that
-reaches its target as the loop closes, not from the loop model.
+A count takes its window plus about seven cycles for the handshake. After calibration LOCK can
+assert 1.6 µs later, after two count windows, and the loop's own acquisition adds to this unless it
+fits in those windows. The lock time from rst_n rising, with EN written on the third REF edge, is
+read by the model bench (below).
 
 LOCK asserts after 32 consecutive REF cycles with PHASE_OK high and two consecutive count windows
 of 32 to within one of 32. The windows run back to back while the loop is closed. While LOCK is
@@ -110,37 +104,35 @@ the N = 16 fit scaled to unity at DC. The tri-state PFD holds its reset for the 
 on-time, and PHASE_OK is high when UP and DN were both low at the samples 1 ns after REFD and
 after FB. A DTC code is taken on REF's falling edge and delays REFD by 3 ns / 127 a code, the
 design review's bound for a 0 to 127 jump. The ring gives no FB until BIAS_EN and LDO_EN have both
-been high for the corner file's `start_s`, and then runs on its settled curve. In the present files
-`start_s` is 71.5 ns at every corner, the bias block's start-up at ss_1v71_n40 (bias bench,
-nominal, schematic). It stands for the regulator's start from LDO_EN until the ring runs at its
-settled frequency, which each corner's file will carry once it is measured. `make corners` runs
-the model bench at the three CI corners and writes each corner's parameters to `model/corners/`
+been high for the corner file's `start_s`, and then runs on its settled curve. `start_s` is the
+time from LDO_EN after which VREG stays within 10 mV of its settled value, the later of the
+power-up and the restart in the coldstart bench (0.31, 0.52 and 0.21 µs at tt_1v80_27,
+ss_1v71_n40 and ff_1v89_105, schematic). `make corners` runs
+the model and coldstart benches at the three CI corners and writes each corner's parameters to `model/corners/`
 with `model/corners.py`. The logic bench reads the files from the folder in `LOGIC_CORNERS`, or
 from `model/corners/` when that is not set, and prints the folder it used.
 
 The logic bench (`benches/logic.py`) drives the Verilator build of the RTL through cocotb with the
 loop closed around that plant and prints one line a case, then the failed cases, the cases and
 the reset test's unknown outputs. The model bench runs the same build from reset release to LOCK
-at N = 11 and 16 with its own measured parameters (`regstrobe/locktime.py`) and prints
-`lock_time_us`. In the clean-clone run the lock time was 11.28 and 11.30 µs at tt_1v80_27, 11.78
-and 11.30 µs at ss_1v71_n40, and 11.32 and 11.36 µs at ff_1v89_105, at N = 11 and 16.
+at N = 11 and 16 with its own measured parameters and the ring's start of its corner's plant
+file (`regstrobe/locktime.py`), and prints `lock_time_us`. With the model bench records of commit
+18cfa3c and the plant files of commit 1e77cae the lock time is 11.38 and 11.40 µs at tt_1v80_27,
+11.88 and 11.44 µs at ss_1v71_n40, and 11.42 and 11.42 µs at ff_1v89_105, at N = 11 and 16.
 
-In the clean-clone run the bench failed none of its 24 cases. The logic bench run of commit
-530d26e, which added the cold start checks and the EN cycle, failed none of its 25 cases on the
-present corner files. The logic bench run of commit 37da368, which added the lost trim count
-cases, failed none of its 27 cases.
+The logic bench run of commit 98f5e74 failed none of its 27 cases.
 
-| case | checks | result |
+| case (logic bench run of 98f5e74) | checks | result |
 |---|---|---|
-| cold start, N = 11 and 16 at each CI corner | the plant at 0 V with the ring off, reset released and EN written, no FB for the corner's `start_s` after BIAS_EN and LDO_EN, CAL_DONE, no CAL_FAIL at any time, LOCK, phase within 100 ps 64 cycles after LOCK, a band that the search rule gives on the settled curves | six pass, LOCK after 11.28 to 11.78 µs, bands 14, 6, 15, 9, 12 and 3 (logic bench run of 530d26e) |
-| EN cleared for 0.5 µs in lock, tt_1v80_27, N = 16 | BIAS_EN, LDO_EN, LOCK and CAL_DONE low and the ring stopped while EN is clear, the filter's charge held, then the cold start's checks from EN set again | pass, LOCK 11.26 µs after EN was set again, band 5 (logic bench run of 530d26e) |
-| picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 11, 12, 13 and 15, one band slower at 14 and 16 |
+| cold start, N = 11 and 16 at each CI corner | the plant at 0 V with the ring off, reset released and EN written, no FB for the corner's `start_s` after BIAS_EN and LDO_EN, CAL_DONE, no CAL_FAIL at any time, LOCK, phase within 100 ps 64 cycles after LOCK, a band that the search rule gives on the settled curves | six pass, LOCK after 11.38 to 11.88 µs, first FB 0.33, 0.54 and 0.23 µs after LDO_EN at tt, ss and ff, bands 15, 5, 15, 8, 13 and 3 |
+| EN cleared for 0.5 µs in lock, tt_1v80_27, N = 16 | BIAS_EN, LDO_EN, LOCK and CAL_DONE low and the ring stopped while EN is clear, the filter's charge held, then the cold start's checks from EN set again | pass, LOCK 11.34 µs after EN was set again, band 6 |
+| picks at tt_1v80_27, N = 11 to 16 | a band that either count reading of the search gives, the range and a trim within one code of the calibration law at that band | pass; the model bench's lower-count pick at N = 12, 13, 15 and 16, one band slower at 11 and 14 |
 | end bands | curves scaled so that the search ends at band 0, then 15 | lock at both |
 | target outside every band | CAL_FAIL, CP_EN, LOCK and CAL_DONE low | pass |
-| trim count lost at VCAL low and high, tt_1v80_27, N = 16 | the ring stopped while CAL_S0 (or CAL_S1) is high and given back afterwards, CAL_FAIL high from the stage's end, CAL_DONE, CP_EN and LOCK low over 20 µs, VCTRL held at VCAL mid | both pass, CAL_FAIL 1.92 µs after the select rose (logic bench run of 37da368). On the RTL of ef58036 both fail, the VCAL low case with trim 3, CAL_DONE and LOCK, the VCAL high case with CAL_FAIL only after the VCAL mid count, 3.66 µs after CAL_S1 rose |
+| trim count lost at VCAL low and high, tt_1v80_27, N = 16 | the ring stopped while CAL_S0 (or CAL_S1) is high and given back afterwards, CAL_FAIL high from the stage's end, CAL_DONE, CP_EN and LOCK low over 20 µs, VCTRL held at VCAL mid | both pass, CAL_FAIL 1.92 µs after the select rose |
 | FB at 0.7 and 1.3 of target | COUNT near 22 and 41, search toward band 0 and 15 | COUNT 22 and 23, and 42 |
 | FB 1% fast, FB leading | no LOCK over 20 µs | pass, counts 32 and 33 |
-| REF lost in lock and in band search, FB then stopped | LOR, LOCK and CP_EN while REF is missing, restart, lock again | pass, the watch acting after 28 and 17 cycles |
+| REF lost in lock and in band search, FB then stopped | LOR, LOCK and CP_EN while REF is missing, restart, lock again, in band search at a band that the search rule gives | pass, the watch acting after 28 and 16 cycles |
 | DTC 0 to 127 and back in lock | LOL low, LOCK high | pass |
 | N written in lock, N = 10 and 17 | restart and lock at the new N, the others refused | pass |
 | reset in calibration | reset values, then calibration and lock | pass |
@@ -149,4 +141,5 @@ A count window reads the whole number of FB periods just below or just above the
 depending on its phase against FB, while the model bench's picks take the lower count. So a band
 whose count at VCAL mid lies within one of 32 can be picked either way, and a trim can move by one
 code (see the note on the band count). Every case but the cold starts at three corners runs with
-the tt_1v80_27 parameters. The whole bench takes about 90 s of processor time, the build included.
+the tt_1v80_27 parameters. The whole bench takes about 50 s of processor time, the build included (49 s in the run of
+98f5e74).
