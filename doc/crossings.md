@@ -39,6 +39,12 @@ of the table's columns.
 | outbuf: ripple (ps pp), current with the ring stopped (µA) | 11.8, 93 | 8.5, 194 | 6.7, 257 | 12.4, 50 | 8.0, 286 |
 | divider: N = 11 and 16 counted | yes | yes | yes | yes | yes |
 | bias: IBCP line (µA), start-up (ns) | 7.83, 93 | 11.05, 80 | 12.80, 51 | 11.43, 70 | 8.76, 73 |
+| coldstart: first-window FB count from power-up, restart and settled; VREG settled after LDO_EN from power-up and restart (µs) | 19, 19, 18; 0.46, 0.29 | 26, 25, 25; 0.23, 0.17 | 44, 44, 44; 0.19, 0.15 | 39, 40, 39; 0.32, 0.23 | 21, 21, 21; 0.36, 0.24 |
+
+The coldstart row is from `signoff sim benches/crossings.toml coldstart --corner <corner>`, one
+call for each crossing, on the regulator with the start bypass and pull-down (commit 18cfa3c), the
+other rows from the netlists named above. Its runs took 13.4, 15.6, 33.0, 24.0 and 15.7 minutes of
+CPU in the order of the table's columns.
 
 Figures in bold miss a row of the specification or a budget of the plan.
 

@@ -73,10 +73,15 @@ flop's D equals its reset value there. A lost trim count fails calibration at on
 | ff_1v71_105 | 26 / 25 / 25 | 0.23 / 0.17 |
 | ss_1v71_n40_rclow | 39 / 40 / 39 | 0.32 / 0.23 |
 | ff_1v89_105_rchigh | 21 / 21 / 21 | 0.36 / 0.24 |
+| ff_1v89_n40 | 44 / 44 / 44 | 0.19 / 0.15 |
 
 The rows are `signoff sim` runs of the coldstart bench at the CI corners and at the crossings of
-`benches/crossings.toml`, schematic, nominal. ff_1v89_n40 is not yet entered. A count differs by
-one from the settled count where the window's phase against FB falls so, which the row allows.
+`benches/crossings.toml`, commit 18cfa3c, schematic, nominal. A count differs by one from the
+settled count where the window's phase against FB falls so, which the row allows. Read cycle by
+cycle at ss_1v71_n40, FB's period shortens from 19.55 to 19.51 ns over the first window and from
+19.49 to 19.46 ns over the settled one, and at ff_1v89_105 from 24.98 to 24.92 ns and 24.85 to
+24.83 ns, as VCTRL still creeps up by about 0.4 mV after its first microsecond and the filtered
+bias closes its last 30 mV through 250 kΩ.
 
 The handshake test (`benches/count_handshake.sv` in Icarus) fails on the RTL of commit 980d4ff,
 with no window opened after FB starts, and passes since commit 530d26e. The logic bench's lost

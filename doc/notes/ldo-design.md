@@ -113,12 +113,12 @@ at ff with 350 Ω.
 The start is read on the `coldstart` bench with the real ring, pump, filter, output buffer and
 divider, from VDD at 0 V with every node at 0 V in the sequencer's order, and again after EN is
 cleared for 0.5 µs. VREG stays within 10 mV of its settled value from the times below after
-LDO_EN (commit 18cfa3c, schematic, nominal).
+LDO_EN (coldstart bench, commit 18cfa3c, schematic, nominal).
 
-| start | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ss −40 °C, rc low | ff 105 °C, rc high |
-|---|---|---|---|---|---|---|---|
-| from power-up (µs) | 0.31 | 0.52 | 0.21 | 0.46 | 0.23 | 0.32 | 0.36 |
-| after EN cleared for 0.5 µs (µs) | 0.21 | 0.32 | 0.16 | 0.29 | 0.17 | 0.23 | 0.24 |
+| start | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ff 1.89 V −40 °C | ss −40 °C, rc low | ff 105 °C, rc high |
+|---|---|---|---|---|---|---|---|---|
+| from power-up (µs) | 0.31 | 0.52 | 0.21 | 0.46 | 0.23 | 0.19 | 0.32 | 0.36 |
+| after EN cleared for 0.5 µs (µs) | 0.21 | 0.32 | 0.16 | 0.29 | 0.17 | 0.15 | 0.23 | 0.24 |
 
 The ldo bench at ss_1v71_n40 with the bypass and pull-down reads the offset, bandwidth, PSRR and
 phase margin of the table above to within 0.1 dB and 0.1 mV, and 7 to 8 µA more supply current
