@@ -62,12 +62,12 @@ test: setup unit gds
 model: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER) | grep -E "settle_us|model_error_pct|bandwidth|phase_margin"
 
-# the logic bench's plant parameters, from a model bench and a coldstart bench run at each corner
+# the logic bench's plant parameters, from the model, coldstart and restart benches at each corner
 corners: gds
 	for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) model coldstart --corner $$corner --out build/corners/$$corner || exit 1; \
+		signoff sim $(CONFIG) model coldstart restart --corner $$corner --out build/corners/$$corner || exit 1; \
 	done
-	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),build/corners/$(corner)/spec/model/$(corner)/model.json build/corners/$(corner)/spec/coldstart/$(corner)/post.log)
+	$(PYTHON) -m model.corners $(foreach corner,$(CORNERS),$(foreach bench,model/$(corner)/model.json coldstart/$(corner)/post.log restart/$(corner)/post.log,build/corners/$(corner)/spec/$(bench)))
 
 bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
@@ -77,7 +77,7 @@ clean:
 	rm -rf build
 
 CROSSINGS = ss_1v71_105 ff_1v71_105 ff_1v89_n40 ss_1v71_n40_rclow ff_1v89_105_rchigh
-CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc coldstart
+CROSSING_BENCHES = bias ldo loopfilter pfd divider outbuf ring pump dtc coldstart restart
 JOBS ?= 4
 
 # every crossing runs even after a failure, and the target fails at the end if any did

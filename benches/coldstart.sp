@@ -1,4 +1,4 @@
-cold start: the analog blocks from everything off in the sequencer's order and waits, then EN cleared and set again
+cold start: the analog blocks from everything off in the sequencer's order and waits
 
 .include spice/bias.spice
 .include spice/chargepump.spice
@@ -15,14 +15,13 @@ cold start: the analog blocks from everything off in the sequencer's order and w
 vsupply vdd 0 pwl(0 0 10n {vdd})
 
 * sequencer outputs, logic levels with 100 ps edges
-* power-up: BIAS_EN at 20 ns, LDO_EN, RESETB and CAL_EN 160 ns later, band 8 at 600 ns more,
-* then 8 cycles of SETTLE and the first 32-cycle window from 940 to 1580 ns
-* EN is cleared at 3040 ns for 0.5 us and the same sequence starts again at 3540 ns
-vbias_en bias_en 0 pwl(0 0 20n 0 20.1n {vdd} 3040n {vdd} 3040.1n 0 3540n 0 3540.1n {vdd})
-vldo_en ldo_en 0 pwl(0 0 180n 0 180.1n {vdd} 3040n {vdd} 3040.1n 0 3700n 0 3700.1n {vdd})
-vresetb resetb 0 pwl(0 0 180n 0 180.1n {vdd} 3040n {vdd} 3040.1n 0 3700n 0 3700.1n {vdd})
-vcal_en cal_en 0 pwl(0 0 180n 0 180.1n {vdd} 3040n {vdd} 3040.1n 0 3700n 0 3700.1n {vdd})
-vb3 b3 0 pwl(0 0 780n 0 780.1n {vdd} 3040n {vdd} 3040.1n 0 4300n 0 4300.1n {vdd})
+* BIAS_EN at 20 ns, LDO_EN, RESETB and CAL_EN 160 ns later, band 8 at 600 ns more, then 8 cycles
+* of SETTLE and the first 32-cycle window from 940 to 1580 ns; the settled window ends at 3000 ns
+vbias_en bias_en 0 pwl(0 0 20n 0 20.1n {vdd})
+vldo_en ldo_en 0 pwl(0 0 180n 0 180.1n {vdd})
+vresetb resetb 0 pwl(0 0 180n 0 180.1n {vdd})
+vcal_en cal_en 0 pwl(0 0 180n 0 180.1n {vdd})
+vb3 b3 0 pwl(0 0 780n 0 780.1n {vdd})
 
 * N = 16, band bits 0 to 2, trim and range low, pump off, VCAL mid
 vlow low 0 0
@@ -54,7 +53,7 @@ cload clk_out 0 200f
 .control
 set num_threads=1
 save v(fb) v(clk_out) v(vreg) v(vctrl) v(ldo_en) v(b3)
-tran 50p 5120n 0 50p uic
+tran 50p 3040n 0 50p uic
 set wr_singlescale
 set wr_vecnames
 set numdgt = 7

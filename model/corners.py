@@ -22,19 +22,25 @@ def printed_figures(path):
     return values
 
 
-def ring_start(log):
-    """The ring's start after LDO_EN from a coldstart bench log, in seconds: the later of the power-up
-    and the restart, each the time from which VREG stays within 10 mV of its settled value."""
-    figures = printed_figures(log)
-    missing = [name for name in ("start_us", "cold_start_seen", "restart_start_seen") if name not in figures]
-    if missing:
-        raise ValueError(f"{log} lacks {missing}")
-    if not (figures["cold_start_seen"] and figures["restart_start_seen"]):
-        raise ValueError(f"{log}: the regulator did not settle within the run")
-    start = figures["start_us"] * 1e-6
-    if not 0 < start < 20e-6:
-        raise ValueError(f"{log}: ring start of {start:g} s")
-    return start
+def ring_start(*logs):
+    """The ring's start after LDO_EN, in seconds, from the post logs of the coldstart and restart
+    benches: the later of the two, each the time from which VREG stays within 10 mV of its settled
+    value."""
+    if not logs:
+        raise ValueError("no start log given")
+    starts = []
+    for log in logs:
+        figures = printed_figures(log)
+        missing = [name for name in ("start_us", "start_seen") if name not in figures]
+        if missing:
+            raise ValueError(f"{log} lacks {missing}")
+        if not figures["start_seen"]:
+            raise ValueError(f"{log}: the regulator did not settle within the run")
+        start = figures["start_us"] * 1e-6
+        if not 0 < start < 20e-6:
+            raise ValueError(f"{log}: ring start of {start:g} s")
+        starts.append(start)
+    return max(starts)
 
 
 def committed_start(corner, folder=FOLDER):
@@ -80,17 +86,17 @@ def picks(record):
     return {n: {name: int(figures[f"n{n}_{name}"]) for name in ("band", "trim", "range")} for n in range(11, 17)}
 
 
-def generate(record_path, start_log, folder):
+def generate(record_path, start_logs, folder):
     record_path = Path(record_path)
     record = json.loads(record_path.read_text())
-    values = plant_values(record, ring_start(start_log))
+    values = plant_values(record, ring_start(*start_logs))
     values["picks"] = {str(n): entry for n, entry in picks(record).items()}
     values["generated"] = {
         "by": "model/corners.py",
         "command": COMMAND,
         "record": str(record_path),
-        "start": str(start_log),
-        "run": f"signoff sim signoff/regstrobe.toml model coldstart --corner {record['corner']} (nominal, schematic)",
+        "start": [str(log) for log in start_logs],
+        "run": f"signoff sim signoff/regstrobe.toml model coldstart restart --corner {record['corner']} (nominal, schematic)",
         "note": "generated, do not edit",
     }
     path = Path(folder) / f"{record['corner']}.json"
@@ -100,14 +106,15 @@ def generate(record_path, start_log, folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="plant parameter files from model bench records")
-    parser.add_argument("runs", nargs="+", help="each corner's model.json of the model bench and post.log of the coldstart bench, in pairs")
+    parser.add_argument("runs", nargs="+",
+                        help="each corner's model.json of the model bench and post.log of the coldstart and restart benches")
     parser.add_argument("--out", default=str(FOLDER))
     args = parser.parse_args(arguments)
-    if len(args.runs) % 2:
-        parser.error("the runs come in pairs of a model record and a coldstart post log")
+    if len(args.runs) % 3:
+        parser.error("the runs come in threes of a model record, a coldstart post log and a restart post log")
     Path(args.out).mkdir(parents=True, exist_ok=True)
-    for record, log in zip(args.runs[0::2], args.runs[1::2]):
-        print(generate(record, log, args.out))
+    for record, cold, restart in zip(args.runs[0::3], args.runs[1::3], args.runs[2::3]):
+        print(generate(record, (cold, restart), args.out))
 
 
 if __name__ == "__main__":

@@ -203,18 +203,18 @@ def record():
                         for name, value in (("band", 17 - n), ("trim", n - 4), ("range", 0))}}
 
 
-def start_log(tmp_path, cold=0.42, restart=0.47, seen=(1, 1), name="run.log"):
+def start_log(tmp_path, start=0.42, seen=1, name="post.log"):
     path = tmp_path / name
-    path.write_text("Circuit: cold start\ncold_start_seen = %d\ncold_start_us = %g\nrestart_start_seen = %d\n"
-                    "restart_start_us = %g\nstart_us = %g\ndeck_cpu_s = 700.1\n"
-                    % (seen[0], cold, seen[1], restart, max(cold, restart)))
+    path.write_text("settled_count = 29\ncount_error = 0\nstart_seen = %d\nstart_us = %g\n"
+                    "window_after_enable_us = 0.76\n" % (seen, start))
     return path
 
 
 def test_generator_converts_a_record(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(record()))
-    written = corners.generate(path, start_log(tmp_path), tmp_path)
+    logs = (start_log(tmp_path, 0.42, name="cold.log"), start_log(tmp_path, 0.47, name="restart.log"))
+    written = corners.generate(path, logs, tmp_path)
     values = json.loads(written.read_text())
     assert written.name == "tt_test.json"
     assert values["icp_unit_a"] == pytest.approx(1e-6)
@@ -230,18 +230,21 @@ def test_generator_converts_a_record(tmp_path):
 
 @pytest.mark.parametrize("cold, restart", [(0.3, 0.9), (0.9, 0.3)])
 def test_ring_start_is_the_later_of_the_two(tmp_path, cold, restart):
-    assert corners.ring_start(start_log(tmp_path, cold, restart)) == pytest.approx(0.9e-6)
+    logs = (start_log(tmp_path, cold, name="cold.log"), start_log(tmp_path, restart, name="restart.log"))
+    assert corners.ring_start(*logs) == pytest.approx(0.9e-6)
 
 
 def test_ring_start_refuses_a_bad_log(tmp_path):
     with pytest.raises(ValueError):
-        corners.ring_start(start_log(tmp_path, seen=(1, 0)))
+        corners.ring_start(start_log(tmp_path, seen=0))
+    with pytest.raises(ValueError):
+        corners.ring_start()
     cut = tmp_path / "cut.log"
-    cut.write_text("cold_start_seen = 1\nstart_us = 0.4\n")
+    cut.write_text("count_error = 0\nstart_us = 0.4\n")
     with pytest.raises(ValueError):
         corners.ring_start(cut)
     garbled = tmp_path / "garbled.log"
-    garbled.write_text(start_log(tmp_path).read_text().replace("start_us = 0.47", "start_us = 0.4.7"))
+    garbled.write_text(start_log(tmp_path).read_text().replace("start_us = 0.42", "start_us = 0.4.2"))
     with pytest.raises(ValueError):
         corners.ring_start(garbled)
     with pytest.raises(FileNotFoundError):
