@@ -149,8 +149,8 @@ calibration can pick. Random jitter is integrated from 10 kHz to 25 MHz at N = 1
 a model estimate from device noise. It leaves out the reference and the DTC's reference loop. An
 event-driven part gives the settling of a 1 ns phase step, and a large-signal plant
 (`model/acquisition.py`) closes the loop around the logic's RTL for the lock time and the logic
-bench. The plant holds the ring off after LDO_EN for its corner's start, which the coldstart bench
-measures on transistors and `make corners` writes into the corner's plant file. The note on the
+bench. The plant holds the ring off after LDO_EN for its corner's start, which the coldstart and
+restart benches measure on transistors and `make corners` writes into the corner's plant file. The note on the
 phase-domain model gives the equations and parameters.
 
 ## Results
@@ -180,8 +180,8 @@ schematics, and "model" means the phase-domain model with parameters from the sc
 | regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model bench, 2cf63ef, schematic |
 | lock time from reset release, worse of N = 11 and 16 (µs) | 11.40 | 11.88 | 11.42 | 20 | model bench records of 18cfa3c with the ring starts of the plant files of 1e77cae, logic RTL around the model |
 | failed cases of the logic bench, of 27 | 0 | | | 0 | logic bench, 98f5e74, RTL around the model with every corner's parameters |
-| FB count of band search's first window from power-up, after EN is cleared and set again, and settled | 29, 29, 29 | 32, 33, 33 | 26, 26, 26 | within 1 of settled | coldstart bench, 18cfa3c, schematic |
-| regulator start, LDO_EN to VREG within 10 mV of settled, power-up and restart (µs) | 0.31, 0.21 | 0.52, 0.32 | 0.21, 0.16 | 0.76 | coldstart bench, 18cfa3c, schematic |
+| FB count of band search's first window against the settled count, power-up and restart | 29 of 29, 29 of 28 | 32 of 33, 33 of 33 | 26 of 26, 26 of 26 | within 1 | coldstart and restart benches, 47c7aaa, schematic |
+| regulator start, LDO_EN to VREG within 10 mV of settled, power-up and restart (µs) | 0.31, 0.21 | 0.52, 0.32 | 0.21, 0.16 | 0.76 | coldstart and restart benches, 47c7aaa, schematic |
 | output bits X or Z after reset, of 46 | 0 | | | 0 | reset test, 2cf63ef, RTL in Icarus |
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, 3ada5eb, schematic |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, 3ada5eb, schematic |
@@ -262,12 +262,15 @@ in `signoff/regstrobe.limits.toml` and adds the project's own rows.
 | `model` | command | bandwidth and phase margin, random jitter, regulator noise, lock time of the logic's RTL around the model at N = 11 and 16 |
 | `loop` | command | shared calibration, the model's phase step, two settling runs and two transistor runs: lock error, static phase error, excursion, count and sign errors, judged cycles, power, reference spur, model error |
 | `logic` | command, no corners | the logic's RTL in Verilator through cocotb around the model, 27 cases, and the Icarus reset test's unknown outputs |
-| `coldstart` | ngspice deck, post script | bias, pump, filter, regulator, ring, output buffer, divider and PFD from VDD at 0 V with every node at 0 V in the sequencer's order and waits, then EN cleared for 0.5 µs and set again: FB count of band search's first window of each start against a settled window of the same run, time from LDO_EN to VREG within 10 mV of its settled value |
+| `coldstart` | ngspice deck, post script | bias, pump, filter, regulator, ring, output buffer, divider and PFD from VDD at 0 V with every node at 0 V in the sequencer's order and waits: FB count of band search's first window against a settled window of the same run, time from LDO_EN to VREG within 10 mV of its settled value |
+| `restart` | ngspice deck, post script | the same blocks settled, EN cleared for 0.5 µs and set again in the sequencer's order and waits: the same figures for the second start |
 
 | own row | figure | limit |
 |---|---|---|
 | `coldstart_count` | `coldstart.count_error` | 1 |
 | `coldstart_start` | `coldstart.start_us` | 0.76 µs, when band search's first window opens |
+| `restart_count` | `restart.count_error` | 1 |
+| `restart_start` | `restart.start_us` | 0.76 µs |
 | `pfd_wrong_sign` | `pfd.wrong_sign_count` | 0 |
 | `transistor_judged` | `loop.transistor_judged_cycles` | at least 6 |
 | `dtc_oddeven` | `dtc_hold.oddeven_ps` | 3 ps |
@@ -332,7 +335,7 @@ configuration fails.
 | `make benches CORNER=...` | the block benches at one corner |
 | `make loop CORNER=...` | the loop bench at one corner |
 | `make model CORNER=...` | the loop bench at one corner, printing the model's and the transistors' settling and the model error |
-| `make corners` | the model and coldstart benches at the three CI corners, writing the logic bench's plant parameters to `model/corners/` |
+| `make corners` | the model, coldstart and restart benches at the three CI corners, writing the logic bench's plant parameters to `model/corners/` |
 | `make crossings` | every block bench at the crossings of `benches/crossings.toml` and the ring's temperature swap, outside CI, results in `doc/crossings.md` |
 | `make unit` | the unit tests |
 | `make signoff` | `signoff run` on both configurations, one after the other |

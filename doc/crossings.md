@@ -43,7 +43,8 @@ of the table's columns.
 
 The coldstart row is from `signoff sim benches/crossings.toml coldstart --corner <corner>`, one
 call for each crossing, on the regulator with the start bypass and pull-down (commit 18cfa3c), the
-other rows from the netlists named above. Its runs took 13.4, 15.6, 33.0, 24.0 and 15.7 minutes of
+other rows from the netlists named above. At that commit one deck ran the power-up, as the
+coldstart bench does now, and then the restart, which is the restart bench's since. Its runs took 13.4, 15.6, 33.0, 24.0 and 15.7 minutes of
 CPU in the order of the table's columns.
 
 Figures in bold miss a row of the specification or a budget of the plan.

@@ -13,8 +13,8 @@ With the regulator of commit b21fb2e and the sequencer's wait of 25 cycles then 
 | ff_1v89_105 | 12 of 25 | 1.21 |
 
 After EN was cleared for 0.5 µs and set again, the first window counted 10 of 28 at tt_1v80_27
-and 0 at ss_1v71_n40. These are runs of the committed deck with a 20 ps step, read by the post
-script as it now stands.
+and 0 at ss_1v71_n40. These are runs of the bench of commit b21fb2e, whose one deck ran both
+starts, with a 20 ps step, read by the post script of commit 18cfa3c.
 
 The logic then could not count again. The FB counter never saw the first window's gate, so its
 done flag never toggled, while `count_window` toggled its expected value at the window's end.
@@ -54,8 +54,8 @@ both, as built.
 
 The sequencer's REGULATOR_WAIT grew from 25 to 30 cycles, so the first window opens 0.76 µs after
 LDO_EN, against the slowest start of 0.52 µs. The logic bench's plant takes each corner's start
-from the coldstart bench (`make corners`), and the model bench's lock time takes it from the same
-plant file.
+from the coldstart and restart benches (`make corners`), and the model bench's lock time takes it
+from the same plant file.
 
 In the logic, a lost count now clears the FB counter through an asynchronous clear from a REF
 flop, held until the cleared done flag has crossed back, and the expected value is set to match,
@@ -64,19 +64,24 @@ flop's D equals its reset value there. A lost trim count fails calibration at on
 
 ## Runs
 
-| corner | first window FB count, power-up / restart / settled | VREG within 10 mV after LDO_EN, power-up / restart (µs) |
-|---|---|---|
-| tt_1v80_27 | 29 / 29 / 29 | 0.31 / 0.21 |
-| ss_1v71_n40 | 32 / 33 / 33 | 0.52 / 0.32 |
-| ff_1v89_105 | 26 / 26 / 26 | 0.21 / 0.16 |
-| ss_1v71_105 | 19 / 19 / 18 | 0.46 / 0.29 |
-| ff_1v71_105 | 26 / 25 / 25 | 0.23 / 0.17 |
-| ss_1v71_n40_rclow | 39 / 40 / 39 | 0.32 / 0.23 |
-| ff_1v89_105_rchigh | 21 / 21 / 21 | 0.36 / 0.24 |
-| ff_1v89_n40 | 44 / 44 / 44 | 0.19 / 0.15 |
+The power-up is the `coldstart` bench and the restart from the settled state the `restart` bench.
+At the CI corners the rows are runs of both at commit 47c7aaa. At the crossings they are runs of
+commit 18cfa3c, whose one deck ran the power-up exactly as the coldstart deck does and then the
+restart, 2.2 µs after the first LDO_EN where the restart deck clears EN 1.7 µs after it.
 
-The rows are `signoff sim` runs of the coldstart bench at the CI corners and at the crossings of
-`benches/crossings.toml`, commit 18cfa3c, schematic, nominal. A count differs by one from the
+| corner | first window FB count against settled, power-up / restart | VREG within 10 mV after LDO_EN, power-up / restart (µs) |
+|---|---|---|
+| tt_1v80_27 | 29 of 29 / 29 of 28 | 0.31 / 0.21 |
+| ss_1v71_n40 | 32 of 33 / 33 of 33 | 0.52 / 0.32 |
+| ff_1v89_105 | 26 of 26 / 26 of 26 | 0.21 / 0.16 |
+| ss_1v71_105 | 19 of 18 / 19 of 18 | 0.46 / 0.29 |
+| ff_1v71_105 | 26 of 25 / 25 of 25 | 0.23 / 0.17 |
+| ss_1v71_n40_rclow | 39 of 39 / 40 of 39 | 0.32 / 0.23 |
+| ff_1v89_105_rchigh | 21 of 21 / 21 of 21 | 0.36 / 0.24 |
+| ff_1v89_n40 | 44 of 44 / 44 of 44 | 0.19 / 0.15 |
+
+All are `signoff sim` runs, schematic, nominal, the crossings those of `benches/crossings.toml`.
+A count differs by one from the
 settled count where the window's phase against FB falls so, which the row allows. Read cycle by
 cycle at ss_1v71_n40, FB's period shortens from 19.55 to 19.51 ns over the first window and from
 19.49 to 19.46 ns over the settled one, and at ff_1v89_105 from 24.98 to 24.92 ns and 24.85 to

@@ -111,9 +111,11 @@ The first design gave 1.2 / 1.1 MHz (8%) at tt, 1.0 / 0.94 MHz (6%) at ss and 1.
 at ff with 350 Ω.
 
 The start is read on the `coldstart` bench with the real ring, pump, filter, output buffer and
-divider, from VDD at 0 V with every node at 0 V in the sequencer's order, and again after EN is
-cleared for 0.5 µs. VREG stays within 10 mV of its settled value from the times below after
-LDO_EN (coldstart bench, commit 18cfa3c, schematic, nominal).
+divider, from VDD at 0 V with every node at 0 V in the sequencer's order, and on the `restart`
+bench after EN is cleared for 0.5 µs from the settled state. VREG stays within 10 mV of its
+settled value from the times below after LDO_EN (schematic, nominal). At the CI corners they are
+runs of the two benches at commit 47c7aaa, at the crossings runs of commit 18cfa3c, whose one deck
+ran the power-up exactly as the coldstart deck does and then the restart.
 
 | start | tt_1v80_27 | ss_1v71_n40 | ff_1v89_105 | ss 1.71 V 105 °C | ff 1.71 V 105 °C | ff 1.89 V −40 °C | ss −40 °C, rc low | ff 105 °C, rc high |
 |---|---|---|---|---|---|---|---|---|

@@ -25,7 +25,7 @@ set and the loop closes. CAL_EN falls, leaving VCTRL at VCAL mid, and CP_EN rise
 | wait | REF cycles | time (ns) | long enough because |
 |---|---|---|---|
 | BIAS_WAIT | 8 | 160 | every bias line is within 5% of its value 70, 72 and 73 ns after BIAS_EN at tt_1v80_27, ss_1v71_n40 and ff_1v89_105 (bias bench, nominal, schematic) |
-| REGULATOR_WAIT | 30 | 600 | from LDO_EN, VREG settles within 10 mV of its settled value in 0.31, 0.52 and 0.21 µs at tt_1v80_27, ss_1v71_n40 and ff_1v89_105, from power-up and after EN is cleared and set again, and in at most 0.46 µs at the crossings (coldstart bench, schematic). The first count waits SETTLE more, so it opens 0.76 µs after LDO_EN |
+| REGULATOR_WAIT | 30 | 600 | from LDO_EN, VREG settles within 10 mV of its settled value in 0.31, 0.52 and 0.21 µs at tt_1v80_27, ss_1v71_n40 and ff_1v89_105, from power-up and after EN is cleared and set again, (coldstart and restart benches, schematic), and in at most 0.46 µs at the crossings (see the note on the cold start). The first count waits SETTLE more, so it opens 0.76 µs after LDO_EN |
 | SETTLE | 8 | 160 | the bank gates switch in about 1 ns and the regulator takes up the ring's new current within 1 mV in 139 ns |
 | SETTLE_CAL | 15 | 300 | the calibration switch settles within 0.3 µs after a select change (201 ns at ss_1v71_n40, loopfilter bench, schematic) |
 
@@ -106,9 +106,9 @@ after FB. A DTC code is taken on REF's falling edge and delays REFD by 3 ns / 12
 design review's bound for a 0 to 127 jump. The ring gives no FB until BIAS_EN and LDO_EN have both
 been high for the corner file's `start_s`, and then runs on its settled curve. `start_s` is the
 time from LDO_EN after which VREG stays within 10 mV of its settled value, the later of the
-power-up and the restart in the coldstart bench (0.31, 0.52 and 0.21 µs at tt_1v80_27,
-ss_1v71_n40 and ff_1v89_105, schematic). `make corners` runs
-the model and coldstart benches at the three CI corners and writes each corner's parameters to `model/corners/`
+power-up and the restart in the coldstart and restart benches (0.31, 0.52 and 0.21 µs at
+tt_1v80_27, ss_1v71_n40 and ff_1v89_105, schematic, both from power-up). `make corners` runs
+the model, coldstart and restart benches at the three CI corners and writes each corner's parameters to `model/corners/`
 with `model/corners.py`. The logic bench reads the files from the folder in `LOGIC_CORNERS`, or
 from `model/corners/` when that is not set, and prints the folder it used.
 
