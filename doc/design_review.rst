@@ -665,4 +665,4 @@ Cold start
        counter.
      - serious
      - Bias-filter bypass and start pull-down, a 30-cycle wait, a lost count clears the FB counter.
-     - ``coldstart`` rows, logic bench cold starts.
+     - ``coldstart`` and ``restart`` rows, logic bench cold starts.
