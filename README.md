@@ -155,7 +155,7 @@ phase-domain model gives the equations and parameters.
 
 ## Results
 
-Every figure names its run and what it was simulated from. Most come from three runs, each
+Every figure names its run and what it was simulated from. Most come from four runs, each
 `.ci/run` on a clean clone with an empty HOME, and the others name their own.
 
 | run | commit | started | DTC simulated from |
@@ -163,6 +163,7 @@ Every figure names its run and what it was simulated from. Most come from three 
 | clean-clone run of 2cf63ef | 2cf63ef | 18:21, 21 December | schematic |
 | clean-clone run of 3ada5eb | 3ada5eb | 01:09, 22 December | extracted layout (Magic, capacitance only) |
 | clean-clone run of 7b37827 | 7b37827 | 17:55, 22 December | extracted layout, windowed reference loop, four-stage output buffer |
+| clean-clone run of abd6e1f | abd6e1f | 08:30, 23 December | extracted layout, regulator with the start bypass and pull-down |
 
 In the run column "schematic" means transistor netlists with junction areas and estimated wire
 loads, "extracted DTC" means the DTC from its extracted layout with the other blocks as
@@ -178,10 +179,10 @@ schematics, and "model" means the phase-domain model with parameters from the sc
 | least phase margin (°) | 61.4 | 61.1 | 60.0 | 55 | model bench, 2cf63ef, model |
 | random jitter, model estimate (ps rms) | 5.57 | 5.18 | 6.21 | 15 (12 stretch) | model bench, 2cf63ef, model |
 | regulator output noise, 100 kHz to 10 MHz (nV/√Hz) | 6.27 | 5.56 | 7.69 | 10 | model bench, 2cf63ef, schematic |
-| lock time from reset release, worse of N = 11 and 16 (µs) | 11.40 | 11.88 | 11.42 | 20 | model bench records of 18cfa3c with the ring starts of the plant files of 1e77cae, logic RTL around the model |
-| failed cases of the logic bench, of 27 | 0 | | | 0 | logic bench, 98f5e74, RTL around the model with every corner's parameters |
-| FB count of band search's first window against the settled count, power-up and restart | 29 of 29, 29 of 28 | 32 of 33, 33 of 33 | 26 of 26, 26 of 26 | within 1 | coldstart and restart benches, 47c7aaa, schematic |
-| regulator start, LDO_EN to VREG within 10 mV of settled, power-up and restart (µs) | 0.31, 0.21 | 0.52, 0.32 | 0.21, 0.16 | 0.76 | coldstart and restart benches, 47c7aaa, schematic |
+| lock time from reset release, worse of N = 11 and 16 (µs) | 11.40 | 11.88 | 11.42 | 20 | model bench, clean-clone run of abd6e1f, logic RTL around the model |
+| failed cases of the logic bench, of 27 | 0 | | | 0 | logic bench, clean-clone run of abd6e1f, RTL around the model with every corner's parameters |
+| FB count of band search's first window against the settled count, power-up and restart | 29 of 29, 29 of 28 | 32 of 33, 33 of 33 | 26 of 26, 26 of 26 | within 1 | coldstart and restart benches, clean-clone run of abd6e1f, schematic |
+| regulator start, LDO_EN to VREG within 10 mV of settled, power-up and restart (µs) | 0.31, 0.21 | 0.52, 0.32 | 0.21, 0.16 | 0.76 | coldstart and restart benches, clean-clone run of abd6e1f, schematic |
 | output bits X or Z after reset, of 46 | 0 | | | 0 | reset test, 2cf63ef, RTL in Icarus |
 | band, trim, range picked at N = 16 | 5, 10, 0 | 8, 8, 0 | 2, 13, 0 | | loop bench, 3ada5eb, schematic |
 | KVCO/f at the lock point (1/V) | 2.83 | 2.83 | 2.80 | | loop bench, 3ada5eb, schematic |
@@ -351,40 +352,44 @@ CI runs `.ci/run`. It installs make, patch, rsync and git and the Python package
 
 ## Run time
 
-The clean-clone run of 7b37827 (`.ci/run`, empty HOME, 8 cores) took 37.2 minutes from its
-first command to its last, with 266.6 processor minutes in the main configuration's ledger and
-5.7 in the DTC's own. Its verdict was SIGNOFF FAIL, because the model agreement row missed at
-ss_1v71_n40 and stood in no pending row. With that row added, the clean-clone run of 275c156 gave
-the same figures for every row, SIGNOFF OPEN for the main configuration and SIGNOFF PASS for the
-DTC's, in 37.2 minutes (spec stage 33.6, faults 4.4, 264.3 processor minutes).
+The clean-clone run of abd6e1f (`.ci/run`, empty HOME, 8 cores) took 44.4 minutes from its
+first command to its last, with 304.6 processor minutes in the main configuration's ledger and
+5.6 in the DTC's own. Its verdict was SIGNOFF OPEN for the main configuration, every failing item
+standing in `signoff/pending`, and SIGNOFF PASS for the DTC's.
 
 | stage | runs | processor time (min) | wall time (min) | cores busy |
 |---|---|---|---|---|
-| spec stage of `signoff/regstrobe.toml` | 127 | 262.5 | 34.0 | 7.7 |
+| spec stage of `signoff/regstrobe.toml` | 133 | 300.4 | 41.3 | 7.3 |
 | fault band_search (logic bench) | 1 | 0.9 | 0.9 | 1.0 |
-| fault band_bank (`ring_bank` bench, three corners) | 3 | 0.7 | 0.4 | 1.5 |
+| fault band_bank (`ring_bank` bench, three corners) | 3 | 0.7 | 0.5 | 1.5 |
 | fault pump_trim_mirror (model bench at tt_1v80_27) | 1 | 2.6 | 2.6 | 1.0 |
-| `signoff/dtc.toml`, beside the faults | 3 | 5.7 | 2.0 | 2.8 |
-| whole `.ci/run` | | | 37.2 | |
+| `signoff/dtc.toml`, beside the faults | 3 | 5.6 | 2.0 | 2.9 |
+| whole `.ci/run` | | | 44.4 | |
 
 The ledger of the same run, from `doc/ledger.py`, in processor time:
 
 | stage | bench | runs | time of one run (s) | total (min) | share (%) |
 |---|---|---|---|---|---|
-| spec | loop | 3 | 2079 to 2182 | 106.2 | 39.8 |
-| spec | dtc | 15 | 356 to 429 | 98.4 | 36.9 |
-| spec | pump | 93 | 11 to 51 | 22.0 | 8.3 |
-| spec | ring | 3 | 246 to 250 | 12.4 | 4.6 |
-| spec | model | 3 | 159 to 335 | 11.0 | 4.1 |
-| spec | dtc_hold | 3 | 171 to 188 | 9.0 | 3.4 |
-| faults, pump_trim_mirror | model | 1 | 154 | 2.6 | 1.0 |
-| spec | pfd | 3 | 40 to 44 | 2.1 | 0.8 |
-| faults, band_search | logic | 1 | 52 | 0.9 | 0.3 |
-| spec | logic | 1 | 43 | 0.7 | 0.3 |
-| faults, band_bank | ring_bank | 3 | 12 to 14 | 0.7 | 0.3 |
-| spec | ring_bank | 3 | 13 to 14 | 0.7 | 0.2 |
-| all of `signoff/regstrobe.toml` | | 132 | | 266.6 | 100 |
-| spec of `signoff/dtc.toml` | dtc_range | 3 | 106 to 119 | 5.7 | |
+| spec | loop | 3 | 1927 to 2020 | 98.0 | 32.2 |
+| spec | dtc | 15 | 313 to 387 | 86.0 | 28.2 |
+| spec | restart | 3 | 580 to 706 | 32.2 | 10.6 |
+| spec | coldstart | 3 | 512 to 630 | 28.2 | 9.2 |
+| spec | pump | 93 | 10 to 44 | 20.2 | 6.6 |
+| spec | ring | 3 | 252 to 260 | 12.9 | 4.2 |
+| spec | model | 3 | 145 to 335 | 10.5 | 3.5 |
+| spec | dtc_hold | 3 | 168 to 191 | 9.0 | 3.0 |
+| faults, pump_trim_mirror | model | 1 | 154 | 2.6 | 0.8 |
+| spec | pfd | 3 | 39 to 49 | 2.1 | 0.7 |
+| faults, band_search | logic | 1 | 56 | 0.9 | 0.3 |
+| spec | ring_bank | 3 | 13 to 16 | 0.7 | 0.2 |
+| faults, band_bank | ring_bank | 3 | 12 to 15 | 0.7 | 0.2 |
+| spec | logic | 1 | 37 | 0.6 | 0.2 |
+| all of `signoff/regstrobe.toml` | | 138 | | 304.6 | 100 |
+| spec of `signoff/dtc.toml` | dtc_range | 3 | 105 to 117 | 5.6 | |
+
+The spec stage keeps 7.3 of the 8 cores busy, so its wall time follows its processor time. The
+coldstart and restart benches, queued behind the locked rows' runs, start about 26 to 30 minutes
+in and add 60 processor minutes, about 8 minutes of wall time.
 
 The loop, model and logic benches count their own processor time and that of every simulation
 they waited for, and every deck prints its own as `deck_cpu_s` (`benches/deck_cpu.sh`). The loop

@@ -85,9 +85,12 @@ least bandwidth of 0.99 MHz, so `bandwidth_low` fails there (run by hand outside
 | 2cf63ef (clean-clone run) | 76 | 53.5 | 18.3 |
 | 3ada5eb, first with the extracted DTC | 103.6 | 86 | 16.5 |
 | 7e3301a, the same circuits and layout | 93 | 77 | 15 |
+| 7b37827, windowed DTC reference loop | 37.2 | 34.0 | 3.9 |
+| 6c60c10, the cold start in one deck | 50.2 | 46.7 | 4.8 |
+| abd6e1f, the cold start in two decks | 44.4 | 41.3 | 4.0 |
 
 Two clean-clone runs before that of 815311a took 96 and 86 minutes (Design review, Review of the
-repairs, R16), and the figures of 7e3301a are those of the Review of the drawn DTC (R23). The 60 minutes aimed at were not reached in any of them. The clean-clone run of
+repairs, R16), and the figures of 7e3301a are those of the Review of the drawn DTC (R23). The 60 minutes aimed at were not reached in the first four. In the run of 6c60c10 the cold start's one deck (761 to 1005 s a corner) started some 21 minutes in and set the spec check's end with cores idle, so it became two decks, which the run of abd6e1f finished with 7.3 cores busy. The clean-clone run of
 2cf63ef then stopped on the ledger, which read the reset test's own Icarus log inside the logic
 bench's run folder as a run and found no processor time in it. The ledger now reads only the logs of
 the run folders that `signoff run` makes. Its table of that run:
