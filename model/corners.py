@@ -3,23 +3,12 @@ import json
 import sys
 from pathlib import Path
 
+from regstrobe import ngspice
+
 from .acquisition import BANDS, PlantParameters
 
 COMMAND = "make corners"
 FOLDER = Path(__file__).parent / "corners"
-
-
-def printed_figures(path):
-    """Every "name = number" line of a run log."""
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals and name.strip().isidentifier():
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                raise ValueError(f"{path}: {line!r} is not a number") from None
-    return values
 
 
 def ring_start(*logs):
@@ -30,10 +19,10 @@ def ring_start(*logs):
         raise ValueError("no start log given")
     starts = []
     for log in logs:
-        figures = printed_figures(log)
-        missing = [name for name in ("start_us", "start_seen") if name not in figures]
-        if missing:
-            raise ValueError(f"{log} lacks {missing}")
+        try:
+            figures = ngspice.printed(Path(log).read_text(), ("start_us", "start_seen"))
+        except ngspice.SimulationError as problem:
+            raise ValueError(f"{log}: {problem}") from None
         if not figures["start_seen"]:
             raise ValueError(f"{log}: the regulator did not settle within the run")
         start = figures["start_us"] * 1e-6
